@@ -1,0 +1,50 @@
+# periodlock: build, tests and benches.
+#   make setup      Debian packages that the build and tests use (needs root, as on the project's machines)
+#   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
+#   make test       the project's own tests (measurers, channel), closing with "N passed, N failed"
+#   make check      test, then the whole sign-off run, then the pending list (what .ci/run calls)
+#   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
+#   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
+SHELL := /bin/bash
+CONFIG := signoff/periodlock.toml
+APT_PACKAGES := g++ make gnuplot-nox
+
+.PHONY: all setup tools test check lane signoff pending unit plots clean
+
+all: tools
+
+setup:
+	@if command -v apt-get >/dev/null; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES) >/dev/null; \
+	else echo "setup: no apt-get on this machine; install $(APT_PACKAGES) by hand" >&2; exit 1; fi
+
+tools:
+	$(MAKE) -C tools
+
+test: tools
+	bash tests/run.sh
+
+lane: tools
+	signoff sim $(CONFIG) lane --corner tt
+
+signoff: tools
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: rows not met and parts not built yet"
+	@cat signoff/pending
+
+check: test
+	signoff lock
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+	@echo "== tests (from make test above)"; cat build/tests/summary.txt
+
+unit:
+	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
+
+plots: tools
+	bash docs/plots/make_plots.sh
+
+clean:
+	rm -rf build

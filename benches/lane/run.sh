@@ -1,0 +1,152 @@
+#!/usr/bin/env bash
+# lane: the whole transistor lane at one corner (a signoff command bench).
+#
+# far-end model (benches/models/tx.sp, PRBS7 at 10 Gb/s) -> channel (benches/models/channel.sp) -> the slice
+# (circuits/slice.sp: every leaf block of the data path as transistors, from the receive pads to the CMOS 1:5
+# outputs) fed by the eight bench phases (benches/models/phases.sp) and iref. The 80 outputs are sampled at
+# 250 MHz and compared with the bits that were sent, after finding the latency (build/tools/bitcheck).
+#
+# Rotator codes: set by this bench for now (the logic finds them in a later part). LANE_CODE below was
+# chosen from a lane run at code 0 at typical: the data-sampler clock's crossing against the centre of the
+# eye measured at the data-sampler input (docs/datasheet.md, "Rotator code of the lane bench").
+#
+# Prints: errors, bits, undecided, eye_width_ui (at the data-sampler input, 0 V threshold, over the compared
+# window), eye_centre_ps, energy_pj_per_bit (both supplies' mean power over the compared window / 10 Gb/s),
+# ivcc_ma, ivdd_ma. Exits non-zero when a simulation or a measurement fails.
+set -euo pipefail
+: "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
+: "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD:?}" ; : "${SIGNOFF_VCC:?}"
+root=$PWD
+tools=$root/build/tools
+for t in bitcheck eyewidth prbspwl; do
+  [ -x "$tools/$t" ] || { echo "lane: $tools/$t is missing: run 'make tools' first" >&2; exit 1; }
+done
+
+# Run size, by count.
+ui_ps=100
+words=7                  # 250 MHz words compared, 40 data bits each
+skip_ns=14               # start-up: reset release, pipeline fill and the first loaded words
+word_ns=4
+tstop_ns=$(( skip_ns + words * word_ns + 2 ))
+nbits=$(( tstop_ns * 1000 / ui_ps + 8 ))
+code=${LANE_CODE:-0}
+rst_ns=3                 # rstn low until then (div5 reset)
+
+dir=$SIGNOFF_DIR
+cd "$dir"
+
+# Rotator code lines for code c: octant k = c div 8, m = c mod 8; A holds phase k or k+1 (the even one),
+# B the odd one; B's weight in eighths is m in an even octant and 8 - m in an odd one.
+code_lines() {   # $1 rotator index, $2 code
+  local r=$1 c=$(( ($2 + 8 * $1) % 64 )) k m a b w i
+  k=$(( c / 8 )); m=$(( c % 8 ))
+  if (( k % 2 == 0 )); then a=$(( k / 2 )); b=$(( k / 2 )); w=$m
+  else a=$(( ((k + 1) / 2) % 4 )); b=$(( (k - 1) / 2 )); w=$(( 8 - m )); fi
+  for i in 0 1 2 3; do
+    echo "Vr${r}sa$i r${r}sa${i}_s 0 $( ((i == a)) && echo "{vdd}" || echo 0 )"
+    echo "Rr${r}sa$i r${r}sa${i}_s r${r}sa$i 1k"
+    echo "Vr${r}sb$i r${r}sb${i}_s 0 $( ((i == b)) && echo "{vdd}" || echo 0 )"
+    echo "Rr${r}sb$i r${r}sb${i}_s r${r}sb$i 1k"
+  done
+  for i in 0 1 2 3 4 5 6 7; do
+    echo "Vr${r}t$i r${r}t${i}_s 0 $( ((i < w)) && echo "{vdd}" || echo 0 )"
+    echo "Rr${r}t$i r${r}t${i}_s r${r}t$i 1k"
+  done
+}
+
+"$tools/prbspwl" --prbs 7 --bits "$nbits" --ui "${ui_ps}e-12" --ramp 50e-12 > din.pwl
+
+ports="padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n"
+for r in 0 1 2 3; do
+  for i in 0 1 2 3; do ports+=" r${r}sa$i"; done
+  for i in 0 1 2 3; do ports+=" r${r}sb$i"; done
+  for i in 0 1 2 3 4 5 6 7; do ports+=" r${r}t$i"; done
+done
+ports+=" iref rstn"
+for i in $(seq 0 39); do ports+=" d$i"; done
+for i in $(seq 0 39); do ports+=" e$i"; done
+ports+=" ck250 vcc vdd vss"
+
+{
+  echo "* periodlock lane at corner ${SIGNOFF_CORNER:-?}: PRBS7 at 10 Gb/s, code $code"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/circuits/slice.sp"
+  echo ".include $root/benches/models/tx.sp"
+  echo ".include $root/benches/models/channel.sp"
+  echo ".include $root/benches/models/phases.sp"
+  echo
+  echo "* supplies: ideal sources behind a package estimate (0.2 ohm, 0.1 nH is left out: no inductor in the lane)"
+  echo "Vvcc vcc_s 0 {vcc}"
+  echo "Rvcc vcc_s vcc 0.2"
+  echo "Vvdd vdd_s 0 {vdd}"
+  echo "Rvdd vdd_s vdd 0.2"
+  echo "Iref vcc iref 100u"
+  echo "Vrst rstn_s 0 PWL(0 0 ${rst_ns}n 0 $(( rst_ns ))050p {vdd})"
+  echo "Rrst rstn_s rstn 1k"
+  echo
+  echo "* far end and channel"
+  echo "Vdin din 0 PWL("
+  sed 's/^/+ /' din.pwl
+  echo "+ )"
+  echo "Xtx din txp txn 0 tx"
+  echo "Xch txp txn padp padn 0 channel"
+  echo
+  echo "* the eight phases"
+  echo "Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 phases"
+  echo
+  echo "* rotator codes (static, from the bench)"
+  for r in 0 1 2 3; do code_lines "$r" "$code"; done
+  echo
+  echo "* the slice"
+  echo "Xslice $ports slice"
+  echo "Vss vss 0 0"
+  echo
+  echo ".control"
+  echo "set num_threads=1"
+  echo "tran 1p ${tstop_ns}n 0 2p"
+  echo "meas tran ivcc avg i(Vvcc) from=${skip_ns}n to=${tstop_ns}n"
+  echo "meas tran ivdd avg i(Vvdd) from=${skip_ns}n to=${tstop_ns}n"
+  echo "echo \"lane_ivcc_a = \$&ivcc\""
+  echo "echo \"lane_ivdd_a = \$&ivdd\""
+  echo -n "write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)"
+  for i in $(seq 0 39); do echo -n " d$i"; done
+  for i in $(seq 0 39); do echo -n " e$i"; done
+  echo
+  echo ".endc"
+  echo ".end"
+} > lane.sp
+
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  for o in psp103 psp103_nqs r3_cmc mosvar; do
+    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi"
+  done
+} > .spiceinit
+
+ngspice -b lane.sp > lane.log 2>&1 || { tail -n 40 lane.log >&2; echo "lane: ngspice failed" >&2; exit 1; }
+grep -qi "error" lane.log && grep -i "error" lane.log | grep -vi "reltol\|abstol" >&2 && { echo "lane: ngspice reported an error" >&2; exit 1; }
+[ -s lane.raw ] || { echo "lane: no raw file" >&2; exit 1; }
+
+ivcc=$(sed -n 's/^lane_ivcc_a = //p' lane.log); ivdd=$(sed -n 's/^lane_ivdd_a = //p' lane.log)
+[ -n "$ivcc" ] && [ -n "$ivdd" ] || { echo "lane: supply-current measures missing" >&2; exit 1; }
+
+from=${skip_ns}e-9; to=${tstop_ns}e-9
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
+"$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --from "$from" --to "$to" --prbs 7 > bitcheck.txt
+"$tools/eyewidth" lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui "${ui_ps}e-12" --from "$from" --to "$to" > eye.txt
+for f in errors bits undecided offset words; do
+  v=$(sed -n "s/^$f = //p" bitcheck.txt); [ -n "$v" ] || { echo "lane: bitcheck printed no $f" >&2; exit 1; }
+  echo "$f = $v"
+done
+for f in eye_width_ui eye_centre_ps eye_crossings; do
+  v=$(sed -n "s/^$f = //p" eye.txt); [ -n "$v" ] || { echo "lane: eyewidth printed no $f" >&2; exit 1; }
+  echo "$f = $v"
+done
+awk -v ic="$ivcc" -v id="$ivdd" -v vc="$SIGNOFF_VCC" -v vd="$SIGNOFF_VDD" 'BEGIN{
+  ic = -ic; id = -id;                       # source currents flow out of the + terminal
+  p = ic * vc + id * vd;                    # W
+  printf "ivcc_ma = %.3f\nivdd_ma = %.3f\npower_mw = %.2f\nenergy_pj_per_bit = %.3f\n", ic*1e3, id*1e3, p*1e3, p/10e9*1e12 }'

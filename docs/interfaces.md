@@ -1,0 +1,49 @@
+# periodlock: signal levels between blocks
+
+The contract that every block of circuits/ is designed to. A block meets its side of it at every corner of
+the specification (tt; slow: ss, wcs, 105 C, vcc 2.375, vdd 1.14; slow_cold: the same at -40 C; fast: ff,
+bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
+
+## Supplies and bias
+- `vcc` 2.5 V for npn13G2 current-mode logic, `vdd` 1.2 V for sg13_lv CMOS, `vss` ground.
+- `iref`: 100 uA, the one current from outside the IP, sunk into the `bias` block's `iref` pin from a source
+  at vcc (the bench supplies it).
+- `vb`: the base line of the npn13G2 tail sources, about 1.0 V at tt (Vbe of the reference device plus
+  iref x Rref). A tail is an npn13G2 with its base on `vb` and an rsil or rppd emitter resistor to `vss`;
+  its current is set by the ratio of its emitter resistor to the reference's, so it holds over temperature,
+  and moves with iref only. Each block states its tails' currents at tt.
+- `vtt`: the receive termination centre tap, the common mode of the pads and of the CTLE input, about
+  vcc - 0.5 V, low impedance, made by `bias`.
+- Every npn13G2 keeps Vce below 1.6 V at vcc = 2.625 V (fast corner), on both sides of every pair, including
+  the side that is off (its collector is at vcc).
+
+## Levels
+| Net | Driven by | Levels |
+|---|---|---|
+| pads `padp/padn` | far end through the channel | common mode vtt; the far end sends 800 mVppd (into a matched 100 ohm load) |
+| CTLE in | rx_term | common mode vtt |
+| CTLE out, cml_buf in | ctle | CML top level: common mode about vcc - 0.2 V |
+| data bus `dp/dn` (sampler data in) | cml_buf | CML top level: high at vcc, common mode vcc - 0.15 V, up to 600 mVppd |
+| phases `ph0p..ph3n` | bench model `phases` | CML top level: each side between vcc and vcc - 0.3 V, 600 mVppd, 100 ohm source a side, real edges |
+| rotator out, clkbuf in | rotator | CML top level, common mode about vcc - 0.15 V; swing dips at the interpolator's middle weights |
+| sampler clocks `ckp/ckn` | clkbuf | emitter-follower level: common mode about vcc - 0.15 V - Vbe (1.5 V at tt, tracks Vbe), 400 to 600 mVppd |
+| sampler out `qp/qn`, demux12 data in | sampler | CML top level: common mode vcc - 0.15 V, about 600 mVppd |
+| div2 in | clkbuf of rotator 0 | as the sampler clocks |
+| demux clocks (div2 `ip/in`, `qp/qn`) | div2 | emitter-follower level, as the sampler clocks, 1.25 GHz, I leads Q by 90 deg (200 ps) |
+| demux12 outputs, c2mos in | demux12 (data), div2 (the CMOS clock) | emitter-follower level, as the sampler clocks, 300 to 600 mVppd; 1.25 Gb/s data or the 1.25 GHz clock |
+| c2mos out | c2mos | 1.2 V CMOS, rail to rail |
+| deser5 `ck`, div5 `ck` | c2mos of div2's I or Q output | 1.2 V CMOS, 1.25 GHz |
+| `ck5`, `ck250` | div5 | 1.2 V CMOS, 250 MHz |
+| rotator lines `sa*`, `sb*`, `t*`, `rstn` | logic (the bench for now) | 1.2 V CMOS, static between code changes |
+
+## Timing
+- UI 100 ps. Phases: ph0p 0 deg, ph1p 45, ph2p 90, ph3p 135 of 400 ps (50 ps apart); each `n` is its `p`
+  plus 180 deg.
+- Rotator r at code c: phase (c + 8 r) mod 64 in steps of 6.25 ps. Rotator 0 clocks data samplers 0 (on ckp
+  rising) and 2 (on ckn rising, 200 ps later); rotator 2 data 1 and 3 (100 and 300 ps); rotator 1 edge 0 and 2
+  (50 and 250 ps); rotator 3 edge 1 and 3 (150 and 350 ps).
+- Rotator selector lines: A selects 0/90/180/270 deg by `sa0..sa3` (one high), B selects 45/135/225/315 deg
+  by `sb0..sb3` (one high); `t0..t7` thermometer, lines high = weight of B in eighths. In octant k = c div 8
+  the selectors hold phases k and k+1 (in 45 deg steps); with m = c mod 8, B's weight is m/8 in an even
+  octant and (8 - m)/8 in an odd one.
+- A sampler is a positive-edge master-slave flip-flop: its output moves just after its clock's rising edge.
