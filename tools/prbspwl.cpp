@@ -4,7 +4,9 @@
 //
 // Bit k of bits::prbs7 (the same generator that bitcheck compares with) occupies [k ui, (k+1) ui); its level
 // is +1 for a 1 and -1 for a 0. A change of level is a linear ramp from k ui to k ui + ramp (50 ps for the
-// far end's 30 ps 20-80% edges). Prints "time value" pairs, one a line, for a PWL( ... ) list.
+// far end's 30 ps 20-80% edges). The list starts at 0 V (the far end's mid level) at t = 0 and ramps to bit
+// 0's level by t = ramp, so that the operating point leaves no data level on the far end's coupling
+// capacitors. Prints "time value" pairs, one a line, for a PWL( ... ) list.
 #include <cstdio>
 #include <exception>
 #include <vector>
@@ -24,7 +26,8 @@ int main(int argc, char** argv) {
         if (!(ui_s > 0) || !(ramp_s > 0) || ramp_s >= ui_s) throw cli::Usage("need 0 < ramp < ui");
         const std::vector<int> b = bits::prbs7(n, static_cast<unsigned>(args.whole("seed", 0x7F)));
         auto level = [](int bit) { return bit ? 1.0 : -1.0; };
-        std::printf("0 %g\n", level(b[0]));
+        std::printf("0 0\n");
+        std::printf("%.6e %g\n", ramp_s, level(b[0]));
         for (size_t k = 1; k < n; ++k) {
             if (b[k] == b[k - 1]) continue;
             std::printf("%.6e %g\n", k * ui_s, level(b[k - 1]));

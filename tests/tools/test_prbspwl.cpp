@@ -53,6 +53,14 @@ int main() {
         d = "v(725 ps) = " + check::fmt(mid);
         return mid == -1;
     });
+    check::test("starts at 0 V and reaches bit 0 after one ramp", [&](std::string& d) {
+        auto r = check::run_tool(dir, "prbspwl", "--bits 20 --ui 100e-12 --ramp 50e-12");
+        std::vector<double> t, v;
+        parse(r.out, t, v);
+        double at0 = pwl_at(t, v, 0), at25 = pwl_at(t, v, 25e-12), at50 = pwl_at(t, v, 50e-12);
+        d = "v(0) = " + check::fmt(at0) + ", v(25 ps) = " + check::fmt(at25) + ", v(50 ps) = " + check::fmt(at50);
+        return at0 == 0 && check::near(at25, 0.5, 1e-9) && at50 == 1;
+    });
     check::test("ramp not shorter than ui fails", [&](std::string& d) {
         auto r = check::run_tool(dir, "prbspwl", "--bits 20 --ui 100e-12 --ramp 100e-12");
         d = "exit " + std::to_string(r.status) + ", " + check::oneline(r.err);
