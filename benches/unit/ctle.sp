@@ -1,0 +1,213 @@
+* ctle unit deck: ac gain at DC, 2.5, 5 and 10 GHz and the peaking, with rx_term at the input and cml_buf as load
+* Run: benches/unit/run.sh ctle [tt|slow|slow_cold|fast]
+
+* ---- supplies, reference current, bias ----
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
+Iiref vcc iref 100u
+Xbias iref vb vtt vcc vdd 0 bias
+
+* ---- stimulus: far end (bench): 800 mVppd into 100 ohm (+-0.4 V open circuit a side), 50 ohm a side,
+* 30 ps edges, PRBS7 at 10 Gb/s (140 bits, x^7 + x^6 + 1 from the state 1111111), 200 fF pads; ac-coupled (1 uF,
+* bench) so that the pads sit at vtt. The same source carries the ac analysis (0.5 V a side).
+Vs_p s_p 0 dc 0 ac 0.5 pwl(
++ 0p 0 50p 0 80p -0.4 650p -0.4 680p 0.4 750p 0.4 780p -0.4 1250p -0.4 1280p 0.4 1450p 0.4
++ 1480p -0.4 1850p -0.4 1880p 0.4 1950p 0.4 1980p -0.4 2050p -0.4 2080p 0.4 2150p 0.4 2180p -0.4
++ 2450p -0.4 2480p 0.4 2850p 0.4 2880p -0.4 3050p -0.4 3080p 0.4 3150p 0.4 3180p -0.4 3450p -0.4
++ 3480p 0.4 3550p 0.4 3580p -0.4 3650p -0.4 3680p 0.4 3850p 0.4 3880p -0.4 4050p -0.4 4080p 0.4
++ 4350p 0.4 4380p -0.4 4450p -0.4 4480p 0.4 4550p 0.4 4580p -0.4 4650p -0.4 4680p 0.4 4750p 0.4
++ 4780p -0.4 4950p -0.4 4980p 0.4 5450p 0.4 5480p -0.4 5550p -0.4 5580p 0.4 5650p 0.4 5680p -0.4
++ 6050p -0.4 6080p 0.4 6350p 0.4 6380p -0.4 6650p -0.4 6680p 0.4 6750p 0.4 6780p -0.4 6950p -0.4
++ 6980p 0.4 7050p 0.4 7080p -0.4 7250p -0.4 7280p 0.4 7450p 0.4 7480p -0.4 7550p -0.4 7580p 0.4
++ 7750p 0.4 7780p -0.4 7850p -0.4 7880p 0.4 7950p 0.4 7980p -0.4 8050p -0.4 8080p 0.4 8250p 0.4
++ 8280p -0.4 8350p -0.4 8380p 0.4 8750p 0.4 8780p -0.4 8850p -0.4 8880p 0.4 9050p 0.4 9080p -0.4
++ 9350p -0.4 9380p 0.4 9550p 0.4 9580p -0.4 9650p -0.4 9680p 0.4 9750p 0.4 9780p -0.4 9950p -0.4
++ 9980p 0.4 10050p 0.4 10080p -0.4 10150p -0.4 10180p 0.4 10450p 0.4 10480p -0.4 10550p -0.4
++ 10580p 0.4 10850p 0.4 10880p -0.4 11050p -0.4 11080p 0.4 11250p 0.4 11280p -0.4 11450p -0.4
++ 11480p 0.4 11550p 0.4 11580p -0.4 11650p -0.4 11680p 0.4 11750p 0.4 11780p -0.4 11850p -0.4
++ 11880p 0.4 11950p 0.4 11980p -0.4 12050p -0.4 12080p 0.4 12750p 0.4 12780p -0.4 13350p -0.4
++ 13380p 0.4 13450p 0.4 13480p -0.4 13950p -0.4 13980p 0.4 15050p 0.4)
+Vs_n s_n 0 dc 0 ac 0.5 180 pwl(
++ 0p 0 50p 0 80p 0.4 650p 0.4 680p -0.4 750p -0.4 780p 0.4 1250p 0.4 1280p -0.4 1450p -0.4
++ 1480p 0.4 1850p 0.4 1880p -0.4 1950p -0.4 1980p 0.4 2050p 0.4 2080p -0.4 2150p -0.4 2180p 0.4
++ 2450p 0.4 2480p -0.4 2850p -0.4 2880p 0.4 3050p 0.4 3080p -0.4 3150p -0.4 3180p 0.4 3450p 0.4
++ 3480p -0.4 3550p -0.4 3580p 0.4 3650p 0.4 3680p -0.4 3850p -0.4 3880p 0.4 4050p 0.4 4080p -0.4
++ 4350p -0.4 4380p 0.4 4450p 0.4 4480p -0.4 4550p -0.4 4580p 0.4 4650p 0.4 4680p -0.4 4750p -0.4
++ 4780p 0.4 4950p 0.4 4980p -0.4 5450p -0.4 5480p 0.4 5550p 0.4 5580p -0.4 5650p -0.4 5680p 0.4
++ 6050p 0.4 6080p -0.4 6350p -0.4 6380p 0.4 6650p 0.4 6680p -0.4 6750p -0.4 6780p 0.4 6950p 0.4
++ 6980p -0.4 7050p -0.4 7080p 0.4 7250p 0.4 7280p -0.4 7450p -0.4 7480p 0.4 7550p 0.4 7580p -0.4
++ 7750p -0.4 7780p 0.4 7850p 0.4 7880p -0.4 7950p -0.4 7980p 0.4 8050p 0.4 8080p -0.4 8250p -0.4
++ 8280p 0.4 8350p 0.4 8380p -0.4 8750p -0.4 8780p 0.4 8850p 0.4 8880p -0.4 9050p -0.4 9080p 0.4
++ 9350p 0.4 9380p -0.4 9550p -0.4 9580p 0.4 9650p 0.4 9680p -0.4 9750p -0.4 9780p 0.4 9950p 0.4
++ 9980p -0.4 10050p -0.4 10080p 0.4 10150p 0.4 10180p -0.4 10450p -0.4 10480p 0.4 10550p 0.4
++ 10580p -0.4 10850p -0.4 10880p 0.4 11050p 0.4 11080p -0.4 11250p -0.4 11280p 0.4 11450p 0.4
++ 11480p -0.4 11550p -0.4 11580p 0.4 11650p 0.4 11680p -0.4 11750p -0.4 11780p 0.4 11850p 0.4
++ 11880p -0.4 11950p -0.4 11980p 0.4 12050p 0.4 12080p -0.4 12750p -0.4 12780p 0.4 13350p 0.4
++ 13380p -0.4 13450p -0.4 13480p 0.4 13950p 0.4 13980p -0.4 15050p -0.4)
+Rs_p s_p st_p 50
+Rs_n s_n st_n 50
+Ctx_p st_p 0 200f
+Ctx_n st_n 0 200f
+Cac_p st_p ch_p 1u
+Cac_n st_n ch_n 1u
+
+* ---- lossy channel stand-in (bench): 16 T sections of a 50 ohm line (12.5 ps each, 200 ps in all) with
+* series skin branch (0.3 ohm + 4 ohm || 0.212 nH) and shunt dielectric branch (0.11 pF + 45.5 ohm);
+* loss 0.4 dB at DC, 3.4 dB at 2.5 GHz, 7.0 dB at 5 GHz, 14.1 dB at 10 GHz (ABCD calculation, printed
+* below from the ac run as chan_loss_*). Not the project's channel model: a stand-in of the same loss.
+.subckt chan_sec a b
+Ra a a1 0.15
+Rsa a1 a2 2
+Lsa a1 a2 0.106n
+La a2 m 0.3125n
+Cm m 0 0.25p
+Cd m md 0.11p
+Rd md 0 45.5
+Lb m b2 0.3125n
+Rsb b2 b1 2
+Lsb b2 b1 0.106n
+Rb b1 b 0.15
+.ends chan_sec
+.subckt chan_standin a b
+X1 a n1 chan_sec
+X2 n1 n2 chan_sec
+X3 n2 n3 chan_sec
+X4 n3 n4 chan_sec
+X5 n4 n5 chan_sec
+X6 n5 n6 chan_sec
+X7 n6 n7 chan_sec
+X8 n7 n8 chan_sec
+X9 n8 n9 chan_sec
+X10 n9 n10 chan_sec
+X11 n10 n11 chan_sec
+X12 n11 n12 chan_sec
+X13 n12 n13 chan_sec
+X14 n13 n14 chan_sec
+X15 n14 n15 chan_sec
+X16 n15 b chan_sec
+.ends chan_standin
+Xch_p ch_p padp chan_standin
+Xch_n ch_n padn chan_standin
+
+* ---- DUT with its real neighbours ----
+Xterm padp padn vtt vcc 0 rx_term
+* the CTLE's supply through its own ammeter
+Vm_ctle vcc vcc_ctle 0
+Xctle padp padn outp outn vb vcc_ctle 0 ctle
+* the real next stage, with the data bus estimate on its output (8 x 12 fF sampler inputs + 80 fF wire)
+Xbuf outp outn bp bn vb vcc 0 cml_buf
+Cbus_p bp 0 176f
+Cbus_n bn 0 176f
+
+.option warn=1
+.control
+op
+let ctle_in_cm = (v(padp)+v(padn))/2
+let ctle_out_cm = (v(outp)+v(outn))/2
+let vcc_minus_out_cm = v(vcc) - ctle_out_cm
+let vce_q1 = v(outn) - v(xctle.e_p)
+let vce_q1_off_max = v(vcc) - v(xctle.e_p)
+let vce_qt1 = v(xctle.e_p) - v(xctle.et_p)
+let i_ctle_ma = i(Vm_ctle)*1e3
+print ctle_in_cm ctle_out_cm vcc_minus_out_cm i_ctle_ma vce_q1 vce_q1_off_max vce_qt1
+ac dec 50 10meg 100g
+let gd = mag((v(outp)-v(outn))/(v(padp)-v(padn)))
+let gdb = db((v(outp)-v(outn))/(v(padp)-v(padn)))
+meas ac gain_dc_db find gdb at=10meg
+meas ac gain_2g5_db find gdb at=2.5g
+meas ac gain_5g_db find gdb at=5g
+meas ac gain_10g_db find gdb at=10g
+meas ac gain_peak_db max gdb
+let peak_5g_db = gain_5g_db - gain_dc_db
+let peak_2g5_db = gain_2g5_db - gain_dc_db
+let peak_10g_db = gain_10g_db - gain_dc_db
+print peak_2g5_db peak_5g_db peak_10g_db
+meas ac gain_20g_db find gdb at=20g
+meas ac gain_40g_db find gdb at=40g
+* bandwidth: the gain stays above its DC value up to 80 GHz and more at tt, so no -3 dB point is sought
+meas ac gain_80g_db find gdb at=80g
+* loss from the far end's open-circuit voltage (halved) to the pads: tx pads, stand-in, rx pads
+let ldb = -db(2*(v(padp)-v(padn))/(v(s_p)-v(s_n)))
+meas ac link_loss_2g5_db find ldb at=2.5g
+meas ac link_loss_5g_db find ldb at=5g
+meas ac link_loss_10g_db find ldb at=10g
+* the same far end through pads, stand-in, CTLE: gain to the CTLE output
+let cdb = db(2*(v(outp)-v(outn))/(v(s_p)-v(s_n)))
+meas ac linkctle_dc_db find cdb at=10meg
+meas ac linkctle_5g_db find cdb at=5g
+* ---- transient: PRBS7 through the stand-in ----
+tran 1p 14.1n
+let vce_q1 = v(outn) - v(xctle.e_p)
+let vce_q2 = v(outp) - v(xctle.e_n)
+meas tran vce_q1_max max vce_q1 from=1n to=14n
+meas tran vce_q2_max max vce_q2 from=1n to=14n
+meas tran vce_q1_min min vce_q1 from=1n to=14n
+let vce_qt1 = v(xctle.e_p) - v(xctle.et_p)
+meas tran vce_qt1_min min vce_qt1 from=1n to=14n
+linearize v(outp) v(outn) v(bp) v(bn) v(padp) v(padn)
+let vd_pad = v(padp) - v(padn)
+let vd_ctle = v(outp) - v(outn)
+let vd_buf = v(bp) - v(bn)
+meas tran pad_vppd pp vd_pad from=3n to=14n
+meas tran ctle_vppd pp vd_ctle from=3n to=14n
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1
+* eye at the CTLE output and at cml_buf's output: for each delay dd (ps) from the far end's bit centre,
+* the worst one and the worst zero over bits 30..129 (100 bits); height = their sum, width = the delays
+* (2 ps steps) with height > 0
+let nsig = 0
+while nsig < 2
+  if nsig = 0
+    let vs = vd_ctle
+  else
+    let vs = vd_buf
+  end
+  let ebest = -10
+  let dbest = 0
+  let nopen = 0
+  let dd = 150
+  while dd < 700
+    let mn1 = 10
+    let mn0 = 10
+    let k = 30
+    while k < 130
+      let vv = vs[65 + 100*k + dd]
+      if bits[k] > 0.5
+        if vv < mn1
+          let mn1 = vv
+        end
+      else
+        if -vv < mn0
+          let mn0 = -vv
+        end
+      end
+      let k = k + 1
+    end
+    let e = mn1 + mn0
+    if e > 0
+      let nopen = nopen + 1
+    end
+    if e > ebest
+      let ebest = e
+      let dbest = dd
+    end
+    let dd = dd + 2
+  end
+  let eye_height_mv = ebest*1000
+  let eye_width_ps = nopen*2
+  let eye_delay_ps = dbest
+  if nsig = 0
+    echo ctle output:
+    let ctle_eye_height_mv = eye_height_mv
+    let ctle_eye_width_ps = eye_width_ps
+    let ctle_eye_delay_ps = eye_delay_ps
+    print ctle_eye_height_mv ctle_eye_width_ps ctle_eye_delay_ps
+  else
+    let buf_eye_height_mv = eye_height_mv
+    let buf_eye_width_ps = eye_width_ps
+    let buf_eye_delay_ps = eye_delay_ps
+    print buf_eye_height_mv buf_eye_width_ps buf_eye_delay_ps
+  end
+  let nsig = nsig + 1
+end
+.endc
+.end

@@ -1,0 +1,9 @@
+#!/usr/bin/env bash
+# Regenerates the committed PNGs of docs/plots from fresh runs (make plots). Each PNG's own generator
+# (a .gp file beside it) names the run whose data it draws.
+#   channel_loss.png  the channel's |Sdd21|, from tests/channel/channel_loss.sp
+#   lane_eye_tt.png   the eye at the data-sampler input, from the lane bench at the typical corner
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+make -s -C tests/channel plot
+bash docs/plots/lane_eye.sh
