@@ -8,12 +8,13 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 - `vcc` 2.5 V for npn13G2 current-mode logic, `vdd` 1.2 V for sg13_lv CMOS, `vss` ground.
 - `iref`: 100 uA, the one current from outside the IP, sunk into the `bias` block's `iref` pin from a source
   at vcc (the bench supplies it).
-- `vb`: the base line of the npn13G2 tail sources, about 1.0 V at tt (Vbe of the reference device plus
-  iref x Rref). A tail is an npn13G2 with its base on `vb` and an rsil or rppd emitter resistor to `vss`;
-  its current is set by the ratio of its emitter resistor to the reference's, so it holds over temperature,
-  and moves with iref only. Each block states its tails' currents at tt.
-- `vtt`: the receive termination centre tap, the common mode of the pads and of the CTLE input, about
-  vcc - 0.5 V, low impedance, made by `bias`.
+- `vb`: the base line of the npn13G2 tail sources, 0.992 V at tt (1.078 slow_cold, 0.941 slow, 1.027
+  fast): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
+  and an rppd emitter resistor to `vss` (rppd, as Rref is, so that the ratio holds over temperature; rsil
+  drifts 3100 ppm/K); at the reference density, Nx = I / 100 uA and Re = 0.200 V / I; its collector stays
+  at 0.45 V or more. The exact rule and a table are in circuits/bias.sp. Each block states its tails.
+- `vtt`: the receive termination centre tap, the common mode of the pads and of the CTLE input,
+  vcc - 0.45 V at tt (0.40 to 0.50 V below vcc over the corners), low impedance, made by `bias`.
 - Every npn13G2 keeps Vce below 1.6 V at vcc = 2.625 V (fast corner), on both sides of every pair, including
   the side that is off (its collector is at vcc).
 
