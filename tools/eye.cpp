@@ -38,4 +38,34 @@ Eye measure(const std::vector<double>& t, const std::vector<double>& v, double u
     return from_crossings(times, ui_s);
 }
 
+double clock_phase(const std::vector<double>& t, const std::vector<double>& v, double ui_s, double t_from_s,
+                   double t_to_s, double vth) {
+    if (!(ui_s > 0)) throw std::runtime_error("unit interval must be > 0");
+    const double two_pi = 2 * std::acos(-1.0);
+    double sx = 0, sy = 0;
+    std::vector<double> angle;
+    for (const wave::Crossing& c : wave::crossings(t, v, vth, t_from_s, t_to_s)) {
+        if (!c.rising) continue;
+        angle.push_back(two_pi * c.t_s / ui_s);
+        sx += std::cos(angle.back());
+        sy += std::sin(angle.back());
+    }
+    if (angle.empty()) throw std::runtime_error("no rising clock crossing in the window");
+    const double mean = std::atan2(sy, sx);
+    for (double a : angle) {
+        double d = std::remainder(a - mean, two_pi);
+        if (std::fabs(d) > two_pi / 8)
+            throw std::runtime_error("clock crossings spread over more than a quarter UI: no single phase");
+    }
+    double p = std::fmod(mean / two_pi * ui_s, ui_s);
+    return p < 0 ? p + ui_s : p;
+}
+
+double sampling_offset(double clock_phase_s, double centre_s, double ui_s) {
+    double d = std::fmod(clock_phase_s - centre_s, ui_s);
+    if (d < -ui_s / 2) d += ui_s;
+    if (d >= ui_s / 2) d -= ui_s;
+    return d;
+}
+
 }  // namespace eye

@@ -28,4 +28,15 @@ Eye measure(const std::vector<double>& t, const std::vector<double>& v, double u
 // The same from crossing times already found.
 Eye from_crossings(std::vector<double> crossing_s, double ui_s);
 
+// Phase of a sampling clock against the unit interval: the circular mean, modulo ui, of the clock's rising
+// crossings of vth in the window (a 2.5 GHz clock's rising edges every 400 ps fold to one phase of a 100 ps
+// UI). Throws on no rising crossing, or on rising crossings spread over more than a quarter UI (then no one
+// phase describes them).
+double clock_phase(const std::vector<double>& t, const std::vector<double>& v, double ui_s, double t_from_s,
+                   double t_to_s, double vth = 0.0);
+
+// Signed distance from the eye centre to the clock phase, wrapped into [-ui/2, ui/2): positive when the
+// clock samples late, after the centre.
+double sampling_offset(double clock_phase_s, double centre_s, double ui_s);
+
 }  // namespace eye

@@ -26,13 +26,14 @@ done
 
 # Run size, by count.
 ui_ps=100
-words=7                  # 250 MHz words compared, 40 data bits each
-skip_ns=14               # start-up: reset release, pipeline fill and the first loaded words
+words=5                  # 250 MHz words compared, 40 data bits each: 200 bits
+skip_ns=10               # start-up: power-up, reset release, pipeline fill and the first loaded words
 word_ns=4
 tstop_ns=$(( skip_ns + words * word_ns + 2 ))
 nbits=$(( tstop_ns * 1000 / ui_ps + 8 ))
 code=${LANE_CODE:-0}
-rst_ns=3                 # rstn low until then (div5 reset)
+tup_ns=1                 # power-up ramp of the supplies
+rst_ns=4                 # rstn low until then (div5 reset)
 
 dir=$SIGNOFF_DIR
 cd "$dir"
@@ -45,14 +46,11 @@ code_lines() {   # $1 rotator index, $2 code
   if (( k % 2 == 0 )); then a=$(( k / 2 )); b=$(( k / 2 )); w=$m
   else a=$(( ((k + 1) / 2) % 4 )); b=$(( (k - 1) / 2 )); w=$(( 8 - m )); fi
   for i in 0 1 2 3; do
-    echo "Vr${r}sa$i r${r}sa${i}_s 0 $( ((i == a)) && echo "{vdd}" || echo 0 )"
-    echo "Rr${r}sa$i r${r}sa${i}_s r${r}sa$i 1k"
-    echo "Vr${r}sb$i r${r}sb${i}_s 0 $( ((i == b)) && echo "{vdd}" || echo 0 )"
-    echo "Rr${r}sb$i r${r}sb${i}_s r${r}sb$i 1k"
+    echo "Rr${r}sa$i r${r}sa$i $( ((i == a)) && echo vdd || echo vss ) 1k"
+    echo "Rr${r}sb$i r${r}sb$i $( ((i == b)) && echo vdd || echo vss ) 1k"
   done
   for i in 0 1 2 3 4 5 6 7; do
-    echo "Vr${r}t$i r${r}t${i}_s 0 $( ((i < w)) && echo "{vdd}" || echo 0 )"
-    echo "Rr${r}t$i r${r}t${i}_s r${r}t$i 1k"
+    echo "Rr${r}t$i r${r}t$i $( ((i < w)) && echo vdd || echo vss ) 1k"
   done
 }
 
@@ -78,26 +76,28 @@ ports+=" ck250 vcc vdd vss"
   echo ".include $root/benches/models/channel.sp"
   echo ".include $root/benches/models/phases.sp"
   echo
-  echo "* supplies: ideal sources behind a package estimate (0.2 ohm, 0.1 nH is left out: no inductor in the lane)"
-  echo "Vvcc vcc_s 0 {vcc}"
+  echo "* power-up: every supply, iref and the far end's common mode ramp from 0 V over ${tup_ns} ns, so that"
+  echo "* the operating point at t = 0 is the unpowered circuit (the powered one's operating point does not"
+  echo "* converge; docs/failures/lane-operating-point.md). Supplies are ideal sources behind 0.2 ohm."
+  echo "Vvcc vcc_s 0 PWL(0 0 ${tup_ns}n {vcc})"
   echo "Rvcc vcc_s vcc 0.2"
-  echo "Vvdd vdd_s 0 {vdd}"
+  echo "Vvdd vdd_s 0 PWL(0 0 ${tup_ns}n {vdd})"
   echo "Rvdd vdd_s vdd 0.2"
-  echo "Iref vcc iref 100u"
-  echo "Vrst rstn_s 0 PWL(0 0 ${rst_ns}n 0 $(( rst_ns ))050p {vdd})"
+  echo "Iref vcc iref PWL(0 0 ${tup_ns}n 100u)"
+  echo "Vrst rstn_s 0 PWL(0 0 ${rst_ns}n 0 ${rst_ns}.05n {vdd})"
   echo "Rrst rstn_s rstn 1k"
   echo
   echo "* far end and channel"
   echo "Vdin din 0 PWL("
   sed 's/^/+ /' din.pwl
   echo "+ )"
-  echo "Xtx din txp txn 0 tx"
+  echo "Xtx din txp txn 0 tx tup=${tup_ns}n"
   echo "Xch txp txn padp padn 0 channel"
   echo
   echo "* the eight phases"
   echo "Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 phases"
   echo
-  echo "* rotator codes (static, from the bench)"
+  echo "* rotator codes: static lines tied to vdd or vss through 1 kohm, as a CMOS driver holding them"
   for r in 0 1 2 3; do code_lines "$r" "$code"; done
   echo
   echo "* the slice"
@@ -125,6 +125,9 @@ ports+=" ck250 vcc vdd vss"
   for o in psp103 psp103_nqs r3_cmc mosvar; do
     echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi"
   done
+  # KLU: about twice as fast as Sparse on the lane's matrix; its weakness with HBT operating points does
+  # not bear here, since the lane's operating point is the unpowered circuit.
+  echo "option klu"
 } > .spiceinit
 
 ngspice -b lane.sp > lane.log 2>&1 || { tail -n 40 lane.log >&2; echo "lane: ngspice failed" >&2; exit 1; }
@@ -137,12 +140,13 @@ ivcc=$(sed -n 's/^lane_ivcc_a = //p' lane.log); ivdd=$(sed -n 's/^lane_ivdd_a = 
 from=${skip_ns}e-9; to=${tstop_ns}e-9
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 "$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --from "$from" --to "$to" --prbs 7 > bitcheck.txt
-"$tools/eyewidth" lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui "${ui_ps}e-12" --from "$from" --to "$to" > eye.txt
+"$tools/eyewidth" lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui "${ui_ps}e-12" --from "$from" --to "$to" \
+  --clock "v(xslice.ck0p),v(xslice.ck0n)" > eye.txt
 for f in errors bits undecided offset words; do
   v=$(sed -n "s/^$f = //p" bitcheck.txt); [ -n "$v" ] || { echo "lane: bitcheck printed no $f" >&2; exit 1; }
   echo "$f = $v"
 done
-for f in eye_width_ui eye_centre_ps eye_crossings; do
+for f in eye_width_ui eye_centre_ps eye_crossings clock_phase_ps sampling_offset_ps; do
   v=$(sed -n "s/^$f = //p" eye.txt); [ -n "$v" ] || { echo "lane: eyewidth printed no $f" >&2; exit 1; }
   echo "$f = $v"
 done

@@ -22,9 +22,10 @@
 *   goes to its first bit). A long balanced data stream leaves each coupling capacitor charged to the
 *   common-mode difference alone; a din held at +-1 V through the operating point would charge them to
 *   the data's level too, and the pads would then carry a 0.4 V differential offset for tens of us.
-.subckt tx din padp padn vss
-.param vcm_tx=2.1
-Vcm_tx cm vss dc {vcm_tx}
+.subckt tx din padp padn vss params: vcm_tx=2.1 tup=0
+* tup > 0: the far end powers up with the receiver, its common mode ramping from 0 V over tup (the lane
+* bench starts from all supplies at 0 V, so the coupling capacitors start empty and stay near empty).
+Vcm_tx cm vss PWL(0 {tup > 0 ? 0 : vcm_tx} {max(tup, 1p)} {vcm_tx})
 Eemf_p emf_p cm din vss 0.4
 Eemf_n emf_n cm din vss -0.4
 Rsrc_p emf_p pad_p 50

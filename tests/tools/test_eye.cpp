@@ -79,8 +79,9 @@ static void write_raw(const check::TempDir& dir, const std::vector<Edge>& e) {
             n += buf;
         }
     std::string deck = "* eyewidth test: differential NRZ from PWL sources\n" + p + ")\n" + n + ")\n" +
+                       "vck ck 0 pulse(-1 1 27p 20p 20p 180p 400p)\n" +  // rising through 0 at 37 ps + k 400 ps
                        "rl dp dn 100\n.control\nset filetype=binary\ntran 1p " + fmt(data.size() * ui) +
-                       "\nwrite eye.raw v(dp) v(dn)\n.endc\n.end\n";
+                       "\nwrite eye.raw v(dp) v(dn) v(ck)\n.endc\n.end\n";
     check::ngspice(dir, "eye.sp", deck);
 }
 
@@ -151,6 +152,69 @@ int main() {
     });
     check::throws("ui 0 is refused", [&] { measure(alternate, 0.0); });
 
+    // Sampling clock phase: a 2.5 GHz square clock rising at 437 ps + k 400 ps, falling 180 ps later.
+    auto clock = [](double rise_s, double fall_after_s) {
+        Wave w;
+        for (double t = 0; t <= 8e-9; t += 0.5e-12) {
+            double p = std::fmod(t - rise_s + 400e-12 * 100, 400e-12);
+            w.t.push_back(t);
+            w.v.push_back(p < fall_after_s ? 1.0 : -1.0);
+        }
+        return w;
+    };
+    check::test("clock phase: rising at 437 ps mod 400 folds to 37 ps, falling edges ignored", [&](std::string& d) {
+        Wave w = clock(437e-12, 180e-12);
+        double p = eye::clock_phase(w.t, w.v, ui, 0, 8e-9);
+        d = fmt(p * 1e12) + " ps";
+        return check::near(p, 37e-12, 0.3e-12);
+    });
+    check::test("clock phase: a 50 ps UI folds the same clock to 37 mod 50", [&](std::string& d) {
+        Wave w = clock(437e-12, 180e-12);
+        double p = eye::clock_phase(w.t, w.v, 50e-12, 0, 8e-9);
+        d = fmt(p * 1e12) + " ps";
+        return check::near(p, 37e-12, 0.3e-12);
+    });
+    check::test("clock phase: near the wrap (rising at 99 ps and 1 ps alternately) averages to 0", [&](std::string& d) {
+        Wave w;
+        for (double t = 0; t <= 8e-9; t += 0.5e-12) {
+            double p = std::fmod(t, 800e-12);  // rises at 99 ps, falls at 300, rises at 501, falls at 700
+            w.t.push_back(t);
+            w.v.push_back((p >= 99e-12 && p < 300e-12) || (p >= 501e-12 && p < 700e-12) ? 1.0 : -1.0);
+        }
+        double p = eye::clock_phase(w.t, w.v, ui, 0, 8e-9);
+        double wrapped = p > ui / 2 ? p - ui : p;
+        d = fmt(p * 1e12) + " ps";
+        return check::near(wrapped, 0, 0.3e-12);
+    });
+    check::throws("clock phase: rising crossings half a UI apart are refused", [&] {
+        Wave w;
+        for (double t = 0; t <= 8e-9; t += 0.5e-12) {
+            double p = std::fmod(t, 800e-12);  // rises at 10 ps and at 460 ps: phases 10 and 60
+            w.t.push_back(t);
+            w.v.push_back((p >= 10e-12 && p < 300e-12) || (p >= 460e-12 && p < 700e-12) ? 1.0 : -1.0);
+        }
+        eye::clock_phase(w.t, w.v, ui, 0, 8e-9);
+    });
+    check::throws("clock phase: a flat clock is refused", [&] {
+        std::vector<double> t{0, 1e-9, 2e-9}, v{1, 1, 1};
+        eye::clock_phase(t, v, ui, 0, 2e-9);
+    });
+    check::test("sampling offset: clock 37 ps, centre 51 ps -> -14 ps (early)", [&](std::string& d) {
+        double o = eye::sampling_offset(37e-12, 51e-12, ui);
+        d = fmt(o * 1e12) + " ps";
+        return check::near(o, -14e-12, 1e-15);
+    });
+    check::test("sampling offset: clock 51 ps, centre 37 ps -> +14 ps (late)", [&](std::string& d) {
+        double o = eye::sampling_offset(51e-12, 37e-12, ui);
+        d = fmt(o * 1e12) + " ps";
+        return check::near(o, 14e-12, 1e-15);
+    });
+    check::test("sampling offset wraps: clock 95, centre 5 -> -10 ps; clock 5, centre 95 -> +10 ps", [&](std::string& d) {
+        double a = eye::sampling_offset(95e-12, 5e-12, ui), b = eye::sampling_offset(5e-12, 95e-12, ui);
+        d = fmt(a * 1e12) + " ps, " + fmt(b * 1e12) + " ps";
+        return check::near(a, -10e-12, 1e-15) && check::near(b, 10e-12, 1e-15);
+    });
+
     // The tool on an ngspice raw file of the alternating case.
     check::TempDir dir("eye");
     try {
@@ -160,6 +224,7 @@ int main() {
         return check::finish();
     }
     std::string raw = "'" + (dir / "eye.raw") + "'", window = " --ui 100e-12 --from 0 --to 12.7e-9";
+    std::vector<std::pair<std::string, std::string>> fails_later;
     check::test("eyewidth on ngspice PWL, differential", [&](std::string& d) {
         check::Run r = check::run_tool(dir, "eyewidth", raw + " dp dn" + window);
         d = "exit " + std::to_string(r.status) + ": " + check::oneline(r.out + r.err);
@@ -167,6 +232,13 @@ int main() {
                check::near(check::field(r.out, "eye_centre_ps"), 51, 1) &&
                check::field(r.out, "eye_crossings") == transitions;
     });
+    check::test("eyewidth --clock: phase 37 ps, offset -14 ps against the 51 ps centre", [&](std::string& d) {
+        check::Run r = check::run_tool(dir, "eyewidth", raw + " dp dn" + window + " --clock ck");
+        d = "exit " + std::to_string(r.status) + ": " + check::oneline(r.out + r.err);
+        return r.status == 0 && check::near(check::field(r.out, "clock_phase_ps"), 37, 0.5) &&
+               check::near(check::field(r.out, "sampling_offset_ps"), -14, 1.5);
+    });
+    fails_later.push_back({"eyewidth --clock: missing clock vector", raw + " dp dn" + window + " --clock cx"});
     for (std::string form : {" dp" + window + " --vth 2.35", " dp 0" + window + " --vth 2.35",
                              " dp --vecn 0" + window + " --vth 2.35"})
         check::test("eyewidth single-ended:" + form, [&](std::string& d) {
@@ -183,6 +255,7 @@ int main() {
         });
     };
     fails("eyewidth: missing vector", raw + " dp dx" + window, 1);
+    for (const auto& f : fails_later) fails(f.first, f.second, 1);
     fails("eyewidth: missing file", "'" + (dir / "none.raw") + "' dp dn" + window, 1);
     std::string text = check::slurp(dir / "eye.raw");
     check::spit(dir / "cut.raw", text.substr(0, text.size() - 1000));
