@@ -1,0 +1,97 @@
+* c2mos: CML (vcc domain) to 1.2 V CMOS converter; one per demux12 output (data) and one for div2's clock.
+* Topology, input to output:
+*   1. npn13G2 differential pre-amplifier: XQp/XQn (bases on inp/inn, emitter-follower level), npn13G2 tail
+*      XQt on vb with rppd emitter resistor XRe, rppd loads XRlp/XRln to node top, which hangs one rppd XRc
+*      below vcc. It re-references the signal to vcc (collector common mode about vcc - 0.75 V, independent
+*      of the Vbe that sets the input level) and raises the swing (0.3-0.6 Vppd in, ~0.75 Vppd out).
+*   2. Level shift into the 1.2 V domain: rhigh divider 1:2 from each collector to vss (XR1*, XR2*) with a
+*      cap_cmim speed-up capacitor across the upper resistor (XC1*); the lower "capacitor" is the gate of
+*      the CMOS pair. Common mode at the pair 0.8-1.0 V over the corners.
+*   3. Symmetric CMOS OTA: nmos pair XMn1/XMn2 with an rppd tail XRt, pmos diode loads XMpd1/XMpd2, pmos
+*      mirrors XMpm1/XMpm2 and an nmos mirror XMnd/XMnm; node a is pulled up by the copy of one side's
+*      current and down by the copy of the other's, so it swings close to the rails.
+*   4. Three inverters (i1, i2, out) to a rail-to-rail output; out follows inp.
+* Why this and not an emitter follower into a CMOS pair: a Vbe shift leaves the CMOS input common mode at
+*   vcc - 0.15 V - 2 Vbe, 0.68 V at tt but 0.43 V at slow_cold (2.375 V, -40 C), where neither an nmos pair
+*   nor a self-biased complementary pair at 1.14 V conducts (tried: docs/failures/cmos-c2mos-ef-bazes.md).
+*   A divider straight from the input halves a swing that is only 0.3 Vppd, and the CMOS pair then does not
+*   switch its current fully (docs/failures/cmos-c2mos-divider-swing.md). The HBT stage gives the divider a
+*   larger swing at a common mode that follows vcc only.
+* Operating point (unit deck benches/unit/c2mos.sp, schematic, ideal vb = 1.0 V; inputs held apart):
+*   tt: tail XQt ~100 uA, dividers ~40 uA a side, vcc current 0.179 mA; Vce of the off side of the pair
+*   1.25 V, on side 0.89 V (Vbc -0.09 V with 0.3 Vppd in), tail Vce 0.55 V; CMOS pair common mode 0.91 V,
+*   CMOS tail ~80 uA. slow: off-side Vce 1.09 V, on side 0.62 V (Vbc +0.11 V; 0.075 V more at 0.6 Vppd),
+*   tail Vce 0.47 V, pair common mode 0.80 V. fast (vcc 2.625 V): off-side Vce 1.35 V (< 1.6 V).
+*   slow_cold: off-side Vce 1.50 V, tail Vce 0.36 V.
+* Figures (same deck; clock instance into ~210 fF, data instance into one deser5 d pin; delays from the
+*   input's differential crossing to out at vdd/2, rising/falling, at 0.3 Vppd and (0.6 Vppd)):
+*   tt: clock 338/340 ps (335/337), duty 50.3%, 10-90% rise 95 ps, out -0.02..1.22 V; data 296/298 ps
+*       (293/295); vcc 179 uA; vdd 560 uA clock instance, 179 uA data instance (1.25 Gb/s pattern).
+*   slow: clock 444/437 ps (440/433), duty 49.1%, rise 155 ps; data 385/382 ps (382/378); vcc 185 uA;
+*       vdd 480 uA clock, 126 uA data.
+*   slow_cold (one run): clock 478/438 ps, duty 44.9% at 0.3 Vppd, 45.0% at 0.6 Vppd (the edge of
+*       45-55%); data 423/390 ps; vcc 122 uA: the ideal 1.0 V vb at -40 C leaves the HBT tail at ~55 uA.
+*       With the bias block driving vb (a scratch copy of the deck, iref 100 uA) the duty is 47.3% and
+*       vcc 150 uA, but the tail's Vce is then 0.28 V (Vbc ~+0.6 V at -40 C): near saturation.
+*   fast (one run): clock 277/287 ps, duty 51.2%; data 248/255 ps; vcc 182 uA; vdd 655/249 uA.
+* Sizes and why:
+*   XQp/XQn/XQt Nx=1: 50-100 uA is far below the 1 mA of peak fT; speed is set by the loads, not the HBT.
+*   XRe rppd w=1u l=7.515u (2.0 kohm): the bias block's tail rule at its reference density (100 uA per Nx):
+*     Re = Rref x iref / I = 0.200 V / 100 uA, so the tail is 100 uA wherever vb comes from that block.
+*   XRl rppd w=0.5u l=7.4u (4.0 kohm): 100 uA x 4 k = 0.4 V steered (minus the divider's share).
+*   XRc rppd w=1u l=6.9u (1.86 kohm): drops ~0.35 V so the off-side Vce stays below 1.6 V at vcc 2.625 V.
+*   XR1/XR2 rhigh w=0.5u l=7.3u (~22 kohm each): ratio 0.5 puts the pair's common mode at 0.8-1.0 V;
+*     22 k keeps the divider's current at ~40 uA a side.
+*   XC1 cap_cmim 2u x 2u (~6 fF): about the pair's gate capacitance, so the divider is compensated.
+*   XMn1/2 w=2u, XRt rppd w=0.5u l=6.3u (3.4 kohm): ~80 uA at tt with the pair's sources at 0.27 V.
+*   Mirrors 2u/2u pmos, 1u/1u nmos at L = 0.13u (low capacitance on node a; their
+*     short-channel copy error, tens of percent in a scratch run, is accepted).
+*   Inverters 0.6/1.4u, 2.3/4u, 8/16u (fan-out ~3.5 each): the clock instance drives the ck inputs of 16
+*     deser5 (one 0.4/0.8u inverter each, ~3 fF) and one div5 (0.6/1.2u), plus the 150 fF wire estimate:
+*     ~210 fF. The first two are skewed (stronger pull-up in i1, pull-down in i2) to speed the output's
+*     rising edge, which comes through the OTA's slower path (two mirrors): without the skew the output's
+*     duty cycle was 48.0% at tt and 46.0% at slow; with it ~50% at both (unit deck, 0.3 Vppd).
+* Loads: data instance: one deser5 d input (0.3/0.6u inverter) and its local wire; clock instance: as above.
+* Corners: the input common mode moves 1.29-1.54 V with vcc and Vbe; the pre-amplifier's output follows
+*   vcc only. The divider's ratio holds (one material). The rppd tails move the CMOS stage's current with the
+*   common mode (less at slow). With the unit deck's ideal 1.0 V vb the vcc current is 0.179 mA at tt and
+*   0.185 mA at slow (the lower Vbe at 105 C is offset by the wcs resistors) but 0.122 mA at slow_cold; the
+*   bias block's vb tracks Vbe. slow_cold is the tight corner: the input sits low (1.28 V), which squeezes
+*   the HBT tail's Vce; a later pass may lower the pair's Vbe (larger Nx) or move the tail to nmos.
+*   The clock and data instances are the same circuit: the clock's delay exceeds the data's by ~40 ps at
+*   tt (~60 ps at slow) because of its larger load.
+* Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
+.subckt c2mos inp inn out vb vcc vdd vss
+* HBT pre-amplifier
+XRc vcc top vss rppd w=1u l=6.9u b=0
+XRlp top cp vss rppd w=0.5u l=7.4u b=0
+XRln top cn vss rppd w=0.5u l=7.4u b=0
+XQp cn inp e vss npn13G2 Nx=1
+XQn cp inn e vss npn13G2 Nx=1
+XQt e vb et vss npn13G2 Nx=1
+XRe et vss vss rppd w=1u l=7.515u b=0
+* compensated divider into the 1.2 V domain (dp follows inp)
+XR1p cp dp vss rhigh w=0.5u l=7.3u b=0
+XR2p dp vss vss rhigh w=0.5u l=7.3u b=0
+XR1n cn dn vss rhigh w=0.5u l=7.3u b=0
+XR2n dn vss vss rhigh w=0.5u l=7.3u b=0
+XC1p cp dp cap_cmim w=2u l=2u
+XC1n cn dn cap_cmim w=2u l=2u
+* symmetric CMOS OTA: a follows dn (a low when inp high)
+XMn1 d1 dp st vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMn2 d2 dn st vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRt st vss vss rppd w=0.5u l=6.3u b=0
+XMpd1 d1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMpd2 d2 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMpm1 m d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMpm2 a d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMnd m m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMnm a m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* inverters to the rail-to-rail output
+XMn3 i1 a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMp3 i1 a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+XMn4 i2 i1 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=2
+XMp4 i2 i1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMn5 out i2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMp5 out i2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+.ends c2mos

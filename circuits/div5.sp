@@ -1,0 +1,85 @@
+* div5: CMOS divide-by-5 of the 1.25 GHz clock with active-low reset; ck5 (250 MHz) for 16 deser5 and ck250.
+* Topology: ck and rstn each pass one local inverter pair. Three static TG master-slave flip-flops on ck
+*   rising hold the state inverted, (ua, ub, uc) = not (a, b, c), with a <- nor(b, c), b <- a, c <- b,
+*   i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub. From reset (a, b, c) = 000 the states run
+*   000 -> 100 -> 110 -> 011 -> 001 -> 000; the unused states 010, 101 and 111 enter this cycle within two
+*   clocks, so the divider cannot lock up. ck5 = a: ua through two long-channel delay inverters and three
+*   output inverters. ck5 is high for 2 of 5 ck periods: duty cycle 40/60.
+* Reset: rstn low sets every flip-flop's output high (ua = ub = uc = 1) at once, in master and slave
+*   (master inverter nor(m, rst), slave output nand(s, rstn)), so ck5 is low during reset whatever ck does.
+*   ck5 rises on the first ck rising edge after rstn rises, and then on every 5th ck rising edge. (The unit
+*   deck releases rstn 280 ps before that edge; the release-to-edge recovery time was not characterised.)
+* Delay, ck rising to ck5 rising into 210 fF (unit deck benches/unit/div5.sp, schematic): 492 ps at tt,
+*   692 ps at slow. deser5 loads correctly when ck5 rises 200..925 ps after a ck rising edge at tt and
+*   300..1000 ps at slow (its unit deck), so the margins are 292/433 ps at tt and 392/308 ps at slow. The
+*   two delay inverters (L = 0.3u) are there for this: without them ck5 came 345 ps (tt) and 484 ps (slow)
+*   after ck, only 145 ps from the window's early end at tt.
+* Why ck rising and not ck falling: see docs/failures/cmos-div5-falling-edge.md.
+* Sizes and why: ck pin inverter 0.6/1.2u (one small gate on the shared ck net); second inverter 0.8/1.6u
+*   drives the 3 flip-flops' gates. Flip-flop gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output
+*   1/1.2u, weak feedback 0.15/0.2u. Delay inverters 0.3/0.6u at L = 0.3u. Output chain 0.6/1.2u, 2/4u,
+*   6/12u (fan-out ~3.5, then 210 fF); ck5 10-90% rise 128 ps at tt, 212 ps at slow.
+* Loads: ck5 drives the ck5 inputs of 16 deser5 (one 0.4/0.8u inverter each, ~3 fF), the 150 fF wire
+*   estimate and the slice's ck250 output (20 fF estimate): 210 fF in all.
+* Current: vdd 140 uA at tt, 131 uA at slow (the load's gates on their own supply in the deck).
+* Corners: all delays scale with the CMOS corner; the divider has no analogue bias.
+* Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
+* div5_inv: inverter
+.subckt div5_inv a y vdd vss wn=0.4u wp=0.8u l=0.13u
+XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1
+XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
+.ends div5_inv
+* div5_dffs: static TG master-slave flip-flop on cp rising (master transparent while cp low),
+*   q = d; rstn low (rst high) sets q high in both latches
+.subckt div5_dffs d q cp cpb rstn rst vdd vss
+XMt1n d cpb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt1p d cp m vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+* mb = nor(m, rst)
+XMi1pa x1 m vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMi1pb mb rst x1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMi1na mb m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMi1nb mb rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMf1n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf1p mf mb vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt2n mf cp m vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt2p mf cpb m vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt3n mb cp s vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMt3p mb cpb s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* q = nand(s, rstn)
+XMi3pa q s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi3pb q rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi3na q s x3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMi3nb x3 rstn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMf3n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf3p sf q vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt4n sf cpb s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt4p sf cp s vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+.ends div5_dffs
+* div5_nand2: two-input nand
+.subckt div5_nand2 a b y vdd vss
+XMpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMna y a x vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMnb x b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+.ends div5_nand2
+.subckt div5 ck rstn ck5 vdd vss
+* clock: one inverter pair, cp = ck (flip-flops on ck rising), cpb its complement; reset: one pair
+Xbc1 ck cpb vdd vss div5_inv wn=0.6u wp=1.2u
+Xbc2 cpb cp vdd vss div5_inv wn=0.8u wp=1.6u
+Xbr1 rstn rst vdd vss div5_inv wn=0.3u wp=0.6u
+Xbr2 rst rstl vdd vss div5_inv wn=0.6u wp=1.2u
+* state kept inverted: (ua, ub, uc) = not (a, b, c); a <- nor(b, c), b <- a, c <- b
+* i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub; reset sets ua = ub = uc = 1 (a = b = c = 0)
+Xnd ub uc nua vdd vss div5_nand2
+Xfa nua ua cp cpb rstl rst vdd vss div5_dffs
+Xfb ua ub cp cpb rstl rst vdd vss div5_dffs
+Xfc ub uc cp cpb rstl rst vdd vss div5_dffs
+* output driver: ck5 = a = not ua (high 2 of 5 ck periods)
+* delay: two long-channel inverters move ck5 towards the middle of deser5's load window
+Xdl1 ua dl1 vdd vss div5_inv wn=0.3u wp=0.6u l=0.3u
+Xdl2 dl1 dl2 vdd vss div5_inv wn=0.3u wp=0.6u l=0.3u
+Xo1 dl2 o1 vdd vss div5_inv wn=0.6u wp=1.2u
+Xo2 o1 o2 vdd vss div5_inv wn=2u wp=4u
+XMo3n ck5 o2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMo3p ck5 o2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+.ends div5
