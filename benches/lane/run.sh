@@ -31,7 +31,7 @@ skip_ns=10               # start-up: power-up, reset release, pipeline fill and 
 word_ns=4
 tstop_ns=$(( skip_ns + words * word_ns + 2 ))
 nbits=$(( tstop_ns * 1000 / ui_ps + 8 ))
-code=${LANE_CODE:-0}
+code=${LANE_CODE:-8}
 tup_ns=1                 # power-up ramp of the supplies
 rst_ns=4                 # rstn low until then (div5 reset)
 
