@@ -1,0 +1,57 @@
+# periodlock
+
+periodlock is the receive clock-and-data-recovery slice of a 10 Gb/s NRZ port for a network switch or
+retimer chip, in IHP SG13G2. Everything above 1.25 Gb/s is npn13G2 current-mode logic on a 2.5 V supply
+(`vcc`); the bias switches, the code decoders and the slow deserialiser are sg13_lv CMOS on 1.2 V (`vdd`).
+It is a quarter-rate, 2x-oversampling bang-bang CDR: eight samplers (four data, four edge) clocked by four
+phase rotators, each a pair of 4:1 phase selectors and a current-steering interpolator (64 steps over the
+400 ps period of the 2.5 GHz reference phases, 16 per UI), and a digital loop. It ports the quarter-rate CDR
+of Rodoni et al., "A 5.75 to 44 Gb/s Quarter Rate CDR With Data Rate Selection in 90 nm Bulk CMOS" (IEEE
+Journal of Solid-State Circuits, July 2009); docs/datasheet.md lists each change and why.
+
+```
+ far end ─ channel ─ rx_term ─ ctle ─ cml_buf ─┬─ sampler D0..D3 ─ demux12 ─ c2mos ─ deser5 ─┐
+ (bench)   (bench)                             └─ sampler E0..E3 ─ demux12 ─ c2mos ─ deser5 ─┤ 40 + 40 bits
+ phases ─ rotator 0..3 ─ clkbuf ─ sampler clocks;  clkbuf 0 ─ div2 ─ demux clocks            │ at 250 MHz
+ (bench)      ▲                                    div2 ─ c2mos ─ div5 ─ 250 MHz ────────────┤
+              └──────── logic: codes, selector and thermometer lines ◄───────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `signoff run`'s last line signs off: SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
+is on signoff/pending, which CI prints. Everything not met or not built yet stands in
+[signoff/pending](signoff/pending) with its reason.
+
+## Two commands
+
+On a fresh machine of the project's kind (Debian, run as root, with the tools listed below on PATH):
+
+    make setup lane     # installs the Debian packages, builds the tools, runs the whole lane at typical
+    make setup check    # installs, builds, runs the tests, then the whole sign-off run (what .ci/run does)
+
+`make unit NAME=sampler CORNER=slow` runs one block's design-time deck (benches/unit/); `make plots`
+regenerates docs/plots from fresh runs.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the corners of
+  signoff/periodlock.limits.toml (the specification's limits, a locked copy) and holds each figure to its
+  limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2: the npn13G2, sg13_lv, rsil, rppd,
+  rhigh, cap_cmim and ESD models).
+- g++ (C++17) and make for the measurers (tools/) and tests; gnuplot for the plots (`make setup` installs
+  g++, make and gnuplot-nox from Debian).
+
+## Layout of the repository
+
+| Folder | What it holds |
+|---|---|
+| circuits/ | one leaf block a file, hand-written SPICE subcircuits with their topology and sizes in the header; slice.sp is the hierarchy only |
+| benches/ | signoff's benches: channel.sp (.ac), lane/ (the whole lane, a command bench); models/ (tx, channel, phases: the outside world); unit/ (design-time block decks) |
+| tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL |
+| tests/ | tests of the measurers (tests/tools) and of the channel model (tests/channel) |
+| signoff/ | periodlock.toml (the configuration), periodlock.limits.toml (the locked limits), pending |
+| docs/ | datasheet.md, interfaces.md (levels between blocks), failures/ (design failures met, cause and fix), plots/ |
