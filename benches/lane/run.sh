@@ -27,7 +27,7 @@ done
 # Run size, by count.
 ui_ps=100
 words=5                  # 250 MHz words compared, 40 data bits each: 200 bits
-skip_ns=10               # start-up: power-up, reset release, pipeline fill and the first loaded words
+skip_ns=14               # start-up: power-up (vb settles by about 6 ns), pipeline fill and the first loaded words
 word_ns=4
 tstop_ns=$(( skip_ns + words * word_ns + 2 ))
 nbits=$(( tstop_ns * 1000 / ui_ps + 8 ))
@@ -46,11 +46,11 @@ code_lines() {   # $1 rotator index, $2 code
   if (( k % 2 == 0 )); then a=$(( k / 2 )); b=$(( k / 2 )); w=$m
   else a=$(( ((k + 1) / 2) % 4 )); b=$(( (k - 1) / 2 )); w=$(( 8 - m )); fi
   for i in 0 1 2 3; do
-    echo "Rr${r}sa$i r${r}sa$i $( ((i == a)) && echo vdd || echo vss ) 1k"
-    echo "Rr${r}sb$i r${r}sb$i $( ((i == b)) && echo vdd || echo vss ) 1k"
+    echo "Rr${r}sa$i r${r}sa$i $( ((i == a)) && echo vddl || echo vss ) 1k"
+    echo "Rr${r}sb$i r${r}sb$i $( ((i == b)) && echo vddl || echo vss ) 1k"
   done
   for i in 0 1 2 3 4 5 6 7; do
-    echo "Rr${r}t$i r${r}t$i $( ((i < w)) && echo vdd || echo vss ) 1k"
+    echo "Rr${r}t$i r${r}t$i $( ((i < w)) && echo vddl || echo vss ) 1k"
   done
 }
 
@@ -65,7 +65,7 @@ done
 ports+=" iref rstn"
 for i in $(seq 0 39); do ports+=" d$i"; done
 for i in $(seq 0 39); do ports+=" e$i"; done
-ports+=" ck250 vcc vdd vss"
+ports+=" ck250 vccl vddl vss"   # supply nodes not named vcc/vdd: see the note at the supplies
 
 {
   echo "* periodlock lane at corner ${SIGNOFF_CORNER:-?}: PRBS7 at 10 Gb/s, code $code"
@@ -79,11 +79,14 @@ ports+=" ck250 vcc vdd vss"
   echo "* power-up: every supply, iref and the far end's common mode ramp from 0 V over ${tup_ns} ns, so that"
   echo "* the operating point at t = 0 is the unpowered circuit (the powered one's operating point does not"
   echo "* converge; docs/failures/lane-operating-point.md). Supplies are ideal sources behind 0.2 ohm."
+  echo "* The supply nodes are vccl and vddl: a top-level node named like the header's .param vdd reached the"
+  echo "* slice's blocks as a separate node '{vdd}' (ngspice's parameter pass), leaving the CMOS unpowered"
+  echo "* (docs/failures/lane-vdd-node-name.md)."
   echo "Vvcc vcc_s 0 PWL(0 0 ${tup_ns}n {vcc})"
-  echo "Rvcc vcc_s vcc 0.2"
+  echo "Rvcc vcc_s vccl 0.2"
   echo "Vvdd vdd_s 0 PWL(0 0 ${tup_ns}n {vdd})"
-  echo "Rvdd vdd_s vdd 0.2"
-  echo "Iref vcc iref PWL(0 0 ${tup_ns}n 100u)"
+  echo "Rvdd vdd_s vddl 0.2"
+  echo "Iref vccl iref PWL(0 0 ${tup_ns}n 100u)"
   echo "Vrst rstn_s 0 PWL(0 0 ${rst_ns}n 0 ${rst_ns}.05n {vdd})"
   echo "Rrst rstn_s rstn 1k"
   echo
@@ -95,9 +98,9 @@ ports+=" ck250 vcc vdd vss"
   echo "Xch txp txn padp padn 0 channel"
   echo
   echo "* the eight phases"
-  echo "Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 phases"
+  echo "Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases"
   echo
-  echo "* rotator codes: static lines tied to vdd or vss through 1 kohm, as a CMOS driver holding them"
+  echo "* rotator codes: static lines tied to vddl or vss through 1 kohm, as a CMOS driver holding them"
   for r in 0 1 2 3; do code_lines "$r" "$code"; done
   echo
   echo "* the slice"
