@@ -109,6 +109,12 @@ ports+=" ck250 vccl vddl vss"   # supply nodes not named vcc/vdd: see the note a
   echo
   echo ".control"
   echo "set num_threads=1"
+  # Only the vectors that the measures read are kept: with every node kept, a run held about 5 GB, and four
+  # corners at once ran the machine out of memory (docs/failures/lane-memory.md).
+  echo -n "save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n) i(Vvcc) i(Vvdd)"
+  for i in $(seq 0 39); do echo -n " d$i"; done
+  for i in $(seq 0 39); do echo -n " e$i"; done
+  echo
   echo "tran 1p ${tstop_ns}n 0 2p"
   echo "meas tran ivcc avg i(Vvcc) from=${skip_ns}n to=${tstop_ns}n"
   echo "meas tran ivdd avg i(Vvdd) from=${skip_ns}n to=${tstop_ns}n"

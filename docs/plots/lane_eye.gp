@@ -4,7 +4,7 @@
 # data-sampler clock (rising crossings of ck0p - ck0n, modulo 100 ps).
 set terminal pngcairo size 640,400 font ",10"
 set output 'docs/plots/lane_eye_tt.png'
-set title sprintf("Data-sampler input, lane at tt (schematic): eye width %.2f UI over %d bits", width, nbits)
+set title sprintf("Data-sampler input, lane at tt (schematic, commit %s): eye %.2f UI, %d bits", commit, width, nbits)
 set xlabel "time modulo 200 ps (ps)"
 set ylabel "v(dbp) - v(dbn) (mV)"
 set xrange [0:200]

@@ -57,7 +57,19 @@ LANE_RESULTS
 
 ## Rotator code of the lane bench
 
-CODE_CHOICE
+The lane bench holds all four rotators at one code c (rotator r at c + 8 r) through its code lines, tied to
+vdd or vss through 1 kohm as a CMOS driver would hold them; the logic that finds the code is not built yet.
+Code 8 was chosen before the lane ran, from the delays of the two paths:
+- data: the far end's bit boundaries sit at k x 100 ps + 25 ps (the middle of its 50 ps ramps); the
+  channel delays its pulse peak by 1.231 ns (tests/channel) and the front end adds about 20 ps, so the data
+  crossings at the data bus fall near 55 ps modulo 100 ps and the eye centre near 5 ps;
+- clock: the phases' 100 ohm source lags about 5 ps, the rotator at code 0 36.6 ps and the clock buffer
+  12.5 ps (their unit decks at tt), so data sampler 0's clock crosses near 54 ps modulo 100 ps at code 0,
+  half a UI from the centre; 8 codes of 6.25 ps move it by 50 ps, to about 4 ps.
+The lane checks the choice at every corner: it prints the data sampler's clock phase and the eye centre it
+measures at the data bus, and their difference (sampling_offset_ps).
+
+MEASURED_OFFSET
 
 ## Channel
 
