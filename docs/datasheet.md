@@ -53,7 +53,22 @@ lane's measured total is in the next section.
 
 ## Lane at typical
 
-LANE_RESULTS
+No lane run has yet completed with every block powered (README, "Results"; signoff/pending). What the runs
+so far showed, on the schematic at tt:
+- the front end alone (rx_term, ctle, cml_buf) opens the eye at the data bus: about 270 mV a side at the
+  data-sampler input through the channel (lane runs at codes 0 and 8, before the CMOS supply was fixed;
+  the CML data path did not depend on it);
+- the eye at the data-sampler input (the data bus, v(dbp) - v(dbn)), below: 0.956 UI wide at 0 V over the
+  220 bits from 10 to 32 ns, centre at 0.3 ps modulo 100 ps, about +-270 mV; from a design-time trial of
+  the lane deck at code 8 (benches/lane/run.sh driven by hand with the tt header, run folder /tmp, the tree
+  of commit 38ef073 plus the blocks committed after it, before the two lane fixes above), measured with
+  `build/tools/eyewidth lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui 100e-12 --from 10e-9 --to 32e-9`
+  and drawn by docs/plots/lane_eye.gp with the data-sampler clock's phase left out (phase = -1000: that
+  run's clocks were dead). The next complete lane run redraws it with docs/plots/lane_eye.sh;
+- the bias line vb settles about 6 ns after power-up, which sets the bench's 14 ns start-up window;
+- with the CMOS supply fixed, the vdd domain draws 3.4 mA about 1 ns into the power-up (a short check run).
+
+![eye at the data-sampler input](plots/lane_eye_tt.png)
 
 ## Rotator code of the lane bench
 
@@ -69,7 +84,7 @@ Code 8 was chosen before the lane ran, from the delays of the two paths:
 The lane checks the choice at every corner: it prints the data sampler's clock phase and the eye centre it
 measures at the data bus, and their difference (sampling_offset_ps).
 
-MEASURED_OFFSET
+The lane's sampling_offset_ps is not recorded yet: no complete run has printed it.
 
 ## Channel
 
