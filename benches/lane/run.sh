@@ -134,8 +134,9 @@ ports+=" ck250 vccl vddl vss"   # supply nodes not named vcc/vdd: see the note a
   for o in psp103 psp103_nqs r3_cmc mosvar; do
     echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi"
   done
-  # KLU: about twice as fast as Sparse on the lane's matrix; its weakness with HBT operating points does
-  # not bear here, since the lane's operating point is the unpowered circuit.
+  # KLU for the lane's large matrix. Its weakness with HBT operating points does not bear here (the lane's
+  # operating point is the unpowered circuit); it gave the same figures as Sparse on the c2mos unit deck.
+  # Its speed against Sparse on the whole lane with every block powered has not been measured.
   echo "option klu"
 } > .spiceinit
 
