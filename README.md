@@ -21,12 +21,12 @@ Journal of Solid-State Circuits, July 2009); docs/datasheet.md lists each change
 
 | Figure | Value | From | Run |
 |---|---|---|---|
-| channel loss at 5 GHz (row channel_loss, 6.8 to 7.2 dB) | 7.00 dB, met | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt` |
+| channel loss at 5 GHz (row channel_loss, 6.8 to 7.2 dB) | 7.00 dB, met | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
 | lane errors and bits at typical (rows lane_tt_errors, lane_tt_bits) | not yet measured: see below | schematic | `signoff run signoff/periodlock.toml` |
-| rotator: monotonic codes, largest step, INL (tt) | 64 of 64, 9.5 ps, 2.8 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=rotator CORNER=tt` |
-| sampler setup plus hold, 100 mVppd (slow / slow_cold) | 13.2 / 6.6 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=sampler CORNER=slow` |
+| rotator: monotonic codes, largest step, INL (tt) | 64 of 64, 9.5 ps, 2.8 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=rotator CORNER=tt`, commit 2df797d |
+| sampler setup plus hold, 100 mVppd (slow / slow_cold) | 13.2 / 6.6 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=sampler CORNER=slow`, commit 38ef073 |
 | slice supply, sum of the blocks' unit decks (tt) | 45.1 mA from vcc, 5.1 mA from vdd: 119 mW, 11.9 pJ/bit | schematic, unit decks, not the lane | docs/datasheet.md |
-| tests of the measurers and the channel | 113 passed, 0 failed | | `make test` |
+| tests of the measurers and the channel | 113 passed, 0 failed | | `make test` in the clean-clone CI run of commit b874999 |
 
 The lane bench is built and runs every block as transistors, but no run of it has yet compared bits with
 every block powered. The first full runs found the CMOS half unpowered (a deck node named like a parameter:
