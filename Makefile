@@ -34,11 +34,13 @@ pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"
 	@cat signoff/pending
 
+# The pending list and the tests' total are printed whatever the verdict; the verdict's exit status is kept.
 check: test
 	signoff lock
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
-	@echo "== tests (from make test above)"; cat build/tests/summary.txt
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	echo "== tests (from make test above)"; cat build/tests/summary.txt; \
+	exit $$status
 
 unit:
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
