@@ -6,9 +6,10 @@
 # outputs) fed by the eight bench phases (benches/models/phases.sp) and iref. The 80 outputs are sampled at
 # 250 MHz and compared with the bits that were sent, after finding the latency (build/tools/bitcheck).
 #
-# Rotator codes: set by this bench for now (the logic finds them in a later part). LANE_CODE below was
-# chosen from a lane run at code 0 at typical: the data-sampler clock's crossing against the centre of the
-# eye measured at the data-sampler input (docs/datasheet.md, "Rotator code of the lane bench").
+# Rotator codes: set by this bench for now (the logic finds them in a later part). The code below (8) was
+# chosen from the delays of the clock path against the data's arrival at typical, before any lane run
+# with every block powered (docs/datasheet.md, "Rotator code of the lane bench"); the bench prints the
+# measured sampling_offset_ps to check it. LANE_CODE overrides it for design-time trials.
 #
 # Prints: errors, bits, undecided, eye_width_ui (at the data-sampler input, 0 V threshold, over the compared
 # window), eye_centre_ps, energy_pj_per_bit (both supplies' mean power over the compared window / 10 Gb/s),
