@@ -10,10 +10,12 @@
 *   ck5 rises on the first ck rising edge after rstn rises, and then on every 5th ck rising edge. (The unit
 *   deck releases rstn 280 ps before that edge; the release-to-edge recovery time was not characterised.)
 * Delay, ck rising to ck5 rising into 210 fF (unit deck benches/unit/div5.sp, schematic): 492 ps at tt,
-*   692 ps at slow. deser5 loads correctly when ck5 rises 200..925 ps after a ck rising edge at tt and
-*   300..1000 ps at slow (its unit deck), so the margins are 292/433 ps at tt and 392/308 ps at slow. The
-*   two delay inverters (L = 0.3u) are there for this: without them ck5 came 345 ps (tt) and 484 ps (slow)
-*   after ck, only 145 ps from the window's early end at tt.
+*   692 ps at slow (scratch runs of the same deck: 638 ps slow_cold, 358 ps fast). The 118-MOS deser5
+*   loads correctly when ck5 rises 225..950 ps after a ck rising edge at tt, 300..1000 ps at slow,
+*   350..1050 ps at slow_cold and 150..925 ps at fast (its unit deck), so the margins are 267/458 ps (tt),
+*   392/308 ps (slow), 288/412 ps (slow_cold) and 208/567 ps (fast). The two delay inverters (L = 0.3u)
+*   are there for this: without them ck5 came 345 ps (tt) and 484 ps (slow) after ck, only 120 ps from the
+*   window's early end at tt.
 * Why ck rising and not ck falling: see docs/failures/cmos-div5-falling-edge.md.
 * Sizes and why: ck pin inverter 0.6/1.2u (one small gate on the shared ck net); second inverter 0.8/1.6u
 *   drives the 3 flip-flops' gates. Flip-flop gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output

@@ -1,12 +1,16 @@
 * deser5 unit deck: 30-bit pattern at 1.25 Gb/s, 5 words on ck5, ck5 and d timing swept
 * (benches/unit/run.sh deser5 CORNER)
-* ---- stimulus: sources with 40 ps edges through 100 ohm ----
+* ---- stimulus: sources through 100 ohm; d with 40 ps edges, ck and ck5 with the edges below ----
 * d: the 30-bit pattern below, bit n valid from 1.0 ns + (n - 1/2) x 0.8 ns for one 0.8 ns bit time,
 *    i.e. centred on ck rising edge n (ck rises through vdd/2 at 1.0 ns + n x 0.8 ns).
-* ck5: 250 MHz, 40% high, rising through vdd/2 dl ps after ck rising edge 4 + 5 j (dl swept below).
+* ck: 1.25 GHz square wave, 0-100% edges trck: 195 ps at vdd < 1.19 V (slow, slow_cold), else 120 ps, i.e.
+*    the c2mos clock output's 10-90% rise (155 ps slow, 95 ps tt; fast taken as tt, slower than its own).
+* ck5: 250 MHz, 40% high, rising through vdd/2 dl ps after ck rising edge 4 + 5 j (dl swept below); 0-100%
+*    edges trc5: 265 ps at vdd < 1.19 V, else 160 ps (div5's 10-90% rise 212 ps slow, 128 ps tt).
 *    The word loaded there must be bits 5j .. 5j+4 (q0 = bit 5j, the oldest; q4 = bit 5j+4, the newest).
 * pattern (bits 0..24 are checked): 1 0 1 1 0 0 1 1 1 0 0 0 1 0 1 0 0 1 1 0 1 1 1 1 0 1 0 0 0 1
 .param dl=400 dsh=0
+.param trck={vdd < 1.19 ? 195p : 120p} trc5={vdd < 1.19 ? 265p : 160p}
 Vdd vdd 0 {vdd}
 Vd ds 0 pwl(
 + 0p {0*vdd} 600p {0*vdd} 640p {1*vdd} 1400p {1*vdd} 1440p {0*vdd} 2200p {0*vdd} 2240p {1*vdd}
@@ -20,9 +24,9 @@ Vd ds 0 pwl(
 + 20600p {0*vdd} 20640p {1*vdd} 21400p {1*vdd} 21440p {0*vdd} 22200p {0*vdd} 22240p {0*vdd}
 + 23000p {0*vdd} 23040p {0*vdd} 23800p {0*vdd} 23840p {1*vdd} td={dsh*1e-12} )
 Rd ds d 100
-Vck cks 0 pulse(0 {vdd} {1n-20p} 40p 40p 360p 800p)
+Vck cks 0 pulse(0 {vdd} {1n-trck/2} {trck} {trck} {400p-trck} 800p)
 Rck cks ck 100
-Vc5 c5s 0 pulse(0 {vdd} {1n+4*800p+dl*1e-12-20p} 40p 40p 1560p 4000p)
+Vc5 c5s 0 pulse(0 {vdd} {1n+4*800p+dl*1e-12-trc5/2} {trc5} {trc5} {1600p-trc5} 4000p)
 Rc5 c5s ck5 100
 * ---- DUT; each q loaded with 5 fF (a logic input and a short wire, estimate) ----
 X1 d ck ck5 q0 q1 q2 q3 q4 vdd 0 deser5
@@ -39,7 +43,7 @@ Cq4 q4 0 5f
 compose bits values 1 0 1 1 0 0 1 1 1 0 0 0 1 0 1 0 0 1 1 0 1 1 1 1 0 1 0 0 0 1
 let lo = 1e9
 let hi = -1e9
-foreach dl 150 175 200 225 250 275 300 350 400 850 900 925 950 975 1000 1025 1050
+foreach dl 100 125 140 150 175 200 225 250 275 300 350 400 600 800 900 925 950 975 1000 1025 1050 1100
   alterparam dl=$dl
   reset
   tran 5p 24n
@@ -93,7 +97,7 @@ alterparam dl=500
 setplot const
 let xnew = -1e9
 let xold = 1e9
-foreach dsh 200 250 300 325 350 375 400 425 450 475 500 550 600
+foreach dsh 200 225 250 275 300 325 350 375 400 425 450 500 600
   alterparam dsh=$dsh
   reset
   tran 5p 24n

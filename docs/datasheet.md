@@ -47,9 +47,9 @@ lane's measured total is in the next section.
 | div2 | 1 | 2.21 | 0 | master-slave toggle (2 x 0.3 mA), four 0.4 mA followers |
 | demux12 | 8 | 1.23 | 0 | five latches of 0.15 mA, four 0.12 mA followers |
 | c2mos | 17 | 0.18 | 0.18 (data), 0.56 (the clock instance) | npn13G2 pre-amplifier, rhigh divider into vdd, CMOS amplifier and inverters |
-| deser5 | 16 | 0 | 0.095 | static master-slave flip-flops: 5-stage shift register on ck, 5-bit load register on ck5 |
+| deser5 | 16 | 0 | 0.102 | 5-stage dynamic TG shift register on ck, 5-bit static load register on ck5 (118 MOS) |
 | div5 | 1 | 0 | 0.14 | three static flip-flops, 000-100-110-011-001, 40/60 duty |
-| sum of the unit decks | | 45.1 mA (113 mW) | 5.1 mA (6.1 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
+| sum of the unit decks | | 45.1 mA (113 mW) | 5.2 mA (6.2 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
 
 ## Lane at typical
 
