@@ -28,10 +28,17 @@ done
 # Run size, by count.
 ui_ps=100
 words=5                  # 250 MHz words compared, 40 data bits each: 200 bits
-skip_ns=14               # start-up: power-up (vb settles by about 6 ns), pipeline fill and the first loaded words
-word_ns=4
-tstop_ns=$(( skip_ns + words * word_ns + 2 ))
-nbits=$(( tstop_ns * 1000 / ui_ps + 8 ))
+# Compared: the words whose ck250 edge falls in [skip, skip + words x 4 ns]: exactly 5 edges of the 4 ns word
+# clock whatever its phase. Start-up: in the code-8 runs of commit 4b21235 (36 ns, schematic, every corner)
+# the word on the edge near 10 ns held 2 errors at tt, 1 at slow and 2 at slow_cold (bits sampled while vb
+# and the termination's tap still settled) and every later word was right; that edge fell at 9.3 (tt),
+# 10.4 (slow), 10.7 (slow_cold) and 8.7 ns (fast), so the window starts at 12 ns.
+skip_ps=12000
+word_ps=4000
+cmp_end_ps=$(( skip_ps + words * word_ps ))
+tail_ps=1500             # the last word is read 1 ns after its edge (bitcheck --delay), 0.5 ns before the end
+tstop_ps=$(( cmp_end_ps + tail_ps ))
+nbits=$(( tstop_ps / ui_ps + 8 ))
 code=${LANE_CODE:-8}
 tup_ns=1                 # power-up ramp of the supplies
 rst_ns=4                 # rstn low until then (div5 reset)
@@ -67,6 +74,10 @@ ports+=" iref rstn"
 for i in $(seq 0 39); do ports+=" d$i"; done
 for i in $(seq 0 39); do ports+=" e$i"; done
 ports+=" ck250 vccl vddl vss"   # supply nodes not named vcc/vdd: see the note at the supplies
+# the vectors the measures read: the word clock, the data bus, rotator 0's clock and the 80 outputs
+kept="ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)"
+for i in $(seq 0 39); do kept+=" d$i"; done
+for i in $(seq 0 39); do kept+=" e$i"; done
 
 {
   echo "* periodlock lane at corner ${SIGNOFF_CORNER:-?}: PRBS7 at 10 Gb/s, code $code"
@@ -112,19 +123,13 @@ ports+=" ck250 vccl vddl vss"   # supply nodes not named vcc/vdd: see the note a
   echo "set num_threads=1"
   # Only the vectors that the measures read are kept: with every node kept, a run held about 5 GB, and four
   # corners at once ran the machine out of memory (docs/failures/lane-memory.md).
-  echo -n "save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n) i(Vvcc) i(Vvdd)"
-  for i in $(seq 0 39); do echo -n " d$i"; done
-  for i in $(seq 0 39); do echo -n " e$i"; done
-  echo
-  echo "tran 1p ${tstop_ns}n 0 2p"
-  echo "meas tran ivcc avg i(Vvcc) from=${skip_ns}n to=${tstop_ns}n"
-  echo "meas tran ivdd avg i(Vvdd) from=${skip_ns}n to=${tstop_ns}n"
+  echo "save $kept i(Vvcc) i(Vvdd)"
+  echo "tran 1p ${tstop_ps}p 0 2p"
+  echo "meas tran ivcc avg i(Vvcc) from=${skip_ps}p to=${cmp_end_ps}p"
+  echo "meas tran ivdd avg i(Vvdd) from=${skip_ps}p to=${cmp_end_ps}p"
   echo "echo \"lane_ivcc_a = \$&ivcc\""
   echo "echo \"lane_ivdd_a = \$&ivdd\""
-  echo -n "write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)"
-  for i in $(seq 0 39); do echo -n " d$i"; done
-  for i in $(seq 0 39); do echo -n " e$i"; done
-  echo
+  echo "write lane.raw $kept"
   echo ".endc"
   echo ".end"
 } > lane.sp
@@ -148,7 +153,7 @@ grep -qi "error" lane.log && grep -i "error" lane.log | grep -vi "reltol\|abstol
 ivcc=$(sed -n 's/^lane_ivcc_a = //p' lane.log); ivdd=$(sed -n 's/^lane_ivdd_a = //p' lane.log)
 [ -n "$ivcc" ] && [ -n "$ivdd" ] || { echo "lane: supply-current measures missing" >&2; exit 1; }
 
-from=${skip_ns}e-9; to=${tstop_ns}e-9
+from=${skip_ps}e-12; to=${cmp_end_ps}e-12
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 "$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --from "$from" --to "$to" --prbs 7 > bitcheck.txt
 "$tools/eyewidth" lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui "${ui_ps}e-12" --from "$from" --to "$to" \
