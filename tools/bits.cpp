@@ -109,4 +109,24 @@ Compare compare(const std::vector<int>& r, const std::vector<int>& period) {
 
 Compare compare_prbs7(const std::vector<int>& r, unsigned seed) { return compare(r, prbs7(127, seed)); }
 
+EdgeCompare compare_edges(const std::vector<int>& e, const std::vector<int>& period, size_t offset) {
+    if (e.size() < 2) throw std::runtime_error(std::to_string(e.size()) + " edge bits: too few to judge (2 or more)");
+    if (period.size() < 2) throw std::runtime_error("reference sequence shorter than 2 bits");
+    EdgeCompare c;
+    const size_t n = period.size();
+    for (size_t i = 0; i < e.size(); ++i) {
+        c.undecided += e[i] < 0;
+        if (i + 1 == e.size()) break;  // no next data bit
+        int before = period[(i + offset) % n], after = period[(i + 1 + offset) % n];
+        if (before == after) {
+            ++c.bits;
+            c.errors += e[i] != before;
+        } else {
+            ++c.transitions;
+            c.late += e[i] == after;
+        }
+    }
+    return c;
+}
+
 }  // namespace bits

@@ -14,6 +14,13 @@
 // undecided bit mismatches at every L. The best L gives the error count. Neither polarity nor bit order
 // is searched, so an inverted stream or a wrong order shows as about half the bits in error (an inverted
 // m-sequence agrees with every other shift of itself on about half its bits).
+//
+// Edges (2x oversampling): edge bit i is sampled between data bits i and i+1 (half a UI after data bit i).
+// It is judged against the sent bits at the data's offset L: where ref[i + L] == ref[i + 1 + L] (no
+// transition) it must equal them, and a mismatch or an undecided bit is an error; at a transition either
+// value is right (it tells where the edge sampler sits), and it counts as late when it equals the later bit
+// ref[i + 1 + L] (the edge sampler after the crossing). The last edge bit, with no next data bit, is not
+// judged.
 #pragma once
 #include <cstddef>
 #include <cstdint>
@@ -58,5 +65,17 @@ Compare compare(const std::vector<int>& r, const std::vector<int>& period);
 
 // compare() against one period of PRBS7 from `seed`.
 Compare compare_prbs7(const std::vector<int>& r, unsigned seed = 0x7F);
+
+struct EdgeCompare {
+    size_t errors = 0;       // edge bits between two equal sent bits that differ from them (undecided included)
+    size_t bits = 0;         // edge bits judged (those between two equal sent bits)
+    size_t transitions = 0;  // edge bits at a transition of the sent bits (not judged)
+    size_t late = 0;         // of those, the ones equal to the later bit
+    size_t undecided = 0;    // undecided edge bits, judged or not
+};
+
+// Judges the edge stream e against `period` at the data's offset (see Edges above). Throws if e has fewer
+// than 2 bits.
+EdgeCompare compare_edges(const std::vector<int>& e, const std::vector<int>& period, size_t offset);
 
 }  // namespace bits

@@ -4,14 +4,18 @@
 # far-end model (benches/models/tx.sp, PRBS7 at 10 Gb/s) -> channel (benches/models/channel.sp) -> the slice
 # (circuits/slice.sp: every leaf block of the data path as transistors, from the receive pads to the CMOS 1:5
 # outputs) fed by the eight bench phases (benches/models/phases.sp) and iref. The 80 outputs are sampled at
-# 250 MHz and compared with the bits that were sent, after finding the latency (build/tools/bitcheck).
+# 250 MHz and compared with the bits that were sent, after finding the latency (build/tools/bitcheck): the
+# 40 data outputs bit by bit, and the 40 edge outputs (edge bit i sampled between data bits i and i+1)
+# wherever the two sent bits around them are equal; at a transition an edge bit may be either value.
 #
 # Rotator codes: set by this bench for now (the logic finds them in a later part). The code below (8) was
 # chosen from the delays of the clock path against the data's arrival at typical, before any lane run
 # with every block powered (docs/datasheet.md, "Rotator code of the lane bench"); the bench prints the
 # measured sampling_offset_ps to check it. LANE_CODE overrides it for design-time trials.
 #
-# Prints: errors, bits, undecided, eye_width_ui (at the data-sampler input, 0 V threshold, over the compared
+# Prints: errors and bits (data and edge outputs together; also data_errors, data_bits, edge_errors,
+# edge_bits, and edge_transitions / edge_late: how many edge bits fell at a transition and how many of those
+# took the later bit, i.e. where the edge samplers sit against the crossing), undecided, eye_width_ui (at the data-sampler input, 0 V threshold, over the compared
 # window), eye_centre_ps, energy_pj_per_bit (both supplies' mean power over the compared window / 10 Gb/s),
 # ivcc_ma, ivdd_ma. Exits non-zero when a simulation or a measurement fails.
 set -euo pipefail
@@ -30,8 +34,8 @@ ui_ps=100
 words=5                  # 250 MHz words compared, 40 data bits each: 200 bits
 # Compared: the words whose ck250 edge falls in [skip, skip + words x 4 ns]: exactly 5 edges of the 4 ns word
 # clock whatever its phase. Start-up: in the code-8 runs of commit 4b21235 (36 ns, schematic, every corner)
-# the word on the edge near 10 ns held 2 errors at tt, 1 at slow and 2 at slow_cold (bits sampled while vb
-# and the termination's tap still settled) and every later word was right; that edge fell at 9.3 (tt),
+# the word on the edge near 10 ns held 2 errors at tt, 1 at slow and 2 at slow_cold (bits sampled in the
+# first ~9 ns, while the bias settles) and every later word was right; that edge fell at 9.3 (tt),
 # 10.4 (slow), 10.7 (slow_cold) and 8.7 ns (fast), so the window starts at 12 ns.
 skip_ps=12000
 word_ps=4000
@@ -155,17 +159,23 @@ ivcc=$(sed -n 's/^lane_ivcc_a = //p' lane.log); ivdd=$(sed -n 's/^lane_ivdd_a = 
 
 from=${skip_ps}e-12; to=${cmp_end_ps}e-12
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
-"$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --from "$from" --to "$to" --prbs 7 > bitcheck.txt
+"$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --edges e0:e39 --from "$from" --to "$to" \
+  --prbs 7 > bitcheck.txt
 "$tools/eyewidth" lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui "${ui_ps}e-12" --from "$from" --to "$to" \
   --clock "v(xslice.ck0p),v(xslice.ck0n)" > eye.txt
-for f in errors bits undecided offset words; do
-  v=$(sed -n "s/^$f = //p" bitcheck.txt); [ -n "$v" ] || { echo "lane: bitcheck printed no $f" >&2; exit 1; }
-  echo "$f = $v"
-done
-for f in eye_width_ui eye_centre_ps eye_crossings clock_phase_ps sampling_offset_ps; do
-  v=$(sed -n "s/^$f = //p" eye.txt); [ -n "$v" ] || { echo "lane: eyewidth printed no $f" >&2; exit 1; }
-  echo "$f = $v"
-done
+fig() {   # $1 file, $2 figure: its value, or the bench fails
+  local v; v=$(sed -n "s/^$2 = //p" "$1"); [ -n "$v" ] || { echo "lane: $1 holds no $2" >&2; exit 1; }
+  echo "$v"
+}
+de=$(fig bitcheck.txt errors); db=$(fig bitcheck.txt bits); ee=$(fig bitcheck.txt edge_errors); eb=$(fig bitcheck.txt edge_bits)
+echo "errors = $(( de + ee ))"
+echo "bits = $(( db + eb ))"
+echo "data_errors = $de"
+echo "data_bits = $db"
+echo "edge_errors = $ee"
+echo "edge_bits = $eb"
+for f in edge_transitions edge_late edge_undecided undecided offset words; do v=$(fig bitcheck.txt $f); echo "$f = $v"; done
+for f in eye_width_ui eye_centre_ps eye_crossings clock_phase_ps sampling_offset_ps; do v=$(fig eye.txt $f); echo "$f = $v"; done
 awk -v ic="$ivcc" -v id="$ivdd" -v vc="$SIGNOFF_VCC" -v vd="$SIGNOFF_VDD" 'BEGIN{
   ic = -ic; id = -id;                       # source currents flow out of the + terminal
   p = ic * vc + id * vd;                    # W

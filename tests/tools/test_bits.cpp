@@ -169,6 +169,66 @@ int main() {
     });
     check::throws("fewer than 7 bits is refused", [] { bits::compare_prbs7({1, 0, 1}); });
 
+    // Edge bits: edge i sits between data bits i and i+1. Four whole periods of PRBS7 hold 4 x 64 transitions
+    // (an m-sequence of period 127 has 64 runs), so 4 x 127 judged places split 256 transitions / 252 not.
+    auto edges_of = [](const std::vector<int>& ref, bool late) {
+        std::vector<int> e;
+        for (size_t i = 0; i + 1 < ref.size(); ++i) e.push_back(ref[i] == ref[i + 1] ? ref[i] : late ? ref[i + 1] : ref[i]);
+        return e;
+    };
+    auto show_e = [](const bits::EdgeCompare& c) {
+        return "errors " + std::to_string(c.errors) + " of " + std::to_string(c.bits) + ", transitions " +
+               std::to_string(c.transitions) + ", late " + std::to_string(c.late) + ", undecided " + std::to_string(c.undecided);
+    };
+    const std::vector<int> p7 = bits::prbs7(127);
+    check::test("edges late at every transition: 0 errors, 252 judged, 256 transitions, 256 late", [&](std::string& d) {
+        std::vector<int> e = edges_of(prbs7_at(4 * 127 + 2, 37), true);  // 4 x 127 + 1 edges: the last is not judged
+        bits::EdgeCompare c = bits::compare_edges(e, p7, 37);
+        d = show_e(c);
+        return c.errors == 0 && c.bits == 252 && c.transitions == 256 && c.late == 256 && c.undecided == 0;
+    });
+    check::test("edges early at every transition: 0 errors, late 0", [&](std::string& d) {
+        bits::EdgeCompare c = bits::compare_edges(edges_of(prbs7_at(4 * 127 + 2, 37), false), p7, 37);
+        d = show_e(c);
+        return c.errors == 0 && c.bits == 252 && c.transitions == 256 && c.late == 0;
+    });
+    check::test("two edges flipped between equal bits: 2 errors; one at a transition: none, late 255", [&](std::string& d) {
+        std::vector<int> ref = prbs7_at(4 * 127 + 2, 37), e = edges_of(ref, true);
+        size_t flipped = 0, at_transition = 0;
+        for (size_t i = 0; i + 1 < e.size(); ++i) {
+            if (ref[i] == ref[i + 1] && flipped < 2 && (i == 10 || i > 300)) { e[i] ^= 1; ++flipped; }
+            if (ref[i] != ref[i + 1] && !at_transition && i > 100) { e[i] ^= 1; at_transition = 1; }
+        }
+        bits::EdgeCompare c = bits::compare_edges(e, p7, 37);
+        d = show_e(c) + ", flipped " + std::to_string(flipped);
+        return flipped == 2 && c.errors == 2 && c.late == 255 && c.bits == 252;
+    });
+    check::test("edges one place late (between bits i+1 and i+2): errors large", [&](std::string& d) {
+        std::vector<int> e = edges_of(prbs7_at(4 * 127 + 3, 37), true);
+        e.erase(e.begin());  // e[i] now sits between data bits i+1 and i+2
+        bits::EdgeCompare c = bits::compare_edges(e, p7, 37);
+        d = show_e(c);
+        return c.errors > 60;
+    });
+    // (Late edges are the data one bit on, so at offset 38 they would read as early edges with no error:
+    // that is why a far offset is the wrong one here.)
+    check::test("edges judged at a wrong offset (57 for 37): errors large", [&](std::string& d) {
+        bits::EdgeCompare c = bits::compare_edges(edges_of(prbs7_at(4 * 127 + 2, 37), true), p7, 57);
+        d = show_e(c);
+        return c.errors > 60;
+    });
+    check::test("undecided edge: an error between equal bits, not at a transition", [&](std::string& d) {
+        std::vector<int> ref = prbs7_at(200, 5), e = edges_of(ref, true);
+        size_t eq = 0, tr = 0;
+        while (ref[eq] != ref[eq + 1]) ++eq;
+        while (ref[tr] == ref[tr + 1]) ++tr;
+        e[eq] = e[tr] = -1;
+        bits::EdgeCompare c = bits::compare_edges(e, p7, 5);
+        d = show_e(c);
+        return c.errors == 1 && c.undecided == 2;
+    });
+    check::throws("fewer than 2 edge bits is refused", [&] { bits::compare_edges({1}, p7, 0); });
+
     check::TempDir dir("bits");
     try {
         write_raw(dir);
@@ -220,5 +280,32 @@ int main() {
     fails("bitcheck: truncated raw", "'" + (dir / "cut.raw") + "'" + common + " --bits d0:d3", 1);
     fails("bitcheck: --prbs 31 is refused", raw + common + " --bits d0:d3 --prbs 31", 2);
     fails("bitcheck: --bits missing", raw + common, 2);
+    // --edges: the data outputs again as the edge outputs, so each edge bit equals the earlier data bit.
+    const std::vector<int> sent = prbs7_at(n_words * word_bits + 1, offset0);
+    size_t transitions = 0;
+    for (size_t i = 0; i + 1 < n_words * word_bits; ++i) transitions += sent[i] != sent[i + 1];
+    check::test("bitcheck --edges d0:d3 (edges = data): 0 edge errors, late 0, judged + transitions = 159", [&](std::string& d) {
+        check::Run r = check::run_tool(dir, "bitcheck", raw + common + " --bits d0:d3 --edges d0:d3");
+        d = "exit " + std::to_string(r.status) + ": " + check::oneline(r.out + r.err) + "; transitions expected " +
+            std::to_string(transitions);
+        return r.status == 0 && check::field(r.out, "errors") == 0 && check::field(r.out, "edge_errors") == 0 &&
+               check::field(r.out, "edge_late") == 0 && check::field(r.out, "edge_transitions") == transitions &&
+               check::field(r.out, "edge_bits") == 159 - transitions;
+    });
+    check::test("bitcheck --edges d0,d1,d2x,d3: the mid-rail edge bit undecided, an error only between equal bits", [&](std::string& d) {
+        check::Run r = check::run_tool(dir, "bitcheck", raw + common + " --bits d0:d3 --edges d0,d1,d2x,d3");
+        size_t k = 5 * word_bits + 2, expect = sent[k] == sent[k + 1];
+        d = "exit " + std::to_string(r.status) + ": " + check::oneline(r.out + r.err) + "; edge errors expected " +
+            std::to_string(expect);
+        return r.status == 0 && check::field(r.out, "edge_undecided") == 1 && check::field(r.out, "edge_errors") == expect &&
+               check::field(r.out, "errors") == 0;
+    });
+    check::test("bitcheck without --edges prints no edge figure", [&](std::string& d) {
+        check::Run r = check::run_tool(dir, "bitcheck", raw + common + " --bits d0:d3");
+        d = check::oneline(r.out);
+        return r.status == 0 && !check::has_field(r.out, "edge_errors") && !check::has_field(r.out, "edge_bits");
+    });
+    fails("bitcheck: --edges with 3 outputs for 4 data outputs", raw + common + " --bits d0:d3 --edges d0:d2", 2);
+    fails("bitcheck: --edges names a missing vector", raw + common + " --bits d0:d3 --edges d1:d4", 1);
     return check::finish();
 }

@@ -22,18 +22,23 @@ Journal of Solid-State Circuits, July 2009); docs/datasheet.md lists each change
 | Figure | Value | From | Run |
 |---|---|---|---|
 | channel loss at 5 GHz (row channel_loss, 6.8 to 7.2 dB) | 7.00 dB, met | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
-| lane errors and bits at typical (rows lane_tt_errors, lane_tt_bits) | not yet measured: see below | schematic | `signoff run signoff/periodlock.toml` |
+| lane errors and bits at typical (rows lane_tt_errors, lane_tt_bits) | 0 errors in 297 bits (200 data, 97 edge), met | schematic, code 8 set by the bench | `signoff sim signoff/periodlock.toml lane --corner tt`, commit b10d027 |
+| lane errors and bits at each corner (rows lane_errors, lane_bits) | 0 errors at tt, slow, slow_cold and fast, in 297 to 299 bits each (200 data, 97 to 99 edge) | schematic, code 8 set by the bench (the rows ask for the extracted rotator and the logic's codes: signoff/pending) | `signoff sim ... lane --corner C`, commit b10d027 |
+| eye width at the data-sampler input (row eye_width, slow corners) | 0.938 UI slow, 0.949 UI slow_cold (0.956 tt, 0.946 fast) | schematic | the same runs |
+| energy per bit at typical (stretch row energy_per_bit, at most 15) | 11.73 pJ/bit (117.3 mW: 44.6 mA from vcc, 4.71 mA from vdd) | schematic, the lane's supply currents | the tt run above |
 | rotator: monotonic codes, largest step, INL (tt) | 64 of 64, 9.5 ps, 2.8 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=rotator CORNER=tt`, commit 2df797d |
 | sampler setup plus hold, 100 mVppd (slow / slow_cold) | 13.2 / 6.6 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=sampler CORNER=slow`, commit 38ef073 |
-| slice supply, sum of the blocks' unit decks (tt) | 45.1 mA from vcc, 5.1 mA from vdd: 119 mW, 11.9 pJ/bit | schematic, unit decks, not the lane | docs/datasheet.md |
-| tests of the measurers and the channel | 113 passed, 0 failed | | `make test` in the clean-clone CI run of commit b874999 |
+| slice supply, sum of the blocks' unit decks (tt) | 45.1 mA from vcc, 5.2 mA from vdd: 119 mW, 11.9 pJ/bit | schematic, unit decks, not the lane | docs/datasheet.md |
+| tests of the measurers and the channel | 125 passed, 0 failed | | `make test` |
 
-The lane bench is built and runs every block as transistors, but no run of it has yet compared bits with
-every block powered. The first full runs found the CMOS half unpowered (a deck node named like a parameter:
-docs/failures/lane-vdd-node-name.md); the first whole sign-off run after that fix had its slow corner killed
-for memory (docs/failures/lane-memory.md) and its typical corner stopped by the bench's time-out at 35.97 of
-36 ns. So the lane's error rows stand in signoff/pending, and no lane figure is claimed here. docs/results.sh
-turns the next whole run's table (build/signoff/periodlock/spec/table.md) into this section.
+The lane bench runs every block as transistors from the receive pads to the 1:5 outputs, with PRBS7 through
+the channel, and compares the five words whose word-clock edge falls between 12 and 32 ns after finding the
+latency: the 200 data bits, and the edge bits wherever the sent bits on both sides of them are equal. The
+lane's edge counts come from the same runs' raw files, measured again after the edge comparison was added.
+A corner's run takes 34 to 41 minutes on this machine, four at once (docs/datasheet.md,
+"Lane", gives every corner's figures and run time), so the whole CI run takes about as long as its slowest
+corner: over the 30 minutes that the specification aims at. docs/results.sh turns a whole sign-off run's
+table (build/signoff/periodlock/spec/table.md) into this section.
 
 Only `signoff run`'s last line signs off: SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
 is on signoff/pending, which CI prints. Everything not met or not built yet stands in
@@ -47,17 +52,19 @@ is on signoff/pending, which CI prints. Everything not met or not built yet stan
 - The lane bench sets the rotator codes itself (code 8, chosen from the clock path's delay against the
   data's arrival: docs/datasheet.md, "Rotator code of the lane bench"); the logic that finds them is not
   built yet.
-- Not built yet, each listed in signoff/pending: the logic and its flow, the link model, the lane at the
-  slow and fast corners as a met design, the drawn rotator, the rotator and sampler benches under signoff,
+- Not built yet, each listed in signoff/pending: the logic and its flow, the link model, the corner
+  margins of the lane, the drawn rotator, the rotator and sampler benches under signoff,
   the eye-width scan, the four faults, and the datasheet's later figures.
 - A lane run is a short transistor run: it proves no error rate. It compares a stated count of bits (200
-  at each corner); a rate will come from the model, as an estimate at its stated noise and jitter.
+  data bits and 97 to 99 edge bits at each corner); a rate will come from the model, as an estimate at its stated noise and jitter.
+- The lane is error-free at every corner at the bench's code 8; the corner margins are not reviewed yet
+  (no code or margin scan), so the corners stand in signoff/pending as a part not carried yet.
 
 ## Two commands
 
 On a fresh machine of the project's kind (Debian, run as root, with the tools listed below on PATH):
 
-    make setup lane     # installs the Debian packages, builds the tools, runs the whole lane at typical
+    make setup lane     # installs the Debian packages, builds the tools, runs the whole lane at typical (~35 min)
     make setup check    # installs, builds, runs the tests, then the whole sign-off run (what .ci/run does)
 
 `make unit NAME=sampler CORNER=slow` runs one block's design-time deck (benches/unit/); `make plots`

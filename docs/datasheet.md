@@ -4,9 +4,10 @@ The receive clock-and-data-recovery slice of a 10 Gb/s NRZ port in IHP SG13G2: n
 vcc = 2.5 V above 1.25 Gb/s, sg13_lv CMOS on vdd = 1.2 V below; a quarter-rate, 2x-oversampling bang-bang
 CDR with eight samplers and four phase rotators. Both supplies 5% either way, -40 to 105 C.
 
-This first cut holds the transistor lane at the typical corner. Every figure below says the run that made
-it and whether it comes from the schematic (transistors, with estimated wire loads), the model, or an
-extracted layout; no layout is drawn yet and the model is not built yet (signoff/pending).
+This first cut holds the transistor lane: met at the typical corner, and error-free at every corner at
+the bench's rotator code. Every figure below says the run that made it and whether it comes from the
+schematic (transistors, with estimated wire loads), the model, or an extracted layout; no layout is drawn
+yet and the model is not built yet (signoff/pending).
 
 ## Changes from the published CDR, and why
 
@@ -51,22 +52,45 @@ lane's measured total is in the next section.
 | div5 | 1 | 0 | 0.14 | three static flip-flops, 000-100-110-011-001, 40/60 duty |
 | sum of the unit decks | | 45.1 mA (113 mW) | 5.2 mA (6.2 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
 
-## Lane at typical
+## Lane
 
-No lane run has yet completed with every block powered (README, "Results"; signoff/pending). What the runs
-so far showed, on the schematic at tt:
-- the front end alone (rx_term, ctle, cml_buf) opens the eye at the data bus: about 270 mV a side at the
-  data-sampler input through the channel (lane runs at codes 0 and 8, before the CMOS supply was fixed;
-  the CML data path did not depend on it);
-- the eye at the data-sampler input (the data bus, v(dbp) - v(dbn)), below: 0.956 UI wide at 0 V over the
-  220 bits from 10 to 32 ns, centre at 0.3 ps modulo 100 ps, about +-270 mV; from a design-time trial of
-  the lane deck at code 8 (benches/lane/run.sh driven by hand with the tt header, run folder /tmp, the tree
-  of commit 38ef073 plus the blocks committed after it, before the two lane fixes above), measured with
-  `build/tools/eyewidth lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --ui 100e-12 --from 10e-9 --to 32e-9`
-  and drawn by docs/plots/lane_eye.gp with the data-sampler clock's phase left out (phase = -1000: that
-  run's clocks were dead). The next complete lane run redraws it with docs/plots/lane_eye.sh;
-- the bias line vb settles about 6 ns after power-up, which sets the bench's 14 ns start-up window;
-- with the CMOS supply fixed, the vdd domain draws 3.4 mA about 1 ns into the power-up (a short check run).
+The lane bench (benches/lane/run.sh, a signoff command bench) runs every leaf block as transistors from the
+receive pads to the CMOS 1:5 outputs, PRBS7 at 10 Gb/s from the far-end model through the channel, with
+the four rotators held at code 8 by the bench (next section). It powers the slice up from 0 V and reads
+the five words whose ck250 edge falls between 12 and 32 ns: the 40 data outputs are compared with PRBS7
+after finding the latency, and the 40 edge outputs (edge bit i sampled between data bits i and i+1)
+wherever the two sent bits around them are equal; at a transition an edge bit may be either value, and
+the bench counts how many took the later bit (the edge sampler after the crossing). It measures the eye at
+the data-sampler input (the data bus, v(dbp) - v(dbn), 0 V threshold) over the same window. A lane run is a
+short transistor run: its 200 data bits prove no error rate.
+
+Figures of commit b10d027 (schematic: transistors with estimated wire loads; `signoff sim
+signoff/periodlock.toml lane --corner C`, one corner a folder, four at once on this machine). The edge
+columns come from the same runs' raw files, measured again by the bench's present comparison (bitcheck
+--edges, added after those runs; the simulated deck is unchanged):
+
+| Corner | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | eye centre (ps mod 100) | sampling offset (ps) | vcc (mA) | vdd (mA) | power (mW) | energy (pJ/bit) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 297 (200 + 97) | 95 / 102 | 0.956 | 0.2 | +4.4 | 44.6 | 4.71 | 117.3 | 11.73 | 2093 |
+| slow | 0 / 298 (200 + 98) | 101 / 101 | 0.938 | 5.7 | +9.5 | 43.6 | 3.78 | 107.8 | 10.78 | 2054 |
+| slow_cold | 0 / 299 (200 + 99) | 100 / 100 | 0.949 | 0.0 | +10.9 | 44.8 | 3.68 | 110.6 | 11.06 | 2440 |
+| fast | 0 / 297 (200 + 97) | 0 / 102 | 0.946 | 96.5 | -1.3 | 46.0 | 5.81 | 128.0 | 12.80 | 2424 |
+
+The sampling offset is the data-sampler clock's phase (ck0p - ck0n rising, modulo 100 ps) less the eye
+centre: code 8 puts the data samplers within about 11 ps of the centre at every corner, where the eye is
+more than 0.93 UI wide. The edge samplers, 50 ps later, thus sit just after the crossing at tt, slow and
+slow_cold (nearly every edge bit at a transition took the later bit) and just before it at fast (none did),
+as their sampling offsets say; the loop's logic will move them onto the crossing. The supply currents are the means over the compared window (exactly five word
+periods); the lane's tt total (117 mW) is 2 mW under the sum of the unit decks above.
+
+The previous commit's design (4b21235: the 192-MOS deser5, a 36 ns run from 14 ns) gave the same result
+at each corner: 0 errors in 200 bits (tt, fast) and 240 bits (slow, slow_cold), eye 0.956 / 0.938 / 0.949 /
+0.946 UI at tt / slow / slow_cold / fast, 11.73 pJ/bit at tt; it took 2939 to about 3700 s a corner here,
+and the whole CI run of that commit on its machine ended at about the bench's 100-minute time-out
+(docs/failures/lane-ci-time-out.md). Its per-word errors set the window: the word on the ck250 edge near
+10 ns held 1 or 2 errors at tt, slow and slow_cold, every later word none. Those bits were sampled in the
+first 9 ns, while the bias still settled: a scratch power-up run of bias, rx_term, ctle and cml_buf alone
+(tt) showed vb overshooting to 1.03 V at 5 ns and back at 0.99 V by about 9 ns.
 
 ![eye at the data-sampler input](plots/lane_eye_tt.png)
 
@@ -84,7 +108,7 @@ Code 8 was chosen before the lane ran, from the delays of the two paths:
 The lane checks the choice at every corner: it prints the data sampler's clock phase and the eye centre it
 measures at the data bus, and their difference (sampling_offset_ps).
 
-The lane's sampling_offset_ps is not recorded yet: no complete run has printed it.
+The lane's measured sampling offsets (table above: -1 to +11 ps over the corners) bear the choice out.
 
 ## Channel
 
