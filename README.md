@@ -37,7 +37,9 @@ latency: the 200 data bits, and the edge bits wherever the sent bits on both sid
 lane's edge counts come from the same runs' raw files, measured again after the edge comparison was added.
 A corner's run takes 34 to 41 minutes on this machine, four at once (docs/datasheet.md,
 "Lane", gives every corner's figures and run time), so the whole CI run takes about as long as its slowest
-corner: over the 30 minutes that the specification aims at. docs/results.sh turns a whole sign-off run's
+corner: the clean-clone run of `.ci/run` (empty HOME) at commit d56c908 took 2608 s and ended SIGNOFF OPEN,
+with the lane's figures above at every corner, to the last digit. That is over the 30 minutes that the
+specification aims at. docs/results.sh turns a whole sign-off run's
 table (build/signoff/periodlock/spec/table.md) into this section.
 
 Only `signoff run`'s last line signs off: SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item

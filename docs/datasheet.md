@@ -67,7 +67,8 @@ short transistor run: its 200 data bits prove no error rate.
 Figures of commit b10d027 (schematic: transistors with estimated wire loads; `signoff sim
 signoff/periodlock.toml lane --corner C`, one corner a folder, four at once on this machine). The edge
 columns come from the same runs' raw files, measured again by the bench's present comparison (bitcheck
---edges, added after those runs; the simulated deck is unchanged):
+--edges, added after those runs; the simulated deck is unchanged). The clean-clone CI run of commit d56c908
+(`.ci/run`, the whole `signoff run`, 2608 s) gave every figure of the table again, to the last digit:
 
 | Corner | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | eye centre (ps mod 100) | sampling offset (ps) | vcc (mA) | vdd (mA) | power (mW) | energy (pJ/bit) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
