@@ -13,11 +13,12 @@
 # with every block powered (docs/datasheet.md, "Rotator code of the lane bench"); the bench prints the
 # measured sampling_offset_ps to check it. LANE_CODE overrides it for design-time trials.
 #
-# Prints: errors and bits (data and edge outputs together; also data_errors, data_bits, edge_errors,
-# edge_bits, and edge_transitions / edge_late: how many edge bits fell at a transition and how many of those
-# took the later bit, i.e. where the edge samplers sit against the crossing), undecided, eye_width_ui (at the data-sampler input, 0 V threshold, over the compared
-# window), eye_centre_ps, energy_pj_per_bit (both supplies' mean power over the compared window / 10 Gb/s),
-# ivcc_ma, ivdd_ma. Exits non-zero when a simulation or a measurement fails.
+# Prints: errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
+# edge_bits, edge_transitions / edge_late (edge bits at a transition, and those of them that took the later
+# bit: where the edge samplers sit against the crossing); undecided; eye_width_ui (at the data-sampler
+# input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
+# (both supplies' mean power over the compared window / 10 Gb/s), ivcc_ma, ivdd_ma. Exits non-zero when a
+# simulation or a measurement fails.
 set -euo pipefail
 : "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
