@@ -35,12 +35,12 @@ The lane bench runs every block as transistors from the receive pads to the 1:5 
 the channel, and compares the five words whose word-clock edge falls between 12 and 32 ns after finding the
 latency: the 200 data bits, and the edge bits wherever the sent bits on both sides of them are equal. The
 lane's edge counts come from the same runs' raw files, measured again after the edge comparison was added.
-A corner's run takes 34 to 41 minutes on this machine, four at once (docs/datasheet.md,
-"Lane", gives every corner's figures and run time), so the whole CI run takes about as long as its slowest
-corner: the clean-clone run of `.ci/run` (empty HOME) at commit d56c908 took 2608 s and ended SIGNOFF OPEN,
-with the lane's figures above at every corner, to the last digit. That is over the 30 minutes that the
-specification aims at. docs/results.sh turns a whole sign-off run's
-table (build/signoff/periodlock/spec/table.md) into this section.
+A corner's run takes 34 to 41 minutes on this machine, four at once (docs/datasheet.md, "Lane", gives every
+corner's figures and run time), so the whole CI run takes about as long as its slowest corner: the
+clean-clone run of `.ci/run` (empty HOME) at commit d56c908 took 2608 s and ended SIGNOFF OPEN, with the
+lane's figures above at every corner, to the last digit. That is over the 30 minutes that the specification
+aims at. docs/results.sh prints a whole sign-off run's own table (build/signoff/periodlock/spec/table.md)
+under the commit it ran; the rows above were written from such runs by hand.
 
 Only `signoff run`'s last line signs off: SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
 is on signoff/pending, which CI prints. Everything not met or not built yet stands in
@@ -58,7 +58,8 @@ is on signoff/pending, which CI prints. Everything not met or not built yet stan
   margins of the lane, the drawn rotator, the rotator and sampler benches under signoff,
   the eye-width scan, the four faults, and the datasheet's later figures.
 - A lane run is a short transistor run: it proves no error rate. It compares a stated count of bits (200
-  data bits and 97 to 99 edge bits at each corner); a rate will come from the model, as an estimate at its stated noise and jitter.
+  data bits and 97 to 99 edge bits at each corner); a rate will come from the model, as an estimate at
+  its stated noise and jitter.
 - The lane is error-free at every corner at the bench's code 8; the corner margins are not reviewed yet
   (no code or margin scan), so the corners stand in signoff/pending as a part not carried yet.
 

@@ -81,10 +81,11 @@ The sampling offset is the data-sampler clock's phase (ck0p - ck0n rising, modul
 centre: code 8 puts the data samplers within about 11 ps of the centre at every corner, where the eye is
 more than 0.93 UI wide. The edge samplers, 50 ps later, thus sit just after the crossing at tt, slow and
 slow_cold (nearly every edge bit at a transition took the later bit) and just before it at fast (none did),
-as their sampling offsets say; the loop's logic will move them onto the crossing. The supply currents are the means over the compared window (exactly five word
-periods); the lane's tt total (117 mW) is 2 mW under the sum of the unit decks above.
+as their sampling offsets say; the loop's logic, not built yet, is what is to bring them onto the
+crossing. The supply currents are the means over the compared window (exactly five word periods); the
+lane's tt total (117 mW) is 2 mW under the sum of the unit decks above.
 
-The previous commit's design (4b21235: the 192-MOS deser5, a 36 ns run from 14 ns) gave the same result
+The design at commit 4b21235 (the 192-MOS deser5, a 36 ns run from 14 ns) gave the same result
 at each corner: 0 errors in 200 bits (tt, fast) and 240 bits (slow, slow_cold), eye 0.956 / 0.938 / 0.949 /
 0.946 UI at tt / slow / slow_cold / fast, 11.73 pJ/bit at tt; it took 2939 to about 3700 s a corner here,
 and the whole CI run of that commit on its machine ended at about the bench's 100-minute time-out
