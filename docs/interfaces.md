@@ -48,3 +48,29 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   the selectors hold phases k and k+1 (in 45 deg steps); with m = c mod 8, B's weight is m/8 in an even
   octant and (8 - m)/8 in an odd one.
 - A sampler is a positive-edge master-slave flip-flop: its output moves just after its clock's rising edge.
+
+## Logic (rtl/, top module `periodlock_logic`)
+The digital loop on the slice's word clock. Port list (the link model, model/, and the logic's benches are
+written to it; the logic's own files give the detail):
+
+| Port | Dir | Width | What |
+|---|---|---|---|
+| `clk_i` | in | 1 | ck250 from the slice's div5, 250 MHz; everything in the logic runs on it (125 MHz by an enable) |
+| `rst_ni` | in | 1 | the port's reset, active low, asserted asynchronously, released through a two-flop synchroniser on `clk_i` |
+| `data_i` | in | 40 | the slice's `d0..d39` (bit 0 first in time), registered on `clk_i` |
+| `edge_i` | in | 40 | the slice's `e0..e39` (edge bit i lies between data bits i and i+1; bit 39 between data bit 39 and the next word's bit 0) |
+| `reg_we_i`, `reg_addr_i[4:0]`, `reg_wdata_i[15:0]` | in | | register writes, synchronous on `clk_i` |
+| `reg_rdata_o[15:0]` | out | 16 | register read data of `reg_addr_i`, combinational from registers |
+| `rot_o` | out | 64 | the rotator lines, registered: rotator r at `rot_o[16r +: 16]` = {t7..t0, sb3..sb0, sa3..sa0} |
+| `code_o` | out | 6 | rotator 0's code c (rotator r stands at c + 8 r mod 64) |
+| `lock_state_o` | out | 2 | 0 searching, 1 integrator settled, 2 phase locked |
+| `locked_o` | out | 1 | lock_state_o == 2 |
+| `timeout_o` | out | 1 | sticky time-out flag of the bring-up sequencer |
+| `integ_o` | out | 16 | the loop's integrator (signed; its scale is given in the loop's header) |
+| `prbs_err_o` | out | 16 | the PRBS checker's error counter (saturating) |
+| `prbs_o` | out | 80 | the PRBS generator's word, at the 125 MHz enable (bit 0 first in time) |
+| `word_en_o` | out | 1 | the 125 MHz enable: high in the `clk_i` cycle in which an 80-bit word is complete |
+
+Conventions: a higher code moves every sampling clock later (6.25 ps a code). Alexander on data bits a
+(earlier), b (later) and the edge bit t between them: a != b and t == a means the edge sample came before the
+transition, the clocks are early, and the loop raises the code; a != b and t == b, late, lowers it.
