@@ -1,7 +1,61 @@
-// periodlock_logic: the receive CDR's digital loop (top). First cut: the full port list, with the loop's
-// outputs held at their reset values; the blocks follow in their own files.
-// Clock: clk_i = ck250 (250 MHz) from the slice's div5. Reset: rst_ni, asserted asynchronously, released
-// through a two-flop synchroniser on clk_i.
+// periodlock_logic: the receive CDR's digital loop (top). It takes the slice's 40 data and 40 edge bits a
+// ck250 cycle, builds 80-bit words at 125 MHz, decides early or late on every data/edge pair (Alexander),
+// votes once a word, filters the votes in a second-order loop and drives the four rotators' 64 control lines;
+// beside the loop it judges lock, brings the loop up from reset, and generates and checks PRBS7/PRBS31.
+//
+// Clock: clk_i = ck250 (250 MHz) from the slice's div5; every flop runs on it. The 125 MHz word rate is an
+//   enable (word_en_o, high every second clk_i cycle), not a clock.
+// Reset: rst_ni is the port's reset (active low). It asserts every flop asynchronously and is released
+//   synchronously through a two-flop synchroniser (pl_reset_sync) on clk_i. The same port reset drives the
+//   slice's rstn: div5 makes no ck250 while rstn is low, so the logic cannot release the slice; once rstn rises
+//   ck250 starts, and the logic leaves reset on its second ck250 edge. Every flop has a reset.
+//
+// Blocks (one module a file): pl_word_builder -> pl_phase_detector -> pl_loop_filter -> four
+//   pl_rotator_decoder; pl_lock_detector and pl_sequencer around the loop; pl_prbs_gen, pl_prbs_check;
+//   pl_regs (the register map is in its header and in docs/interfaces.md).
+//
+// Rotator codes: the loop's code c is the edge rotators' base: rotator 1 stands at c + 8, rotator 3 at
+//   c + 24; the data rotators 0 and 2 at c + o and c + o + 16, o = CODE_OFFSET (0 after reset). Each decoder
+//   walks to its target one code a word (two clk_i cycles across an octant boundary). code_o is rotator 0's
+//   code; rot_o[16 r +: 16] = {t7..t0, sb3..sb0, sa3..sa0} of rotator r.
+//
+// Latency, word to code: let clk_i edge n register the later 40 bits of a word (data_i, edge_i into the
+//   word builder's input registers). Edge n + 1: the 80-bit word and word_en_o; n + 2: the phase detector's
+//   group counts; n + 3: the vote; n + 4: the loop's code and integrator; n + 5: rot_o (the second half of a
+//   boundary step at n + 6). So rot_o answers a word 4 clk_i cycles (16 ns, 2 words) after word_en_o rises
+//   and 5 edges (20 ns) after its last bits are registered; the slice adds its own sampler-to-deserialiser
+//   delay.
+//
+// The loop's equations (pl_loop_filter): each word, with the vote v in {-1, 0, +1},
+//     I <- sat(I + Ki v),   phase accumulator c + P/4096 <- c + P/4096 + (I + Kp v)/4096,
+//   the code moving by at most one code a word. Units: a code is 6.25 ps = 1/16 UI; I in 2^-12 code a word,
+//   1 LSB = 781.25 ppm / 4096 = 0.1907 ppm (one code a word, 6.25 ps in 8 ns, is 781.25 ppm).
+//
+// Default gains and why (GAIN reset: kp_shift 10, ki_shift 2):
+//   - Drift to hold: at +-300 ppm the data move 80 UI x 300e-6 = 0.024 UI = 0.384 code a word, so the
+//     integrator must reach 0.384 x 4096 = 1573 LSB; it saturates at 4095 (just under one code a word).
+//   - Kp = 2^10 = 0.25 code a vote. With the integrator holding the drift, the proportional path alone can
+//     move the phase 0.25 code a word against sinusoidal jitter: a bang-bang path with slew s follows
+//     A_pp = s (1/16 UI) f_upd / (pi f_j); at 400 kHz, f_upd = 125 MHz: 0.25 x 6.22 = 1.55 UIpp before the
+//     eye's own margin is counted, against the 1.0 UIpp asked (the rotator's bound, s = 1: 6.22 UIpp).
+//     Kp also sets the dither: with a loop delay of about 4 to 6 words (this logic's 2 words plus the
+//     slice's) the code swings about Kp x delay = 1 to 1.5 codes each way (6 to 9 ps). And I + Kp must stay
+//     below one code a word for the loop to stay off the slew limit: 0.384 + 0.25 = 0.634 at 300 ppm;
+//     the loop tracks up to 781 x (1 - 0.25) = 586 ppm without touching the limit (LOCK_ILIM 3072).
+//   - Ki = 2^2 = 4 LSB a vote: the integrator's time constant is Kp / Ki = 256 words (2.05 us): while the
+//     phase is tracked, the net vote fraction is (drift - I) / Kp, so I approaches the drift as
+//     exp(-n Ki / Kp). From reset at 300 ppm: the votes are all one way until I > (0.384 - 0.25) x 4096 =
+//     549 LSB, 549 / 4 = 137 words; then I closes the remaining 1024 LSB to within 100 LSB in
+//     256 ln(10.2) = 595 words; the lock detector then needs its windows (2 x 128 words to settle, 2 x 128
+//     to lock, on 128-word boundaries): about 1,000 to 1,250 words, 8 to 10 us, against the 20 us
+//     (2,500 words) asked. The time-out (TIMEOUT reset 10 x 256 = 2,560 words, 20.48 us) sits just beyond.
+//     Stability: over a dither half-cycle of D = 5 words the integral path adds Ki D^2 / 2 = 50 LSB of phase
+//     against Kp D = 5120 from the proportional path, a ratio of about 100: the loop behaves as a first-order
+//     bang-bang loop inside the dither, as a second-order loop must.
+//   - At 1,000 ppm the data move 1.28 codes a word, beyond the one code a word the loop may move: the phase
+//     slips, the votes are up more often than down (the phase error moves more slowly while the loop runs
+//     with it), the integrator runs to its 4095 limit, beyond LOCK_ILIM, and the loop hits the slew limit:
+//     the lock detector never reaches phase lock and the sequencer times out and raises its flag.
 `default_nettype none
 
 module periodlock_logic (
@@ -24,36 +78,131 @@ module periodlock_logic (
   output logic             word_en_o
 );
 
-  // reset synchroniser: asynchronous assert, release after two clk_i edges
-  logic [1:0] rst_sync_q;
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) rst_sync_q <= 2'b00;
-    else         rst_sync_q <= {rst_sync_q[0], 1'b1};
-  end
   logic rst_n;
-  assign rst_n = rst_sync_q[1];
+  pl_reset_sync u_reset (.clk_i, .rst_ni, .rst_no(rst_n));
 
-  logic phase_q;
-  always_ff @(posedge clk_i or negedge rst_n) begin
-    if (!rst_n) phase_q <= 1'b0;
-    else        phase_q <= ~phase_q;
-  end
+  // registers
+  logic        enable, freeze, force_code, prbs31, prbs_inv, err_clr, restart, ki_en;
+  logic [3:0]  kp_shift, ki_shift, win_shift, n_enter, n_exit;
+  logic [15:0] ithr, ilim;
+  logic [7:0]  vthr, amin, timeout_words, wait_words;
+  logic [5:0]  force_value, code_offset;
+  logic        timeout_clr, lost_clr;
 
-  // placeholder: unused inputs gathered so that lint stays clean until the blocks land
+  // word builder and phase detector
+  logic [79:0] data_word, edge_word;
+  logic        word_en;
+  logic        vote_valid, vote_up, vote_down;
+  logic [6:0]  early_cnt, late_cnt;
+
+  pl_word_builder u_words (
+    .clk_i, .rst_ni(rst_n), .data_i, .edge_i,
+    .data_word_o(data_word), .edge_word_o(edge_word), .word_en_o(word_en)
+  );
+
+  pl_phase_detector u_pd (
+    .clk_i, .rst_ni(rst_n), .word_en_i(word_en), .data_word_i(data_word), .edge_word_i(edge_word),
+    .vote_valid_o(vote_valid), .up_o(vote_up), .down_o(vote_down),
+    .early_cnt_o(early_cnt), .late_cnt_o(late_cnt)
+  );
+
+  // loop
+  logic        loop_run, loop_clear, seq_hold, lock_clear;
+  logic [5:0]  loop_code;
+  logic signed [15:0] integ;
+  logic [12:0] phase;
+  logic        upd, upd_up, upd_down, slew;
+
+  assign seq_hold = freeze | force_code;
+
+  pl_loop_filter u_loop (
+    .clk_i, .rst_ni(rst_n), .vote_valid_i(vote_valid), .up_i(vote_up), .down_i(vote_down),
+    .kp_shift_i(kp_shift), .ki_shift_i(ki_shift), .ki_en_i(ki_en),
+    .run_i(loop_run & ~freeze), .clear_i(loop_clear), .force_i(force_code), .force_code_i(force_value),
+    .code_o(loop_code), .integ_o(integ), .phase_o(phase), .upd_o(upd), .up_o(upd_up), .down_o(upd_down),
+    .slew_o(slew)
+  );
+
+  // decoders: data rotators 0 and 2 at c + offset (+16), edge rotators 1 and 3 at c + 8 and c + 24
+  logic [5:0] data_code, rot_code [4];
+  assign data_code = loop_code + code_offset;
+
+  pl_rotator_decoder #(.Reset(6'd0)) u_rot0 (
+    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(data_code), .lines_o(rot_o[15:0]), .code_o(rot_code[0])
+  );
+  pl_rotator_decoder #(.Reset(6'd8)) u_rot1 (
+    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(loop_code + 6'd8), .lines_o(rot_o[31:16]),
+    .code_o(rot_code[1])
+  );
+  pl_rotator_decoder #(.Reset(6'd16)) u_rot2 (
+    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(data_code + 6'd16), .lines_o(rot_o[47:32]),
+    .code_o(rot_code[2])
+  );
+  pl_rotator_decoder #(.Reset(6'd24)) u_rot3 (
+    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(loop_code + 6'd24), .lines_o(rot_o[63:48]),
+    .code_o(rot_code[3])
+  );
+
+  // lock detector and sequencer
+  logic [1:0]  lock_state, seq_state;
+  logic [15:0] lock_di, lock_net;
+  logic        timeout_flag, lost_flag;
+  logic [3:0]  retries;
+
+  pl_lock_detector u_lock (
+    .clk_i, .rst_ni(rst_n), .clear_i(lock_clear), .upd_i(upd), .up_i(upd_up), .down_i(upd_down),
+    .slew_i(slew), .integ_i(integ), .win_shift_i(win_shift), .enter_i(n_enter), .exit_i(n_exit),
+    .ithr_i(ithr), .vthr_i(vthr), .amin_i(amin), .ilim_i(ilim),
+    .state_o(lock_state), .last_di_o(lock_di), .last_net_o(lock_net)
+  );
+
+  pl_sequencer u_seq (
+    .clk_i, .rst_ni(rst_n), .word_i(upd), .enable_i(enable), .restart_i(restart), .hold_i(seq_hold),
+    .lock_state_i(lock_state), .timeout_i(timeout_words), .wait_words_i(wait_words),
+    .flag_clr_i(timeout_clr), .lost_clr_i(lost_clr),
+    .run_o(loop_run), .clear_o(loop_clear), .lock_clear_o(lock_clear), .timeout_o(timeout_flag),
+    .lost_o(lost_flag), .retries_o(retries), .state_o(seq_state)
+  );
+
+  // PRBS
+  logic [15:0] prbs_err;
+
+  pl_prbs_gen u_gen (
+    .clk_i, .rst_ni(rst_n), .word_en_i(word_en), .sel31_i(prbs31), .prbs_o
+  );
+
+  pl_prbs_check u_chk (
+    .clk_i, .rst_ni(rst_n), .word_en_i(word_en), .data_word_i(data_word), .sel31_i(prbs31),
+    .invert_i(prbs_inv), .clear_i(err_clr), .err_o(prbs_err)
+  );
+
+  // registers
+  pl_regs u_regs (
+    .clk_i, .rst_ni(rst_n), .we_i(reg_we_i), .addr_i(reg_addr_i), .wdata_i(reg_wdata_i),
+    .rdata_o(reg_rdata_o),
+    .enable_o(enable), .freeze_o(freeze), .force_o(force_code), .prbs31_o(prbs31), .prbs_inv_o(prbs_inv),
+    .err_clr_o(err_clr), .restart_o(restart), .kp_shift_o(kp_shift), .ki_shift_o(ki_shift),
+    .ki_en_o(ki_en), .win_shift_o(win_shift), .n_enter_o(n_enter), .n_exit_o(n_exit), .ithr_o(ithr),
+    .vthr_o(vthr), .amin_o(amin), .ilim_o(ilim), .timeout_o(timeout_words), .wait_words_o(wait_words),
+    .force_code_o(force_value), .code_offset_o(code_offset), .timeout_clr_o(timeout_clr),
+    .lost_clr_o(lost_clr),
+    .lock_state_i(lock_state), .timeout_flag_i(timeout_flag), .lost_flag_i(lost_flag),
+    .seq_state_i(seq_state), .retries_i(retries), .code_i(rot_code[0]), .loop_code_i(loop_code),
+    .integ_i(integ), .prbs_err_i(prbs_err), .lock_di_i(lock_di), .lock_net_i(lock_net),
+    .phase_i(phase[11:0]), .early_i(early_cnt), .late_i(late_cnt)
+  );
+
+  assign code_o       = rot_code[0];
+  assign lock_state_o = lock_state;
+  assign locked_o     = lock_state == 2'd2;
+  assign timeout_o    = timeout_flag;
+  assign integ_o      = integ;
+  assign prbs_err_o   = prbs_err;
+  assign word_en_o    = word_en;
+
+  // rot_code[1..3] are the edge and second data rotators' codes, kept for debug and simulation
   logic unused;
-  assign unused = ^{data_i, edge_i, reg_we_i, reg_addr_i, reg_wdata_i};
-
-  assign word_en_o    = phase_q;
-  assign reg_rdata_o  = 16'h0000;
-  // code 0: rotator r stands at code 8 r = octant r, m = 0 (code_lines() of the lane's bench)
-  assign rot_o        = {16'hff24, 16'h0022, 16'hff12, 16'h0011};
-  assign code_o       = 6'd0;
-  assign lock_state_o = 2'd0;
-  assign locked_o     = 1'b0;
-  assign timeout_o    = 1'b0;
-  assign integ_o      = 16'h0000;
-  assign prbs_err_o   = 16'h0000;
-  assign prbs_o       = 80'h0;
+  assign unused = ^{rot_code[1], rot_code[2], rot_code[3], phase[12]};
 
 endmodule
 

@@ -1,0 +1,175 @@
+// pl_lock_detector: the loop's lock state, judged over windows of 2^win_shift_i words, with hysteresis in
+// both the thresholds and the counts.
+//   Clock: clk_i (250 MHz); one word is counted in each cycle with upd_i high (the loop's update strobe).
+//   Over a window of W = 2^win_shift_i words (win_shift_i limited to 4..12: 16 to 4096 words) it sums
+//     N = sum v            the net vote (up +1, down -1)
+//     A = sum |v|          the words that voted at all (words with transitions and no tie)
+//     X = count slew_i     the words in which the loop wanted more than one code
+//     D = I(end) - I(start) the integrator's change over the window
+//   and judges at the window's end (T = the threshold registers; "hold" thresholds are twice "enter"):
+//     settled(enter) = |D| <= ithr  and |I| <= ilim       settled(hold) = |D| <= 2 ithr and |I| <= ilim
+//     phase(enter)   = |N| <= vthr and A >= amin and X = 0
+//     phase(hold)    = |N| <= 2 vthr and A >= amin / 2 and X = 0
+//   State (lock_state_o): 0 searching, 1 integrator settled, 2 phase locked. Counts n_enter (enter_i) and
+//   n_exit (exit_i), each taken as at least 1:
+//     0 -> 1 after n_enter windows in a row with settled(enter);
+//     1 -> 2 after n_enter windows in a row with settled(enter) and phase(enter);
+//     1 -> 0 after n_exit windows in a row without settled(hold);
+//     2 -> 1 (or 0 when not settled(hold)) after n_exit windows in a row without settled(hold) and phase(hold).
+//   Why these measures: in lock the bang-bang loop dithers about the data's edge, so the net vote over a window
+//   is bounded (the phase moves by at most a few codes) while the integrator holds the frequency offset; beyond
+//   the rotator's slew (781 ppm) the loop cannot follow, the integrator runs to its limit and the phase
+//   accumulator is cut (X > 0), so such a loop never reaches state 2.
+//   clear_i (held) restarts the window and returns to state 0.
+//   Latency: the state moves on the clk_i edge that ends the window's last upd_i cycle.
+`default_nettype none
+
+module pl_lock_detector (
+  input  wire logic        clk_i,
+  input  wire logic        rst_ni,
+  input  wire logic        clear_i,
+  input  wire logic        upd_i,
+  input  wire logic        up_i,
+  input  wire logic        down_i,
+  input  wire logic        slew_i,
+  input  wire logic signed [15:0] integ_i,
+  input  wire logic [3:0]  win_shift_i,
+  input  wire logic [3:0]  enter_i,
+  input  wire logic [3:0]  exit_i,
+  input  wire logic [15:0] ithr_i,
+  input  wire logic [7:0]  vthr_i,
+  input  wire logic [7:0]  amin_i,
+  input  wire logic [15:0] ilim_i,
+  output logic      [1:0]  state_o,
+  output logic      [15:0] last_di_o,    // |D| of the last window (saturated to 16 bits)
+  output logic      [15:0] last_net_o    // N of the last window (signed)
+);
+
+  localparam logic [1:0] Search = 2'd0, Settled = 2'd1, Locked = 2'd2;
+
+  logic [1:0]          state_q;
+  logic [11:0]         win_cnt_q;
+  logic signed [13:0]  net_q;
+  logic [12:0]         act_q;
+  logic                slew_seen_q;
+  logic signed [15:0]  i_start_q;
+  logic [3:0]          good_q, bad_q;
+  logic [15:0]         last_di_q, last_net_q;
+
+  logic [3:0]          wshift;
+  logic [11:0]         win_last;
+  logic signed [13:0]  net_d;
+  logic [12:0]         act_d;
+  logic                slew_d;
+  logic signed [16:0]  di;
+  logic [16:0]         di_abs;
+  logic [13:0]         net_abs;
+  logic [15:0]         i_abs;
+  logic                settle_in, settle_hold, phase_in, phase_hold;
+  logic [3:0]          n_enter, n_exit, good_inc, bad_inc;
+  logic                end_of_window;
+
+  always_comb begin
+    wshift   = (win_shift_i < 4'd4) ? 4'd4 : ((win_shift_i > 4'd12) ? 4'd12 : win_shift_i);
+    win_last = 12'((13'd1 << wshift) - 13'd1);
+    end_of_window = upd_i && (win_cnt_q == win_last);
+
+    net_d  = net_q + (up_i ? 14'sd1 : (down_i ? -14'sd1 : 14'sd0));
+    act_d  = act_q + {12'd0, up_i | down_i};
+    slew_d = slew_seen_q | slew_i;
+
+    di      = 17'(integ_i) - 17'(i_start_q);
+    di_abs  = di[16] ? 17'(-di) : 17'(di);
+    net_abs = net_d[13] ? 14'(-net_d) : 14'(net_d);
+    i_abs   = integ_i[15] ? 16'(-integ_i) : 16'(integ_i);
+
+    settle_in   = (di_abs <= {1'b0, ithr_i})        && (i_abs <= ilim_i);
+    settle_hold = (di_abs <= {ithr_i, 1'b0})        && (i_abs <= ilim_i);
+    phase_in    = (net_abs <= {6'd0, vthr_i})       && (act_d >= {5'd0, amin_i})        && !slew_d;
+    phase_hold  = (net_abs <= {5'd0, vthr_i, 1'b0}) && (act_d >= {6'd0, amin_i[7:1]}) && !slew_d;
+
+    n_enter  = (enter_i == 4'd0) ? 4'd1 : enter_i;
+    n_exit   = (exit_i == 4'd0) ? 4'd1 : exit_i;
+    good_inc = (good_q == 4'hf) ? good_q : good_q + 4'd1;
+    bad_inc  = (bad_q == 4'hf) ? bad_q : bad_q + 4'd1;
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= Search;
+      win_cnt_q   <= '0;
+      net_q       <= '0;
+      act_q       <= '0;
+      slew_seen_q <= 1'b0;
+      i_start_q   <= '0;
+      good_q      <= '0;
+      bad_q       <= '0;
+      last_di_q   <= '0;
+      last_net_q  <= '0;
+    end else if (clear_i) begin
+      state_q     <= Search;
+      win_cnt_q   <= '0;
+      net_q       <= '0;
+      act_q       <= '0;
+      slew_seen_q <= 1'b0;
+      i_start_q   <= integ_i;
+      good_q      <= '0;
+      bad_q       <= '0;
+    end else if (upd_i) begin
+      if (!end_of_window) begin
+        win_cnt_q   <= win_cnt_q + 12'd1;
+        net_q       <= net_d;
+        act_q       <= act_d;
+        slew_seen_q <= slew_d;
+      end else begin
+        win_cnt_q   <= '0;
+        net_q       <= '0;
+        act_q       <= '0;
+        slew_seen_q <= 1'b0;
+        i_start_q   <= integ_i;
+        last_di_q   <= di_abs[16] ? 16'hffff : di_abs[15:0];
+        last_net_q  <= 16'(net_d);
+        unique case (state_q)
+          Search: begin
+            bad_q <= '0;
+            if (!settle_in) good_q <= '0;
+            else if (good_inc >= n_enter) begin good_q <= '0; state_q <= Settled; end
+            else good_q <= good_inc;
+          end
+          Settled: begin
+            if (!settle_hold) begin
+              good_q <= '0;
+              if (bad_inc >= n_exit) begin bad_q <= '0; state_q <= Search; end
+              else bad_q <= bad_inc;
+            end else begin
+              bad_q <= '0;
+              if (!(settle_in && phase_in)) good_q <= '0;
+              else if (good_inc >= n_enter) begin good_q <= '0; state_q <= Locked; end
+              else good_q <= good_inc;
+            end
+          end
+          Locked: begin
+            good_q <= '0;
+            if (settle_hold && phase_hold) bad_q <= '0;
+            else if (bad_inc >= n_exit) begin
+              bad_q   <= '0;
+              state_q <= settle_hold ? Settled : Search;
+            end else bad_q <= bad_inc;
+          end
+          default: begin
+            state_q <= Search;
+            good_q  <= '0;
+            bad_q   <= '0;
+          end
+        endcase
+      end
+    end
+  end
+
+  assign state_o    = state_q;
+  assign last_di_o  = last_di_q;
+  assign last_net_o = last_net_q;
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,118 @@
+// pl_phase_detector: Alexander early/late decisions on the 80 data/edge pairs of a word and their majority
+// vote (bang-bang phase detector).
+//   Clock: clk_i (250 MHz); a word is taken in the cycle in which word_en_i is high.
+//   Pairs: pair i (i = 0..79) has the earlier data bit a, the later data bit b and the edge bit t between them:
+//     i = 0:      a = previous word's data bit 79, t = previous word's edge bit 79, b = data bit 0
+//     i = 1..79:  a = data bit i - 1,               t = edge bit i - 1,              b = data bit i
+//   so every edge bit is used once, the first pair spanning the word boundary (after reset the previous
+//   word's bits are 0: one pair of the first word may decide wrongly).
+//   Alexander (the conventions of docs/interfaces.md, "Logic"):
+//     early_i = (a != b) & (t == a)   the edge sample came before the transition: clocks early, raise the code
+//     late_i  = (a != b) & (t == b)   the edge sample came after it: clocks late, lower the code
+//     a == b: no transition, no decision.
+//   Majority vote: E = sum early_i, L = sum late_i over the 80 pairs;
+//     up = E > L, down = L > E, neither on a tie (including E = L = 0, a word without transitions).
+//   Pipeline: stage 1 registers the early/late counts of five groups of 16 pairs (edge after the word_en_i
+//   cycle); stage 2 adds them and registers the vote. vote_valid_o is high for one cycle, two clk_i cycles
+//   after word_en_i, with up_o/down_o and the counts standing until the next vote.
+`default_nettype none
+
+module pl_phase_detector (
+  input  wire logic        clk_i,
+  input  wire logic        rst_ni,
+  input  wire logic        word_en_i,
+  input  wire logic [79:0] data_word_i,
+  input  wire logic [79:0] edge_word_i,
+  output logic             vote_valid_o,
+  output logic             up_o,
+  output logic             down_o,
+  output logic      [6:0]  early_cnt_o,
+  output logic      [6:0]  late_cnt_o
+);
+
+  function automatic logic [4:0] popcount16(input logic [15:0] x);
+    logic [4:0] n;
+    n = '0;
+    for (int i = 0; i < 16; i++) n = n + {4'd0, x[i]};
+    return n;
+  endfunction
+
+  logic       last_data_q, last_edge_q;  // previous word's data bit 79 and edge bit 79
+  logic [79:0] a, b, t, early, late;
+
+  always_comb begin
+    a = {data_word_i[78:0], last_data_q};
+    t = {edge_word_i[78:0], last_edge_q};
+    b = data_word_i;
+    early = (a ^ b) & ~(t ^ a);
+    late  = (a ^ b) & (t ^ a);
+  end
+
+  // stage 1: group counts
+  logic [4:0] early_grp_q [5];
+  logic [4:0] late_grp_q  [5];
+  logic       s1_valid_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      last_data_q <= 1'b0;
+      last_edge_q <= 1'b0;
+      s1_valid_q  <= 1'b0;
+      for (int g = 0; g < 5; g++) begin
+        early_grp_q[g] <= '0;
+        late_grp_q[g]  <= '0;
+      end
+    end else begin
+      s1_valid_q <= word_en_i;
+      if (word_en_i) begin
+        last_data_q <= data_word_i[79];
+        last_edge_q <= edge_word_i[79];
+        for (int g = 0; g < 5; g++) begin
+          early_grp_q[g] <= popcount16(early[16*g +: 16]);
+          late_grp_q[g]  <= popcount16(late[16*g +: 16]);
+        end
+      end
+    end
+  end
+
+  // stage 2: sums and the vote
+  logic [6:0] early_sum, late_sum;
+  always_comb begin
+    early_sum = '0;
+    late_sum  = '0;
+    for (int g = 0; g < 5; g++) begin
+      early_sum = early_sum + {2'd0, early_grp_q[g]};
+      late_sum  = late_sum  + {2'd0, late_grp_q[g]};
+    end
+  end
+
+  logic       valid_q, up_q, down_q;
+  logic [6:0] early_q, late_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      valid_q <= 1'b0;
+      up_q    <= 1'b0;
+      down_q  <= 1'b0;
+      early_q <= '0;
+      late_q  <= '0;
+    end else begin
+      valid_q <= s1_valid_q;
+      if (s1_valid_q) begin
+        early_q <= early_sum;
+        late_q  <= late_sum;
+        up_q    <= early_sum > late_sum;
+        down_q  <= late_sum > early_sum;
+      end
+    end
+  end
+
+  assign vote_valid_o = valid_q;
+  assign up_o         = up_q;
+  assign down_o       = down_q;
+  assign early_cnt_o  = early_q;
+  assign late_cnt_o   = late_q;
+
+endmodule
+
+`default_nettype wire
