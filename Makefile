@@ -4,12 +4,13 @@
 #   make test       the project's own tests (measurers, channel), closing with "N passed, N failed"
 #   make check      test, then the whole sign-off run, then the pending list (what .ci/run calls)
 #   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
+#   make logic      the logic's bench: lint, Verilated bench, Icarus reset test, the loop around the model
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
 APT_PACKAGES := g++ make gnuplot-nox
 
-.PHONY: all setup tools test check lane signoff pending unit plots clean
+.PHONY: all setup tools test check lane signoff pending unit plots clean logic
 
 all: tools
 
@@ -44,6 +45,11 @@ check: test
 
 unit:
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
+
+# The logic's bench (benches/logic/run.sh, also signoff's bench `logic`): builds into build/logic/ and runs
+# the Verilated and Icarus benches and the model's lock cases (which need build/model/linkmodel).
+logic:
+	bash benches/logic/run.sh
 
 plots: tools
 	bash docs/plots/make_plots.sh

@@ -54,8 +54,12 @@
 //     bang-bang loop inside the dither, as a second-order loop must.
 //   - At 1,000 ppm the data move 1.28 codes a word, beyond the one code a word the loop may move: the phase
 //     slips, the votes are up more often than down (the phase error moves more slowly while the loop runs
-//     with it), the integrator runs to its 4095 limit, beyond LOCK_ILIM, and the loop hits the slew limit:
-//     the lock detector never reaches phase lock and the sequencer times out and raises its flag.
+//     with it), and the loop either runs its integrator to the 4095 limit (beyond LOCK_ILIM, with the slew
+//     limit cut) or, with its few words of delay, settles at a wrong rate at which the phase slips through
+//     the unit interval every few words while the votes still balance (the logic bench's ideal-sampler loop
+//     found the latter at +-1,000 ppm). A slipping loop drops or repeats bits, so the lock detector also asks
+//     for a clean PRBS window (pl_lock_detector); it never reaches phase lock, and the sequencer times out
+//     and raises its flag.
 `default_nettype none
 
 module periodlock_logic (
@@ -82,10 +86,10 @@ module periodlock_logic (
   pl_reset_sync u_reset (.clk_i, .rst_ni, .rst_no(rst_n));
 
   // registers
-  logic        enable, freeze, force_code, prbs31, prbs_inv, err_clr, restart, ki_en;
+  logic        enable, freeze, force_code, prbs31, prbs_inv, any_data, err_clr, restart, ki_en;
   logic [3:0]  kp_shift, ki_shift, win_shift, n_enter, n_exit;
   logic [15:0] ithr, ilim;
-  logic [7:0]  vthr, amin, timeout_words, wait_words;
+  logic [7:0]  vthr, amin, timeout_words, wait_words, pthr;
   logic [5:0]  force_value, code_offset;
   logic        timeout_clr, lost_clr;
 
@@ -146,14 +150,14 @@ module periodlock_logic (
   // lock detector and sequencer
   logic [1:0]  lock_state, seq_state;
   logic [15:0] lock_di, lock_net;
-  logic        timeout_flag, lost_flag;
+  logic        timeout_flag, lost_flag, prbs_err_word;
   logic [3:0]  retries;
 
   pl_lock_detector u_lock (
     .clk_i, .rst_ni(rst_n), .clear_i(lock_clear), .upd_i(upd), .up_i(upd_up), .down_i(upd_down),
     .slew_i(slew), .integ_i(integ), .win_shift_i(win_shift), .enter_i(n_enter), .exit_i(n_exit),
-    .ithr_i(ithr), .vthr_i(vthr), .amin_i(amin), .ilim_i(ilim),
-    .state_o(lock_state), .last_di_o(lock_di), .last_net_o(lock_net)
+    .ithr_i(ithr), .vthr_i(vthr), .amin_i(amin), .ilim_i(ilim), .err_word_i(prbs_err_word),
+    .any_data_i(any_data), .pthr_i(pthr), .state_o(lock_state), .last_di_o(lock_di), .last_net_o(lock_net)
   );
 
   pl_sequencer u_seq (
@@ -173,7 +177,8 @@ module periodlock_logic (
 
   pl_prbs_check u_chk (
     .clk_i, .rst_ni(rst_n), .word_en_i(word_en), .data_word_i(data_word), .sel31_i(prbs31),
-    .invert_i(prbs_inv), .clear_i(err_clr), .err_o(prbs_err)
+    .invert_i(prbs_inv), .clear_i(err_clr), .err_o(prbs_err),
+    .err_word_o(prbs_err_word)
   );
 
   // registers
@@ -181,10 +186,11 @@ module periodlock_logic (
     .clk_i, .rst_ni(rst_n), .we_i(reg_we_i), .addr_i(reg_addr_i), .wdata_i(reg_wdata_i),
     .rdata_o(reg_rdata_o),
     .enable_o(enable), .freeze_o(freeze), .force_o(force_code), .prbs31_o(prbs31), .prbs_inv_o(prbs_inv),
+    .any_data_o(any_data),
     .err_clr_o(err_clr), .restart_o(restart), .kp_shift_o(kp_shift), .ki_shift_o(ki_shift),
     .ki_en_o(ki_en), .win_shift_o(win_shift), .n_enter_o(n_enter), .n_exit_o(n_exit), .ithr_o(ithr),
     .vthr_o(vthr), .amin_o(amin), .ilim_o(ilim), .timeout_o(timeout_words), .wait_words_o(wait_words),
-    .force_code_o(force_value), .code_offset_o(code_offset), .timeout_clr_o(timeout_clr),
+    .force_code_o(force_value), .code_offset_o(code_offset), .pthr_o(pthr), .timeout_clr_o(timeout_clr),
     .lost_clr_o(lost_clr),
     .lock_state_i(lock_state), .timeout_flag_i(timeout_flag), .lost_flag_i(lost_flag),
     .seq_state_i(seq_state), .retries_i(retries), .code_i(rot_code[0]), .loop_code_i(loop_code),

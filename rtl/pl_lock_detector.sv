@@ -6,10 +6,11 @@
 //     A = sum |v|          the words that voted at all (words with transitions and no tie)
 //     X = count slew_i     the words in which the loop wanted more than one code
 //     D = I(end) - I(start) the integrator's change over the window
+//     E = the words in which the PRBS checker found an error (err_word_i, counted on any cycle, saturating)
 //   and judges at the window's end (T = the threshold registers; "hold" thresholds are twice "enter"):
 //     settled(enter) = |D| <= ithr  and |I| <= ilim       settled(hold) = |D| <= 2 ithr and |I| <= ilim
-//     phase(enter)   = |N| <= vthr and A >= amin and X = 0
-//     phase(hold)    = |N| <= 2 vthr and A >= amin / 2 and X = 0
+//     phase(enter)   = |N| <= vthr and A >= amin and X = 0 and (any_data or E <= pthr)
+//     phase(hold)    = |N| <= 2 vthr and A >= amin / 2 and X = 0 and (any_data or E <= 2 pthr + 2)
 //   State (lock_state_o): 0 searching, 1 integrator settled, 2 phase locked. Counts n_enter (enter_i) and
 //   n_exit (exit_i), each taken as at least 1:
 //     0 -> 1 after n_enter windows in a row with settled(enter);
@@ -19,7 +20,13 @@
 //   Why these measures: in lock the bang-bang loop dithers about the data's edge, so the net vote over a window
 //   is bounded (the phase moves by at most a few codes) while the integrator holds the frequency offset; beyond
 //   the rotator's slew (781 ppm) the loop cannot follow, the integrator runs to its limit and the phase
-//   accumulator is cut (X > 0), so such a loop never reaches state 2.
+//   accumulator is cut (X > 0), so such a loop never reaches state 2. The votes alone cannot tell lock from a
+//   steady slip: with the loop's delay of a few words, a loop that cannot follow may settle at a wrong rate
+//   where the phase slips through the unit interval every few words and the votes still balance (seen in the
+//   logic bench's ideal-sampler loop at +-1,000 ppm). Such a loop drops or repeats a bit every slip, which
+//   the self-synchronising PRBS checker sees at once, so phase lock also asks for a clean PRBS window while
+//   the far end trains with PRBS7 or PRBS31 (CTRL[3] picks which). any_data_i = 1 (CTRL[5]) drops that
+//   condition, for a link that carries traffic other than PRBS; the votes alone then judge.
 //   clear_i (held) restarts the window and returns to state 0.
 //   Latency: the state moves on the clk_i edge that ends the window's last upd_i cycle.
 `default_nettype none
@@ -40,6 +47,9 @@ module pl_lock_detector (
   input  wire logic [7:0]  vthr_i,
   input  wire logic [7:0]  amin_i,
   input  wire logic [15:0] ilim_i,
+  input  wire logic        err_word_i,
+  input  wire logic        any_data_i,
+  input  wire logic [7:0]  pthr_i,
   output logic      [1:0]  state_o,
   output logic      [15:0] last_di_o,    // |D| of the last window (saturated to 16 bits)
   output logic      [15:0] last_net_o    // N of the last window (signed)
@@ -52,6 +62,7 @@ module pl_lock_detector (
   logic signed [13:0]  net_q;
   logic [12:0]         act_q;
   logic                slew_seen_q;
+  logic [7:0]          perr_q;
   logic signed [15:0]  i_start_q;
   logic [3:0]          good_q, bad_q;
   logic [15:0]         last_di_q, last_net_q;
@@ -61,6 +72,8 @@ module pl_lock_detector (
   logic signed [13:0]  net_d;
   logic [12:0]         act_d;
   logic                slew_d;
+  logic [7:0]          perr_d;
+  logic                prbs_in, prbs_hold;
   logic signed [16:0]  di;
   logic [16:0]         di_abs;
   logic [13:0]         net_abs;
@@ -77,6 +90,9 @@ module pl_lock_detector (
     net_d  = net_q + (up_i ? 14'sd1 : (down_i ? -14'sd1 : 14'sd0));
     act_d  = act_q + {12'd0, up_i | down_i};
     slew_d = slew_seen_q | slew_i;
+    perr_d = (err_word_i && perr_q != 8'hff) ? perr_q + 8'd1 : perr_q;
+    prbs_in   = any_data_i || (perr_d <= pthr_i);
+    prbs_hold = any_data_i || ({1'b0, perr_d} <= {pthr_i, 1'b0} + 9'd2);
 
     di      = 17'(integ_i) - 17'(i_start_q);
     di_abs  = di[16] ? 17'(-di) : 17'(di);
@@ -85,8 +101,8 @@ module pl_lock_detector (
 
     settle_in   = (di_abs <= {1'b0, ithr_i})        && (i_abs <= ilim_i);
     settle_hold = (di_abs <= {ithr_i, 1'b0})        && (i_abs <= ilim_i);
-    phase_in    = (net_abs <= {6'd0, vthr_i})       && (act_d >= {5'd0, amin_i})        && !slew_d;
-    phase_hold  = (net_abs <= {5'd0, vthr_i, 1'b0}) && (act_d >= {6'd0, amin_i[7:1]}) && !slew_d;
+    phase_in    = (net_abs <= {6'd0, vthr_i})       && (act_d >= {5'd0, amin_i})      && !slew_d && prbs_in;
+    phase_hold  = (net_abs <= {5'd0, vthr_i, 1'b0}) && (act_d >= {6'd0, amin_i[7:1]}) && !slew_d && prbs_hold;
 
     n_enter  = (enter_i == 4'd0) ? 4'd1 : enter_i;
     n_exit   = (exit_i == 4'd0) ? 4'd1 : exit_i;
@@ -101,6 +117,7 @@ module pl_lock_detector (
       net_q       <= '0;
       act_q       <= '0;
       slew_seen_q <= 1'b0;
+      perr_q      <= '0;
       i_start_q   <= '0;
       good_q      <= '0;
       bad_q       <= '0;
@@ -112,20 +129,25 @@ module pl_lock_detector (
       net_q       <= '0;
       act_q       <= '0;
       slew_seen_q <= 1'b0;
+      perr_q      <= '0;
       i_start_q   <= integ_i;
       good_q      <= '0;
       bad_q       <= '0;
-    end else if (upd_i) begin
+    end else if (!upd_i) begin
+      perr_q <= perr_d;
+    end else begin
       if (!end_of_window) begin
         win_cnt_q   <= win_cnt_q + 12'd1;
         net_q       <= net_d;
         act_q       <= act_d;
         slew_seen_q <= slew_d;
+        perr_q      <= perr_d;
       end else begin
         win_cnt_q   <= '0;
         net_q       <= '0;
         act_q       <= '0;
         slew_seen_q <= 1'b0;
+        perr_q      <= '0;
         i_start_q   <= integ_i;
         last_di_q   <= di_abs[16] ? 16'hffff : di_abs[15:0];
         last_net_q  <= 16'(net_d);

@@ -10,6 +10,8 @@
 //   err_o = sum of s over the checked words, saturating at 65535; clear_i (one cycle) sets it to 0.
 //   Pipeline: the syndrome word is registered (stage 1), then five 16-bit group counts (stage 2), then the
 //   sum is added to the counter (stage 3): err_o includes a word three clk_i cycles after its word_en_i cycle.
+//   err_word_o is high for one cycle with that addition when the word held at least one error (the lock
+//   detector counts such words: a loop that slips bits cannot pass for locked).
 `default_nettype none
 
 module pl_prbs_check (
@@ -20,7 +22,8 @@ module pl_prbs_check (
   input  wire logic        sel31_i,
   input  wire logic        invert_i,
   input  wire logic        clear_i,
-  output logic      [15:0] err_o
+  output logic      [15:0] err_o,
+  output logic             err_word_o
 );
 
   function automatic logic [4:0] popcount16(input logic [15:0] x);
@@ -37,6 +40,7 @@ module pl_prbs_check (
   logic [4:0]   grp_q [5];
   logic         grp_valid_q;
   logic [15:0]  err_q;
+  logic         err_word_q;
 
   logic [110:0] ext;
   logic [79:0]  synd;
@@ -62,12 +66,14 @@ module pl_prbs_check (
       synd_valid_q <= 1'b0;
       grp_valid_q  <= 1'b0;
       err_q        <= '0;
+      err_word_q   <= 1'b0;
       for (int g = 0; g < 5; g++) grp_q[g] <= '0;
     end else if (clear_i) begin
       primed_q     <= 1'b0;
       synd_valid_q <= 1'b0;
       grp_valid_q  <= 1'b0;
       err_q        <= '0;
+      err_word_q   <= 1'b0;
     end else begin
       synd_valid_q <= word_en_i && primed_q;
       if (word_en_i) begin
@@ -79,10 +85,12 @@ module pl_prbs_check (
       if (synd_valid_q)
         for (int g = 0; g < 5; g++) grp_q[g] <= popcount16(synd_q[16*g +: 16]);
       if (grp_valid_q) err_q <= err_sum[16] ? 16'hffff : err_sum[15:0];
+      err_word_q <= grp_valid_q && (grp_sum != 7'd0);
     end
   end
 
-  assign err_o = err_q;
+  assign err_o      = err_q;
+  assign err_word_o = err_word_q;
 
 endmodule
 

@@ -8,6 +8,7 @@
 //   0x00 CTRL        [0] enable (sequencer runs)  [1] freeze (loop and sequencer hold) 0x0001  rw
 //                    [2] force (code walks to FORCE_CODE and holds)  [3] prbs31 (0: PRBS7)
 //                    [4] prbs_inv (checker expects the stream inverted)
+//                    [5] any_data (phase lock without the PRBS condition, for traffic other than PRBS)
 //                    [8] err_clr, [9] restart: write 1 for a one-cycle pulse, read 0
 //   0x01 GAIN        [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote)            0x012a  rw
 //                    [7:4] ki_shift (Ki = 2^ki_shift / 4096 code a word a vote)
@@ -23,6 +24,7 @@
 //   0x08 CODE_OFFSET [5:0] offset of the data rotators 0 and 2 from the loop's code  0x0000  rw
 //                    (two's complement, -32..31; for the eye-width scan; the edge rotators 1 and 3
 //                    stay on the loop's code, so the loop keeps tracking while the data samplers move)
+//   0x09 LOCK_PERR   [7:0] pthr: most words with a PRBS error in a window for lock   0x0000  rw
 //   0x10 STATUS      [1:0] lock_state  [2] locked  [3] timeout flag (sticky)         -       r, w1c [3] [4]
 //                    [4] lost-lock flag (sticky)  [6:5] sequencer state  [11:8] retries
 //   0x11 CODE        [5:0] rotator 0's code (code_o)  [13:8] the loop's code           -       r
@@ -48,6 +50,7 @@ module pl_regs (
   output logic             force_o,
   output logic             prbs31_o,
   output logic             prbs_inv_o,
+  output logic             any_data_o,
   output logic             err_clr_o,
   output logic             restart_o,
   output logic      [3:0]  kp_shift_o,
@@ -64,6 +67,7 @@ module pl_regs (
   output logic      [7:0]  wait_words_o,
   output logic      [5:0]  force_code_o,
   output logic      [5:0]  code_offset_o,
+  output logic      [7:0]  pthr_o,
   output logic             timeout_clr_o,
   output logic             lost_clr_o,
   // status
@@ -85,11 +89,12 @@ module pl_regs (
 
   localparam logic [4:0] AddrCtrl = 5'h00, AddrGain = 5'h01, AddrLockWin = 5'h02, AddrLockIthr = 5'h03,
                          AddrLockVote = 5'h04, AddrLockIlim = 5'h05, AddrTimeout = 5'h06,
-                         AddrForceCode = 5'h07, AddrCodeOffset = 5'h08, AddrStatus = 5'h10,
+                         AddrForceCode = 5'h07, AddrCodeOffset = 5'h08, AddrLockPerr = 5'h09,
+                         AddrStatus = 5'h10,
                          AddrCode = 5'h11, AddrInteg = 5'h12, AddrPrbsErr = 5'h13, AddrLockDi = 5'h14,
                          AddrLockNet = 5'h15, AddrPhase = 5'h16, AddrVote = 5'h17;
 
-  localparam logic [4:0]  CtrlReset    = 5'h01;
+  localparam logic [5:0]  CtrlReset    = 6'h01;
   localparam logic [8:0]  GainReset    = 9'h12a;
   localparam logic [11:0] LockWinReset = 12'h427;
   localparam logic [15:0] IthrReset    = 16'h0080;
@@ -97,11 +102,12 @@ module pl_regs (
   localparam logic [15:0] IlimReset    = 16'h0c00;
   localparam logic [15:0] TimeoutReset = 16'h100a;
 
-  logic [4:0]  ctrl_q;
+  logic [5:0]  ctrl_q;
   logic [8:0]  gain_q;
   logic [11:0] lock_win_q;
   logic [15:0] ithr_q, vote_q, ilim_q, timeout_q;
   logic [5:0]  force_code_q, code_offset_q;
+  logic [7:0]  pthr_q;
   logic        err_clr_q, restart_q, timeout_clr_q, lost_clr_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -115,6 +121,7 @@ module pl_regs (
       timeout_q     <= TimeoutReset;
       force_code_q  <= '0;
       code_offset_q <= '0;
+      pthr_q        <= '0;
       err_clr_q     <= 1'b0;
       restart_q     <= 1'b0;
       timeout_clr_q <= 1'b0;
@@ -127,7 +134,7 @@ module pl_regs (
       if (we_i) begin
         unique case (addr_i)
           AddrCtrl: begin
-            ctrl_q    <= wdata_i[4:0];
+            ctrl_q    <= wdata_i[5:0];
             err_clr_q <= wdata_i[8];
             restart_q <= wdata_i[9];
           end
@@ -139,6 +146,7 @@ module pl_regs (
           AddrTimeout:    timeout_q     <= wdata_i;
           AddrForceCode:  force_code_q  <= wdata_i[5:0];
           AddrCodeOffset: code_offset_q <= wdata_i[5:0];
+          AddrLockPerr:   pthr_q        <= wdata_i[7:0];
           AddrStatus: begin
             timeout_clr_q <= wdata_i[3];
             lost_clr_q    <= wdata_i[4];
@@ -151,7 +159,7 @@ module pl_regs (
 
   always_comb begin
     unique case (addr_i)
-      AddrCtrl:       rdata_o = {11'd0, ctrl_q};
+      AddrCtrl:       rdata_o = {10'd0, ctrl_q};
       AddrGain:       rdata_o = {7'd0, gain_q};
       AddrLockWin:    rdata_o = {4'd0, lock_win_q};
       AddrLockIthr:   rdata_o = ithr_q;
@@ -160,6 +168,7 @@ module pl_regs (
       AddrTimeout:    rdata_o = timeout_q;
       AddrForceCode:  rdata_o = {10'd0, force_code_q};
       AddrCodeOffset: rdata_o = {10'd0, code_offset_q};
+      AddrLockPerr:   rdata_o = {8'd0, pthr_q};
       AddrStatus:     rdata_o = {4'd0, retries_i, 1'b0, seq_state_i, lost_flag_i, timeout_flag_i,
                                  lock_state_i == 2'd2, lock_state_i};
       AddrCode:       rdata_o = {2'd0, loop_code_i, 2'd0, code_i};
@@ -178,6 +187,7 @@ module pl_regs (
   assign force_o       = ctrl_q[2];
   assign prbs31_o      = ctrl_q[3];
   assign prbs_inv_o    = ctrl_q[4];
+  assign any_data_o    = ctrl_q[5];
   assign err_clr_o     = err_clr_q;
   assign restart_o     = restart_q;
   assign kp_shift_o    = gain_q[3:0];
@@ -194,6 +204,7 @@ module pl_regs (
   assign wait_words_o  = timeout_q[15:8];
   assign force_code_o  = force_code_q;
   assign code_offset_o = code_offset_q;
+  assign pthr_o        = pthr_q;
   assign timeout_clr_o = timeout_clr_q;
   assign lost_clr_o    = lost_clr_q;
 

@@ -1,0 +1,971 @@
+// tb_logic: the logic's self-checking Verilated bench (the harness tb_logic.sv: the top periodlock_logic and,
+// beside it, one rotator decoder, one loop filter and one phase detector on their own ports).
+//
+// It checks, each against values worked out by hand in the comments below:
+//   decoder   the lines of codes 0, 7, 8, 9, 15, 16, 33, 63 on all four rotators (rotator r at c + 8 r), and the
+//             two-cycle steps across selector boundaries in both directions;
+//   lines     on every clk_i cycle of every test, for the top's four rotators and the lone decoder: each line
+//             group well formed, one thermometer line moving at a time, a selector moving only while its half
+//             carries no current, the phase moving at most one code in two cycles;
+//   loop      code, integrator and phase residual after stated vote sequences, from the gains;
+//   detector  early, late, none, ties and words without transitions;
+//   PRBS      the generator against an independent recurrence, zero errors on clean PRBS7 and PRBS31, the count
+//             for injected flips, inversion and saturation;
+//   registers reset values, write and read back, write-1-to-clear;
+//   top       the vote's polarity through the whole logic, freeze, and the sequencer's time-out on a stream
+//             without transitions;
+//   ideal-sampler loop: the logic closed around an ideal sampler in this file (no channel, no rotator table,
+//             1 ps rms Gaussian jitter on each sampling instant): lock at 0 and +-300 ppm, no PRBS error after
+//             lock, and the 1,000 ppm case that must time out. The link model's cases are run by run.sh.
+// Prints one line a check ("ok" or "FAIL"), then "N passed, N failed" (run.sh adds the failures to its
+// own); exits 1 on a failed check. No line of it has the form "name = number": the bench's figures are
+// printed by run.sh alone.
+#include <array>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "Vtb_logic.h"
+#include "verilated.h"
+
+namespace {
+
+int g_pass = 0, g_fail = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "") {
+    (ok ? g_pass : g_fail)++;
+    std::printf("%s %s%s%s\n", ok ? "ok  " : "FAIL", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+std::string hex(uint64_t v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "0x%llx", static_cast<unsigned long long>(v));
+    return b;
+}
+
+// ---- an 80-bit word, bit 0 first in time
+struct Word80 {
+    std::array<int, 80> b{};
+};
+
+// ---- the line convention, for the invariant checks only (the expected values are the hand-worked tables)
+// lines = {t7..t0, sb3..sb0, sa3..sa0}; A at sa i: i x 100 ps, B at sb i: 50 + i x 100 ps; w = lines high of t.
+struct Lines {
+    int sa = -1, sb = -1, w = -1;
+    bool valid = false;
+};
+
+Lines parse(unsigned l) {
+    Lines r;
+    unsigned sa = l & 0xF, sb = (l >> 4) & 0xF, t = (l >> 8) & 0xFF;
+    auto onehot = [](unsigned x) -> int {
+        for (int i = 0; i < 4; ++i)
+            if (x == (1u << i)) return i;
+        return -1;
+    };
+    r.sa = onehot(sa);
+    r.sb = onehot(sb);
+    int w = 0;
+    while (w < 8 && (t >> w) & 1u) ++w;
+    bool thermo = (t >> w) == 0;
+    r.w = w;
+    r.valid = r.sa >= 0 && r.sb >= 0 && thermo;
+    return r;
+}
+
+// Ideal interpolation: A + (B - A) w / 8, B - A taken the short way (+-50 ps between adjacent phases).
+double phase_ps(const Lines& l) {
+    double a = l.sa * 100.0, b = 50.0 + l.sb * 100.0;
+    double d = b - a;
+    while (d > 200) d -= 400;
+    while (d <= -200) d += 400;
+    double p = a + d * l.w / 8.0;
+    while (p < 0) p += 400;
+    while (p >= 400) p -= 400;
+    return p;
+}
+
+double wrap200(double d) {
+    while (d > 200) d -= 400;
+    while (d <= -200) d += 400;
+    return d;
+}
+
+// Watches one rotator's lines cycle by cycle. Rules: the lines well formed; one line moving in a cycle at
+// most (one thermometer line, or one selector pair's move); sa moving only at w = 8 (A without current), sb
+// only at w = 0; the phase moving by 0 or one code (6.25 ps) a cycle; and at most one code a word: two
+// phase moves one cycle apart only when the first is the second half of a downward boundary step (a selector
+// moved the cycle before it; the phase of such a step moves in its second cycle), and over any stretch of
+// the last 32 moves no more than one move for every two cycles plus that one.
+struct LineWatch {
+    std::string name;
+    unsigned prev = 0;
+    bool started = false;
+    long cycle = 0, last_sel_move = -100;
+    std::deque<long> moves;
+    long violations = 0;
+    std::string first;
+    void note(const std::string& what) {
+        if (violations++ == 0) first = what;
+    }
+    void see(unsigned l) {
+        ++cycle;
+        Lines c = parse(l);
+        if (!c.valid) note(name + ": malformed lines " + hex(l) + " at cycle " + std::to_string(cycle));
+        if (started && l != prev) {
+            Lines p = parse(prev);
+            unsigned dt = ((prev ^ l) >> 8) & 0xFF, dsa = (prev ^ l) & 0xF, dsb = ((prev ^ l) >> 4) & 0xF;
+            int nt = __builtin_popcount(dt);
+            if (nt > 1) note(name + ": " + std::to_string(nt) + " thermometer lines moved at once, " + hex(prev) + " -> " + hex(l));
+            if (nt && (dsa || dsb)) note(name + ": a thermometer and a selector line moved together, " + hex(prev) + " -> " + hex(l));
+            if (dsa && dsb) note(name + ": both selectors moved together, " + hex(prev) + " -> " + hex(l));
+            // A carries (8 - w)/8: sa may move only at w = 8; B carries w/8: sb only at w = 0
+            if (dsa && !(p.w == 8 && c.w == 8)) note(name + ": sa moved while A carried current, " + hex(prev) + " -> " + hex(l));
+            if (dsb && !(p.w == 0 && c.w == 0)) note(name + ": sb moved while B carried current, " + hex(prev) + " -> " + hex(l));
+            if (dsa || dsb) last_sel_move = cycle;
+            if (c.valid && p.valid) {
+                double d = wrap200(phase_ps(c) - phase_ps(p));
+                if (std::fabs(d) > 1e-9) {
+                    if (std::fabs(std::fabs(d) - 6.25) > 1e-9) note(name + ": phase step of " + std::to_string(d) + " ps");
+                    if (!moves.empty() && cycle - moves.back() < 2 && last_sel_move != cycle - 2)
+                        note(name + ": phase moved in two successive cycles, not after a downward boundary step");
+                    moves.push_back(cycle);
+                    if (moves.size() > 32) moves.pop_front();
+                    long n = 0;
+                    for (auto it = moves.rbegin(); it != moves.rend(); ++it) {
+                        ++n;  // moves in [*it, cycle]
+                        if (n > (cycle - *it) / 2 + 2) {
+                            note(name + ": " + std::to_string(n) + " phase moves in " + std::to_string(cycle - *it + 1) + " cycles");
+                            break;
+                        }
+                    }
+                }
+            }
+        }
+        prev = l;
+        started = true;
+    }
+};
+
+// ---- the bench
+struct Bench {
+    std::unique_ptr<VerilatedContext> ctx{new VerilatedContext};
+    std::unique_ptr<Vtb_logic> m{new Vtb_logic(ctx.get())};
+    std::array<LineWatch, 4> top_watch{{{"rotator 0"}, {"rotator 1"}, {"rotator 2"}, {"rotator 3"}}};
+    LineWatch dec_watch{"lone decoder"};
+    long cycles = 0;
+    bool watching = true;  // off while reset is held: reset may move the lines in any way
+
+    Bench() {
+        m->clk_i = 0;
+        m->rst_ni = 1;
+        idle_inputs();
+        m->eval();
+    }
+    ~Bench() { m->final(); }
+
+    void idle_inputs() {
+        m->data_i = 0;
+        m->edge_i = 0;
+        m->reg_we_i = 0;
+        m->reg_addr_i = 0;
+        m->reg_wdata_i = 0;
+        m->dec_step_i = 0;
+        m->dec_target_i = 0;
+        m->lf_valid_i = 0;
+        m->lf_up_i = 0;
+        m->lf_down_i = 0;
+        m->lf_kp_shift_i = 10;
+        m->lf_ki_shift_i = 2;
+        m->lf_ki_en_i = 1;
+        m->lf_run_i = 1;
+        m->lf_clear_i = 0;
+        m->lf_force_i = 0;
+        m->lf_force_code_i = 0;
+        m->pd_word_en_i = 0;
+        for (int i = 0; i < 3; ++i) m->pd_data_i[i] = m->pd_edge_i[i] = 0;
+    }
+
+    // one clk_i cycle: the inputs set before are taken on the rising edge
+    void tick() {
+        m->clk_i = 0;
+        m->eval();
+        m->clk_i = 1;
+        m->eval();
+        ++cycles;
+        if (watching) {
+            uint64_t rot = m->rot_o;
+            for (int r = 0; r < 4; ++r) top_watch[r].see(static_cast<unsigned>((rot >> (16 * r)) & 0xFFFF));
+            dec_watch.see(m->dec_lines_o);
+        }
+        m->reg_we_i = 0;
+    }
+
+    void reset() {
+        watching = false;
+        m->rst_ni = 0;
+        idle_inputs();
+        m->clk_i = 0;
+        m->eval();
+        for (int i = 0; i < 4; ++i) tick();
+        m->rst_ni = 1;
+        tick();
+        tick();  // the top's synchroniser releases on the second edge
+        for (auto& w : top_watch) w.started = false;
+        dec_watch.started = false;
+        watching = true;
+    }
+
+    unsigned read(unsigned addr) {
+        m->reg_addr_i = addr;
+        m->eval();
+        return m->reg_rdata_o;
+    }
+    void write(unsigned addr, unsigned data) {
+        m->reg_we_i = 1;
+        m->reg_addr_i = addr;
+        m->reg_wdata_i = data;
+        tick();
+    }
+    unsigned rot(int r) const { return static_cast<unsigned>((m->rot_o >> (16 * r)) & 0xFFFF); }
+    int integ() const { return static_cast<int16_t>(m->integ_o); }
+    int lf_integ() const { return static_cast<int16_t>(m->lf_integ_o); }
+};
+
+void set80(VlWide<3>& w, const Word80& x) {
+    for (int i = 0; i < 3; ++i) w[i] = 0;
+    for (int i = 0; i < 80; ++i)
+        if (x.b[i]) w[i / 32] |= 1u << (i % 32);
+}
+Word80 get80(const VlWide<3>& w) {
+    Word80 x;
+    for (int i = 0; i < 80; ++i) x.b[i] = (w[i / 32] >> (i % 32)) & 1u;
+    return x;
+}
+uint64_t half40(const Word80& x, int h) {
+    uint64_t v = 0;
+    for (int i = 0; i < 40; ++i)
+        if (x.b[40 * h + i]) v |= 1ull << i;
+    return v;
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// Decoder: the hand-worked lines. Code c: octant k = c / 8, m = c % 8; k even: A = sa(k/2), B = sb(k/2),
+// w = m; k odd: A = sa(((k+1)/2) mod 4), B = sb((k-1)/2), w = 8 - m. Written as {t7..t0, sb3..sb0, sa3..sa0}:
+//   c  0: k 0, m 0: sa0 sb0 w 0      t 00  sb 0001 sa 0001   0x0011
+//   c  7: k 0, m 7: sa0 sb0 w 7      t 7f                    0x7f11
+//   c  8: k 1, m 0: sa1 sb0 w 8      t ff  sb 0001 sa 0010   0xff12
+//   c  9: k 1, m 1: sa1 sb0 w 7                              0x7f12
+//   c 15: k 1, m 7: sa1 sb0 w 1      t 01                    0x0112
+//   c 16: k 2, m 0: sa1 sb1 w 0      t 00  sb 0010 sa 0010   0x0022
+//   c 17: k 2, m 1: w 1                                      0x0122
+//   c 23: k 2, m 7: w 7                                      0x7f22
+//   c 24: k 3, m 0: sa2 sb1 w 8      sb 0010 sa 0100         0xff24
+//   c 25: k 3, m 1: w 7                                      0x7f24
+//   c 31: k 3, m 7: w 1                                      0x0124
+//   c 32: k 4, m 0: sa2 sb2 w 0                              0x0044
+//   c 33: k 4, m 1: w 1                                      0x0144
+//   c 39: k 4, m 7: w 7                                      0x7f44
+//   c 40: k 5, m 0: sa3 sb2 w 8      sb 0100 sa 1000         0xff48
+//   c 41: k 5, m 1: w 7                                      0x7f48
+//   c 49: k 6, m 1: sa3 sb3 w 1                              0x0188
+//   c 57: k 7, m 1: sa0 (((7+1)/2) mod 4) sb3 w 7            0x7f81
+//   c 63: k 7, m 7: sa0 sb3 w 1                              0x0181
+// ---------------------------------------------------------------------------------------------------------
+unsigned hand_lines(int c) {
+    switch (c) {
+        case 0: return 0x0011;
+        case 7: return 0x7f11;
+        case 8: return 0xff12;
+        case 9: return 0x7f12;
+        case 15: return 0x0112;
+        case 16: return 0x0022;
+        case 17: return 0x0122;
+        case 23: return 0x7f22;
+        case 24: return 0xff24;
+        case 25: return 0x7f24;
+        case 31: return 0x0124;
+        case 32: return 0x0044;
+        case 33: return 0x0144;
+        case 39: return 0x7f44;
+        case 40: return 0xff48;
+        case 41: return 0x7f48;
+        case 49: return 0x0188;
+        case 57: return 0x7f81;
+        case 63: return 0x0181;
+        default: return 0xFFFFFFFF;
+    }
+}
+
+// the lone decoder: one step (step_i for one cycle, as the logic does once a word), then one idle cycle
+void dec_step(Bench& b, int target) {
+    b.m->dec_target_i = target;
+    b.m->dec_step_i = 1;
+    b.tick();
+    b.m->dec_step_i = 0;
+    b.tick();
+}
+void dec_walk(Bench& b, int target) {
+    for (int i = 0; i < 80 && b.m->dec_code_o != target; ++i) dec_step(b, target);
+}
+
+void test_decoder(Bench& b) {
+    b.reset();
+    check(b.m->dec_lines_o == 0x0011 && b.m->dec_code_o == 0, "decoder: reset at code 0", hex(b.m->dec_lines_o));
+
+    // hand-worked codes, lone decoder
+    for (int c : {0, 7, 8, 9, 15, 16, 33, 63}) {
+        dec_walk(b, c);
+        check(b.m->dec_code_o == c && b.m->dec_lines_o == hand_lines(c), "decoder: code " + std::to_string(c),
+              "lines " + hex(b.m->dec_lines_o) + ", expected " + hex(hand_lines(c)));
+    }
+
+    // boundary steps cycle by cycle. Between x = 8j + 7 and y = x + 1 the middle state is {t of y, sa/sb of x}.
+    struct Step {
+        int from, to;
+        unsigned mid, end;
+        const char* why;
+    };
+    const Step steps[] = {
+        // 7 -> 8: t7 rises (w 7 -> 8: A, sa0, now carries 0), then sa0 -> sa1
+        {7, 8, 0xff11, 0xff12, "7 -> 8: t7 up, then sa0 -> sa1 at w 8"},
+        // 8 -> 7: sa1 -> sa0 while w = 8, then t7 falls
+        {8, 7, 0xff11, 0x7f11, "8 -> 7: sa1 -> sa0 at w 8, then t7 down"},
+        // 15 -> 16: t0 falls (w 1 -> 0: B, sb0, now carries 0), then sb0 -> sb1
+        {15, 16, 0x0012, 0x0022, "15 -> 16: t0 down, then sb0 -> sb1 at w 0"},
+        // 16 -> 15: sb1 -> sb0 while w = 0, then t0 rises
+        {16, 15, 0x0012, 0x0112, "16 -> 15: sb1 -> sb0 at w 0, then t0 up"},
+        // 63 -> 0: t0 falls (w 1 -> 0), then sb3 -> sb0
+        {63, 0, 0x0081, 0x0011, "63 -> 0: t0 down, then sb3 -> sb0 at w 0"},
+        // 0 -> 63: sb0 -> sb3 while w = 0, then t0 rises
+        {0, 63, 0x0081, 0x0181, "0 -> 63: sb0 -> sb3 at w 0, then t0 up"},
+        // 23 -> 24: t7 up (w 8), then sa1 -> sa2
+        {23, 24, 0xff22, 0xff24, "23 -> 24: t7 up, then sa1 -> sa2 at w 8"},
+    };
+    for (const Step& s : steps) {
+        dec_walk(b, s.from);
+        b.m->dec_target_i = s.to;
+        b.m->dec_step_i = 1;
+        b.tick();
+        unsigned l1 = b.m->dec_lines_o;
+        int c1 = b.m->dec_code_o;
+        b.m->dec_step_i = 0;
+        b.tick();
+        unsigned l2 = b.m->dec_lines_o;
+        int c2 = b.m->dec_code_o;
+        b.tick();
+        unsigned l3 = b.m->dec_lines_o;
+        check(l1 == s.mid && c1 == s.from && l2 == s.end && c2 == s.to && l3 == s.end, std::string("decoder: ") + s.why,
+              "cycle 1 " + hex(l1) + " (code " + std::to_string(c1) + "), cycle 2 " + hex(l2) + " (code " +
+                  std::to_string(c2) + ")");
+    }
+    // inside an octant: 8 -> 9 in one cycle, t7 down only
+    dec_walk(b, 8);
+    b.m->dec_target_i = 9;
+    b.m->dec_step_i = 1;
+    b.tick();
+    b.m->dec_step_i = 0;
+    check(b.m->dec_lines_o == 0x7f12 && b.m->dec_code_o == 9, "decoder: 8 -> 9 in one cycle (t7 down)", hex(b.m->dec_lines_o));
+    b.tick();
+
+    // without step_i the decoder holds, whatever its target
+    b.m->dec_target_i = 20;
+    for (int i = 0; i < 5; ++i) b.tick();
+    check(b.m->dec_code_o == 9, "decoder: holds without a step strobe");
+
+    // a whole turn each way, one step a word: the phase rises (falls) 6.25 ps a code, 64 codes a turn
+    dec_walk(b, 0);
+    double start = phase_ps(parse(b.m->dec_lines_o)), acc = 0;
+    bool mono = true;
+    for (int i = 1; i <= 64; ++i) {
+        double before = phase_ps(parse(b.m->dec_lines_o));
+        dec_step(b, (i) % 64);
+        double d = wrap200(phase_ps(parse(b.m->dec_lines_o)) - before);
+        mono = mono && std::fabs(d - 6.25) < 1e-9;
+        acc += d;
+    }
+    check(mono && std::fabs(acc - 400) < 1e-6 && b.m->dec_code_o == 0, "decoder: 64 steps up make one 400 ps turn",
+          "sum " + std::to_string(acc) + " ps from " + std::to_string(start));
+    acc = 0;
+    mono = true;
+    for (int i = 1; i <= 64; ++i) {
+        double before = phase_ps(parse(b.m->dec_lines_o));
+        dec_step(b, (64 - i) % 64);
+        double d = wrap200(phase_ps(parse(b.m->dec_lines_o)) - before);
+        mono = mono && std::fabs(d + 6.25) < 1e-9;
+        acc += d;
+    }
+    check(mono && std::fabs(acc + 400) < 1e-6 && b.m->dec_code_o == 0, "decoder: 64 steps down make one turn back");
+
+    // the shorter way round: from 0 to 40 is 24 steps down (0, 63, ..., 40)
+    int steps_taken = 0;
+    while (b.m->dec_code_o != 40 && steps_taken < 80) {
+        dec_step(b, 40);
+        if (b.m->dec_code_o != 40 && b.m->dec_code_o < 40) break;
+        ++steps_taken;
+    }
+    check(b.m->dec_code_o == 40 && steps_taken <= 25, "decoder: walks the shorter way (0 to 40 downwards)",
+          std::to_string(steps_taken) + " steps");
+}
+
+// the top's four rotators at codes forced through the register map
+void test_top_codes(Bench& b) {
+    b.reset();
+    check(b.m->rot_o == 0xff240022ff120011ull && b.m->code_o == 0,
+          "top: reset lines, rotators at 0, 8, 16, 24 (0x0011, 0xff12, 0x0022, 0xff24)", hex(b.m->rot_o));
+    for (int c : {0, 7, 8, 9, 15, 16, 33, 63}) {
+        b.write(0x07, c);       // FORCE_CODE
+        b.write(0x00, 0x0005);  // CTRL: enable, force
+        for (int i = 0; i < 200 && b.m->code_o != c; ++i) b.tick();
+        for (int i = 0; i < 8; ++i) b.tick();
+        bool ok = b.m->code_o == c;
+        std::string d;
+        for (int r = 0; r < 4; ++r) {
+            int cr = (c + 8 * r) % 64;
+            ok = ok && b.rot(r) == hand_lines(cr);
+            d += "r" + std::to_string(r) + "@" + std::to_string(cr) + " " + hex(b.rot(r)) + " ";
+        }
+        check(ok, "top: forced code " + std::to_string(c) + " on all four rotators", d);
+    }
+    // CODE_OFFSET moves the data rotators 0 and 2 only: code 8, offset -1 -> rotators at 7, 16, 23, 32
+    b.write(0x07, 8);
+    for (int i = 0; i < 100 && b.m->code_o != 8; ++i) b.tick();
+    b.write(0x08, 0x3f);  // -1
+    for (int i = 0; i < 20; ++i) b.tick();
+    check(b.rot(0) == hand_lines(7) && b.rot(1) == hand_lines(16) && b.rot(2) == hand_lines(23) &&
+              b.rot(3) == hand_lines(32) && b.m->code_o == 7,
+          "top: code offset -1 moves rotators 0 and 2 only (7, 16, 23, 32)", hex(b.m->rot_o));
+    b.write(0x08, 0);
+    b.write(0x00, 0x0001);
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// The loop filter against hand-worked sequences. Units: 2^-12 code. A vote adds Kp v to the phase and Ki v to
+// the integrator; the phase S = P + I + Kp v (old I) steps the code when it leaves [0, 4096).
+// ---------------------------------------------------------------------------------------------------------
+void lf_vote(Bench& b, int v) {
+    b.m->lf_up_i = v > 0;
+    b.m->lf_down_i = v < 0;
+    b.m->lf_valid_i = 1;
+    b.tick();
+    b.m->lf_valid_i = 0;
+    b.m->lf_up_i = b.m->lf_down_i = 0;
+    b.tick();
+}
+
+void expect_lf(Bench& b, const std::string& name, int code, int integ, int phase, int slew) {
+    bool ok = b.m->lf_code_o == code && b.lf_integ() == integ && static_cast<int>(b.m->lf_phase_o) == phase &&
+              (slew < 0 || b.m->lf_slew_o == slew);
+    check(ok, "loop: " + name,
+          "code " + std::to_string(b.m->lf_code_o) + " (" + std::to_string(code) + "), I " + std::to_string(b.lf_integ()) +
+              " (" + std::to_string(integ) + "), P " + std::to_string(b.m->lf_phase_o) + " (" + std::to_string(phase) +
+              "), slew " + std::to_string(b.m->lf_slew_o));
+}
+
+void test_loop(Bench& b) {
+    b.reset();
+    // A. Default gains Kp = 2^10 = 1024, Ki = 2^2 = 4; 10 up votes from code 0, P 0, I 0.
+    //   vote j (j = 0..9) adds Kp + I_j with I_j = 4 j: total 10 x 1024 + 4 (0 + 1 + ... + 9) = 10240 + 180 = 10420
+    //   = 2 x 4096 + 2228: code 2, P 2228, I 40. Step by step: S = 1024, 2052, 3084, 4120 -> code 1 P 24,
+    //   1064, 2108, 3156, 4208 -> code 2 P 112, 1168, 2228.
+    for (int i = 0; i < 4; ++i) lf_vote(b, +1);
+    expect_lf(b, "4 ups: code 1, I 16, P 24", 1, 16, 24, 0);
+    for (int i = 0; i < 6; ++i) lf_vote(b, +1);
+    expect_lf(b, "10 ups: code 2, I 40, P 2228", 2, 40, 2228, 0);
+    //   then 10 downs: vote j adds I_j - 1024 with I_j = 40 - 4 j: 220 - 10240 = -10020; phase 10420 - 10020 = 400:
+    //   code 0, P 400, I 0
+    for (int i = 0; i < 10; ++i) lf_vote(b, -1);
+    expect_lf(b, "then 10 downs: code 0, I 0, P 400", 0, 0, 400, 0);
+    //   5 words without a vote: I = 0, nothing moves
+    for (int i = 0; i < 5; ++i) lf_vote(b, 0);
+    expect_lf(b, "then 5 words without a vote: unchanged", 0, 0, 400, 0);
+    //   one down from P 400: S = 400 - 1024 = -624 -> code 63 (wraps), P = -624 + 4096 = 3472, I = -4
+    lf_vote(b, -1);
+    expect_lf(b, "then 1 down: code wraps to 63, I -4, P 3472", 63, -4, 3472, 0);
+
+    // B. The slew limit and the integrator's limit: Kp = 2^12 = 4096 (one code a vote), Ki = 2^11 = 2048.
+    b.reset();
+    b.m->lf_kp_shift_i = 12;
+    b.m->lf_ki_shift_i = 11;
+    //   up 1: S = 0 + 0 + 4096 -> code 1, P 0, I 2048
+    //   up 2: S = 0 + 2048 + 4096 = 6144 -> code 2, P 2048, I 4096 -> limited to 4095
+    //   up 3: S = 2048 + 4095 + 4096 = 10239 -> code 3, P = 6143 cut to 4095 (slew), I 4095
+    //   up 4: S = 4095 + 4095 + 4096 = 12286 -> code 4, P 4095 (slew), I 4095
+    lf_vote(b, +1);
+    expect_lf(b, "Kp 4096, Ki 2048: 1 up: code 1, I 2048, P 0", 1, 2048, 0, 0);
+    lf_vote(b, +1);
+    expect_lf(b, "2 ups: code 2, I 4095 (limit), P 2048", 2, 4095, 2048, 0);
+    lf_vote(b, +1);
+    expect_lf(b, "3 ups: code 3, P cut to 4095, slew", 3, 4095, 4095, 1);
+    lf_vote(b, +1);
+    expect_lf(b, "4 ups: code 4 (one code a word), slew", 4, 4095, 4095, 1);
+    //   down 1: S = 4095 + 4095 - 4096 = 4094: no step, P 4094, I 2047
+    //   down 2: S = 4094 + 2047 - 4096 = 2045: P 2045, I -1
+    //   down 3: S = 2045 - 1 - 4096 = -2052 -> code 3, P 2044, I -2049
+    //   down 4: S = 2044 - 2049 - 4096 = -4101 -> code 2, P = -5 cut to 0 (slew), I = -4097 limited to -4095
+    lf_vote(b, -1);
+    expect_lf(b, "then 1 down: code 4, I 2047, P 4094", 4, 2047, 4094, 0);
+    lf_vote(b, -1);
+    expect_lf(b, "2 downs: code 4, I -1, P 2045", 4, -1, 2045, 0);
+    lf_vote(b, -1);
+    expect_lf(b, "3 downs: code 3, I -2049, P 2044", 3, -2049, 2044, 0);
+    lf_vote(b, -1);
+    expect_lf(b, "4 downs: code 2, I -4095 (limit), P cut to 0, slew", 2, -4095, 0, 1);
+
+    // C. First order (ki_en 0), Kp 1024: 5 ups: 5120 = 4096 + 1024: code 1, P 1024, I 0
+    b.reset();
+    b.m->lf_ki_en_i = 0;
+    for (int i = 0; i < 5; ++i) lf_vote(b, +1);
+    expect_lf(b, "first order, 5 ups: code 1, I 0, P 1024", 1, 0, 1024, 0);
+    b.m->lf_ki_en_i = 1;
+
+    // D. Frozen (run 0): votes change nothing; clear sets I and P to 0 and keeps the code
+    //   from C: 3 ups with Ki 4: S 1024+0+1024 = 2048 I 4; 2048+4+1024 = 3076 I 8; 3076+8+1024 = 4108 -> code 2,
+    //   P 12, I 12
+    for (int i = 0; i < 3; ++i) lf_vote(b, +1);
+    expect_lf(b, "then 3 ups with Ki 4: code 2, I 12, P 12", 2, 12, 12, 0);
+    b.m->lf_run_i = 0;
+    for (int i = 0; i < 6; ++i) lf_vote(b, +1);
+    expect_lf(b, "frozen: 6 ups change nothing", 2, 12, 12, 0);
+    b.m->lf_run_i = 1;
+    b.m->lf_clear_i = 1;
+    b.tick();
+    b.m->lf_clear_i = 0;
+    b.tick();
+    expect_lf(b, "clear: I 0, P 0, code kept", 2, 0, 0, 0);
+
+    // E. Forced: from code 2 to 62 the shorter way is down, 2 -> 1 -> 0 -> 63 -> 62: four words, then it holds
+    b.m->lf_force_i = 1;
+    b.m->lf_force_code_i = 62;
+    for (int i = 0; i < 3; ++i) lf_vote(b, +1);
+    expect_lf(b, "forced to 62: after 3 words at 63 (I, P held)", 63, 0, 0, 0);
+    for (int i = 0; i < 3; ++i) lf_vote(b, +1);
+    expect_lf(b, "forced to 62: there after 4 words, and holds", 62, 0, 0, 0);
+    b.m->lf_force_i = 0;
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// The phase detector on constructed words. Pair i (i >= 1): a = d[i-1], t = e[i-1], b = d[i]; pair 0: the
+// previous word's d79, e79 and this word's d0. early = a != b and t == a; late = a != b and t == b.
+// ---------------------------------------------------------------------------------------------------------
+struct Vote {
+    int early, late, up, down;
+};
+
+Vote pd_word(Bench& b, const Word80& d, const Word80& e) {
+    set80(b.m->pd_data_i, d);
+    set80(b.m->pd_edge_i, e);
+    b.m->pd_word_en_i = 1;
+    b.tick();
+    b.m->pd_word_en_i = 0;
+    for (int i = 0; i < 4 && !b.m->pd_valid_o; ++i) b.tick();
+    Vote v{b.m->pd_early_o, b.m->pd_late_o, b.m->pd_up_o, b.m->pd_down_o};
+    b.tick();
+    return v;
+}
+
+void expect_vote(const Vote& v, const std::string& name, int early, int late, int up, int down) {
+    check(v.early == early && v.late == late && v.up == up && v.down == down, "detector: " + name,
+          "early " + std::to_string(v.early) + " late " + std::to_string(v.late) + " up " + std::to_string(v.up) +
+              " down " + std::to_string(v.down));
+}
+
+void test_detector(Bench& b) {
+    b.reset();
+    Word80 alt, e;
+    for (int n = 0; n < 80; ++n) alt.b[n] = n & 1;  // 0 1 0 1 ... d79 = 1
+    // (a) edges e[i] = d[i]: pair i >= 1 has t = e[i-1] = d[i-1] = a: 79 early; pair 0: previous d79 = 0 (reset)
+    //     and d0 = 0: no transition. early 79, late 0: up.
+    for (int n = 0; n < 80; ++n) e.b[n] = alt.b[n];
+    expect_vote(pd_word(b, alt, e), "79 early after reset (pair 0 without transition)", 79, 0, 1, 0);
+    // (b) the same again: pair 0 has a = d79 = 1, b = d0 = 0, t = e79 = 1 = a: early too. 80 early.
+    expect_vote(pd_word(b, alt, e), "80 early (pair 0 across the word boundary)", 80, 0, 1, 0);
+    // (c) edges e[i] = d[i+1] (i < 79), e79 = 0: pairs 1..79 late; pair 0 still uses (b)'s e79 = 1 = a:
+    //     early 1, late 79: down.
+    for (int n = 0; n < 79; ++n) e.b[n] = alt.b[n + 1];
+    e.b[79] = 0;
+    expect_vote(pd_word(b, alt, e), "79 late, 1 early: down", 1, 79, 0, 1);
+    // (d) again: pair 0 uses (c)'s e79 = 0 = b (d0 = 0): late. 80 late.
+    expect_vote(pd_word(b, alt, e), "80 late", 0, 80, 0, 1);
+    // (e) tie: pairs 1..40 early (e[0..39] = d[0..39]), pairs 41..79 late (e[40..78] = d[41..79]), e79 = 0;
+    //     pair 0 uses (d)'s e79 = 0 = b: late. early 40, late 39 + 1 = 40: no vote.
+    for (int n = 0; n < 40; ++n) e.b[n] = alt.b[n];
+    for (int n = 40; n < 79; ++n) e.b[n] = alt.b[n + 1];
+    e.b[79] = 0;
+    expect_vote(pd_word(b, alt, e), "tie 40 early, 40 late: no vote", 40, 40, 0, 0);
+    // (f) one more early: pairs 1..41 early, 42..79 late (38), pair 0 late: 41 against 39: up.
+    for (int n = 0; n < 41; ++n) e.b[n] = alt.b[n];
+    for (int n = 41; n < 79; ++n) e.b[n] = alt.b[n + 1];
+    e.b[79] = 0;
+    expect_vote(pd_word(b, alt, e), "41 early, 39 late: up", 41, 39, 1, 0);
+    // (g) and one more late: pairs 1..39 early, 40..79 late (40), pair 0 late: 39 against 41: down.
+    for (int n = 0; n < 39; ++n) e.b[n] = alt.b[n];
+    for (int n = 39; n < 79; ++n) e.b[n] = alt.b[n + 1];
+    e.b[79] = 0;
+    expect_vote(pd_word(b, alt, e), "39 early, 41 late: down", 39, 41, 0, 1);
+    // (h) no transitions: data all 0 twice (the first still has pair 0 from (g): d79 = 1 -> d0 = 0 with
+    //     e79 = 0 = b: late 1). Edges all 1, which no pair reads. Second word: nothing at all.
+    Word80 zero, ones;
+    for (int n = 0; n < 80; ++n) ones.b[n] = 1;
+    expect_vote(pd_word(b, zero, ones), "all-zero word after (g): only pair 0 (late)", 0, 1, 0, 1);
+    expect_vote(pd_word(b, zero, ones), "no transitions: no vote, edges ignored", 0, 0, 0, 0);
+    // (i) one transition decides: d[n] = 1 for n >= 40; pair 40 (a = d39 = 0, b = d40 = 1, t = e39 = 0 = a):
+    //     early; every other edge is 1 but has no transition beside it. early 1, late 0: up.
+    Word80 step, e1 = ones;
+    for (int n = 40; n < 80; ++n) step.b[n] = 1;
+    e1.b[39] = 0;
+    expect_vote(pd_word(b, step, e1), "a single transition (early) decides: up", 1, 0, 1, 0);
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// PRBS: generator against an independent recurrence, checker on the generator's stream fed back through
+// data_i (40 bits a cycle, bit 0 first), flips, inversion, saturation.
+// ---------------------------------------------------------------------------------------------------------
+// Feeds data_i from the generator's own output (prbs_o, taken once after each word_en_o cycle), 40 bits a
+// cycle in order, optionally inverted and with the stream's bits flipped at given positions (counted from the
+// first bit fed). Every clk_i cycle of the PRBS tests goes through step(), so no generator word is missed;
+// a register write rides on a step.
+struct PrbsFeed {
+    std::deque<int> q;
+    long take_at = -1, fed = 0;
+    std::vector<long> flips;
+    bool invert = false;
+    void step(Bench& b) {
+        if (b.cycles == take_at) {
+            Word80 w = get80(b.m->prbs_o);
+            for (int i = 0; i < 80; ++i) q.push_back(w.b[i]);
+        }
+        uint64_t v = 0;
+        if (q.size() >= 40) {
+            for (int i = 0; i < 40; ++i) {
+                int bit = q.front() ^ (invert ? 1 : 0);
+                q.pop_front();
+                for (long f : flips)
+                    if (f == fed) bit ^= 1;
+                if (bit) v |= 1ull << i;
+                ++fed;
+            }
+        }
+        b.m->data_i = v;
+        bool en = b.m->word_en_o;  // prbs_o changes on the edge that ends this cycle
+        b.tick();
+        if (en) take_at = b.cycles;
+    }
+    void words(Bench& b, long n) {
+        for (long i = 0; i < 2 * n; ++i) step(b);
+    }
+    void write(Bench& b, unsigned addr, unsigned data) {
+        b.m->reg_we_i = 1;
+        b.m->reg_addr_i = addr;
+        b.m->reg_wdata_i = data;
+        step(b);
+    }
+};
+
+std::vector<int> ref_prbs(int order, int tap, int n) {
+    // b[k] = b[k - order] xor b[k - tap], after 31 ones of history
+    std::vector<int> h(31, 1);
+    for (int k = 0; k < n; ++k) {
+        size_t s = h.size();
+        h.push_back(h[s - order] ^ h[s - tap]);
+    }
+    return std::vector<int>(h.begin() + 31, h.end());
+}
+
+void test_prbs(Bench& b) {
+    b.reset();
+    // the generator's first three words after reset against the recurrence b[k] = b[k-7] xor b[k-6]
+    std::vector<int> ref7 = ref_prbs(7, 6, 240);
+    std::vector<int> got;
+    for (int cyc = 0; cyc < 12 && got.size() < 240; ++cyc) {
+        bool en = b.m->word_en_o;
+        b.tick();
+        if (en) {
+            Word80 w = get80(b.m->prbs_o);
+            got.insert(got.end(), w.b.begin(), w.b.end());
+        }
+    }
+    got.resize(240);
+    check(got == ref7, "prbs: PRBS7 generator's first 240 bits follow b[k] as b[k-7] xor b[k-6] from all-ones history");
+
+    PrbsFeed f;
+    f.words(b, 4);
+    f.write(b, 0x00, 0x0101);  // CTRL: enable, err_clr (the checker restarts and fills its history)
+    f.words(b, 2000);
+    check(b.m->prbs_err_o == 0, "prbs: PRBS7, 2000 clean words (160,000 bits): 0 errors", std::to_string(b.m->prbs_err_o));
+
+    // ten isolated flips, 97 bits apart: each counts 3 (the bit and the two taps it feeds): 30
+    for (int i = 0; i < 10; ++i) f.flips.push_back(f.fed + 400 + 97 * i);
+    f.words(b, 40);
+    check(b.m->prbs_err_o == 30, "prbs: PRBS7, 10 isolated flips count 30", std::to_string(b.m->prbs_err_o));
+    // two adjacent flips p, p + 1: syndromes p, p+6, p+7 and p+1, p+7, p+8; p+7 cancels: 4 more, 34
+    f.flips = {f.fed + 300, f.fed + 301};
+    f.words(b, 20);
+    check(b.m->prbs_err_o == 34, "prbs: PRBS7, two adjacent flips count 4 (one syndrome cancels)",
+          std::to_string(b.m->prbs_err_o));
+
+    // PRBS31: the generator switches with CTRL[3]; the checker restarts with err_clr
+    f.write(b, 0x00, 0x0009);
+    f.words(b, 4);
+    f.write(b, 0x00, 0x0109);
+    f.words(b, 2000);
+    check(b.m->prbs_err_o == 0, "prbs: PRBS31, 2000 clean words: 0 errors", std::to_string(b.m->prbs_err_o));
+    f.flips.clear();
+    for (int i = 0; i < 7; ++i) f.flips.push_back(f.fed + 500 + 113 * i);
+    f.words(b, 40);
+    check(b.m->prbs_err_o == 21, "prbs: PRBS31, 7 isolated flips count 21", std::to_string(b.m->prbs_err_o));
+    // adjacent flips in PRBS31: syndromes p, p+28, p+31 and p+1, p+29, p+32: none shared, 6 more, 27
+    f.flips = {f.fed + 300, f.fed + 301};
+    f.words(b, 20);
+    check(b.m->prbs_err_o == 27, "prbs: PRBS31, two adjacent flips count 6", std::to_string(b.m->prbs_err_o));
+
+    // an inverted stream: clean with prbs_inv (CTRL[4]); every bit counted without, 80 a word, saturating
+    f.flips.clear();
+    f.invert = true;
+    f.write(b, 0x00, 0x0119);  // PRBS31, inv, err_clr
+    f.words(b, 300);
+    check(b.m->prbs_err_o == 0, "prbs: inverted PRBS31 with prbs_inv: 0 errors", std::to_string(b.m->prbs_err_o));
+    f.write(b, 0x00, 0x0109);  // not inverted, err_clr
+    f.words(b, 101);
+    unsigned e100 = b.m->prbs_err_o;
+    check(e100 >= 7840 && e100 <= 8080 && e100 % 80 == 0, "prbs: inverted stream without prbs_inv counts 80 a word",
+          std::to_string(e100) + " after 101 words");
+    f.words(b, 900);
+    check(b.m->prbs_err_o == 65535, "prbs: the counter saturates at 65535", std::to_string(b.m->prbs_err_o));
+    f.write(b, 0x00, 0x0119);  // err_clr (the pulse acts on the next edge)
+    f.step(b);
+    check(b.m->prbs_err_o == 0, "prbs: err_clr clears the counter", std::to_string(b.m->prbs_err_o));
+    f.write(b, 0x00, 0x0001);
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// Registers
+// ---------------------------------------------------------------------------------------------------------
+void test_registers(Bench& b) {
+    b.reset();
+    struct R {
+        unsigned addr, reset;
+        const char* name;
+    };
+    const R regs[] = {{0x00, 0x0001, "CTRL"},      {0x01, 0x012a, "GAIN"},     {0x02, 0x0427, "LOCK_WIN"},
+                      {0x03, 0x0080, "LOCK_ITHR"}, {0x04, 0x2010, "LOCK_VOTE"}, {0x05, 0x0c00, "LOCK_ILIM"},
+                      {0x06, 0x100a, "TIMEOUT"},   {0x07, 0x0000, "FORCE_CODE"}, {0x08, 0x0000, "CODE_OFFSET"},
+                      {0x09, 0x0000, "LOCK_PERR"},
+                      {0x10, 0x0000, "STATUS"},    {0x11, 0x0000, "CODE"},     {0x12, 0x0000, "INTEG"},
+                      {0x13, 0x0000, "PRBS_ERR"},  {0x1f, 0x0000, "unused 0x1f"}};
+    for (const R& r : regs) {
+        unsigned v = b.read(r.addr);
+        check(v == r.reset, std::string("registers: ") + r.name + " reads its reset value " + hex(r.reset), hex(v));
+    }
+    b.write(0x03, 0x1234);
+    b.write(0x12, 0xbeef);  // read-only: ignored
+    check(b.read(0x03) == 0x1234 && b.read(0x12) == 0, "registers: LOCK_ITHR written and read back; INTEG ignores writes");
+    b.write(0x00, 0x0301);  // the pulse bits read 0
+    check(b.read(0x00) == 0x0001, "registers: CTRL's pulse bits read 0", hex(b.read(0x00)));
+    b.write(0x03, 0x0080);
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// The whole logic: the vote's polarity, freeze, and the sequencer's time-out
+// ---------------------------------------------------------------------------------------------------------
+// one word = two cycles of data_i/edge_i
+void top_word(Bench& b, const Word80& d, const Word80& e) {
+    b.m->data_i = half40(d, 0);
+    b.m->edge_i = half40(e, 0);
+    b.tick();
+    b.m->data_i = half40(d, 1);
+    b.m->edge_i = half40(e, 1);
+    b.tick();
+}
+
+void test_top_loop(Bench& b) {
+    b.reset();
+    Word80 alt, early, late;
+    for (int n = 0; n < 80; ++n) alt.b[n] = n & 1;
+    for (int n = 0; n < 80; ++n) early.b[n] = alt.b[n];  // e[i] = d[i]: every pair early
+    for (int n = 0; n < 80; ++n) late.b[n] = alt.b[(n + 1) % 80];
+    // 20 words to pass Wait (16 words) and the pipeline
+    for (int i = 0; i < 20; ++i) top_word(b, alt, early);
+    int i0 = b.integ(), c0 = b.m->code_o;
+    bool step4 = true;
+    for (int i = 0; i < 40; ++i) {
+        int before = b.integ();
+        top_word(b, alt, early);
+        step4 = step4 && b.integ() - before == 4;
+    }
+    int dc = (b.m->code_o - c0 + 64) % 64;
+    // 40 words of up votes: I rises 4 a word (160); the phase gains 40 x 1024 + the integrator's share, so the
+    // code rises by 10 to 12 codes
+    check(step4 && b.integ() - i0 == 160 && dc >= 10 && dc <= 12, "top: early words raise the integrator 4 a word and the code",
+          "I " + std::to_string(i0) + " -> " + std::to_string(b.integ()) + ", code +" + std::to_string(dc));
+    bool down4 = true;
+    for (int i = 0; i < 10; ++i) {
+        int before = b.integ();
+        top_word(b, alt, late);
+        if (i >= 3) down4 = down4 && before - b.integ() == 4;  // the pipeline still holds 2 early votes
+    }
+    check(down4, "top: late words lower the integrator 4 a word");
+    b.write(0x00, 0x0003);  // freeze
+    int i1 = b.integ(), c1 = b.m->code_o;
+    for (int i = 0; i < 30; ++i) top_word(b, alt, late);
+    check(b.integ() == i1 && b.m->code_o == c1, "top: a frozen loop holds code and integrator");
+    b.write(0x00, 0x0001);
+
+    // the sequencer's time-out on a stream without transitions: no vote ever, so never phase locked. Wait holds
+    // 16 words, then Train times out after 10 x 256 = 2560 words: the flag rises about 2576 words after reset.
+    b.reset();
+    Word80 zero;
+    long words = 0, at = -1;
+    bool locked = false;
+    for (; words < 3000 && at < 0; ++words) {
+        top_word(b, zero, zero);
+        locked = locked || b.m->locked_o;
+        if (b.m->timeout_o) at = words;
+    }
+    check(at >= 2570 && at <= 2585 && !locked, "top: no transitions: never locked, time-out flag after 2576 words",
+          "flag after " + std::to_string(at) + " words");
+    unsigned st = b.read(0x10);
+    check(((st >> 8) & 0xF) == 1 && (st & 8), "top: STATUS shows the flag and one retry", hex(st));
+    b.write(0x10, 0x0008);
+    b.tick();
+    check(!b.m->timeout_o && !(b.read(0x10) & 8), "top: writing 1 to STATUS[3] clears the flag");
+    for (words = 0; words < 2700 && !b.m->timeout_o; ++words) top_word(b, zero, zero);
+    check(b.m->timeout_o && ((b.read(0x10) >> 8) & 0xF) == 2, "top: the sequencer retries and times out again",
+          std::to_string(words) + " words");
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// The ideal-sampler loop: far-end bits of 100 ps, PRBS7; the receiver's phases run at 400 ps x (1 - ppm 1e-6);
+// sampler j of the four data (edge) samplers takes its rotator's ideal phase (interpolated from the lines,
+// unwrapped) plus 0 or 200 ps; each instant has 1 ps rms Gaussian jitter; the slice's words reach data_i
+// `slice_cycles` clk_i cycles after they are sampled.
+// ---------------------------------------------------------------------------------------------------------
+struct LoopResult {
+    bool locked = false, timed_out = false;
+    double lock_us = -1;
+    long errors_after = -1;
+    int integ = 0;
+};
+
+LoopResult ideal_loop(Bench& b, double ppm, double tx_phase_ps, long max_words, unsigned seed, unsigned ctrl = 0x0001) {
+    b.reset();
+    if (ctrl != 0x0001) b.write(0x00, ctrl);
+    std::mt19937 rng(seed);
+    std::normal_distribution<double> jit(0.0, 1.0);
+    const int slice_cycles = 3;
+    const double period = 400.0 * (1.0 - ppm * 1e-6);
+    std::vector<int> tx = ref_prbs(7, 6, 127);
+    auto tx_bit = [&](double t) {
+        long k = static_cast<long>(std::floor((t - tx_phase_ps) / 100.0));
+        return tx[static_cast<size_t>(((k % 127) + 127) % 127)];
+    };
+    // unwrapped rotator phases from reset codes 0, 8, 16, 24: 0, 50, 100, 150 ps
+    std::array<double, 4> unwrapped{0, 50, 100, 150};
+    std::array<double, 4> last{0, 50, 100, 150};
+    std::deque<std::pair<uint64_t, uint64_t>> pipe(slice_cycles, {0, 0});
+    LoopResult r;
+    long cycle = 0, lock_cycle = -1, clear_cycle = -1;
+    const double t0 = 100000.0;  // the receiver starts well inside the far end's stream
+    while (cycle < max_words * 2) {
+        for (int k = 0; k < 4; ++k) {
+            double p = phase_ps(parse(b.rot(k)));
+            unwrapped[k] += wrap200(p - last[k]);
+            last[k] = p;
+        }
+        // the 40 bits of this cycle: bit n = 4 g + j at t0 + (10 cycle + g) period + phase
+        uint64_t d = 0, e = 0;
+        for (int n = 0; n < 40; ++n) {
+            int g = n / 4, j = n % 4;
+            double base = t0 + (10.0 * cycle + g) * period;
+            double pd = (j % 2 == 0 ? unwrapped[0] : unwrapped[2]) + (j >= 2 ? 200.0 : 0.0);
+            double pe = (j % 2 == 0 ? unwrapped[1] : unwrapped[3]) + (j >= 2 ? 200.0 : 0.0);
+            if (tx_bit(base + pd + jit(rng))) d |= 1ull << n;
+            if (tx_bit(base + pe + jit(rng))) e |= 1ull << n;
+        }
+        pipe.push_back({d, e});
+        b.m->data_i = pipe.front().first;
+        b.m->edge_i = pipe.front().second;
+        pipe.pop_front();
+        b.tick();
+        ++cycle;
+        if (b.m->locked_o && lock_cycle < 0) {
+            lock_cycle = cycle;
+            r.locked = true;
+            r.lock_us = cycle * 4e-3;
+        }
+        if (b.m->timeout_o) r.timed_out = true;
+        // once locked: clear the checker 100 words later and count errors over the rest
+        if (lock_cycle >= 0 && clear_cycle < 0 && cycle == lock_cycle + 200) {
+            b.m->reg_we_i = 1;
+            b.m->reg_addr_i = 0x00;
+            b.m->reg_wdata_i = 0x0100 | ctrl;
+            clear_cycle = cycle;
+        }
+        if (r.locked && clear_cycle >= 0 && cycle > clear_cycle + 2000) break;
+    }
+    if (clear_cycle >= 0) r.errors_after = b.m->prbs_err_o;
+    r.integ = b.integ();
+    return r;
+}
+
+void test_ideal_loop(Bench& b) {
+    struct Case {
+        double ppm, phase;
+    };
+    // lock at 0 and +-300 ppm from three far-end phases each
+    for (double ppm : {0.0, 300.0, -300.0}) {
+        for (double ph : {0.0, 37.0, 71.0}) {
+            LoopResult r = ideal_loop(b, ppm, ph, 3500, 1 + static_cast<unsigned>(ph));
+            // I at the offset: ppm / 0.1907 LSB (300 ppm: 1573), within 15 %
+            double want = ppm / (781.25 / 4096.0);
+            bool integ_ok = std::fabs(r.integ - want) <= 0.15 * 1573 + 1e-9;
+            char d[200];
+            std::snprintf(d, sizeof d, "locked %d at %.2f us, time-out %d, errors after lock %ld, I %d (%.0f)", r.locked,
+                          r.lock_us, r.timed_out, r.errors_after, r.integ, want);
+            check(r.locked && r.lock_us <= 20.0 && !r.timed_out && r.errors_after == 0 && integ_ok,
+                  "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) + " ppm, far-end phase " +
+                      std::to_string(static_cast<int>(ph)) + " ps: lock within 20 us, no error after lock",
+                  d);
+        }
+    }
+    for (double ppm : {1000.0, -1000.0}) {
+        LoopResult r = ideal_loop(b, ppm, 37.0, 3000, 5);
+        char d[200];
+        std::snprintf(d, sizeof d, "locked %d, time-out %d, I %d", r.locked, r.timed_out, r.integ);
+        check(!r.locked && r.timed_out, "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) +
+                                            " ppm (beyond the 781 ppm slew): never locks, times out",
+              d);
+        // not a check: the same case with CTRL[5] any_data (phase lock judged by the votes alone), printed to
+        // show why the lock detector asks for a clean PRBS window
+        LoopResult a = ideal_loop(b, ppm, 37.0, 3000, 5, 0x0021);
+        std::printf("note: ideal-sampler loop at %d ppm with any_data (votes alone): locked %d at %.2f us, I %d\n",
+                    static_cast<int>(ppm), a.locked, a.lock_us, a.integ);
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    Verilated::commandArgs(argc, argv);
+    Bench b;
+    test_decoder(b);
+    test_top_codes(b);
+    test_loop(b);
+    test_detector(b);
+    test_prbs(b);
+    test_registers(b);
+    test_top_loop(b);
+    test_ideal_loop(b);
+    for (auto* w : {&b.top_watch[0], &b.top_watch[1], &b.top_watch[2], &b.top_watch[3], &b.dec_watch})
+        check(w->violations == 0, "lines: " + w->name + " obeyed the retiming rules on every cycle (" +
+                                      std::to_string(w->cycle) + " cycles)",
+              w->violations ? std::to_string(w->violations) + " violations, first: " + w->first : "");
+    std::printf("%d passed, %d failed\n", g_pass, g_fail);
+    return g_fail ? 1 : 0;
+}

@@ -74,3 +74,42 @@ written to it; the logic's own files give the detail):
 Conventions: a higher code moves every sampling clock later (6.25 ps a code). Alexander on data bits a
 (earlier), b (later) and the edge bit t between them: a != b and t == a means the edge sample came before the
 transition, the clocks are early, and the loop raises the code; a != b and t == b, late, lowers it.
+
+Reset: the port's reset drives both the slice's `rstn` and the logic's `rst_ni`. While it is low, div5 makes no
+ck250 and the logic is held in reset asynchronously; once it rises, div5 starts ck250 and the logic leaves
+reset on the second ck250 edge through its two-flop synchroniser (rtl/pl_reset_sync.sv). The logic never
+drives `rstn`: logic on ck250 could not release a reset that stops ck250.
+
+Codes: the loop's code c is the edge rotators' base (rotator 1 at c + 8, rotator 3 at c + 24); the data
+rotators 0 and 2 stand at c + o and c + o + 16, with o = CODE_OFFSET (0 after reset), so that an eye-width
+scan moves the data samplers while the loop keeps tracking on the edges. `code_o` is rotator 0's code. Each
+rotator's decoder moves one code a word; a step across an octant boundary takes two `clk_i` cycles (up:
+thermometer line, then the selector; down: the selector, then the thermometer line), the changing selector's
+half carrying no current. From the clk_i edge that registers a word's last 40 bits to `rot_o`: 5 edges (20
+ns; 6 for a boundary step's second half); the slice's own delay comes on top.
+
+Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300 ppm):
+
+| Addr | Name | Bits | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] freeze, [2] force, [3] prbs31 (0: PRBS7), [4] prbs_inv, [5] any_data (phase lock without the PRBS condition); [8] err_clr, [9] restart (write 1: one-cycle pulse) | 0x0001 |
+| 0x01 | GAIN | [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote), [7:4] ki_shift (Ki = 2^ki_shift / 4096 code a word a vote), [8] ki_en | 0x012a (10, 2, 1) |
+| 0x02 | LOCK_WIN | [3:0] window 2^w words (4..12), [7:4] windows to enter a state, [11:8] windows to leave it | 0x0427 (128 words, 2, 4) |
+| 0x03 | LOCK_ITHR | settle threshold on the integrator's change over a window (LSB) | 0x0080 |
+| 0x04 | LOCK_VOTE | [7:0] most \|net vote\| a window, [15:8] fewest voting words a window | 0x2010 |
+| 0x05 | LOCK_ILIM | largest \|integrator\| of a settled loop (3072 LSB = 586 ppm) | 0x0c00 |
+| 0x06 | TIMEOUT | [7:0] training time-out in 256-word units (0: none), [15:8] words held before training | 0x100a (20.48 us, 16 words) |
+| 0x07 | FORCE_CODE | [5:0] code that force walks to, one code a word | 0x0000 |
+| 0x08 | CODE_OFFSET | [5:0] data rotators' offset, two's complement | 0x0000 |
+| 0x09 | LOCK_PERR | [7:0] most words with a PRBS error in a window for phase lock | 0x0000 |
+| 0x10 | STATUS | [1:0] lock state, [2] locked, [3] time-out flag (sticky, write 1 to clear), [4] lost-lock flag (sticky, write 1 to clear), [6:5] sequencer state, [11:8] retries | read |
+| 0x11 | CODE | [5:0] rotator 0's code, [13:8] the loop's code | read |
+| 0x12 | INTEG | the integrator (signed; 1 LSB = 2^-12 code a word = 0.1907 ppm) | read |
+| 0x13 | PRBS_ERR | the checker's error count (saturating; an isolated bit error counts 3) | read |
+| 0x14, 0x15 | LOCK_DI, LOCK_NET | the last window's \|integrator change\| and net vote | read |
+| 0x16, 0x17 | PHASE, VOTE | the loop's phase residual (2^-12 code); the last word's early and late counts | read |
+
+Phase lock asks for a clean PRBS window (PRBS7 or PRBS31 as CTRL[3] selects, polarity CTRL[4]) unless
+CTRL[5] is set: the far end trains with PRBS. The sequencer holds the loop for 16 words after reset, trains,
+and after 10 x 256 words without phase lock raises the sticky time-out flag, clears the integrator and trains
+again (the retries counted in STATUS).
