@@ -31,35 +31,43 @@
 //   the code moving by at most one code a word. Units: a code is 6.25 ps = 1/16 UI; I in 2^-12 code a word,
 //   1 LSB = 781.25 ppm / 4096 = 0.1907 ppm (one code a word, 6.25 ps in 8 ns, is 781.25 ppm).
 //
-// Default gains and why (GAIN reset: kp_shift 10, ki_shift 2):
+// Default gains and why (GAIN reset: kp_shift 11, ki_shift 3, ki_en 1):
 //   - Drift to hold: at +-300 ppm the data move 80 UI x 300e-6 = 0.024 UI = 0.384 code a word, so the
 //     integrator must reach 0.384 x 4096 = 1573 LSB; it saturates at 4095 (just under one code a word).
-//   - Kp = 2^10 = 0.25 code a vote. With the integrator holding the drift, the proportional path alone can
-//     move the phase 0.25 code a word against sinusoidal jitter: a bang-bang path with slew s follows
-//     A_pp = s (1/16 UI) f_upd / (pi f_j); at 400 kHz, f_upd = 125 MHz: 0.25 x 6.22 = 1.55 UIpp before the
-//     eye's own margin is counted, against the 1.0 UIpp asked (the rotator's bound, s = 1: 6.22 UIpp).
-//     Kp also sets the dither: with a loop delay of about 4 to 6 words (this logic's 2 words plus the
-//     slice's) the code swings about Kp x delay = 1 to 1.5 codes each way (6 to 9 ps). And I + Kp must stay
-//     below one code a word for the loop to stay off the slew limit: 0.384 + 0.25 = 0.634 at 300 ppm;
-//     the loop tracks up to 781 x (1 - 0.25) = 586 ppm without touching the limit (LOCK_ILIM 3072).
-//   - Ki = 2^2 = 4 LSB a vote: the integrator's time constant is Kp / Ki = 256 words (2.05 us): while the
-//     phase is tracked, the net vote fraction is (drift - I) / Kp, so I approaches the drift as
-//     exp(-n Ki / Kp). From reset at 300 ppm: the votes are all one way until I > (0.384 - 0.25) x 4096 =
-//     549 LSB, 549 / 4 = 137 words; then I closes the remaining 1024 LSB to within 100 LSB in
-//     256 ln(10.2) = 595 words; the lock detector then needs its windows (2 x 128 words to settle, 2 x 128
-//     to lock, on 128-word boundaries): about 1,000 to 1,250 words, 8 to 10 us, against the 20 us
-//     (2,500 words) asked. The time-out (TIMEOUT reset 10 x 256 = 2,560 words, 20.48 us) sits just beyond.
-//     Stability: over a dither half-cycle of D = 5 words the integral path adds Ki D^2 / 2 = 50 LSB of phase
-//     against Kp D = 5120 from the proportional path, a ratio of about 100: the loop behaves as a first-order
-//     bang-bang loop inside the dither, as a second-order loop must.
+//   - Kp = 2^11 = 0.5 code a vote, set by the jitter tolerance at 400 kHz (1.0 UIpp asked). With the
+//     integrator holding the drift, the proportional path can move the phase Kp a word against the jitter:
+//     a path of slew s follows A_pp = s (1/16 UI) f_upd / (pi f_j), f_upd = 125 MHz, at 400 kHz
+//     s x 6.22 UIpp (the rotator's own bound, s = 1 code a word: 6.22 UIpp). A bang-bang path reaches only
+//     part of that: its votes split as soon as it follows. On the link model (model/ at commit b3516cb,
+//     built against this logic, with its hand-made design-time parameters tests/cases/handmade_tt.params,
+//     not a corner's measured figures; 1e6 PRBS31 bits a trial at +300 ppm, bisection), kp_shift 10 (0.25 code)
+//     gave 0.80 UIpp at 400 kHz, short of the 1.0 asked, and kp_shift 11 gives 1.69 UIpp (0.68 UIpp at
+//     20 MHz, against 0.72 with kp_shift 10): these are model estimates at that model's stated jitter and
+//     noise, and they set the default, not a figure of the specification's rows.
+//     Kp also sets the dither: with a loop delay D of about 4 to 6 words (this logic's 2 words plus the
+//     slice's), the code swings about Kp D = 2 to 3 codes each way (12 to 19 ps). And I + Kp must stay below
+//     one code a word for the loop to keep off the slew limit: 0.384 + 0.5 = 0.884 at 300 ppm; the loop
+//     tracks with slew in reserve up to 781 x (1 - 0.5) = 391 ppm (LOCK_ILIM 2048), beyond the +-300 ppm
+//     asked; beyond that the lock detector does not call it locked.
+//   - Ki = 2^3 = 8 LSB a vote, so that Kp / Ki = 256 words (2.05 us): while the phase is tracked, the net
+//     vote fraction is (drift - I) / Kp, so I approaches the drift as exp(-n Ki / Kp). From reset at 300 ppm
+//     (Kp above the drift, so the phase is tracked at once), I closes 1573 LSB to within 100 LSB in
+//     256 ln(15.7) = 705 words; the lock detector then needs its windows (2 x 128 words to settle, 2 x 128 to
+//     lock, on 128-word boundaries): about 1,000 to 1,250 words, 8 to 10 us, against the 20 us (2,500 words)
+//     asked; the link-model run above locked at +-300 ppm in 6.3 us, and the logic bench's ideal-sampler
+//     loop in 6 to 8 us. The time-out (TIMEOUT reset 10 x 256 = 2,560 words, 20.48 us) sits just beyond.
+//     A slower integrator (ki_shift 2 with kp_shift 11) locked in 9.4 us on the same model run.
+//     Stability: over a dither half-cycle of D = 5 words the integral path adds Ki D^2 / 2 = 100 LSB of phase
+//     against Kp D = 10240 from the proportional path, a ratio of about 100: inside the dither the loop acts
+//     as a first-order bang-bang loop, as a second-order bang-bang loop must to stay stable.
 //   - At 1,000 ppm the data move 1.28 codes a word, beyond the one code a word the loop may move: the phase
-//     slips, the votes are up more often than down (the phase error moves more slowly while the loop runs
-//     with it), and the loop either runs its integrator to the 4095 limit (beyond LOCK_ILIM, with the slew
-//     limit cut) or, with its few words of delay, settles at a wrong rate at which the phase slips through
-//     the unit interval every few words while the votes still balance (the logic bench's ideal-sampler loop
-//     found the latter at +-1,000 ppm). A slipping loop drops or repeats bits, so the lock detector also asks
-//     for a clean PRBS window (pl_lock_detector); it never reaches phase lock, and the sequencer times out
-//     and raises its flag.
+//     slips, and the loop either runs its integrator to the 4095 limit (beyond LOCK_ILIM, the slew limit
+//     cut) or, with its few words of delay, settles at a wrong rate at which the phase slips through the unit
+//     interval every few words while the votes still balance (the link-model run above found the latter at
+//     +-800 to +-1,000 ppm with these gains, the logic bench's ideal-sampler loop with kp_shift 10). A
+//     slipping loop drops or repeats bits, so the lock detector also asks for a clean PRBS window
+//     (pl_lock_detector): it never reaches phase lock, and the sequencer times out, raises its flag and
+//     trains again.
 `default_nettype none
 
 module periodlock_logic (

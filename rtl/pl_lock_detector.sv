@@ -22,11 +22,14 @@
 //   the rotator's slew (781 ppm) the loop cannot follow, the integrator runs to its limit and the phase
 //   accumulator is cut (X > 0), so such a loop never reaches state 2. The votes alone cannot tell lock from a
 //   steady slip: with the loop's delay of a few words, a loop that cannot follow may settle at a wrong rate
-//   where the phase slips through the unit interval every few words and the votes still balance (seen in the
-//   logic bench's ideal-sampler loop at +-1,000 ppm). Such a loop drops or repeats a bit every slip, which
-//   the self-synchronising PRBS checker sees at once, so phase lock also asks for a clean PRBS window while
-//   the far end trains with PRBS7 or PRBS31 (CTRL[3] picks which). any_data_i = 1 (CTRL[5]) drops that
-//   condition, for a link that carries traffic other than PRBS; the votes alone then judge.
+//   at which the phase slips through the unit interval every few words while the votes still balance. The
+//   link model (model/ at commit b3516cb, hand-made parameters) did so with the default gains at +-800 to
+//   +-1,000 ppm, where the votes alone called it locked after 4.24 us; the logic bench's ideal-sampler loop
+//   did so with kp_shift 10. Such a loop drops or repeats a bit every slip, which the self-synchronising
+//   PRBS checker sees at once, so phase lock also asks for a clean PRBS window while the far end trains with
+//   PRBS7 or PRBS31 (CTRL[3] picks which, CTRL[4] the polarity); with it, the same model runs time out.
+//   any_data_i = 1 (CTRL[5]) drops that condition, for a link that carries traffic other than PRBS; the
+//   votes alone then judge, and a loop beyond its range may be called locked.
 //   clear_i (held) restarts the window and returns to state 0.
 //   Latency: the state moves on the clk_i edge that ends the window's last upd_i cycle.
 `default_nettype none

@@ -19,8 +19,8 @@
 //   force_i walks c one code a word towards force_code_i (the shorter way round) and holds I and P.
 //   Latency: c, I, P and slew_o change on the clk_i edge that ends the vote_valid_i cycle; upd_o is high in
 //   the following cycle (once a word, also when frozen: the decoders step on it).
-//   Default gains and why (kp_shift 10, ki_shift 2; worked in the header of periodlock_logic.sv):
-//     Kp = 1024 LSB = 0.25 code a vote, Ki = 4 LSB = 1/1024 code a word a vote, Kp / Ki = 256 words.
+//   Default gains and why (kp_shift 11, ki_shift 3; worked in the header of periodlock_logic.sv):
+//     Kp = 2048 LSB = 0.5 code a vote, Ki = 8 LSB = 1/512 code a word a vote, Kp / Ki = 256 words.
 `default_nettype none
 
 module pl_loop_filter (

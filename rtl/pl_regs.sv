@@ -10,14 +10,14 @@
 //                    [4] prbs_inv (checker expects the stream inverted)
 //                    [5] any_data (phase lock without the PRBS condition, for traffic other than PRBS)
 //                    [8] err_clr, [9] restart: write 1 for a one-cycle pulse, read 0
-//   0x01 GAIN        [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote)            0x012a  rw
+//   0x01 GAIN        [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote)            0x013b  rw
 //                    [7:4] ki_shift (Ki = 2^ki_shift / 4096 code a word a vote)
-//                    [8] ki_en (0: first-order loop)          (10, 2, 1)
+//                    [8] ki_en (0: first-order loop)          (11, 3, 1)
 //   0x02 LOCK_WIN    [3:0] win_shift (window 2^w words, 4..12)  [7:4] n_enter        0x0427  rw
 //                    [11:8] n_exit                             (7: 128 words, 2, 4)
-//   0x03 LOCK_ITHR   [15:0] settle threshold on |dI| a window, integrator LSB        0x0080  rw
+//   0x03 LOCK_ITHR   [15:0] settle threshold on |dI| a window, integrator LSB        0x0100  rw
 //   0x04 LOCK_VOTE   [7:0] vthr (|net vote| a window)  [15:8] amin (voting words)    0x2010  rw
-//   0x05 LOCK_ILIM   [15:0] largest |I| of a settled loop (3072 = 586 ppm)           0x0c00  rw
+//   0x05 LOCK_ILIM   [15:0] largest |I| of a settled loop (2048 = 391 ppm)           0x0800  rw
 //   0x06 TIMEOUT     [7:0] training time-out in 256-word units (0: none)             0x100a  rw
 //                    [15:8] words held in Wait before training    (10: 20.48 us, 16 words)
 //   0x07 FORCE_CODE  [5:0] the code that force walks to                              0x0000  rw
@@ -95,11 +95,11 @@ module pl_regs (
                          AddrLockNet = 5'h15, AddrPhase = 5'h16, AddrVote = 5'h17;
 
   localparam logic [5:0]  CtrlReset    = 6'h01;
-  localparam logic [8:0]  GainReset    = 9'h12a;
+  localparam logic [8:0]  GainReset    = 9'h13b;
   localparam logic [11:0] LockWinReset = 12'h427;
-  localparam logic [15:0] IthrReset    = 16'h0080;
+  localparam logic [15:0] IthrReset    = 16'h0100;
   localparam logic [15:0] VoteReset    = 16'h2010;
-  localparam logic [15:0] IlimReset    = 16'h0c00;
+  localparam logic [15:0] IlimReset    = 16'h0800;
   localparam logic [15:0] TimeoutReset = 16'h100a;
 
   logic [5:0]  ctrl_q;

@@ -181,8 +181,8 @@ struct Bench {
         m->lf_valid_i = 0;
         m->lf_up_i = 0;
         m->lf_down_i = 0;
-        m->lf_kp_shift_i = 10;
-        m->lf_ki_shift_i = 2;
+        m->lf_kp_shift_i = 11;  // the defaults of GAIN
+        m->lf_ki_shift_i = 3;
         m->lf_ki_en_i = 1;
         m->lf_run_i = 1;
         m->lf_clear_i = 0;
@@ -470,24 +470,24 @@ void expect_lf(Bench& b, const std::string& name, int code, int integ, int phase
 
 void test_loop(Bench& b) {
     b.reset();
-    // A. Default gains Kp = 2^10 = 1024, Ki = 2^2 = 4; 10 up votes from code 0, P 0, I 0.
-    //   vote j (j = 0..9) adds Kp + I_j with I_j = 4 j: total 10 x 1024 + 4 (0 + 1 + ... + 9) = 10240 + 180 = 10420
-    //   = 2 x 4096 + 2228: code 2, P 2228, I 40. Step by step: S = 1024, 2052, 3084, 4120 -> code 1 P 24,
-    //   1064, 2108, 3156, 4208 -> code 2 P 112, 1168, 2228.
+    // A. Default gains Kp = 2^11 = 2048, Ki = 2^3 = 8; 10 up votes from code 0, P 0, I 0.
+    //   vote j (j = 0..9) adds Kp + I_j with I_j = 8 j: total 10 x 2048 + 8 (0 + 1 + ... + 9) = 20480 + 360 = 20840
+    //   = 5 x 4096 + 360: code 5, P 360, I 80. Step by step: S = 2048, 4104 -> code 1 P 8, 2072,
+    //   4144 -> code 2 P 48, 2128, 4216 -> code 3 P 120, 2216, 4320 -> code 4 P 224, 2336, 4456 -> code 5 P 360.
     for (int i = 0; i < 4; ++i) lf_vote(b, +1);
-    expect_lf(b, "4 ups: code 1, I 16, P 24", 1, 16, 24, 0);
+    expect_lf(b, "4 ups: code 2, I 32, P 48", 2, 32, 48, 0);
     for (int i = 0; i < 6; ++i) lf_vote(b, +1);
-    expect_lf(b, "10 ups: code 2, I 40, P 2228", 2, 40, 2228, 0);
-    //   then 10 downs: vote j adds I_j - 1024 with I_j = 40 - 4 j: 220 - 10240 = -10020; phase 10420 - 10020 = 400:
-    //   code 0, P 400, I 0
+    expect_lf(b, "10 ups: code 5, I 80, P 360", 5, 80, 360, 0);
+    //   then 10 downs: vote j adds I_j - 2048 with I_j = 80 - 8 j: 440 - 20480 = -20040; phase 20840 - 20040 = 800:
+    //   code 0, P 800, I 0 (each word moves the phase by less than one code: no slew)
     for (int i = 0; i < 10; ++i) lf_vote(b, -1);
-    expect_lf(b, "then 10 downs: code 0, I 0, P 400", 0, 0, 400, 0);
+    expect_lf(b, "then 10 downs: code 0, I 0, P 800", 0, 0, 800, 0);
     //   5 words without a vote: I = 0, nothing moves
     for (int i = 0; i < 5; ++i) lf_vote(b, 0);
-    expect_lf(b, "then 5 words without a vote: unchanged", 0, 0, 400, 0);
-    //   one down from P 400: S = 400 - 1024 = -624 -> code 63 (wraps), P = -624 + 4096 = 3472, I = -4
+    expect_lf(b, "then 5 words without a vote: unchanged", 0, 0, 800, 0);
+    //   one down from P 800: S = 800 - 2048 = -1248 -> code 63 (wraps), P = -1248 + 4096 = 2848, I = -8
     lf_vote(b, -1);
-    expect_lf(b, "then 1 down: code wraps to 63, I -4, P 3472", 63, -4, 3472, 0);
+    expect_lf(b, "then 1 down: code wraps to 63, I -8, P 2848", 63, -8, 2848, 0);
 
     // B. The slew limit and the integrator's limit: Kp = 2^12 = 4096 (one code a vote), Ki = 2^11 = 2048.
     b.reset();
@@ -518,35 +518,35 @@ void test_loop(Bench& b) {
     lf_vote(b, -1);
     expect_lf(b, "4 downs: code 2, I -4095 (limit), P cut to 0, slew", 2, -4095, 0, 1);
 
-    // C. First order (ki_en 0), Kp 1024: 5 ups: 5120 = 4096 + 1024: code 1, P 1024, I 0
+    // C. First order (ki_en 0), default Kp 2048: 5 ups: 10240 = 2 x 4096 + 2048: code 2, P 2048, I 0
     b.reset();
     b.m->lf_ki_en_i = 0;
     for (int i = 0; i < 5; ++i) lf_vote(b, +1);
-    expect_lf(b, "first order, 5 ups: code 1, I 0, P 1024", 1, 0, 1024, 0);
+    expect_lf(b, "first order, 5 ups: code 2, I 0, P 2048", 2, 0, 2048, 0);
     b.m->lf_ki_en_i = 1;
 
     // D. Frozen (run 0): votes change nothing; clear sets I and P to 0 and keeps the code
-    //   from C: 3 ups with Ki 4: S 1024+0+1024 = 2048 I 4; 2048+4+1024 = 3076 I 8; 3076+8+1024 = 4108 -> code 2,
-    //   P 12, I 12
+    //   from C: 3 ups with Ki 8: S = 2048 + 0 + 2048 = 4096 -> code 3, P 0, I 8; S = 0 + 8 + 2048 = 2056, I 16;
+    //   S = 2056 + 16 + 2048 = 4120 -> code 4, P 24, I 24
     for (int i = 0; i < 3; ++i) lf_vote(b, +1);
-    expect_lf(b, "then 3 ups with Ki 4: code 2, I 12, P 12", 2, 12, 12, 0);
+    expect_lf(b, "then 3 ups with Ki 8: code 4, I 24, P 24", 4, 24, 24, 0);
     b.m->lf_run_i = 0;
     for (int i = 0; i < 6; ++i) lf_vote(b, +1);
-    expect_lf(b, "frozen: 6 ups change nothing", 2, 12, 12, 0);
+    expect_lf(b, "frozen: 6 ups change nothing", 4, 24, 24, 0);
     b.m->lf_run_i = 1;
     b.m->lf_clear_i = 1;
     b.tick();
     b.m->lf_clear_i = 0;
     b.tick();
-    expect_lf(b, "clear: I 0, P 0, code kept", 2, 0, 0, 0);
+    expect_lf(b, "clear: I 0, P 0, code kept", 4, 0, 0, 0);
 
-    // E. Forced: from code 2 to 62 the shorter way is down, 2 -> 1 -> 0 -> 63 -> 62: four words, then it holds
+    // E. Forced: from code 4 to 62 the shorter way is down, 4 3 2 1 0 63 62: six words, then it holds
     b.m->lf_force_i = 1;
     b.m->lf_force_code_i = 62;
+    for (int i = 0; i < 5; ++i) lf_vote(b, +1);
+    expect_lf(b, "forced to 62: after 5 words at 63 (I, P held, votes ignored)", 63, 0, 0, 0);
     for (int i = 0; i < 3; ++i) lf_vote(b, +1);
-    expect_lf(b, "forced to 62: after 3 words at 63 (I, P held)", 63, 0, 0, 0);
-    for (int i = 0; i < 3; ++i) lf_vote(b, +1);
-    expect_lf(b, "forced to 62: there after 4 words, and holds", 62, 0, 0, 0);
+    expect_lf(b, "forced to 62: there after 6 words, and holds", 62, 0, 0, 0);
     b.m->lf_force_i = 0;
 }
 
@@ -753,8 +753,8 @@ void test_registers(Bench& b) {
         unsigned addr, reset;
         const char* name;
     };
-    const R regs[] = {{0x00, 0x0001, "CTRL"},      {0x01, 0x012a, "GAIN"},     {0x02, 0x0427, "LOCK_WIN"},
-                      {0x03, 0x0080, "LOCK_ITHR"}, {0x04, 0x2010, "LOCK_VOTE"}, {0x05, 0x0c00, "LOCK_ILIM"},
+    const R regs[] = {{0x00, 0x0001, "CTRL"},      {0x01, 0x013b, "GAIN"},     {0x02, 0x0427, "LOCK_WIN"},
+                      {0x03, 0x0100, "LOCK_ITHR"}, {0x04, 0x2010, "LOCK_VOTE"}, {0x05, 0x0800, "LOCK_ILIM"},
                       {0x06, 0x100a, "TIMEOUT"},   {0x07, 0x0000, "FORCE_CODE"}, {0x08, 0x0000, "CODE_OFFSET"},
                       {0x09, 0x0000, "LOCK_PERR"},
                       {0x10, 0x0000, "STATUS"},    {0x11, 0x0000, "CODE"},     {0x12, 0x0000, "INTEG"},
@@ -768,7 +768,7 @@ void test_registers(Bench& b) {
     check(b.read(0x03) == 0x1234 && b.read(0x12) == 0, "registers: LOCK_ITHR written and read back; INTEG ignores writes");
     b.write(0x00, 0x0301);  // the pulse bits read 0
     check(b.read(0x00) == 0x0001, "registers: CTRL's pulse bits read 0", hex(b.read(0x00)));
-    b.write(0x03, 0x0080);
+    b.write(0x03, 0x0100);
 }
 
 // ---------------------------------------------------------------------------------------------------------
@@ -793,24 +793,24 @@ void test_top_loop(Bench& b) {
     // 20 words to pass Wait (16 words) and the pipeline
     for (int i = 0; i < 20; ++i) top_word(b, alt, early);
     int i0 = b.integ(), c0 = b.m->code_o;
-    bool step4 = true;
+    bool step8 = true;
     for (int i = 0; i < 40; ++i) {
         int before = b.integ();
         top_word(b, alt, early);
-        step4 = step4 && b.integ() - before == 4;
+        step8 = step8 && b.integ() - before == 8;
     }
     int dc = (b.m->code_o - c0 + 64) % 64;
-    // 40 words of up votes: I rises 4 a word (160); the phase gains 40 x 1024 + the integrator's share, so the
-    // code rises by 10 to 12 codes
-    check(step4 && b.integ() - i0 == 160 && dc >= 10 && dc <= 12, "top: early words raise the integrator 4 a word and the code",
+    // 40 words of up votes with the default gains: I rises Ki = 8 a word (320); the phase gains
+    // 40 x 2048 + 40 I0 + 8 (0 + ... + 39) = 81920 + 40 I0 + 6240 LSB, with I0 a few tens: 21.5 to 22 codes
+    check(step8 && b.integ() - i0 == 320 && dc >= 21 && dc <= 23, "top: early words raise the integrator 8 a word and the code",
           "I " + std::to_string(i0) + " -> " + std::to_string(b.integ()) + ", code +" + std::to_string(dc));
-    bool down4 = true;
+    bool down8 = true;
     for (int i = 0; i < 10; ++i) {
         int before = b.integ();
         top_word(b, alt, late);
-        if (i >= 3) down4 = down4 && before - b.integ() == 4;  // the pipeline still holds 2 early votes
+        if (i >= 3) down8 = down8 && before - b.integ() == 8;  // the pipeline still holds 2 early votes
     }
-    check(down4, "top: late words lower the integrator 4 a word");
+    check(down8, "top: late words lower the integrator 8 a word");
     b.write(0x00, 0x0003);  // freeze
     int i1 = b.integ(), c1 = b.m->code_o;
     for (int i = 0; i < 30; ++i) top_word(b, alt, late);
@@ -849,30 +849,40 @@ void test_top_loop(Bench& b) {
 struct LoopResult {
     bool locked = false, timed_out = false;
     double lock_us = -1;
-    long errors_after = -1;
+    long errors_after = -1, words_after = 0;
     int integ = 0;
 };
 
-LoopResult ideal_loop(Bench& b, double ppm, double tx_phase_ps, long max_words, unsigned seed, unsigned ctrl = 0x0001) {
+struct LoopCase {
+    double ppm = 0, tx_phase_ps = 0;
+    long max_words = 3500;
+    unsigned seed = 1, ctrl = 0x0001;
+    int slice_cycles = 3;             // the slice's delay from the samplers to data_i, clk_i cycles
+    double sj_uipp = 0, sj_hz = 0;    // sinusoidal jitter of the far end, switched on when the checker is cleared
+    long words_after = 1000;          // words counted by the checker after lock (from 100 words after it)
+};
+
+LoopResult ideal_loop(Bench& b, const LoopCase& lc) {
     b.reset();
-    if (ctrl != 0x0001) b.write(0x00, ctrl);
-    std::mt19937 rng(seed);
+    if (lc.ctrl != 0x0001) b.write(0x00, lc.ctrl);
+    std::mt19937 rng(lc.seed);
     std::normal_distribution<double> jit(0.0, 1.0);
-    const int slice_cycles = 3;
-    const double period = 400.0 * (1.0 - ppm * 1e-6);
+    const double period = 400.0 * (1.0 - lc.ppm * 1e-6);
     std::vector<int> tx = ref_prbs(7, 6, 127);
+    double sj_amp_ps = 0, sj_t0 = 0;
     auto tx_bit = [&](double t) {
-        long k = static_cast<long>(std::floor((t - tx_phase_ps) / 100.0));
+        double x = sj_amp_ps * std::sin(2.0 * M_PI * lc.sj_hz * (t - sj_t0) * 1e-12);
+        long k = static_cast<long>(std::floor((t - lc.tx_phase_ps - x) / 100.0));
         return tx[static_cast<size_t>(((k % 127) + 127) % 127)];
     };
     // unwrapped rotator phases from reset codes 0, 8, 16, 24: 0, 50, 100, 150 ps
     std::array<double, 4> unwrapped{0, 50, 100, 150};
     std::array<double, 4> last{0, 50, 100, 150};
-    std::deque<std::pair<uint64_t, uint64_t>> pipe(slice_cycles, {0, 0});
+    std::deque<std::pair<uint64_t, uint64_t>> pipe(lc.slice_cycles, {0, 0});
     LoopResult r;
     long cycle = 0, lock_cycle = -1, clear_cycle = -1;
     const double t0 = 100000.0;  // the receiver starts well inside the far end's stream
-    while (cycle < max_words * 2) {
+    while (cycle < lc.max_words * 2) {
         for (int k = 0; k < 4; ++k) {
             double p = phase_ps(parse(b.rot(k)));
             unwrapped[k] += wrap200(p - last[k]);
@@ -900,52 +910,91 @@ LoopResult ideal_loop(Bench& b, double ppm, double tx_phase_ps, long max_words, 
             r.lock_us = cycle * 4e-3;
         }
         if (b.m->timeout_o) r.timed_out = true;
-        // once locked: clear the checker 100 words later and count errors over the rest
+        // once locked: clear the checker 100 words later (and start the jitter), then count over words_after
         if (lock_cycle >= 0 && clear_cycle < 0 && cycle == lock_cycle + 200) {
             b.m->reg_we_i = 1;
             b.m->reg_addr_i = 0x00;
-            b.m->reg_wdata_i = 0x0100 | ctrl;
+            b.m->reg_wdata_i = 0x0100 | lc.ctrl;
             clear_cycle = cycle;
+            sj_amp_ps = 0.5 * lc.sj_uipp * 100.0;
+            sj_t0 = t0 + 10.0 * cycle * period;
         }
-        if (r.locked && clear_cycle >= 0 && cycle > clear_cycle + 2000) break;
+        if (clear_cycle >= 0 && cycle >= clear_cycle + 2 * lc.words_after) break;
     }
-    if (clear_cycle >= 0) r.errors_after = b.m->prbs_err_o;
+    if (clear_cycle >= 0) {
+        r.errors_after = b.m->prbs_err_o;
+        r.words_after = (cycle - clear_cycle) / 2;
+    }
     r.integ = b.integ();
     return r;
 }
 
+std::string describe(const LoopResult& r) {
+    char d[220];
+    std::snprintf(d, sizeof d, "locked %d at %.2f us, time-out %d, checker errors %ld in %ld words after lock, I %d",
+                  r.locked, r.lock_us, r.timed_out, r.errors_after, r.words_after, r.integ);
+    return d;
+}
+
 void test_ideal_loop(Bench& b) {
-    struct Case {
-        double ppm, phase;
-    };
-    // lock at 0 and +-300 ppm from three far-end phases each
+    // lock at 0 and +-300 ppm from three far-end phases each; the integrator at ppm / 0.1907 LSB, within 15 %
+    // of 1573 (300 ppm)
     for (double ppm : {0.0, 300.0, -300.0}) {
         for (double ph : {0.0, 37.0, 71.0}) {
-            LoopResult r = ideal_loop(b, ppm, ph, 3500, 1 + static_cast<unsigned>(ph));
-            // I at the offset: ppm / 0.1907 LSB (300 ppm: 1573), within 15 %
+            LoopCase lc;
+            lc.ppm = ppm;
+            lc.tx_phase_ps = ph;
+            lc.seed = 1 + static_cast<unsigned>(ph);
+            LoopResult r = ideal_loop(b, lc);
             double want = ppm / (781.25 / 4096.0);
-            bool integ_ok = std::fabs(r.integ - want) <= 0.15 * 1573 + 1e-9;
-            char d[200];
-            std::snprintf(d, sizeof d, "locked %d at %.2f us, time-out %d, errors after lock %ld, I %d (%.0f)", r.locked,
-                          r.lock_us, r.timed_out, r.errors_after, r.integ, want);
+            bool integ_ok = std::fabs(r.integ - want) <= 0.15 * 1573;
             check(r.locked && r.lock_us <= 20.0 && !r.timed_out && r.errors_after == 0 && integ_ok,
                   "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) + " ppm, far-end phase " +
                       std::to_string(static_cast<int>(ph)) + " ps: lock within 20 us, no error after lock",
-                  d);
+                  describe(r));
         }
     }
+    // a longer slice delay (6 clk_i cycles instead of 3): still locks at +-300 ppm
+    for (double ppm : {300.0, -300.0}) {
+        LoopCase lc;
+        lc.ppm = ppm;
+        lc.tx_phase_ps = 37;
+        lc.slice_cycles = 6;
+        LoopResult r = ideal_loop(b, lc);
+        check(r.locked && r.lock_us <= 20.0 && r.errors_after == 0,
+              "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) + " ppm with 6 cycles of slice delay: lock, no error",
+              describe(r));
+    }
+    // sinusoidal jitter of 1.0 UIpp at 400 kHz at +300 ppm, from 100 words after lock: no error in 1,600 words
+    // (two jitter periods of 312.5 words, 128,000 bits); the ideal sampler has no channel, so this checks the
+    // loop's tracking alone, not the specification's row (which is the model's)
+    {
+        LoopCase lc;
+        lc.ppm = 300;
+        lc.tx_phase_ps = 37;
+        lc.sj_uipp = 1.0;
+        lc.sj_hz = 4e5;
+        lc.words_after = 1600;
+        LoopResult r = ideal_loop(b, lc);
+        check(r.locked && r.errors_after == 0, "ideal-sampler loop: +300 ppm, 1.0 UIpp at 400 kHz: no error in 1,600 words",
+              describe(r));
+    }
     for (double ppm : {1000.0, -1000.0}) {
-        LoopResult r = ideal_loop(b, ppm, 37.0, 3000, 5);
-        char d[200];
-        std::snprintf(d, sizeof d, "locked %d, time-out %d, I %d", r.locked, r.timed_out, r.integ);
+        LoopCase lc;
+        lc.ppm = ppm;
+        lc.tx_phase_ps = 37;
+        lc.max_words = 3000;
+        lc.seed = 5;
+        LoopResult r = ideal_loop(b, lc);
         check(!r.locked && r.timed_out, "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) +
                                             " ppm (beyond the 781 ppm slew): never locks, times out",
-              d);
+              describe(r));
         // not a check: the same case with CTRL[5] any_data (phase lock judged by the votes alone), printed to
         // show why the lock detector asks for a clean PRBS window
-        LoopResult a = ideal_loop(b, ppm, 37.0, 3000, 5, 0x0021);
-        std::printf("note: ideal-sampler loop at %d ppm with any_data (votes alone): locked %d at %.2f us, I %d\n",
-                    static_cast<int>(ppm), a.locked, a.lock_us, a.integ);
+        lc.ctrl = 0x0021;
+        LoopResult a = ideal_loop(b, lc);
+        std::printf("note: ideal-sampler loop at %d ppm with any_data (votes alone): %s\n", static_cast<int>(ppm),
+                    describe(a).c_str());
     }
 }
 

@@ -93,11 +93,11 @@ Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300
 | Addr | Name | Bits | Reset |
 |---|---|---|---|
 | 0x00 | CTRL | [0] enable, [1] freeze, [2] force, [3] prbs31 (0: PRBS7), [4] prbs_inv, [5] any_data (phase lock without the PRBS condition); [8] err_clr, [9] restart (write 1: one-cycle pulse) | 0x0001 |
-| 0x01 | GAIN | [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote), [7:4] ki_shift (Ki = 2^ki_shift / 4096 code a word a vote), [8] ki_en | 0x012a (10, 2, 1) |
+| 0x01 | GAIN | [3:0] kp_shift (Kp = 2^kp_shift / 4096 code a vote), [7:4] ki_shift (Ki = 2^ki_shift / 4096 code a word a vote), [8] ki_en | 0x013b (11, 3, 1) |
 | 0x02 | LOCK_WIN | [3:0] window 2^w words (4..12), [7:4] windows to enter a state, [11:8] windows to leave it | 0x0427 (128 words, 2, 4) |
-| 0x03 | LOCK_ITHR | settle threshold on the integrator's change over a window (LSB) | 0x0080 |
+| 0x03 | LOCK_ITHR | settle threshold on the integrator's change over a window (LSB) | 0x0100 |
 | 0x04 | LOCK_VOTE | [7:0] most \|net vote\| a window, [15:8] fewest voting words a window | 0x2010 |
-| 0x05 | LOCK_ILIM | largest \|integrator\| of a settled loop (3072 LSB = 586 ppm) | 0x0c00 |
+| 0x05 | LOCK_ILIM | largest \|integrator\| of a settled loop (2048 LSB = 391 ppm) | 0x0800 |
 | 0x06 | TIMEOUT | [7:0] training time-out in 256-word units (0: none), [15:8] words held before training | 0x100a (20.48 us, 16 words) |
 | 0x07 | FORCE_CODE | [5:0] code that force walks to, one code a word | 0x0000 |
 | 0x08 | CODE_OFFSET | [5:0] data rotators' offset, two's complement | 0x0000 |
