@@ -21,10 +21,11 @@
 //
 // Latency, word to code: let clk_i edge n register the later 40 bits of a word (data_i, edge_i into the
 //   word builder's input registers). Edge n + 1: the 80-bit word and word_en_o; n + 2: the phase detector's
-//   group counts; n + 3: the vote; n + 4: the loop's code and integrator; n + 5: rot_o (the second half of a
-//   boundary step at n + 6). So rot_o answers a word 4 clk_i cycles (16 ns, 2 words) after word_en_o rises
-//   and 5 edges (20 ns) after its last bits are registered; the slice adds its own sampler-to-deserialiser
-//   delay.
+//   group counts; n + 3: its sums; n + 4: the vote; n + 5: the loop's code and integrator; n + 6: the
+//   rotators' targets; n + 7: rot_o (the second half of a boundary step at n + 8). So rot_o answers a word
+//   6 clk_i cycles (24 ns, 3 words) after word_en_o rises and 7 edges (28 ns) after its last bits are
+//   registered; the slice adds its own sampler-to-deserialiser delay. The stages are there for timing at
+//   250 MHz: each holds at most one adder or one 8-input count.
 //
 // The loop's equations (pl_loop_filter): each word, with the vote v in {-1, 0, +1},
 //     I <- sat(I + Ki v),   phase accumulator c + P/4096 <- c + P/4096 + (I + Kp v)/4096,
@@ -135,24 +136,39 @@ module periodlock_logic (
     .slew_o(slew)
   );
 
-  // decoders: data rotators 0 and 2 at c + offset (+16), edge rotators 1 and 3 at c + 8 and c + 24
-  logic [5:0] data_code, rot_code [4];
-  assign data_code = loop_code + code_offset;
+  // decoders: data rotators 0 and 2 at c + offset (+16), edge rotators 1 and 3 at c + 8 and c + 24. The
+  // targets are registered (for timing), so the decoders step one cycle after the loop's update strobe.
+  logic [5:0] target_q [4];
+  logic [5:0] rot_code [4];
+  logic       step_q;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      target_q[0] <= 6'd0;
+      target_q[1] <= 6'd8;
+      target_q[2] <= 6'd16;
+      target_q[3] <= 6'd24;
+      step_q      <= 1'b0;
+    end else begin
+      target_q[0] <= loop_code + code_offset;
+      target_q[1] <= loop_code + 6'd8;
+      target_q[2] <= loop_code + code_offset + 6'd16;
+      target_q[3] <= loop_code + 6'd24;
+      step_q      <= upd;
+    end
+  end
 
   pl_rotator_decoder #(.Reset(6'd0)) u_rot0 (
-    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(data_code), .lines_o(rot_o[15:0]), .code_o(rot_code[0])
+    .clk_i, .rst_ni(rst_n), .step_i(step_q), .target_i(target_q[0]), .lines_o(rot_o[15:0]), .code_o(rot_code[0])
   );
   pl_rotator_decoder #(.Reset(6'd8)) u_rot1 (
-    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(loop_code + 6'd8), .lines_o(rot_o[31:16]),
-    .code_o(rot_code[1])
+    .clk_i, .rst_ni(rst_n), .step_i(step_q), .target_i(target_q[1]), .lines_o(rot_o[31:16]), .code_o(rot_code[1])
   );
   pl_rotator_decoder #(.Reset(6'd16)) u_rot2 (
-    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(data_code + 6'd16), .lines_o(rot_o[47:32]),
-    .code_o(rot_code[2])
+    .clk_i, .rst_ni(rst_n), .step_i(step_q), .target_i(target_q[2]), .lines_o(rot_o[47:32]), .code_o(rot_code[2])
   );
   pl_rotator_decoder #(.Reset(6'd24)) u_rot3 (
-    .clk_i, .rst_ni(rst_n), .step_i(upd), .target_i(loop_code + 6'd24), .lines_o(rot_o[63:48]),
-    .code_o(rot_code[3])
+    .clk_i, .rst_ni(rst_n), .step_i(step_q), .target_i(target_q[3]), .lines_o(rot_o[63:48]), .code_o(rot_code[3])
   );
 
   // lock detector and sequencer

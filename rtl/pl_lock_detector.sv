@@ -31,7 +31,9 @@
 //   any_data_i = 1 (CTRL[5]) drops that condition, for a link that carries traffic other than PRBS; the
 //   votes alone then judge, and a loop beyond its range may be called locked.
 //   clear_i (held) restarts the window and returns to state 0.
-//   Latency: the state moves on the clk_i edge that ends the window's last upd_i cycle.
+//   Pipeline (for timing at 250 MHz): the clk_i edge that ends the window's last upd_i cycle registers the
+//   window's sums and D; the next edge registers the judgements (each |x| <= t as -t <= x <= t); the edge
+//   after that moves the state. Latency: 3 clk_i cycles from the window's last word to state_o.
 `default_nettype none
 
 module pl_lock_detector (
@@ -60,53 +62,83 @@ module pl_lock_detector (
 
   localparam logic [1:0] Search = 2'd0, Settled = 2'd1, Locked = 2'd2;
 
-  logic [1:0]          state_q;
+  // window accumulators
   logic [11:0]         win_cnt_q;
   logic signed [13:0]  net_q;
   logic [12:0]         act_q;
   logic                slew_seen_q;
   logic [7:0]          perr_q;
   logic signed [15:0]  i_start_q;
+  logic                last_word_q;   // win_cnt_q is the window's last word (registered between updates)
+  // stage 1: the closed window
+  logic                s1_q;
+  logic signed [16:0]  w_di_q;
+  logic signed [15:0]  w_i_q;
+  logic signed [13:0]  w_net_q;
+  logic [12:0]         w_act_q;
+  logic                w_slew_q;
+  logic [7:0]          w_perr_q;
+  // stage 2: the judgements
+  logic                s2_q, settle_in_q, settle_hold_q, phase_in_q, phase_hold_q;
+  // stage 3: the state
+  logic [1:0]          state_q;
   logic [3:0]          good_q, bad_q;
   logic [15:0]         last_di_q, last_net_q;
 
   logic [3:0]          wshift;
   logic [11:0]         win_last;
+  logic                end_of_window;
   logic signed [13:0]  net_d;
   logic [12:0]         act_d;
   logic                slew_d;
   logic [7:0]          perr_d;
-  logic                prbs_in, prbs_hold;
-  logic signed [16:0]  di;
-  logic [16:0]         di_abs;
-  logic [13:0]         net_abs;
-  logic [15:0]         i_abs;
-  logic                settle_in, settle_hold, phase_in, phase_hold;
-  logic [3:0]          n_enter, n_exit, good_inc, bad_inc;
-  logic                end_of_window;
 
   always_comb begin
     wshift   = (win_shift_i < 4'd4) ? 4'd4 : ((win_shift_i > 4'd12) ? 4'd12 : win_shift_i);
     win_last = 12'((13'd1 << wshift) - 13'd1);
-    end_of_window = upd_i && (win_cnt_q == win_last);
-
+    end_of_window = upd_i && last_word_q;
     net_d  = net_q + (up_i ? 14'sd1 : (down_i ? -14'sd1 : 14'sd0));
     act_d  = act_q + {12'd0, up_i | down_i};
     slew_d = slew_seen_q | slew_i;
     perr_d = (err_word_i && perr_q != 8'hff) ? perr_q + 8'd1 : perr_q;
-    prbs_in   = any_data_i || (perr_d <= pthr_i);
-    prbs_hold = any_data_i || ({1'b0, perr_d} <= {pthr_i, 1'b0} + 9'd2);
+  end
 
-    di      = 17'(integ_i) - 17'(i_start_q);
-    di_abs  = di[16] ? 17'(-di) : 17'(di);
-    net_abs = net_d[13] ? 14'(-net_d) : 14'(net_d);
-    i_abs   = integ_i[15] ? 16'(-integ_i) : 16'(integ_i);
+  // stage 2 logic: |x| <= t as t - x >= 0 and t + x >= 0, each one adder, all side by side
+  logic signed [18:0]  ithr1, ithr2, ilim, wdi, wi;
+  logic signed [15:0]  vthr1, vthr2, wnet;
+  logic                di_in, di_hold, i_ok, net_in, net_hold, act_in, act_hold, perr_in, perr_hold;
+  logic [16:0]         di_abs;
 
-    settle_in   = (di_abs <= {1'b0, ithr_i})        && (i_abs <= ilim_i);
-    settle_hold = (di_abs <= {ithr_i, 1'b0})        && (i_abs <= ilim_i);
-    phase_in    = (net_abs <= {6'd0, vthr_i})       && (act_d >= {5'd0, amin_i})      && !slew_d && prbs_in;
-    phase_hold  = (net_abs <= {5'd0, vthr_i, 1'b0}) && (act_d >= {6'd0, amin_i[7:1]}) && !slew_d && prbs_hold;
+  function automatic logic within19(input logic signed [18:0] x, input logic signed [18:0] t);
+    return (t >= x) && (t + x >= 19'sd0);
+  endfunction
+  function automatic logic within16(input logic signed [15:0] x, input logic signed [15:0] t);
+    return (t >= x) && (t + x >= 16'sd0);
+  endfunction
 
+  always_comb begin
+    ithr1 = $signed({3'b000, ithr_i});
+    ithr2 = $signed({2'b00, ithr_i, 1'b0});
+    ilim  = $signed({3'b000, ilim_i});
+    vthr1 = $signed({8'd0, vthr_i});
+    vthr2 = $signed({7'd0, vthr_i, 1'b0});
+    wdi   = 19'(w_di_q);
+    wi    = 19'(w_i_q);
+    wnet  = 16'(w_net_q);
+    di_in    = within19(wdi, ithr1);
+    di_hold  = within19(wdi, ithr2);
+    i_ok     = within19(wi, ilim);
+    net_in   = within16(wnet, vthr1);
+    net_hold = within16(wnet, vthr2);
+    act_in   = w_act_q >= {5'd0, amin_i};
+    act_hold = w_act_q >= {6'd0, amin_i[7:1]};
+    perr_in   = any_data_i || (w_perr_q <= pthr_i);
+    perr_hold = any_data_i || ({1'b0, w_perr_q} <= {pthr_i, 1'b0} + 9'd2);
+    di_abs    = w_di_q[16] ? 17'(-w_di_q) : 17'(w_di_q);
+  end
+
+  logic [3:0] n_enter, n_exit, good_inc, bad_inc;
+  always_comb begin
     n_enter  = (enter_i == 4'd0) ? 4'd1 : enter_i;
     n_exit   = (exit_i == 4'd0) ? 4'd1 : exit_i;
     good_inc = (good_q == 4'hf) ? good_q : good_q + 4'd1;
@@ -115,31 +147,50 @@ module pl_lock_detector (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q     <= Search;
-      win_cnt_q   <= '0;
-      net_q       <= '0;
-      act_q       <= '0;
-      slew_seen_q <= 1'b0;
-      perr_q      <= '0;
-      i_start_q   <= '0;
-      good_q      <= '0;
-      bad_q       <= '0;
-      last_di_q   <= '0;
-      last_net_q  <= '0;
+      win_cnt_q     <= '0;
+      net_q         <= '0;
+      act_q         <= '0;
+      slew_seen_q   <= 1'b0;
+      perr_q        <= '0;
+      i_start_q     <= '0;
+      last_word_q   <= 1'b0;
+      s1_q          <= 1'b0;
+      w_di_q        <= '0;
+      w_i_q         <= '0;
+      w_net_q       <= '0;
+      w_act_q       <= '0;
+      w_slew_q      <= 1'b0;
+      w_perr_q      <= '0;
+      s2_q          <= 1'b0;
+      settle_in_q   <= 1'b0;
+      settle_hold_q <= 1'b0;
+      phase_in_q    <= 1'b0;
+      phase_hold_q  <= 1'b0;
+      state_q       <= Search;
+      good_q        <= '0;
+      bad_q         <= '0;
+      last_di_q     <= '0;
+      last_net_q    <= '0;
     end else if (clear_i) begin
-      state_q     <= Search;
       win_cnt_q   <= '0;
       net_q       <= '0;
       act_q       <= '0;
       slew_seen_q <= 1'b0;
       perr_q      <= '0;
       i_start_q   <= integ_i;
+      last_word_q <= 1'b0;
+      s1_q        <= 1'b0;
+      s2_q        <= 1'b0;
+      state_q     <= Search;
       good_q      <= '0;
       bad_q       <= '0;
-    end else if (!upd_i) begin
-      perr_q <= perr_d;
     end else begin
-      if (!end_of_window) begin
+      // accumulate; close the window
+      s1_q        <= end_of_window;
+      last_word_q <= !upd_i && (win_cnt_q == win_last);   // formed in the cycle after each count
+      if (!upd_i) begin
+        perr_q <= perr_d;
+      end else if (!end_of_window) begin
         win_cnt_q   <= win_cnt_q + 12'd1;
         net_q       <= net_d;
         act_q       <= act_d;
@@ -152,33 +203,50 @@ module pl_lock_detector (
         slew_seen_q <= 1'b0;
         perr_q      <= '0;
         i_start_q   <= integ_i;
-        last_di_q   <= di_abs[16] ? 16'hffff : di_abs[15:0];
-        last_net_q  <= 16'(net_d);
+        w_di_q      <= 17'(integ_i) - 17'(i_start_q);
+        w_i_q       <= integ_i;
+        w_net_q     <= net_d;
+        w_act_q     <= act_d;
+        w_slew_q    <= slew_d;
+        w_perr_q    <= perr_d;
+      end
+      // judge
+      s2_q <= s1_q;
+      if (s1_q) begin
+        settle_in_q   <= di_in && i_ok;
+        settle_hold_q <= di_hold && i_ok;
+        phase_in_q    <= net_in && act_in && !w_slew_q && perr_in;
+        phase_hold_q  <= net_hold && act_hold && !w_slew_q && perr_hold;
+        last_di_q     <= di_abs[16] ? 16'hffff : di_abs[15:0];
+        last_net_q    <= 16'(w_net_q);
+      end
+      // move the state
+      if (s2_q) begin
         unique case (state_q)
           Search: begin
             bad_q <= '0;
-            if (!settle_in) good_q <= '0;
+            if (!settle_in_q) good_q <= '0;
             else if (good_inc >= n_enter) begin good_q <= '0; state_q <= Settled; end
             else good_q <= good_inc;
           end
           Settled: begin
-            if (!settle_hold) begin
+            if (!settle_hold_q) begin
               good_q <= '0;
               if (bad_inc >= n_exit) begin bad_q <= '0; state_q <= Search; end
               else bad_q <= bad_inc;
             end else begin
               bad_q <= '0;
-              if (!(settle_in && phase_in)) good_q <= '0;
+              if (!(settle_in_q && phase_in_q)) good_q <= '0;
               else if (good_inc >= n_enter) begin good_q <= '0; state_q <= Locked; end
               else good_q <= good_inc;
             end
           end
           Locked: begin
             good_q <= '0;
-            if (settle_hold && phase_hold) bad_q <= '0;
+            if (settle_hold_q && phase_hold_q) bad_q <= '0;
             else if (bad_inc >= n_exit) begin
               bad_q   <= '0;
-              state_q <= settle_hold ? Settled : Search;
+              state_q <= settle_hold_q ? Settled : Search;
             end else bad_q <= bad_inc;
           end
           default: begin

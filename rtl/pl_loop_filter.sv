@@ -19,6 +19,12 @@
 //   force_i walks c one code a word towards force_code_i (the shorter way round) and holds I and P.
 //   Latency: c, I, P and slew_o change on the clk_i edge that ends the vote_valid_i cycle; upd_o is high in
 //   the following cycle (once a word, also when frozen: the decoders step on it).
+//   For timing, the next state for each of the three votes (+1, 0, -1) is formed ahead: every cycle the
+//   three candidates (code, P, slew, I) are computed from the present state and registered, and an update
+//   only picks one by its vote. Votes come every second cycle at most (one a word), so the candidates stand
+//   for the present state whenever a vote arrives; clear_i forms them for I = P = 0. The gains reach the
+//   candidates through a register too: a change of kp_shift_i, ki_shift_i or ki_en_i acts on the votes from
+//   two clk_i cycles later.
 //   Default gains and why (kp_shift 11, ki_shift 3; worked in the header of periodlock_logic.sv):
 //     Kp = 2048 LSB = 0.5 code a vote, Ki = 8 LSB = 1/512 code a word a vote, Kp / Ki = 256 words.
 `default_nettype none
@@ -46,8 +52,8 @@ module pl_loop_filter (
 );
 
   localparam int Frac = 12;
-  localparam logic signed [15:0] One     = 16'sd4096;   // one code
-  localparam logic signed [15:0] IntMax  = 16'sd4095;
+  localparam logic signed [15:0] IntMax = 16'sd4095;
+  localparam logic signed [15:0] IntMin = -16'sd4095;
 
   logic [5:0]         code_q;
   logic signed [15:0] integ_q;
@@ -61,55 +67,92 @@ module pl_loop_filter (
     return 16'sd1 <<< s;
   endfunction
 
-  logic signed [15:0] kp, ki, kpv, kiv, integ_sum, integ_d, s_sum;
-  logic signed [15:0] phase_up, phase_dn;
-  logic [5:0]         code_d;
-  logic [11:0]        phase_d;
-  logic               slew_d;
+  // I + Ki v with its limits: |I| <= 4095 and |Ki v| <= 4096, so the sum lies in -8191 .. 8191
+  function automatic logic signed [15:0] integ_next(input logic signed [15:0] integ, input logic signed [15:0] kiv);
+    logic signed [15:0] sum;
+    sum = integ + kiv;
+    if (!sum[15] && sum[14:12] != 3'b000)     return IntMax;     // >= 4096
+    if (sum[15] && sum[14:12] != 3'b111)      return IntMin;     // < -4096
+    if (sum == -16'sd4096)                    return IntMin;
+    return sum;
+  endfunction
+
+  // S = P + I + Kp v lies in -8191 .. 12286; S - 4096 and S + 4096 keep S's low 12 bits, so P's next value
+  // is S[11:0] unless cut. Returns {step up, step down, slew, P next}.
+  function automatic logic [14:0] phase_next(input logic [11:0] phase, input logic signed [15:0] integ,
+                                             input logic signed [15:0] kpv);
+    logic signed [15:0] sum;
+    logic up, dn, slew;
+    logic [11:0] p;
+    sum  = $signed({4'd0, phase}) + integ + kpv;
+    up   = !sum[15] && sum[14:12] != 3'b000;                  // S >= 4096: one code up
+    dn   = sum[15];                                           // S < 0: one code down
+    slew = (up && sum[14:13] != 2'b00) || (dn && sum[14:12] != 3'b111);   // S >= 8192 or S < -4096
+    p    = sum[11:0];
+    if (slew) p = up ? 12'd4095 : 12'd0;
+    return {up, dn, slew, p};
+  endfunction
+
+  logic signed [15:0] kp_q, kp_neg_q, ki_q, ki_neg_q;     // the gains, registered
+  // the candidates for votes up (0), none (1), down (2)
+  logic [5:0]         cand_code_q  [3];
+  logic [11:0]        cand_phase_q [3];
+  logic               cand_slew_q  [3];
+  logic signed [15:0] cand_integ_q [3];
+
+  logic signed [15:0] kp, ki, base_integ;
+  logic [11:0]        base_phase;
+  logic [14:0]        pn [3];
+  logic signed [15:0] in_ [3];
   logic [5:0]         force_diff;
+  logic [1:0]         sel;
 
   always_comb begin
-    kp  = gain(kp_shift_i);
-    ki  = ki_en_i ? gain(ki_shift_i) : 16'sd0;
-    kpv = up_i ? kp : (down_i ? -kp : 16'sd0);
-    kiv = up_i ? ki : (down_i ? -ki : 16'sd0);
-
-    integ_sum = integ_q + kiv;                      // |integ_q| <= 4095, |kiv| <= 4096: no overflow
-    if (integ_sum > IntMax)       integ_d = IntMax;
-    else if (integ_sum < -IntMax) integ_d = -IntMax;
-    else                          integ_d = integ_sum;
-
-    s_sum    = $signed({4'd0, phase_q}) + integ_q + kpv;   // -8191 .. 12286
-    phase_up = s_sum - One;
-    phase_dn = s_sum + One;
-    code_d   = code_q;
-    phase_d  = phase_q;
-    slew_d   = 1'b0;
-    if (s_sum >= One) begin
-      code_d = code_q + 6'd1;
-      if (phase_up > IntMax) begin phase_d = 12'd4095; slew_d = 1'b1; end
-      else                          phase_d = phase_up[11:0];
-    end else if (s_sum < 16'sd0) begin
-      code_d = code_q - 6'd1;
-      if (phase_dn < 16'sd0) begin phase_d = 12'd0; slew_d = 1'b1; end
-      else                        phase_d = phase_dn[11:0];
-    end else begin
-      phase_d = s_sum[11:0];
-    end
-
+    kp = gain(kp_shift_i);
+    ki = ki_en_i ? gain(ki_shift_i) : 16'sd0;
+    // the state the candidates continue: after a clear, I = P = 0
+    base_integ = clear_i ? 16'sd0 : integ_q;
+    base_phase = clear_i ? 12'd0 : phase_q;
+    pn[0]  = phase_next(base_phase, base_integ, kp_q);
+    pn[1]  = phase_next(base_phase, base_integ, 16'sd0);
+    pn[2]  = phase_next(base_phase, base_integ, kp_neg_q);
+    in_[0] = integ_next(base_integ, ki_q);
+    in_[1] = base_integ;
+    in_[2] = integ_next(base_integ, ki_neg_q);
+    sel = up_i ? 2'd0 : (down_i ? 2'd2 : 2'd1);
     force_diff = force_code_i - code_q;             // modulo 64
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      code_q  <= 6'd0;
-      integ_q <= 16'sd0;
-      phase_q <= 12'd0;
-      upd_q   <= 1'b0;
-      up_q    <= 1'b0;
-      down_q  <= 1'b0;
-      slew_q  <= 1'b0;
+      code_q   <= 6'd0;
+      integ_q  <= 16'sd0;
+      phase_q  <= 12'd0;
+      upd_q    <= 1'b0;
+      up_q     <= 1'b0;
+      down_q   <= 1'b0;
+      slew_q   <= 1'b0;
+      kp_q     <= 16'sd0;
+      kp_neg_q <= 16'sd0;
+      ki_q     <= 16'sd0;
+      ki_neg_q <= 16'sd0;
+      for (int v = 0; v < 3; v++) begin
+        cand_code_q[v]  <= 6'd0;
+        cand_phase_q[v] <= 12'd0;
+        cand_slew_q[v]  <= 1'b0;
+        cand_integ_q[v] <= 16'sd0;
+      end
     end else begin
+      kp_q     <= kp;
+      kp_neg_q <= -kp;
+      ki_q     <= ki;
+      ki_neg_q <= -ki;
+      for (int v = 0; v < 3; v++) begin
+        cand_code_q[v]  <= pn[v][14] ? code_q + 6'd1 : (pn[v][13] ? code_q - 6'd1 : code_q);
+        cand_slew_q[v]  <= pn[v][12];
+        cand_phase_q[v] <= pn[v][11:0];
+        cand_integ_q[v] <= in_[v];
+      end
       upd_q <= vote_valid_i;
       if (clear_i) begin
         integ_q <= 16'sd0;
@@ -122,10 +165,10 @@ module pl_loop_filter (
           slew_q <= 1'b0;
           if (force_diff != 6'd0) code_q <= force_diff[5] ? code_q - 6'd1 : code_q + 6'd1;
         end else if (run_i) begin
-          code_q  <= code_d;
-          integ_q <= integ_d;
-          phase_q <= phase_d;
-          slew_q  <= slew_d;
+          code_q  <= cand_code_q[sel];
+          integ_q <= cand_integ_q[sel];
+          phase_q <= cand_phase_q[sel];
+          slew_q  <= cand_slew_q[sel];
         end else begin
           slew_q <= 1'b0;
         end

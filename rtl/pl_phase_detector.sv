@@ -12,9 +12,10 @@
 //     a == b: no transition, no decision.
 //   Majority vote: E = sum early_i, L = sum late_i over the 80 pairs;
 //     up = E > L, down = L > E, neither on a tie (including E = L = 0, a word without transitions).
-//   Pipeline: stage 1 registers the early/late counts of five groups of 16 pairs (edge after the word_en_i
-//   cycle); stage 2 adds them and registers the vote. vote_valid_o is high for one cycle, two clk_i cycles
-//   after word_en_i, with up_o/down_o and the counts standing until the next vote.
+//   Pipeline (for timing at 250 MHz): stage 1 registers the early/late counts of ten groups of 8 pairs (on
+//   the edge that ends the word_en_i cycle); stage 2 adds them into E and L; stage 3 compares and registers
+//   the vote. vote_valid_o is high for one cycle, three clk_i cycles after word_en_i, with up_o/down_o and
+//   the counts standing until the next vote.
 `default_nettype none
 
 module pl_phase_detector (
@@ -30,10 +31,10 @@ module pl_phase_detector (
   output logic      [6:0]  late_cnt_o
 );
 
-  function automatic logic [4:0] popcount16(input logic [15:0] x);
-    logic [4:0] n;
+  function automatic logic [3:0] popcount8(input logic [7:0] x);
+    logic [3:0] n;
     n = '0;
-    for (int i = 0; i < 16; i++) n = n + {4'd0, x[i]};
+    for (int i = 0; i < 8; i++) n = n + {3'd0, x[i]};
     return n;
   endfunction
 
@@ -49,8 +50,8 @@ module pl_phase_detector (
   end
 
   // stage 1: group counts
-  logic [4:0] early_grp_q [5];
-  logic [4:0] late_grp_q  [5];
+  logic [3:0] early_grp_q [10];
+  logic [3:0] late_grp_q  [10];
   logic       s1_valid_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -58,7 +59,7 @@ module pl_phase_detector (
       last_data_q <= 1'b0;
       last_edge_q <= 1'b0;
       s1_valid_q  <= 1'b0;
-      for (int g = 0; g < 5; g++) begin
+      for (int g = 0; g < 10; g++) begin
         early_grp_q[g] <= '0;
         late_grp_q[g]  <= '0;
       end
@@ -67,42 +68,48 @@ module pl_phase_detector (
       if (word_en_i) begin
         last_data_q <= data_word_i[79];
         last_edge_q <= edge_word_i[79];
-        for (int g = 0; g < 5; g++) begin
-          early_grp_q[g] <= popcount16(early[16*g +: 16]);
-          late_grp_q[g]  <= popcount16(late[16*g +: 16]);
+        for (int g = 0; g < 10; g++) begin
+          early_grp_q[g] <= popcount8(early[8*g +: 8]);
+          late_grp_q[g]  <= popcount8(late[8*g +: 8]);
         end
       end
     end
   end
 
-  // stage 2: sums and the vote
+  // stage 2: the sums
   logic [6:0] early_sum, late_sum;
   always_comb begin
     early_sum = '0;
     late_sum  = '0;
-    for (int g = 0; g < 5; g++) begin
-      early_sum = early_sum + {2'd0, early_grp_q[g]};
-      late_sum  = late_sum  + {2'd0, late_grp_q[g]};
+    for (int g = 0; g < 10; g++) begin
+      early_sum = early_sum + {3'd0, early_grp_q[g]};
+      late_sum  = late_sum  + {3'd0, late_grp_q[g]};
     end
   end
 
-  logic       valid_q, up_q, down_q;
+  logic       s2_valid_q;
   logic [6:0] early_q, late_q;
+  // stage 3: the vote
+  logic       valid_q, up_q, down_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      valid_q <= 1'b0;
-      up_q    <= 1'b0;
-      down_q  <= 1'b0;
-      early_q <= '0;
-      late_q  <= '0;
+      s2_valid_q <= 1'b0;
+      early_q    <= '0;
+      late_q     <= '0;
+      valid_q    <= 1'b0;
+      up_q       <= 1'b0;
+      down_q     <= 1'b0;
     end else begin
-      valid_q <= s1_valid_q;
+      s2_valid_q <= s1_valid_q;
       if (s1_valid_q) begin
         early_q <= early_sum;
         late_q  <= late_sum;
-        up_q    <= early_sum > late_sum;
-        down_q  <= late_sum > early_sum;
+      end
+      valid_q <= s2_valid_q;
+      if (s2_valid_q) begin
+        up_q   <= early_q > late_q;
+        down_q <= late_q > early_q;
       end
     end
   end

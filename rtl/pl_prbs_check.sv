@@ -9,7 +9,8 @@
 //   the taps' reach can cancel. The first word after reset or clear_i only fills the history.
 //   err_o = sum of s over the checked words, saturating at 65535; clear_i (one cycle) sets it to 0.
 //   Pipeline: the syndrome word is registered (stage 1), then five 16-bit group counts (stage 2), then the
-//   sum is added to the counter (stage 3): err_o includes a word three clk_i cycles after its word_en_i cycle.
+//   word's count (stage 3), then it is added to the counter (stage 4): err_o includes a word four clk_i
+//   cycles after its word_en_i cycle.
 //   err_word_o is high for one cycle with that addition when the word held at least one error (the lock
 //   detector counts such words: a loop that slips bits cannot pass for locked).
 `default_nettype none
@@ -39,6 +40,8 @@ module pl_prbs_check (
   logic         synd_valid_q;
   logic [4:0]   grp_q [5];
   logic         grp_valid_q;
+  logic [6:0]   word_cnt_q;
+  logic         cnt_valid_q;
   logic [15:0]  err_q;
   logic         err_word_q;
 
@@ -55,7 +58,7 @@ module pl_prbs_check (
     end
     grp_sum = '0;
     for (int g = 0; g < 5; g++) grp_sum = grp_sum + {2'd0, grp_q[g]};
-    err_sum = {1'b0, err_q} + {10'd0, grp_sum};
+    err_sum = {1'b0, err_q} + {10'd0, word_cnt_q};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -65,6 +68,8 @@ module pl_prbs_check (
       synd_q       <= '0;
       synd_valid_q <= 1'b0;
       grp_valid_q  <= 1'b0;
+      word_cnt_q   <= '0;
+      cnt_valid_q  <= 1'b0;
       err_q        <= '0;
       err_word_q   <= 1'b0;
       for (int g = 0; g < 5; g++) grp_q[g] <= '0;
@@ -72,6 +77,7 @@ module pl_prbs_check (
       primed_q     <= 1'b0;
       synd_valid_q <= 1'b0;
       grp_valid_q  <= 1'b0;
+      cnt_valid_q  <= 1'b0;
       err_q        <= '0;
       err_word_q   <= 1'b0;
     end else begin
@@ -84,8 +90,10 @@ module pl_prbs_check (
       grp_valid_q <= synd_valid_q;
       if (synd_valid_q)
         for (int g = 0; g < 5; g++) grp_q[g] <= popcount16(synd_q[16*g +: 16]);
-      if (grp_valid_q) err_q <= err_sum[16] ? 16'hffff : err_sum[15:0];
-      err_word_q <= grp_valid_q && (grp_sum != 7'd0);
+      cnt_valid_q <= grp_valid_q;
+      if (grp_valid_q) word_cnt_q <= grp_sum;
+      if (cnt_valid_q) err_q <= err_sum[16] ? 16'hffff : err_sum[15:0];
+      err_word_q <= cnt_valid_q && (word_cnt_q != 7'd0);
     end
   end
 

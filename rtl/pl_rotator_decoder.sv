@@ -56,21 +56,25 @@ module pl_rotator_decoder #(
   logic [15:0] lines_q;
   logic        mid_q;   // 1: half way through a boundary step, towards next_q
 
-  logic [5:0]  diff, next;
+  logic [5:0]  diff, code_up, code_dn, next;
   logic        move, up, boundary;
-  logic [15:0] mid_lines, cur_lines, next_lines;
+  logic [15:0] cur_lines, up_lines, dn_lines, next_lines, mid_lines;
 
+  // the lines of both neighbours are formed side by side with the direction, then one is picked
   always_comb begin
-    diff     = target_i - code_q;          // modulo 64
-    move     = diff != 6'd0;
-    up       = move && !diff[5];           // 1..31 up, 32..63 down
-    next     = up ? code_q + 6'd1 : code_q - 6'd1;
-    boundary = up ? (code_q[2:0] == 3'd7) : (code_q[2:0] == 3'd0);
-    cur_lines  = code_lines(code_q);
-    next_lines = code_lines(next);
+    diff      = target_i - code_q;          // modulo 64
+    move      = diff != 6'd0;
+    up        = move && !diff[5];           // 1..31 up, 32..63 down
+    code_up   = code_q + 6'd1;
+    code_dn   = code_q - 6'd1;
+    cur_lines = code_lines(code_q);
+    up_lines  = code_lines(code_up);
+    dn_lines  = code_lines(code_dn);
+    next       = up ? code_up : code_dn;
+    next_lines = up ? up_lines : dn_lines;
+    boundary   = up ? (code_q[2:0] == 3'd7) : (code_q[2:0] == 3'd0);
     // {t of the upper code y, selectors of the lower code x}
-    if (up) mid_lines = {next_lines[15:8], cur_lines[7:0]};
-    else    mid_lines = {cur_lines[15:8], next_lines[7:0]};
+    mid_lines  = up ? {up_lines[15:8], cur_lines[7:0]} : {cur_lines[15:8], dn_lines[7:0]};
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -493,6 +493,8 @@ void test_loop(Bench& b) {
     b.reset();
     b.m->lf_kp_shift_i = 12;
     b.m->lf_ki_shift_i = 11;
+    b.tick();  // the gains reach the loop's candidates through two registers: two cycles
+    b.tick();
     //   up 1: S = 0 + 0 + 4096 -> code 1, P 0, I 2048
     //   up 2: S = 0 + 2048 + 4096 = 6144 -> code 2, P 2048, I 4096 -> limited to 4095
     //   up 3: S = 2048 + 4095 + 4096 = 10239 -> code 3, P = 6143 cut to 4095 (slew), I 4095
@@ -521,9 +523,13 @@ void test_loop(Bench& b) {
     // C. First order (ki_en 0), default Kp 2048: 5 ups: 10240 = 2 x 4096 + 2048: code 2, P 2048, I 0
     b.reset();
     b.m->lf_ki_en_i = 0;
+    b.tick();
+    b.tick();
     for (int i = 0; i < 5; ++i) lf_vote(b, +1);
     expect_lf(b, "first order, 5 ups: code 2, I 0, P 2048", 2, 0, 2048, 0);
     b.m->lf_ki_en_i = 1;
+    b.tick();
+    b.tick();
 
     // D. Frozen (run 0): votes change nothing; clear sets I and P to 0 and keeps the code
     //   from C: 3 ups with Ki 8: S = 2048 + 0 + 2048 = 4096 -> code 3, P 0, I 8; S = 0 + 8 + 2048 = 2056, I 16;
@@ -668,22 +674,19 @@ struct PrbsFeed {
     }
 };
 
-std::vector<int> ref_prbs(int order, int tap, int n) {
-    // b[k] = b[k - order] xor b[k - tap], after 31 ones of history
-    std::vector<int> h(31, 1);
+// b[k] = b[k - order] xor b[k - tap] for n bits after a 31-bit history (oldest first)
+std::vector<int> ref_prbs(int order, int tap, int n, std::vector<int> h = std::vector<int>(31, 1)) {
     for (int k = 0; k < n; ++k) {
         size_t s = h.size();
         h.push_back(h[s - order] ^ h[s - tap]);
     }
-    return std::vector<int>(h.begin() + 31, h.end());
+    return std::vector<int>(h.end() - n, h.end());
 }
 
-void test_prbs(Bench& b) {
-    b.reset();
-    // the generator's first three words after reset against the recurrence b[k] = b[k-7] xor b[k-6]
-    std::vector<int> ref7 = ref_prbs(7, 6, 240);
+// the first n generator bits after reset (or after a sequence change), from its words as they come
+std::vector<int> first_words(Bench& b, size_t n) {
     std::vector<int> got;
-    for (int cyc = 0; cyc < 12 && got.size() < 240; ++cyc) {
+    for (int cyc = 0; cyc < 40 && got.size() < n; ++cyc) {
         bool en = b.m->word_en_o;
         b.tick();
         if (en) {
@@ -691,9 +694,28 @@ void test_prbs(Bench& b) {
             got.insert(got.end(), w.b.begin(), w.b.end());
         }
     }
-    got.resize(240);
-    check(got == ref7, "prbs: PRBS7 generator's first 240 bits follow b[k] as b[k-7] xor b[k-6] from all-ones history");
+    got.resize(n);
+    return got;
+}
 
+void test_prbs(Bench& b) {
+    // The generator's first three words against the recurrences, worked here without the generator's
+    // shortcut (b[n-28] xor b[n-24] for PRBS7). PRBS7: the seed is the first 31 bits of PRBS7 from seven ones
+    // (1111111, then b[k] = b[k-7] xor b[k-6]); the first word continues them.
+    b.reset();
+    std::vector<int> seed7(7, 1);
+    while (seed7.size() < 31) seed7.push_back(seed7[seed7.size() - 7] ^ seed7[seed7.size() - 6]);
+    check(first_words(b, 240) == ref_prbs(7, 6, 240, seed7),
+          "prbs: PRBS7 generator's first 240 bits continue PRBS7 from seven ones (b[k] is b[k-7] xor b[k-6])");
+    // PRBS31 (CTRL[3]): reseeded with 31 ones, then b[k] = b[k-31] xor b[k-28]
+    b.reset();
+    b.write(0x00, 0x0009);
+    check(first_words(b, 240) == ref_prbs(31, 28, 240), "prbs: PRBS31 generator's first 240 bits after 31 ones follow b[k-31] xor b[k-28]");
+    // and back to PRBS7: reseeded, the same first words as after reset
+    b.write(0x00, 0x0001);
+    check(first_words(b, 240) == ref_prbs(7, 6, 240, seed7), "prbs: back to PRBS7, the generator starts again from its seed");
+
+    b.reset();
     PrbsFeed f;
     f.words(b, 4);
     f.write(b, 0x00, 0x0101);  // CTRL: enable, err_clr (the checker restarts and fills its history)
@@ -812,6 +834,7 @@ void test_top_loop(Bench& b) {
     }
     check(down8, "top: late words lower the integrator 8 a word");
     b.write(0x00, 0x0003);  // freeze
+    for (int i = 0; i < 4; ++i) top_word(b, alt, late);  // the votes and the step already under way
     int i1 = b.integ(), c1 = b.m->code_o;
     for (int i = 0; i < 30; ++i) top_word(b, alt, late);
     check(b.integ() == i1 && b.m->code_o == c1, "top: a frozen loop holds code and integrator");

@@ -85,8 +85,8 @@ rotators 0 and 2 stand at c + o and c + o + 16, with o = CODE_OFFSET (0 after re
 scan moves the data samplers while the loop keeps tracking on the edges. `code_o` is rotator 0's code. Each
 rotator's decoder moves one code a word; a step across an octant boundary takes two `clk_i` cycles (up:
 thermometer line, then the selector; down: the selector, then the thermometer line), the changing selector's
-half carrying no current. From the clk_i edge that registers a word's last 40 bits to `rot_o`: 5 edges (20
-ns; 6 for a boundary step's second half); the slice's own delay comes on top.
+half carrying no current. From the clk_i edge that registers a word's last 40 bits to `rot_o`: 7 edges (28
+ns; 8 for a boundary step's second half); the slice's own delay comes on top.
 
 Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300 ppm):
 
