@@ -41,12 +41,15 @@
 //     s x 6.22 UIpp (the rotator's own bound, s = 1 code a word: 6.22 UIpp). A bang-bang path reaches only
 //     part of that: its votes split as soon as it follows. On the link model (model/ at commit b3516cb,
 //     built against this logic, with its hand-made design-time parameters tests/cases/handmade_tt.params,
-//     not a corner's measured figures; 1e6 PRBS31 bits a trial at +300 ppm, bisection), kp_shift 10 (0.25 code)
-//     gave 0.80 UIpp at 400 kHz, short of the 1.0 asked, and kp_shift 11 gives 1.69 UIpp (0.68 UIpp at
-//     20 MHz, against 0.72 with kp_shift 10): these are model estimates at that model's stated jitter and
-//     noise, and they set the default, not a figure of the specification's rows.
-//     Kp also sets the dither: with a loop delay D of about 4 to 6 words (this logic's 2 words plus the
-//     slice's), the code swings about Kp D = 2 to 3 codes each way (12 to 19 ps). And I + Kp must stay below
+//     not a corner's measured figures; the model states rj_ps_rms 0.58 and noise_mv_rms 1.0; 1e6 PRBS31
+//     bits a trial at +300 ppm, bisection, `linkmodel --case jtol --sj-hz 4e5 --regs 1=GAIN`):
+//     kp_shift 10, ki_shift 2 gave 0.78 UIpp at 400 kHz, short of the 1.0 asked; kp_shift 11, ki_shift 2
+//     1.64 UIpp; the defaults kp_shift 11, ki_shift 3 1.93 UIpp (and 0.68 UIpp at 20 MHz). These are model
+//     estimates at that model's stated jitter and noise; they set the default, they are not the
+//     specification's rows, which the model's own bench measures at each corner's parameters.
+//     Kp also sets the dither: with a loop delay D of about 5 to 7 words (the word itself, this logic's 3
+//     words from word_en_o to rot_o, and the slice's), the code swings about Kp D = 2.5 to 3.5 codes each
+//     way (16 to 22 ps). And I + Kp must stay below
 //     one code a word for the loop to keep off the slew limit: 0.384 + 0.5 = 0.884 at 300 ppm; the loop
 //     tracks with slew in reserve up to 781 x (1 - 0.5) = 391 ppm (LOCK_ILIM 2048), beyond the +-300 ppm
 //     asked; beyond that the lock detector does not call it locked.
@@ -55,17 +58,18 @@
 //     (Kp above the drift, so the phase is tracked at once), I closes 1573 LSB to within 100 LSB in
 //     256 ln(15.7) = 705 words; the lock detector then needs its windows (2 x 128 words to settle, 2 x 128 to
 //     lock, on 128-word boundaries): about 1,000 to 1,250 words, 8 to 10 us, against the 20 us (2,500 words)
-//     asked; the link-model run above locked at +-300 ppm in 6.3 us, and the logic bench's ideal-sampler
-//     loop in 6 to 8 us. The time-out (TIMEOUT reset 10 x 256 = 2,560 words, 20.48 us) sits just beyond.
-//     A slower integrator (ki_shift 2 with kp_shift 11) locked in 9.4 us on the same model run.
-//     Stability: over a dither half-cycle of D = 5 words the integral path adds Ki D^2 / 2 = 100 LSB of phase
-//     against Kp D = 10240 from the proportional path, a ratio of about 100: inside the dither the loop acts
+//     asked; the link-model run above locked at +-300 ppm in 6.3 us (and counted 0 errors in 1e7 PRBS31
+//     bits of its drift case at +300 ppm), and the logic bench's ideal-sampler loop locked in 6.3 us.
+//     The time-out (TIMEOUT reset 10 x 256 = 2,560 words, 20.48 us) sits just beyond.
+//     Stability: over a dither half-cycle of D = 6 words the integral path adds Ki D^2 / 2 = 144 LSB of phase
+//     against Kp D = 12288 from the proportional path, a ratio of about 85: inside the dither the loop acts
 //     as a first-order bang-bang loop, as a second-order bang-bang loop must to stay stable.
 //   - At 1,000 ppm the data move 1.28 codes a word, beyond the one code a word the loop may move: the phase
 //     slips, and the loop either runs its integrator to the 4095 limit (beyond LOCK_ILIM, the slew limit
 //     cut) or, with its few words of delay, settles at a wrong rate at which the phase slips through the unit
-//     interval every few words while the votes still balance (the link-model run above found the latter at
-//     +-800 to +-1,000 ppm with these gains, the logic bench's ideal-sampler loop with kp_shift 10). A
+//     interval every few words while the votes still balance (with the votes alone, CTRL[5], the link-model
+//     run above called -800 ppm locked after 4.26 us; the logic bench's ideal-sampler loop, with kp_shift
+//     10 and an earlier cut of this logic, +-1,000 ppm). A
 //     slipping loop drops or repeats bits, so the lock detector also asks for a clean PRBS window
 //     (pl_lock_detector): it never reaches phase lock, and the sequencer times out, raises its flag and
 //     trains again.

@@ -23,9 +23,10 @@
 //   accumulator is cut (X > 0), so such a loop never reaches state 2. The votes alone cannot tell lock from a
 //   steady slip: with the loop's delay of a few words, a loop that cannot follow may settle at a wrong rate
 //   at which the phase slips through the unit interval every few words while the votes still balance. The
-//   link model (model/ at commit b3516cb, hand-made parameters) did so with the default gains at +-800 to
-//   +-1,000 ppm, where the votes alone called it locked after 4.24 us; the logic bench's ideal-sampler loop
-//   did so with kp_shift 10. Such a loop drops or repeats a bit every slip, which the self-synchronising
+//   link model (model/ at commit b3516cb, hand-made parameters, `linkmodel --case lock --regs 0=0x0029`)
+//   did so with the default gains at -800 ppm, where the votes alone called it locked after 4.26 us (and at
+//   +-800 to +-1,000 ppm with an earlier, shorter pipeline of this logic); the logic bench's ideal-sampler
+//   loop did so with kp_shift 10. Such a loop drops or repeats a bit every slip, which the self-synchronising
 //   PRBS checker sees at once, so phase lock also asks for a clean PRBS window while the far end trains with
 //   PRBS7 or PRBS31 (CTRL[3] picks which, CTRL[4] the polarity); with it, the same model runs time out.
 //   any_data_i = 1 (CTRL[5]) drops that condition, for a link that carries traffic other than PRBS; the
