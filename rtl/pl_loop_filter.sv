@@ -22,7 +22,8 @@
 //   For timing, the next state for each of the three votes (+1, 0, -1) is formed ahead: every cycle the
 //   three candidates (code, P, slew, I) are computed from the present state and registered, and an update
 //   only picks one by its vote. Votes come every second cycle at most (one a word), so the candidates stand
-//   for the present state whenever a vote arrives; clear_i forms them for I = P = 0. The gains reach the
+//   for the present state whenever a vote arrives, except in the cycle right after clear_i: a vote then is
+//   dropped (the candidates are a cycle old), and the loop acts on the next. The gains reach the
 //   candidates through a register too: a change of kp_shift_i, ki_shift_i or ki_en_i acts on the votes from
 //   two clk_i cycles later.
 //   Default gains and why (kp_shift 11, ki_shift 3; worked in the header of periodlock_logic.sv):
@@ -100,8 +101,8 @@ module pl_loop_filter (
   logic               cand_slew_q  [3];
   logic signed [15:0] cand_integ_q [3];
 
-  logic signed [15:0] kp, ki, base_integ;
-  logic [11:0]        base_phase;
+  logic signed [15:0] kp, ki;
+  logic               cleared_q;   // the previous cycle cleared I and P
   logic [14:0]        pn [3];
   logic signed [15:0] in_ [3];
   logic [5:0]         force_diff;
@@ -110,15 +111,12 @@ module pl_loop_filter (
   always_comb begin
     kp = gain(kp_shift_i);
     ki = ki_en_i ? gain(ki_shift_i) : 16'sd0;
-    // the state the candidates continue: after a clear, I = P = 0
-    base_integ = clear_i ? 16'sd0 : integ_q;
-    base_phase = clear_i ? 12'd0 : phase_q;
-    pn[0]  = phase_next(base_phase, base_integ, kp_q);
-    pn[1]  = phase_next(base_phase, base_integ, 16'sd0);
-    pn[2]  = phase_next(base_phase, base_integ, kp_neg_q);
-    in_[0] = integ_next(base_integ, ki_q);
-    in_[1] = base_integ;
-    in_[2] = integ_next(base_integ, ki_neg_q);
+    pn[0]  = phase_next(phase_q, integ_q, kp_q);
+    pn[1]  = phase_next(phase_q, integ_q, 16'sd0);
+    pn[2]  = phase_next(phase_q, integ_q, kp_neg_q);
+    in_[0] = integ_next(integ_q, ki_q);
+    in_[1] = integ_q;
+    in_[2] = integ_next(integ_q, ki_neg_q);
     sel = up_i ? 2'd0 : (down_i ? 2'd2 : 2'd1);
     force_diff = force_code_i - code_q;             // modulo 64
   end
@@ -132,6 +130,7 @@ module pl_loop_filter (
       up_q     <= 1'b0;
       down_q   <= 1'b0;
       slew_q   <= 1'b0;
+      cleared_q <= 1'b0;
       kp_q     <= 16'sd0;
       kp_neg_q <= 16'sd0;
       ki_q     <= 16'sd0;
@@ -153,7 +152,8 @@ module pl_loop_filter (
         cand_phase_q[v] <= pn[v][11:0];
         cand_integ_q[v] <= in_[v];
       end
-      upd_q <= vote_valid_i;
+      upd_q     <= vote_valid_i;
+      cleared_q <= clear_i;
       if (clear_i) begin
         integ_q <= 16'sd0;
         phase_q <= 12'd0;
@@ -164,7 +164,7 @@ module pl_loop_filter (
         if (force_i) begin
           slew_q <= 1'b0;
           if (force_diff != 6'd0) code_q <= force_diff[5] ? code_q - 6'd1 : code_q + 6'd1;
-        end else if (run_i) begin
+        end else if (run_i && !cleared_q) begin
           code_q  <= cand_code_q[sel];
           integ_q <= cand_integ_q[sel];
           phase_q <= cand_phase_q[sel];

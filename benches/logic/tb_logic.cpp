@@ -830,7 +830,7 @@ void test_top_loop(Bench& b) {
     for (int i = 0; i < 10; ++i) {
         int before = b.integ();
         top_word(b, alt, late);
-        if (i >= 3) down8 = down8 && before - b.integ() == 8;  // the pipeline still holds 2 early votes
+        if (i >= 3) down8 = down8 && before - b.integ() == 8;  // the first words still carry early votes in the pipeline
     }
     check(down8, "top: late words lower the integrator 8 a word");
     b.write(0x00, 0x0003);  // freeze
