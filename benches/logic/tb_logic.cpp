@@ -9,6 +9,8 @@
 //             carries no current, the phase moving at most one code in two cycles;
 //   loop      code, integrator and phase residual after stated vote sequences, from the gains;
 //   detector  early, late, none, ties and words without transitions;
+//   lock      the lock detector's states on constructed windows: the counts and thresholds of its hysteresis,
+//             slew events, PRBS error words, the integrator's drift and limit, too few votes, clear;
 //   PRBS      the generator against an independent recurrence, zero errors on clean PRBS7 and PRBS31, the count
 //             for injected flips, inversion and saturation;
 //   registers reset values, write and read back, write-1-to-clear;
@@ -190,6 +192,24 @@ struct Bench {
         m->lf_force_code_i = 0;
         m->pd_word_en_i = 0;
         for (int i = 0; i < 3; ++i) m->pd_data_i[i] = m->pd_edge_i[i] = 0;
+        // the lone lock detector: 16-word windows, 2 windows to enter, 3 to leave, |dI| <= 100 (hold 200),
+        // |I| <= 2048, |N| <= 4 (hold 8), A >= 8 (hold 4), PRBS error words <= 0 (hold 2)
+        m->ld_clear_i = 0;
+        m->ld_upd_i = 0;
+        m->ld_up_i = 0;
+        m->ld_down_i = 0;
+        m->ld_slew_i = 0;
+        m->ld_integ_i = 1000;
+        m->ld_win_shift_i = 4;
+        m->ld_enter_i = 2;
+        m->ld_exit_i = 3;
+        m->ld_ithr_i = 100;
+        m->ld_vthr_i = 4;
+        m->ld_amin_i = 8;
+        m->ld_ilim_i = 2048;
+        m->ld_err_word_i = 0;
+        m->ld_any_data_i = 0;
+        m->ld_pthr_i = 0;
     }
 
     // one clk_i cycle: the inputs set before are taken on the rising edge
@@ -630,6 +650,142 @@ void test_detector(Bench& b) {
 }
 
 // ---------------------------------------------------------------------------------------------------------
+// The lock detector on constructed windows (16 words each, settings in Bench::idle_inputs). A window is given
+// by its net vote N (ups minus downs over its 16 words, the rest of the words voting the other way), its
+// integrator drift D (spread over the window), slew events and PRBS error words. The state moves three
+// cycles after a window's last word.
+// ---------------------------------------------------------------------------------------------------------
+struct Window {
+    int net = 0;        // ups - downs; |net| <= 16, even
+    int drift = 0;      // integrator change over the window
+    int slews = 0, err_words = 0;
+    int votes = 16;     // words that vote at all (the others vote neither way)
+};
+
+int g_ld_integ = 1000;
+
+int ld_window(Bench& b, const Window& w) {
+    int ups = (w.votes + w.net) / 2, downs = (w.votes - w.net) / 2;
+    for (int k = 0; k < 16; ++k) {
+        bool up = k < ups, down = !up && k < ups + downs;
+        g_ld_integ += (k == 15) ? w.drift - (w.drift / 16) * 15 : w.drift / 16;
+        b.m->ld_integ_i = static_cast<uint16_t>(g_ld_integ);
+        b.m->ld_up_i = up;
+        b.m->ld_down_i = down;
+        b.m->ld_slew_i = k < w.slews;
+        b.m->ld_err_word_i = k < w.err_words;
+        b.m->ld_upd_i = 1;
+        b.tick();
+        b.m->ld_upd_i = 0;
+        b.m->ld_slew_i = 0;
+        b.m->ld_err_word_i = 0;
+        b.tick();
+    }
+    for (int i = 0; i < 4; ++i) b.tick();   // the judgement's pipeline (no word in between: none is counted)
+    return b.m->ld_state_o;
+}
+
+void test_lock_detector(Bench& b) {
+    b.reset();
+    g_ld_integ = 1000;
+    // the sequencer clears the detector while it waits, which also takes the integrator's start value;
+    // without it the first window would see D = 1000 - 0 (the reset value)
+    b.m->ld_integ_i = 1000;
+    b.m->ld_clear_i = 1;
+    b.tick();
+    b.m->ld_clear_i = 0;
+    Window good;                      // N 0, D 0: settled and phase-locked by the enter thresholds
+    std::vector<int> st;
+    // from reset: window 1 good (1 of 2), window 2 good -> settled; windows 3, 4 good -> locked
+    for (int i = 0; i < 4; ++i) st.push_back(ld_window(b, good));
+    check(st == std::vector<int>({0, 1, 1, 2}), "lock detector: 2 good windows to settle, 2 more to lock",
+          std::to_string(st[0]) + std::to_string(st[1]) + std::to_string(st[2]) + std::to_string(st[3]));
+    // hysteresis in the counts: 2 bad windows (N 16 > 2 vthr) keep it locked, a good one resets the count,
+    // then 3 bad windows in a row drop it to settled (the integrator still holds: settled(hold))
+    Window bad_net = good;
+    bad_net.net = 16;
+    st.clear();
+    for (const Window& w : {bad_net, bad_net, good, bad_net, bad_net, bad_net}) st.push_back(ld_window(b, w));
+    check(st == std::vector<int>({2, 2, 2, 2, 2, 1}), "lock detector: leaves lock after 3 bad windows in a row, not 2",
+          std::to_string(st[0]) + std::to_string(st[1]) + std::to_string(st[2]) + std::to_string(st[3]) +
+              std::to_string(st[4]) + std::to_string(st[5]));
+    // hysteresis in the thresholds: N 6 lies between vthr 4 (enter) and 2 vthr 8 (hold): from settled it
+    // never enters lock (5 windows); after 2 good windows it locks, and N 6 then holds it (5 windows)
+    Window mid_net = good;
+    mid_net.net = 6;
+    st.clear();
+    for (int i = 0; i < 5; ++i) st.push_back(ld_window(b, mid_net));
+    bool stays_settled = st == std::vector<int>({1, 1, 1, 1, 1});
+    ld_window(b, good);
+    int s_locked = ld_window(b, good);
+    st.clear();
+    for (int i = 0; i < 5; ++i) st.push_back(ld_window(b, mid_net));
+    check(stays_settled && s_locked == 2 && st == std::vector<int>({2, 2, 2, 2, 2}),
+          "lock detector: |N| 6 (between vthr 4 and 2 vthr 8) neither enters lock nor leaves it");
+    // one slew event in each of 3 windows: out of lock
+    Window slew = good;
+    slew.slews = 1;
+    st.clear();
+    for (int i = 0; i < 3; ++i) st.push_back(ld_window(b, slew));
+    check(st == std::vector<int>({2, 2, 1}), "lock detector: a slew-limited word in each of 3 windows leaves lock");
+    // PRBS error words: 1 a window blocks entering lock; any_data lets it enter; once locked, 2 a window
+    // (2 pthr + 2) hold it, 3 a window leave it after 3 windows
+    Window err1 = good, err2 = good, err3 = good;
+    err1.err_words = 1;
+    err2.err_words = 2;
+    err3.err_words = 3;
+    st.clear();
+    for (int i = 0; i < 3; ++i) st.push_back(ld_window(b, err1));
+    bool blocked = st == std::vector<int>({1, 1, 1});
+    b.m->ld_any_data_i = 1;
+    ld_window(b, err1);
+    int s_any = ld_window(b, err1);
+    b.m->ld_any_data_i = 0;
+    st.clear();
+    for (int i = 0; i < 4; ++i) st.push_back(ld_window(b, err2));
+    bool held = st == std::vector<int>({2, 2, 2, 2});
+    st.clear();
+    for (int i = 0; i < 3; ++i) st.push_back(ld_window(b, err3));
+    check(blocked && s_any == 2 && held && st == std::vector<int>({2, 2, 1}),
+          "lock detector: PRBS error words block lock (not with any_data), 2 a window hold it, 3 leave it");
+    // the integrator (now settled, after the error windows): drifting 150 a window, between ithr 100 and
+    // 2 ithr 200, holds it settled without locking; drifting 250 a window for 3 windows returns to searching
+    Window drift150 = good, drift250 = good;
+    drift150.drift = 150;
+    drift250.drift = 250;
+    st.clear();
+    for (int i = 0; i < 3; ++i) st.push_back(ld_window(b, drift150));
+    bool hold150 = st == std::vector<int>({1, 1, 1});
+    st.clear();
+    for (int i = 0; i < 3; ++i) st.push_back(ld_window(b, drift250));
+    check(hold150 && st == std::vector<int>({1, 1, 0}), "lock detector: |dI| 150 holds settled, |dI| 250 for 3 windows returns to searching",
+          std::to_string(st[0]) + std::to_string(st[1]) + std::to_string(st[2]));
+    // |I| beyond ilim (2048) never settles; too few voting words (A 6 < amin 8) never locks
+    g_ld_integ = 2100;
+    st.clear();
+    for (int i = 0; i < 4; ++i) st.push_back(ld_window(b, good));
+    bool ilim_ok = st == std::vector<int>({0, 0, 0, 0});
+    g_ld_integ = 1000;
+    ld_window(b, good);
+    ld_window(b, good);
+    Window quiet = good;
+    quiet.votes = 6;
+    st.clear();
+    for (int i = 0; i < 4; ++i) st.push_back(ld_window(b, quiet));
+    check(ilim_ok && st == std::vector<int>({1, 1, 1, 1}), "lock detector: |I| 2100 > ilim never settles; 6 voting words of 16 never lock");
+    // clear returns to searching at once
+    ld_window(b, good);
+    ld_window(b, good);
+    int before = b.m->ld_state_o;
+    b.m->ld_clear_i = 1;
+    b.tick();
+    b.m->ld_clear_i = 0;
+    b.tick();
+    check(before == 2 && b.m->ld_state_o == 0, "lock detector: clear returns to searching", std::to_string(before));
+    check(b.m->ld_last_net_o == 0 && b.m->ld_last_di_o == 0, "lock detector: LOCK_NET and LOCK_DI of the last good window read 0");
+}
+
+// ---------------------------------------------------------------------------------------------------------
 // PRBS: generator against an independent recurrence, checker on the generator's stream fed back through
 // data_i (40 bits a cycle, bit 0 first), flips, inversion, saturation.
 // ---------------------------------------------------------------------------------------------------------
@@ -1012,8 +1168,8 @@ void test_ideal_loop(Bench& b) {
         check(!r.locked && r.timed_out, "ideal-sampler loop: " + std::to_string(static_cast<int>(ppm)) +
                                             " ppm (beyond the 781 ppm slew): never locks, times out",
               describe(r));
-        // not a check: the same case with CTRL[5] any_data (phase lock judged by the votes alone), printed to
-        // show why the lock detector asks for a clean PRBS window
+        // not a check: the same case with CTRL[5] any_data (phase lock judged by the votes alone), printed for
+        // comparison; the votes alone are known to false-lock in some such cases (pl_lock_detector's header)
         lc.ctrl = 0x0021;
         LoopResult a = ideal_loop(b, lc);
         std::printf("note: ideal-sampler loop at %d ppm with any_data (votes alone): %s\n", static_cast<int>(ppm),
@@ -1030,6 +1186,7 @@ int main(int argc, char** argv) {
     test_top_codes(b);
     test_loop(b);
     test_detector(b);
+    test_lock_detector(b);
     test_prbs(b);
     test_registers(b);
     test_top_loop(b);

@@ -1,6 +1,7 @@
-// tb_logic: the Verilated bench's harness (not product logic). It puts the top, periodlock_logic, and three of
+// tb_logic: the Verilated bench's harness (not product logic). It puts the top, periodlock_logic, and four of
 // its blocks side by side on one clock, each with its own ports, so that tb_logic.cpp can drive the blocks
-// directly (the decoder, the loop filter and the phase detector) and the whole logic through its ports.
+// directly (the decoder, the loop filter, the phase detector and the lock detector) and the whole logic
+// through its ports.
 `default_nettype none
 
 module tb_logic (
@@ -50,7 +51,27 @@ module tb_logic (
   output logic             pd_up_o,
   output logic             pd_down_o,
   output logic      [6:0]  pd_early_o,
-  output logic      [6:0]  pd_late_o
+  output logic      [6:0]  pd_late_o,
+  // the lock detector
+  input  wire logic        ld_clear_i,
+  input  wire logic        ld_upd_i,
+  input  wire logic        ld_up_i,
+  input  wire logic        ld_down_i,
+  input  wire logic        ld_slew_i,
+  input  wire logic [15:0] ld_integ_i,
+  input  wire logic [3:0]  ld_win_shift_i,
+  input  wire logic [3:0]  ld_enter_i,
+  input  wire logic [3:0]  ld_exit_i,
+  input  wire logic [15:0] ld_ithr_i,
+  input  wire logic [7:0]  ld_vthr_i,
+  input  wire logic [7:0]  ld_amin_i,
+  input  wire logic [15:0] ld_ilim_i,
+  input  wire logic        ld_err_word_i,
+  input  wire logic        ld_any_data_i,
+  input  wire logic [7:0]  ld_pthr_i,
+  output logic      [1:0]  ld_state_o,
+  output logic      [15:0] ld_last_di_o,
+  output logic      [15:0] ld_last_net_o
 );
 
   periodlock_logic u_top (
@@ -77,6 +98,14 @@ module tb_logic (
     .clk_i, .rst_ni, .word_en_i(pd_word_en_i), .data_word_i(pd_data_i), .edge_word_i(pd_edge_i),
     .vote_valid_o(pd_valid_o), .up_o(pd_up_o), .down_o(pd_down_o), .early_cnt_o(pd_early_o),
     .late_cnt_o(pd_late_o)
+  );
+
+  pl_lock_detector u_ld (
+    .clk_i, .rst_ni, .clear_i(ld_clear_i), .upd_i(ld_upd_i), .up_i(ld_up_i), .down_i(ld_down_i),
+    .slew_i(ld_slew_i), .integ_i($signed(ld_integ_i)), .win_shift_i(ld_win_shift_i), .enter_i(ld_enter_i),
+    .exit_i(ld_exit_i), .ithr_i(ld_ithr_i), .vthr_i(ld_vthr_i), .amin_i(ld_amin_i), .ilim_i(ld_ilim_i),
+    .err_word_i(ld_err_word_i), .any_data_i(ld_any_data_i), .pthr_i(ld_pthr_i), .state_o(ld_state_o),
+    .last_di_o(ld_last_di_o), .last_net_o(ld_last_net_o)
   );
 
   logic unused;
