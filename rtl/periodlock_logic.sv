@@ -12,7 +12,8 @@
 //
 // Blocks (one module a file): pl_word_builder -> pl_phase_detector -> pl_loop_filter -> four
 //   pl_rotator_decoder; pl_lock_detector and pl_sequencer around the loop; pl_prbs_gen, pl_prbs_check;
-//   pl_regs (the register map is in its header and in docs/interfaces.md).
+//   pl_regs (the register map is in its header and in docs/interfaces.md); pl_arith_pkg holds the prefix
+//   adders of the loop, the lock detector and the checker.
 //
 // Rotator codes: the loop's code c is the edge rotators' base: rotator 1 stands at c + 8, rotator 3 at
 //   c + 24; the data rotators 0 and 2 at c + o and c + o + 16, o = CODE_OFFSET (0 after reset). Each decoder

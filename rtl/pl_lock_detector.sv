@@ -37,7 +37,9 @@
 //   after that moves the state. Latency: 3 clk_i cycles from the window's last word to state_o.
 `default_nettype none
 
-module pl_lock_detector (
+module pl_lock_detector
+  import pl_arith_pkg::*;
+(
   input  wire logic        clk_i,
   input  wire logic        rst_ni,
   input  wire logic        clear_i,
@@ -105,32 +107,35 @@ module pl_lock_detector (
   end
 
   // stage 2 logic: |x| <= t as t - x >= 0 and t + x >= 0, each one adder, all side by side
-  logic signed [18:0]  ithr1, ithr2, ilim, wdi, wi;
-  logic signed [15:0]  vthr1, vthr2, wnet;
+  logic [19:0]         ithr1, ithr2, ilim, wdi, wi, vthr1, vthr2, wnet;
   logic                di_in, di_hold, i_ok, net_in, net_hold, act_in, act_hold, perr_in, perr_hold;
   logic [16:0]         di_abs;
 
-  function automatic logic within19(input logic signed [18:0] x, input logic signed [18:0] t);
-    return (t >= x) && (t + x >= 19'sd0);
+  // |x| <= t (t >= 0): t - x >= 0 and t + x >= 0, the signs of two prefix adders (20 bits, sign-extended).
+  // Lint waiver: only the sums' sign bits are wanted; synthesis drops the rest of each sum.
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic within20(input logic [19:0] x, input logic [19:0] t);
+    logic [19:0] a, b;
+    a = add20(t, ~x, 1'b1);
+    b = add20(t, x, 1'b0);
+    return !a[19] && !b[19];
   endfunction
-  function automatic logic within16(input logic signed [15:0] x, input logic signed [15:0] t);
-    return (t >= x) && (t + x >= 16'sd0);
-  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 
   always_comb begin
-    ithr1 = $signed({3'b000, ithr_i});
-    ithr2 = $signed({2'b00, ithr_i, 1'b0});
-    ilim  = $signed({3'b000, ilim_i});
-    vthr1 = $signed({8'd0, vthr_i});
-    vthr2 = $signed({7'd0, vthr_i, 1'b0});
-    wdi   = 19'(w_di_q);
-    wi    = 19'(w_i_q);
-    wnet  = 16'(w_net_q);
-    di_in    = within19(wdi, ithr1);
-    di_hold  = within19(wdi, ithr2);
-    i_ok     = within19(wi, ilim);
-    net_in   = within16(wnet, vthr1);
-    net_hold = within16(wnet, vthr2);
+    ithr1 = {4'd0, ithr_i};
+    ithr2 = {3'd0, ithr_i, 1'b0};
+    ilim  = {4'd0, ilim_i};
+    vthr1 = {12'd0, vthr_i};
+    vthr2 = {11'd0, vthr_i, 1'b0};
+    wdi   = {{3{w_di_q[16]}}, w_di_q};
+    wi    = {{4{w_i_q[15]}}, w_i_q};
+    wnet  = {{6{w_net_q[13]}}, w_net_q};
+    di_in    = within20(wdi, ithr1);
+    di_hold  = within20(wdi, ithr2);
+    i_ok     = within20(wi, ilim);
+    net_in   = within20(wnet, vthr1);
+    net_hold = within20(wnet, vthr2);
     act_in   = w_act_q >= {5'd0, amin_i};
     act_hold = w_act_q >= {6'd0, amin_i[7:1]};
     perr_in   = any_data_i || (w_perr_q <= pthr_i);
@@ -204,7 +209,7 @@ module pl_lock_detector (
         slew_seen_q <= 1'b0;
         perr_q      <= '0;
         i_start_q   <= integ_i;
-        w_di_q      <= 17'(integ_i) - 17'(i_start_q);
+        w_di_q      <= 17'(add20({{4{integ_i[15]}}, integ_i}, ~{{4{i_start_q[15]}}, i_start_q}, 1'b1));
         w_i_q       <= integ_i;
         w_net_q     <= net_d;
         w_act_q     <= act_d;

@@ -30,7 +30,9 @@
 //     Kp = 2048 LSB = 0.5 code a vote, Ki = 8 LSB = 1/512 code a word a vote, Kp / Ki = 256 words.
 `default_nettype none
 
-module pl_loop_filter (
+module pl_loop_filter
+  import pl_arith_pkg::*;
+(
   input  wire logic        clk_i,
   input  wire logic        rst_ni,
   input  wire logic        vote_valid_i,
@@ -61,17 +63,24 @@ module pl_loop_filter (
   logic [11:0]        phase_q;   // P, 0 .. 4095
   logic               upd_q, up_q, down_q, slew_q;
 
-  // gains: 2^shift LSB, shift limited to Frac (one code)
+  // gains: 2^shift LSB, shift limited to Frac (one code), and its negation -2^shift: ones from bit shift up
   function automatic logic signed [15:0] gain(input logic [3:0] shift);
     logic [3:0] s;
     s = (shift > 4'(Frac)) ? 4'(Frac) : shift;
     return 16'sd1 <<< s;
   endfunction
+  function automatic logic signed [15:0] gain_neg(input logic [3:0] shift);
+    logic [3:0] s;
+    logic [15:0] n;
+    s = (shift > 4'(Frac)) ? 4'(Frac) : shift;
+    for (int i = 0; i < 16; i++) n[i] = 4'(i) >= s;
+    return n;
+  endfunction
 
   // I + Ki v with its limits: |I| <= 4095 and |Ki v| <= 4096, so the sum lies in -8191 .. 8191
   function automatic logic signed [15:0] integ_next(input logic signed [15:0] integ, input logic signed [15:0] kiv);
     logic signed [15:0] sum;
-    sum = integ + kiv;
+    sum = 16'(add20({{4{integ[15]}}, integ}, {{4{kiv[15]}}, kiv}, 1'b0));
     if (!sum[15] && sum[14:12] != 3'b000)     return IntMax;     // >= 4096
     if (sum[15] && sum[14:12] != 3'b111)      return IntMin;     // < -4096
     if (sum == -16'sd4096)                    return IntMin;
@@ -85,7 +94,7 @@ module pl_loop_filter (
     logic signed [15:0] sum;
     logic up, dn, slew;
     logic [11:0] p;
-    sum  = $signed({4'd0, phase}) + integ + kpv;
+    sum  = 16'(add3_20({8'd0, phase}, {{4{integ[15]}}, integ}, {{4{kpv[15]}}, kpv}));
     up   = !sum[15] && sum[14:12] != 3'b000;                  // S >= 4096: one code up
     dn   = sum[15];                                           // S < 0: one code down
     slew = (up && sum[14:13] != 2'b00) || (dn && sum[14:12] != 3'b111);   // S >= 8192 or S < -4096
@@ -101,7 +110,7 @@ module pl_loop_filter (
   logic               cand_slew_q  [3];
   logic signed [15:0] cand_integ_q [3];
 
-  logic signed [15:0] kp, ki;
+  logic signed [15:0] kp, ki, kp_neg, ki_neg;
   logic               cleared_q;   // the previous cycle cleared I and P
   logic [14:0]        pn [3];
   logic signed [15:0] in_ [3];
@@ -109,8 +118,10 @@ module pl_loop_filter (
   logic [1:0]         sel;
 
   always_comb begin
-    kp = gain(kp_shift_i);
-    ki = ki_en_i ? gain(ki_shift_i) : 16'sd0;
+    kp     = gain(kp_shift_i);
+    kp_neg = gain_neg(kp_shift_i);
+    ki     = ki_en_i ? gain(ki_shift_i) : 16'sd0;
+    ki_neg = ki_en_i ? gain_neg(ki_shift_i) : 16'sd0;
     pn[0]  = phase_next(phase_q, integ_q, kp_q);
     pn[1]  = phase_next(phase_q, integ_q, 16'sd0);
     pn[2]  = phase_next(phase_q, integ_q, kp_neg_q);
@@ -143,9 +154,9 @@ module pl_loop_filter (
       end
     end else begin
       kp_q     <= kp;
-      kp_neg_q <= -kp;
+      kp_neg_q <= kp_neg;
       ki_q     <= ki;
-      ki_neg_q <= -ki;
+      ki_neg_q <= ki_neg;
       for (int v = 0; v < 3; v++) begin
         cand_code_q[v]  <= pn[v][14] ? code_q + 6'd1 : (pn[v][13] ? code_q - 6'd1 : code_q);
         cand_slew_q[v]  <= pn[v][12];

@@ -15,7 +15,9 @@
 //   detector counts such words: a loop that slips bits cannot pass for locked).
 `default_nettype none
 
-module pl_prbs_check (
+module pl_prbs_check
+  import pl_arith_pkg::*;
+(
   input  wire logic        clk_i,
   input  wire logic        rst_ni,
   input  wire logic        word_en_i,
@@ -58,7 +60,7 @@ module pl_prbs_check (
     end
     grp_sum = '0;
     for (int g = 0; g < 5; g++) grp_sum = grp_sum + {2'd0, grp_q[g]};
-    err_sum = {1'b0, err_q} + {10'd0, word_cnt_q};
+    err_sum = 17'(add20({4'd0, err_q}, {13'd0, word_cnt_q}, 1'b0));
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
