@@ -13,8 +13,8 @@
 //   Majority vote: E = sum early_i, L = sum late_i over the 80 pairs;
 //     up = E > L, down = L > E, neither on a tie (including E = L = 0, a word without transitions).
 //   Pipeline (for timing at 250 MHz): stage 1 registers the early/late counts of ten groups of 8 pairs (on
-//   the edge that ends the word_en_i cycle); stage 2 adds them into E and L; stage 3 compares and registers
-//   the vote. vote_valid_o is high for one cycle, three clk_i cycles after word_en_i, with up_o/down_o and
+//   the edge that ends the word_en_i cycle); stage 2 adds them in two halves of five groups; stage 3 adds the
+//   halves into E and L and registers the vote and the counts. vote_valid_o is high for one cycle, three clk_i cycles after word_en_i, with up_o/down_o and
 //   the counts standing until the next vote.
 `default_nettype none
 
@@ -76,40 +76,59 @@ module pl_phase_detector (
     end
   end
 
-  // stage 2: the sums
-  logic [6:0] early_sum, late_sum;
+  // stage 2: the sums of groups 0..4 and 5..9
+  logic [5:0] early_h0, early_h1, late_h0, late_h1;
   always_comb begin
-    early_sum = '0;
-    late_sum  = '0;
-    for (int g = 0; g < 10; g++) begin
-      early_sum = early_sum + {3'd0, early_grp_q[g]};
-      late_sum  = late_sum  + {3'd0, late_grp_q[g]};
+    early_h0 = '0;
+    early_h1 = '0;
+    late_h0  = '0;
+    late_h1  = '0;
+    for (int g = 0; g < 5; g++) begin
+      early_h0 = early_h0 + {2'd0, early_grp_q[g]};
+      early_h1 = early_h1 + {2'd0, early_grp_q[g + 5]};
+      late_h0  = late_h0  + {2'd0, late_grp_q[g]};
+      late_h1  = late_h1  + {2'd0, late_grp_q[g + 5]};
     end
   end
 
   logic       s2_valid_q;
-  logic [6:0] early_q, late_q;
-  // stage 3: the vote
+  logic [5:0] early_h0_q, early_h1_q, late_h0_q, late_h1_q;
+  // stage 3: E, L and the vote
+  logic [6:0] early_sum, late_sum;
   logic       valid_q, up_q, down_q;
+  logic [6:0] early_q, late_q;
+
+  always_comb begin
+    early_sum = {1'b0, early_h0_q} + {1'b0, early_h1_q};
+    late_sum  = {1'b0, late_h0_q} + {1'b0, late_h1_q};
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       s2_valid_q <= 1'b0;
-      early_q    <= '0;
-      late_q     <= '0;
+      early_h0_q <= '0;
+      early_h1_q <= '0;
+      late_h0_q  <= '0;
+      late_h1_q  <= '0;
       valid_q    <= 1'b0;
       up_q       <= 1'b0;
       down_q     <= 1'b0;
+      early_q    <= '0;
+      late_q     <= '0;
     end else begin
       s2_valid_q <= s1_valid_q;
       if (s1_valid_q) begin
-        early_q <= early_sum;
-        late_q  <= late_sum;
+        early_h0_q <= early_h0;
+        early_h1_q <= early_h1;
+        late_h0_q  <= late_h0;
+        late_h1_q  <= late_h1;
       end
       valid_q <= s2_valid_q;
       if (s2_valid_q) begin
-        up_q   <= early_q > late_q;
-        down_q <= late_q > early_q;
+        early_q <= early_sum;
+        late_q  <= late_sum;
+        up_q    <= early_sum > late_sum;
+        down_q  <= late_sum > early_sum;
       end
     end
   end
