@@ -1,7 +1,9 @@
 # periodlock: build, tests and benches.
 #   make setup      Debian packages that the build and tests use (needs root, as on the project's machines)
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
-#   make test       the project's own tests (measurers, channel), closing with "N passed, N failed"
+#   make model      the link model, build/model/linkmodel (C++ around the Verilated logic of rtl/;
+#                   RTL_DIR=DIR builds it on another copy of the logic)
+#   make test       the project's own tests (measurers, channel, model), closing with "N passed, N failed"
 #   make check      test, then the whole sign-off run, then the pending list (what .ci/run calls)
 #   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
@@ -9,9 +11,9 @@ SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
 APT_PACKAGES := g++ make gnuplot-nox
 
-.PHONY: all setup tools test check lane signoff pending unit plots clean
+.PHONY: all setup tools model test check lane signoff pending unit plots clean
 
-all: tools
+all: tools model
 
 setup:
 	@if command -v apt-get >/dev/null; then \
@@ -21,8 +23,13 @@ setup:
 tools:
 	$(MAKE) -C tools
 
-test: tools
-	bash tests/run.sh
+# The link model (model/Makefile); RTL_DIR defaults to this repository's rtl/.
+RTL_DIR ?= $(CURDIR)/rtl
+model:
+	$(MAKE) -C model RTL_DIR=$(RTL_DIR)
+
+test: tools model
+	RTL_DIR=$(RTL_DIR) bash tests/run.sh
 
 lane: tools
 	signoff sim $(CONFIG) lane --corner tt

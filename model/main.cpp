@@ -1,0 +1,240 @@
+// linkmodel: the bit-by-bit link model of the periodlock slice around the Verilated logic.
+//
+//   linkmodel --params FILE --case CASE [options]
+//
+// Cases (each prints `name = number` lines; every case also prints rj_ps_rms and noise_mv_rms, the random
+// jitter and noise it assumes, never zero; exit 0 when the run ran, 1 on any failure to run, 2 on a usage
+// error):
+//   lock   from reset at --ppm until the logic's locked_o, its time-out flag, or --max-us (default 100)
+//          after the reset's release: locked, timeout_flagged, lock_us, settled_us, code, rot_lines, u0,
+//          integ; --trace FILE writes one line an edge (t_us code u0 integ lock_state locked timeout).
+//   drift  from reset at --ppm (default +300) with the clock-path delay at its fast-corner value; after
+//          lock and --settle-us (default 2), the delay moves fast -> slow in 100 us, then back, and so on
+//          (clock.hpp), while --bits (default 1e7) PRBS31 bits are counted: drift_errors (the logic's
+//          checker, prbs_err_o), drift_bits, model_check_errors (the model's own count, link.hpp).
+//   jtol   the largest sinusoidal amplitude at --sj-hz with no error in --bits (default 1e6) PRBS31 bits at
+//          --ppm (default +300), by bisection (cases.hpp): jtol_uipp, jtol_fail_uipp, slew_bound_uipp,
+//          trials; --sweep F1,F2,... instead prints one `sweep_hz = F jtol_uipp = A slew_bound_uipp = B`
+//          line a frequency (and writes them to --out FILE if given).
+//   trial  one jitter trial at --sj-uipp and --sj-hz: trial_locked, trial_bits, trial_model_errors,
+//          trial_logic_errors.
+//   eye    the deterministic eye at the data-sampler input (margin.hpp) over [--from-ps, --to-ps] of a
+//          --prbs (default 7) stream of --bits bits: eye_width_ui, eye_centre_ps, eye_crossings.
+//   scan   the bathtub of a fixed data-sampler phase (margin.hpp), --bits a phase, --step-ps:
+//          scan_width_ui_1e12 (phases whose estimate is below 1e-12, in UI), scan_min_ber_est;
+//          --out FILE writes `phase_ps bits errors ber_est` lines.
+// Common options: --seed S (default 1), --regs A=V,A=V,... register writes after the reset's release
+// (addresses and values decimal or 0x hex), --tx-shift-ps X (the far end's launch time).
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cases.hpp"
+#include "cli.hpp"
+#include "margin.hpp"
+#include "params.hpp"
+
+using namespace linkmodel;
+
+namespace {
+
+std::vector<std::pair<unsigned, unsigned>> parse_regs(const std::string& s) {
+    std::vector<std::pair<unsigned, unsigned>> out;
+    std::istringstream in(s);
+    for (std::string item; std::getline(in, item, ',');) {
+        size_t eq = item.find('=');
+        if (eq == std::string::npos) throw cli::Usage("--regs: 'A=V' items, not '" + item + "'");
+        auto num = [&](const std::string& w) {
+            char* end = nullptr;
+            unsigned long v = std::strtoul(w.c_str(), &end, 0);
+            if (w.empty() || *end || v > 0xFFFF) throw cli::Usage("--regs: not a 16-bit number: '" + w + "'");
+            return static_cast<unsigned>(v);
+        };
+        out.emplace_back(num(item.substr(0, eq)), num(item.substr(eq + 1)));
+    }
+    return out;
+}
+
+std::vector<double> parse_list(const std::string& s) {
+    std::vector<double> out;
+    std::istringstream in(s);
+    for (std::string item; std::getline(in, item, ',');) {
+        char* end = nullptr;
+        double v = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end || !(v > 0)) throw cli::Usage("--sweep: positive numbers, not '" + item + "'");
+        out.push_back(v);
+    }
+    if (out.empty()) throw cli::Usage("--sweep: empty");
+    return out;
+}
+
+void common(const Params& p) {
+    std::printf("corner = %s\n", p.corner.c_str());
+    std::printf("rj_ps_rms = %.4f\n", rj_ps_rms(p));
+    std::printf("noise_mv_rms = %.4f\n", p.noise_mv_rms);
+}
+
+int run(int argc, char** argv) {
+    cli::Args a(argc, argv, {"params", "case", "ppm", "bits", "seed", "sj-uipp", "sj-hz", "prbs", "from-ps", "to-ps",
+                             "trace", "tx-shift-ps", "max-us", "regs", "sweep", "step-ps", "out", "settle-us"});
+    if (!a.positional.empty()) throw cli::Usage("no positional argument is taken");
+    const Params p = read_params(a.text("params"));
+    const std::string kase = a.text("case");
+    const uint64_t seed = a.whole("seed", 1);
+    const auto regs = a.has("regs") ? parse_regs(a.text("regs")) : std::vector<std::pair<unsigned, unsigned>>{};
+    const auto t0 = std::chrono::steady_clock::now();
+    auto cpu = [&]() { return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(); };
+
+    if (kase == "lock") {
+        const double ppm = a.number("ppm", 0), max_us = a.number("max-us", 100);
+        LinkConfig lc;
+        lc.clock.ppm = ppm;
+        lc.seed = seed;
+        lc.prbs = static_cast<int>(a.whole("prbs", 31));
+        lc.tx_shift_ps = a.number("tx-shift-ps", 0);
+        lc.reg_writes = lc.prbs == 31 ? with_prbs31(regs) : regs;
+        lc.max_ps = (max_us + 1) * 1e6;
+        Link link(p, lc);
+        link.trace_on = a.has("trace");
+        LockResult r = run_lock(link, max_us);
+        if (a.has("trace")) {
+            std::ofstream f(a.text("trace"));
+            f << "# t_us code u0 integ lock_state locked timeout  (linkmodel --case lock --ppm " << ppm << " --seed "
+              << seed << ", parameters " << a.text("params") << ", corner " << p.corner << ")\n";
+            for (const TracePoint& t : link.trace)
+                f << (t.t_ps - link.release_ps()) * 1e-6 << ' ' << t.code << ' ' << t.u0 << ' ' << t.integ << ' '
+                  << t.lock_state << ' ' << t.locked << ' ' << t.timeout << '\n';
+            if (!f) throw std::runtime_error("cannot write " + a.text("trace"));
+        }
+        common(p);
+        std::printf("ppm = %g\nlocked = %d\ntimeout_flagged = %d\nlock_us = %.3f\nsettled_us = %.3f\n", ppm, r.locked,
+                    r.timeout, r.lock_us, r.settled_us);
+        std::printf("code = %d\nrot_lines = 0x%016llx\nu0 = %ld\ninteg = %d\ncode_jumps = %llu\n", r.code,
+                    static_cast<unsigned long long>(r.rot), r.u0, r.integ,
+                    static_cast<unsigned long long>(link.code_jumps()));
+    } else if (kase == "drift") {
+        const double ppm = a.number("ppm", 300), settle_us = a.number("settle-us", 2), max_us = a.number("max-us", 100);
+        const uint64_t nbits = a.whole("bits", 10000000);
+        LinkConfig lc;
+        lc.clock.ppm = ppm;
+        lc.clock.drift = true;
+        lc.clock.t_drift_ps = 1e300;  // fast-corner delay until the count starts
+        lc.seed = seed;
+        lc.prbs = 31;
+        lc.reg_writes = with_prbs31(regs);
+        lc.max_ps = (max_us + settle_us) * 1e6 + (nbits + 4000) * p.ui_ps;
+        Link link(p, lc);
+        LockResult r = run_lock(link, max_us);
+        if (!r.locked) throw std::runtime_error("drift: no lock within " + std::to_string(max_us) + " us");
+        const double t_end = link.now_ps() + settle_us * 1e6;
+        while (link.now_ps() < t_end) link.step();
+        const double t_start = link.now_ps();
+        link.clock_mut().set_drift(true, t_start);
+        link.start_checking();
+        const unsigned e0 = link.logic().prbs_err();
+        while (link.check_bits() < nbits) link.step();
+        const unsigned logic_errors = link.logic().prbs_err() - e0;
+        common(p);
+        std::printf("ppm = %g\nlock_us = %.3f\ndrift_us = %.1f\n", ppm, r.lock_us, (link.now_ps() - t_start) * 1e-6);
+        std::printf("drift_errors = %u\ndrift_bits = %llu\nmodel_check_errors = %llu\nlocked_at_end = %d\ncode_jumps = %llu\n",
+                    logic_errors, static_cast<unsigned long long>(link.check_bits()),
+                    static_cast<unsigned long long>(link.check_errors()), link.logic().locked(),
+                    static_cast<unsigned long long>(link.code_jumps()));
+        if ((logic_errors == 0) != (link.check_errors() == 0))
+            throw std::runtime_error("drift: the logic's checker and the model's count disagree on whether there were errors");
+    } else if (kase == "jtol" || kase == "trial") {
+        JtolConfig jc;
+        jc.ppm = a.number("ppm", 300);
+        jc.bits = a.whole("bits", 1000000);
+        jc.seed = seed;
+        jc.settle_us = a.number("settle-us", 2);
+        jc.lock_max_us = a.number("max-us", 100);
+        jc.reg_writes = regs;
+        if (kase == "trial") {
+            const double hz = a.number("sj-hz");
+            jc.sj_hz = hz;
+            jc.bits = std::max<uint64_t>(jc.bits, static_cast<uint64_t>(2e10 / hz));
+            JtolTrial t = jtol_trial(p, jc, a.number("sj-uipp"));
+            common(p);
+            std::printf("trial_locked = %d\ntrial_bits = %llu\ntrial_model_errors = %llu\ntrial_logic_errors = %llu\n",
+                        t.locked, static_cast<unsigned long long>(t.bits),
+                        static_cast<unsigned long long>(t.model_errors), static_cast<unsigned long long>(t.logic_errors));
+        } else {
+            std::vector<double> freqs = a.has("sweep") ? parse_list(a.text("sweep")) : std::vector<double>{a.number("sj-hz")};
+            std::ofstream out;
+            if (a.has("out")) {
+                out.open(a.text("out"));
+                out << "# sj_hz jtol_uipp fail_uipp slew_bound_uipp bits  (linkmodel --case jtol --ppm " << jc.ppm
+                    << " --seed " << seed << ", parameters " << a.text("params") << ", corner " << p.corner << ")\n";
+            }
+            common(p);
+            std::printf("ppm = %g\n", jc.ppm);
+            for (double hz : freqs) {
+                JtolConfig c = jc;
+                c.sj_hz = hz;
+                c.bits = std::max<uint64_t>(jc.bits, static_cast<uint64_t>(2e10 / hz));  // two periods at least
+                JtolResult r = jtol_bisect(p, c);
+                const double sb = slew_bound_uipp(hz, c.ppm);
+                if (a.has("sweep"))
+                    std::printf("sweep_hz = %g jtol_uipp = %.4f slew_bound_uipp = %.4f\n", hz, r.uipp, sb);
+                else
+                    std::printf("sj_hz = %g\njtol_uipp = %.4f\njtol_fail_uipp = %.4f\nslew_bound_uipp = %.4f\n"
+                                "jtol_bits = %llu\ntrials = %d\n",
+                                hz, r.uipp, r.fail_uipp, sb, static_cast<unsigned long long>(c.bits), r.trials);
+                if (out.is_open()) out << hz << ' ' << r.uipp << ' ' << r.fail_uipp << ' ' << sb << ' ' << c.bits << '\n';
+                std::fflush(stdout);
+            }
+            if (out.is_open() && !out) throw std::runtime_error("cannot write " + a.text("out"));
+        }
+    } else if (kase == "eye") {
+        const int prbs = static_cast<int>(a.whole("prbs", 7));
+        const double from = a.number("from-ps"), to = a.number("to-ps");
+        const size_t nbits = a.whole("bits", static_cast<size_t>(to / p.ui_ps) + 64);
+        EyeResult e = deterministic_eye(p, prbs, nbits, from, to);
+        common(p);
+        std::printf("eye_width_ui = %.4f\neye_centre_ps = %.3f\neye_crossings = %zu\n", e.width_ui, e.centre_ps,
+                    e.crossings);
+    } else if (kase == "scan") {
+        const size_t nbits = a.whole("bits", 100000);
+        ScanResult s = bathtub(p, nbits, a.number("step-ps", 1), seed);
+        double width = 0, min_ber = 1;
+        const double step = a.number("step-ps", 1);
+        for (const ScanPoint& q : s.points) {
+            if (q.ber_est < 1e-12) width += step;
+            min_ber = std::min(min_ber, q.ber_est);
+        }
+        if (a.has("out")) {
+            std::ofstream f(a.text("out"));
+            f << "# phase_ps bits errors ber_est  (linkmodel --case scan --bits " << nbits << " --seed " << seed
+              << ", parameters " << a.text("params") << ", corner " << p.corner << "; cursor " << s.cursor_ps << " ps)\n";
+            for (const ScanPoint& q : s.points) f << q.phase_ps << ' ' << q.bits << ' ' << q.errors << ' ' << q.ber_est << '\n';
+            if (!f) throw std::runtime_error("cannot write " + a.text("out"));
+        }
+        common(p);
+        std::printf("scan_bits_per_phase = %zu\nscan_width_ui_1e12 = %.4f\nscan_min_ber_est = %.3e\nscan_cursor_ps = %.2f\n",
+                    nbits, width / p.ui_ps, min_ber, s.cursor_ps);
+    } else {
+        throw cli::Usage("unknown case '" + kase + "' (lock, drift, jtol, trial, eye, scan)");
+    }
+    std::printf("run_s = %.2f\n", cpu());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        return run(argc, argv);
+    } catch (const cli::Usage& e) {
+        std::fprintf(stderr, "linkmodel: %s\nusage: linkmodel --params FILE --case lock|drift|jtol|trial|eye|scan [options]\n", e.what());
+        return 2;
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "linkmodel: %s\n", e.what());
+        return 1;
+    }
+}

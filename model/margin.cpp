@@ -1,0 +1,85 @@
+// margin: see margin.hpp.
+#include "margin.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+#include "bits.hpp"
+#include "eye.hpp"
+#include "noise.hpp"
+#include "received.hpp"
+
+namespace linkmodel {
+
+namespace {
+std::vector<uint8_t> prbs_bits(int prbs, size_t n) {
+    std::vector<int> b;
+    if (prbs == 7) b = bits::prbs7(n);
+    else if (prbs == 31) b = bits::prbs31(n);
+    else throw std::runtime_error("prbs: 7 or 31, not " + std::to_string(prbs));
+    return std::vector<uint8_t>(b.begin(), b.end());
+}
+}  // namespace
+
+EyeResult deterministic_eye(const Params& p, int prbs, size_t nbits, double from_ps, double to_ps) {
+    if (!(to_ps > from_ps)) throw std::runtime_error("eye: empty window");
+    Params q = p;
+    q.setup_ps = q.hold_ps = q.aperture_ps = 0;  // v itself, as at the bus
+    const std::vector<uint8_t> b = prbs_bits(prbs, nbits);
+    Received rx(q, b);
+    if (to_ps > rx.t_valid_end_ps()) throw std::runtime_error("eye: window ends after the last bit's reach");
+    std::vector<double> t_s, v;
+    for (double t = from_ps; t <= to_ps + 1e-9; t += p.pulse_dt_ps) {
+        t_s.push_back(t * 1e-12);
+        v.push_back(rx.v_mv(t));
+    }
+    eye::Eye e = eye::measure(t_s, v, p.ui_ps * 1e-12, from_ps * 1e-12, to_ps * 1e-12, 0.0);
+    return {e.width_ui, e.centre_s * 1e12, e.crossings};
+}
+
+ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed) {
+    if (!(step_ps > 0)) throw std::runtime_error("scan: step must be > 0");
+    const size_t span = static_cast<size_t>(std::ceil((p.pulse_t0_ps + p.pulse_dt_ps * p.pulse_mv.size()) / p.ui_ps)) + 4;
+    const std::vector<uint8_t> b = prbs_bits(31, nbits + 2 * span);
+    Received rx(p, b);
+    // main cursor: the largest |g| on a fine grid
+    double cursor = p.pulse_t0_ps, best = -1;
+    {
+        std::vector<uint8_t> one(1, 1);
+        Params z = p;
+        z.dc_mv = 0;
+        Received single(z, one);
+        for (double t = p.pulse_t0_ps; t <= p.pulse_t0_ps + p.pulse_dt_ps * (p.pulse_mv.size() - 1); t += p.pulse_dt_ps) {
+            double g = std::fabs(single.vbar_mv(t));
+            if (g > best) { best = g; cursor = t; }
+        }
+    }
+    const double rj = rj_ps_rms(p), sn = p.noise_mv_rms;
+    ScanResult out;
+    out.cursor_ps = cursor;
+    Gauss gt(seed * 2 + 1), gv(seed * 2 + 2);
+    const double t_first = span * p.ui_ps;
+    for (double ph = -0.5 * p.ui_ps; ph < 0.5 * p.ui_ps - 1e-9; ph += step_ps) {
+        ScanPoint sp{ph, 0, 0, 0.0};
+        double ber = 0;
+        for (size_t i = 0; i < nbits; ++i) {
+            const double t = t_first + i * p.ui_ps + std::fmod(cursor, p.ui_ps) + ph;
+            const long k = std::lround((t - cursor) / p.ui_ps);
+            const int sent = b[static_cast<size_t>(k)];
+            const double s = sent ? 1.0 : -1.0;
+            const double v0 = rx.vbar_mv(t);
+            const double slope = (rx.vbar_mv(t + 0.5) - rx.vbar_mv(t - 0.5));  // mV/ps
+            const double sigma = std::sqrt(sn * sn + slope * slope * rj * rj);
+            ber += 0.5 * std::erfc(s * v0 / sigma / std::sqrt(2.0));
+            const double v = rx.vbar_mv(t + rj * gt.next()) + sn * gv.next();
+            if ((v > 0 ? 1 : 0) != sent) ++sp.errors;
+            ++sp.bits;
+        }
+        sp.ber_est = ber / nbits;
+        sp.phase_ps = std::fmod(cursor, p.ui_ps) + ph;
+        out.points.push_back(sp);
+    }
+    return out;
+}
+
+}  // namespace linkmodel

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# make_model_cases.py: writes the synthetic parameter files of the link model's tests (tests/model), written
+# by the project (not measured, not taken from elsewhere):
+#   python3 tests/cases/make_model_cases.py tests/cases
+# model_tiny.params   a 5-sample triangle pulse on a 50 ps grid, for the hand-worked convolution
+# model_ideal.params  a symmetric pulse and an ideal linear rotator, for the loop's closed forms
+# model_trap.params   a trapezoid pulse with no ISI and a known offset, for the eye's hand-worked width
+import math
+import sys
+
+out = sys.argv[1] if len(sys.argv) > 1 else "."
+
+def row(vals):
+    return " ".join("%.6g" % v for v in vals)
+
+def write(name, header, keys):
+    with open("%s/%s" % (out, name), "w") as f:
+        f.write("# %s: synthetic link-model parameters, written by the project by tests/cases/make_model_cases.py\n" % name)
+        f.write("# (its generator; do not edit by hand). Not a corner's figures.\n")
+        for line in header:
+            f.write("# " + line + "\n")
+        for k, v in keys:
+            f.write("%s = %s\n" % (k, v))
+
+def ideal_rotator(x0):
+    rise = [x0 + 6.25 * c for c in range(64)]
+    return rise, [r + 200.0 for r in rise]
+
+def common(rise, fall, origin, setup, hold, noise, crj, trj):
+    return [("rotator_phase_ps", row(rise)), ("rotator_fall_ps", row(fall)), ("phase_origin_ps", "%g" % origin),
+            ("clock_delay_ps", "%g" % rise[0]), ("clock_delay_fast_ps", "%g" % (rise[0] - 8)),
+            ("clock_delay_slow_ps", "%g" % (rise[0] + 8)), ("setup_ps", "%g" % setup), ("hold_ps", "%g" % hold),
+            ("aperture_ps", "%g" % (setup + hold)), ("noise_mv_rms", "%g" % noise),
+            ("clock_rj_ps_rms", "%g" % crj), ("tx_rj_ps_rms", "%g" % trj)]
+
+# tiny: h(0, 50, 100, 150, 200 ps) = 0, 10, 20, 10, 0 mV; dc 1 mV; aperture 50 ps of setup, no hold.
+rise, fall = ideal_rotator(10.0)
+write("model_tiny.params", ["v(t) = 1 + sum_k b_k h(t - 100 k): worked by hand in tests/model/test_model.cpp"],
+      [("corner", "tiny"), ("ui_ps", "100"), ("pulse_dt_ps", "50"), ("pulse_t0_ps", "0"),
+       ("pulse_mv", "0 10 20 10 0"), ("dc_mv", "1"), ("pulse_fit_rms_mv", "0")]
+      + common(rise, fall, 0, 50, 0, 1.0, 0.3, 0.4))
+
+# ideal: a Gaussian-edged 100 ps symbol (sigma 15 ps), 200 mV high, centred at tc = 1335 ps: symmetric about
+# tc, so the data crossings fall at tc +- 50 = 85 ps modulo 100. Ideal rotator: 10 ps + 6.25 ps a code,
+# fall = rise + 200; phase_origin 0; aperture symmetric (2 + 2 ps). Edge sampler E0 (rotator 1, code c + 8)
+# is at 10 + 6.25 (c + 8) = 60 + 6.25 c: on the crossing (85 mod 100) at c = 4 mod 16.
+tc, sigma, amp, t0, dt = 1335.0, 15.0, 200.0, 1100.0, 1.0
+def edge(x):
+    return 0.5 * (1 + math.erf(x / (sigma * math.sqrt(2))))
+n = int(470 / dt) + 1
+h = [amp * (edge(t0 + i * dt - (tc - 50)) - edge(t0 + i * dt - (tc + 50))) for i in range(n)]
+write("model_ideal.params", ["symmetric pulse centred at 1335 ps, ideal linear rotator: the edge samplers sit on",
+                             "the crossing at code 4 mod 16 (worked in the generator and in the test)"],
+      [("corner", "ideal"), ("ui_ps", "100"), ("pulse_dt_ps", "%g" % dt), ("pulse_t0_ps", "%g" % t0),
+       ("pulse_mv", row(h)), ("dc_mv", "0"), ("pulse_fit_rms_mv", "0")]
+      + common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4))
+
+# trap: a trapezoid, A = 100 mV flat over |t - tc| <= 40 ps, linear to 0 at |t - tc| = 60 ps, tc = 1000 ps,
+# on a 1 ps grid; dc = 50 mV = A / 2. Neighbouring symbols' ramps overlap and sum to A, so v crosses 0 V only
+# at transitions: falling at tc + 40 + 10 (1 + dc/A) = tc + 55, rising at tc + 40 + 10 (1 - dc/A) = tc + 45
+# (mod 100): two folded phases 10 ps apart, eye width (100 - 10) / 100 = 0.90 UI, centre at tc + 100 = 0
+# mod 100.
+tc, a = 1000.0, 100.0
+def trap(t):
+    x = abs(t - tc)
+    return a if x <= 40 else (a * (60 - x) / 20 if x < 60 else 0.0)
+t0 = 930.0
+h = [trap(t0 + i) for i in range(141)]
+write("model_trap.params", ["trapezoid pulse, dc = A/2: eye width 0.90 UI, centre 0 ps mod 100 (worked above)"],
+      [("corner", "trap"), ("ui_ps", "100"), ("pulse_dt_ps", "1"), ("pulse_t0_ps", "%g" % t0),
+       ("pulse_mv", row(h)), ("dc_mv", "50"), ("pulse_fit_rms_mv", "0")]
+      + common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4))

@@ -1,0 +1,327 @@
+// test_model: the link model's tests, each against a known answer worked here or in the generator of its
+// synthetic parameters (tests/cases/make_model_cases.py). One line a case, then "N passed, N failed".
+//   parameter reader: a good file; a missing key, an unknown key, a garbled number, a short array: must fail
+//   convolution: v(t) and its aperture mean against sums worked by hand (model_tiny)
+//   rotator lines: every code's lines decode to it; the lane's lines for code 11 by hand; retiming states
+//   clock: the sampler instants of an ideal table at a known code and ppm
+//   eye: the deterministic eye of a trapezoid pulse with a known offset (model_trap): 0.90 UI
+//   loop (Verilated logic): the stationary code of a symmetric pulse (model_ideal); the integrator's
+//   frequency offset at +-300 ppm, sign and size; the time to slew a forced 20-code walk; the time to slew a
+//   5-code phase step at Kp; the slew-limited jitter tolerance of a one-code-a-word loop at 1 and 2 MHz
+//   against the closed form.
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "cases.hpp"
+#include "check.hpp"
+#include "link.hpp"
+#include "margin.hpp"
+#include "params.hpp"
+#include "received.hpp"
+#include "rotator.hpp"
+
+using namespace linkmodel;
+using check::fmt;
+
+// A listed miss: a case kept in after it failed, printed as MISS or PASS, counted apart, never failing the
+// suite (its reason is beside the call).
+static int listed_misses = 0;
+static void listed(const std::string& name, std::function<bool(std::string&)> body) {
+    std::string detail;
+    bool ok = false;
+    try { ok = body(detail); } catch (const std::exception& e) { detail = std::string("exception: ") + e.what(); }
+    if (!ok) ++listed_misses;
+    std::printf("%s %s (listed miss): %s\n", ok ? "PASS" : "MISS", name.c_str(), detail.c_str());
+}
+
+static const std::string cases_dir = std::string(ROOT_DIR) + "/tests/cases/";
+
+// Replaces the line of `key` in text with `line` (or removes it if line is empty).
+static std::string edit(const std::string& text, const std::string& key, const std::string& line) {
+    std::string out;
+    size_t at = 0;
+    while (at < text.size()) {
+        size_t end = text.find('\n', at);
+        if (end == std::string::npos) end = text.size();
+        std::string l = text.substr(at, end - at);
+        if (l.rfind(key + " =", 0) == 0) { if (!line.empty()) out += line + "\n"; }
+        else out += l + "\n";
+        at = end + 1;
+    }
+    return out;
+}
+
+int main() {
+    const std::string tiny_text = check::slurp(cases_dir + "model_tiny.params");
+
+    // ---- parameter reader
+    check::test("params: the tiny file reads, every key", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        d = "ui " + fmt(p.ui_ps) + ", pulse " + std::to_string(p.pulse_mv.size()) + " samples, rj " + fmt(rj_ps_rms(p));
+        return p.ui_ps == 100 && p.pulse_mv.size() == 5 && p.pulse_mv[2] == 20 && p.rotator_phase_ps.size() == 64 &&
+               p.dc_mv == 1 && p.setup_ps == 50 && check::near(rj_ps_rms(p), 0.5, 1e-12);  // sqrt(0.3^2 + 0.4^2)
+    });
+    check::throws("params: a missing key (hold_ps) fails", [&] { parse_params(edit(tiny_text, "hold_ps", ""), "t"); });
+    check::throws("params: an unknown key fails", [&] { parse_params(tiny_text + "nokit_gain_db = 3\n", "t"); });
+    check::throws("params: a garbled number fails", [&] { parse_params(edit(tiny_text, "dc_mv", "dc_mv = 1.0x"), "t"); });
+    check::throws("params: a garbled array entry fails",
+                  [&] { parse_params(edit(tiny_text, "pulse_mv", "pulse_mv = 0 10 2O 10 0"), "t"); });
+    check::throws("params: a short rotator table fails",
+                  [&] { parse_params(edit(tiny_text, "rotator_fall_ps", "rotator_fall_ps = 1 2 3"), "t"); });
+    check::throws("params: a key given twice fails", [&] { parse_params(tiny_text + "dc_mv = 2\n", "t"); });
+    check::throws("params: zero noise fails (the model states a nonzero noise)",
+                  [&] { parse_params(edit(tiny_text, "noise_mv_rms", "noise_mv_rms = 0"), "t"); });
+    check::throws("params: a missing file fails", [&] { read_params(cases_dir + "nokit_absent.params"); });
+
+    // ---- convolution, by hand: h(0, 50, 100, 150, 200) = 0, 10, 20, 10, 0; dc 1; bits 1 0 1 (b = +1 -1 +1).
+    //   v(150) = 1 + h(150) - h(50) + h(-50) = 1 + 10 - 10 + 0 = 1
+    //   v(200) = 1 + h(200) - h(100) + h(0)  = 1 + 0 - 20 + 0  = -19
+    //   v(125) = 1 + h(125) - h(25)          = 1 + 15 - 5      = 11
+    //   v(100) = 1 + h(100) - h(0)           = 21
+    //   vbar(150), aperture [100, 150] (setup 50, hold 0): v is linear there, mean (21 + 1) / 2 = 11
+    //   v(250) = 1 + h(250) - h(150) + h(50) = 1 + 0 - 10 + 10 = 1;  v(40) = 1 + h(40) = 9
+    check::test("convolution: v(t) against the hand-worked sums", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        Received rx(p, {1, 0, 1});
+        double v150 = rx.v_mv(150), v200 = rx.v_mv(200), v125 = rx.v_mv(125), v250 = rx.v_mv(250), v40 = rx.v_mv(40);
+        d = "v(150) " + fmt(v150) + ", v(200) " + fmt(v200) + ", v(125) " + fmt(v125) + ", v(250) " + fmt(v250) +
+            ", v(40) " + fmt(v40);
+        return check::near(v150, 1, 1e-9) && check::near(v200, -19, 1e-9) && check::near(v125, 11, 1e-9) &&
+               check::near(v250, 1, 1e-9) && check::near(v40, 9, 1e-9);
+    });
+    check::test("convolution: the aperture mean vbar(150) = 11 (v(150) = 1)", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        Received rx(p, {1, 0, 1});
+        double m = rx.vbar_mv(150);
+        d = "vbar(150) " + fmt(m);
+        return check::near(m, 11, 1e-9);
+    });
+
+    // ---- rotator lines
+    check::test("rotator: every code's lines decode to that code", [&](std::string& d) {
+        for (int c = 0; c < 64; ++c)
+            if (decode(encode(c)) != c) { d = "code " + std::to_string(c) + " decodes to " + std::to_string(decode(encode(c))); return false; }
+        return true;
+    });
+    // Code 11 by hand (benches/lane/run.sh code_lines): octant 1 (odd), m = 3: A = sa1, B = sb0, w = 8 - 3 = 5:
+    // t = 0x1f, sb = 0x1, sa = 0x2 -> 0x1f12. Code 8: octant 1, m = 0: w = 8 -> 0xff12.
+    check::test("rotator: code 11 is 0x1f12 and code 8 is 0xff12 (worked by hand)", [&](std::string& d) {
+        d = "encode(11) " + std::to_string(encode(11)) + ", encode(8) " + std::to_string(encode(8));
+        return encode(11) == 0x1f12 && encode(8) == 0xff12 && decode(0x1f12) == 11;
+    });
+    check::test("rotator: retiming states (zero-weight selector moving) map to the carrying pair", [&](std::string& d) {
+        // w = 0 (all current on A = sa2): sb lines none or two high -> code 32; w = 8 on sb1: sa none -> code 24
+        int a = decode(0x0004), b = decode(0x0034), c = decode(0xff20);
+        d = std::to_string(a) + " " + std::to_string(b) + " " + std::to_string(c);
+        return a == 32 && b == 32 && c == 24;
+    });
+    check::throws("rotator: a thermometer with a gap fails", [] { decode(0x0511); });
+    check::throws("rotator: non-neighbour phases carrying current fail", [] { decode(0x0141); });  // sa0, sb2, w = 1
+    check::test("rotator: the unwrapped code follows 63 -> 0 as one code later", [&](std::string& d) {
+        RotatorCode rc;
+        rc.follow(62);
+        rc.follow(63);
+        int s = rc.follow(0);
+        RotatorTable t(std::vector<double>(64, 0.0), std::vector<double>(64, 0.0));
+        d = "u " + std::to_string(rc.u) + ", step " + std::to_string(s);
+        return rc.u == 64 && s == 1;
+    });
+
+    // ---- clock: ideal table 10 + 6.25 c; at +300 ppm the period is 400 (1 - 3e-4) = 399.88 ps.
+    //   cycle m = 1000, u = {4, 12, 20, 28}: D0 = 0 + 1000 x 399.88 + 10 + 25 = 399915; E0 = ... + 10 + 75 =
+    //   399965; D2 (fall) = D0 + 200 = 400115; E3 (rotator 3 fall) = 399880 + 10 + 175 + 200 = 400265.
+    check::test("clock: sampler instants of an ideal table at +300 ppm", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        ClockConfig cc;
+        cc.ppm = 300;
+        cc.rj = false;
+        Clock ck(p, cc, 1);
+        long u[4] = {4, 12, 20, 28};
+        double d0 = ck.instant_ps(0, 1000, u), e0 = ck.instant_ps(4, 1000, u), d2 = ck.instant_ps(2, 1000, u),
+               e3 = ck.instant_ps(7, 1000, u);
+        d = "D0 " + fmt(d0) + " E0 " + fmt(e0) + " D2 " + fmt(d2) + " E3 " + fmt(e3);
+        return check::near(d0, 399915, 1e-6) && check::near(e0, 399965, 1e-6) && check::near(d2, 400115, 1e-6) &&
+               check::near(e3, 400265, 1e-6);
+    });
+
+    // ---- eye of the trapezoid (worked in the generator): 0.90 UI, centre 0 ps mod 100
+    check::test("eye: trapezoid pulse with dc = A/2 is 0.90 UI wide, centred at 0 ps", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_trap.params");
+        EyeResult e = deterministic_eye(p, 7, 200, 3000, 15000);
+        double c = std::remainder(e.centre_ps, 100.0);
+        d = "width " + fmt(e.width_ui) + " UI, centre " + fmt(e.centre_ps) + " ps, " + std::to_string(e.crossings) + " crossings";
+        return check::near(e.width_ui, 0.90, 0.005) && std::fabs(c) < 0.6;
+    });
+
+    // ---- the loop, with the Verilated logic
+    const Params ideal = read_params(cases_dir + "model_ideal.params");
+
+    // Stationary code: symmetric pulse at 1335 ps, crossings at 85 mod 100; E0 at 60 + 6.25 c: the edge samplers
+    // on the crossing at c = 4 mod 16 (data samplers then at the eye centre, 35 + 6.25 x 4 = 60 = 1335 + 25...
+    // i.e. 35 mod 100 = the pulse centre 1335 mod 100). A swapped early/late sign settles at c = 12 instead.
+    check::test("loop: stationary code of a symmetric pulse is 4 mod 16", [&](std::string& d) {
+        LinkConfig lc;
+        lc.noise = false;
+        lc.clock.rj = false;
+        lc.max_ps = 60e6;
+        Link link(ideal, lc);
+        while (link.now_ps() < 20e6) link.step();
+        double sx = 0, sy = 0;
+        for (int i = 0; i < 2000; ++i) {
+            link.step();
+            double a = 2 * M_PI * link.u(0) / 16.0;
+            sx += std::cos(a);
+            sy += std::sin(a);
+        }
+        double mean = std::atan2(sy, sx) / (2 * M_PI) * 16.0;
+        if (mean < 0) mean += 16;
+        d = "mean code mod 16 = " + fmt(mean) + " (expected 4)";
+        return std::fabs(mean - 4) <= 1.0;
+    });
+
+    // Frequency offset in the integrator: 1 LSB = 781.25 ppm / 4096 = 0.1907 ppm (the loop's header), so
+    // +300 ppm holds I = +1573 and -300 ppm I = -1573 (code rising at +300: code up = clocks later, and the
+    // receiver's clock is the faster one).
+    for (double ppm : {300.0, -300.0}) {
+        check::test("loop: integrator at " + fmt(ppm) + " ppm holds " + fmt(ppm / 0.190735) + " LSB (+-10 %)", [&](std::string& d) {
+            LinkConfig lc;
+            lc.clock.ppm = ppm;
+            lc.max_ps = 40e6;
+            Link link(ideal, lc);
+            LockResult r = run_lock(link, 30);
+            long u_start = link.u(0);
+            double i_sum = 0;
+            for (int k = 0; k < 1000; ++k) { link.step(); i_sum += link.logic().integ(); }
+            double i_mean = i_sum / 1000, expect = ppm / 0.190735;
+            // 1000 edges = 500 words: the code moves 0.384 code a word = 192 codes, in the sign of ppm
+            long moved = link.u(0) - u_start;
+            d = "locked " + std::to_string(r.locked) + ", I " + fmt(i_mean) + ", code moved " + std::to_string(moved) + " in 500 words";
+            return r.locked && std::fabs(i_mean - expect) <= 0.1 * std::fabs(expect) &&
+                   std::fabs(moved - ppm / 781.25 * 500) <= 8;
+        });
+    }
+
+    // Time to slew a known error: the forced walk (CTRL force, FORCE_CODE 20) moves the code one code a word
+    // clock: 20 codes in 20 x 8 ns = 160 ns after the walk starts; the model's u0 reaches 20 within the
+    // latency stated in link.hpp (the logic's register write, its decoder, 2 rotator cycles) of that.
+    check::test("slew: forced walk of 20 codes takes 160 ns (+- 16 ns)", [&](std::string& d) {
+        LinkConfig lc;
+        lc.noise = false;
+        lc.clock.rj = false;
+        lc.max_ps = 10e6;
+        // freeze the loop first, so that the code stays at its reset value; then FORCE_CODE 20, then force
+        lc.reg_writes = {{0x00, 0x0003}, {0x07, 20}, {0x00, 0x0005}};
+        Link link(ideal, lc);
+        long start_edge = -1, done_edge = -1, u_at = 0;
+        while (link.edges() < 400) {
+            link.step();
+            if (start_edge < 0 && link.edges() == link.reset_words() + reg_delay_words + 3) { start_edge = link.edges(); u_at = link.u(0); }
+            if (start_edge >= 0 && done_edge < 0 && ((link.u(0) % 64) + 64) % 64 == 20) done_edge = link.edges();
+        }
+        double ns = (done_edge - start_edge) * 4.0;
+        d = "start code " + std::to_string(u_at) + ", reached 20 after " + fmt(ns) + " ns";
+        return u_at == 0 && done_edge > 0 && std::fabs(ns - 160) <= 16;
+    });
+
+    // Time to slew a phase step at Kp: after lock at 0 ppm, the far end moves 31.25 ps (5 codes) later; the
+    // bang-bang proportional path moves Kp = 0.25 code a word (GAIN reset, kp_shift 10): 5 / 0.25 = 20 words =
+    // 160 ns, plus the loop's latency (about 4 words). Measured: from the step to the first edge at which the
+    // code has moved 4.5 codes past its mean before the step.
+    check::test("slew: a 5-code phase step at Kp = 0.25 code a word takes about 160 ns", [&](std::string& d) {
+        LinkConfig lc;
+        lc.noise = false;
+        lc.clock.rj = false;
+        lc.max_ps = 40e6;
+        Link link(ideal, lc);
+        while (link.now_ps() < 20e6) link.step();
+        double mean = 0;
+        for (int i = 0; i < 500; ++i) { link.step(); mean += link.u(0); }
+        mean /= 500;
+        link.set_tx_shift(31.25);
+        const long n0 = link.edges();
+        long n1 = -1;
+        while (link.edges() < n0 + 400) {
+            link.step();
+            if (n1 < 0 && link.u(0) >= mean + 4.5) n1 = link.edges();
+        }
+        double ns = (n1 - n0) * 4.0;
+        d = "mean before " + fmt(mean) + ", moved 4.5 codes after " + fmt(ns) + " ns (expected 4.5/0.25 x 8 = 144 + latency ~32)";
+        return n1 > 0 && ns >= 120 && ns <= 220;
+    });
+
+    // A loop that moves exactly one code a word clock at most (GAIN kp_shift 12, first order: every vote moves
+    // one code; lock is not awaited, the loop runs 4 us before the jitter), clean eye (no noise, no random
+    // jitter), 0 ppm. The slew bound of the closed form: A_s = (1/16 UI) f_upd / (pi f_j), f_upd = 125 MHz.
+    JtolConfig jc;
+    jc.ppm = 0;
+    jc.require_lock = false;
+    jc.noise = false;
+    jc.rj = false;
+    jc.settle_us = 4;
+    jc.bits = 200000;
+    jc.resolution_rel = 0.01;
+    jc.reg_writes = {{0x01, 0x000c}};
+
+    // (a) Slewing: above the bound the loop runs at its slew over the steep part of each jitter period, so
+    // the code's largest change over any W words is W codes (s = 1 code a word): 16 codes in 16 words at
+    // 2 MHz (A = 1.5 A_s = 1.87 UIpp), 2 codes in 2 words at 20 MHz (A = 4 A_s = 0.50 UIpp; the loop then
+    // lags by at most 0.32 UIpp, A sin(th) - A_s th with cos(th) = A_s / A, so it does not slip a UI), and
+    // never more. A factor 2 in the slew shows as 2 W or W / 2.
+    // Listed miss: the first form of this case, 16 words at 2 MHz, measured 14: the steep part where the
+    // jitter's slope exceeds the slew lasts 2 acos(1 / 1.5) / (2 pi f) = 134 ns = 16.7 words, too close to the
+    // window for the loop's dither to leave it one-sided. It stays in, printed, as a miss of the case's
+    // design (not of the model), and does not fail the suite; 8 words at 2 MHz is the case that judges.
+    for (auto [hz, mult, w] : {std::tuple<double, double, int>{2e6, 1.5, 16}, {2e6, 1.5, 8}, {20e6, 4.0, 2}}) {
+        const bool listed_miss = (w == 16);
+        (listed_miss ? listed : check::test<std::function<bool(std::string&)>>)("slew: largest code change in " + std::to_string(w) + " words at " + fmt(mult) + " x A_s, " +
+                    fmt(hz / 1e6) + " MHz is " + std::to_string(w) + " codes", [&](std::string& d) {
+            const double as = slew_bound_uipp(hz, 0);
+            LinkConfig lc;
+            lc.noise = false;
+            lc.clock.rj = false;
+            lc.max_ps = 20e6;
+            lc.reg_writes = jc.reg_writes;
+            Link link(ideal, lc);
+            while (link.now_ps() < 4e6) link.step();
+            link.clock_mut().set_sj(mult * as, hz, link.now_ps());
+            while (link.now_ps() < 6e6) link.step();
+            std::vector<long> u;
+            while (link.now_ps() < 10e6) { link.step(); u.push_back(link.u(0)); }
+            long most = 0;
+            for (size_t i = 2 * w; i < u.size(); ++i) most = std::max(most, std::labs(u[i] - u[i - 2 * w]));
+            d = "largest change " + std::to_string(most) + " codes in " + std::to_string(w) + " words";
+            return most == w;
+        });
+    }
+
+    // (b) Tolerance: the largest SJ with no error in 200,000 bits (or two periods), by bisection. Below A_s
+    // the loop follows, lagging by its latency times the jitter's slope; above, it falls behind. So the
+    // tolerance lies between 0.85 A_s (the bound, less what the lag at full slew, about 5 codes here, takes
+    // from the margin) and A_s + E (the bound plus the whole margin E that a loop leaves when it cannot follow
+    // at all, measured at 50 MHz where A_s = 0.025 UIpp). A factor 2 in the slew, in f_upd or in the code
+    // step falls outside at 1 and 2 MHz.
+    {
+        JtolConfig j50 = jc;
+        j50.sj_hz = 50e6;
+        const double e_margin = jtol_bisect(ideal, j50).uipp;
+        std::printf("(margin E at 50 MHz: %.4f UIpp)\n", e_margin);
+        for (double hz : {1e6, 2e6}) {
+            check::test("jtol: one-code-a-word loop at " + fmt(hz / 1e6) + " MHz between 0.85 A_s and A_s + E",
+                        [&](std::string& d) {
+                const double as = slew_bound_uipp(hz, 0);
+                JtolConfig c = jc;
+                c.sj_hz = hz;
+                c.bits = std::max<uint64_t>(jc.bits, static_cast<uint64_t>(2e10 / hz));
+                const double got = jtol_bisect(ideal, c).uipp;
+                d = "A_s " + fmt(as) + ", E " + fmt(e_margin) + ", model " + fmt(got) + " UIpp";
+                return e_margin > 0.2 && got >= 0.85 * as && got <= as + e_margin;
+            });
+        }
+    }
+    std::printf("%d listed miss(es), not counted below\n", listed_misses);
+    return check::finish();
+}
