@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+# model: the link model at one corner (a signoff command bench).
+#
+# 1. The block characterisation of this corner (benches/blocks/characterise.sh $SIGNOFF_DIR, through
+#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST) writes $SIGNOFF_DIR/model.params: the pulse response, the rotator
+#    table, the clock-path delays at this corner and at fast and slow, the sampler's aperture and the noise.
+#    If the script is missing or fails, or writes no parameter file, this bench fails: it has no other
+#    source of figures.
+# 2. The link model (build/model/linkmodel, `make model`) with the Verilated logic at its reset values
+#    (no register is written but CTRL's PRBS31 select for the checker), on those parameters:
+#    - drift: +300 ppm, the clock-path delay moving from its fast- to its slow-corner value in 100 us and back,
+#      10^7 PRBS31 bits counted by the logic's checker after lock: drift_errors, drift_bits;
+#    - jtol at 400 kHz and 20 MHz, 300 ppm: the largest sinusoidal amplitude with no error in 10^6 PRBS31
+#      bits (at least two jitter periods), by bisection to 0.01 UIpp or 2 %: jtol_400khz_uipp,
+#      jtol_20mhz_uipp;
+#    - lock from reset at +300 and -300 ppm: lock_us_pos300ppm, lock_us_neg300ppm (time from the reset's
+#      release to the logic's phase-locked state; a run that does not lock within 100 us prints 100 or more
+#      and locked_pos300ppm / locked_neg300ppm = 0);
+#    - rj_ps_rms and noise_mv_rms: the random jitter and the noise that every run assumes (model figures:
+#      each error count is an estimate at these).
+#    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR.
+# Exits non-zero when the characterisation or any model run fails to run.
+set -euo pipefail
+: "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
+: "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"
+root=$PWD
+model=$root/build/model/linkmodel
+[ -x "$model" ] || { echo "model: $model is missing: run 'make model' first" >&2; exit 1; }
+char=$root/benches/blocks/characterise.sh
+[ -f "$char" ] || { echo "model: $char is missing: the block characterisation is not built, so this corner has no parameters" >&2; exit 1; }
+
+dir=$SIGNOFF_DIR
+t0=$(date +%s)
+bash "$char" "$dir" > "$dir/characterise.log" 2>&1 || { tail -n 30 "$dir/characterise.log" >&2; echo "model: block characterisation failed" >&2; exit 1; }
+params=$dir/model.params
+[ -s "$params" ] || { echo "model: the characterisation wrote no $params" >&2; exit 1; }
+echo "case_s_characterise = $(( $(date +%s) - t0 ))"
+
+fig() {   # $1 log, $2 figure: its value, or the bench fails
+  local v; v=$(sed -n "s/^$2 = //p" "$1"); [ -n "$v" ] || { echo "model: $1 holds no $2" >&2; exit 1; }
+  echo "$v"
+}
+run_case() {   # $1 name, then the model's arguments; its log is $dir/model_$1.log
+  local name=$1; shift
+  local t=$(date +%s)
+  "$model" --params "$params" "$@" > "$dir/model_$name.log" 2>&1 || { cat "$dir/model_$name.log" >&2; echo "model: case $name failed" >&2; exit 1; }
+  echo "case_s_$name = $(( $(date +%s) - t ))"
+}
+
+# two runs at a time at most
+run_case drift --case drift --ppm 300 --bits 10000000 --seed 1 &
+p1=$!
+run_case jtol_400khz --case jtol --ppm 300 --sj-hz 4e5 --bits 1000000 --seed 1 &
+p2=$!
+wait $p1; wait $p2
+run_case jtol_20mhz --case jtol --ppm 300 --sj-hz 2e7 --bits 1000000 --seed 1 &
+p1=$!
+( run_case lock_pos300ppm --case lock --ppm 300 --seed 1; run_case lock_neg300ppm --case lock --ppm -300 --seed 1 ) &
+p2=$!
+wait $p1; wait $p2
+
+# Every figure is read before any is printed: a missing one fails the bench (fig exits).
+v_drift_errors=$(fig "$dir/model_drift.log" drift_errors)
+v_drift_bits=$(fig "$dir/model_drift.log" drift_bits)
+v_drift_model_check_errors=$(fig "$dir/model_drift.log" model_check_errors)
+v_jtol_400khz_uipp=$(fig "$dir/model_jtol_400khz.log" jtol_uipp)
+v_jtol_20mhz_uipp=$(fig "$dir/model_jtol_20mhz.log" jtol_uipp)
+v_jtol_bits=$(fig "$dir/model_jtol_400khz.log" jtol_bits)
+v_lock_us_pos300ppm=$(fig "$dir/model_lock_pos300ppm.log" lock_us)
+v_lock_us_neg300ppm=$(fig "$dir/model_lock_neg300ppm.log" lock_us)
+v_locked_pos300ppm=$(fig "$dir/model_lock_pos300ppm.log" locked)
+v_locked_neg300ppm=$(fig "$dir/model_lock_neg300ppm.log" locked)
+v_code_pos300ppm=$(fig "$dir/model_lock_pos300ppm.log" code)
+v_rj_ps_rms=$(fig "$dir/model_drift.log" rj_ps_rms)
+v_noise_mv_rms=$(fig "$dir/model_drift.log" noise_mv_rms)
+echo "drift_errors = $v_drift_errors"
+echo "drift_bits = $v_drift_bits"
+echo "drift_model_check_errors = $v_drift_model_check_errors"
+echo "jtol_400khz_uipp = $v_jtol_400khz_uipp"
+echo "jtol_20mhz_uipp = $v_jtol_20mhz_uipp"
+echo "jtol_bits = $v_jtol_bits"
+echo "lock_us_pos300ppm = $v_lock_us_pos300ppm"
+echo "lock_us_neg300ppm = $v_lock_us_neg300ppm"
+echo "locked_pos300ppm = $v_locked_pos300ppm"
+echo "locked_neg300ppm = $v_locked_neg300ppm"
+echo "code_pos300ppm = $v_code_pos300ppm"
+echo "rj_ps_rms = $v_rj_ps_rms"
+echo "noise_mv_rms = $v_noise_mv_rms"
+echo "case_s_total = $(( $(date +%s) - t0 ))"
