@@ -5,10 +5,6 @@
 
 namespace linkmodel {
 
-std::vector<std::pair<unsigned, unsigned>> with_prbs31(std::vector<std::pair<unsigned, unsigned>> writes) {
-    writes.insert(writes.begin(), {reg_ctrl, ctrl_enable | ctrl_prbs31});
-    return writes;
-}
 
 LockResult run_lock(Link& link, double max_us) {
     LockResult r;
@@ -37,7 +33,7 @@ JtolTrial jtol_trial(const Params& p, const JtolConfig& c, double uipp) {
     lc.clock.ppm = c.ppm;
     lc.prbs = 31;
     lc.seed = c.seed;
-    lc.reg_writes = with_prbs31(c.reg_writes);
+    lc.reg_writes = c.reg_writes;
     lc.max_ps = (c.lock_max_us + c.settle_us) * 1e6 + (c.bits + 1000) * p.ui_ps + 1e5;
     lc.noise = c.noise;
     lc.clock.rj = c.rj;

@@ -9,10 +9,6 @@
 
 namespace linkmodel {
 
-// The logic's CTRL register (rtl/pl_regs.sv): [0] enable, [3] prbs31 (0: the checker expects PRBS7).
-constexpr unsigned reg_ctrl = 0x00, ctrl_enable = 0x0001, ctrl_prbs31 = 0x0008;
-// The register writes of a PRBS31 run: CTRL = enable | prbs31 first, then the given ones.
-std::vector<std::pair<unsigned, unsigned>> with_prbs31(std::vector<std::pair<unsigned, unsigned>> writes);
 
 struct LockResult {
     bool locked = false, timeout = false;

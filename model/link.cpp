@@ -19,8 +19,19 @@ std::vector<uint8_t> far_end_bits(int prbs, double max_ps, double ui_ps) {
 }
 }  // namespace
 
+namespace {
+// The logic's CTRL register (rtl/pl_regs.sv): [0] enable, [3] prbs31 (0: the checker expects PRBS7). A PRBS31
+// run writes CTRL = enable | prbs31 before the given writes, so that the logic's checker (and its lock
+// detector, which asks for a clean PRBS window) expects the far end's pattern.
+constexpr unsigned reg_ctrl = 0x00, ctrl_enable = 0x0001, ctrl_prbs31 = 0x0008;
+LinkConfig with_checker(LinkConfig c) {
+    if (c.prbs == 31) c.reg_writes.insert(c.reg_writes.begin(), {reg_ctrl, ctrl_enable | ctrl_prbs31});
+    return c;
+}
+}  // namespace
+
 Link::Link(const Params& p, const LinkConfig& c)
-    : p_(p), c_(c), bits_(far_end_bits(c.prbs, c.max_ps + 20000, p.ui_ps)), rx_(p, bits_),
+    : p_(p), c_(with_checker(c)), bits_(far_end_bits(c.prbs, c.max_ps + 20000, p.ui_ps)), rx_(p, bits_),
       clock_(p, c.clock, c.seed * 2 + 1), sampler_(rx_, c.noise ? p.noise_mv_rms : 0.0, c.seed * 2 + 2) {
     // The lines at power-up: the logic's outputs before its first edge (its reset values).
     logic_.edge(0, 0, false);

@@ -16,11 +16,12 @@
 //   so a decision of word n moves the clock at the earliest in cycle 10 (n + 2) + 2, plus the logic's own
 //   register stages (its header states them).
 // Reset: rst_ni is held low for the first reset_words edges and released before edge reset_words; lock
-// times count from that release. Register writes (gains, thresholds, the checker's PRBS) are applied one an
-// edge from the 4th edge after the release on (the logic's two-flop reset synchroniser holds its registers
+// times count from that release. Register writes are applied one an edge from the 4th edge after the
+// release on (the logic's two-flop reset synchroniser holds its registers
 // in reset for the first two), in the order given.
 // Far end: PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) of tools/bits.hpp, bit k launched at
-// k ui_ps + tx_shift_ps.
+// k ui_ps + tx_shift_ps. The logic's checker expects PRBS7 from reset; a PRBS31 run first writes CTRL =
+// enable | prbs31 (0x0009), then the given writes (gains and the like).
 // Check: besides the logic's own checker (prbs_err_o), the run counts the data stream's errors
 // against the PRBS recursion itself (self-synchronising, as a checker does: bit i is in error when it
 // differs from bit i - order xor bit i - tap of the received stream; one wrong bit so counts 3 times).

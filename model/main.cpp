@@ -7,7 +7,7 @@
 // error):
 //   lock   from reset at --ppm until the logic's locked_o, its time-out flag, or --max-us (default 100)
 //          after the reset's release: locked, timeout_flagged, lock_us, settled_us, code, rot_lines, u0,
-//          integ; --trace FILE writes one line an edge (t_us code u0 integ lock_state locked timeout).
+//          integ, gain_reg (the logic's GAIN register at the end); --trace FILE writes one line an edge (t_us code u0 integ lock_state locked timeout).
 //   drift  from reset at --ppm (default +300) with the clock-path delay at its fast-corner value; after
 //          lock and --settle-us (default 2), the delay moves fast -> slow in 100 us, then back, and so on
 //          (clock.hpp), while --bits (default 1e7) PRBS31 bits are counted: drift_errors (the logic's
@@ -97,7 +97,7 @@ int run(int argc, char** argv) {
         lc.seed = seed;
         lc.prbs = static_cast<int>(a.whole("prbs", 31));
         lc.tx_shift_ps = a.number("tx-shift-ps", 0);
-        lc.reg_writes = lc.prbs == 31 ? with_prbs31(regs) : regs;
+        lc.reg_writes = regs;
         lc.max_ps = (max_us + 1) * 1e6;
         Link link(p, lc);
         link.trace_on = a.has("trace");
@@ -114,6 +114,7 @@ int run(int argc, char** argv) {
         common(p);
         std::printf("ppm = %g\nlocked = %d\ntimeout_flagged = %d\nlock_us = %.3f\nsettled_us = %.3f\n", ppm, r.locked,
                     r.timeout, r.lock_us, r.settled_us);
+        std::printf("gain_reg = 0x%04x\n", link.logic().read_reg(0x01));  // GAIN as the run left it (reset value unless written)
         std::printf("code = %d\nrot_lines = 0x%016llx\nu0 = %ld\ninteg = %d\ncode_jumps = %llu\n", r.code,
                     static_cast<unsigned long long>(r.rot), r.u0, r.integ,
                     static_cast<unsigned long long>(link.code_jumps()));
@@ -126,7 +127,7 @@ int run(int argc, char** argv) {
         lc.clock.t_drift_ps = 1e300;  // fast-corner delay until the count starts
         lc.seed = seed;
         lc.prbs = 31;
-        lc.reg_writes = with_prbs31(regs);
+        lc.reg_writes = regs;
         lc.max_ps = (max_us + settle_us) * 1e6 + (nbits + 4000) * p.ui_ps;
         Link link(p, lc);
         LockResult r = run_lock(link, max_us);
@@ -211,13 +212,14 @@ int run(int argc, char** argv) {
         if (a.has("out")) {
             std::ofstream f(a.text("out"));
             f << "# phase_ps bits errors ber_est  (linkmodel --case scan --bits " << nbits << " --seed " << seed
-              << ", parameters " << a.text("params") << ", corner " << p.corner << "; cursor " << s.cursor_ps << " ps)\n";
+              << ", parameters " << a.text("params") << ", corner " << p.corner << "; cursor " << s.cursor_ps << " ps, eye centre "
+              << s.centre_ps << " ps after the launch)\n";
             for (const ScanPoint& q : s.points) f << q.phase_ps << ' ' << q.bits << ' ' << q.errors << ' ' << q.ber_est << '\n';
             if (!f) throw std::runtime_error("cannot write " + a.text("out"));
         }
         common(p);
-        std::printf("scan_bits_per_phase = %zu\nscan_width_ui_1e12 = %.4f\nscan_min_ber_est = %.3e\nscan_cursor_ps = %.2f\n",
-                    nbits, width / p.ui_ps, min_ber, s.cursor_ps);
+        std::printf("scan_bits_per_phase = %zu\nscan_width_ui_1e12 = %.4f\nscan_min_ber_est = %.3e\nscan_cursor_ps = %.2f\n"
+                    "scan_centre_ps = %.2f\n", nbits, width / p.ui_ps, min_ber, s.cursor_ps, s.centre_ps);
     } else {
         throw cli::Usage("unknown case '" + kase + "' (lock, drift, jtol, trial, eye, scan)");
     }

@@ -45,27 +45,29 @@ ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed)
     // main cursor: the largest |g| on a fine grid
     double cursor = p.pulse_t0_ps, best = -1;
     {
-        std::vector<uint8_t> one(1, 1);
-        Params z = p;
-        z.dc_mv = 0;
-        Received single(z, one);
-        for (double t = p.pulse_t0_ps; t <= p.pulse_t0_ps + p.pulse_dt_ps * (p.pulse_mv.size() - 1); t += p.pulse_dt_ps) {
-            double g = std::fabs(single.vbar_mv(t));
+        const Pulse h(p.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps);
+        const double ap = p.setup_ps + p.hold_ps;
+        for (double t = h.t_first_ps(); t <= h.t_last_ps(); t += p.pulse_dt_ps) {
+            const double g = std::fabs(ap > 0 ? h.integral(t - p.setup_ps, t + p.hold_ps) / ap : h.at(t));
             if (g > best) { best = g; cursor = t; }
         }
     }
+    // the deterministic eye's centre (one PRBS7 period after the pulse's reach), taken nearest the cursor
+    const double from = span * p.ui_ps;
+    const EyeResult e = deterministic_eye(p, 7, span + 127 + span, from, from + 127 * p.ui_ps);
+    const double c0 = cursor + std::remainder(e.centre_ps - cursor, p.ui_ps);
     const double rj = rj_ps_rms(p), sn = p.noise_mv_rms;
     ScanResult out;
     out.cursor_ps = cursor;
+    out.centre_ps = c0;
     Gauss gt(seed * 2 + 1), gv(seed * 2 + 2);
-    const double t_first = span * p.ui_ps;
     for (double ph = -0.5 * p.ui_ps; ph < 0.5 * p.ui_ps - 1e-9; ph += step_ps) {
         ScanPoint sp{ph, 0, 0, 0.0};
         double ber = 0;
         for (size_t i = 0; i < nbits; ++i) {
-            const double t = t_first + i * p.ui_ps + std::fmod(cursor, p.ui_ps) + ph;
-            const long k = std::lround((t - cursor) / p.ui_ps);
-            const int sent = b[static_cast<size_t>(k)];
+            const size_t k = span + i;                       // the bit under test
+            const double t = c0 + k * p.ui_ps + ph;          // its eye centre, moved by the phase
+            const int sent = b[k];
             const double s = sent ? 1.0 : -1.0;
             const double v0 = rx.vbar_mv(t);
             const double slope = (rx.vbar_mv(t + 0.5) - rx.vbar_mv(t - 0.5));  // mV/ps
@@ -76,7 +78,7 @@ ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed)
             ++sp.bits;
         }
         sp.ber_est = ber / nbits;
-        sp.phase_ps = std::fmod(cursor, p.ui_ps) + ph;
+        sp.phase_ps = ph;
         out.points.push_back(sp);
     }
     return out;

@@ -7,9 +7,10 @@
 // largest gap between neighbouring folded crossings: the definition of tools/eye.hpp, whose code measures
 // it here, as tools/eyewidth measures the lane's bus.
 //
-// Bathtub: a data sampler at a fixed instant t_i = t_first + i ui_ps + phase_ps (i = 0 .. bits-1, the far
-// end's PRBS31, no loop) decides bit k_i = the bit whose main cursor is nearest: k_i = round((t_i -
-// cursor_ps) / ui_ps), cursor_ps = the time of the largest |g(tau)| (the aperture-averaged pulse).
+// Bathtub: a data sampler at a fixed phase (no loop) decides bit k of the far end's PRBS31 at
+// t_k = centre_ps + k ui_ps + phase_ps, phase_ps in [-ui/2, ui/2) in steps of step_ps, for bits k past the
+// pulse's reach from the start; centre_ps = the deterministic eye's centre (above, over one PRBS7 period)
+// taken within half a UI of the main cursor, the time of the largest |g(tau)| (the aperture-averaged pulse).
 // For each phase it counts the decisions that differ from the sent bit (with the stated noise and random
 // jitter, seeded), and gives a bit error rate estimate from the same bits, Gaussian about each bit's
 // noiseless vbar:
@@ -32,13 +33,14 @@ struct EyeResult {
 EyeResult deterministic_eye(const Params& p, int prbs, size_t bits, double from_ps, double to_ps);
 
 struct ScanPoint {
-    double phase_ps;          // sampling instant's phase against the far end's launch, mod ui
+    double phase_ps;          // sampling instant less the eye centre, -ui/2 .. ui/2
     uint64_t bits, errors;
     double ber_est;
 };
 struct ScanResult {
     std::vector<ScanPoint> points;
     double cursor_ps;         // main cursor's time after launch
+    double centre_ps;         // the eye centre the phases are counted from, after launch
 };
 ScanResult bathtub(const Params& p, size_t bits, double step_ps, uint64_t seed);
 

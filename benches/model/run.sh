@@ -10,9 +10,12 @@
 #    (no register is written but CTRL's PRBS31 select for the checker), on those parameters:
 #    - drift: +300 ppm, the clock-path delay moving from its fast- to its slow-corner value in 100 us and back,
 #      10^7 PRBS31 bits counted by the logic's checker after lock: drift_errors, drift_bits;
-#    - jtol at 400 kHz and 20 MHz, 300 ppm: the largest sinusoidal amplitude with no error in 10^6 PRBS31
-#      bits (at least two jitter periods), by bisection to 0.01 UIpp or 2 %: jtol_400khz_uipp,
-#      jtol_20mhz_uipp;
+#    - jtol at 400 kHz and 20 MHz, 300 ppm: the largest sinusoidal amplitude with no error in 10^7 PRBS31
+#      bits (1 ms: 400 periods at 400 kHz), by bisection to 0.01 UIpp or 2 %: jtol_400khz_uipp,
+#      jtol_20mhz_uipp. The count matters: on the hand-made parameters the 400 kHz figure was 1.76, 1.61
+#      and 1.49 UIpp with 10^6, 3 x 10^6 and 10^7 bits, because a lock lost under the jitter sends the
+#      sequencer back to training, whose time-out clears the integrator of the tracking loop (errors
+#      follow); the longest of the three counts is the one judged;
 #    - lock from reset at +300 and -300 ppm: lock_us_pos300ppm, lock_us_neg300ppm (time from the reset's
 #      release to the logic's phase-locked state; a run that does not lock within 100 us prints 100 or more
 #      and locked_pos300ppm / locked_neg300ppm = 0);
@@ -48,13 +51,13 @@ run_case() {   # $1 name, then the model's arguments; its log is $dir/model_$1.l
   echo "case_s_$name = $(( $(date +%s) - t ))"
 }
 
-# two runs at a time at most
-run_case drift --case drift --ppm 300 --bits 10000000 --seed 1 &
+# two runs at a time at most: the two jitter bisections (the longest), then the drift and the two locks
+run_case jtol_400khz --case jtol --ppm 300 --sj-hz 4e5 --bits 10000000 --seed 1 &
 p1=$!
-run_case jtol_400khz --case jtol --ppm 300 --sj-hz 4e5 --bits 1000000 --seed 1 &
+run_case jtol_20mhz --case jtol --ppm 300 --sj-hz 2e7 --bits 10000000 --seed 1 &
 p2=$!
 wait $p1; wait $p2
-run_case jtol_20mhz --case jtol --ppm 300 --sj-hz 2e7 --bits 1000000 --seed 1 &
+run_case drift --case drift --ppm 300 --bits 10000000 --seed 1 &
 p1=$!
 ( run_case lock_pos300ppm --case lock --ppm 300 --seed 1; run_case lock_neg300ppm --case lock --ppm -300 --seed 1 ) &
 p2=$!

@@ -228,7 +228,7 @@ int main() {
     });
 
     // Time to slew a phase step at Kp: after lock at 0 ppm, the far end moves 31.25 ps (5 codes) later; the
-    // bang-bang proportional path moves Kp = 0.25 code a word (GAIN reset, kp_shift 10): 5 / 0.25 = 20 words =
+    // bang-bang proportional path moves Kp = 0.25 code a word (GAIN written 0x012a, kp_shift 10): 5 / 0.25 = 20 words =
     // 160 ns, plus the loop's latency (about 4 words). Measured: from the step to the first edge at which the
     // code has moved 4.5 codes past its mean before the step.
     check::test("slew: a 5-code phase step at Kp = 0.25 code a word takes about 160 ns", [&](std::string& d) {
@@ -236,6 +236,7 @@ int main() {
         lc.noise = false;
         lc.clock.rj = false;
         lc.max_ps = 40e6;
+        lc.reg_writes = {{0x01, 0x012a}};  // GAIN: kp_shift 10 (Kp = 0.25 code a vote), ki_shift 2, ki_en
         Link link(ideal, lc);
         while (link.now_ps() < 20e6) link.step();
         double mean = 0;
