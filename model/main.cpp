@@ -7,7 +7,8 @@
 // error):
 //   lock   from reset at --ppm until the logic's locked_o, its time-out flag, or --max-us (default 100)
 //          after the reset's release: locked, timeout_flagged, lock_us, settled_us, code, rot_lines, u0,
-//          integ, gain_reg (the logic's GAIN register at the end); --trace FILE writes one line an edge (t_us code u0 integ lock_state locked timeout).
+//          integ, gain_reg (the logic's GAIN register at the end); --trace FILE writes one line an
+//          edge (t_us code u0 integ lock_state locked timeout), going on --trace-after-us past the lock.
 //   drift  from reset at --ppm (default +300) with the clock-path delay at its fast-corner value; after
 //          lock and --settle-us (default 2), the delay moves fast -> slow in 100 us, then back, and so on
 //          (clock.hpp), while --bits (default 1e7) PRBS31 bits are counted: drift_errors (the logic's
@@ -81,7 +82,7 @@ void common(const Params& p) {
 
 int run(int argc, char** argv) {
     cli::Args a(argc, argv, {"params", "case", "ppm", "bits", "seed", "sj-uipp", "sj-hz", "prbs", "from-ps", "to-ps",
-                             "trace", "tx-shift-ps", "max-us", "regs", "sweep", "step-ps", "out", "settle-us"});
+                             "trace", "trace-after-us", "tx-shift-ps", "max-us", "regs", "sweep", "step-ps", "out", "settle-us"});
     if (!a.positional.empty()) throw cli::Usage("no positional argument is taken");
     const Params p = read_params(a.text("params"));
     const std::string kase = a.text("case");
@@ -98,10 +99,15 @@ int run(int argc, char** argv) {
         lc.prbs = static_cast<int>(a.whole("prbs", 31));
         lc.tx_shift_ps = a.number("tx-shift-ps", 0);
         lc.reg_writes = regs;
-        lc.max_ps = (max_us + 1) * 1e6;
+        lc.max_ps = (max_us + 1 + a.number("trace-after-us", 0)) * 1e6;
         Link link(p, lc);
         link.trace_on = a.has("trace");
         LockResult r = run_lock(link, max_us);
+        // --trace-after-us: the trace goes on that long after the lock (the figures above are at the lock)
+        const double after_us = a.number("trace-after-us", 0);
+        const double t_after = link.now_ps() + after_us * 1e6;
+        if (a.has("trace"))
+            while (link.now_ps() < t_after) link.step();
         if (a.has("trace")) {
             std::ofstream f(a.text("trace"));
             f << "# t_us code u0 integ lock_state locked timeout  (linkmodel --case lock --ppm " << ppm << " --seed "

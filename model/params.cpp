@@ -122,8 +122,8 @@ Params parse_params(const std::string& text, const std::string& name) {
              "not increasing at code " + std::to_string(c) + " (the table is unwrapped)");
     }
     need(p.setup_ps + p.hold_ps >= 0, "setup_ps", "setup_ps + hold_ps must be >= 0");
-    need(std::fabs(p.setup_ps + p.hold_ps - p.aperture_ps) <= 1e-6 * std::max(1.0, std::fabs(p.aperture_ps)) + 1e-9,
-         "aperture_ps", "must equal setup_ps + hold_ps");
+    need(std::fabs(p.setup_ps + p.hold_ps - p.aperture_ps) <= 0.01, "aperture_ps",
+         "must equal setup_ps + hold_ps (within 0.01 ps, the printing's rounding)");
     need(p.noise_mv_rms > 0, "noise_mv_rms", "must be > 0 (the model states a nonzero noise)");
     need(p.clock_rj_ps_rms >= 0, "clock_rj_ps_rms", "must be >= 0");
     need(p.tx_rj_ps_rms >= 0, "tx_rj_ps_rms", "must be >= 0");

@@ -23,7 +23,8 @@
 //   clock_delay_ps         rotator_phase_ps[0] at this corner
 //   clock_delay_fast_ps    the same clock path at code 0 at the fast corner
 //   clock_delay_slow_ps    the same at the slow corner
-//   setup_ps, hold_ps, aperture_ps   the sampler's setup, hold and their sum (100 mVppd step)
+//   setup_ps, hold_ps, aperture_ps   the sampler's setup, hold and their sum (100 mVppd step); setup + hold
+//                          >= 0, and aperture_ps within 0.01 ps of it
 //   noise_mv_rms           front-end noise at the data-sampler input
 //   clock_rj_ps_rms        clock-path random jitter
 //   tx_rj_ps_rms           the far end's stated random jitter

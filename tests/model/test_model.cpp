@@ -72,6 +72,8 @@ int main() {
                   [&] { parse_params(edit(tiny_text, "pulse_mv", "pulse_mv = 0 10 2O 10 0"), "t"); });
     check::throws("params: a short rotator table fails",
                   [&] { parse_params(edit(tiny_text, "rotator_fall_ps", "rotator_fall_ps = 1 2 3"), "t"); });
+    check::throws("params: an aperture that is not setup + hold fails",
+                  [&] { parse_params(edit(tiny_text, "aperture_ps", "aperture_ps = 25"), "t"); });
     check::throws("params: a key given twice fails", [&] { parse_params(tiny_text + "dc_mv = 2\n", "t"); });
     check::throws("params: zero noise fails (the model states a nonzero noise)",
                   [&] { parse_params(edit(tiny_text, "noise_mv_rms", "noise_mv_rms = 0"), "t"); });

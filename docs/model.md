@@ -1,0 +1,80 @@
+# periodlock: the link model
+
+A bit-by-bit C++17 model of the receive link around the Verilated logic (rtl/periodlock_logic.sv), built by
+`make model` into build/model/linkmodel. It takes one corner's block figures from a parameter file (written by
+the block characterisation at that corner, benches/blocks/characterise.sh), runs the logic's loop closed
+around the samplers, and gives the long runs that no transistor run can: drift over 10^7 bits, jitter
+tolerance, lock time. Every figure from it is a model figure, and an error count from it is an estimate at
+the random jitter and noise that it states (printed as rj_ps_rms and noise_mv_rms in every run).
+
+## One file a step (model/)
+| File | Step | Equation or rule |
+|---|---|---|
+| params | the parameter file | strict `key = value` reader: a missing, unknown, repeated or unparsable key fails |
+| received | the bus voltage | v(t) = dc_mv + sum_k b_k h(t - k ui), b_k = +-1, h the corner's pulse response, linear between its samples; no bit before k = 0 |
+| rotator | lines to phase | rot_o lines decoded to each rotator's code (retiming states: the phase of the pair that carries the current; other states fail); the table row of that code, unwrapped |
+| clock | sampler instants | t = phase_origin + m T + table(u_r) + (clock_delay(t) - clock_delay_ps) + sj(t) + rj, T = 400 ps (1 - ppm 1e-6) |
+| sampler | decision | the sign of the mean of v over [t - setup_ps, t + hold_ps] plus Gaussian noise (noise_mv_rms) |
+| regroup | 1:2 and 1:5 | d[4q + j] = Dj of cycle q, e[4q + j] = Ej, ten rotator cycles a 40 + 40 bit ck250 word |
+| logic | the Verilated logic | one clk_i edge a ck250 period; register writes synchronous |
+| link | the loop's timing | word n is sampled in cycles 10n..10n+9, reaches the logic at edge n + 2; rot_o of edge n moves the rotators from cycle 10n + 2 |
+| margin | eye and bathtub | the deterministic eye (the measure of tools/eye.hpp on v(t)); a fixed-phase bathtub with a Gaussian estimate |
+| cases | runs | lock from reset, jitter trials and their bisection, the slew bound |
+
+Stated rules:
+- **ppm sign**: positive ppm = the receiver's phases faster than nominal (period 400 ps (1 - ppm 1e-6)), the far
+  end's bits slower, as benches/models/phases.sp; the loop then raises its code (a test checks the
+  integrator's sign and size at +-300 ppm).
+- **Random jitter**: rj_ps_rms = sqrt(clock_rj_ps_rms^2 + tx_rj_ps_rms^2), drawn afresh for every sampler edge
+  (white); sinusoidal jitter is applied to the sampling instants as the equal and opposite move of the data.
+- **Noise**: Gaussian, noise_mv_rms, afresh for every decision, added to the aperture mean.
+- **Aperture**: the sampler decides the sign of the mean of v over [t - setup_ps, t + hold_ps]; no
+  metastability.
+- **Latency**: 2 ck250 edges from the end of a word's sampling window to the logic's input register (the
+  slice), the logic's own 5 edges to rot_o (its header), and 2 rotator cycles (0.8 ns) from rot_o to the
+  rotators; about 3.5 words (28 ns) from a bit to the clock that it moves.
+- **Drift**: the clock-path delay holds its fast-corner value until the count starts, then moves linearly to
+  its slow-corner value in 100 us and back, as a triangle, over the whole count.
+- **Framing**: word w holds rotator cycles 10w..10w+9 of the run; the checker and the phase detector do not
+  depend on the choice.
+- A PRBS31 run first writes the logic's CTRL = 0x0009 (enable, PRBS31 checker); other registers keep their
+  reset values unless `--regs` writes them.
+
+## Runs (linkmodel --params FILE --case ...)
+lock, drift, jtol (bisection, or `--sweep`), trial, eye, scan; each prints `name = number` lines (main.cpp's
+header has the options). Bench `model` (benches/model/run.sh) runs the characterisation, then drift, jtol at
+400 kHz and 20 MHz (10^7 bits each) and lock at +-300 ppm.
+
+## Figures so far: hand-made parameters only
+No corner's parameter file exists yet (the characterisation is not built), so bench `model` fails at every
+corner. On tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse, written by
+tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), the model at
+commit 9a7eb44 with the logic at its branch's commit 72bf4b0 (reset gains GAIN 0x013b), seed 1, gave
+(benches/model/run.sh's cases run by hand on that file):
+
+| Run | Figure (model) |
+|---|---|
+| lock from reset, +300 / -300 ppm | 6.29 / 6.29 us |
+| drift, +300 ppm, 10^7 PRBS31 bits | 0 errors (logic's checker and the model's own count) |
+| jtol 400 kHz, 300 ppm, 10^7 bits | 1.49 UIpp (1.76 with 10^6 bits, 1.61 with 3 x 10^6) |
+| jtol 20 MHz, 300 ppm, 10^7 bits | 0.65 UIpp |
+| deterministic eye, PRBS7, 12 to 32 ns | 0.977 UI |
+
+At the logic's first reset gains (GAIN 0x012a, kp_shift 10) the same file gave 0.80 UIpp at 400 kHz (10^6
+bits), under the specification's 1.0; kp_shift 11 gave 1.66.
+
+Plots (docs/plots/model_plots.sh, which names the run in each title): model_training.png (lock from reset at
++300 ppm), model_jtol.png (tolerance against frequency with the closed-form slew bound, 10^6 bits a point),
+model_bathtub.png (a fixed-phase bathtub, 10^5 bits a phase).
+
+## Tests (tests/model, make -C model test)
+Known answers: the parameter reader on a good file and on a missing key, an unknown key, garbled numbers, a
+short table, a repeated key, zero noise and a missing file; the convolution and its aperture mean against
+sums worked by hand; every code's lines and the lane's lines for codes 8 and 11; the instants of an ideal
+table at +300 ppm; the eye of a trapezoid pulse (0.90 UI); the stationary code of a symmetric pulse on an
+ideal rotator (4 mod 16: the edge samplers on the crossing); the integrator at +-300 ppm (1573 LSB); a
+forced 20-code walk (160 ns); a 5-code phase step at Kp = 0.25 code a word; the slew of a one-code-a-word
+loop (its largest code change in W words is W); its jitter tolerance at 1 and 2 MHz between 0.85 times the
+slew bound (1/16 UI) f_upd / (pi f_j) and the bound plus the loop's margin. One case stays in as a listed
+miss: the 16-word slew window at 2 MHz measured 14 codes, because the part of the period where the jitter
+outruns the slew lasts 16.7 words, too close to the window (the 8-word case judges).
