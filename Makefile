@@ -9,7 +9,7 @@
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
-APT_PACKAGES := g++ make gnuplot-nox
+APT_PACKAGES := g++ make gnuplot-nox verilator
 
 .PHONY: all setup tools model test check lane signoff pending unit plots clean
 
@@ -52,7 +52,7 @@ check: test
 unit:
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
 
-plots: tools
+plots: tools model
 	bash docs/plots/make_plots.sh
 
 clean:

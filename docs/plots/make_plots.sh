@@ -3,7 +3,9 @@
 # (a .gp file beside it) names the run whose data it draws.
 #   channel_loss.png  the channel's |Sdd21|, from tests/channel/channel_loss.sp
 #   lane_eye_tt.png   the eye at the data-sampler input, from the lane bench at the typical corner
+#   model_*.png       the link model's training trace, jitter tolerance and bathtub (docs/plots/model_plots.sh)
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 make -s -C tests/channel plot
 bash docs/plots/lane_eye.sh
+bash docs/plots/model_plots.sh
