@@ -5,9 +5,21 @@
 
 namespace linkmodel {
 
+namespace {
+// The falling crossing of each code taken within the 400 ps after its rising one (so that a ckn sampler of
+// cycle m decides after the ckp sampler of the same rotator and cycle, as circuits/slice.sp orders them).
+std::vector<double> fall_after_rise(const std::vector<double>& rise, std::vector<double> fall) {
+    for (size_t c = 0; c < fall.size(); ++c) {
+        while (fall[c] <= rise[c]) fall[c] += 400.0;
+        while (fall[c] > rise[c] + 400.0) fall[c] -= 400.0;
+    }
+    return fall;
+}
+}  // namespace
+
 Clock::Clock(const Params& p, const ClockConfig& c, uint64_t seed)
-    : p_(p), c_(c), table_(p.rotator_phase_ps, p.rotator_fall_ps), period_ps_(400.0 * (1.0 - c.ppm * 1e-6)),
-      rj_(c.rj ? linkmodel::rj_ps_rms(p) : 0.0), g_(seed) {}
+    : p_(p), c_(c), table_(p.rotator_phase_ps, fall_after_rise(p.rotator_phase_ps, p.rotator_fall_ps)),
+      period_ps_(400.0 * (1.0 - c.ppm * 1e-6)), rj_(c.rj ? linkmodel::rj_ps_rms(p) : 0.0), g_(seed) {}
 
 double Clock::clock_delay_ps(double t_ps) const {
     if (!c_.drift) return p_.clock_delay_ps;

@@ -11,7 +11,9 @@
 //   E3 = r3 fall;
 //   t = t_ph(m) + table(u_r) + (clock_delay(t) - clock_delay_ps) + sj(t) + rj,
 // where
-//   table(u)        rotator_phase_ps / rotator_fall_ps (unwrapped, rotator.hpp);
+//   table(u)        rotator_phase_ps / rotator_fall_ps (unwrapped, rotator.hpp); each code's falling crossing
+//                   is taken within the 400 ps after its rising one (whole periods added or taken off), so
+//                   that in every cycle D2 follows D0 and D3 follows D1 as in circuits/slice.sp;
 //   clock_delay(t)  the clock path's delay at code 0: clock_delay_ps (the table's own) unless the drift is on;
 //                   with the drift, from t_drift on it moves linearly from clock_delay_fast_ps to
 //                   clock_delay_slow_ps in drift_ramp_ps (100 us), then back to the fast value in the same

@@ -150,6 +150,20 @@ int main() {
                check::near(e3, 400265, 1e-6);
     });
 
+    // The same with the falling table given a period early (fall = rise - 200): the clock takes each falling
+    // crossing within the 400 ps after its rising one, so D2 is still D0 + 200 ps.
+    check::test("clock: a falling table a period early still puts D2 200 ps after D0", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        for (double& f : p.rotator_fall_ps) f -= 400;
+        ClockConfig cc;
+        cc.rj = false;
+        Clock ck(p, cc, 1);
+        long u[4] = {4, 12, 20, 28};
+        double d0 = ck.instant_ps(0, 10, u), d2 = ck.instant_ps(2, 10, u);
+        d = "D2 - D0 = " + fmt(d2 - d0);
+        return check::near(d2 - d0, 200, 1e-9);
+    });
+
     // ---- eye of the trapezoid (worked in the generator): 0.90 UI, centre 0 ps mod 100
     check::test("eye: trapezoid pulse with dc = A/2 is 0.90 UI wide, centred at 0 ps", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_trap.params");
