@@ -31,8 +31,8 @@ Stated rules:
 - **Aperture**: the sampler decides the sign of the mean of v over [t - setup_ps, t + hold_ps]; no
   metastability.
 - **Latency**: 2 ck250 edges from the end of a word's sampling window to the logic's input register (the
-  slice), the logic's own 5 edges to rot_o (its header), and 2 rotator cycles (0.8 ns) from rot_o to the
-  rotators; about 3.5 words (28 ns) from a bit to the clock that it moves.
+  slice), the logic's own edges to rot_o (its header states them: 5 at its branch's commit 72bf4b0, 7 at
+  74bdf87), and 2 rotator cycles (0.8 ns) from rot_o to the rotators.
 - **Drift**: the clock-path delay holds its fast-corner value until the count starts, then moves linearly to
   its slow-corner value in 100 us and back, as a triangle, over the whole count.
 - **Framing**: word w holds rotator cycles 10w..10w+9 of the run; the checker and the phase detector do not
@@ -46,22 +46,27 @@ header has the options). Bench `model` (benches/model/run.sh) runs the character
 400 kHz and 20 MHz (10^7 bits each) and lock at +-300 ppm.
 
 ## Figures so far: hand-made parameters only
-No corner's parameter file exists yet (the characterisation is not built), so bench `model` fails at every
-corner. On tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse, written by
-tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), the model at
-commit 9a7eb44 with the logic at its branch's commit 72bf4b0 (reset gains GAIN 0x013b), seed 1, gave
-(benches/model/run.sh's cases run by hand on that file):
+No corner's parameter file exists yet (the characterisation is not built in this tree), so bench `model`
+fails at every corner. On tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse,
+written by tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), with
+the cases of benches/model/run.sh run by hand on that file, seed 1, the model (commit 9a7eb44; later commits
+change no figure of these runs) gave:
 
-| Run | Figure (model) |
-|---|---|
-| lock from reset, +300 / -300 ppm | 6.29 / 6.29 us |
-| drift, +300 ppm, 10^7 PRBS31 bits | 0 errors (logic's checker and the model's own count) |
-| jtol 400 kHz, 300 ppm, 10^7 bits | 1.49 UIpp (1.76 with 10^6 bits, 1.61 with 3 x 10^6) |
-| jtol 20 MHz, 300 ppm, 10^7 bits | 0.65 UIpp |
-| deterministic eye, PRBS7, 12 to 32 ns | 0.977 UI |
+| Run | logic at 72bf4b0 (GAIN 0x013b) | logic at 74bdf87 (GAIN 0x013b) |
+|---|---|---|
+| lock from reset, +300 / -300 ppm | 6.29 / 6.29 us | 6.30 / 6.31 us |
+| drift, +300 ppm, 10^7 PRBS31 bits | 0 errors | 0 errors |
+| jtol 400 kHz, 300 ppm, 10^7 bits | 1.49 UIpp | 1.62 UIpp |
+| jtol 20 MHz, 300 ppm, 10^7 bits | 0.65 UIpp | 0.68 UIpp |
+| deterministic eye, PRBS7, 12 to 32 ns | 0.977 UI | (no loop) |
 
-At the logic's first reset gains (GAIN 0x012a, kp_shift 10) the same file gave 0.80 UIpp at 400 kHz (10^6
-bits), under the specification's 1.0; kp_shift 11 gave 1.66.
+(Both the logic's checker and the model's own count gave 0 in the drift runs; each is an estimate at the
+file's RJ and noise.) At the logic's first reset gains (GAIN 0x012a, kp_shift 10) the same file gave
+0.80 UIpp at 400 kHz in 10^6 bits, under the specification's 1.0. At 72bf4b0 the 400 kHz figure fell with
+the count (1.76, 1.61, 1.49 UIpp in 10^6, 3 x 10^6, 10^7 bits): under the jitter the lock detector leaves
+phase lock while the loop still tracks, the sequencer goes back to training, and its time-out clears the
+integrator of the tracking loop, after which errors follow. Over ten starting phases of the far end
+(--tx-shift-ps 0 to 90) lock at +-300 ppm took 6.3 to 7.3 us (72bf4b0).
 
 Plots (docs/plots/model_plots.sh, which names the run in each title): model_training.png (lock from reset at
 +300 ppm), model_jtol.png (tolerance against frequency with the closed-form slew bound, 10^6 bits a point),
@@ -75,6 +80,9 @@ table at +300 ppm; the eye of a trapezoid pulse (0.90 UI); the stationary code o
 ideal rotator (4 mod 16: the edge samplers on the crossing); the integrator at +-300 ppm (1573 LSB); a
 forced 20-code walk (160 ns); a 5-code phase step at Kp = 0.25 code a word; the slew of a one-code-a-word
 loop (its largest code change in W words is W); its jitter tolerance at 1 and 2 MHz between 0.85 times the
-slew bound (1/16 UI) f_upd / (pi f_j) and the bound plus the loop's margin. One case stays in as a listed
-miss: the 16-word slew window at 2 MHz measured 14 codes, because the part of the period where the jitter
-outruns the slew lasts 16.7 words, too close to the window (the 8-word case judges).
+slew bound (1/16 UI) f_upd / (pi f_j) and the bound plus the loop's margin. Listed misses (printed, counted
+apart, not failing the suite; reasons in the test file): the 16-word slew window at 2 MHz (the part of the
+period where the jitter outruns the slew lasts 16.7 words, too close to the window; the 8-word case judges);
+and, with the logic at 74bdf87 (they passed at 72bf4b0), the 2-word window at 20 MHz (3 codes in 2 words:
+a step one edge after an octant-boundary step) and the two tolerance cases (1.37 and 0.62 UIpp, under 0.85
+times the bound: the longer lag at full slew).
