@@ -3,7 +3,9 @@
 //   parameter reader: a good file; a missing key, an unknown key, a garbled number, a short array: must fail
 //   convolution: v(t) and its aperture mean against sums worked by hand (model_tiny)
 //   rotator lines: every code's lines decode to it; the lane's lines for code 11 by hand; retiming states
-//   clock: the sampler instants of an ideal table at a known code and ppm
+//   clock: the sampler instants of an ideal table at a known code and ppm; a falling table a period early; the
+//   drift's triangle; the sinusoidal jitter's amplitude; the random jitter's rms (the stated power sum)
+//   sampler: the decision rule with noise, P(0) = Q(vbar / sigma); regroup: the slice's bit order
 //   eye: the deterministic eye of a trapezoid pulse with a known offset (model_trap): 0.90 UI
 //   loop (Verilated logic): the stationary code of a symmetric pulse (model_ideal); the integrator's
 //   frequency offset at +-300 ppm, sign and size; the time to slew a forced 20-code walk; the time to slew a
@@ -22,7 +24,9 @@
 #include "margin.hpp"
 #include "params.hpp"
 #include "received.hpp"
+#include "regroup.hpp"
 #include "rotator.hpp"
+#include "sampler.hpp"
 
 using namespace linkmodel;
 using check::fmt;
@@ -162,6 +166,81 @@ int main() {
         double d0 = ck.instant_ps(0, 10, u), d2 = ck.instant_ps(2, 10, u);
         d = "D2 - D0 = " + fmt(d2 - d0);
         return check::near(d2 - d0, 200, 1e-9);
+    });
+
+    // Drift: the clock-path delay holds the fast value (tiny: 2 ps = 10 - 8) before the count, then a triangle
+    // of 100 us ramps to the slow value (18 ps) and back: at +50 us 10 ps, at +100 us 18, at +150 us 10, at
+    // +200 us 2; the instants move by clock_delay(t) - clock_delay_ps (10).
+    check::test("clock: the drift's triangle at 0, 50, 100, 150, 200 us", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        ClockConfig cc;
+        cc.rj = false;
+        cc.drift = true;
+        cc.t_drift_ps = 1e6;
+        Clock ck(p, cc, 1);
+        double v[5];
+        for (int i = 0; i < 5; ++i) v[i] = ck.clock_delay_ps(1e6 + i * 50e6);
+        d = fmt(v[0]) + " " + fmt(v[1]) + " " + fmt(v[2]) + " " + fmt(v[3]) + " " + fmt(v[4]) + " ps";
+        return check::near(v[0], 2, 1e-9) && check::near(v[1], 10, 1e-9) && check::near(v[2], 18, 1e-9) &&
+               check::near(v[3], 10, 1e-9) && check::near(v[4], 2, 1e-9) && ck.clock_delay_ps(0) == 2;
+    });
+    // Sinusoidal jitter: 0.4 UIpp at 1 MHz moves the instants by +20 ps a quarter period (250 ns) after its
+    // start, -20 ps at three quarters, 0 at the start.
+    check::test("clock: sinusoidal jitter of 0.4 UIpp is +-20 ps at the quarter periods", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        ClockConfig cc;
+        cc.rj = false;
+        Clock ck(p, cc, 1);
+        ck.set_sj(0.4, 1e6, 1000);
+        double a = ck.sj_ps(1000), b = ck.sj_ps(1000 + 250e3), c = ck.sj_ps(1000 + 750e3), e = ck.sj_ps(500);
+        d = fmt(a) + " " + fmt(b) + " " + fmt(c) + " (before the start " + fmt(e) + ") ps";
+        return check::near(a, 0, 1e-9) && check::near(b, 20, 1e-9) && check::near(c, -20, 1e-9) && e == 0;
+    });
+    // Random jitter: tiny states 0.3 and 0.4 ps rms, so the instants spread by sqrt(0.09 + 0.16) = 0.5 ps rms
+    // (100,000 edges: within 2 %; a linear sum, 0.7, or one of the two alone falls outside).
+    check::test("clock: random jitter of the instants is 0.5 ps rms (+-2 %)", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        ClockConfig cc;
+        Clock ck(p, cc, 7);
+        long u[4] = {0, 8, 16, 24};
+        double s1 = 0, s2 = 0;
+        const int n = 100000;
+        for (int i = 0; i < n; ++i) {
+            double x = ck.instant_ps(0, 0, u) - 10.0;
+            s1 += x;
+            s2 += x * x;
+        }
+        double sd = std::sqrt(s2 / n - (s1 / n) * (s1 / n));
+        d = "rms " + fmt(sd) + " ps, mean " + fmt(s1 / n);
+        return std::fabs(sd - 0.5) <= 0.01 && std::fabs(s1 / n) < 0.01;
+    });
+    // Noise and the decision rule: at t = 150 the tiny stream's aperture mean is 11 mV; with 11 mV rms of noise
+    // the sampler decides 0 with probability Q(1) = 0.1587 (100,000 decisions: +-0.0035; Q(0.5) = 0.31 and
+    // Q(2) = 0.023 for a factor 2 either way; a swapped sign gives 0.84).
+    check::test("sampler: P(0) at vbar = sigma is Q(1) = 0.1587", [&](std::string& d) {
+        Params p = read_params(cases_dir + "model_tiny.params");
+        Received rx(p, {1, 0, 1});
+        Sampler sm(rx, 11.0, 3);
+        int zeros = 0;
+        const int n = 100000;
+        for (int i = 0; i < n; ++i) zeros += sm.decide(150) == 0;
+        double f = static_cast<double>(zeros) / n;
+        d = "P(0) " + fmt(f);
+        return std::fabs(f - 0.158655) <= 0.0035;
+    });
+    // Regrouping (circuits/slice.sp): D1 of cycle 3 is data bit 4 x 3 + 1 = 13, E3 of cycle 9 edge bit 39,
+    // D0 of cycle 0 data bit 0, E0 of cycle 5 edge bit 20.
+    check::test("regroup: D1 of cycle 3 is d13, E3 of cycle 9 is e39, D0 of cycle 0 d0, E0 of cycle 5 e20", [&](std::string& d) {
+        int dec[10][8] = {};
+        dec[3][1] = 1;
+        dec[9][7] = 1;
+        dec[0][0] = 1;
+        dec[5][4] = 1;
+        Word w = regroup(dec);
+        char buf[64];
+        std::snprintf(buf, sizeof buf, "data 0x%010llx edge 0x%010llx", (unsigned long long)w.data, (unsigned long long)w.edge);
+        d = buf;
+        return w.data == ((1ull << 13) | 1ull) && w.edge == ((1ull << 39) | (1ull << 20));
     });
 
     // ---- eye of the trapezoid (worked in the generator): 0.90 UI, centre 0 ps mod 100

@@ -76,7 +76,9 @@ model_bathtub.png (a fixed-phase bathtub, 10^5 bits a phase).
 Known answers: the parameter reader on a good file and on a missing key, an unknown key, garbled numbers, a
 short table, a repeated key, zero noise and a missing file; the convolution and its aperture mean against
 sums worked by hand; every code's lines and the lane's lines for codes 8 and 11; the instants of an ideal
-table at +300 ppm; the eye of a trapezoid pulse (0.90 UI); the stationary code of a symmetric pulse on an
+table at +300 ppm, a falling table given a period early, the drift's triangle, the sinusoidal jitter's
+amplitude and the random jitter's rms (0.5 ps from 0.3 and 0.4); the decision rule with noise (P(0) = Q(1) at
+vbar = sigma); the regrouping's bit order; the eye of a trapezoid pulse (0.90 UI); the stationary code of a symmetric pulse on an
 ideal rotator (4 mod 16: the edge samplers on the crossing); the integrator at +-300 ppm (1573 LSB); a
 forced 20-code walk (160 ns); a 5-code phase step at Kp = 0.25 code a word; the slew of a one-code-a-word
 loop (its largest code change in W words is W); its jitter tolerance at 1 and 2 MHz between 0.85 times the
