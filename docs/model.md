@@ -49,8 +49,8 @@ header has the options). Bench `model` (benches/model/run.sh) runs the character
 No corner's parameter file exists yet (the characterisation is not built in this tree), so bench `model`
 fails at every corner. On tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse,
 written by tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), with
-the cases of benches/model/run.sh run by hand on that file, seed 1, the model (commit 9a7eb44; later commits
-change no figure of these runs) gave:
+the cases of benches/model/run.sh run by hand on that file, seed 1, the model gave (at its commit 9a7eb44 for
+the first column, 56975a6 for the second):
 
 | Run | logic at 72bf4b0 (GAIN 0x013b) | logic at 74bdf87 (GAIN 0x013b) |
 |---|---|---|
