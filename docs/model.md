@@ -68,9 +68,11 @@ phase lock while the loop still tracks, the sequencer goes back to training, and
 integrator of the tracking loop, after which errors follow. Over ten starting phases of the far end
 (--tx-shift-ps 0 to 90) lock at +-300 ppm took 6.3 to 7.3 us (72bf4b0).
 
-Plots (docs/plots/model_plots.sh, which names the run in each title): model_training.png (lock from reset at
-+300 ppm), model_jtol.png (tolerance against frequency with the closed-form slew bound, 10^6 bits a point),
-model_bathtub.png (a fixed-phase bathtub, 10^5 bits a phase).
+Plots (docs/plots/model_plots.sh, which names the run in each title; the committed ones are of model commit
+d95e401 with the logic at 74bdf87, on the hand-made parameters): model_training.png (lock from reset at
++300 ppm), model_jtol.png (tolerance against frequency with the closed-form slew bound, 10^6 bits a point,
+at the logic's reset gains and at GAIN 0x012a), model_bathtub.png (a fixed-phase bathtub, 10^5 bits a
+phase).
 
 ## Tests (tests/model, make -C model test)
 Known answers: the parameter reader on a good file and on a missing key, an unknown key, garbled numbers, a
