@@ -78,6 +78,7 @@ void common(const Params& p) {
     std::printf("corner = %s\n", p.corner.c_str());
     std::printf("rj_ps_rms = %.4f\n", rj_ps_rms(p));
     std::printf("noise_mv_rms = %.4f\n", p.noise_mv_rms);
+    std::printf("pulse_fit_rms_mv = %.4f\n", p.pulse_fit_rms_mv);  // the pulse fit's residual: how far superposition held
 }
 
 int run(int argc, char** argv) {

@@ -66,7 +66,8 @@ file's RJ and noise.) At the logic's first reset gains (GAIN 0x012a, kp_shift 10
 the count (1.76, 1.61, 1.49 UIpp in 10^6, 3 x 10^6, 10^7 bits): under the jitter the lock detector leaves
 phase lock while the loop still tracks, the sequencer goes back to training, and its time-out clears the
 integrator of the tracking loop, after which errors follow. Over ten starting phases of the far end
-(--tx-shift-ps 0 to 90) lock at +-300 ppm took 6.3 to 7.3 us (72bf4b0).
+(--tx-shift-ps 0 to 90) lock at +-300 ppm took 6.3 to 7.3 us (72bf4b0). With seeds 1, 2 and 3 the 400 kHz
+figure at 74bdf87 was 1.62, 1.47 and 1.52 UIpp (10^7 bits each; the bench runs seed 1).
 
 Plots (docs/plots/model_plots.sh, which names the run in each title; the committed ones are of model commit
 d95e401 with the logic at 74bdf87, on the hand-made parameters): model_training.png (lock from reset at
