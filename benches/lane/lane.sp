@@ -1,0 +1,141 @@
+* periodlock lane: the whole transistor slice at one corner, PRBS7 at 10 Gb/s from the far end
+*
+* Run by benches/lane/run.sh (bench `lane`), in the run's folder ($SIGNOFF_DIR), as
+*   ngspice -b <project>/benches/lane/lane.sp
+* far-end model (benches/models/tx.sp) -> channel (benches/models/channel.sp) -> the slice (circuits/slice.sp:
+* every leaf block of the data path as transistors, from the receive pads to the CMOS 1:5 outputs), clocked by
+* the eight bench phases (benches/models/phases.sp), biased by iref, its rotators held at static codes.
+*
+* Files this deck includes:
+*   lane_kit.inc   written by run.sh in the run's folder: `.include $SIGNOFF_HEADER` (the corner's kit models,
+*                  temperature, .param vdd and vcc) and `.include $SIGNOFF_NETLIST` (the leaf blocks)
+*   lane_din.inc   written by run.sh: the far end's data source Vdin, a PWL of PRBS7 from build/tools/prbspwl
+*   lane_rot.inc   written by run.sh: the 64 rotator code lines, from a rot_o word or from a code
+*   lane_window.inc  written by run.sh: the run's size and window (below)
+*   circuits/..., benches/models/...   project files, named from the project's root (run.sh sets ngspice's
+*                  sourcepath to it; by hand, run from the root)
+* ngspice looks for a name without a folder beside this deck first, then in the folder it runs in: run.sh
+* refuses to run if benches/lane/ holds a file named like a generated one.
+*
+* Run size and window: lane_window.inc, written by run.sh from its run-size lines (skip_ps, words, word_ps,
+*   tail_ps, which docs/plots/lane_eye.sh reads too), sets
+*   t_from_ps, t_to_ps   the compared window: the words whose ck250 edge falls in it are compared (bitcheck),
+*                        and the eye, the supply currents and the energy are measured over it
+*   t_stop_ps            the end of the transient, tail_ps after the window (the last word is read 1 ns after
+*                        its edge)
+*   tup, trst            the power-up ramp and the end of div5's reset
+
+* ---------------------------------------------------------------------------------------------------------
+* includes
+* ---------------------------------------------------------------------------------------------------------
+.include lane_kit.inc
+.include circuits/slice.sp
+.include benches/models/tx.sp
+.include benches/models/channel.sp
+.include benches/models/phases.sp
+
+.include lane_window.inc
+* the window as vectors of the .control section (seconds)
+.csparam t_stop = {t_stop_ps * 1p}
+.csparam t_from = {t_from_ps * 1p}
+.csparam t_to = {t_to_ps * 1p}
+
+* ---------------------------------------------------------------------------------------------------------
+* supplies and power-up
+* ---------------------------------------------------------------------------------------------------------
+* Every supply, iref and the far end's common mode ramp from 0 V over tup, so that the operating point at
+* t = 0 is the unpowered circuit (the powered one's operating point does not converge:
+* docs/failures/lane-operating-point.md). Supplies are ideal sources behind 0.2 ohm. rstn (div5's reset) is
+* held low until trst, through 1 kohm as from a CMOS driver.
+* The supply nodes are vccl and vddl: a top-level node named like the header's .param vdd reached the slice's
+* blocks as a separate node '{vdd}' (ngspice's parameter pass), leaving the CMOS unpowered
+* (docs/failures/lane-vdd-node-name.md).
+Vvcc vcc_s 0 PWL(0 0 {tup} {vcc})
+Rvcc vcc_s vccl 0.2
+Vvdd vdd_s 0 PWL(0 0 {tup} {vdd})
+Rvdd vdd_s vddl 0.2
+Iref vccl iref PWL(0 0 {tup} 100u)
+Vrst rstn_s 0 PWL(0 0 {trst} 0 {trst + 50p} {vdd})
+Rrst rstn_s rstn 1k
+Vss vss 0 0
+
+* ---------------------------------------------------------------------------------------------------------
+* far end and channel
+* ---------------------------------------------------------------------------------------------------------
+* Vdin din 0 PWL(...): +1 V = logic 1, -1 V = logic 0, 50 ps linear ramps, 0 V at t = 0 (tx.sp's operating
+* point); the far end's common mode ramps up with the supplies (tup).
+.include lane_din.inc
+Xtx din txp txn 0 tx tup={tup}
+Xch txp txn padp padn 0 channel
+
+* ---------------------------------------------------------------------------------------------------------
+* phases
+* ---------------------------------------------------------------------------------------------------------
+Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
+
+* ---------------------------------------------------------------------------------------------------------
+* rotator lines
+* ---------------------------------------------------------------------------------------------------------
+* Static lines Rr<r><line> r<r><line> (vddl | vss) 1k: each tied to vddl or vss through 1 kohm, as a CMOS
+* driver holding it; rotator r's lines sa0..sa3, sb0..sb3, t0..t7 (docs/interfaces.md).
+.include lane_rot.inc
+
+* ---------------------------------------------------------------------------------------------------------
+* the slice
+* ---------------------------------------------------------------------------------------------------------
+Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
++ r0sa0 r0sa1 r0sa2 r0sa3 r0sb0 r0sb1 r0sb2 r0sb3 r0t0 r0t1 r0t2 r0t3 r0t4 r0t5 r0t6 r0t7
++ r1sa0 r1sa1 r1sa2 r1sa3 r1sb0 r1sb1 r1sb2 r1sb3 r1t0 r1t1 r1t2 r1t3 r1t4 r1t5 r1t6 r1t7
++ r2sa0 r2sa1 r2sa2 r2sa3 r2sb0 r2sb1 r2sb2 r2sb3 r2t0 r2t1 r2t2 r2t3 r2t4 r2t5 r2t6 r2t7
++ r3sa0 r3sa1 r3sa2 r3sa3 r3sb0 r3sb1 r3sb2 r3sb3 r3t0 r3t1 r3t2 r3t3 r3t4 r3t5 r3t6 r3t7
++ iref rstn
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
++ ck250 vccl vddl vss slice
+
+* ---------------------------------------------------------------------------------------------------------
+* analysis
+* ---------------------------------------------------------------------------------------------------------
+* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 2 ps.
+* Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
+* outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners at once
+* ran the machine out of memory (docs/failures/lane-memory.md).
+.control
+set num_threads=1
+save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
++ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
+tran 1p $&t_stop 0 2p
+rusage all
+* ------------------------------------------------------------------------------------------------------
+* measures: mean supply currents over the compared window (run.sh turns them into power and energy), the
+* bias's settling, and the raw file that run.sh's bitcheck and eyewidth read
+* ------------------------------------------------------------------------------------------------------
+meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
+meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
+echo "lane_ivcc_a = $&ivcc"
+echo "lane_ivdd_a = $&ivdd"
+* the bias's start-up: the last time vb and vtt cross 99 % of their means over the window (a failed meas
+* prints nothing here, and run.sh fails on the missing line)
+meas tran vb_win avg v(xslice.vb) from=$&t_from to=$&t_to
+meas tran vtt_win avg v(xslice.vtt) from=$&t_from to=$&t_to
+let vb_99 = 0.99 * vb_win
+let vtt_99 = 0.99 * vtt_win
+meas tran vb_settle when v(xslice.vb)=$&vb_99 cross=last
+meas tran vtt_settle when v(xslice.vtt)=$&vtt_99 cross=last
+echo "lane_vb_v = $&vb_win"
+echo "lane_vtt_v = $&vtt_win"
+echo "lane_vb_settle_s = $&vb_settle"
+echo "lane_vtt_settle_s = $&vtt_settle"
+write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39 v(xslice.vb) v(xslice.vtt)
+.endc
+.end

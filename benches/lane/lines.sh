@@ -1,0 +1,49 @@
+# lines.sh: the lane bench's rotator lines, sourced by benches/lane/run.sh and benches/lane/test_lines.sh.
+#
+# A rot_o word holds rotator r's lines at bits [16 r +: 16] = {t7..t0, sb3..sb0, sa3..sa0}
+# (docs/interfaces.md), written as 16 hex digits, rotator 3 first. code_word c gives the word of code c, rotator
+# r at code c + 8 r: octant k = c div 8, m = c mod 8; A holds phase k or k+1 (the even one), B the odd one; B's
+# weight in eighths is m in an even octant and 8 - m in an odd one (t0..t(w-1) high).
+
+code_word() {   # $1 code 0..63: prints its rot_o word
+  local out="" r c k m a b w h
+  for r in 3 2 1 0; do
+    c=$(( ($1 + 8 * r) % 64 )); k=$(( c / 8 )); m=$(( c % 8 ))
+    if (( k % 2 == 0 )); then a=$(( k / 2 )); b=$(( k / 2 )); w=$m
+    else a=$(( ((k + 1) / 2) % 4 )); b=$(( (k - 1) / 2 )); w=$(( 8 - m )); fi
+    h=$(( (((1 << w) - 1) << 8) | ((1 << b) << 4) | (1 << a) ))
+    out+=$(printf '%04x' "$h")
+  done
+  echo "$out"
+}
+
+lines_words=()   # code_word of every code, filled on first use
+word_code() {   # $1 word (16 hex digits, lower case): prints the code whose word it is, or fails
+  local c
+  if (( ${#lines_words[@]} == 0 )); then for c in $(seq 0 63); do lines_words[c]=$(code_word "$c"); done; fi
+  for c in $(seq 0 63); do [ "${lines_words[c]}" = "$1" ] && { echo "$c"; return 0; }; done
+  return 1
+}
+
+read_word() {   # $1 file holding one rot_o word in hex (16 digits, optional 0x, '#' comment lines): prints it
+  local w
+  [ -s "$1" ] || { echo "lane: rotator word file '$1' is missing or empty" >&2; return 1; }
+  w=$(grep -v '^[[:space:]]*#' "$1" | tr -d '[:space:]' | tr 'A-FX' 'a-fx')
+  w=${w#0x}
+  [[ $w =~ ^[0-9a-f]{16}$ ]] || { echo "lane: '$1' holds '$w', not one 64-bit word in hex" >&2; return 1; }
+  echo "$w"
+}
+
+word_lines() {   # $1 word: prints the 64 line resistors, each line tied to vddl (1) or vss (0) through 1 kohm
+  local r h i
+  for r in 0 1 2 3; do
+    h=$(( 16#${1:$(( (3 - r) * 4 )):4} ))
+    for i in 0 1 2 3; do
+      echo "Rr${r}sa$i r${r}sa$i $( (( (h >> i) & 1 )) && echo vddl || echo vss ) 1k"
+      echo "Rr${r}sb$i r${r}sb$i $( (( (h >> (4 + i)) & 1 )) && echo vddl || echo vss ) 1k"
+    done
+    for i in 0 1 2 3 4 5 6 7; do
+      echo "Rr${r}t$i r${r}t$i $( (( (h >> (8 + i)) & 1 )) && echo vddl || echo vss ) 1k"
+    done
+  done
+}

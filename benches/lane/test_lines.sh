@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# test_lines: benches/lane/lines.sh against the lane bench's former code_lines() (the line convention of
+# commit a962e71's benches/lane/run.sh, copied below unchanged): for every code 0..63 the 64 line resistors
+# must be the same set; word_code must give the code back; read_word must take a word with 0x, upper case
+# and comment lines, and refuse a short word, a long one and a missing file; word_code must refuse a word
+# that is no code's. Prints one line a case and closes with "N passed, N failed"; exits non-zero on a failure.
+set -uo pipefail
+cd "$(dirname "$0")"
+. ./lines.sh
+
+code_lines() {   # $1 rotator index, $2 code (the former bench's function, unchanged)
+  local r=$1 c=$(( ($2 + 8 * $1) % 64 )) k m a b w i
+  k=$(( c / 8 )); m=$(( c % 8 ))
+  if (( k % 2 == 0 )); then a=$(( k / 2 )); b=$(( k / 2 )); w=$m
+  else a=$(( ((k + 1) / 2) % 4 )); b=$(( (k - 1) / 2 )); w=$(( 8 - m )); fi
+  for i in 0 1 2 3; do
+    echo "Rr${r}sa$i r${r}sa$i $( ((i == a)) && echo vddl || echo vss ) 1k"
+    echo "Rr${r}sb$i r${r}sb$i $( ((i == b)) && echo vddl || echo vss ) 1k"
+  done
+  for i in 0 1 2 3 4 5 6 7; do
+    echo "Rr${r}t$i r${r}t$i $( ((i < w)) && echo vddl || echo vss ) 1k"
+  done
+}
+
+pass=0; fail=0
+miss() { echo "FAIL test_lines: $*"; fail=$(( fail + 1 )); }
+ok() { echo "ok   test_lines: $*"; pass=$(( pass + 1 )); }
+check() { local name=$1; shift; if "$@"; then ok "$name"; else miss "$name"; fi; }
+word_code 0000000000000000 > /dev/null || true   # fills lines.sh's table of words in this shell
+bad_lines=0; bad_back=0
+for c in $(seq 0 63); do
+  want=$(for r in 0 1 2 3; do code_lines "$r" "$c"; done | sort)
+  w=$(code_word "$c")
+  got=$(word_lines "$w" | sort)
+  [ "$want" = "$got" ] || { echo "  code $c: word $w gives other lines"; bad_lines=$(( bad_lines + 1 )); }
+  [ "$(word_code "$w")" = "$c" ] || { echo "  code $c: word_code $w is not $c"; bad_back=$(( bad_back + 1 )); }
+done
+check "codes 0..63: the word's 64 lines are code_lines()'s" test "$bad_lines" -eq 0
+check "codes 0..63: word_code gives the code back" test "$bad_back" -eq 0
+# code 8 by hand: rotator 0 at code 8 (octant 1, m 0): A phase 2 (sa1), B phase 1 (sb0), weight 8 (t0..t7)
+w8=$(code_word 8)
+check "code 8: rotator 0's 16 bits are ff12 (t0..t7, sb0, sa1)" test "${w8:12:4}" = "ff12"
+tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+printf '# rot_o of a lock run\n0X%s\n' "$(echo "$w8" | tr a-f A-F)" > "$tmp/ok"
+check "read_word takes 0X, upper case and a comment line" test "$(read_word "$tmp/ok" 2>/dev/null)" = "$w8"
+echo "0x${w8:1}" > "$tmp/short"; echo "0x${w8}0" > "$tmp/long"
+check "read_word refuses a 15-digit word" bash -c '. ./lines.sh; ! read_word "$1" >/dev/null 2>&1' _ "$tmp/short"
+check "read_word refuses a 17-digit word" bash -c '. ./lines.sh; ! read_word "$1" >/dev/null 2>&1' _ "$tmp/long"
+check "read_word refuses a missing file" bash -c '. ./lines.sh; ! read_word "$1" >/dev/null 2>&1' _ "$tmp/none"
+check "word_code refuses the all-zero word" bash -c '. ./lines.sh; ! word_code 0000000000000000 >/dev/null' _
+check "word_code refuses rotator 0 with A and B both on their index 0 (ff11)" \
+  bash -c '. ./lines.sh; ! word_code "$1" >/dev/null' _ "${w8:0:12}ff11"
+echo "$pass passed, $fail failed"
+(( fail == 0 ))
