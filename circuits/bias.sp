@@ -5,8 +5,23 @@
 *        emitter follower: base on the iref pin, collector through Rc_bh from vcc, emitter on vb) drives the
 *        vb line, so the tails' base currents come from Qbh and not from iref; Rbleed keeps Qbh on. The loop
 *        (Qref collector -> Qbh -> vb -> Qref base) makes Qref sink all of iref, so
-*        vb = Vbe(Qref at 100 uA, Nx=1) + iref x Rref. Ccomp on the iref pin is the loop's dominant pole;
-*        Cvb decouples the line.
+*        vb = Vbe(Qref at 100 uA, Nx=1) + iref x Rref. Ccomp, through Rz, from the iref pin to vss is the
+*        loop's dominant pole, and Rz puts a zero near the loop's second pole (Qbh driving the decoupled vb
+*        line); Cvb decouples the line.
+*   Start-up: Qsu, a diode-connected npn13G2 from vcc to Qbh's collector, lies across Rc_bh. It conducts only
+*        when Rc_bh drops more than about 0.9 V, i.e. while Qbh charges the vb line at power-up (about 1 mA
+*        through Rc_bh and up to 5 mA through Qsu, for about 1 ns); in operation Rc_bh drops 0.2 to 0.25 V
+*        and Qsu carries 2 nA at most (slow, 105 C). Without Qsu, Rc_bh held Qbh's start-up current near
+*        1.5 mA and the line rose at about 0.28 V/ns; without Rz the loop (about 30 degrees of phase margin)
+*        rang for several ns after it (vb 6 % over at tt; the phase margin is a hand estimate).
+*        Power-up as in the lane (benches/lane/bias_startup.sh: vcc and iref ramped from 0 in 1 ns, 50 mA of
+*        tails on vb), time for vb to stay within 1 % / 0.1 % of its final value, and its highest value:
+*                                   tt           slow_cold    slow         fast
+*          this circuit (ns)        2.87 / 3.34  2.72 / 4.30  3.26 / 3.79  2.64 / 2.96
+*          vb highest (V)           0.993        1.079        0.943        1.029    (final 0.992 .. 1.078)
+*          before Rz and Qsu (ns)   9.07 / 12.69 10.75 / 14.49 9.09 / 10.13 10.35 / 13.27
+*          vb highest (V)           1.055        1.134        0.980        1.148
+*        The lane (benches/lane/lane.sp) prints vb_settle_ns, the last crossing of 99 %, at each corner run.
 *   vtt: a vcc-referenced shunt follower. Qr (a 100 uA tail on vb) pulls Rr1 + Rr2 from vcc, so
 *        vref = vcc - 100 uA x Rr1 = vcc - 0.45 V. The pair Qa/Qb (tail Qt, 0.5 mA on vb) compares vtt with
 *        vref; Qa's collector is vtt itself, so Qa sinks the current of Rpu (a pull-up from vcc) until
@@ -35,7 +50,19 @@
 *     slow_cold, where Rr1 is 9 % high and Vbe is highest (CTLE deck: 1.48 V with the PRBS).
 *   All resistors rppd (TC 170 ppm/K, +-10 % at the corners): the tails' currents follow the rppd ratio
 *     to Rref; vcc - vtt = iref x Rr1 follows rppd's sheet (0.40 V fast to 0.50 V slow).
-*   Cvb 3.75 pF and Cvtt 3.75 pF (cap_cmim 50 x 50 um), Ccomp 150 fF, Cref 150 fF (to vcc: vref follows vcc).
+*   Cvb 3.75 pF and Cvtt 3.75 pF (cap_cmim 50 x 50 um), Cref 150 fF (to vcc: vref follows vcc).
+*   Ccomp 75 fF (cap_cmim 7.07 x 7.07 um) with Rz 5.2 kohm rppd (w 1 um, l 20 um) in series: the loop's
+*     crossover is set by Qref's degenerated transconductance (1 / (1/gm + Rref), about 0.44 mS) on Ccomp,
+*     and Rz's zero, 1 / (2 pi Rz Ccomp) = 0.41 GHz, sits near Qbh's output pole (about 8.5 mS on the
+*     line's ~5.5 pF, 0.25 GHz). Ccomp was 150 fF without Rz; halving it lets iref charge the pin twice as
+*     fast at power-up. Rz and Ccomp do not bear on the DC values (vb, vtt and the 1 kHz impedances are the
+*     same as without them, benches/unit/bias.sp at every corner); vb's impedance at 100 MHz fell (table).
+*   Qsu Nx=2: its start-up peak is 4.5 mA at tt, 5.2 mA at fast (valid to 6 mA); its Vce is its own Vbe.
+*     While vb rises, Qbh passes through Vce of 1.4 to 2.1 V at 0.2 to 0.9 mA for about 0.2 ns (without Qsu
+*     it passed 1.5 V at 0.8 mA likewise). With .option warn=1 the 1 ns power-up names Qbh and Qr above
+*     Vce 1.6 V (up to 1.71 V), as it did before Rz and Qsu; in benches/unit/bias.sp's 10 ns ramp Qref now
+*     also reports up to 1.64 V for about 1 ns while vcc passes 1.6 V, its emitter still at 0 V (off, before
+*     vb is up), as Qr does there.
 * Loads: vb goes to every tail of the slice (about 50 mA of tails: 50 mA over beta is about 25 uA at fast
 *   and 200 uA at slow) along a long line; vtt goes to rx_term's centre tap (2.4 pF more there) and carries
 *   only the CTLE's base currents (a few uA) at DC. No wire capacitance is added: both lines are decoupled
@@ -44,7 +71,7 @@
 *   vb (V)                                   0.992   1.078      0.941   1.027
 *   vtt - vcc (V)                           -0.450  -0.490     -0.501  -0.402
 *   vtt output resistance at 1 kHz (ohm)     269     251        333     218
-*   vb output resistance at 1 kHz / 100 MHz  3 / 44  3 / 47     10 / 54 1 / 29
+*   vb output resistance at 1 kHz / 100 MHz  3 / 24  3 / 25     10 / 32 1 / 16
 *   100 uA load step on vtt / on vb (mV)     24/0.35 22/0.33    31/1.1  19/0.11
 *
 * TAIL DESIGN RULE for the other blocks. A tail is an npn13G2 with its base on vb and an rppd emitter
@@ -73,9 +100,11 @@
 XRc_ref iref c_ref vss rppd w=1u l=19.2u
 XQref c_ref vb e_ref vss npn13G2 Nx=1
 XRref e_ref vss vss rppd w=1u l=7.515u
-XCcomp iref vss cap_cmim w=10u l=10u
+XRz iref z_comp vss rppd w=1u l=20u
+XCcomp z_comp vss cap_cmim w=7.07u l=7.07u
 XRc_bh vcc c_bh vss rppd w=1u l=3.62u
 XQbh c_bh iref vb vss npn13G2 Nx=1
+XQsu vcc vcc c_bh vss npn13G2 Nx=2
 XRbleed vb vss vss rppd w=1u l=25.7u
 XCvb vb vss cap_cmim w=50u l=50u
 * --- vtt: vcc-referenced shunt follower ---
