@@ -2,7 +2,7 @@
 
 Symptom (lane bench, every corner, schematic, commit 4b21235): the first word that could be compared lay
 near 10 ns; the word on that edge held 1 or 2 errors at tt, slow and slow_cold, from bits sampled while the
-bias settled, so the compared window started at 12 ns of a 33.5 ns run. The start-up was also the
+bias settled, so the compared window started at 12 ns of a 33.5 ns run.
 
 Cause (benches/lane/bias_startup.sh, the bias block alone with the lane's 1 ns ramps and 50 mA of tails on
 vb): two things in circuits/bias.sp.
