@@ -98,7 +98,8 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * ---------------------------------------------------------------------------------------------------------
 * analysis
 * ---------------------------------------------------------------------------------------------------------
-* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 2 ps.
+* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 2 ps
+* (5 ps and 10 ps stopped the transient in its start-up: docs/failures/lane-maxstep-startup.md).
 * Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
 * outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners at once
 * ran the machine out of memory (docs/failures/lane-memory.md).
@@ -114,7 +115,8 @@ tran 1p $&t_stop 0 2p
 rusage all
 * ------------------------------------------------------------------------------------------------------
 * measures: mean supply currents over the compared window (run.sh turns them into power and energy), the
-* bias's settling, and the raw file that run.sh's bitcheck and eyewidth read
+* bias's settling, and the raw file that run.sh's bitcheck and eyewidth read (with vb, vtt and the supply
+* currents, so that two runs can be compared over any window)
 * ------------------------------------------------------------------------------------------------------
 meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
 meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
@@ -137,5 +139,6 @@ write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
 + e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39 v(xslice.vb) v(xslice.vtt)
++ i(Vvcc) i(Vvdd)
 .endc
 .end
