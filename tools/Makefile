@@ -1,5 +1,6 @@
-# Measurers read ngspice raw files: eyewidth (eye width) and bitcheck (PRBS7 errors of the output words).
-#   make -C tools          build ../build/tools/eyewidth and ../build/tools/bitcheck
+# Measurers read ngspice raw files: eyewidth (eye width), bitcheck (PRBS7 errors of the output words),
+# rottable (the rotator's code-to-phase table and the dividers' edge checks); inl reads that table.
+#   make -C tools          build the tools into ../build/tools
 #   make -C tools test     build and run the tests in ../tests/tools (they run ngspice; "N passed, N failed")
 #   make -C tools clean
 # The tests write their own ngspice decks and raw files at run time, in a temporary folder; no raw file is
@@ -9,10 +10,11 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -pedantic
 BUILD    := $(abspath ../build/tools)
 TESTS    := $(abspath ../tests/tools)
 
-LIB      := rawfile wave eye bits
+LIB      := rawfile wave eye bits rotator
 LIB_OBJ  := $(LIB:%=$(BUILD)/%.o)
-TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump
-TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump
+TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/rottable $(BUILD)/inl
+TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump \
+            $(BUILD)/test_rotator
 
 .PHONY: all test clean
 all: $(TOOLS)

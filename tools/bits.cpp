@@ -21,6 +21,16 @@ std::vector<int> lfsr(size_t n, unsigned order, unsigned tap, uint64_t seed) {
     return b;
 }
 
+// The argument checks of compare() and compare_edges(): a stream of at least `least` bits (named `what` in
+// the message, which says what it is too few to do) and a reference period of at least 2 bits.
+void check_lengths(const std::vector<int>& r, size_t least, const std::string& what, const std::string& to_do,
+                   const std::vector<int>& period) {
+    if (r.size() < least)
+        throw std::runtime_error(std::to_string(r.size()) + " " + what + ": too few to " + to_do + " (" +
+                                 std::to_string(least) + " or more)");
+    if (period.size() < 2) throw std::runtime_error("reference sequence shorter than 2 bits");
+}
+
 }  // namespace
 
 std::vector<int> prbs7(size_t n, unsigned seed) { return lfsr(n, 7, 6, seed); }
@@ -87,8 +97,7 @@ std::vector<int> stream(const Words& w, size_t skip_words) {
 }
 
 Compare compare(const std::vector<int>& r, const std::vector<int>& period) {
-    if (r.size() < 7) throw std::runtime_error(std::to_string(r.size()) + " bits: too few to compare (7 or more)");
-    if (period.size() < 2) throw std::runtime_error("reference sequence shorter than 2 bits");
+    check_lengths(r, 7, "bits", "compare", period);
     Compare c;
     c.bits = r.size();
     c.errors = c.second_best = r.size() + 1;
@@ -110,8 +119,7 @@ Compare compare(const std::vector<int>& r, const std::vector<int>& period) {
 Compare compare_prbs7(const std::vector<int>& r, unsigned seed) { return compare(r, prbs7(127, seed)); }
 
 EdgeCompare compare_edges(const std::vector<int>& e, const std::vector<int>& period, size_t offset) {
-    if (e.size() < 2) throw std::runtime_error(std::to_string(e.size()) + " edge bits: too few to judge (2 or more)");
-    if (period.size() < 2) throw std::runtime_error("reference sequence shorter than 2 bits");
+    check_lengths(e, 2, "edge bits", "judge", period);
     EdgeCompare c;
     const size_t n = period.size();
     for (size_t i = 0; i < e.size(); ++i) {
