@@ -157,13 +157,13 @@ Linearity linearity(const std::vector<double>& p, double period) {
 }
 
 Edges check_edges(const std::vector<double>& rising, double from, double to, double nominal, double tol) {
-    if (!(from < to) || !(nominal > 0) || !(tol > 0 && tol < 1)) throw std::runtime_error("bad edge-check window or tolerance");
+    if (!(from < to) || !(nominal > 0) || !(tol > 0 && tol < nominal)) throw std::runtime_error("bad edge-check window or tolerance");
     std::vector<double> t;
     for (double x : rising)
         if (x >= from && x <= to) t.push_back(x);
     Edges e;
     e.edges = t.size();
-    const double lo = (1 - tol) * nominal, hi = (1 + tol) * nominal;
+    const double lo = nominal - tol, hi = nominal + tol;
     if (t.empty()) { e.bad = 1; return e; }
     e.bad += t.front() - from > hi;
     e.bad += to - t.back() > hi;

@@ -14,10 +14,11 @@
 // min step; DNL = largest |s - T / n|; INL = largest |e[c] - mean(e)| with e[c] = p[c] - c T / n.
 //
 // Edges (divider slips): of a clock's rising crossings in [from, to], every period (the time between two
-// neighbouring crossings) and the two gaps at the ends (from to the first, the last to `to`) must be within
-// tol x nominal of the nominal period (the gaps: at most (1 + tol) x nominal). Each one outside is a bad
-// period: a missed or an extra edge (a slip), a runt, or a clock that stopped. No edge at all is one bad
-// period.
+// neighbouring crossings) must lie within tol_s of the nominal period, and the two gaps at the ends (from to
+// the first, the last to `to`) must be at most nominal + tol_s. Each one outside is a bad period: a missed
+// or an extra edge (a slip), a runt, or a clock that stopped. No edge at all is one bad period. A divider
+// that loses or gains one edge of its input moves one of its periods by a whole input period, so tol_s must
+// be under the smallest input period of the chain (rottable: a quarter of the rotator clock's period).
 #pragma once
 #include <cstddef>
 #include <string>
@@ -79,6 +80,6 @@ struct Edges {
     double longest_s = 0;
 };
 
-Edges check_edges(const std::vector<double>& rising_s, double from_s, double to_s, double nominal_s, double tol);
+Edges check_edges(const std::vector<double>& rising_s, double from_s, double to_s, double nominal_s, double tol_s);
 
 }  // namespace rot

@@ -9,7 +9,9 @@
 // Writes OUT (--table): a header comment, then 64 lines "code rise_ps fall_ps", and OUT (--slips): one line
 // a clock "name edges bad_periods shortest_ps longest_ps" for ck0 (nominal period P), div2_i and div2_q (2P),
 // cks (2P) and ck250 (10P), their rising crossings counted in [count-from, end of the run]: ck0p - ck0n,
-// cip - cin and cqp - cqn through 0 V, cks and ck250 through vth-cmos.
+// cip - cin and cqp - cqn through 0 V, cks and ck250 through vth-cmos. A period off its nominal by more than
+// tol x P (default 0.25 x 400 ps = 100 ps, for every clock) is bad: a lost or an extra edge anywhere in the
+// chain moves a period by P or more, while the code steps move one by a few ps each.
 // Prints
 //   settle_ps = X      largest spread of one code's phases in its window (rising or falling)
 //   repeat_ps = X      of the repeats, the largest difference from the table (whole periods taken off)
@@ -104,13 +106,13 @@ static int run(int argc, char** argv) {
         {"ck250", rising(wave::crossings(t, plot.real("ck250"), vth_cmos, t0, t1)), 10 * period},
     };
     std::string slips = "# rotator 0's clock and the dividers it drives: rising edges in [" + wave::num(count_from) + ", " +
-                        wave::num(t1) + "] s; a bad period is one outside (1 +- " + wave::num(tol) +
-                        ") x nominal, or an end gap over (1 + " + wave::num(tol) + ") x nominal (rottable)\n"
+                        wave::num(t1) + "] s; a bad period is one off its nominal by more than " + wave::num(tol * period * 1e12) +
+                        " ps, or an end gap longer than nominal + that (rottable)\n"
                         "# name edges bad_periods shortest_ps longest_ps\n";
     std::string figures;
     size_t runts = 0, slipped = 0;
     for (const Clock& c : clocks) {
-        rot::Edges e = rot::check_edges(c.edges, count_from, t1, c.nominal, tol);
+        rot::Edges e = rot::check_edges(c.edges, count_from, t1, c.nominal, tol * period);
         char line[160];
         std::snprintf(line, sizeof line, "%s %zu %zu %.3f %.3f\n", c.name.c_str(), e.edges, e.bad, e.shortest_s * 1e12,
                       e.longest_s * 1e12);

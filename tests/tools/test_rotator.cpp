@@ -202,27 +202,37 @@ static void edge_cases() {
     for (int k = 0; k < 20; ++k) clean.push_back(1e-9 + k * P);
     const double from = 0.5e-9, to = 1e-9 + 19 * P + 0.3e-9;
     check::test("edges: a clean 800 ps clock has no bad period", [&](std::string& d) {
-        rot::Edges e = rot::check_edges(clean, from, to, P, 0.25);
+        rot::Edges e = rot::check_edges(clean, from, to, P, 100e-12);
         d = std::to_string(e.edges) + " edges, " + std::to_string(e.bad) + " bad";
         return e.edges == 20 && e.bad == 0 && check::near(e.shortest_s, P, 1e-15) && check::near(e.longest_s, P, 1e-15);
     });
     check::test("edges: one missed edge is one bad period (1600 ps)", [&](std::string& d) {
         std::vector<double> t = clean;
         t.erase(t.begin() + 7);
-        rot::Edges e = rot::check_edges(t, from, to, P, 0.25);
+        rot::Edges e = rot::check_edges(t, from, to, P, 100e-12);
         d = std::to_string(e.edges) + " edges, " + std::to_string(e.bad) + " bad, longest " + fmt(e.longest_s);
         return e.edges == 19 && e.bad == 1 && check::near(e.longest_s, 2 * P, 1e-15);
     });
     check::test("edges: a runt (an extra edge mid-period) is two bad periods", [&](std::string& d) {
         std::vector<double> t = clean;
         t.insert(t.begin() + 8, clean[7] + P / 2);
-        rot::Edges e = rot::check_edges(t, from, to, P, 0.25);
+        rot::Edges e = rot::check_edges(t, from, to, P, 100e-12);
         d = std::to_string(e.edges) + " edges, " + std::to_string(e.bad) + " bad";
         return e.edges == 21 && e.bad == 2;
     });
+    // div5: a lost cks edge makes one 4000 ps period 4800 ps (20 %): bad at the 100 ps tolerance; code steps
+    // that move every period by 6.25 ps (806.25 ps) are not.
+    check::test("edges: a divide-by-5 period 800 ps long is bad; 6.25 ps longer periods are not", [&](std::string& d) {
+        std::vector<double> t5 = {1e-9, 5e-9, 9.8e-9, 13.8e-9}, slow;
+        for (int k = 0; k < 20; ++k) slow.push_back(1e-9 + k * (P + 6.25e-12));
+        rot::Edges e5 = rot::check_edges(t5, 0.5e-9, 14e-9, 4e-9, 100e-12);
+        rot::Edges es = rot::check_edges(slow, 0.5e-9, slow.back() + 0.1e-9, P, 100e-12);
+        d = "div5: " + std::to_string(e5.bad) + " bad; stepping: " + std::to_string(es.bad) + " bad";
+        return e5.bad == 1 && es.bad == 0;
+    });
     check::test("edges: a clock that stops is one bad end gap; one with no edge is one bad period", [&](std::string& d) {
         std::vector<double> t(clean.begin(), clean.begin() + 10);
-        rot::Edges e = rot::check_edges(t, from, to, P, 0.25), none = rot::check_edges({}, from, to, P, 0.25);
+        rot::Edges e = rot::check_edges(t, from, to, P, 100e-12), none = rot::check_edges({}, from, to, P, 100e-12);
         d = "stopped: " + std::to_string(e.bad) + " bad; none: " + std::to_string(none.bad) + " bad";
         return e.bad == 1 && none.bad == 1 && none.edges == 0;
     });

@@ -1,6 +1,7 @@
 # tools: measurers of ngspice results
 
-C++17, standard library only. `make -C tools` builds `build/tools/eyewidth` and `build/tools/bitcheck`;
+C++17, standard library only. `make -C tools` builds `build/tools/eyewidth`, `bitcheck`, `prbspwl`, `rawdump`,
+`rottable` and `inl`;
 `make -C tools test` builds and runs the tests in `tests/tools/`. Those tests run `ngspice -b` on small
 decks that they write at run time, so they need ngspice on PATH; without it they fail. Every tool exits 0
 only when it has measured something. On any error (file, vector, damaged raw, nothing to measure) it prints
@@ -56,3 +57,42 @@ is generated (`bits::prbs31`), but its 2^31 - 1 offsets are not searched. Fewer 
 x^31 + x^28 + 1, b[k] = b[k-31] xor b[k-28]. Both are Fibonacci registers, not inverted. The seed is the
 first bits sent, most significant bit first, so PRBS7 from 0x7F begins 1111111 0000001 0000011 0000101.
 The library also holds `sample_words`, `stream`, `compare` and `compare_prbs7` (see `bits.hpp`).
+
+## rottable: the rotator's code-to-phase table and the dividers' edge checks
+```
+rottable RAW --schedule FILE --table OUT --slips OUT --count-from T --vth-cmos V [--period 400e-12] [--tol 0.25]
+-> settle_ps = X   repeat_ps = X   clock_runts = N   divider_slips = N   NAME_edges = N   NAME_bad = N
+```
+Reads the raw file of benches/rotator/table.sp (vectors ph0p, ph0n, ck0p, ck0n, cip, cin, cqp, cqn, cks,
+ck250) and the schedule that benches/rotator/table.sh writes ("code from_s to_s" a line: each code's
+settled window; the first 64 must be the codes 0 .. 63 in order, later ones are repeats). For each window,
+every rising (and apart every falling) crossing of ck0p - ck0n through 0 V gives a phase: its time less
+that of the latest rising crossing of ph0p - ph0n before it; a code's phase is their mean (each taken
+within half a period of the window's first). The codes are unwrapped in order: code 0 in [0, period), each
+next one moved by whole periods to lie nearest the one before plus period / 64. It writes the table
+(`# ` header, then 64 lines `code rise_ps fall_ps`, the format of `rotator_phase_ps` and `rotator_fall_ps`
+in the model's parameter file) and the slips file (a line a clock: name, edges, bad periods, shortest and
+longest period in ps). Clocks: ck0 (ck0p - ck0n, nominal period P), div2_i and div2_q (cip - cin and
+cqp - cqn through 0 V, 2P), cks (through vth-cmos, 2P), ck250 (10P), their rising crossings counted from
+--count-from to the end of the run. A bad period is one off its nominal by more than tol x P (100 ps by
+default, for every clock), or a gap at either end longer than nominal + tol x P; a clock with no edge is one
+bad period. A lost or an extra edge anywhere in the chain moves a period by P or more (div5's by a whole cks
+period, 20 % of its own), while a code step moves one by a few ps. clock_runts counts ck0's bad periods,
+divider_slips those of the other four. settle_ps is the largest spread of one window's phases (0 when a
+window holds one crossing of each sense); repeat_ps is, of the repeated codes, the largest difference from
+the table with whole periods taken off.
+Limits: the vector names are fixed; a runt that no divider counts and that leaves ck0's periods within
+the tolerance is not seen.
+
+## inl: steps and INL of the rotator's table
+```
+inl TABLE [--period-ps 400] [--codes 64] [--column rise|fall]
+-> monotonic_steps, max_step_ps, max_step_code, min_step_ps, dnl_ps, inl_ps, inl_code, inl_signed_ps, span_ps
+```
+TABLE as rottable writes it: `#` comment lines, then exactly `codes` lines `code rise_ps fall_ps` for the
+codes 0 .. codes-1 in order; anything else (a missing, repeated or out-of-order code, a short line, a word
+that is not a number, a missing file) is an error. With p[c] the chosen column and T the period, the steps
+are s[c] = p[c+1] - p[c] and the wrap s[last] = p[0] + T - p[last]. monotonic_steps counts s > 0 (the
+wrap included); max and min step over all of them (max_step_code c: the step from c to c + 1, the last
+being the wrap); dnl_ps = largest |s - T / codes|; inl_ps = largest |p[c] - c T / codes - mean| over the
+codes, the mean of p[c] - c T / codes taken off (inl_code and inl_signed_ps: where, and its sign).
