@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# rotator: the phase rotator's code-to-phase table, steps and INL at one corner or mismatch sample (a signoff
+# command bench; signoff/periodlock.toml lists the cells that its deck holds).
+#
+# Runs benches/rotator/table.sh in $SIGNOFF_DIR (rotator 0 with its real load and the divider chain, all 64
+# codes in one transient; see its header and that of benches/rotator/table.sp), then build/tools/inl on the
+# table it wrote, once for the rising crossing and once for the falling one.
+# Prints, for the rising crossing of ck0p - ck0n (the data samplers' clock edge; the rows judge these):
+#   monotonic_steps, max_step_ps, max_step_code, min_step_ps, dnl_ps, inl_ps, inl_code, inl_signed_ps, span_ps
+# the same for the falling crossing (the ckn samplers' edge) as fall_monotonic_steps, fall_max_step_ps, ...;
+# delay_code0_ps (code 0's rising crossing after ph0's); and table.sh's repeat_ps, clock_runts,
+# divider_slips (with each clock's edges and bad periods), ivcc_ma, ivdd_ma, cpu_s.
+# Divider slips: no row of the specification holds them, and the locked rows cannot gain one, so a slip or a
+# runt fails the bench: it prints every figure and then exits 1, which leaves each rotator row of this run
+# unmeasured, and so failed, rather than met beside a divider that lost a word. Any other failure (ngspice,
+# a missing tool or file, an unparsed figure) exits 1 as well.
+set -euo pipefail
+: "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
+: "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"
+root=$PWD
+inl=$root/build/tools/inl
+[ -x "$inl" ] || { echo "rotator: $inl is missing: run 'make tools' first" >&2; exit 1; }
+
+bash "$root/benches/rotator/table.sh" "$SIGNOFF_DIR" > "$SIGNOFF_DIR/table.txt"
+"$inl" "$SIGNOFF_DIR/rotator_table.txt" > "$SIGNOFF_DIR/inl_rise.txt"
+"$inl" "$SIGNOFF_DIR/rotator_table.txt" --column fall > "$SIGNOFF_DIR/inl_fall.txt"
+
+fig() {   # $1 file, $2 figure: its value, or the bench fails
+  local v; v=$(sed -n "s/^$2 = //p" "$1")
+  [[ $v =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || { echo "rotator: $1 holds no number for $2" >&2; exit 1; }
+  echo "$v"
+}
+for k in monotonic_steps max_step_ps max_step_code min_step_ps dnl_ps inl_ps inl_code inl_signed_ps span_ps; do
+  echo "$k = $(fig "$SIGNOFF_DIR/inl_rise.txt" "$k")"
+done
+for k in monotonic_steps max_step_ps max_step_code min_step_ps dnl_ps inl_ps inl_code inl_signed_ps span_ps; do
+  echo "fall_$k = $(fig "$SIGNOFF_DIR/inl_fall.txt" "$k")"
+done
+d0=$(awk '!/^#/ && $1 == 0 {print $2}' "$SIGNOFF_DIR/rotator_table.txt")
+[ -n "$d0" ] || { echo "rotator: the table has no code 0" >&2; exit 1; }
+echo "delay_code0_ps = $d0"
+for k in repeat_ps clock_runts divider_slips ck0_edges ck0_bad div2_i_edges div2_i_bad div2_q_edges \
+         div2_q_bad cks_edges cks_bad ck250_edges ck250_bad ivcc_ma ivdd_ma cpu_s; do
+  echo "$k = $(fig "$SIGNOFF_DIR/table.txt" "$k")"
+done
+
+slips=$(fig "$SIGNOFF_DIR/table.txt" divider_slips); runts=$(fig "$SIGNOFF_DIR/table.txt" clock_runts)
+if (( slips > 0 || runts > 0 )); then
+  echo "rotator: $slips divider slips and $runts clock runts across the code steps (see $SIGNOFF_DIR/rotator_slips.txt)" >&2
+  exit 1
+fi

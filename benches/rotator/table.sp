@@ -1,0 +1,136 @@
+* rotator table: rotator 0's code-to-phase table, all 64 codes in one transient, with its real load and the
+* divider chain that its clock drives (run by benches/rotator/table.sh, which writes the included files)
+*
+* What it writes: table.raw, the vectors that build/tools/rottable reads (the phases' ph0 pair, the clock
+* at the samplers' clock pins ck0p/ck0n, div2's I and Q, the CMOS shift clock cks and div5's ck250), and
+* on the log ivcc_ma and ivdd_ma, the supplies' mean currents over the codes 0 .. 63.
+*
+* Includes (table.sh links or writes them beside this deck):
+*   header.sp    $SIGNOFF_HEADER: the kit's corner (or mismatch) models, temperature, .param vdd and vcc
+*   netlist.sp   $SIGNOFF_NETLIST: the leaf blocks (rotator, clkbuf, sampler, div2, demux12, c2mos, div5,
+*                deser5, bias)
+*   phases.sp    benches/models/phases.sp: the eight 2.5 GHz phases (bench model)
+*   codes.sp     the 16 code lines of rotator 0 as PWL sources, written by table.sh from its code schedule
+*
+* Code schedule (table.sh holds it and writes codes.sp; this deck's tstop below must be its end): the lines
+* start at code 63 (the operating point), step forwards one code at a time across the wrap to 0, through
+* 1 .. 63 and across the wrap to 0 again, as the logic's decoder moves them: one thermometer line a step; at
+* a selector boundary going up, the thermometer line first and the selector lines 100 ps later, when that
+* selector carries no current (the logic takes two 4 ns cycles there). A code is held 1006.25 ps (2.5
+* periods and one 6.25 ps step), so that the lines always move about 40 ps after a crossing of ck0p - ck0n,
+* as the logic's lines move at a fixed time after its clock (rotator 0's, divided). Of each code's five
+* crossings (about 166, 366, 566, 766 and 966 ps after the move) the last two, a rising and a falling one,
+* are measured. Why so late: a code's crossing settles much more slowly than the interpolator's ~55 ps time
+* constant (circuits/rotator.sp) suggests. In a run of this deck at tt that held each code 606.25 ps, the
+* crossing 366 ps after the move was 2 to 7 ps short of where it settles, and the one 566 ps after it 0.1 to
+* 0.26 ps short, against the same crossings 766 and 966 ps after the move in a run holding 1006.25 ps
+* (benches/rotator/table.sh's header gives the runs): the move takes effect about 300 ps late (the unit
+* tails' bases charge from vb through the NOR gates' two series PMOS) and then settles with a time constant
+* of about 60 ps, so 766 ps leaves about 0.01 ps. The logic holds a code 8 ns at least (one step per
+* 125 MHz word).
+
+* Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus 30 fF a line standing in
+* for the three other rotators' bases on the same phase lines (the estimate of benches/unit/rotator.sp).
+* Code lines: CMOS levels (0 / vdd) with 50 ps ramps through 1 kohm, as the lane's static lines.
+* DUT and its load, as in circuits/slice.sp: rotator 0 -> its clkbuf -> the clock pins of data samplers 0
+* (ck0p rising) and 2 (ck0n rising) and div2; div2's I and Q -> the clock c2mos (on I), the clock inputs of
+* four demux12 each and 60 fF of wire a side; that c2mos -> div5, the ck pins of 16 deser5 and 150 fF of
+* wire; div5's ck5 -> the ck5 pins of 16 deser5 and 170 fF (wire and the ck250 output, as in the div5 unit
+* deck). Two estimates stand in for real blocks, to keep a run inside its CPU budget (eight real demux12
+* nearly doubled the run's time): each demux12's clock input is its 33 fF a side (circuits/demux12.sp, tt;
+* 37.8 fF at slow_cold), and the 16 deser5 pins on each CMOS clock are one pin model (a deser5 pin's first
+* two inverters, as in the c2mos unit deck) 16 times as wide, with 16 times its 10 fF node estimates. The
+* samplers' data inputs are held static (a CML driver's levels through 100 ohm).
+* Supplies: ideal sources (nodes vccl, vddl: not named like the header's parameters) and iref 100 uA into
+* the bias block, which makes vb for every tail.
+
+.include header.sp
+.include netlist.sp
+.include phases.sp
+.include codes.sp
+
+*** supplies and bias ***
+* Powered operating point (phases at their t = 0 levels, code 63); supplies are ideal sources behind 0.2 ohm.
+* (No .option warn: it cost 5 % of the run; the unit decks check the devices' safe operating area.)
+* (With eight real demux12 in the deck the powered operating point did not converge.)
+Vvcc vcc_s 0 {vcc}
+Rvcc vcc_s vccl 0.2
+Vvdd vdd_s 0 {vdd}
+Rvdd vdd_s vddl 0.2
+Iiref vccl iref 100u
+Xbias iref vb vtt vccl vddl 0 bias
+* div5's reset: low until 0.5 ns, then released (CMOS level through 1 kohm, 50 ps ramp)
+Vrst drst 0 PWL(0 0 0.5n 0 0.55n {vdd})
+Rrst drst rstn 1k
+
+*** stimulus: the eight phases, and the three other rotators' bases on the same lines (estimate) ***
+Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
+Cph0p ph0p 0 30f
+Cph0n ph0n 0 30f
+Cph1p ph1p 0 30f
+Cph1n ph1n 0 30f
+Cph2p ph2p 0 30f
+Cph2n ph2n 0 30f
+Cph3p ph3p 0 30f
+Cph3n ph3n 0 30f
+
+*** DUT: rotator 0 ***
+Xr ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 t0 t1 t2 t3 t4 t5 t6 t7
++ rop ron vb vccl vddl 0 rotator
+
+*** its load: clkbuf 0, data samplers 0 and 2, div2 ***
+Xcb rop ron ck0p ck0n vb vccl 0 clkbuf
+* static data at the samplers' inputs: a CML driver's levels (vcc and vcc - 0.3 V) through 100 ohm
+Vdp vccl ddp 0
+Vdn vccl ddn 0.3
+Rdp ddp dbp 100
+Rdn ddn dbn 100
+XsD0 dbp dbn ck0p ck0n sd0p sd0n vb vccl 0 sampler
+XsD2 dbp dbn ck0n ck0p sd2p sd2n vb vccl 0 sampler
+* the samplers' outputs: a demux12's data input each, 6.7 fF a side (circuits/demux12.sp)
+Cs0p sd0p 0 6.7f
+Cs0n sd0n 0 6.7f
+Cs2p sd2p 0 6.7f
+Cs2n sd2n 0 6.7f
+Xdiv2 ck0p ck0n cip cin cqp cqn vb vccl 0 div2
+* div2's load on each output side: four demux12 clock inputs (4 x 33 fF, the estimate above) and its 60 fF
+* of wire (circuits/div2.sp, Loads)
+Cdip cip 0 192f
+Cdin cin 0 192f
+Cdqp cqp 0 192f
+Cdqn cqn 0 192f
+
+*** the CMOS shift clock: c2mos of div2's I, into div5 and 16 deser5 ck pins ***
+XcCk cip cin cks vb vccl vddl 0 c2mos
+Cwks cks 0 150f
+.subckt rt_ckpins in vdd vss
+* 16 deser5 clock pins as one: a pin's first two inverters (0.4/0.8u, 1/2u) and 10 fF on each of their nodes
+* (the c2mos unit deck's pin model), 16 times as wide
+Xa in b vdd vss deser5_inv wn=6.4u wp=12.8u
+Xb b c vdd vss deser5_inv wn=16u wp=32u
+Cb b vss 160f
+Cc c vss 160f
+.ends rt_ckpins
+XL cks vddl 0 rt_ckpins
+Xdiv5 cks rstn ck250 vddl 0 div5
+* div5's load: 16 deser5 ck5 pins (the same pin model), 150 fF of wire and 20 fF for the ck250 output
+Cwk5 ck250 0 170f
+XK ck250 vddl 0 rt_ckpins
+
+*** analysis: one transient from the operating point ***
+.control
+set num_threads=1
+save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
+* tstop: the code schedule's end (table.sh checks it); 5 ps largest step (a 2 ps one moved no crossing
+* by more than the figure in table.sh's header and took longer)
+tran 1p 66706p 0 5p
+* supply currents from the first code step to the end
+meas tran ivcc avg i(Vvcc) from=1.287n to=66.706n
+meas tran ivdd avg i(Vvdd) from=1.287n to=66.706n
+let i_vcc_ma = -ivcc*1e3
+let i_vdd_ma = -ivdd*1e3
+echo "ivcc_ma = $&i_vcc_ma"
+echo "ivdd_ma = $&i_vdd_ma"
+write table.raw v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
+.endc
+.end
