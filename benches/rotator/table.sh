@@ -10,8 +10,8 @@
 # Writes, in OUTDIR:
 #   rotator_table.txt   a header comment, then 64 lines "code rise_ps fall_ps": the rising and the falling
 #                       crossing of ck0p - ck0n (the data samplers' clock pins) after the rising crossing
-#                       of ph0p - ph0n (one of each in the code's settled window), unwrapped so that it
-#                       increases with the code
+#                       of ph0p - ph0n (the mean of those in the code's settled window), unwrapped so
+#                       that it increases with the code
 #   rotator_slips.txt   each divider's edge count and the periods that are not its own (a slip or a runt)
 # Prints: settle_ps, repeat_ps, clock_runts, divider_slips and the per-divider counts (from rottable),
 # cpu_s (ngspice's user + system CPU seconds), ivcc_ma, ivdd_ma (mean supply currents over the codes).
@@ -44,11 +44,12 @@ ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
 
 # Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; its
-# n-th move (n = 1 .. 65) is at t(n) = t1 + (n - 1) x hold, hold = 1006.25 ps (2.5 periods + one step);
-# t1 = 1287 ps is about 40 ps after code 63's rising crossing of ck0p - ck0n in the fourth period (47 ps after
-# ph0's at tt for code 0, less a step). The code of move n is measured in [t(n) + hold - 356.25, t(n) + hold):
-# its last two crossings. Mode "long" (design time) holds every code 400 ps longer, and so measures it
-# 400 ps later.
+# n-th move (n = 1 .. 65) is at t(n) = t1 + (n - 1) x hold, hold = 1606.25 ps (4 periods less half a period,
+# and one step); t1 = 1287 ps is about 40 ps after code 63's rising crossing of ck0p - ck0n in the fourth
+# period (47 ps after ph0's at tt for code 0, less a step). The code of move n is measured in
+# [t(n) + hold - 556.25, t(n) + hold): its last three crossings, about 1166, 1366 and 1566 ps after the
+# move, two of one sense 400 ps apart (their difference is settle_ps). Mode "long" (design time) holds
+# every code 400 ps longer, and so measures it 400 ps later.
 mode=${2:-}
 case $mode in
   "")   extra=0 ;;
@@ -56,7 +57,7 @@ case $mode in
   *) echo "table.sh: unknown mode '$mode' (only 'long')" >&2; exit 2 ;;
 esac
 ramp=50
-hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 1006.25 + e}')
+hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 1606.25 + e}')
 t1=1287
 sel_delay=100
 # Code lines of code c, as code_lines() of benches/lane/run.sh: "a b w" (selector A's pair, B's pair,
@@ -101,14 +102,14 @@ for (( i = 1; i < ${#seq_codes[@]}; i++ )); do
     cur[$n]=$new
   done
   (( moved == 1 )) || { echo "table.sh: $moved thermometer lines move at code $c (one expected)" >&2; exit 1; }
-  echo "$c $(ps "$t + $hold - 356.25")e-12 $(ps "$t + $hold")e-12" >> "$out/schedule.txt"
+  echo "$c $(ps "$t + $hold - 556.25")e-12 $(ps "$t + $hold")e-12" >> "$out/schedule.txt"
 done
 tstop=$(awk -v t="$t" -v h="$hold" 'BEGIN{printf "%d", t + h + 13}')
 if [ -z "$mode" ]; then
   grep -q "^tran 1p ${tstop}p 0 5p$" "$out/table.sp" || {
     echo "table.sh: benches/rotator/table.sp's tran does not end at the schedule's end, ${tstop} ps" >&2; exit 1; }
 else
-  sed -i "s/^tran 1p [0-9]*p 0 5p$/tran 1p ${tstop}p 0 5p/; s/ to=66\.706n$/ to=${tstop}p/" "$out/table.sp"
+  sed -i "s/^tran 1p [0-9]*p 0 5p$/tran 1p ${tstop}p 0 5p/; s/ to=105\.706n$/ to=${tstop}p/" "$out/table.sp"
 fi
 
 {
