@@ -11,8 +11,8 @@ TESTS    := $(abspath ../tests/tools)
 
 LIB      := rawfile wave eye bits
 LIB_OBJ  := $(LIB:%=$(BUILD)/%.o)
-TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump
-TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump
+TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/pulsefit
+TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump $(BUILD)/test_pulsefit
 
 .PHONY: all test clean
 all: $(TOOLS)
