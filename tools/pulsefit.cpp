@@ -1,6 +1,6 @@
 // pulsefit: the pulse response h(t) of a linear fit to a transistor run driven by an NRZ bit stream.
 //
-//   pulsefit RAW VPOS VNEG --pwl FILE --ui S --from S --to S --lead N --taps N [--dt S]
+//   pulsefit RAW VPOS VNEG --pwl FILE --ui S --from S --to S --lead N --taps N [--dt S] [--fit-raw FILE]
 //
 // The stream: the far end's PWL (tools/prbspwl's form: "time value" lines; bit k occupies [k ui, (k+1) ui)
 // and its level, +1 or -1, is read at k ui + 0.75 ui; the list starts at 0 V, so bits before 0 are 0).
@@ -21,6 +21,8 @@
 //   pulse_first_ui_max_mv and pulse_last_ui_max_mv (largest |h| in the first and the last unit interval
 //   of the span: both should be small against the peak, or the span is too short),
 //   fit_rows (unit intervals per offset, the fewest over the offsets), fit_samples.
+// --fit-raw FILE also writes an ascii ngspice raw file with time (the dt grid over [from, to]), v(sim) (the
+// run's v) and v(fit) (the fitted model), for an eye measurement of both (tools/eyewidth).
 // Fails (exit 1, nothing on stdout) on: a missing or unreadable file, a PWL level at a bit's reading point
 // that is not +-1, a PWL that is not sorted in time, a window outside the raw file's time or the PWL's bits,
 // fewer unit intervals per offset than 2 x (taps + 1), or normal equations that are not positive definite
@@ -120,8 +122,8 @@ std::vector<double> chol_solve(std::vector<double> a, std::vector<double> y, siz
 
 int main(int argc, char** argv) {
     try {
-        cli::Args args(argc, argv, {"pwl", "ui", "from", "to", "lead", "taps", "dt"});
-        if (args.positional.size() != 3) throw cli::Usage("usage: pulsefit RAW VPOS VNEG --pwl FILE --ui S --from S --to S --lead N --taps N [--dt S]");
+        cli::Args args(argc, argv, {"pwl", "ui", "from", "to", "lead", "taps", "dt", "fit-raw"});
+        if (args.positional.size() != 3) throw cli::Usage("usage: pulsefit RAW VPOS VNEG --pwl FILE --ui S --from S --to S --lead N --taps N [--dt S] [--fit-raw FILE]");
         const double ui = args.number("ui"), from = args.number("from"), to = args.number("to");
         const double dt = args.number("dt", 1e-12);
         const size_t lead = args.whole("lead", 0), taps = args.whole("taps", 0);
@@ -212,6 +214,27 @@ int main(int argc, char** argv) {
                 ss += e * e;
                 worst = std::max(worst, std::fabs(e));
             }
+        }
+        if (args.has("fit-raw")) {
+            // every grid point in [from, to], in time order: point k ui + s dt is row q of offset s
+            struct Pt { double t, sim, fit; };
+            std::vector<Pt> pts;
+            for (size_t s = 0; s < steps; ++s)
+                for (size_t q = 0; q < rows[s].size(); ++q) {
+                    double f = dc;
+                    for (size_t j = 0; j < N; ++j) f += bit(rows[s][q] - static_cast<long>(lead + j)) * pulse[j * steps + s];
+                    pts.push_back({rows[s][q] * ui + s * dt, Y[s][q], f});
+                }
+            std::sort(pts.begin(), pts.end(), [](const Pt& a, const Pt& b) { return a.t < b.t; });
+            const std::string path = args.text("fit-raw");
+            std::FILE* fo = std::fopen(path.c_str(), "w");
+            if (!fo) throw std::runtime_error("cannot write " + path);
+            std::fprintf(fo, "Title: pulsefit: the run and its linear fit\nDate: none\nPlotname: Transient Analysis\n"
+                             "Flags: real\nNo. Variables: 3\nNo. Points: %zu\nVariables:\n\t0\ttime\ttime\n"
+                             "\t1\tv(sim)\tvoltage\n\t2\tv(fit)\tvoltage\nValues:\n", pts.size());
+            for (size_t i = 0; i < pts.size(); ++i)
+                std::fprintf(fo, "%zu\t%.12e\n\t%.12e\n\t%.12e\n", i, pts[i].t, pts[i].sim, pts[i].fit);
+            if (std::fclose(fo) != 0) throw std::runtime_error("cannot write " + path);
         }
         size_t ipk = 0;
         for (size_t i = 1; i < pulse.size(); ++i) if (pulse[i] > pulse[ipk]) ipk = i;

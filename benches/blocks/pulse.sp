@@ -1,0 +1,34 @@
+* pulse: pulse response from the far end to the data-sampler input (dbp - dbn), for the link model
+*
+* Run by benches/blocks/characterise.sh, which writes pulse_din.inc (the far end's PWL) beside this deck,
+* replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT, and fits the result with build/tools/pulsefit.
+* Stimulus: PRBS7 from the far end (tools/prbspwl: bit k in [k x 100 ps, (k + 1) x 100 ps), +-1 V at din,
+* 50 ps linear ramps = 30 ps 20-80 %), 292 bits: 29.2 ns, of which the fit reads 3.0 to 28.9 ns
+* (259 unit intervals, two PRBS7 periods and 5 more; the first 3 ns are left out: the phases and the
+* samplers' clocks start at t = 0 from their operating point). The far end drives the channel through its
+* own 50 ohm a side (benches/models/tx.sp); the circuit and its load are in benches/blocks/frontend.inc.
+* Output: pulse.raw with v(dbp) and v(dbn); ngspice's step at most 4 ps (a trial at tt against 2 ps: 135
+* against 174 CPU s, the same fit residual to 0.01 mV, pulse samples within 2.6 mV on the 10 mV/ps edges,
+* i.e. within 0.3 ps).
+
+*** header (kit models at this corner, temperature, vdd, vcc), leaf blocks, bench models ***
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/models/tx.sp
+.include $ROOT/benches/models/channel.sp
+.include $ROOT/benches/models/phases.sp
+
+*** stimulus: the far end's PWL at din (written by the script) ***
+.include pulse_din.inc
+
+*** DUT and its load ***
+.include $ROOT/benches/blocks/frontend.inc
+
+*** analysis ***
+.control
+set num_threads=1
+save v(dbp) v(dbn)
+tran 1p 29.2n 0 4p
+write pulse.raw v(dbp) v(dbn)
+.endc
+.end

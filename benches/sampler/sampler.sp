@@ -1,0 +1,192 @@
+* sampler: setup plus hold of the data sampler for a 100 mVppd step (signoff bench `sampler`)
+*
+* Run by benches/sampler/run.sh (it replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT); carried over
+* from the design-time deck benches/unit/sampler.sp with its criterion, now with the slice's clock buffer,
+* bias block and loads in place of the unit deck's bench emitter followers and ideal vb.
+*
+* Criterion (as benches/unit/sampler.sp, and as cell libraries characterise flip-flops): the output's
+* differential zero crossing to the new value no later than 1.1 x tcq_ref after the clock edge, a 10 %
+* clock-to-Q push-out; tcq_ref is clock-to-Q for a step set up 200 ps before the edge. Setup: the data
+* steps old -> new ts before the clock edge and stays; the least ts that passes. Hold: the data is new from
+* 200 ps before the edge and steps back to old th after it; the least th that passes. Each by bisection:
+* the bracket's ends are checked first (-30 ps must fail, 50 ps must pass), then 10 halvings (0.08 ps).
+* Each trial is a 0.9 ns transient (ngspice's step at most 2 ps): the output's crossing comes about 25 ps
+* after the test edge, and the deadline at about 28 ps.
+* Times at the sampler's pins: zero crossings of dp - dn and ckp - ckn (the source-to-pin skew of data
+* against clock is taken from the reference run). The decision-only searches of the unit deck are not run
+* here (they gave a smaller aperture; the push-out criterion is the one the specification's row takes).
+*
+* Stimulus:
+*   clock: the bench's phase model (benches/models/phases.sp, tshift 0) ph0p/ph0n, CML top level behind
+*     100 ohm with 25 ps 20-80 % edges, standing in for rotator 0's output, into the real clkbuf 0; ckp
+*     rises at the pins about 12 ps after each ph0 rise (k x 400 ps); the test edge is the one after 0.8 ns
+*     (the second: the circuit starts at its operating point and has passed one full period by then).
+*   data: 100 mVppd (+-25 mV a side) about the bus common mode vcc - 0.135 V (cml_buf's outputs: high at
+*     vcc, low at vcc - 0.27 V), 25 ps linear edges at the source, through 90 ohm a side (cml_buf's output
+*     resistance, its R2), onto the rest of the bus as capacitance: the 80 fF wire (circuits/cml_buf.sp,
+*     Loads) and six more sampler inputs at 8.4 fF a side (the mean of 12.2 fF transparent and 4.5 fF
+*     holding, circuits/sampler.sp), 130 fF a side; the seventh bus sampler (D2) is real.
+* DUT: data sampler D0 (ckp = ck0p). Its load: its demux12 (D0's, on div2's Q as circuits/slice.sp) with
+*   outputs into 50 fF a side (estimate: a c2mos input and wire) and the 20 fF output wire a side.
+*   clkbuf 0's load: D0, D2 and div2 (real); div2's other loads as in benches/blocks/clockpath.inc.
+* Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref 100 uA into the bias block.
+* Prints: tcq_ref_ps, setup_ps, hold_ps, setup_hold_ps (the row's figure), and sampler_search_ok = 1
+*   when both brackets held (0 otherwise, and the script fails).
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/models/phases.sp
+
+*** supplies and bias ***
+Vvcc vcc_s 0 {vcc}
+Rvcc vcc_s vccl 0.2
+Vvdd vdd_s 0 {vdd}
+Rvdd vdd_s vddl 0.2
+Iref vccl iref 100u
+Xbias iref vb vtt vccl vddl vss bias
+Vss vss 0 0
+
+*** clock: phase model -> clkbuf 0 ***
+Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl vss phases
+Xcb0 ph0p ph0n ckp ckn vb vccl vss clkbuf
+
+*** data: step pair about the bus common mode, 90 ohm, onto the bus ***
+.param amp=0.025 tr=25p t1=600p t2=1050p
+Vdcm dcm vss {vcc-0.135}
+Vstp ds_p dcm PWL(0 {-amp} {t1-tr/2} {-amp} {t1+tr/2} {amp} {t2-tr/2} {amp} {t2+tr/2} {-amp})
+Vstn ds_n dcm PWL(0 {amp} {t1-tr/2} {amp} {t1+tr/2} {-amp} {t2-tr/2} {-amp} {t2+tr/2} {amp})
+Rdp ds_p dp 90
+Rdn ds_n dn 90
+Cbus_p dp vss 130f
+Cbus_n dn vss 130f
+
+*** DUT: data sampler D0, and D2 on the same bus and clock buffer ***
+XDUT dp dn ckp ckn qp qn vb vccl vss sampler
+XsD2 dp dn ckn ckp q2p q2n vb vccl vss sampler
+Cwqp qp vss 20f
+Cwqn qn vss 20f
+Cwq2p q2p vss 20f
+Cwq2n q2n vss 20f
+
+*** loads: div2 and the two demux12 ***
+Xdiv2 ckp ckn cip cin cqp cqn vb vccl vss div2
+XmD0 qp qn cqp cqn mD0ap mD0an mD0bp mD0bn vb vccl vss demux12
+XmD2 q2p q2n cin cip mD2ap mD2an mD2bp mD2bn vb vccl vss demux12
+CmD0ap mD0ap vss 50f
+CmD0an mD0an vss 50f
+CmD0bp mD0bp vss 50f
+CmD0bn mD0bn vss 50f
+CmD2ap mD2ap vss 50f
+CmD2an mD2an vss 50f
+CmD2bp mD2bp vss 50f
+CmD2bn mD2bn vss 50f
+Ccip cip vss 169f
+Ccin cin vss 169f
+Ccqp cqp vss 159f
+Ccqn cqn vss 159f
+
+.control
+set num_threads=1
+* --- reference: data set 200 ps before the test edge; pin times and tcq_ref
+* the test edge: ckp rises at the pins after ph0's rise at 0.8 ns (source)
+let tsrc = 800e-12
+let t1v = tsrc - 200e-12
+let t2v = tsrc + 250e-12
+alterparam t1 = $&t1v
+alterparam t2 = $&t2v
+reset
+save v(ckp) v(ckn) v(dp) v(dn) v(qp) v(qn)
+tran 1p 0.9n 0 2p
+let vck = v(ckp)-v(ckn)
+let vq = v(qp)-v(qn)
+let vd = v(dp)-v(dn)
+let tckpin = -1
+let tdpin = -1
+let tqref = -1
+meas tran tckpin when vck=0 rise=1 td=0.7n
+meas tran tdpin when vd=0 rise=1 td=0.5n
+meas tran tqref when vq=0 rise=1 td=0.7n
+let tcq_ref = tqref - tckpin
+let ref_ok = (tckpin gt 0.7e-9) * (tdpin gt 0.5e-9) * (tcq_ref gt 0)
+let tcq_ref_ps = tcq_ref*1e12
+echo "tcq_ref_ps = $&tcq_ref_ps"
+* skew of the data's source-to-pin delay against the clock's, from this run
+let dskew = (tckpin - tsrc) - (tdpin - t1v)
+set dskew = "$&dskew"
+let deadline = 1.1*tcq_ref
+set deadline = "$&deadline"
+set searches_ok = 1
+if ref_ok eq 0
+  set searches_ok = 0
+end
+* --- two searches: 0 setup, 1 hold
+foreach srch 0 1
+  set lo = -30e-12
+  set hi = 50e-12
+  set ok = 1
+  foreach it 0 1 2 3 4 5 6 7 8 9 10 11
+    if $it eq 0
+      set xv = "$lo"
+    else
+      if $it eq 1
+        set xv = "$hi"
+      else
+        let xm_ = ($lo + $hi)/2
+        set xv = "$&xm_"
+      end
+    end
+    if $srch eq 0
+      let t1v = 800e-12 - $xv
+      let t2v = 800e-12 + 250e-12
+    else
+      let t1v = 800e-12 - 200e-12
+      let t2v = 800e-12 + $xv
+    end
+    alterparam t1 = $&t1v
+    alterparam t2 = $&t2v
+    reset
+    destroy all
+    save v(ckp) v(ckn) v(qp) v(qn)
+    tran 1p 0.9n 0 2p
+    let vck = v(ckp)-v(ckn)
+    let vq = v(qp)-v(qn)
+    let tck = -1
+    meas tran tck when vck=0 rise=1 td=0.7n
+    * a crossing that never comes keeps tq at 1 s: a fail
+    let tq = 1
+    meas tran tq when vq=0 rise=1 td=0.7n
+    let pass = ((tq - tck) le $deadline) * (tck gt 0.7e-9)
+    if $it eq 0
+      if pass
+        set ok = 0
+      end
+    else
+      if $it eq 1
+        if pass eq 0
+          set ok = 0
+        end
+      else
+        if pass
+          set hi = "$xv"
+        else
+          set lo = "$xv"
+        end
+      end
+    end
+  end
+  if $ok eq 0
+    echo "sampler search $srch: the bracket did not hold (a passing lower or a failing upper end)"
+    set searches_ok = 0
+  end
+  set res$srch = "$hi"
+end
+let setup_ps = ($res0 + $dskew)*1e12
+let hold_ps = ($res1 - $dskew)*1e12
+let setup_hold_ps = setup_ps + hold_ps
+let sampler_search_ok = $searches_ok
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "setup_hold_ps = $&setup_hold_ps"
+echo "sampler_search_ok = $&sampler_search_ok"
+.endc
+.end
