@@ -4,7 +4,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
-suites=("make -s -C tools test" "make -s -C tests/channel test")
+suites=("make -s -C tools test" "make -s -C tests/channel test" "bash tests/blocks/test_lib.sh")
 total_pass=0; total_fail=0; bad=0
 for s in "${suites[@]}"; do
   echo "== $s"

@@ -16,7 +16,7 @@
 #                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads
 #           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
 #           sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection)
-#   then:   rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table)
+#   then:   rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table), alone
 # The fast and slow headers (OUTDIR/header_fast.spice, OUTDIR/header_slow.spice) are written from
 # $SIGNOFF_HEADER by exchanging the kit's corner sections, the .lib lines of cornerMOSlv, cornerMOShv,
 # cornerRES, cornerCAP, cornerHBT and cornerDIO, the .temp line and the parameters vdd and vcc, as the limits
@@ -79,27 +79,9 @@ taps=50                 # 50 UI (5.0 ns) of response: the main cursor at 1.3 ns 
 # turns them into a little more ISI than the transistors have, the cautious side).
 tx_rj_ps_rms=0.3        # stated above (the far end's model states no random jitter)
 
-# --- headers of the fast and the slow corner, from this corner's
-corner_header() {   # $1 fast|slow, $2 output file
-  local mos res dio temp vdd vcc
-  case $1 in
-    fast) mos=ff; res=bcs; dio=ff; temp=-40; vdd=1.26; vcc=2.625 ;;
-    slow) mos=ss; res=wcs; dio=ss; temp=105; vdd=1.14; vcc=2.375 ;;
-  esac
-  local pat
-  for pat in 'cornerMOSlv\.lib mos_' 'cornerMOShv\.lib mos_' 'cornerRES\.lib res_' 'cornerCAP\.lib cap_' \
-             'cornerHBT\.lib hbt_' 'cornerDIO\.lib dio_' '^\.temp ' '^\.param vdd=' '^\.param vcc='; do
-    [ "$(grep -c -- "$pat" "$SIGNOFF_HEADER")" -eq 1 ] || die "$SIGNOFF_HEADER: not exactly one line matching '$pat'"
-  done
-  sed -e "s/\(cornerMOSlv\.lib\) mos_[a-z]*/\1 mos_$mos/" -e "s/\(cornerMOShv\.lib\) mos_[a-z]*/\1 mos_$mos/" \
-      -e "s/\(cornerRES\.lib\) res_[a-z]*/\1 res_$res/" -e "s/\(cornerCAP\.lib\) cap_[a-z]*/\1 cap_$res/" \
-      -e "s/\(cornerHBT\.lib\) hbt_[a-z]*/\1 hbt_$res/" -e "s/\(cornerDIO\.lib\) dio_[a-z]*/\1 dio_$dio/" \
-      -e "s/^\.temp .*/.temp $temp/" -e "s/^\.param vdd=.*/.param vdd=$vdd/" -e "s/^\.param vcc=.*/.param vcc=$vcc/" \
-      -e "1s/^\*.*/* $1 (written by benches\/blocks\/characterise.sh from the header of corner $SIGNOFF_CORNER)/" \
-      "$SIGNOFF_HEADER" > "$2"
-}
-corner_header fast "$out/header_fast.spice"
-corner_header slow "$out/header_slow.spice"
+# --- headers of the fast and the slow corner, from this corner's (lib.sh: corner_header)
+corner_header "$SIGNOFF_HEADER" fast "$out/header_fast.spice"
+corner_header "$SIGNOFF_HEADER" slow "$out/header_slow.spice"
 
 # --- lane 1: pulse response and front-end noise
 lane1() {
@@ -189,13 +171,10 @@ rot_phase=""; rot_fall=""
 if [ -f "$root/benches/rotator/table.sh" ]; then
   if bash "$root/benches/rotator/table.sh" "$out/rotator" > "$out/rotator.log" 2>&1; then
     tbl=$out/rotator/rotator_table.txt
-    if [ -f "$tbl" ] && awk '!/^#/ && NF { if (NF != 3 || $1 != n) exit 1; n++ } END { exit n != 64 }' n=0 "$tbl"; then
-      rot_phase=$(awk '!/^#/ && NF { printf "%s%s", (NR0++ ? " " : ""), $2 }' "$tbl")
-      rot_fall=$(awk '!/^#/ && NF { printf "%s%s", (NR0++ ? " " : ""), $3 }' "$tbl")
-      F[clock_delay_ps]=$(awk '!/^#/ && NF && $1 == 0 { print $2 }' "$tbl")
+    if rot_phase=$(rotator_column "$tbl" 2) && rot_fall=$(rotator_column "$tbl" 3); then
+      F[clock_delay_ps]=${rot_phase%% *}
+      D[clock_delay_check_ps]=$(awk -v a="${D[clock_delay_here_ps]}" -v b="${F[clock_delay_ps]}" 'BEGIN { printf "%.4g", a - b }')
       rot_ok=1
-    else
-      echo "characterise: $tbl is missing or is not 64 lines 'code rise_ps fall_ps' for codes 0..63" >&2
     fi
   else
     tail -n 20 "$out/rotator.log" >&2

@@ -52,3 +52,48 @@ fig() {
     || die "$file: $name is not a number: '$vals'"
   echo "$vals"
 }
+
+# corner_header SRC fast|slow OUT   writes OUT from the header SRC (signoff's form) by exchanging the kit's
+#   corner sections (the .lib lines of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and
+#   cornerDIO), the .temp line and the parameters vdd and vcc, as the limits file's corners set them:
+#     fast: mos_ff, res_bcs, cap_bcs, hbt_bcs, dio_ff, .temp -40, vdd 1.26, vcc 2.625
+#     slow: mos_ss, res_wcs, cap_wcs, hbt_wcs, dio_ss, .temp 105, vdd 1.14, vcc 2.375
+#   and its first line (a comment) by one naming the corner and SRC. Fails unless each of those nine lines
+#   is in SRC exactly once.
+corner_header() {
+  local src=$1 which=$2 dst=$3 mos res dio temp vdd vcc pat
+  case $which in
+    fast) mos=ff; res=bcs; dio=ff; temp=-40; vdd=1.26; vcc=2.625 ;;
+    slow) mos=ss; res=wcs; dio=ss; temp=105; vdd=1.14; vcc=2.375 ;;
+    *) die "corner_header: no corner '$which' (fast or slow)" ;;
+  esac
+  [ -f "$src" ] || die "corner_header: no header $src"
+  for pat in 'cornerMOSlv\.lib mos_' 'cornerMOShv\.lib mos_' 'cornerRES\.lib res_' 'cornerCAP\.lib cap_' \
+             'cornerHBT\.lib hbt_' 'cornerDIO\.lib dio_' '^\.temp ' '^\.param vdd=' '^\.param vcc='; do
+    [ "$(grep -c -- "$pat" "$src")" -eq 1 ] || die "$src: not exactly one line matching '$pat'"
+  done
+  sed -e "s/\(cornerMOSlv\.lib\) mos_[a-z]*/\1 mos_$mos/" -e "s/\(cornerMOShv\.lib\) mos_[a-z]*/\1 mos_$mos/" \
+      -e "s/\(cornerRES\.lib\) res_[a-z]*/\1 res_$res/" -e "s/\(cornerCAP\.lib\) cap_[a-z]*/\1 cap_$res/" \
+      -e "s/\(cornerHBT\.lib\) hbt_[a-z]*/\1 hbt_$res/" -e "s/\(cornerDIO\.lib\) dio_[a-z]*/\1 dio_$dio/" \
+      -e "s/^\.temp .*/.temp $temp/" -e "s/^\.param vdd=.*/.param vdd=$vdd/" -e "s/^\.param vcc=.*/.param vcc=$vcc/" \
+      -e "1s|^\*.*|* $which (written by benches/blocks/lib.sh corner_header from $src)|" \
+      "$src" > "$dst"
+}
+
+# rotator_column TABLE COLUMN   prints column 2 (rise_ps) or 3 (fall_ps) of the rotator table (contract:
+#   '#' comment lines, then 64 lines "code rise_ps fall_ps" for codes 0..63 in order) on one line, space
+#   separated. Fails unless there are exactly 64 such lines, each of three numbers, codes 0..63 in order.
+rotator_column() {
+  local tbl=$1 col=$2
+  [ -f "$tbl" ] || die "no rotator table $tbl"
+  case $col in 2|3) ;; *) die "rotator_column: column 2 or 3" ;; esac
+  awk -v col="$col" '
+    /^[ \t]*#/ || NF == 0 { next }
+    {
+      if (NF != 3 || $1 != n) { bad = 1; exit }
+      for (i = 2; i <= 3; i++) if ($i !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { bad = 1; exit }
+      out = out (n ? " " : "") $col; n++
+    }
+    END { if (bad || n != 64) exit 1; print out }' "$tbl" \
+    || die "$tbl: not 64 lines 'code rise_ps fall_ps' for codes 0..63 in order"
+}

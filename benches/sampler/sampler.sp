@@ -52,6 +52,7 @@ Xcb0 ph0p ph0n ckp ckn vb vccl vss clkbuf
 
 *** data: step pair about the bus common mode, 90 ohm, onto the bus ***
 .param amp=0.025 tr=25p t1=600p t2=1050p
+* (the trials below replace both PWLs by `alter`, with the same amplitude and edges)
 Vdcm dcm vss {vcc-0.135}
 Vstp ds_p dcm PWL(0 {-amp} {t1-tr/2} {-amp} {t1+tr/2} {amp} {t2-tr/2} {amp} {t2+tr/2} {-amp})
 Vstn ds_n dcm PWL(0 {amp} {t1-tr/2} {amp} {t1+tr/2} {-amp} {t2-tr/2} {-amp} {t2+tr/2} {amp})
@@ -87,14 +88,21 @@ Ccqn cqn vss 159f
 
 .control
 set num_threads=1
+* The trials move the data source's PWL by `alter` (no reset: the circuit is parsed once); each tran starts
+* from its own operating point, which the PWL's first value (old) sets alike in every trial.
+let ampv = 0.025
+let trh = 12.5e-12
 * --- reference: data set 200 ps before the test edge; pin times and tcq_ref
 * the test edge: ckp rises at the pins after ph0's rise at 0.8 ns (source)
 let tsrc = 800e-12
 let t1v = tsrc - 200e-12
 let t2v = tsrc + 250e-12
-alterparam t1 = $&t1v
-alterparam t2 = $&t2v
-reset
+let t1a = t1v - trh
+let t1b = t1v + trh
+let t2a = t2v - trh
+let t2b = t2v + trh
+alter @vstp[pwl] = [ 0 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
+alter @vstn[pwl] = [ 0 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
 save v(ckp) v(ckn) v(dp) v(dn) v(qp) v(qn)
 tran 1p 0.9n 0 2p
 let vck = v(ckp)-v(ckn)
@@ -136,17 +144,19 @@ foreach srch 0 1
       end
     end
     if $srch eq 0
-      let t1v = 800e-12 - $xv
-      let t2v = 800e-12 + 250e-12
+      let t1v = tsrc - $xv
+      let t2v = tsrc + 250e-12
     else
-      let t1v = 800e-12 - 200e-12
-      let t2v = 800e-12 + $xv
+      let t1v = tsrc - 200e-12
+      let t2v = tsrc + $xv
     end
-    alterparam t1 = $&t1v
-    alterparam t2 = $&t2v
-    reset
+    let t1a = t1v - trh
+    let t1b = t1v + trh
+    let t2a = t2v - trh
+    let t2b = t2v + trh
+    alter @vstp[pwl] = [ 0 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
+    alter @vstn[pwl] = [ 0 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
     destroy all
-    save v(ckp) v(ckn) v(qp) v(qn)
     tran 1p 0.9n 0 2p
     let vck = v(ckp)-v(ckn)
     let vq = v(qp)-v(qn)

@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+# Tests of benches/blocks/lib.sh, the shell functions of the block characterisation and the sampler bench:
+# the fast and slow headers made from a typical one (known answers: the kit's corner sections, temperature
+# and supplies of the limits file's fast and slow corners), a header that lacks or repeats a line, the
+# figure reader (`name = number`) on good, missing, repeated and garbled lines, and the rotator table's
+# reader on a good table, a short one, one out of order and one with a garbled number.
+# One line a case, then "N passed, N failed". Runs no simulation.
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+root=$PWD
+pass=0; fail=0
+tmp=$(mktemp -d "${TMPDIR:-/tmp}/periodlock-blocks-XXXXXX")
+trap 'rm -rf "$tmp"' EXIT
+ok() { pass=$((pass + 1)); echo "PASS $1"; }
+ko() { fail=$((fail + 1)); echo "FAIL $1${2:+: $2}"; }
+# each case runs in a subshell: die exits it, not the test
+lib() { ( . "$root/benches/blocks/lib.sh"; "$@" ) 2> "$tmp/err"; }
+
+m=/kit/models
+cat > "$tmp/tt.spice" <<H
+* tt
+.lib $m/cornerMOSlv.lib mos_tt
+.lib $m/cornerMOShv.lib mos_tt
+.lib $m/cornerRES.lib res_typ
+.lib $m/cornerCAP.lib cap_typ
+.lib $m/cornerHBT.lib hbt_typ
+.lib $m/cornerDIO.lib dio_tt
+.include $m/sg13g2_bondpad.lib
+.option seed=1
+.temp 25
+.param vdd=1.2
+.param vcc=2.5
+.include "$m/sg13g2_esd.lib"
+H
+cat > "$tmp/fast.want" <<H
+.lib $m/cornerMOSlv.lib mos_ff
+.lib $m/cornerMOShv.lib mos_ff
+.lib $m/cornerRES.lib res_bcs
+.lib $m/cornerCAP.lib cap_bcs
+.lib $m/cornerHBT.lib hbt_bcs
+.lib $m/cornerDIO.lib dio_ff
+.include $m/sg13g2_bondpad.lib
+.option seed=1
+.temp -40
+.param vdd=1.26
+.param vcc=2.625
+.include "$m/sg13g2_esd.lib"
+H
+sed -e 's/mos_ff/mos_ss/g; s/_bcs/_wcs/g; s/dio_ff/dio_ss/; s/^\.temp -40/.temp 105/; s/vdd=1.26/vdd=1.14/; s/vcc=2.625/vcc=2.375/' \
+  "$tmp/fast.want" > "$tmp/slow.want"
+
+for c in fast slow; do
+  if lib corner_header "$tmp/tt.spice" $c "$tmp/$c.spice" && diff <(tail -n +2 "$tmp/$c.spice") "$tmp/$c.want" > "$tmp/diff"; then
+    head -n 1 "$tmp/$c.spice" | grep -q "^\* $c " && ok "$c header from the typical one" || ko "$c header from the typical one" "first line: $(head -n 1 "$tmp/$c.spice")"
+  else
+    ko "$c header from the typical one" "$(tr '\n' ' ' < "$tmp/diff") $(cat "$tmp/err")"
+  fi
+done
+# the slow header is not the fast one (a swapped table would pass neither known answer above, but say so)
+lib corner_header "$tmp/tt.spice" slow "$tmp/s2.spice"; lib corner_header "$tmp/tt.spice" fast "$tmp/f2.spice"
+grep -q "^\.temp 105" "$tmp/s2.spice" && grep -q "^\.temp -40" "$tmp/f2.spice" && ok "slow is hot and fast is cold" || ko "slow is hot and fast is cold"
+grep -v '^\.temp' "$tmp/tt.spice" > "$tmp/notemp.spice"
+lib corner_header "$tmp/notemp.spice" fast "$tmp/x.spice" && ko "a header without .temp fails" || ok "a header without .temp fails"
+{ cat "$tmp/tt.spice"; echo ".lib $m/cornerHBT.lib hbt_typ"; } > "$tmp/twice.spice"
+lib corner_header "$tmp/twice.spice" slow "$tmp/x.spice" && ko "a header with two HBT sections fails" || ok "a header with two HBT sections fails"
+lib corner_header "$tmp/tt.spice" medium "$tmp/x.spice" && ko "an unknown corner name fails" || ok "an unknown corner name fails"
+
+printf 'a = 1.5\nb = -2e-3\nc = x1\nd = 1\nd = 2\n' > "$tmp/figs.txt"
+v=$(lib fig "$tmp/figs.txt" a) && [ "$v" = 1.5 ] && ok "figure read" || ko "figure read" "'$v'"
+v=$(lib fig "$tmp/figs.txt" b) && [ "$v" = -2e-3 ] && ok "negative figure in e notation read" || ko "negative figure in e notation read" "'$v'"
+lib fig "$tmp/figs.txt" c > /dev/null && ko "a garbled figure fails" || ok "a garbled figure fails"
+lib fig "$tmp/figs.txt" d > /dev/null && ko "a repeated figure fails" || ok "a repeated figure fails"
+lib fig "$tmp/figs.txt" e > /dev/null && ko "a missing figure fails" || ok "a missing figure fails"
+lib fig "$tmp/none.txt" a > /dev/null && ko "a missing file fails" || ok "a missing file fails"
+
+{ echo "# rotator table (test)"; for c in $(seq 0 63); do echo "$c $((40 + 6 * c)).5 $((42 + 6 * c)).25"; done; } > "$tmp/tbl.txt"
+r=$(lib rotator_column "$tmp/tbl.txt" 2); f=$(lib rotator_column "$tmp/tbl.txt" 3)
+set -- $r; n=$#; first=$1; last=${64:-}
+set -- $f; ffirst=$1
+[ "$n" -eq 64 ] && [ "$first" = 40.5 ] && [ "$last" = 418.5 ] && [ "$ffirst" = 42.25 ] && ok "rotator table read (rise and fall columns)" \
+  || ko "rotator table read (rise and fall columns)" "n $n, first $first, last $last, fall first $ffirst"
+head -n 64 "$tmp/tbl.txt" > "$tmp/short.txt"
+lib rotator_column "$tmp/short.txt" 2 > /dev/null && ko "a table of 63 codes fails" || ok "a table of 63 codes fails"
+awk 'NR == 3 { l = $0; next } NR == 4 { print; print l; next } { print }' "$tmp/tbl.txt" > "$tmp/order.txt"
+lib rotator_column "$tmp/order.txt" 2 > /dev/null && ko "codes out of order fail" || ok "codes out of order fail"
+sed '10s/ [0-9.]*$/ 4x.2/' "$tmp/tbl.txt" > "$tmp/garbled.txt"
+lib rotator_column "$tmp/garbled.txt" 3 > /dev/null && ko "a garbled number fails" || ok "a garbled number fails"
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]

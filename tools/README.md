@@ -56,3 +56,17 @@ is generated (`bits::prbs31`), but its 2^31 - 1 offsets are not searched. Fewer 
 x^31 + x^28 + 1, b[k] = b[k-31] xor b[k-28]. Both are Fibonacci registers, not inverted. The seed is the
 first bits sent, most significant bit first, so PRBS7 from 0x7F begins 1111111 0000001 0000011 0000101.
 The library also holds `sample_words`, `stream`, `compare` and `compare_prbs7` (see `bits.hpp`).
+
+## pulsefit: pulse response of a transistor run driven by an NRZ stream
+```
+pulsefit RAW VPOS VNEG --pwl FILE --ui 100e-12 --from T --to T --lead N --taps N [--dt 1e-12] [--fit-raw FILE]
+-> pulse_t0_ps  pulse_dt_ps  pulse_mv (array)  dc_mv  pulse_fit_rms_mv  pulse_fit_max_mv  pulse_peak_mv ...
+```
+Method: the bits come from the far end's PWL (prbspwl's form, each bit read at 0.75 of its interval, +-1
+only); for each offset tau of the unit interval (dt steps), v(k ui + tau) = dc + sum_j b_(k-j) h_j(tau) is
+solved by linear least squares over every k in the window (normal equations, Cholesky), with one dc for all
+offsets; pulse_mv[i] is the response at lead x ui + i dt after a symbol's launch. --fit-raw writes the run
+and the fit on the dt grid (ascii raw) for eyewidth. Fails on a level that is not +-1, fewer than
+2 x (taps + 1) intervals an offset, or normal equations that are not positive definite.
+Limits: with an m-sequence, a product of two shifted bits is a third shifted bit, so a second-order
+nonlinearity of the run can show as a small linear tap rather than as residual.
