@@ -20,7 +20,10 @@
 //   pulse_post1_mv, pulse_post2_mv (h one UI before and one and two UIs after the peak),
 //   pulse_first_ui_max_mv and pulse_last_ui_max_mv (largest |h| in the first and the last unit interval
 //   of the span: both should be small against the peak, or the span is too short),
-//   fit_rows (unit intervals per offset, the fewest over the offsets), fit_samples.
+//   fit_rows (unit intervals per offset, the fewest over the offsets), fit_samples,
+//   fit_rms_offset_mv (array: the residual's rms at each offset tau, where superposition holds and where not),
+//   fit_rms_best_mv / fit_rms_best_ps and fit_rms_worst_mv / fit_rms_worst_ps (its least and largest value
+//   and their offsets tau, ps within the unit interval of the far end's bits).
 // --fit-raw FILE also writes an ascii ngspice raw file with time (the dt grid over [from, to]), v(sim) (the
 // run's v) and v(fit) (the fitted model), for an eye measurement of both (tools/eyewidth).
 // Fails (exit 1, nothing on stdout) on: a missing or unreadable file, a PWL level at a bit's reading point
@@ -204,6 +207,7 @@ int main(int argc, char** argv) {
         // h_j(tau) = u - w dc; residuals.
         std::vector<double> pulse(N * steps);
         double ss = 0, worst = 0;
+        std::vector<double> rms_tau(steps, 0.0);
         for (size_t s = 0; s < steps; ++s) {
             std::vector<double> h(N);
             for (size_t j = 0; j < N; ++j) { h[j] = U[s][j] - W[s][j] * dc; pulse[j * steps + s] = h[j]; }
@@ -212,6 +216,7 @@ int main(int argc, char** argv) {
                 for (size_t j = 0; j < N; ++j) f += bit(rows[s][q] - static_cast<long>(lead + j)) * h[j];
                 double e = Y[s][q] - f;
                 ss += e * e;
+                rms_tau[s] += e * e;
                 worst = std::max(worst, std::fabs(e));
             }
         }
@@ -235,6 +240,12 @@ int main(int argc, char** argv) {
             for (size_t i = 0; i < pts.size(); ++i)
                 std::fprintf(fo, "%zu\t%.12e\n\t%.12e\n\t%.12e\n", i, pts[i].t, pts[i].sim, pts[i].fit);
             if (std::fclose(fo) != 0) throw std::runtime_error("cannot write " + path);
+        }
+        size_t sb = 0, sw = 0;
+        for (size_t s = 0; s < steps; ++s) {
+            rms_tau[s] = std::sqrt(rms_tau[s] / rows[s].size());
+            if (rms_tau[s] < rms_tau[sb]) sb = s;
+            if (rms_tau[s] > rms_tau[sw]) sw = s;
         }
         size_t ipk = 0;
         for (size_t i = 1; i < pulse.size(); ++i) if (pulse[i] > pulse[ipk]) ipk = i;
@@ -263,6 +274,11 @@ int main(int argc, char** argv) {
         std::printf("pulse_last_ui_max_mv = %.6g\n", last * 1e3);
         std::printf("fit_rows = %zu\n", fewest);
         std::printf("fit_samples = %zu\n", samples);
+        std::printf("fit_rms_offset_mv =");
+        for (double x : rms_tau) std::printf(" %.4g", x * 1e3);
+        std::printf("\n");
+        std::printf("fit_rms_best_mv = %.4g\nfit_rms_best_ps = %.6g\n", rms_tau[sb] * 1e3, sb * dt_ps);
+        std::printf("fit_rms_worst_mv = %.4g\nfit_rms_worst_ps = %.6g\n", rms_tau[sw] * 1e3, sw * dt_ps);
         return 0;
     } catch (const cli::Usage& e) {
         std::fprintf(stderr, "pulsefit: %s\n", e.what());

@@ -134,7 +134,8 @@ pulse_mv=$(sed -n 's/^pulse_mv = //p' "$out/pulse/fit.txt")
 [ "$(wc -w <<< "$pulse_mv")" -eq $(( taps * ui_ps )) ] || die "pulse_mv does not hold $(( taps * ui_ps )) values"
 declare -A D
 for k in pulse_fit_max_mv pulse_peak_mv pulse_peak_ps pulse_pre1_mv pulse_post1_mv pulse_post2_mv \
-         pulse_first_ui_max_mv pulse_last_ui_max_mv fit_rows; do
+         pulse_first_ui_max_mv pulse_last_ui_max_mv fit_rows fit_rms_best_mv fit_rms_best_ps fit_rms_worst_mv \
+         fit_rms_worst_ps; do
   D[$k]=$(fig "$out/pulse/fit.txt" "$k")
 done
 D[pulse_eye_run_ui]=$(fig "$out/pulse/eye_sim.txt" eye_width_ui)
@@ -196,6 +197,8 @@ write_params() {
   echo "#   peak ${D[pulse_peak_mv]} mV at ${D[pulse_peak_ps]} ps, one UI before/after ${D[pulse_pre1_mv]}/${D[pulse_post1_mv]} mV,"
   echo "#   largest |residual| ${D[pulse_fit_max_mv]} mV; first/last UI of the span at most ${D[pulse_first_ui_max_mv]}/${D[pulse_last_ui_max_mv]} mV;"
   echo "#   eye at the data bus over the fit's window: ${D[pulse_eye_run_ui]} UI (transistor run), ${D[pulse_eye_fit_ui]} UI (the fit)"
+  echo "#   residual by offset in the unit interval (ps after the far end's bit start, mod 100): least"
+  echo "#   ${D[fit_rms_best_mv]} mV rms at ${D[fit_rms_best_ps]} ps, largest ${D[fit_rms_worst_mv]} mV rms at ${D[fit_rms_worst_ps]} ps (the crossings)"
   echo "# noise: front end ${fe_uv} uV rms (10 MHz to 20 GHz); clock path ${cn_uv} uV rms over ${D[clock_slew_mv_per_ps]} mV/ps"
   echo "# tx_rj_ps_rms: stated (benches/models/tx.sp states none), see benches/blocks/characterise.sh"
   echo "# clock.sp at this corner: rising ${D[clock_delay_here_ps]} ps, falling ${D[clock_fall_here_ps]} ps (code 0)"

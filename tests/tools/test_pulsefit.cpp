@@ -33,7 +33,8 @@ struct Case {
 
 // v(t) = dc + sum_k b_k p(t - k ui) (+ nl x b_k b_{k-1} at the main cursor's unit interval, a nonlinear term),
 // split as va = 1.0 + v and vb = 1.0 (a common mode the fit must not see).
-Case build(const std::vector<int>& bits, double dc, double nl, double t_end) {
+// The nonlinear term is added at the offsets tau in [nl_from, nl_to] (in dt steps) only.
+Case build(const std::vector<int>& bits, double dc, double nl, double t_end, int nl_from = 0, int nl_to = steps - 1) {
     Case c;
     const long n = static_cast<long>(std::llround(t_end / dt));
     for (long s = 0; s <= n; ++s) {
@@ -46,7 +47,7 @@ Case build(const std::vector<int>& bits, double dc, double nl, double t_end) {
             v += (bits[k] ? 1.0 : -1.0) * known((j - lead) * steps + tau);
         }
         long k1 = k_now - (lead + 1), k2 = k1 - 1;
-        if (nl != 0 && k2 >= 0 && k1 < static_cast<long>(bits.size()))
+        if (nl != 0 && k2 >= 0 && k1 < static_cast<long>(bits.size()) && tau >= nl_from && tau <= nl_to)
             v += nl * (bits[k1] ? 1.0 : -1.0) * (bits[k2] ? 1.0 : -1.0);
         c.t.push_back(t);
         c.va.push_back(1.0 + v);
@@ -96,6 +97,7 @@ int main() {
     const double dc = 0.012;
     check::spit(dir / "lin.raw", ascii_raw(build(bits, dc, 0, t_end - ui)));
     check::spit(dir / "nl.raw", ascii_raw(build(bits, dc, 0.02, t_end - ui)));
+    check::spit(dir / "nl3.raw", ascii_raw(build(bits, dc, 0.02, t_end - ui, 6, 8)));
     const std::string opts = " --pwl " + dir / "din.pwl" + " --ui 10e-12 --from 20e-12 --to 2.9e-9 --lead 3 --taps 6";
 
     check::test("known response recovered exactly", [&](std::string& d) {
@@ -122,11 +124,22 @@ int main() {
         return r.status == 0 && p.size() == size_t(taps * steps) && worst < 2e-3 && check::near(dcm, -12, 1e-6);
     });
     check::test("a nonlinear term of 20 mV shows as a residual of about 20 mV rms", [&](std::string& d) {
-        // b_k b_{k-1} is orthogonal to every linear tap over whole PRBS7 periods, so the residual is the term.
+        // For PRBS7 (x^7 + x^6 + 1), b_k b_{k-1} = b_{k+6}: a shifted bit outside this fit's taps (3 .. 8
+        // UIs back), so the term cannot be taken up by a tap and stays whole in the residual.
         auto r = check::run_tool(dir, "pulsefit", dir / "nl.raw" + " 'v(a)' 'v(b)'" + opts);
         double rms = check::field(r.out, "pulse_fit_rms_mv");
         d = "exit " + std::to_string(r.status) + ", rms " + fmt(rms) + " mV";
         return r.status == 0 && rms > 17 && rms < 23;
+    });
+    check::test("a nonlinear term at offsets 6 to 8 ps shows there and nowhere else", [&](std::string& d) {
+        auto r = check::run_tool(dir, "pulsefit", dir / "nl3.raw" + " 'v(a)' 'v(b)'" + opts);
+        double worst = check::field(r.out, "fit_rms_worst_mv"), at = check::field(r.out, "fit_rms_worst_ps");
+        double best = check::field(r.out, "fit_rms_best_mv");
+        std::vector<double> by = array(r.out, "fit_rms_offset_mv");
+        bool shape = by.size() == size_t(steps);
+        for (int k = 0; shape && k < steps; ++k) shape = (k >= 6 && k <= 8) ? by[k] > 17 : by[k] < 1;  // the shared dc carries the term's mean (0.2 mV) to every offset
+        d = "exit " + std::to_string(r.status) + ", worst " + fmt(worst) + " mV at " + fmt(at) + " ps, best " + fmt(best) + " mV";
+        return r.status == 0 && shape && at >= 6 && at <= 8 && worst > 17 && worst < 23 && best < 1;
     });
     check::test("too short a window for the taps fails", [&](std::string& d) {
         auto r = check::run_tool(dir, "pulsefit", dir / "lin.raw" + " 'v(a)' 'v(b)' --pwl " + dir / "din.pwl" +
