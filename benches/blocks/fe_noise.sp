@@ -9,7 +9,7 @@
 * ctle, cml_buf, the bias block and the samplers' input devices.
 * Analysis: .noise of v(dbp, dbn) with din as the input, 20 points a decade from 10 MHz to 20 GHz; the
 * output noise is integrated over that band (onoise_total). 20 GHz: twice the bit rate, where the
-* front end's gain has fallen well off (cml_buf's bus pole is about 9 GHz, 176 fF x 90 ohm); 10 MHz: below
+* front end's gain has fallen well off (cml_buf's bus pole is about 10 GHz, 176 fF x 90 ohm); 10 MHz: below
 * it the loop and the coding leave nothing of interest and the band adds little (printed density).
 * Solver: Sparse (the script's .spiceinit sets no KLU: KLU breaks .noise).
 * Prints: fe_noise_uv_rms (integrated output noise, uV rms), fe_noise_in_uv_rms (input-referred at din),

@@ -19,13 +19,14 @@
 * Stimulus:
 *   clock: the bench's phase model (benches/models/phases.sp, tshift 0) ph0p/ph0n, CML top level behind
 *     100 ohm with 25 ps 20-80 % edges, standing in for rotator 0's output, into the real clkbuf 0; ckp
-*     rises at the pins about 12 ps after each ph0 rise (k x 400 ps); the test edge is the one after 0.8 ns
+*     rises at the pins about 14 ps after each ph0 EMF rise (k x 400 ps); the test edge is the one after 0.8 ns
 *     (the second: the circuit starts at its operating point and has passed one full period by then).
 *   data: 100 mVppd (+-25 mV a side) about the bus common mode vcc - 0.135 V (cml_buf's outputs: high at
 *     vcc, low at vcc - 0.27 V), 25 ps linear edges at the source, through 90 ohm a side (cml_buf's output
 *     resistance, its R2), onto the rest of the bus as capacitance: the 80 fF wire (circuits/cml_buf.sp,
-*     Loads) and six more sampler inputs at 8.4 fF a side (the mean of 12.2 fF transparent and 4.5 fF
-*     holding, circuits/sampler.sp), 130 fF a side; the seventh bus sampler (D2) is real.
+*     Loads) and six sampler inputs at 8.4 fF a side (the mean of 12.2 fF transparent and 4.5 fF holding,
+*     circuits/sampler.sp), 130 fF a side; of the bus's other seven samplers, D2 (on the same clock buffer)
+*     is real and those six are this capacitance.
 * DUT: data sampler D0 (ckp = ck0p). Its load: its demux12 (D0's, on div2's Q as circuits/slice.sp) with
 *   outputs into 50 fF a side (estimate: a c2mos input and wire) and the 20 fF output wire a side.
 *   clkbuf 0's load: D0, D2 and div2 (real); div2's other loads as in benches/blocks/clockpath.inc.
@@ -88,6 +89,10 @@ Ccqn cqn vss 159f
 
 .control
 set num_threads=1
+* noopiter: each operating point goes straight to gmin stepping; the direct Newton attempt fails on this
+* circuit at slow anyway (a trial: 6.4 against 8.7 CPU s for the operating point), and the solution is
+* the same
+option noopiter
 * The trials move the data source's PWL by `alter` (no reset: the circuit is parsed once); each tran starts
 * from its own operating point, which the PWL's first value (old) sets alike in every trial.
 let ampv = 0.025
