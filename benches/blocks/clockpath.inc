@@ -19,8 +19,10 @@
 *   div2: the two demux12 above (real) and, as capacitance, the other three demux12 clock inputs on each
 *     of I and Q (33 fF a side each, circuits/div2.sp "Loads"), its 60 fF wire a side (same header) and on
 *     I the c2mos clock converter's input (estimate 10 fF a side).
-*   The phase lines: besides rotator 0, the other three rotators' inputs as 15 fF a line (the phases
-*     model's 20 fF for all four rotators, benches/models/phases.sp, less rotator 0's share).
+*   The phase lines: besides rotator 0, the other three rotators' bases as 30 fF a line (the estimate of
+*     benches/unit/rotator.sp, two npn13G2 bases a rotator a line, and of the rotator table's deck, so that
+*     this deck's delays compare with the table's code 0; benches/models/phases.sp's header counts 20 fF
+*     for all four rotators).
 * Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref 100 uA from vccl into the bias block.
 
 *** supplies and bias ***
@@ -32,15 +34,15 @@ Iref vccl iref 100u
 Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 
-*** the other three rotators' inputs on the phase lines (estimate) ***
-Cr_ph0p ph0p vss 15f
-Cr_ph0n ph0n vss 15f
-Cr_ph1p ph1p vss 15f
-Cr_ph1n ph1n vss 15f
-Cr_ph2p ph2p vss 15f
-Cr_ph2n ph2n vss 15f
-Cr_ph3p ph3p vss 15f
-Cr_ph3n ph3n vss 15f
+*** the other three rotators' bases on the phase lines (estimate) ***
+Cr_ph0p ph0p vss 30f
+Cr_ph0n ph0n vss 30f
+Cr_ph1p ph1p vss 30f
+Cr_ph1n ph1n vss 30f
+Cr_ph2p ph2p vss 30f
+Cr_ph2n ph2n vss 30f
+Cr_ph3p ph3p vss 30f
+Cr_ph3n ph3n vss 30f
 
 *** code 0 on rotator 0 ***
 Rsa0 sa0 vddl 1k
@@ -77,6 +79,11 @@ Cwsd0n sd0n vss 20f
 Cwsd2p sd2p vss 20f
 Cwsd2n sd2n vss 20f
 Xdiv2 ck0p ck0n cip cin cqp cqn vb vccl vss div2
+* div2 has no reset: its operating point may land on either state or on balance (metastable, which a real
+* div2 never holds); this initial condition (without uic: held during the transient's operating point,
+* released at t = 0) puts it in a decided state (as benches/sampler/sampler.sp). The .noise deck's
+* operating point does not use it.
+.ic v(xdiv2.sp)={vcc} v(xdiv2.sn)={vcc-0.25}
 XmD0 sd0p sd0n cqp cqn mD0ap mD0an mD0bp mD0bn vb vccl vss demux12
 XmD2 sd2p sd2n cin cip mD2ap mD2an mD2bp mD2bn vb vccl vss demux12
 CmD0ap mD0ap vss 50f

@@ -10,17 +10,17 @@
 * steps old -> new ts before the clock edge and stays; the least ts that passes. Hold: the data is new from
 * 200 ps before the edge and steps back to old th after it; the least th that passes. Each by bisection:
 * the bracket's ends are checked first (-30 ps must fail, 50 ps must pass), then 10 halvings (0.08 ps).
-* Each trial is a 0.9 ns transient (ngspice's step at most 2 ps): the output's crossing comes about 25 ps
-* after the test edge, and the deadline at about 28 ps.
+* Each trial is a 0.7 ns transient (ngspice's step at most 2 ps): the output's crossing comes 25 to 32 ps
+* after the test edge at the pins (0.61 ns), and the deadline 28 to 35 ps after it.
 * Times at the sampler's pins: zero crossings of dp - dn and ckp - ckn (the source-to-pin skew of data
 * against clock is taken from the reference run). The decision-only searches of the unit deck are not run
 * here (they gave a smaller aperture; the push-out criterion is the one the specification's row takes).
 *
 * Stimulus:
-*   clock: the bench's phase model (benches/models/phases.sp, tshift 0) ph0p/ph0n, CML top level behind
-*     100 ohm with 25 ps 20-80 % edges, standing in for rotator 0's output, into the real clkbuf 0; ckp
-*     rises at the pins about 14 ps after each ph0 EMF rise (k x 400 ps); the test edge is the one after 0.8 ns
-*     (the second: the circuit starts at its operating point and has passed one full period by then).
+*   clock: the bench's phase model (benches/models/phases.sp, tshift 200 ps) ph0p/ph0n, CML top level
+*     behind 100 ohm with 25 ps 20-80 % edges, standing in for rotator 0's output, into the real clkbuf 0;
+*     ckp rises at the pins about 14 ps after each ph0 EMF rise (200 ps + k x 400 ps); the test edge is the
+*     one after 0.6 ns (the second: the first, at 0.2 ns, samples the old value).
 *   data: 100 mVppd (+-25 mV a side) about the bus common mode vcc - 0.135 V (cml_buf's outputs: high at
 *     vcc, low at vcc - 0.27 V), 25 ps linear edges at the source, through 90 ohm a side (cml_buf's output
 *     resistance, its R2), onto the rest of the bus as capacitance: the 80 fF wire (circuits/cml_buf.sp,
@@ -48,15 +48,15 @@ Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 
 *** clock: phase model -> clkbuf 0 ***
-Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl vss phases
+Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl vss phases tshift=200p
 Xcb0 ph0p ph0n ckp ckn vb vccl vss clkbuf
 
 *** data: step pair about the bus common mode, 90 ohm, onto the bus ***
-.param amp=0.025 tr=25p t1=600p t2=1050p
+.param amp=0.025 tr=25p t1=400p t2=850p
 * (the trials below replace both PWLs by `alter`, with the same amplitude and edges)
 Vdcm dcm vss {vcc-0.135}
-Vstp ds_p dcm PWL(0 {-amp} {t1-tr/2} {-amp} {t1+tr/2} {amp} {t2-tr/2} {amp} {t2+tr/2} {-amp})
-Vstn ds_n dcm PWL(0 {amp} {t1-tr/2} {amp} {t1+tr/2} {-amp} {t2-tr/2} {-amp} {t2+tr/2} {amp})
+Vstp ds_p dcm PWL(0 0 25p 0 50p {-amp} {t1-tr/2} {-amp} {t1+tr/2} {amp} {t2-tr/2} {amp} {t2+tr/2} {-amp})
+Vstn ds_n dcm PWL(0 0 25p 0 50p {amp} {t1-tr/2} {amp} {t1+tr/2} {-amp} {t2-tr/2} {-amp} {t2+tr/2} {amp})
 Rdp ds_p dp 90
 Rdn ds_n dn 90
 Cbus_p dp vss 130f
@@ -69,6 +69,22 @@ Cwqp qp vss 20f
 Cwqn qn vss 20f
 Cwq2p q2p vss 20f
 Cwq2n q2n vss 20f
+
+*** operating point: a decided state ***
+* The data pair starts balanced (the step sources' PWLs start at 0 V and ramp to the old value between
+* 25 and 50 ps) and the clock low (the phases shifted by half a period, tshift = 200 ps): at the operating
+* point the DUT's master is transparent at zero input, each of its data devices at half current, so the
+* HBT model's self-heating (a thermal time constant of about 5 ns, far longer than a trial) starts from
+* the average of balanced data, as in the lane. Starts tried on the way, each a different thermal state:
+* the master holding whichever value the solver found gave 8.5 to 9.7 ps at tt and 13.3 ps at slow; the
+* master held at the old value for all time (a run of old bits far longer than PRBS31's 31) gave 10.6 ps at
+* tt and 16.6 ps at slow. The latches that hold at the operating point are bistable and would sit at
+* balance (metastable), which a real latch never holds: div2 (no reset; a trial with ngspice's noopiter
+* option left it at balance at slow) and the DUT's slave. These initial conditions (without uic: held
+* during the operating point, released at t = 0) put them in a decided state, div2's slave high and the
+* DUT's slave at the old value (.nodeset did not hold them: the operating point needs gmin stepping,
+* which starts afresh). The clock's first edge, at 0.21 ns, samples the old value.
+.ic v(xdiv2.sp)={vcc} v(xdiv2.sn)={vcc-0.25} v(xdut.sp)={vcc-0.25} v(xdut.sn)={vcc}
 
 *** loads: div2 and the two demux12 ***
 Xdiv2 ckp ckn cip cin cqp cqn vb vccl vss div2
@@ -89,38 +105,34 @@ Ccqn cqn vss 159f
 
 .control
 set num_threads=1
-* noopiter: each operating point goes straight to gmin stepping; the direct Newton attempt fails on this
-* circuit at slow anyway (a trial: 6.4 against 8.7 CPU s for the operating point), and the solution is
-* the same
-option noopiter
 * The trials move the data source's PWL by `alter` (no reset: the circuit is parsed once); each tran starts
-* from its own operating point, which the PWL's first value (old) sets alike in every trial.
+* from its own operating point, which the PWL's first value (0 V, balanced) sets alike in every trial.
 let ampv = 0.025
 let trh = 12.5e-12
 * --- reference: data set 200 ps before the test edge; pin times and tcq_ref
-* the test edge: ckp rises at the pins after ph0's rise at 0.8 ns (source)
-let tsrc = 800e-12
+* the test edge: ckp rises at the pins after ph0's rise at 0.6 ns (source)
+let tsrc = 600e-12
 let t1v = tsrc - 200e-12
 let t2v = tsrc + 250e-12
 let t1a = t1v - trh
 let t1b = t1v + trh
 let t2a = t2v - trh
 let t2b = t2v + trh
-alter @vstp[pwl] = [ 0 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
-alter @vstn[pwl] = [ 0 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
+alter @vstp[pwl] = [ 0 0 25e-12 0 50e-12 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
+alter @vstn[pwl] = [ 0 0 25e-12 0 50e-12 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
 save v(ckp) v(ckn) v(dp) v(dn) v(qp) v(qn)
-tran 1p 0.9n 0 2p
+tran 1p 0.7n 0 2p
 let vck = v(ckp)-v(ckn)
 let vq = v(qp)-v(qn)
 let vd = v(dp)-v(dn)
 let tckpin = -1
 let tdpin = -1
 let tqref = -1
-meas tran tckpin when vck=0 rise=1 td=0.7n
-meas tran tdpin when vd=0 rise=1 td=0.5n
-meas tran tqref when vq=0 rise=1 td=0.7n
+meas tran tckpin when vck=0 rise=1 td=0.5n
+meas tran tdpin when vd=0 rise=1 td=0.3n
+meas tran tqref when vq=0 rise=1 td=0.5n
 let tcq_ref = tqref - tckpin
-let ref_ok = (tckpin gt 0.7e-9) * (tdpin gt 0.5e-9) * (tcq_ref gt 0)
+let ref_ok = (tckpin gt 0.5e-9) * (tdpin gt 0.3e-9) * (tcq_ref gt 0)
 let tcq_ref_ps = tcq_ref*1e12
 echo "tcq_ref_ps = $&tcq_ref_ps"
 * skew of the data's source-to-pin delay against the clock's, from this run
@@ -159,18 +171,18 @@ foreach srch 0 1
     let t1b = t1v + trh
     let t2a = t2v - trh
     let t2b = t2v + trh
-    alter @vstp[pwl] = [ 0 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
-    alter @vstn[pwl] = [ 0 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
+    alter @vstp[pwl] = [ 0 0 25e-12 0 50e-12 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
+    alter @vstn[pwl] = [ 0 0 25e-12 0 50e-12 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
     destroy all
-    tran 1p 0.9n 0 2p
+    tran 1p 0.7n 0 2p
     let vck = v(ckp)-v(ckn)
     let vq = v(qp)-v(qn)
     let tck = -1
-    meas tran tck when vck=0 rise=1 td=0.7n
+    meas tran tck when vck=0 rise=1 td=0.5n
     * a crossing that never comes keeps tq at 1 s: a fail
     let tq = 1
-    meas tran tq when vq=0 rise=1 td=0.7n
-    let pass = ((tq - tck) le $deadline) * (tck gt 0.7e-9)
+    meas tran tq when vq=0 rise=1 td=0.5n
+    let pass = ((tq - tck) le $deadline) * (tck gt 0.5e-9)
     if $it eq 0
       if pass
         set ok = 0
