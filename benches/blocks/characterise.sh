@@ -202,6 +202,7 @@ write_params() {
   echo "# noise: front end ${fe_uv} uV rms (10 MHz to 20 GHz); clock path ${cn_uv} uV rms over ${D[clock_slew_mv_per_ps]} mV/ps"
   echo "# tx_rj_ps_rms: stated (benches/models/tx.sp states none), see benches/blocks/characterise.sh"
   echo "# clock.sp at this corner: rising ${D[clock_delay_here_ps]} ps, falling ${D[clock_fall_here_ps]} ps (code 0)"
+  echo "# elapsed $(( t_end - t_start )) s for the block runs and the rotator table"
   echo "corner = $SIGNOFF_CORNER"
   echo "ui_ps = $ui_ps"
   echo "pulse_dt_ps = ${F[pulse_dt_ps]}"
@@ -227,6 +228,14 @@ write_params() {
 for k in "${!F[@]}"; do echo "$k = ${F[$k]}"; done | sort
 for k in "${!D[@]}"; do echo "$k = ${D[$k]}"; done | sort
 echo "characterise_seconds = $(( t_end - t_start ))"
+# ngspice's CPU seconds (user + system) of each run, from deck_run's cpu.txt
+cpu_total=0
+for r in pulse fe_noise clock clock_fast clock_slow clock_noise sampler; do
+  c=$(awk '{ printf "%.1f", $1 + $2 }' "$out/$r/cpu.txt")
+  echo "cpu_${r}_s = $c"
+  cpu_total=$(awk -v a="$cpu_total" -v b="$c" 'BEGIN { printf "%.1f", a + b }')
+done
+echo "cpu_blocks_s = $cpu_total"
 if [ "$rot_ok" -eq 1 ]; then
   rm -f "$out/model.params.partial"
   write_params > "$out/model.params"

@@ -4,7 +4,8 @@
 #                                 HEADER, $SIGNOFF_NETLIST by $SIGNOFF_NETLIST and $ROOT by the project's
 #                                 root, and DIR/.spiceinit (one thread, the kit's OSDI models; no KLU, so
 #                                 ngspice uses Sparse, which .noise needs)
-#   deck_run DIR [ALLOWED]        runs ngspice on DIR/deck.sp (log DIR/run.log); fails on a non-zero exit
+#   deck_run DIR [ALLOWED]        runs ngspice on DIR/deck.sp (log DIR/run.log, its user and system CPU
+#                                 seconds in DIR/cpu.txt); fails on a non-zero exit
 #                                 or on any line of the log holding "error" (any case) that does not match
 #                                 the extended regular expression ALLOWED (a search's expected misses)
 #   fig FILE NAME                 prints the number of the line "NAME = number" of FILE; fails if there is
@@ -32,7 +33,9 @@ deck_prepare() {
 
 deck_run() {
   local dir=$1 allowed=${2:-}
-  ( cd "$dir" && ngspice -b deck.sp > run.log 2>&1 ) || { tail -n 20 "$dir/run.log" >&2; die "ngspice failed in $dir"; }
+  local TIMEFORMAT='%U %S' st=0
+  { time ( cd "$dir" && ngspice -b deck.sp > run.log 2>&1 ) ; } 2> "$dir/cpu.txt" || st=$?
+  [ "$st" -eq 0 ] || { tail -n 20 "$dir/run.log" >&2; die "ngspice failed in $dir"; }
   local bad
   if [ -n "$allowed" ]; then
     bad=$(grep -i "error" "$dir/run.log" | grep -Ev "$allowed" || true)
