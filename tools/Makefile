@@ -12,9 +12,10 @@ TESTS    := $(abspath ../tests/tools)
 
 LIB      := rawfile wave eye bits rotator
 LIB_OBJ  := $(LIB:%=$(BUILD)/%.o)
-TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/rottable $(BUILD)/inl
+TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/rottable $(BUILD)/inl \
+            $(BUILD)/pulsefit
 TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump \
-            $(BUILD)/test_rotator
+            $(BUILD)/test_rotator $(BUILD)/test_pulsefit
 
 .PHONY: all test clean
 all: $(TOOLS)

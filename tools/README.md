@@ -96,3 +96,17 @@ are s[c] = p[c+1] - p[c] and the wrap s[last] = p[0] + T - p[last]. monotonic_st
 wrap included); max and min step over all of them (max_step_code c: the step from c to c + 1, the last
 being the wrap); dnl_ps = largest |s - T / codes|; inl_ps = largest |p[c] - c T / codes - mean| over the
 codes, the mean of p[c] - c T / codes taken off (inl_code and inl_signed_ps: where, and its sign).
+
+## pulsefit: pulse response of a transistor run driven by an NRZ stream
+```
+pulsefit RAW VPOS VNEG --pwl FILE --ui 100e-12 --from T --to T --lead N --taps N [--dt 1e-12] [--fit-raw FILE]
+-> pulse_t0_ps  pulse_dt_ps  pulse_mv (array)  dc_mv  pulse_fit_rms_mv  pulse_fit_max_mv  pulse_peak_mv ...
+```
+Method: the bits come from the far end's PWL (prbspwl's form, each bit read at 0.75 of its interval, +-1
+only); for each offset tau of the unit interval (dt steps), v(k ui + tau) = dc + sum_j b_(k-j) h_j(tau) is
+solved by linear least squares over every k in the window (normal equations, Cholesky), with one dc for all
+offsets; pulse_mv[i] is the response at lead x ui + i dt after a symbol's launch. --fit-raw writes the run
+and the fit on the dt grid (ascii raw) for eyewidth. Fails on a level that is not +-1, fewer than
+2 x (taps + 1) intervals an offset, or normal equations that are not positive definite.
+Limits: with an m-sequence, a product of two shifted bits is a third shifted bit, so a second-order
+nonlinearity of the run can show as a small linear tap rather than as residual.
