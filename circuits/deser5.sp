@@ -65,13 +65,13 @@
 * master: transparent while ck low; m held on the inverter's gate while ck high (<= 400 ps at 1.25 GHz)
 XMt1n d ckb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt1p d ck m vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMi1n mb m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMi1p mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMi1n mb m vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMi1p mb m vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 * slave: transparent while ck high; s held while ck low
 XMt3n mb ck s vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt3p mb ckb s vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMi3n q s vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMi3p q s vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMi3n q s vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMi3p q s vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 .ends deser5_dffd
 * deser5_dffs: static TG master-slave flip-flop (load register) with unclocked weak keepers
 .subckt deser5_dffs d q ck ckb vdd vss
@@ -102,7 +102,11 @@ Xbd2 db dx vdd vss deser5_inv wn=0.3u wp=0.6u
 Xbd3 dx dxb vdd vss deser5_inv wn=0.3u wp=0.6u
 Xbd4 dxb dl vdd vss deser5_inv wn=0.6u wp=1.2u
 Xbc1 ck ckb0 vdd vss deser5_inv wn=0.4u wp=0.8u
-Xbc2 ckb0 ckl vdd vss deser5_inv wn=1u wp=2u
+Xbc1a ckb0 ckd1 vdd vss deser5_inv wn=0.4u wp=0.8u
+Xbc1b ckd1 ckd2 vdd vss deser5_inv wn=0.4u wp=0.8u
+Xbc1c ckd2 ckd3 vdd vss deser5_inv wn=0.4u wp=0.8u
+Xbc1d ckd3 ckd4 vdd vss deser5_inv wn=0.4u wp=0.8u
+Xbc2 ckd4 ckl vdd vss deser5_inv wn=1u wp=2u
 Xbc3 ckl ckb vdd vss deser5_inv wn=0.8u wp=1.6u
 Xbl1 ck5 ck5b vdd vss deser5_inv wn=0.4u wp=0.8u
 Xbl2 ck5b ck5l vdd vss deser5_inv wn=1u wp=2u

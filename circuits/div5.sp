@@ -33,7 +33,7 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
 .ends div5_inv
 * div5_dffs: static TG master-slave flip-flop on cp rising (master transparent while cp low),
 *   q = d; rstn low (rst high) sets q high in both latches
-.subckt div5_dffs d q cp cpb rstn rst vdd vss
+.subckt div5_dffs d q cp cpb rstn rst vdd vss wqp=1u wqn=1.2u
 XMt1n d cpb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt1p d cp m vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 * mb = nor(m, rst)
@@ -48,40 +48,83 @@ XMt2p mf cpb m vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMt3n mb cp s vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMt3p mb cpb s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * q = nand(s, rstn)
-XMi3pa q s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMi3pb q rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMi3na q s x3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMi3nb x3 rstn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMi3pa q s vdd vdd sg13_lv_pmos w={wqp} l=0.13u ng=1
+XMi3pb q rstn vdd vdd sg13_lv_pmos w={wqp} l=0.13u ng=1
+XMi3na q s x3 vss sg13_lv_nmos w={wqn} l=0.13u ng=1
+XMi3nb x3 rstn vss vss sg13_lv_nmos w={wqn} l=0.13u ng=1
 XMf3n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMf3p sf q vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMt4n sf cpb s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt4p sf cp s vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
 .ends div5_dffs
-* div5_nand2: two-input nand
-.subckt div5_nand2 a b y vdd vss
+* div5_dffr: static TG master-slave flip-flop without reset (the retiming stage), on cp rising (master
+*   transparent while cp low), q = d; the slave's output inverter 0.6/1.2u drives the output gate
+.subckt div5_dffr d q cp cpb vdd vss
+XMt1n d cpb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt1p d cp m vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMi1n mb m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMi1p mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMf1n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf1p mf mb vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt2n mf cp m vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt2p mf cpb m vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt3n mb cp s vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMt3p mb cpb s vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMi3n q s vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMi3p q s vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMf3n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf3p sf q vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+XMt4n sf cpb s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt4p sf cp s vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+.ends div5_dffr
+* div5_nand3: three-input nand
+.subckt div5_nand3 a b c y vdd vss
 XMpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XMna y a x vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMnb x b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMpc y c vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMna y a x1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMnb x1 b x2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMnc x2 c vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+.ends div5_nand3
+* div5_nand2: two-input nand
+.subckt div5_nand2 a b y vdd vss wn=0.8u wp=0.8u
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XMna y a x vss sg13_lv_nmos w={wn} l=0.13u ng=1
+XMnb x b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends div5_nand2
 .subckt div5 ck rstn ck5 vdd vss
-* clock: one inverter pair, cp = ck (flip-flops on ck rising), cpb its complement; reset: one pair
+* clock: one inverter pair, cp = ck (flip-flops on ck rising), cpb its complement
 Xbc1 ck cpb vdd vss div5_inv wn=0.6u wp=1.2u
 Xbc2 cpb cp vdd vss div5_inv wn=0.8u wp=1.6u
-Xbr1 rstn rst vdd vss div5_inv wn=0.3u wp=0.6u
-Xbr2 rst rstl vdd vss div5_inv wn=0.6u wp=1.2u
+* reset: rstn (asynchronous) sets both synchroniser flip-flops at once; they release the internal reset
+* (rin low while active) just after the second ck rising edge after rstn rises, and the divider first
+* moves on the third. Their clock (ycp, ycpb) is cp through two more inverters, off the divider's clock
+* nets.
+Xbr1 rstn ra vdd vss div5_inv wn=0.3u wp=0.6u
+Xbr2 ra ran vdd vss div5_inv wn=0.6u wp=1.2u
+Xby1 cp ycpb vdd vss div5_inv wn=0.3u wp=0.6u
+Xby2 ycpb ycp vdd vss div5_inv wn=0.6u wp=1.2u
+Xy1 vss y1 ycp ycpb ran ra vdd vss div5_dffs
+Xy2 y1 y2 ycp ycpb ran ra vdd vss div5_dffs
+Xbs1 y2 rin vdd vss div5_inv wn=0.6u wp=1.2u
+Xbs2 rin ri vdd vss div5_inv wn=0.6u wp=1.2u
 * state kept inverted: (ua, ub, uc) = not (a, b, c); a <- nor(b, c), b <- a, c <- b
-* i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub; reset sets ua = ub = uc = 1 (a = b = c = 0)
-Xnd ub uc nua vdd vss div5_nand2
-Xfa nua ua cp cpb rstl rst vdd vss div5_dffs
-Xfb ua ub cp cpb rstl rst vdd vss div5_dffs
-Xfc ub uc cp cpb rstl rst vdd vss div5_dffs
-* output driver: ck5 = a = not ua (high 2 of 5 ck periods)
-* delay: two long-channel inverters move ck5 towards the middle of deser5's load window
-Xdl1 ua dl1 vdd vss div5_inv wn=0.3u wp=0.6u l=0.3u
-Xdl2 dl1 dl2 vdd vss div5_inv wn=0.3u wp=0.6u l=0.3u
-Xo1 dl2 o1 vdd vss div5_inv wn=0.6u wp=1.2u
-Xo2 o1 o2 vdd vss div5_inv wn=2u wp=4u
-XMo3n ck5 o2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMo3p ck5 o2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+* i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub; reset sets ua = ub = uc = 1 (a = b = c = 0). The nand
+* takes rin too, so that in reset every flip-flop's input agrees with its reset state (nua = 1): the
+* masters then hold the reset value, and a release while cp is high (the slaves transparent) moves nothing.
+Xnd ub uc rin nua vdd vss div5_nand3
+Xfa nua ua cp cpb rin ri vdd vss div5_dffs
+Xfb ua ub cp cpb rin ri vdd vss div5_dffs
+Xfc ub uc cp cpb rin ri vdd vss div5_dffs
+* retiming flip-flop on ck falling, clocked by its own pair from the pin (rcpb rises as ck falls), so that
+* its clock carries no other load: ar = a half a ck period later
+Xbk1 ck rcpb vdd vss div5_inv wn=0.6u wp=1.2u
+Xbk2 rcpb rcp vdd vss div5_inv wn=0.6u wp=1.2u
+Xa ua a vdd vss div5_inv wn=0.3u wp=0.6u
+Xfr a ar rcpb rcp vdd vss div5_dffr
+* output: ck5 = ar and rin (low during reset; high 2 of 5 ck periods)
+Xo2 ar rin o2 vdd vss div5_nand2 wn=4u wp=4u
+XMo3n ck5 o2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+XMo3p ck5 o2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
 .ends div5

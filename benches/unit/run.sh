@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
 # Design-time block decks: runs benches/unit/NAME.sp at one corner of the specification.
 #   benches/unit/run.sh NAME [CORNER]      CORNER: tt (default), slow, slow_cold, fast
-# The deck is written to build/unit/NAME/CORNER/deck.sp from: a header with the kit's corner models,
-# temperature and the parameters vdd and vcc (the same corners as signoff/periodlock.limits.toml), every
-# leaf block in circuits/ (slice.sp excluded), the kit's ESD models, and the unit deck itself.
+#   VDD=1.14 benches/unit/run.sh NAME CORNER   the same corner with vdd set to VDD (e.g. 5 % low at tt)
+# The deck is written to build/unit/NAME/CORNER/deck.sp (CORNER-vddVDD/ with VDD set) from: a header with
+# the kit's corner models, temperature, the parameters vdd and vcc (the same corners as
+# signoff/periodlock.limits.toml) and the parameter cnr, the corner's number (0 tt, 1 slow, 2 slow_cold,
+# 3 fast), which decks use to pick corner-dependent stimulus; every leaf block in circuits/ (slice.sp
+# excluded), the kit's ESD models, and the unit deck itself.
 # These decks are the designer's checks of one block; signoff's own benches are what sign off.
 set -euo pipefail
 name=${1:?usage: benches/unit/run.sh NAME [CORNER]}
@@ -14,16 +17,22 @@ deck_in=$root/benches/unit/$name.sp
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 case $corner in
-  tt)        mos=tt; res=typ; cap=typ; hbt=typ; dio=tt; vdd=1.2;  vcc=2.5;   temp=25 ;;
-  slow)      mos=ss; res=wcs; cap=wcs; hbt=wcs; dio=ss; vdd=1.14; vcc=2.375; temp=105 ;;
-  slow_cold) mos=ss; res=wcs; cap=wcs; hbt=wcs; dio=ss; vdd=1.14; vcc=2.375; temp=-40 ;;
-  fast)      mos=ff; res=bcs; cap=bcs; hbt=bcs; dio=ff; vdd=1.26; vcc=2.625; temp=-40 ;;
+  tt)        cnr=0; mos=tt; res=typ; cap=typ; hbt=typ; dio=tt; vdd=1.2;  vcc=2.5;   temp=25 ;;
+  slow)      cnr=1; mos=ss; res=wcs; cap=wcs; hbt=wcs; dio=ss; vdd=1.14; vcc=2.375; temp=105 ;;
+  slow_cold) cnr=2; mos=ss; res=wcs; cap=wcs; hbt=wcs; dio=ss; vdd=1.14; vcc=2.375; temp=-40 ;;
+  fast)      cnr=3; mos=ff; res=bcs; cap=bcs; hbt=bcs; dio=ff; vdd=1.26; vcc=2.625; temp=-40 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
-dir=$root/build/unit/$name/$corner
+sub=$corner
+if [ -n "${VDD:-}" ]; then
+  [[ $VDD =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "VDD must be a number of volts, not '$VDD'" >&2; exit 2; }
+  vdd=$VDD; sub=$corner-vdd$VDD
+fi
+dir=$root/build/unit/$name/$sub
 mkdir -p "$dir"
+rm -f "$dir"/vterm.raw "$dir"/vterm.nodes
 {
-  echo "* unit deck $name at corner $corner"
+  echo "* unit deck $name at corner $corner, vdd $vdd V"
   echo ".lib $models/cornerMOSlv.lib mos_$mos"
   echo ".lib $models/cornerRES.lib res_$res"
   echo ".lib $models/cornerCAP.lib cap_$cap"
@@ -33,6 +42,7 @@ mkdir -p "$dir"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".param vcc=$vcc"
+  echo ".param cnr=$cnr"
   for f in "$root"/circuits/*.sp; do
     [ -e "$f" ] || continue
     [ "$(basename "$f")" = slice.sp ] && continue
@@ -50,3 +60,11 @@ mkdir -p "$dir"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -n 30 run.log >&2; echo "ngspice failed: $dir/run.log" >&2; exit 1; }
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true
+# terminal-voltage check: a deck that writes vterm.raw (one transient, binary) and vterm.nodes (the CMOS
+# nodes to check) gets the highest and lowest of those nodes and the largest terminal-pair voltage
+rm -f vterm.txt
+if [ -e vterm.nodes ] || [ -e vterm.raw ]; then
+  python3 "$root/benches/unit/vterm.py" vterm.raw vterm.nodes "$vdd" > vterm.txt || { echo "vterm check failed: $dir" >&2; exit 1; }
+  cat vterm.txt
+  rm -f vterm.raw   # up to some hundred MB; vterm.txt keeps the result
+fi
