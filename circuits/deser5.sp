@@ -104,9 +104,7 @@ Xbd4 dxb dl vdd vss deser5_inv wn=0.6u wp=1.2u
 Xbc1 ck ckb0 vdd vss deser5_inv wn=0.4u wp=0.8u
 Xbc1a ckb0 ckd1 vdd vss deser5_inv wn=0.4u wp=0.8u
 Xbc1b ckd1 ckd2 vdd vss deser5_inv wn=0.4u wp=0.8u
-Xbc1c ckd2 ckd3 vdd vss deser5_inv wn=0.4u wp=0.8u
-Xbc1d ckd3 ckd4 vdd vss deser5_inv wn=0.4u wp=0.8u
-Xbc2 ckd4 ckl vdd vss deser5_inv wn=1u wp=2u
+Xbc2 ckd2 ckl vdd vss deser5_inv wn=1u wp=2u
 Xbc3 ckl ckb vdd vss deser5_inv wn=0.8u wp=1.6u
 Xbl1 ck5 ck5b vdd vss deser5_inv wn=0.4u wp=0.8u
 Xbl2 ck5b ck5l vdd vss deser5_inv wn=1u wp=2u

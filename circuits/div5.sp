@@ -1,38 +1,47 @@
 * div5: CMOS divide-by-5 of the 1.25 GHz clock with active-low reset; ck5 (250 MHz) for 16 deser5 and ck250.
-* Topology: ck and rstn each pass one local inverter pair. Three static TG master-slave flip-flops on ck
-*   rising hold the state inverted, (ua, ub, uc) = not (a, b, c), with a <- nor(b, c), b <- a, c <- b,
-*   i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub. From reset (a, b, c) = 000 the states run
+* Topology: ck passes two local inverter pairs, one (cp, cpb) for the divider and the synchroniser, one
+*   (rcpb, rcp) for the retiming flip-flop only. Three static TG master-slave flip-flops on ck rising hold
+*   the state inverted, (ua, ub, uc) = not (a, b, c), with a <- nor(b, c), b <- a, c <- b, i.e.
+*   ua <- nand(ub, uc), ub <- ua, uc <- ub. From reset (a, b, c) = 000 the states run
 *   000 -> 100 -> 110 -> 011 -> 001 -> 000; the unused states 010, 101 and 111 enter this cycle within two
-*   clocks, so the divider cannot lock up. ck5 = a: ua through two long-channel delay inverters and three
-*   output inverters. ck5 is high for 2 of 5 ck periods: duty cycle 40/60.
-* Reset: rstn low sets every flip-flop's output high (ua = ub = uc = 1) at once, in master and slave
-*   (master inverter nor(m, rst), slave output nand(s, rstn)), so ck5 is low during reset whatever ck does.
-*   ck5 rises on the first ck rising edge after rstn rises, and then on every 5th ck rising edge. (The unit
-*   deck releases rstn 280 ps before that edge; the release-to-edge recovery time was not characterised.)
-* Delay, ck rising to ck5 rising into 210 fF (unit deck benches/unit/div5.sp, schematic): 492 ps at tt,
-*   692 ps at slow (scratch runs of the same deck: 638 ps slow_cold, 358 ps fast). The 118-MOS deser5
-*   loads correctly when ck5 rises 225..950 ps after a ck rising edge at tt, 300..1000 ps at slow,
-*   350..1050 ps at slow_cold and 150..925 ps at fast (its unit deck), so the margins are 267/458 ps (tt),
-*   392/308 ps (slow), 288/412 ps (slow_cold) and 208/567 ps (fast). The two delay inverters (L = 0.3u)
-*   are there for this: without them ck5 came 345 ps (tt) and 484 ps (slow) after ck, only 120 ps from the
-*   window's early end at tt.
-* Why ck rising and not ck falling: see docs/failures/cmos-div5-falling-edge.md.
-* Sizes and why: ck pin inverter 0.6/1.2u (one small gate on the shared ck net); second inverter 0.8/1.6u
-*   drives the 3 flip-flops' gates. Flip-flop gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output
-*   1/1.2u, weak feedback 0.15/0.2u. Delay inverters 0.3/0.6u at L = 0.3u. Output chain 0.6/1.2u, 2/4u,
-*   6/12u (fan-out ~3.5, then 210 fF); ck5 10-90% rise 128 ps at tt, 212 ps at slow.
+*   clocks, so the divider cannot lock up. a is retimed by a flip-flop on ck falling (clocked from rcpb),
+*   and ck5 = that and the internal reset, through one nand and one inverter. ck5 is high for 2 of 5 ck
+*   periods: duty cycle 40/60.
+* Reset: rstn is asynchronous (the port's reset). Low, it sets both synchroniser flip-flops at once, whose
+*   output (rin low, ri high) sets every divider flip-flop's outputs high (ua = ub = uc = 1) in master and
+*   slave (master inverter nor(m, rst), slave output nand(s, rstn)) and holds ck5 low at the output nand,
+*   whatever ck does. After rstn rises the synchroniser (on ck rising, d tied low) releases the reset just
+*   after the second ck rising edge; the divider moves first on the third, and ck5 rises half a ck period
+*   plus the retiming path after it, then every 5th ck rising edge. The divider's nand takes rin as well,
+*   so that in reset each flip-flop's input equals its reset state (docs/failures/div5-reset-release-race.md:
+*   without it the divider counted at the release). A release within the first synchroniser flip-flop's
+*   recovery window can make ck5 start one ck period later; it cannot make a runt (release sweep below).
+* Why ck5 is retimed on ck falling: deser5's load window is centred about half a ck period plus a few gate
+*   delays after ck rising at every corner; a ck5 delay of gate delays alone cannot follow it over the
+*   corners (docs/failures/div5-ck5-window-corners.md; earlier, docs/failures/cmos-div5-falling-edge.md).
+* Figures (unit deck benches/unit/div5.sp, schematic; ck through 100 ohm with the clock c2mos's edges at
+*   each corner; release sweep: rstn released at 14 points across one ck period):
+*   DIV5_TABLE
+* Sizes and why: ck pin inverters 0.6/1.2u twice (two small gates on the shared ck net; the clock c2mos
+*   unit deck and the chained deck carry both); second inverters 0.8/1.6u (cp: 3 divider flip-flops'
+*   gates and the synchroniser's inverter) and 0.6/1.2u (rcp: the retiming flip-flop only). Flip-flop
+*   gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output 1/1.2u, weak feedback 0.15/0.2u. Retiming
+*   flip-flop (div5_dffr, no reset: in reset its input a is 0 and the output nand holds ck5 low) with a
+*   0.6/1.2u output inverter; output nand 4/4u and inverter 9/18u into 210 fF (fan-out about 3 to 4 each).
+*   Synchroniser: two div5_dffs clocked from cp through two inverters (0.3/0.6u, 0.6/1.2u), off the
+*   divider's clock nets.
 * Loads: ck5 drives the ck5 inputs of 16 deser5 (one 0.4/0.8u inverter each, ~3 fF), the 150 fF wire
 *   estimate and the slice's ck250 output (20 fF estimate): 210 fF in all.
-* Current: vdd 140 uA at tt, 131 uA at slow (the load's gates on their own supply in the deck).
 * Corners: all delays scale with the CMOS corner; the divider has no analogue bias.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
+* MOS count: MOS_COUNT, all sg13_lv_nmos/pmos.
 * div5_inv: inverter
 .subckt div5_inv a y vdd vss wn=0.4u wp=0.8u l=0.13u
 XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1
 XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
 .ends div5_inv
 * div5_dffs: static TG master-slave flip-flop on cp rising (master transparent while cp low),
-*   q = d; rstn low (rst high) sets q high in both latches
+*   q = d; rstn low (rst high) sets q high in both latches and holds the slave node s low
 .subckt div5_dffs d q cp cpb rstn rst vdd vss wqp=1u wqn=1.2u
 XMt1n d cpb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt1p d cp m vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -56,6 +65,9 @@ XMf3n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMf3p sf q vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
 XMt4n sf cpb s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt4p sf cp s vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+* reset holds s low as well, so that q rising under the reset cannot lift the weakly held s through the
+* nand's gate-drain capacitance (it reached 1.56 V at tt when the reset came while q was low)
+XMrs s rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends div5_dffs
 * div5_dffr: static TG master-slave flip-flop without reset (the retiming stage), on cp rising (master
 *   transparent while cp low), q = d; the slave's output inverter 0.6/1.2u drives the output gate
@@ -97,17 +109,16 @@ XMnb x b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 * clock: one inverter pair, cp = ck (flip-flops on ck rising), cpb its complement
 Xbc1 ck cpb vdd vss div5_inv wn=0.6u wp=1.2u
 Xbc2 cpb cp vdd vss div5_inv wn=0.8u wp=1.6u
-* reset: rstn (asynchronous) sets both synchroniser flip-flops at once; they release the internal reset
-* (rin low while active) just after the second ck rising edge after rstn rises, and the divider first
-* moves on the third. Their clock (ycp, ycpb) is cp through two more inverters, off the divider's clock
+* reset: rstn (asynchronous) sets the synchroniser flip-flop at once; it releases the internal reset
+* (rin low while active) just after the first ck rising edge after rstn rises, and the divider first
+* moves on the second. Its clock (ycp, ycpb) is cp through two more inverters, off the divider's clock
 * nets.
 Xbr1 rstn ra vdd vss div5_inv wn=0.3u wp=0.6u
 Xbr2 ra ran vdd vss div5_inv wn=0.6u wp=1.2u
 Xby1 cp ycpb vdd vss div5_inv wn=0.3u wp=0.6u
 Xby2 ycpb ycp vdd vss div5_inv wn=0.6u wp=1.2u
 Xy1 vss y1 ycp ycpb ran ra vdd vss div5_dffs
-Xy2 y1 y2 ycp ycpb ran ra vdd vss div5_dffs
-Xbs1 y2 rin vdd vss div5_inv wn=0.6u wp=1.2u
+Xbs1 y1 rin vdd vss div5_inv wn=0.6u wp=1.2u
 Xbs2 rin ri vdd vss div5_inv wn=0.6u wp=1.2u
 * state kept inverted: (ua, ub, uc) = not (a, b, c); a <- nor(b, c), b <- a, c <- b
 * i.e. ua <- nand(ub, uc), ub <- ua, uc <- ub; reset sets ua = ub = uc = 1 (a = b = c = 0). The nand

@@ -30,8 +30,10 @@
 *   s_errors: over every ck5 rising edge from 7 ns on whose word is read 2 ns after it before the end,
 *     the deser5 word (q0 oldest ... q4 newest) against the values d held at the five cks rising edges
 *     before that ck5 edge (each probed 400 ps before d's next change: in the middle of its bit);
-*     words_checked, chain_errors (sum over the six streams)
-*   ck5_delay_ps: ck5 rising (div5 pin) after the last cks rising crossing before it; ck5_first_ns: the
+*     words_checked, chain_errors (sum over the six streams; a stream with fewer than 3 words checked
+*     or with no d crossing counts 99)
+*   ck5_delay_ps: ck5 rising (div5 pin) after the cks rising crossing 300 to 1100 ps before it (the one
+*     that moved div5's divider: div5 puts ck5 half a period plus a gate path after it); ck5_first_ns: the
 *     first ck5 rising crossing after the release
 
 .option warn=1
@@ -44,7 +46,7 @@ Vddl vddl 0 PWL(0 0 1n {vdd})
 * iref x Rref (2.0 kohm rppd), buffered by an ideal source standing for the bias block's beta helper, as in
 * the div2 and demux12 unit decks; it moves over the corners as the bias block's vb does (the bias block
 * itself, with this deck's 3,000 devices, gives no operating point: tried, tt)
-iref vcc ref 100u
+iref vcc ref PWL(0 0 1n 100u)
 XQref ref ref eref 0 npn13G2 Nx=1
 XRref eref 0 0 rppd w=1u l=7.515u b=0
 Evb vb 0 ref 0 1
@@ -57,8 +59,8 @@ Rckp cks_p ckb_p 100
 Rckn cks_n ckb_n 100
 XQefp vcc ckb_p ck0p 0 npn13G2 Nx=1
 XQefn vcc ckb_n ck0n 0 npn13G2 Nx=1
-Iefp ck0p 0 1m
-Iefn ck0n 0 1m
+Iefp ck0p 0 PWL(0 0 1n 1m)
+Iefn ck0n 0 PWL(0 0 1n 1m)
 
 *** div2 and its load, as in the slice
 Xdiv2 ck0p ck0n cip cin cqp cqn vb vcc 0 div2
@@ -220,7 +222,7 @@ print ck_high_v ck_low_v ck_duty_pct
 meas tran t5first when v(ck5)=$vh rise=1 td=2n
 let ck5_first_ns = t5first*1e9
 meas tran t5a when v(ck5)=$vh rise=2 td=2n
-let tq = t5a - 800p
+let tq = t5a - 1100p
 meas tran tcb when v(cks)=$vh rise=1 from=$&tq
 let ck5_delay_ps = (t5a - tcb)*1e12
 print ck5_first_ns ck5_delay_ps
@@ -292,6 +294,13 @@ foreach s D0a D0b D1a D1b D3a D3b
     else
       let go = 0
     end
+  end
+  * a stream with fewer than 3 words checked, or with no d crossing, counts 99 errors
+  if j < 4
+    let err = err + 99
+  end
+  if hmin > 0.9
+    let err = err + 99
   end
   let {$s}_errors = err
   print {$s}_errors

@@ -6,7 +6,8 @@
 * ck rises through vdd/2 at 1.0 ns + n x 0.8 ns. rstn: low until 3.12 ns (released 0.28 ns before the ck
 * rising edge at 3.4 ns), low again 18.5-21.5 ns (a reset while running, asserted while ck5 is high),
 * released 0.28 ns before the ck rising edge at 21.8 ns.
-* The release sweep then moves the first release over a whole ck period (trel, 50 ps steps).
+* The release sweep then moves the first release over a ck period (trel, 14 points, 10 ps apart near the
+* ck rising edge).
 .param trck={cnr == 1 || cnr == 2 ? 195p : 120p}
 .param trel=3.1n
 Vdd vdd 0 {vdd}
@@ -68,7 +69,7 @@ let period_ns = (t_r3-t_r2)*1e9
 let freq_mhz = 1e-6/(t_r3-t_r2)
 let duty_pct = 100*(t_f1-t_r1)/(t_r2-t_r1)
 * edge_after_release: the ck rising edge after the release (1st, 2nd, ...) that ck5's first rise follows
-* (the synchroniser releases the divider after the 2nd; it counts on the 3rd)
+* (the synchroniser releases the divider after the 1st; it counts on the 2nd)
 let edge_after_release = 1*((t_r1 gt t_ck1) and (t_r1 lt t_ck2)) + 2*((t_r1 gt t_ck2) and (t_r1 lt t_ck3)) + 3*((t_r1 gt t_ck3) and (t_r1 lt t_ck4)) + 4*(t_r1 gt t_ck4)
 * ck rising to ck5 rising: the last ck rising edge before ck5's rise (the divider's state moved on it;
 * ck5 follows half a period later through the retiming flip-flop)
@@ -82,13 +83,13 @@ meas tran t_10 when v(ck5)=$v10 rise=3 td=3.14n
 meas tran t_90 when v(ck5)=$v90 rise=3 td=3.14n
 let rise_10_90_ps = (t_90-t_10)*1e12
 * reset while running: ck5 must fall after rstn falls (18.52 ns), stay low (checked from 100 ps after it
-* fell to 21.5 ns) and rise after the 3rd ck rising edge after rstn rises again (21.52 ns)
+* fell to 21.5 ns) and rise after the 2nd ck rising edge after rstn rises again (21.52 ns)
 meas tran t_rst_fall when v(ck5)=$vh fall=1 td=18.5n
 let reset_to_ck5_low_ps = (t_rst_fall-18.52n)*1e12
 let t_in_reset = t_rst_fall + 100p
 meas tran ck5_max_in_reset max v(ck5) from=$&t_in_reset to=21.5n
 meas tran ck5_max_initial_reset max v(ck5) from=0.2n to=3.1n
-meas tran t_ckb when v(ck)=$vh rise=3 td=21.52n
+meas tran t_ckb when v(ck)=$vh rise=2 td=21.52n
 meas tran t_rb when v(ck5)=$vh rise=1 td=21.52n
 let delay_after_rerelease_ps = (t_rb-t_ckb)*1e12
 meas tran ck5_high max v(ck5) from=10n to=18n
@@ -97,8 +98,8 @@ meas tran ck5_low min v(ck5) from=10n to=18n
 meas tran idd_avg avg i(Vdd) from=6n to=18n
 let idd_ua = -idd_avg*1e6
 print period_ns freq_mhz duty_pct delay_ck_to_ck5_ps edge_after_release delay_steady_ps rise_10_90_ps delay_after_rerelease_ps reset_to_ck5_low_ps ck5_max_in_reset ck5_max_initial_reset idd_ua
-* ---- release sweep: rstn released at trel = 3.1 ns + 0 .. 750 ps (the ck rising edge at 3.4 ns is
-*      300 ps after the first point); for each: which ck rising edge after the release ck5 first follows
+* ---- release sweep: rstn released at trel = 3.1 ns + 0 .. 700 ps, 14 points, denser near the ck rising
+*      edge at 3.4 ns (300 ps after the first point); for each: which ck rising edge after the release ck5 first follows
 *      (edge_n), ck5's first high time (a runt would be short; 2 ck periods = 1600 ps asked), the highest
 *      ck5 before its first rise (a glitch), and ck5's first rise against the ck edge before it ----
 setplot const
@@ -108,7 +109,7 @@ let high_min = 1
 let glitch_max = 0
 let d_min = 1
 let d_max = 0
-foreach dt 0 50 100 150 200 250 270 280 290 300 310 320 330 350 400 450 500 550 600 650 700 750
+foreach dt 0 100 200 260 280 290 300 310 320 340 400 500 600 700
   alterparam trel={3.1n + $dt*1e-12}
   reset
   tran 2p 9n

@@ -59,6 +59,11 @@ rm -f "$dir"/vterm.raw "$dir"/vterm.nodes
 } > "$dir/.spiceinit"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -n 30 run.log >&2; echo "ngspice failed: $dir/run.log" >&2; exit 1; }
+# an analysis that ngspice aborted inside a control block still exits 0: fail on it
+if grep -q "simulation(s) aborted\|Timestep too small" run.log; then
+  grep -v "Reference value" run.log | grep -m 3 "aborted\|Timestep too small" >&2
+  echo "ngspice aborted an analysis: $dir/run.log" >&2; exit 1
+fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true
 # terminal-voltage check: a deck that writes vterm.raw (one transient, binary) and vterm.nodes (the CMOS
 # nodes to check) gets the highest and lowest of those nodes and the largest terminal-pair voltage

@@ -7,7 +7,10 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 ## Supplies and bias
 - `vcc` 2.5 V for npn13G2 current-mode logic, `vdd` 1.2 V for sg13_lv CMOS, `vss` ground.
 - `iref`: 100 uA, the one current from outside the IP, sunk into the `bias` block's `iref` pin from a source
-  at vcc (the bench supplies it).
+  at vcc (the bench supplies it). Headroom: the pin sits at IREF_TT V at tt and IREF_SC V at slow_cold
+  (benches/unit/bias.sp, schematic, RUN_NOTE), so the source that feeds it from vcc has
+  HEAD_TT V at tt and only HEAD_SC V at slow_cold (vcc 2.375 V); a mirror at that source needs its
+  output device to stay in saturation with that much.
 - `vb`: the base line of the npn13G2 tail sources, 0.992 V at tt (1.078 slow_cold, 0.941 slow, 1.027
   fast): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
   and an rppd emitter resistor to `vss` (rppd, as Rref is, so that the ratio holds over temperature; rsil
@@ -48,6 +51,21 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   the selectors hold phases k and k+1 (in 45 deg steps); with m = c mod 8, B's weight is m/8 in an even
   octant and (8 - m)/8 in an odd one.
 - A sampler is a positive-edge master-slave flip-flop: its output moves just after its clock's rising edge.
+- CMOS word path (circuits/slice.sp): the shift clock `cks` is div2's I through the clock c2mos; each data
+  stream moves just after its demux12's clock edge (D0/E0 at 200 ps, D1, D2, E1, E2 at 400 ps, D3/E3 at
+  600 ps, mod 800 ps after I) plus the data c2mos. At the deser5 pins the streams therefore change about
+  200 ps after (D0/E0), 400 ps after (D1, D2, E1, E2) and 200 ps before (D3/E3) a rising edge of `cks`
+  (chained deck benches/unit/chain.sp: 192 to 212 ps and 184 to 194 ps at tt, slow, slow_cold; the
+  budget at every corner is in the header of circuits/deser5.sp). deser5 takes d on the rising edge of
+  `ck`: d must not change between the setup and hold times given in its header (pin-referred).
+- `ck5` must rise within deser5's load window after a `ck` rising edge (its header); div5 puts it half a
+  ck period plus a gate path after the ck rising edge that moved its divider (695 ps at tt; its header).
+- Reset: `rstn` low (asynchronous) holds `ck5` and `ck250` low within RST_LOW_PS ps; after `rstn` rises
+  (at any time: div5 synchronises the release), `ck5` first rises after the second `ck` rising edge
+  (one ck period later if the release falls within the synchroniser's recovery window), half a period plus
+  the gate path after it, then every fifth. `ck` must run for the release to take effect.
+- Pin loads: div5's `ck` pin is two 0.6/1.2u inverters (one for the divider, one for the retiming
+  flip-flop); deser5's `ck` and `ck5` pins one 0.4/0.8u inverter each, its `d` pin one 0.3/0.6u.
 
 ## Logic (rtl/, top module `periodlock_logic`)
 The digital loop on the slice's word clock. Port list (the link model, model/, and the logic's benches are
