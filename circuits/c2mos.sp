@@ -17,23 +17,16 @@
 *   A divider straight from the input halves a swing that is only 0.3 Vppd, and the CMOS pair then does not
 *   switch its current fully (docs/failures/cmos-c2mos-divider-swing.md). The HBT stage gives the divider a
 *   larger swing at a common mode that follows vcc only.
-* Operating point (unit deck benches/unit/c2mos.sp, schematic, ideal vb = 1.0 V; inputs held apart):
-*   tt: tail XQt ~100 uA, dividers ~40 uA a side, vcc current 0.179 mA; Vce of the off side of the pair
-*   1.25 V, on side 0.89 V (Vbc -0.09 V with 0.3 Vppd in), tail Vce 0.55 V; CMOS pair common mode 0.91 V,
-*   CMOS tail ~80 uA. slow: off-side Vce 1.09 V, on side 0.62 V (Vbc +0.11 V; 0.075 V more at 0.6 Vppd),
-*   tail Vce 0.47 V, pair common mode 0.80 V. fast (vcc 2.625 V): off-side Vce 1.35 V (< 1.6 V).
-*   slow_cold: off-side Vce 1.50 V, tail Vce 0.36 V.
-* Figures (same deck; clock instance into ~210 fF, data instance into one deser5 d pin; delays from the
-*   input's differential crossing to out at vdd/2, rising/falling, at 0.3 Vppd and (0.6 Vppd)):
-*   tt: clock 338/340 ps (335/337), duty 50.3%, 10-90% rise 95 ps, out -0.02..1.22 V; data 296/298 ps
-*       (293/295); vcc 179 uA; vdd 560 uA clock instance, 179 uA data instance (1.25 Gb/s pattern).
-*   slow: clock 444/437 ps (440/433), duty 49.1%, rise 155 ps; data 385/382 ps (382/378); vcc 185 uA;
-*       vdd 480 uA clock, 126 uA data.
-*   slow_cold (one run): clock 478/438 ps, duty 44.9% at 0.3 Vppd, 45.0% at 0.6 Vppd (the edge of
-*       45-55%); data 423/390 ps; vcc 122 uA: the ideal 1.0 V vb at -40 C leaves the HBT tail at ~55 uA.
-*       With the bias block driving vb (a scratch copy of the deck, iref 100 uA) the duty is 47.3% and
-*       vcc 150 uA, but the tail's Vce is then 0.28 V (Vbc ~+0.6 V at -40 C): near saturation.
-*   fast (one run): clock 277/287 ps, duty 51.2%; data 248/255 ps; vcc 182 uA; vdd 655/249 uA.
+* Figures (unit deck benches/unit/c2mos.sp, schematic, driven as in the slice: the bias block makes vb,
+*   the clock instance sits on div2's I (div2 clocked by a bench follower for rotator 0's clkbuf, loaded by
+*   eight demux12 clock inputs), the data instances on a demux12's q0 and q1 fed by a sampler-like source;
+*   the clock instance into the ck pins of 16 deser5 and div5 and the 150 fF wire (~215 fF), each data
+*   instance into one deser5 d pin and 10 fF; delays from the differential crossing at the instance's pins
+*   to out at vdd/2; Vce, Vbc over the run, clock instance; currents per instance):
+* C2MOS_TABLE
+*   The duty cycle at slow_cold, 44.9 % in the earlier deck (ideal vb of 1.0 V, which left the tail at
+*   about 55 uA at -40 C, and ideal 30 ps edges 25 to 70 mV low), is 48.3 % with the slice's drive
+*   (docs/failures/cmos-c2mos-deck-drive.md); the minimum-length mirrors are kept.
 * Sizes and why:
 *   XQp/XQn/XQt Nx=1: 50-100 uA is far below the 1 mA of peak fT; speed is set by the loads, not the HBT.
 *   XRe rppd w=1u l=7.515u (2.0 kohm): the bias block's tail rule at its reference density (100 uA per Nx):
@@ -52,14 +45,15 @@
 *     rising edge, which comes through the OTA's slower path (two mirrors): without the skew the output's
 *     duty cycle was 48.0% at tt and 46.0% at slow; with it ~50% at both (unit deck, 0.3 Vppd).
 * Loads: data instance: one deser5 d input (0.3/0.6u inverter) and its local wire; clock instance: as above.
-* Corners: the input common mode moves 1.29-1.54 V with vcc and Vbe; the pre-amplifier's output follows
-*   vcc only. The divider's ratio holds (one material). The rppd tails move the CMOS stage's current with the
-*   common mode (less at slow). With the unit deck's ideal 1.0 V vb the vcc current is 0.179 mA at tt and
-*   0.185 mA at slow (the lower Vbe at 105 C is offset by the wcs resistors) but 0.122 mA at slow_cold; the
-*   bias block's vb tracks Vbe. slow_cold is the tight corner: the input sits low (1.28 V), which squeezes
-*   the HBT tail's Vce; a later pass may lower the pair's Vbe (larger Nx) or move the tail to nmos.
-*   The clock and data instances are the same circuit: the clock's delay exceeds the data's by ~40 ps at
-*   tt (~60 ps at slow) because of its larger load.
+* Corners: the input common mode moves with vcc and Vbe (table); the pre-amplifier's output follows vcc
+*   only. The divider's ratio holds (one material). The rppd tails move the CMOS stage's current with the
+*   common mode (less at slow). The HBT tail follows the bias block's vb (Re on the bias block's rule), so
+*   its current tracks iref; at slow_cold its Vce falls to about 0.31 V over the run (input common mode
+*   1.35 V, three junctions under it), where it keeps its current: see the tail unit deck
+*   (benches/unit/tail.sp) and docs/failures/cml-tail-headroom-slow-cold.md. The clock and data instances
+*   are the same circuit: the clock's delay exceeds the data's by its larger load (about 40 ps at tt).
+* Terminal voltages (benches/unit/vterm.py over the three instances' CMOS nodes): in the table; the output
+*   inverters' Miller overshoot takes out and the OTA node past the rails by a few tens of mV.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
 .subckt c2mos inp inn out vb vcc vdd vss
 * HBT pre-amplifier

@@ -1,5 +1,5 @@
-* deser5: CMOS 1:5 deserialiser, 1.25 Gb/s serial data in, 5-bit word out at 250 MHz. 118 MOS (was 192).
-* Topology: d passes four inverters, ck three, ck5 two; the first of each is the pin's one small gate
+* deser5: CMOS 1:5 deserialiser, 1.25 Gb/s serial data in, 5-bit word out at 250 MHz. 122 MOS.
+* Topology: d passes four inverters, ck five, ck5 two; the first of each is the pin's one small gate
 *   (d 0.3/0.6u, ck and ck5 0.4/0.8u, as before, so the pin-load models in the c2mos and div5 unit decks,
 *   which copy the first two stages, still hold). A 5-stage shift register (sh0 newest ... sh4 oldest)
 *   shifts on ck rising; a 5-bit load register takes sh4..sh0 on ck5 rising and holds them as q0..q4 for a
@@ -7,7 +7,9 @@
 *   Bit order: q0 = the oldest of the five bits (shifted in first), q4 = the newest (sampled on the ck edge
 *   just before the ck5 edge).
 * Shift register (deser5_dffd, 8 MOS): dynamic transmission-gate master-slave, positive edge: master TG +
-*   inverter, slave TG + inverter, no feedback. At 1.25 GHz each storage node (an inverter's gate) is held
+*   inverter, slave TG + inverter, no feedback. The storage inverters are 0.8/1.6u, twice the forward
+*   inverters elsewhere, so that the channel charge of the gate that closes last moves the storage node
+*   half as far (docs/failures/deser5-storage-node-kick.md). At 1.25 GHz each storage node (an inverter's gate) is held
 *   at most 400 ps (half a ck period); its outputs are inverter outputs, so the load register's master,
 *   which is transparent on them for 2.4 ns, never shares charge with a floating node. Chosen over TSPC
 *   (9 MOS, inverted output): a TSPC stage's output floats while ck is low and would be loaded by the load
@@ -18,49 +20,49 @@
 *   L = 0.4u, about 1/8 of the 0.3/0.45u L = 0.13u transmission gate's drive, so the gate always overrides
 *   the keeper); it holds its word for 4 ns at 105 C with no leakage limit. The slave inverter 0.4/0.8u
 *   drives q (5 fF) and the keeper.
-* Clocks: ck -> 0.4/0.8u -> 1/2u (ckl) -> 0.8/1.6u (ckb): the pin inverter now drives only the 1/2u gate,
-*   and the two phases come from the two stronger inverters (in the old two-inverter clock the pin
-*   inverter drove the 1/2u gate and five flip-flops' gates, 6.75 um; the two were not compared at the
-*   final sizes). ck5 -> 0.4/0.8u (ck5b) -> 1/2u (ck5l).
-* Data: d -> 0.3/0.6u -> 0.3/0.6u -> 0.3/0.6u -> 0.6/1.2u: the two extra inverters (all L = 0.13u, so the
-*   edge at the master stays sharp) delay d by about the internal clock delay, so that d changing at or
-*   shortly before the ck pin edge still counts for the next edge. With two inverters (scratch run, slow) d
-*   changing up to 25 ps after the pin edge still counted for that edge; delaying d with a long-L inverter instead widened the aperture
-*   (docs/failures/deser5-long-l-data-delay.md).
-* Timing (unit deck benches/unit/deser5.sp, schematic, runs of this circuit at each corner; the deck's ck
-*   has 120 ps (tt, fast) / 195 ps (slow, slow_cold) 0-100% edges and ck5 160 / 265 ps, as c2mos and div5
-*   deliver them; d has 40 ps edges):
-*   corner     ck5 window (dl ok)   d counts for the edge if it   d counts for the next edge  vdd     ck5 to q
-*                                   changes this early or more    from (ps after the edge)
-*   tt         225..950 ps          100 ps before                 -25 ps (25 ps before)       102 uA  332 ps
-*   slow       300..1000 ps         125 ps before                 -25 ps                      92 uA   444 ps
-*   slow_cold  350..1050 ps         125 ps before                 -25 ps                      98 uA   554 ps
-*   fast       150..925 ps          75 ps before                  -25 ps                      109 uA  255 ps
-*   (window: first and last dl of the sweep with no wrong word; the neighbouring points fail: tt 200 and
-*   975, slow 275 and 1025, slow_cold 300 and 1100, fast 140 and 950; fast 125 and 140 come from a scratch
-*   run of the same deck with only those dl points. d: 25 ps grid; the points between the two columns give
-*   wrong words. vdd current with ck 1.25 GHz, ck5 250 MHz, 1.25 Gb/s data, dl = 400 ps.)
-*   Against div5's ck-to-ck5 delay (its unit deck: 492 ps tt, 692 ps slow; scratch runs of that deck here:
-*   638 ps slow_cold, 358 ps fast) the window extends 267/458 ps (tt), 392/308 ps (slow), 288/412 ps
-*   (slow_cold) and 208/567 ps (fast) before/after it: the +-250 ps asked is met except on the early side
-*   at fast (208 ps). The window cannot follow div5 closely: its centre is half a ck period plus the
-*   difference of two similar delays (shift clock-to-q minus load closing), which changes little with the
-*   corner, while div5's delay changes by 334 ps from fast to slow.
-*   d aperture: the old design (192 MOS) on this same deck at tt (scratch run, d sweep only) counted d for
-*   the edge from 75 ps before and for the next edge from 0 ps; this one is 25 ps earlier on both sides
-*   (100 ps / -25 ps), i.e. 25 ps more hold margin and 25 ps more setup at tt. At slow the asked 150 ps
-*   setup and "right after the edge" hold are both met with 25 ps to spare; at tt the asked ~75 ps setup
-*   is missed by one 25 ps step.
-* Sizes and why: transmission gates 0.3/0.45u (pmos wider for similar drive), forward inverters 0.4/0.8u,
-*   all L = 0.13u; keepers as above. Shift flip-flop outputs drive the next stage's gate and one load
+* Clocks: ck -> 0.4/0.8u -> 0.4/0.8u -> 0.4/0.8u -> 1/2u (ckl) -> 0.8/1.6u (ckb): the pin inverter drives
+*   one small gate; the two 0.4/0.8u inverters after it delay the internal shift clock (and so the d window
+*   and the ck5 window) by about 50 ps at tt, which centres the d window between the slice's streams
+*   (docs/failures/c2mos-deser5-shift-clock-early.md); the two phases come from the two stronger
+*   inverters. ck5 -> 0.4/0.8u (ck5b) -> 1/2u (ck5l).
+* Data: d -> 0.3/0.6u -> 0.3/0.6u -> 0.3/0.6u -> 0.6/1.2u (all L = 0.13u, so the edge at the master stays
+*   sharp; a long-L delay widened the aperture: docs/failures/deser5-long-l-data-delay.md).
+* Timing (unit deck benches/unit/deser5.sp, schematic, this circuit; ck 0-100 % edges 120 ps at tt, 195 ps
+*   at slow and slow_cold, 90 ps at fast, ck5 125 / 190 / 95 ps, as the c2mos and div5 unit decks give them;
+*   d 40 ps edges; each figure a bisection to 5 ps between a passing and a failing point checked first;
+*   "@1.14": the corner with vdd 1.14 V, 5 % low):
+* DESER5_TABLE
+*   ck5 window: the ck5 delay after a ck rising edge (pins) for which the three words are right. setup:
+*   d counts for an edge when it changes at least this long before it (negative: after it); hold: from
+*   this long after an edge, a change counts for the next edge; between the two the bit is not defined.
+*   vdd current with ck 1.25 GHz, ck5 250 MHz, 1.25 Gb/s data, ck5 at 600 ps.
+*   Against div5's ck5 (its unit deck: ck rising to ck5 rising DIV5_DELAYS ps at tt, slow, slow_cold, fast)
+*   the window extends CK5_MARGINS ps before/after it at tt, slow, slow_cold, fast: the +-250 ps asked is
+*   met at every corner (before this change: 208 ps on the early side at fast).
+* Budget of the c2mos-to-deser5 interface (chained deck benches/unit/chain.sp, schematic: div2 at the
+*   slice's load, demux12 D0 on (Q, /Q), D1 on (/I, I), D3 on (/Q, Q) fed by sampler-like sources, the
+*   data c2mos, the clock c2mos on I, six deser5, div5; vdd 5 % low at every corner: tt and fast at
+*   1.14 V). "available": how long d stays before the capturing edge (setup) and after the previous one
+*   (hold) at the deser5 pins, over every d crossing of 10.5 ns; "margin": available less this deck's
+*   setup or hold at the same corner and vdd. D0 and D3 bind (D0b, D1b, D3b within 1 ps of D0a, D1a, D3a);
+*   D2 and the edge streams share these clock phases.
+* BUDGET_TABLE
+* Sizes and why: transmission gates 0.3/0.45u (pmos wider for similar drive), forward inverters 0.4/0.8u
+*   (the shift register's storage inverters 0.8/1.6u, above), all L = 0.13u; keepers as above. Shift flip-flop outputs drive the next stage's gate and one load
 *   flip-flop's gate (~4 fF); a slower shift output (slave inverter at L = 0.3u) made the load register
 *   lose its keeper fight (docs/failures/deser5-slow-shift-output.md).
 * Loads: d from one c2mos (data), ck from the clock c2mos (shared by 16 deser5 and div5), ck5 from div5
 *   (shared by 16 deser5); q0..q4 go to the logic (the unit deck loads each with 5 fF).
 * Corners: all delays scale with the CMOS corner; the ck5 window moves with the shift register's
 *   clock-to-q (later at slow, earlier at fast), see the figures.
+* Terminal voltages (benches/unit/vterm.py on the deck's ck5 = 600 ps run; every node of the deser5): the
+*   highest and lowest node voltages are in the table. They pass vdd and vss by about 0.1 V at every
+*   corner, above the 1.2 V devices' 1.26 V at fast: the storage nodes (kicked by the closing
+*   transmission gate, halved by the 0.8/1.6u storage inverters) and the d buffer's first nodes, which the
+*   deck drives with 40 ps edges (the c2mos gives 70 to 120 ps). Not repaired: listed as open in
+*   docs/failures/deser5-storage-node-kick.md.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
-* MOS count: 9 input inverters (18) + 5 x 8 (shift) + 5 x 12 (load) = 118, all sg13_lv_nmos/pmos.
+* MOS count: 11 input inverters (22) + 5 x 8 (shift) + 5 x 12 (load) = 122, all sg13_lv_nmos/pmos.
 .subckt deser5_dffd d q ck ckb vdd vss
 * master: transparent while ck low; m held on the inverter's gate while ck high (<= 400 ps at 1.25 GHz)
 XMt1n d ckb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1

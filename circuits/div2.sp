@@ -46,6 +46,9 @@
 *   I / Q 20-80 % edge (ps)              61/60    76/75    68/67      49/48
 *   largest Vce (V)                      1.22     1.12     1.20       1.33
 *   lowest tail collector (V)            0.69     0.68     0.44       0.73
+*   slow_cold's 0.44 V is below bias.sp's 0.45 V: the latch tail has lost 0.77 % of its current there
+*   (1 % at 0.336 V) and its fT is 226 GHz against 251 GHz at 1.0 V (benches/unit/tail.sp, slow_cold;
+*   docs/failures/cml-tail-headroom-slow-cold.md): it holds.
 
 * div2_latch: one CML latch; transparent while ckt is high, holding while ckh is high (rln: qn's load)
 .subckt div2_latch dp dn ckt ckh qp qn vb vcc vss rl=2.97u rln=2.97u rel=1.87u

@@ -7,15 +7,18 @@
 *   clocks, so the divider cannot lock up. a is retimed by a flip-flop on ck falling (clocked from rcpb),
 *   and ck5 = that and the internal reset, through one nand and one inverter. ck5 is high for 2 of 5 ck
 *   periods: duty cycle 40/60.
-* Reset: rstn is asynchronous (the port's reset). Low, it sets both synchroniser flip-flops at once, whose
+* Reset: rstn is asynchronous (the port's reset). Low, it sets the synchroniser flip-flop at once, whose
 *   output (rin low, ri high) sets every divider flip-flop's outputs high (ua = ub = uc = 1) in master and
-*   slave (master inverter nor(m, rst), slave output nand(s, rstn)) and holds ck5 low at the output nand,
-*   whatever ck does. After rstn rises the synchroniser (on ck rising, d tied low) releases the reset just
-*   after the second ck rising edge; the divider moves first on the third, and ck5 rises half a ck period
+*   slave (master inverter nor(m, rst), slave output nand(s, rstn), and the slave node s held low) and
+*   holds ck5 low at the output nand, whatever ck does. After rstn rises the synchroniser (one flip-flop
+*   on ck rising, d tied low, clocked four inverters after the pin) releases the reset just after the
+*   next ck rising edge; the divider moves first on the one after (the second after the release, or the
+*   first for a release up to about 100 ps after a ck rising edge at the pin), ck5 rises half a ck period
 *   plus the retiming path after it, then every 5th ck rising edge. The divider's nand takes rin as well,
 *   so that in reset each flip-flop's input equals its reset state (docs/failures/div5-reset-release-race.md:
-*   without it the divider counted at the release). A release within the first synchroniser flip-flop's
-*   recovery window can make ck5 start one ck period later; it cannot make a runt (release sweep below).
+*   without it the divider counted at the release). One synchroniser flip-flop, not two: its output has
+*   about half a ck period to resolve before the divider samples it, and a second one would delay ck250's
+*   first edge by another 0.8 ns (the same note). No release phase makes a runt (release sweep below).
 * Why ck5 is retimed on ck falling: deser5's load window is centred about half a ck period plus a few gate
 *   delays after ck rising at every corner; a ck5 delay of gate delays alone cannot follow it over the
 *   corners (docs/failures/div5-ck5-window-corners.md; earlier, docs/failures/cmos-div5-falling-edge.md).

@@ -37,8 +37,10 @@
 *     first ck5 rising crossing after the release
 
 .option warn=1
-* supplies ramped from 0 over the first ns, the run starting from all nodes at 0 (uic): the deck's
-* powered operating point does not converge (tried, tt: gmin and source stepping fail)
+* supplies ramped from 0 over the first ns from the unpowered operating point: the deck's powered
+* operating point does not converge (tried, tt: gmin and source stepping fail), and a start from all nodes
+* at 0 (uic) stopped at 1 ps at fast (time step too small in the clock c2mos's tail). The bench sources
+* (clock, data, the follower tails, iref) ride on vcc or ramp with it.
 Vcc vcc 0 PWL(0 0 1n {vcc})
 Vdd vdd 0 PWL(0 0 1n {vdd})
 Vddl vddl 0 PWL(0 0 1n {vdd})
@@ -53,8 +55,8 @@ Evb vb 0 ref 0 1
 
 *** clock in: 2.5 GHz, CML-level pulse (250 mV a side), 100 ohm a side, 25 ps edges, into the bench
 *** emitter follower; ck0p rises through the crossing at T0 = 115 ps (112.5 ps at the source)
-vckp cks_p 0 PULSE({vcc-0.25} {vcc} 100p 25p 25p 175p 400p)
-vckn cks_n 0 PULSE({vcc} {vcc-0.25} 100p 25p 25p 175p 400p)
+vckp cks_p vcc PULSE(-0.25 0 100p 25p 25p 175p 400p)
+vckn cks_n vcc PULSE(0 -0.25 100p 25p 25p 175p 400p)
 Rckp cks_p ckb_p 100
 Rckn cks_n ckb_n 100
 XQefp vcc ckb_p ck0p 0 npn13G2 Nx=1
@@ -69,32 +71,33 @@ Cwin cin 0 60f
 Cwqp cqp 0 60f
 Cwqn cqn 0 60f
 
-*** data: sampler-like sources (see the header); 16 bits at 2.5 Gb/s, repeated. The PWL points follow
-*** from the bit lists (each bit 400 ps, the ramp over the first 25 ps of its bit; p side high for a 1);
+*** data: sampler-like sources (see the header), each side 0 or -0.3 V from vcc; 16 bits at 2.5 Gb/s,
+*** repeated. The PWL points follow from the bit lists (each bit 400 ps, the ramp over the first 25 ps
+*** of its bit; p side high for a 1);
 *** the crossing of bit 0 falls at td + 12.5 ps = T0 + 100 j + clock-to-Q.
 *   D0: 1011001110001010   D1: 0111010011000010   D3: 1101000110111000
 .param tcq={cnr == 0 ? 24.3p : cnr == 1 ? 30.5p : cnr == 2 ? 26.3p : 19.5p}
 .param tD0={102.5p+tcq} tD1={202.5p+tcq} tD3={402.5p+tcq}
-VD0p sD0p 0 pwl( 0p {vcc-0.3} 25p {vcc} 400p {vcc} 425p {vcc-0.3} 800p {vcc-0.3} 825p {vcc}
-+ 1600p {vcc} 1625p {vcc-0.3} 2400p {vcc-0.3} 2425p {vcc} 3600p {vcc} 3625p {vcc-0.3} 4800p {vcc-0.3}
-+ 4825p {vcc} 5200p {vcc} 5225p {vcc-0.3} 5600p {vcc-0.3} 5625p {vcc} 6000p {vcc} 6025p {vcc-0.3}
-+ 6400p {vcc-0.3} r=0 td={tD0} )
-VD0n sD0n 0 pwl( 0p {vcc} 25p {vcc-0.3} 400p {vcc-0.3} 425p {vcc} 800p {vcc} 825p {vcc-0.3}
-+ 1600p {vcc-0.3} 1625p {vcc} 2400p {vcc} 2425p {vcc-0.3} 3600p {vcc-0.3} 3625p {vcc} 4800p {vcc}
-+ 4825p {vcc-0.3} 5200p {vcc-0.3} 5225p {vcc} 5600p {vcc} 5625p {vcc-0.3} 6000p {vcc-0.3} 6025p {vcc}
-+ 6400p {vcc} r=0 td={tD0} )
-VD1p sD1p 0 pwl( 0p {vcc-0.3} 400p {vcc-0.3} 425p {vcc} 1600p {vcc} 1625p {vcc-0.3} 2000p {vcc-0.3}
-+ 2025p {vcc} 2400p {vcc} 2425p {vcc-0.3} 3200p {vcc-0.3} 3225p {vcc} 4000p {vcc} 4025p {vcc-0.3}
-+ 5600p {vcc-0.3} 5625p {vcc} 6000p {vcc} 6025p {vcc-0.3} 6400p {vcc-0.3} r=0 td={tD1} )
-VD1n sD1n 0 pwl( 0p {vcc} 400p {vcc} 425p {vcc-0.3} 1600p {vcc-0.3} 1625p {vcc} 2000p {vcc}
-+ 2025p {vcc-0.3} 2400p {vcc-0.3} 2425p {vcc} 3200p {vcc} 3225p {vcc-0.3} 4000p {vcc-0.3} 4025p {vcc}
-+ 5600p {vcc} 5625p {vcc-0.3} 6000p {vcc-0.3} 6025p {vcc} 6400p {vcc} r=0 td={tD1} )
-VD3p sD3p 0 pwl( 0p {vcc-0.3} 25p {vcc} 800p {vcc} 825p {vcc-0.3} 1200p {vcc-0.3} 1225p {vcc}
-+ 1600p {vcc} 1625p {vcc-0.3} 2800p {vcc-0.3} 2825p {vcc} 3600p {vcc} 3625p {vcc-0.3} 4000p {vcc-0.3}
-+ 4025p {vcc} 5200p {vcc} 5225p {vcc-0.3} 6400p {vcc-0.3} r=0 td={tD3} )
-VD3n sD3n 0 pwl( 0p {vcc} 25p {vcc-0.3} 800p {vcc-0.3} 825p {vcc} 1200p {vcc} 1225p {vcc-0.3}
-+ 1600p {vcc-0.3} 1625p {vcc} 2800p {vcc} 2825p {vcc-0.3} 3600p {vcc-0.3} 3625p {vcc} 4000p {vcc}
-+ 4025p {vcc-0.3} 5200p {vcc-0.3} 5225p {vcc} 6400p {vcc} r=0 td={tD3} )
+VD0p sD0p vcc pwl( 0p -0.3 25p 0 400p 0 425p -0.3 800p -0.3 825p 0
++ 1600p 0 1625p -0.3 2400p -0.3 2425p 0 3600p 0 3625p -0.3 4800p -0.3
++ 4825p 0 5200p 0 5225p -0.3 5600p -0.3 5625p 0 6000p 0 6025p -0.3
++ 6400p -0.3 r=0 td={tD0} )
+VD0n sD0n vcc pwl( 0p 0 25p -0.3 400p -0.3 425p 0 800p 0 825p -0.3
++ 1600p -0.3 1625p 0 2400p 0 2425p -0.3 3600p -0.3 3625p 0 4800p 0
++ 4825p -0.3 5200p -0.3 5225p 0 5600p 0 5625p -0.3 6000p -0.3 6025p 0
++ 6400p 0 r=0 td={tD0} )
+VD1p sD1p vcc pwl( 0p -0.3 400p -0.3 425p 0 1600p 0 1625p -0.3 2000p -0.3
++ 2025p 0 2400p 0 2425p -0.3 3200p -0.3 3225p 0 4000p 0 4025p -0.3
++ 5600p -0.3 5625p 0 6000p 0 6025p -0.3 6400p -0.3 r=0 td={tD1} )
+VD1n sD1n vcc pwl( 0p 0 400p 0 425p -0.3 1600p -0.3 1625p 0 2000p 0
++ 2025p -0.3 2400p -0.3 2425p 0 3200p 0 3225p -0.3 4000p -0.3 4025p 0
++ 5600p 0 5625p -0.3 6000p -0.3 6025p 0 6400p 0 r=0 td={tD1} )
+VD3p sD3p vcc pwl( 0p -0.3 25p 0 800p 0 825p -0.3 1200p -0.3 1225p 0
++ 1600p 0 1625p -0.3 2800p -0.3 2825p 0 3600p 0 3625p -0.3 4000p -0.3
++ 4025p 0 5200p 0 5225p -0.3 6400p -0.3 r=0 td={tD3} )
+VD3n sD3n vcc pwl( 0p 0 25p -0.3 800p -0.3 825p 0 1200p 0 1225p -0.3
++ 1600p -0.3 1625p 0 2800p 0 2825p -0.3 3600p -0.3 3625p 0 4000p 0
++ 4025p -0.3 5200p -0.3 5225p 0 6400p 0 r=0 td={tD3} )
 RD0p sD0p dD0p 500
 RD0n sD0n dD0n 500
 RD1p sD1p dD1p 500
@@ -108,8 +111,8 @@ CwD1n dD1n 0 20f
 CwD3p dD3p 0 20f
 CwD3n dD3n 0 20f
 * static data for the five load demuxes
-vdh dh 0 {vcc}
-vdl dl 0 {vcc-0.3}
+vdh dh vcc 0
+vdl dl vcc -0.3
 
 *** demux12: clock choice and polarity as in circuits/slice.sp
 XmD0 dD0p dD0n cqp cqn mD0ap mD0an mD0bp mD0bn vb vcc 0 demux12
@@ -205,7 +208,7 @@ XqD3b qD3b0 qD3b1 qD3b2 qD3b3 qD3b4 qload
 
 .control
 set num_threads=1
-tran 1p 20n 0 3p uic
+tran 1p 20n 0 3p
 * vdd/2 as a global variable (the deck's vdd parameter is not a vector)
 let vhv = vecmax(v(vdd))/2
 set vh = "$&vhv"

@@ -12,11 +12,13 @@
 * What it prints, for each tail t (div2, demux12, sampler):
 *   t_ic_1v_ma      its current with the collector at 1.0 V
 *   t_vc_1pct_v     the collector voltage at which the current has fallen 1 % below that
-*   t_loss_pct_at_VC  (VC in hundredths of a volt, e.g. _at_044) the current's loss, %, at the lowest collector that its block's unit deck reports
+*   t_loss_pct_at_vVC  (VC in hundredths of a volt, e.g. _at_v044) the current's loss, %, at the lowest
+*                   collector that its block's unit deck reports
 *                   at slow_cold (div2 0.44 V, demux12 0.46 V, sampler 0.41 V at the clock crossings,
 *                   0.52 V at the operating point)
-*   t_vbc_at_VC_v   its base-collector forward bias there
-*   t_ft_ghz_at_VC, t_ft_ghz_at_1v  the tail transistor's fT at its current, emitter at the drawn tail's
+*   t_vbc_at_vVC    its base-collector forward bias there, V
+*   t_loss_pct_at_v052  the loss at 0.52 V (the sampler master tail's collector at its operating point)
+*   t_ft_ghz_at_vVC, t_ft_ghz_at_1v  the tail transistor's fT at its current, emitter at the drawn tail's
 *                   emitter voltage, collector at VC and at 1.0 V (ac: |ic/ib| = 1, base driven by a
 *                   voltage source, collector held)
 .option warn=1
@@ -48,17 +50,17 @@ foreach t 1 2 3
   if $t eq 1
     set nm = div2
     set vlow = 0.44
-    set vt = 044
+    set vt = v044
   end
   if $t eq 2
     set nm = demux12
     set vlow = 0.46
-    set vt = 046
+    set vt = v046
   end
   if $t eq 3
     set nm = sampler
     set vlow = 0.41
-    set vt = 041
+    set vt = v041
   end
   dc Vc$t 0.2 1.2 0.005
   let ic = -i(Vc$t)
@@ -66,6 +68,7 @@ foreach t 1 2 3
   let lim = 0.99*i1
   meas dc v1 when ic=$&lim cross=1
   meas dc il find ic at=$vlow
+  meas dc il52 find ic at=0.52
   meas dc vbl find v(vb) at=$vlow
   meas dc vel find v(e$t) at=$vlow
   meas dc ve1 find v(e$t) at=1.0
@@ -74,23 +77,29 @@ foreach t 1 2 3
   let {$nm}_vc_1pct_v = v1
   let {$nm}_loss_pct_at_$vt = 100*(1 - il/i1)
   let {$nm}_vbc_at_$vt = vbl - $vlow
-  print {$nm}_ic_1v_ma {$nm}_vc_1pct_v {$nm}_loss_pct_at_$vt {$nm}_vbc_at_$vt
-  * fT at the tail's own bias: Vbe from the tail at 1.0 V, emitter at its voltage there
+  let {$nm}_loss_pct_at_v052 = 100*(1 - il52/i1)
+  print {$nm}_ic_1v_ma {$nm}_vc_1pct_v {$nm}_loss_pct_at_$vt {$nm}_vbc_at_$vt {$nm}_loss_pct_at_v052
+  * fT at the tail's own bias: Vbe from the tail at 1.0 V, emitter at its voltage there (kept as
+  * variables: the dc plot's vectors are out of reach once the ac plots exist)
   let vbe = vb1 - ve1
-  let vct = $vlow
-  alterparam vbe_t=$&vbe
-  alterparam ve_t=$&vel
+  set vbe_s = "$&vbe"
+  set vel_s = "$&vel"
+  set ve1_s = "$&ve1"
+  alterparam vbe_t=$vbe_s
+  alterparam ve_t=$vel_s
   alterparam vc_t=$vlow
   reset
   ac dec 20 1e9 2e12
   let h21 = mag(i(Vct)/i(Vbt))
   meas ac ftl when h21=1 cross=1
-  alterparam ve_t=$&ve1
+  set ftl_s = "$&ftl"
+  alterparam ve_t=$ve1_s
   alterparam vc_t=1.0
   reset
   ac dec 20 1e9 2e12
   let h21 = mag(i(Vct)/i(Vbt))
   meas ac ft1 when h21=1 cross=1
+  let ftl = $ftl_s
   let {$nm}_ft_ghz_at_$vt = ftl*1e-9
   let {$nm}_ft_ghz_at_1v = ft1*1e-9
   print {$nm}_ft_ghz_at_$vt {$nm}_ft_ghz_at_1v

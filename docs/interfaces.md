@@ -7,10 +7,10 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 ## Supplies and bias
 - `vcc` 2.5 V for npn13G2 current-mode logic, `vdd` 1.2 V for sg13_lv CMOS, `vss` ground.
 - `iref`: 100 uA, the one current from outside the IP, sunk into the `bias` block's `iref` pin from a source
-  at vcc (the bench supplies it). Headroom: the pin sits at IREF_TT V at tt and IREF_SC V at slow_cold
-  (benches/unit/bias.sp, schematic, RUN_NOTE), so the source that feeds it from vcc has
-  HEAD_TT V at tt and only HEAD_SC V at slow_cold (vcc 2.375 V); a mirror at that source needs its
-  output device to stay in saturation with that much.
+  at vcc (the bench supplies it). Headroom: the pin sits at 1.81 V at tt (circuits/bias.sp's header) and
+  1.958 V at slow_cold (benches/unit/bias.sp at slow_cold, schematic, the bias block of commit a962e71),
+  so the source that feeds it from vcc has 0.69 V at tt and only 0.42 V at slow_cold (vcc 2.375 V): a
+  current-mirror output there must stay saturated with 0.42 V across it. Not run at slow and fast here.
 - `vb`: the base line of the npn13G2 tail sources, 0.992 V at tt (1.078 slow_cold, 0.941 slow, 1.027
   fast): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
   and an rppd emitter resistor to `vss` (rppd, as Rref is, so that the ratio holds over temperature; rsil
@@ -61,9 +61,9 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 - `ck5` must rise within deser5's load window after a `ck` rising edge (its header); div5 puts it half a
   ck period plus a gate path after the ck rising edge that moved its divider (695 ps at tt; its header).
 - Reset: `rstn` low (asynchronous) holds `ck5` and `ck250` low within RST_LOW_PS ps; after `rstn` rises
-  (at any time: div5 synchronises the release), `ck5` first rises after the second `ck` rising edge
-  (one ck period later if the release falls within the synchroniser's recovery window), half a period plus
-  the gate path after it, then every fifth. `ck` must run for the release to take effect.
+  (at any time: div5 synchronises the release), div5's divider first moves on the second `ck` rising edge
+  (on the first for a release up to about 100 ps after a `ck` rising edge) and `ck5` rises half a period
+  plus the gate path after it, then every fifth. `ck` must run for the release to take effect.
 - Pin loads: div5's `ck` pin is two 0.6/1.2u inverters (one for the divider, one for the retiming
   flip-flop); deser5's `ck` and `ck5` pins one 0.4/0.8u inverter each, its `d` pin one 0.3/0.6u.
 

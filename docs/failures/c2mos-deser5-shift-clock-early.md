@@ -13,9 +13,13 @@ Cause: the streams' transitions straddle the shift clock's edge by about 200 ps 
 window of uncertainty sat 62 ps before the edge: its d input had been delayed by two extra inverters so
 that data changing at the edge counted for the next one, a need taken from the block alone.
 
-Fix: four more inverters (0.4/0.8u) in deser5's clock path after the pin inverter, so that its internal
+Fix: two more inverters (0.4/0.8u) in deser5's clock path after the pin inverter, so that its internal
 shift clock, and with it the d window, comes later; the ck5 window moves later by the same amount, which
-the ck5 placement needed as well (docs/failures/div5-ck5-window-corners.md). Not chosen: the shift clock
+the ck5 placement needed as well (docs/failures/div5-ck5-window-corners.md). Four were tried first: at
+slow_cold (deser5 unit deck) d then counted for an edge up to 9 ps after it and for the next one only from
+112 ps after it, which against the 192 ps of D0 hold left 80 ps, less than the two inverters' 128 ps
+of setup on D3 (the two-inverter window: d counted when it changed 66 ps before the edge, for the next
+edge from 35 ps after it). Not chosen: the shift clock
 from div2's Q (200 ps later, which takes the D0 hold side to about 12 ps); a delay inside the c2mos (one
 cell serves the clock and all sixteen data streams); removing d's two extra inverters (moves the d window
 but not the ck5 window). The budget at every corner with vdd 5 % low is in the header of

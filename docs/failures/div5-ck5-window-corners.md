@@ -13,7 +13,7 @@ with the corner as well: about 42 ps more at fast would have cost about 80 ps at
 Fix: ck5 is retimed on ck falling. A flip-flop clocked half a period after the divider's (from its own
 inverter pair on the ck pin) takes the divider's output, and one nand (with the reset) and one inverter
 drive ck5: ck5 now rises half a period plus a short gate path after ck rising (tt: 695 ps), so that both
-its delay and the window's centre are half a period plus gate delays. deser5's clock path got four more
+its delay and the window's centre are half a period plus gate delays. deser5's clock path got two more
 inverters (for the d timing, docs/failures/c2mos-deser5-shift-clock-early.md), which moves the window later
 by the same gate delays. The two long-channel delay inverters are gone. Figures at every corner in the
 headers of circuits/div5.sp and circuits/deser5.sp.

@@ -20,7 +20,13 @@ after a ck rising edge, while cp is high and the slave transparent, so whenever 
 had not yet overwritten m, m = 0 went straight through and the divider counted at the release.
 
 Fix: the nand takes the internal reset as a third input (nua = nand(ub, uc, rin) = 1 in reset), so every
-flip-flop's input agrees with its reset state and a release in either clock phase moves nothing; the
-divider moves first on the third ck rising edge after rstn rises (circuits/div5.sp). The release sweep of
+flip-flop's input agrees with its reset state and a release in either clock phase moves nothing
+(circuits/div5.sp). The synchroniser was then cut to one flip-flop: with two, ck250's first edge after a
+given rstn release came 1.8 ns later than before (tt), which would have moved a word of the lane bench's
+start-up into its compared window; with one it comes 1.0 ns later. The flip-flop has about half a ck
+period (some 500 ps) to resolve before the divider samples its output; a release lands in its recovery
+window once per reset at most. The divider now moves first on the second ck rising edge after rstn rises,
+or on the first for a release up to about 100 ps after a ck rising edge at the pin (the synchroniser's
+clock comes four inverters after the pin, so it still takes that edge). The release sweep of
 benches/unit/div5.sp (rstn released at 14 points across one ck period) gives the edge that ck5 follows,
 its first high time and any glitch before it, at each corner (figures in the header of circuits/div5.sp).
