@@ -1,4 +1,5 @@
-* slice: the periodlock receive CDR slice, hierarchy only (the leaf blocks of circuits/ wired as drawn).
+* slice: the periodlock receive CDR slice: hierarchy (the leaf blocks of circuits/ wired as drawn) and the
+*   estimated loads of the wires between them.
 *
 *  pads - rx_term - ctle - cml_buf -+- sampler D0..D3 - demux12 - c2mos - deser5 -> d0..d39
 *                                   +- sampler E0..E3 - demux12 - c2mos - deser5 -> e0..e39
@@ -24,7 +25,12 @@
 * n = 8 i + 4 h + j (h = 0 for q0, 1 for q1), and likewise for the edges e0..e39.
 *
 * Bias: one bias block makes vb for every npn13G2 tail and vtt for the termination.
-* Wire loads: each block carries its own estimate of the wires it drives (see its header).
+* Wire loads (estimates until layout, plain C to vss): ctle, clkbuf and rotator carry the wires they drive
+* inside their own files; the nets between the other blocks carry theirs here, at the figures each driving
+* block's header states and its unit deck adds as a bench C: the data bus 80 fF a side (cml_buf), each
+* sampler output 20 fF a side (sampler), each div2 output 60 fF (div2), each demux12 output 50 fF (demux12),
+* each data c2mos output 10 fF (c2mos, into its deser5), the shift clock cks 150 fF (the clock c2mos, into
+* 16 deser5 and div5) and the word clock ck250 150 fF (div5, into 16 deser5 and the logic's input).
 .subckt slice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 + r0sa0 r0sa1 r0sa2 r0sa3 r0sb0 r0sb1 r0sb2 r0sb3 r0t0 r0t1 r0t2 r0t3 r0t4 r0t5 r0t6 r0t7
 + r1sa0 r1sa1 r1sa2 r1sa3 r1sb0 r1sb1 r1sb2 r1sb3 r1t0 r1t1 r1t2 r1t3 r1t4 r1t5 r1t6 r1t7
@@ -119,4 +125,77 @@ XdE2a cE2a cks ck250 e2 e10 e18 e26 e34 vdd vss deser5
 XdE2b cE2b cks ck250 e6 e14 e22 e30 e38 vdd vss deser5
 XdE3a cE3a cks ck250 e3 e11 e19 e27 e35 vdd vss deser5
 XdE3b cE3b cks ck250 e7 e15 e23 e31 e39 vdd vss deser5
+* estimated wire loads (see the header)
+Cw_dbp dbp vss 80f
+Cw_dbn dbn vss 80f
+Cw_sd0p sd0p vss 20f
+Cw_sd0n sd0n vss 20f
+Cw_sd1p sd1p vss 20f
+Cw_sd1n sd1n vss 20f
+Cw_sd2p sd2p vss 20f
+Cw_sd2n sd2n vss 20f
+Cw_sd3p sd3p vss 20f
+Cw_sd3n sd3n vss 20f
+Cw_se0p se0p vss 20f
+Cw_se0n se0n vss 20f
+Cw_se1p se1p vss 20f
+Cw_se1n se1n vss 20f
+Cw_se2p se2p vss 20f
+Cw_se2n se2n vss 20f
+Cw_se3p se3p vss 20f
+Cw_se3n se3n vss 20f
+Cw_cip cip vss 60f
+Cw_cin cin vss 60f
+Cw_cqp cqp vss 60f
+Cw_cqn cqn vss 60f
+Cw_mD0ap mD0ap vss 50f
+Cw_mD0an mD0an vss 50f
+Cw_mD0bp mD0bp vss 50f
+Cw_mD0bn mD0bn vss 50f
+Cw_mD1ap mD1ap vss 50f
+Cw_mD1an mD1an vss 50f
+Cw_mD1bp mD1bp vss 50f
+Cw_mD1bn mD1bn vss 50f
+Cw_mD2ap mD2ap vss 50f
+Cw_mD2an mD2an vss 50f
+Cw_mD2bp mD2bp vss 50f
+Cw_mD2bn mD2bn vss 50f
+Cw_mD3ap mD3ap vss 50f
+Cw_mD3an mD3an vss 50f
+Cw_mD3bp mD3bp vss 50f
+Cw_mD3bn mD3bn vss 50f
+Cw_mE0ap mE0ap vss 50f
+Cw_mE0an mE0an vss 50f
+Cw_mE0bp mE0bp vss 50f
+Cw_mE0bn mE0bn vss 50f
+Cw_mE1ap mE1ap vss 50f
+Cw_mE1an mE1an vss 50f
+Cw_mE1bp mE1bp vss 50f
+Cw_mE1bn mE1bn vss 50f
+Cw_mE2ap mE2ap vss 50f
+Cw_mE2an mE2an vss 50f
+Cw_mE2bp mE2bp vss 50f
+Cw_mE2bn mE2bn vss 50f
+Cw_mE3ap mE3ap vss 50f
+Cw_mE3an mE3an vss 50f
+Cw_mE3bp mE3bp vss 50f
+Cw_mE3bn mE3bn vss 50f
+Cw_cD0a cD0a vss 10f
+Cw_cD0b cD0b vss 10f
+Cw_cD1a cD1a vss 10f
+Cw_cD1b cD1b vss 10f
+Cw_cD2a cD2a vss 10f
+Cw_cD2b cD2b vss 10f
+Cw_cD3a cD3a vss 10f
+Cw_cD3b cD3b vss 10f
+Cw_cE0a cE0a vss 10f
+Cw_cE0b cE0b vss 10f
+Cw_cE1a cE1a vss 10f
+Cw_cE1b cE1b vss 10f
+Cw_cE2a cE2a vss 10f
+Cw_cE2b cE2b vss 10f
+Cw_cE3a cE3a vss 10f
+Cw_cE3b cE3b vss 10f
+Cw_cks cks vss 150f
+Cw_ck250 ck250 vss 150f
 .ends slice

@@ -12,13 +12,13 @@
 # 40 data outputs bit by bit, and the 40 edge outputs (edge bit i sampled between data bits i and i+1)
 # wherever the two sent bits around them are equal; at a transition an edge bit may be either value.
 #
-# Rotator lines (benches/lane/lines.sh, tested by benches/lane/test_lines.sh): LANE_LINES names a file with
-# one rot_o word in hex (64 bits, rotator r's {t7..t0, sb3..sb0, sa3..sa0} at bits [16 r +: 16]: the logic's
-# lines), which must be the word of some code; otherwise LANE_CODE, default 8, gives the lines of that code
-# (rotator r at code + 8 r). Code 8 was chosen from the delays of the clock path against the data's arrival
-# at typical, before any lane run with every block powered (docs/datasheet.md, "Rotator code of the lane
-# bench"); the bench prints the measured sampling_offset_ps to check it. Each line is tied to vddl or vss
-# through 1 kohm, as a CMOS driver holding it.
+# Rotator lines: the logic's code. The script first characterises the blocks at this corner
+# (benches/blocks/characterise.sh) and runs the link model's lock from reset with the Verilated logic at
+# 0 ppm (build/model/linkmodel --case lock); the logic's rot_o word when it is phase-locked sets the lines
+# (benches/lane/lines.sh, tested by benches/lane/test_lines.sh: 64 bits, rotator r's {t7..t0, sb3..sb0,
+# sa3..sa0} at bits [16 r +: 16], which must be the word of some code). Each line is tied to vddl or vss
+# through 1 kohm, as a CMOS driver holding it. LANE_LINES (a file with one word) or LANE_CODE override it
+# for design-time trials only; they skip the characterisation and the model's figures.
 #
 # Prints: errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
 # edge_bits, edge_transitions / edge_late (edge bits at a transition, and those of them that took the later
@@ -26,7 +26,9 @@
 # input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
 # (both supplies' mean power over the compared window / 10 Gb/s), ivcc_ma, ivdd_ma; rotator_code;
 # sim_cpu_s (ngspice's CPU seconds) and cpu_s_per_bit (over the compared bits); vb_v, vtt_v (means over the
-# window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up).
+# window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up);
+# model_lock_us, model_eye_width_ui (the model's deterministic eye over the same bits and window) and
+# margin_mismatch_pct = 100 |model - lane| / lane of the eye widths.
 # Exits non-zero when a simulation or a measurement fails.
 set -euo pipefail
 : "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
@@ -62,18 +64,41 @@ rst_ns=4                 # rstn low until then (div5 reset)
 dir=$SIGNOFF_DIR
 cd "$dir"
 
-# Rotator lines (benches/lane/lines.sh): from LANE_LINES, a file holding one rot_o word in hex (the logic's
-# lock run writes it), or else from LANE_CODE (default 8). A word from a file must be the word of some code
-# (rotator r at code + 8 r, sa and sb one-hot, t a thermometer), or the bench fails; that code is printed as
-# rotator_code.
+# Rotator lines: the code that the logic finds. The block characterisation of this corner
+# (benches/blocks/characterise.sh, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as bench model runs it)
+# writes the link model's parameters; the link model (build/model/linkmodel) then runs the Verilated logic
+# from reset at 0 ppm on PRBS7 (the lane's far end and phases share one reference) until it is phase-locked,
+# and prints the logic's rot_o word at that moment (rot_lines). That word, written to logic_lines.txt, holds
+# the lane's rotator lines (benches/lane/lines.sh: it must be the word of some code, rotator r at code + 8 r,
+# or the bench fails; the code is printed as rotator_code). Design-time overrides, never used by signoff:
+# LANE_LINES (a file holding one rot_o word in hex) or LANE_CODE (a code 0..63); either skips the
+# characterisation and the model, and the bench then prints no model figures.
 . "$deck_dir/lines.sh"
+model_bin=$root/build/model/linkmodel
 if [ -n "${LANE_LINES:-}" ]; then
   word=$(read_word "$LANE_LINES")
   code=$(word_code "$word") || { echo "lane: rotator word $word is the word of no code" >&2; exit 1; }
-else
-  code=${LANE_CODE:-8}
+  lines_from=override
+elif [ -n "${LANE_CODE:-}" ]; then
+  code=$LANE_CODE
   [[ $code =~ ^[0-9]+$ ]] && (( code < 64 )) || { echo "lane: LANE_CODE '$code' is not a code 0..63" >&2; exit 1; }
   word=$(code_word "$code")
+  lines_from=override
+else
+  [ -x "$model_bin" ] || { echo "lane: $model_bin is missing: run 'make model' first" >&2; exit 1; }
+  bash "$root/benches/blocks/characterise.sh" "$dir/char" > characterise.log 2>&1 \
+    || { tail -n 30 characterise.log >&2; echo "lane: block characterisation failed" >&2; exit 1; }
+  params=$dir/char/model.params
+  [ -s "$params" ] || { echo "lane: the characterisation wrote no $params" >&2; exit 1; }
+  "$model_bin" --params "$params" --case lock --ppm 0 --prbs 7 --seed 1 > model_lock.txt 2>&1 \
+    || { cat model_lock.txt >&2; echo "lane: the model's lock run failed" >&2; exit 1; }
+  [ "$(sed -n 's/^locked = //p' model_lock.txt)" = 1 ] || { cat model_lock.txt >&2; echo "lane: the logic did not lock on the model" >&2; exit 1; }
+  lines=$(sed -n 's/^rot_lines = //p' model_lock.txt)
+  [ -n "$lines" ] || { echo "lane: the model's lock run printed no rot_lines" >&2; exit 1; }
+  echo "$lines" > logic_lines.txt
+  word=$(read_word logic_lines.txt)
+  code=$(word_code "$word") || { echo "lane: the logic's rotator word $word is the word of no code" >&2; exit 1; }
+  lines_from=logic
 fi
 
 # Generated includes (benches/lane/lane.sp includes them by name; ngspice would look beside the deck first).
@@ -158,5 +183,18 @@ awk -v ic="$ivcc" -v id="$ivdd" -v vc="$SIGNOFF_VCC" -v vd="$SIGNOFF_VDD" 'BEGIN
   p = ic * vc + id * vd;                    # W
   printf "ivcc_ma = %.3f\nivdd_ma = %.3f\npower_mw = %.2f\nenergy_pj_per_bit = %.3f\n", ic*1e3, id*1e3, p*1e3, p/10e9*1e12 }'
 awk -v c="$cpu" -v n="$(( db + eb ))" 'BEGIN{ printf "sim_cpu_s = %.0f\ncpu_s_per_bit = %.2f\n", c, c / n }'
+# The model against the transistors: the model's deterministic eye at the data-sampler input over the same
+# far-end bits and window (build/model/linkmodel --case eye on this corner's parameters), and the
+# horizontal margin's mismatch, 100 |model - lane| / lane, both in UI of eye width.
+if [ "$lines_from" = logic ]; then
+  "$model_bin" --params "$params" --case eye --prbs 7 --bits "$nbits" --from-ps "$skip_ps" --to-ps "$cmp_end_ps" \
+    > model_eye.txt 2>&1 || { cat model_eye.txt >&2; echo "lane: the model's eye run failed" >&2; exit 1; }
+  lane_eye=$(fig eye.txt eye_width_ui); model_eye=$(fig model_eye.txt eye_width_ui)
+  lock_us=$(fig model_lock.txt lock_us)
+  echo "model_lock_us = $lock_us"
+  echo "model_eye_width_ui = $model_eye"
+  awk -v m="$model_eye" -v l="$lane_eye" 'BEGIN{ if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d;
+    printf "margin_mismatch_pct = %.2f\n", 100 * d / l }' || { echo "lane: no eye width to compare" >&2; exit 1; }
+fi
 awk -v vb="$vb" -v vtt="$vtt" -v vbs="$vbs" -v vtts="$vtts" 'BEGIN{
   printf "vb_v = %.4f\nvtt_v = %.4f\nvb_settle_ns = %.2f\nvtt_settle_ns = %.2f\n", vb, vtt, vbs*1e9, vtts*1e9 }'
