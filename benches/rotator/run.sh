@@ -14,6 +14,20 @@
 # runt fails the bench: it prints every figure and then exits 1, which leaves each rotator row of this run
 # unmeasured, and so failed, rather than met beside a divider that lost a word. Any other failure (ngspice,
 # a missing tool or file, an unparsed figure) exits 1 as well.
+#
+# Figures (schematic; signoff sim signoff/periodlock.toml rotator, commit 5bed3c6's bench; rising crossing,
+# then falling; steps and INL in ps; CPU s of ngspice on this shared machine):
+#   corner     monotonic  max / min step       INL          fall: max / min   INL    code 0  slips  CPU
+#   tt         64 / 64    8.69 / 4.14          3.26 (2.57)  8.56 / 4.83       2.62   47.4    0      1210
+#   slow       64 / 64    7.68 / 4.61          2.61 (1.93)  7.54 / 5.13       2.02   57.5    0      1167
+#   slow_cold  64 / 64    7.96 / 4.54          2.72 (2.01)  7.78 / 5.07       2.06   53.3    0      1161
+#   fast       64 / 64    9.26 / 3.74          3.93 (3.94)  9.23 / 4.47       3.27   38.5    0      1646
+# The worst INL is at code 0 or 1, the first codes after the start from the operating point: code 0 measured
+# again at the end of the same run reads 0.74 to 0.84 ps later (repeat_ps; its falling crossing as much
+# earlier), and in brackets is the INL with that code 0, worked out by hand from the run's raw file. Every
+# divider counted every edge (no bad period) across all the code steps at the four corners. settle_ps 0.047
+# to 0.052. The run takes 1160 to 1650 CPU s, over the 300 s aimed at (benches/rotator/table.sp says why
+# each code is held 1.6 ns).
 set -euo pipefail
 : "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"

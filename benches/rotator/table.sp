@@ -24,9 +24,10 @@
 * NOR gate's NMOS), and about 70 % of the phase step shows within 170 ps; the unit that joins the other
 * pair turns on late (its base is pulled up from vb through the NOR gate's two series PMOS), and the rest
 * of the step shows 400 to 500 ps after the line moves at tt and 800 to 900 ps after it at slow, then
-* settles with a time constant of about 60 ps. In scratch runs of this deck holding each code 606.25 and
-* 1006.25 ps, the crossing 366 ps after the move was 2 to 7 ps short of the one 766 ps after it at tt, and
-* at slow the crossings 580 and 980 ps after the move still differed by 1 to 3 ps. 1166 ps leaves 250 ps
+* settles with a time constant of about 60 ps. In runs of earlier versions of this deck (schematic, one
+* holding each code 606.25 ps, not committed, at tt; and commit 82bf950's, 1006.25 ps, at tt and slow), the
+* crossing 366 ps after the move was 2 to 7 ps short of the one 766 ps after it at tt, and at slow the
+* crossings 580 and 980 ps after the move still differed by 1 to 3 ps. 1166 ps leaves 250 ps
 * (4 time constants) after the late part at slow; settle_ps (table.sh) shows what is left. The logic holds
 * a code 8 ns at least (one step per 125 MHz word).
 
