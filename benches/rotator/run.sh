@@ -22,6 +22,9 @@
 #   slow       64 / 64    7.68 / 4.61          2.61 (1.93)  7.54 / 5.13       2.02   57.5    0      1167
 #   slow_cold  64 / 64    7.96 / 4.54          2.72 (2.01)  7.78 / 5.07       2.06   53.3    0      1161
 #   fast       64 / 64    9.26 / 3.74          3.93 (3.94)  9.23 / 4.47       3.27   38.5    0      1646
+#   tt seed 1  64 / 64    8.83 / 4.16          2.85         8.77 / 4.73       3.21   46.9    0      1199
+# (tt seed 1: the first of the 8 fixed-seed mismatch samples of rotator_inl_mismatch, the kit's mismatch
+# models; the other seven have not been run.)
 # The worst INL is at code 0 or 1, the first codes after the start from the operating point: code 0 measured
 # again at the end of the same run reads 0.74 to 0.84 ps later (repeat_ps; its falling crossing as much
 # earlier), and in brackets is the INL with that code 0, worked out by hand from the run's raw file. Every
