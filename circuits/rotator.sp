@@ -72,8 +72,8 @@
 
 .subckt rotator_cell c sel_n w vb vdd vss
 * one unit tail: base = NOR(sel_n, w), supplied from vb
-XMp1 m1 sel_n vb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMp2 b w m1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMp1 m1 sel_n vb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMp2 b w m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMn1 b sel_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMn2 b w vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XQu c b e vss npn13G2 Nx=1

@@ -57,7 +57,7 @@ case $mode in
   *) echo "table.sh: unknown mode '$mode' (only 'long')" >&2; exit 2 ;;
 esac
 ramp=50
-hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 1606.25 + e}')
+hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 606.25 + e}')
 t1=1287
 sel_delay=100
 # Code lines of code c, as code_lines() of benches/lane/run.sh: "a b w" (selector A's pair, B's pair,
@@ -102,7 +102,7 @@ for (( i = 1; i < ${#seq_codes[@]}; i++ )); do
     cur[$n]=$new
   done
   (( moved == 1 )) || { echo "table.sh: $moved thermometer lines move at code $c (one expected)" >&2; exit 1; }
-  echo "$c $(ps "$t + $hold - 556.25")e-12 $(ps "$t + $hold")e-12" >> "$out/schedule.txt"
+  echo "$c $(ps "$t + $hold - 256.25")e-12 $(ps "$t + $hold")e-12" >> "$out/schedule.txt"
 done
 tstop=$(awk -v t="$t" -v h="$hold" 'BEGIN{printf "%d", t + h + 13}')
 if [ -z "$mode" ]; then

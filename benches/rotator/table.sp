@@ -125,10 +125,10 @@ set num_threads=1
 save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
 * tstop: the code schedule's end (table.sh checks it); 5 ps largest step (a 2 ps one moved no crossing
 * by more than the figure in table.sh's header and took longer)
-tran 1p 105706p 0 5p
+tran 1p 40706p 0 5p
 * supply currents from the first code step to the end
-meas tran ivcc avg i(Vvcc) from=1.287n to=105.706n
-meas tran ivdd avg i(Vvdd) from=1.287n to=105.706n
+meas tran ivcc avg i(Vvcc) from=1.287n to=40.706n
+meas tran ivdd avg i(Vvdd) from=1.287n to=40.706n
 let i_vcc_ma = -ivcc*1e3
 let i_vdd_ma = -ivdd*1e3
 echo "ivcc_ma = $&i_vcc_ma"
