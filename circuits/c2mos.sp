@@ -23,7 +23,23 @@
 *   the clock instance into the ck pins of 16 deser5 and div5 and the 150 fF wire (~215 fF), each data
 *   instance into one deser5 d pin and 10 fF; delays from the differential crossing at the instance's pins
 *   to out at vdd/2; Vce, Vbc over the run, clock instance; currents per instance):
-* C2MOS_TABLE
+*                                     tt         slow       slow_cold  fast       
+*   vb (V)                            not run    not run    1.078      not run    
+*   clock in: cm (V) / swing (mVppd)  not run    not run    1.35/562   not run    
+*   data in: cm (V) / swing (mVppd)   not run    not run    1.38/580   not run    
+*   clock delay rise/fall (ps)        not run    not run    443/429    not run    
+*   clock duty (%)                    not run    not run    48.3       not run    
+*   clock 10-90 rise / fall (ps)      not run    not run    117/111    not run    
+*   data delay rise/fall (ps)         not run    not run    390/376    not run    
+*   vcc current, clock/data (uA)      not run    not run    150/150    not run    
+*   vdd current, clock/data (uA)      not run    not run    486/121    not run    
+*   pair Vce max/min (V)              not run    not run    1.45/0.92  not run    
+*   pair Vbc max (V)                  not run    not run    -0.06      not run    
+*   tail Vce min (V)                  not run    not run    0.31       not run    
+*   CMOS pair common mode (V)         not run    not run    0.88       not run    
+*   CMOS nodes max/min (V)            not run    not run    1.224/-0.070 not run
+*   (slow and fast not run on this deck here; the chained deck's shift clock at the deser5 pins, from this
+*   clock instance: duty 49.7 % at tt@1.14, 50.1 % at slow, 48.3 % at slow_cold, 49.5 % at fast@1.14.)
 *   The duty cycle at slow_cold, 44.9 % in the earlier deck (ideal vb of 1.0 V, which left the tail at
 *   about 55 uA at -40 C, and ideal 30 ps edges 25 to 70 mV low), is 48.3 % with the slice's drive
 *   (docs/failures/cmos-c2mos-deck-drive.md); the minimum-length mirrors are kept.

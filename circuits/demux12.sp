@@ -44,7 +44,8 @@
 *   largest Vce (V)                      1.26    1.20    1.34       1.34
 *   lowest tail collector (V)            0.71    0.71    0.46       0.74
 *   slow_cold's 0.46 V (Vbc +0.62 V): the latch tail has lost 0.38 % of its current there, 1 % at
-*   0.295 V (benches/unit/tail.sp, slow_cold; docs/failures/cml-tail-headroom-slow-cold.md): it holds.
+*   0.295 V; fT 152 GHz there against 165 GHz at 1.0 V (benches/unit/tail.sp, slow_cold;
+*   docs/failures/cml-tail-headroom-slow-cold.md): it holds.
 *   The window is about 395 ps of the 400 ps bit; its centre lies 12 to 20 ps after mid-bit (the latches'
 *   own delay from the clock pins), so the clock is best placed about 15 ps after the middle of the bit
 *   at the demux12's pins. A 16-bit pattern decides without error at all four corners.

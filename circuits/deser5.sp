@@ -31,14 +31,26 @@
 *   at slow and slow_cold, 90 ps at fast, ck5 125 / 190 / 95 ps, as the c2mos and div5 unit decks give them;
 *   d 40 ps edges; each figure a bisection to 5 ps between a passing and a failing point checked first;
 *   "@1.14": the corner with vdd 1.14 V, 5 % low):
-* DESER5_TABLE
+*                                     tt        slow      slow_cold fast      tt@1.14   fast@1.14 
+*   ck5 window (ps after ck)          not run   371..1093 384..1100 187..956  290..1043 229..996  
+*   d counts for the edge: setup (ps) not run   63        66        44        63        54        
+*   d counts for the next: hold (ps)  not run   28        35        -4        6         -1        
+*   search ends not as assumed        not run   0         0         0         0         0         
+*   ck5 to q (ps)                     not run   426       534       236       367       305       
+*   vdd current (uA)                  not run   119       123       139       123       127       
+*   nodes max/min (V)                 not run   1.26/-0.10 1.30/-0.12 1.38/-0.10 1.26/-0.10 1.26/-0.10
 *   ck5 window: the ck5 delay after a ck rising edge (pins) for which the three words are right. setup:
 *   d counts for an edge when it changes at least this long before it (negative: after it); hold: from
 *   this long after an edge, a change counts for the next edge; between the two the bit is not defined.
 *   vdd current with ck 1.25 GHz, ck5 250 MHz, 1.25 Gb/s data, ck5 at 600 ps.
-*   Against div5's ck5 (its unit deck: ck rising to ck5 rising DIV5_DELAYS ps at tt, slow, slow_cold, fast)
-*   the window extends CK5_MARGINS ps before/after it at tt, slow, slow_cold, fast: the +-250 ps asked is
-*   met at every corner (before this change: 208 ps on the early side at fast).
+*   Against div5's ck5 (ck rising to ck5 rising: its unit deck 695 ps at tt and 622 ps at fast; the chained
+*   deck 815 ps at slow, 791 ps at slow_cold, 726 ps at tt@1.14, 660 ps at fast@1.14) the window extends
+*   435/334 ps before/after it at fast, 444/278 at slow, 407/309 at slow_cold, 436/317 at tt@1.14 and
+*   431/336 at fast@1.14; tt at 1.2 V was not run on this deck (the tt@1.14 column stands for it): the
+*   +-250 ps asked is met everywhere run (before: 208 ps on the early side at fast).
+*   The d window's place is now set by the slice's streams, not by the block alone: the earlier asks (setup
+*   about 75 ps at tt and 150 ps at slow, hold "right after the edge") give way to the budget below, which
+*   needs d held up to 28 ps (slow) and 35 ps (slow_cold) after the edge and has at least 157 ps for it.
 * Budget of the c2mos-to-deser5 interface (chained deck benches/unit/chain.sp, schematic: div2 at the
 *   slice's load, demux12 D0 on (Q, /Q), D1 on (/I, I), D3 on (/Q, Q) fed by sampler-like sources, the
 *   data c2mos, the clock c2mos on I, six deser5, div5; vdd 5 % low at every corner: tt and fast at
@@ -46,7 +58,25 @@
 *   (hold) at the deser5 pins, over every d crossing of 10.5 ns; "margin": available less this deck's
 *   setup or hold at the same corner and vdd. D0 and D3 bind (D0b, D1b, D3b within 1 ps of D0a, D1a, D3a);
 *   D2 and the edge streams share these clock phases.
-* BUDGET_TABLE
+*                                     tt@1.14     slow        slow_cold   fast@1.14   
+*   D3/E3 setup available (ps)        191         189         194         192         
+*   D3/E3 setup margin (ps)           128         126         128         138         
+*   D0/E0 hold available (ps)         206         210         192         203         
+*   D0/E0 hold margin (ps)            200         182         157         204         
+*   D1,D2,E1,E2 setup available (ps)  391         389         393         391         
+*   D1,D2,E1,E2 setup margin (ps)     328         326         327         337         
+*   D1,D2,E1,E2 hold available (ps)   407         411         393         403         
+*   D1,D2,E1,E2 hold margin (ps)      401         383         358         404         
+*   deser5 setup / hold need (ps)     63/6        63/28       66/35       54/-1       
+*   chain words wrong / checked       0/18        0/18        0/18        0/18        
+*   shift clock duty at deser5 (%)    49.7        50.1        48.3        49.5        
+*   (words: each of the six streams' deser5 word at three ck5 edges against the bits d held at the five
+*   shift edges before it. The slow and slow_cold chain runs had an earlier state of this change, four
+*   added clock inverters here and two synchroniser flip-flops in div5: the pin timing, from which the
+*   "available" rows come, is the same, but their word checks are of that state; tt@1.14 and fast@1.14
+*   ran the final circuits.) Before this change (the earlier deser5 against the same pin timing, its own
+*   unit-deck windows): D3 setup margin 84 ps at tt, 64 at slow, 69 at slow_cold, against 235 to 237 ps
+*   of D0 hold margin (docs/failures/c2mos-deser5-shift-clock-early.md).
 * Sizes and why: transmission gates 0.3/0.45u (pmos wider for similar drive), forward inverters 0.4/0.8u
 *   (the shift register's storage inverters 0.8/1.6u, above), all L = 0.13u; keepers as above. Shift flip-flop outputs drive the next stage's gate and one load
 *   flip-flop's gate (~4 fF); a slower shift output (slave inverter at L = 0.3u) made the load register

@@ -24,7 +24,23 @@
 *   corners (docs/failures/div5-ck5-window-corners.md; earlier, docs/failures/cmos-div5-falling-edge.md).
 * Figures (unit deck benches/unit/div5.sp, schematic; ck through 100 ohm with the clock c2mos's edges at
 *   each corner; release sweep: rstn released at 14 points across one ck period):
-*   DIV5_TABLE
+*                                     tt         slow       slow_cold  fast       
+*   ck rising to ck5 rising (ps)      695        not run    not run    622        
+*   ck5 10-90 % rise (ps)             98         not run    not run    71         
+*   ck5 period (ns) / duty (%)        4.000/41.3 not run    not run    4.000/40.9 
+*   rstn falling to ck5 low (ps)      27         not run    not run    see below  
+*   ck5 highest in reset (mV)         12         not run    not run    0          
+*   release sweep: edge ck5 follows   1..2       not run    not run    1..2       
+*   release sweep: first high (ps)    1651       not run    not run    1634       
+*   release sweep: glitch before (mV) 0.7        not run    not run    0.8        
+*   vdd current (uA)                  185        not run    not run    199        
+*   nodes max/min (V)                 1.386/-0.225 not run   not run    1.466/-0.263
+*   (tt: deck run after the last change; fast: the same circuit. At fast the reset at 18.5 ns came while
+*   ck5 was already low, so rstn-to-ck5-low was not measured there; ck5 stayed low through it. slow and
+*   slow_cold: not run on this deck here; the chained deck gives ck rising to ck5 rising 815 ps at slow
+*   and 791 ps at slow_cold. Node extremes: internal nodes of the series stacks (the nand3, the
+*   flip-flops' nor and nand) and the slave nodes pass the rails by up to 0.2 V at fast, while a reset
+*   forces the flip-flops and at the clock edges: above the 1.2 V devices' 1.26 V; open, as in deser5.)
 * Sizes and why: ck pin inverters 0.6/1.2u twice (two small gates on the shared ck net; the clock c2mos
 *   unit deck and the chained deck carry both); second inverters 0.8/1.6u (cp: 3 divider flip-flops'
 *   gates and the synchroniser's inverter) and 0.6/1.2u (rcp: the retiming flip-flop only). Flip-flop
@@ -37,7 +53,8 @@
 *   estimate and the slice's ck250 output (20 fF estimate): 210 fF in all.
 * Corners: all delays scale with the CMOS corner; the divider has no analogue bias.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
-* MOS count: MOS_COUNT, all sg13_lv_nmos/pmos.
+* MOS count: 134, all sg13_lv_nmos/pmos (was 82: the synchroniser, the retiming flip-flop, its clock pair,
+*   the nand3 and the reset devices on the slave nodes).
 * div5_inv: inverter
 .subckt div5_inv a y vdd vss wn=0.4u wp=0.8u l=0.13u
 XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1

@@ -51,7 +51,8 @@
 *   setup + hold (ps)              8.2     13.2    6.6        5.6
 *   largest Vce (V)                1.28    1.20    1.31       1.39
 *   lowest tail collector (V)      0.67    0.65    0.41       0.71
-*   slow_cold: the master tail has lost 1.6 % of its current at 0.41 V and 1 % at 0.640 V
+*   slow_cold: the master tail has lost 1.3 % of its current at 0.52 V and 1.6 % at 0.41 V (fT 292 GHz
+*   there against 333 GHz at 1.0 V)
 *   (benches/unit/tail.sp, slow_cold; docs/failures/cml-tail-headroom-slow-cold.md): it runs 1 to 2 %
 *   low through each clock crossing there, which the slow_cold figures above already carry.
 *   slow_cold holds the stack: three Vbe of about 0.92 V under 2.375 V leave the tails 0.36 V of Vce at the

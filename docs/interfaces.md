@@ -60,7 +60,7 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   `ck`: d must not change between the setup and hold times given in its header (pin-referred).
 - `ck5` must rise within deser5's load window after a `ck` rising edge (its header); div5 puts it half a
   ck period plus a gate path after the ck rising edge that moved its divider (695 ps at tt; its header).
-- Reset: `rstn` low (asynchronous) holds `ck5` and `ck250` low within RST_LOW_PS ps; after `rstn` rises
+- Reset: `rstn` low (asynchronous) holds `ck5` and `ck250` low within 27 ps (div5 unit deck, tt); after `rstn` rises
   (at any time: div5 synchronises the release), div5's divider first moves on the second `ck` rising edge
   (on the first for a release up to about 100 ps after a `ck` rising edge) and `ck5` rises half a period
   plus the gate path after it, then every fifth. `ck` must run for the release to take effect.

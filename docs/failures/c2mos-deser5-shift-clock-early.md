@@ -7,7 +7,10 @@ load, demux12 at its three clock phases fed by sampler-like sources, the data an
 div5; schematic, tt, vdd 1.2 V) measured it: D3 changes 184 ps before the shift clock's rising edge at the
 deser5 pins, D0 changes 212 ps after it, D1 384 / 413 ps. With the deser5 of commit a962e71 (its unit deck
 at tt: d counted for an edge when it changed 100 ps or more before it, for the next edge from 25 ps
-before it) that left 84 ps of setup margin on D3 against 237 ps of hold margin on D0.
+before it) that left 84 ps of setup margin on D3 against 237 ps of hold margin on D0; with its
+slow and slow_cold figures (125 ps before, 25 ps before) against the chained deck's pin timing there
+(D3 189 and 194 ps, D0 210 and 192 ps) it left 64 and 69 ps of setup margin against 235 and 217 ps of
+hold margin.
 
 Cause: the streams' transitions straddle the shift clock's edge by about 200 ps on either side, but deser5's
 window of uncertainty sat 62 ps before the edge: its d input had been delayed by two extra inverters so

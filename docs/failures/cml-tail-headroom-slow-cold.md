@@ -11,9 +11,11 @@ vb, collector swept):
 - div2's latch tail (0.31 mA at a 1.0 V collector) has lost 1 % at 0.336 V and 0.77 % at 0.44 V
   (Vbc +0.64 V); the tail transistor's fT there is 226 GHz against 251 GHz at 1.0 V (emitter held, its
   own bias): it is still in forward operation, not in saturation.
-- demux12's latch tail (0.152 mA) has lost 1 % at 0.295 V and 0.38 % at 0.46 V (Vbc +0.62 V).
-- the sampler's master tail (0.635 mA) has lost 1 % at 0.640 V and 1.6 % at 0.41 V (Vbc +0.67 V): it
-  runs 1 to 2 % low at slow_cold through the clock crossing, where its collector dips.
+- demux12's latch tail (0.152 mA) has lost 1 % at 0.295 V and 0.38 % at 0.46 V (Vbc +0.62 V); fT 152 GHz
+  against 165 GHz at 1.0 V.
+- the sampler's master tail (0.635 mA) has lost 1 % at 0.640 V, 1.3 % at 0.52 V (its operating point)
+  and 1.6 % at 0.41 V (Vbc +0.67 V); fT 292 GHz against 333 GHz at 1.0 V: it runs 1 to 2 % low at
+  slow_cold, most at the clock crossing, where its collector dips.
 A 1 to 2 % lower tail current lowers the latch swing by as much (5 mV of 250 mV a side) and slows
 regeneration slightly: the blocks' unit decks at slow_cold give div2 563/569 mVppd, demux12 571 mVppd
 and a 395 ps window, the sampler setup plus hold 6.6 ps (its best corner), 694 mVppd out, and the
