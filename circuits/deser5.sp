@@ -1,7 +1,8 @@
 * deser5: CMOS 1:5 deserialiser, 1.25 Gb/s serial data in, 5-bit word out at 250 MHz. 122 MOS.
 * Topology: d passes four inverters, ck five, ck5 two; the first of each is the pin's one small gate
 *   (d 0.3/0.6u, ck and ck5 0.4/0.8u, as before, so the pin-load models in the c2mos and div5 unit decks,
-*   which copy the first two stages, still hold). A 5-stage shift register (sh0 newest ... sh4 oldest)
+*   which copy the first two stages, still hold; on ck the second stage is now 0.4/0.8u, lighter than the
+*   models' 1/2u with 10 fF, so they err on the heavy side). A 5-stage shift register (sh0 newest ... sh4 oldest)
 *   shifts on ck rising; a 5-bit load register takes sh4..sh0 on ck5 rising and holds them as q0..q4 for a
 *   whole ck5 period. Each load flip-flop's slave inverter drives its q pin directly (no output buffers).
 *   Bit order: q0 = the oldest of the five bits (shifted in first), q4 = the newest (sampled on the ck edge

@@ -20,7 +20,9 @@ A 1 to 2 % lower tail current lowers the latch swing by as much (5 mV of 250 mV 
 regeneration slightly: the blocks' unit decks at slow_cold give div2 563/569 mVppd, demux12 571 mVppd
 and a 395 ps window, the sampler setup plus hold 6.6 ps (its best corner), 694 mVppd out, and the
 lane's transistor runs carried their bits at slow_cold (README's results). At the other corners the
-collectors sit at 0.65 V or more (the blocks' headers).
+collectors sit at 0.65 V or more (the blocks' headers); there the same deck puts the 1 % point at 0.37 /
+0.30 / 0.67 V (div2 / demux12 / sampler) at tt and 0.42 / 0.26 / 0.71 V at fast, so the sampler's master
+tail, a compact tail (Nx=1 at 0.6 mA), runs about 1 % low at every corner.
 
 Not changed: recovering the headroom means a lower common mode at the clock pairs (a level shift in every
 follower), a smaller Re drop (a tail that drifts more with temperature, bias.sp) or a higher vcc; none is
