@@ -35,10 +35,13 @@
 *   release sweep: glitch before (mV) 0.7        not run    not run    0.8        
 *   vdd current (uA)                  185        not run    not run    199        
 *   nodes max/min (V)                 1.386/-0.225 not run   not run    1.466/-0.263
-*   (tt: deck run after the last change; fast: the same circuit. At fast the reset at 18.5 ns came while
-*   ck5 was already low, so rstn-to-ck5-low was not measured there; ck5 stayed low through it. slow and
-*   slow_cold: not run on this deck here; the chained deck gives ck rising to ck5 rising 815 ps at slow
-*   and 791 ps at slow_cold. Node extremes: internal nodes of the series stacks (the nand3, the
+*   (tt and fast: this circuit. At fast the reset at 18.5 ns came while ck5 was already low, so
+*   rstn-to-ck5-low was not measured there; ck5 stayed low through it. slow: not run on this deck here;
+*   the chained deck gives ck rising to ck5 rising 815 ps. slow_cold: the deck's 32 ns transient stopped
+*   at the reset while running (18.5 ns, "time step too small"), so run.sh failed it and the column stays
+*   empty; before that point ck5 came 815 ps after its ck rising edge (15 ps after the next one: the
+*   sweep's edge count then reads one higher), and the 14 release transients all ran: the same two
+*   cases as at tt, first high time 1673 ps, no glitch above 0.7 mV. The stop is not resolved: open. Node extremes: internal nodes of the series stacks (the nand3, the
 *   flip-flops' nor and nand) and the slave nodes pass the rails by up to 0.2 V at fast, while a reset
 *   forces the flip-flops and at the clock edges: above the 1.2 V devices' 1.26 V; open, as in deser5.)
 * Sizes and why: ck pin inverters 0.6/1.2u twice (two small gates on the shared ck net; the clock c2mos
