@@ -7,7 +7,7 @@
 # The corner is that of $SIGNOFF_HEADER (kit models, temperature, vdd, vcc); $SIGNOFF_NETLIST must hold the
 # leaf blocks rx_term, ctle, cml_buf, rotator, clkbuf, sampler, div2, demux12 and bias. Every figure is from
 # the schematic (transistors, with the blocks' estimated wire loads), ngspice 45. Runs, each one thread, in
-# folders under OUTDIR, two at a time (two background lanes), then the rotator table alone:
+# folders under OUTDIR, three at a time (three background lanes):
 #   lane 1: pulse      benches/blocks/pulse.sp: PRBS7 from the far end through the channel, rx_term, ctle,
 #                      cml_buf to the data bus with the eight samplers as its load; fitted by
 #                      build/tools/pulsefit (linear least squares at every 1 ps offset of the unit interval)
@@ -16,7 +16,7 @@
 #                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads
 #           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
 #           sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection)
-#   then:   rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table), alone
+#   lane 3: rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table)
 # The fast and slow headers (OUTDIR/header_fast.spice, OUTDIR/header_slow.spice) are written from
 # $SIGNOFF_HEADER by exchanging the kit's corner sections, the .lib lines of cornerMOSlv, cornerMOShv,
 # cornerRES, cornerCAP, cornerHBT and cornerDIO, the .temp line and the parameters vdd and vcc, as the limits
@@ -118,6 +118,11 @@ lane2() {
 }
 ( lane1 ) > "$out/lane1.log" 2>&1 & p1=$!
 ( lane2 ) > "$out/lane2.log" 2>&1 & p2=$!
+# the rotator table runs beside them, a third one-thread run (its result is read below)
+p3=""
+if [ -f "$root/benches/rotator/table.sh" ]; then
+  bash "$root/benches/rotator/table.sh" "$out/rotator" > "$out/rotator.log" 2>&1 & p3=$!
+fi
 s1=0; s2=0
 wait "$p1" || s1=$?
 wait "$p2" || s2=$?
@@ -169,8 +174,8 @@ D[tcq_ref_ps]=$(fig "$out/sampler/run.log" tcq_ref_ps)
 # is written to model.params.partial)
 rot_ok=0
 rot_phase=""; rot_fall=""
-if [ -f "$root/benches/rotator/table.sh" ]; then
-  if bash "$root/benches/rotator/table.sh" "$out/rotator" > "$out/rotator.log" 2>&1; then
+if [ -n "$p3" ]; then
+  if wait "$p3"; then
     tbl=$out/rotator/rotator_table.txt
     if rot_phase=$(rotator_column "$tbl" 2) && rot_fall=$(rotator_column "$tbl" 3); then
       F[clock_delay_ps]=${rot_phase%% *}
