@@ -10,7 +10,7 @@
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
-APT_PACKAGES := g++ make gnuplot-nox verilator
+APT_PACKAGES := g++ make gnuplot-nox verilator python3
 
 .PHONY: all setup tools model test check lane signoff pending unit plots clean logic
 
@@ -32,10 +32,10 @@ model:
 test: tools model
 	RTL_DIR=$(RTL_DIR) bash tests/run.sh
 
-lane: tools
+lane: tools model
 	signoff sim $(CONFIG) lane --corner tt
 
-signoff: tools
+signoff: tools model
 	signoff run $(CONFIG)
 
 pending:

@@ -44,12 +44,13 @@ ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
 
 # Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; its
-# n-th move (n = 1 .. 65) is at t(n) = t1 + (n - 1) x hold, hold = 1606.25 ps (4 periods less half a period,
-# and one step); t1 = 1287 ps is about 40 ps after code 63's rising crossing of ck0p - ck0n in the fourth
-# period (47 ps after ph0's at tt for code 0, less a step). The code of move n is measured in
-# [t(n) + hold - 556.25, t(n) + hold): its last three crossings, about 1166, 1366 and 1566 ps after the
-# move, two of one sense 400 ps apart (their difference is settle_ps). Mode "long" (design time) holds
-# every code 400 ps longer, and so measures it 400 ps later.
+# n-th move (n = 1 .. 65) is at t(n) = t1 + (n - 1) x hold, hold = 806.25 ps (2 periods and one step);
+# t1 = 1287 ps is about 40 ps after code 63's rising crossing of ck0p - ck0n in the fourth period (47 ps
+# after ph0's at tt for code 0, less a step). The code of move n is measured in [t(n) + hold - 256.25,
+# t(n) + hold): its last rising and falling crossings, about 566 and 766 ps after the move (settle_ps, the
+# spread of one sense in the window, is then 0: the "long" run is the settling check). Mode "long" (design
+# time) holds every code 400 ps longer, and so measures it 400 ps later: at tt (commit 9f6c062 with this
+# hold) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
 mode=${2:-}
 case $mode in
   "")   extra=0 ;;
@@ -57,7 +58,7 @@ case $mode in
   *) echo "table.sh: unknown mode '$mode' (only 'long')" >&2; exit 2 ;;
 esac
 ramp=50
-hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 606.25 + e}')
+hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 806.25 + e}')
 t1=1287
 sel_delay=100
 # Code lines of code c, as code_lines() of benches/lane/run.sh: "a b w" (selector A's pair, B's pair,

@@ -16,20 +16,18 @@
 * start at code 63 (the operating point), step forwards one code at a time across the wrap to 0, through
 * 1 .. 63 and across the wrap to 0 again, as the logic's decoder moves them: one thermometer line a step; at
 * a selector boundary going up, the thermometer line first and the selector lines 100 ps later, when that
-* selector carries no current (the logic takes two 4 ns cycles there). A code is held 1606.25 ps (3.5
-* periods and one 6.25 ps step), so that the lines always move about 40 ps after a crossing of ck0p - ck0n,
-* as the logic's lines move at a fixed time after its clock (rotator 0's, divided). Of each code's eight
-* crossings (about 166, 366, .. 1566 ps after the move) the last three are measured.
-* Why so late: a code step takes effect in two parts. The unit that leaves a pair turns off at once (its
-* NOR gate's NMOS), and about 70 % of the phase step shows within 170 ps; the unit that joins the other
-* pair turns on late (its base is pulled up from vb through the NOR gate's two series PMOS), and the rest
-* of the step shows 400 to 500 ps after the line moves at tt and 800 to 900 ps after it at slow, then
-* settles with a time constant of about 60 ps. In runs of earlier versions of this deck (schematic, one
-* holding each code 606.25 ps, not committed, at tt; and commit 82bf950's, 1006.25 ps, at tt and slow), the
-* crossing 366 ps after the move was 2 to 7 ps short of the one 766 ps after it at tt, and at slow the
-* crossings 580 and 980 ps after the move still differed by 1 to 3 ps. 1166 ps leaves 250 ps
-* (4 time constants) after the late part at slow; settle_ps (table.sh) shows what is left. The logic holds
-* a code 8 ns at least (one step per 125 MHz word).
+* selector carries no current (the logic takes two 4 ns cycles there). A code is held 806.25 ps (2 periods
+* and one 6.25 ps step), so that the lines always move about 40 ps after a crossing of ck0p - ck0n, as the
+* logic's lines move at a fixed time after its clock (rotator 0's, divided). Of each code's four crossings
+* (about 166, 366, 566 and 766 ps after the move) the last two, one rising and one falling, are measured.
+* Why 806.25 ps: a code step takes effect in two parts. The unit that leaves a pair turns off at once (its
+* NOR gate's NMOS); the unit that joins the other pair is pulled up from vb through the gate's two series
+* PMOS. With 0.5 um PMOS the rest of the step showed 400 to 500 ps after the line moved at tt and 800 to
+* 900 ps at slow (commit 5bed3c6, 1606.25 ps a code; docs/failures/rotator-slow-unit-turn-on.md); with the
+* 2 um PMOS of circuits/rotator.sp, holding 606.25 ps left the falling crossing of codes 1 and 33 (the first
+* unit into a pair that carried no current) unmoved and some rising crossings 0.8 ps short of a 1006.25 ps
+* run at tt, while 806.25 ps agreed with 1006.25 ps to 0.12 ps at every code (commits 194732a and 9f6c062,
+* tt). The logic holds a code 8 ns at least (one step per 125 MHz word).
 
 * Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus 30 fF a line standing in
 * for the three other rotators' bases on the same phase lines (the estimate of benches/unit/rotator.sp).
@@ -125,10 +123,10 @@ set num_threads=1
 save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
 * tstop: the code schedule's end (table.sh checks it); 5 ps largest step (a 2 ps one moved no crossing
 * by more than the figure in table.sh's header and took longer)
-tran 1p 40706p 0 5p
+tran 1p 53706p 0 5p
 * supply currents from the first code step to the end
-meas tran ivcc avg i(Vvcc) from=1.287n to=40.706n
-meas tran ivdd avg i(Vvdd) from=1.287n to=40.706n
+meas tran ivcc avg i(Vvcc) from=1.287n to=53.706n
+meas tran ivdd avg i(Vvdd) from=1.287n to=53.706n
 let i_vcc_ma = -ivcc*1e3
 let i_vdd_ma = -ivdd*1e3
 echo "ivcc_ma = $&i_vcc_ma"

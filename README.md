@@ -19,28 +19,32 @@ Journal of Solid-State Circuits, July 2009); docs/datasheet.md lists each change
 
 ## Results
 
-| Figure | Value | From | Run |
-|---|---|---|---|
-| channel loss at 5 GHz (row channel_loss, 6.8 to 7.2 dB) | 7.00 dB, met | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
-| lane errors and bits at typical (rows lane_tt_errors, lane_tt_bits) | 0 errors in 297 bits (200 data, 97 edge), met | schematic, code 8 set by the bench | `signoff sim signoff/periodlock.toml lane --corner tt`, commit b10d027 |
-| lane errors and bits at each corner (rows lane_errors, lane_bits) | 0 errors at tt, slow, slow_cold and fast, in 297 to 299 bits each (200 data, 97 to 99 edge) | schematic, code 8 set by the bench (the rows ask for the extracted rotator and the logic's codes: signoff/pending) | `signoff sim ... lane --corner C`, commit b10d027 |
-| eye width at the data-sampler input (row eye_width, slow corners) | 0.938 UI slow, 0.949 UI slow_cold (0.956 tt, 0.946 fast) | schematic | the same runs |
-| energy per bit at typical (stretch row energy_per_bit, at most 15) | 11.73 pJ/bit (117.3 mW: 44.6 mA from vcc, 4.71 mA from vdd) | schematic, the lane's supply currents | the tt run above |
-| rotator: monotonic codes, largest step, INL (tt) | 64 of 64, 9.5 ps, 2.8 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=rotator CORNER=tt`, commit 2df797d |
-| sampler setup plus hold, 100 mVppd (slow / slow_cold) | 13.2 / 6.6 ps | schematic, design-time deck, not a signoff bench | `make unit NAME=sampler CORNER=slow`, commit 38ef073 |
-| slice supply, sum of the blocks' unit decks (tt) | 45.1 mA from vcc, 5.2 mA from vdd: 119 mW, 11.9 pJ/bit | schematic, unit decks, not the lane | docs/datasheet.md |
-| tests of the measurers and the channel | 125 passed, 0 failed | | `make test` |
+Every figure names its source (model, schematic, extracted layout) and the run that made it; nothing here is
+from an extracted layout yet (the rotator is not drawn). The table is written by hand from the runs named.
 
-The lane bench runs every block as transistors from the receive pads to the 1:5 outputs, with PRBS7 through
-the channel, and compares the five words whose word-clock edge falls between 12 and 32 ns after finding the
-latency: the 200 data bits, and the edge bits wherever the sent bits on both sides of them are equal. The
-lane's edge counts come from the same runs' raw files, measured again after the edge comparison was added.
-A corner's run takes 34 to 41 minutes on this machine, four at once (docs/datasheet.md, "Lane", gives every
-corner's figures and run time), so the whole CI run takes about as long as its slowest corner: the
-clean-clone run of `.ci/run` (empty HOME) at commit d56c908 took 2608 s and ended SIGNOFF OPEN, with the
-lane's figures above at every corner, to the last digit. That is over the 30 minutes that the specification
-aims at. docs/results.sh prints a whole sign-off run's own table (build/signoff/periodlock/spec/table.md)
-under the commit it ran; the rows above were written from such runs by hand.
+| Figure (specification's row and limit) | Value | From | Run |
+|---|---|---|---|
+| channel loss at 5 GHz (channel_loss, 6.8 to 7.2 dB) | 7.00 dB | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
+| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | RESULTS_LANE | schematic | RUN_CI |
+| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | RESULTS_EYE | schematic | RUN_CI |
+| model against transistors, horizontal margin (margin_agreement, at most 20 %) | RESULTS_MARGIN | model and schematic | RUN_CI |
+| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | RESULTS_ENERGY | schematic, the lane's supply currents | RUN_CI |
+| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | RESULTS_ROT | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | RUN_CI |
+| sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | RESULTS_SAMPLER | schematic | RUN_CI |
+| drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | RESULTS_DRIFT | model, an estimate at its stated jitter and noise | RUN_CI |
+| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | RESULTS_JTOL | model | RUN_CI |
+| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | RESULTS_LOCK | model | RUN_CI |
+| random jitter and noise that the model assumes (model_rj, model_noise) | RESULTS_RJ | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | RUN_CI |
+| logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | RESULTS_LOGIC | Verilated logic and link model; Icarus | RUN_CI |
+| the logic through the OpenROAD flow (flow_* rows) | not built yet (signoff/pending) | | |
+| tests of the measurers, the model, the channel and the bench helpers | RESULTS_TESTS | | `make test` |
+
+The lane bench characterises the blocks at its corner (benches/blocks/characterise.sh: the pulse response,
+the rotator's code-to-phase table, the clock-path delays, the sampler's aperture and the noise), runs the
+link model's lock from reset with the Verilated logic on those figures, and holds the transistor lane's four
+rotators at the code that the logic found; it then compares the lane's outputs with the bits sent and the
+model's eye with the lane's. A lane run is a short transistor run: it proves no error rate. The model's
+error counts are estimates at the random jitter and noise that it prints.
 
 Only `signoff run`'s last line signs off: SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item
 is on signoff/pending, which CI prints. Everything not met or not built yet stands in
@@ -48,26 +52,25 @@ is on signoff/pending, which CI prints. Everything not met or not built yet stan
 
 ## What this cut holds, and what it does not
 
-- Every leaf block of the data path is first-cut transistors (npn13G2, sg13_lv, the kit's rsil, rppd,
-  rhigh, cap_cmim and ESD diodes, estimated wire loads); each block's header gives its topology and sizes,
-  docs/interfaces.md the levels between blocks, docs/failures/ each design failure met with its cause and fix.
-- The lane bench sets the rotator codes itself (code 8, chosen from the clock path's delay against the
-  data's arrival: docs/datasheet.md, "Rotator code of the lane bench"); the logic that finds them is not
-  built yet.
-- Not built yet, each listed in signoff/pending: the logic and its flow, the link model, the corner
-  margins of the lane, the drawn rotator, the rotator and sampler benches under signoff,
-  the eye-width scan, the four faults, and the datasheet's later figures.
-- A lane run is a short transistor run: it proves no error rate. It compares a stated count of bits (200
-  data bits and 97 to 99 edge bits at each corner); a rate will come from the model, as an estimate at
-  its stated noise and jitter.
-- The lane is error-free at every corner at the bench's code 8; the corner margins are not reviewed yet
-  (no code or margin scan), so the corners stand in signoff/pending as a part not carried yet.
+- Every leaf block of the data path is transistors (npn13G2, sg13_lv, the kit's rsil, rppd, rhigh, cap_cmim
+  and ESD diodes, estimated wire loads: inside the blocks that drive them, or in circuits/slice.sp between
+  the others); each block's header gives its topology, sizes and corner figures, docs/interfaces.md the
+  levels and timing between blocks, docs/failures/ each design failure met with its cause and fix.
+- The logic (rtl/, SystemVerilog): word builder, Alexander early/late with a majority vote, a second-order
+  loop, the retimed rotator decoder, a lock detector, the bring-up sequencer, PRBS7/PRBS31 and a register
+  block (docs/interfaces.md, "Logic"); its bench `logic` checks it against worked sequences, around the
+  model, and for unknown outputs after reset in Icarus.
+- The link model (model/, docs/model.md): bit by bit around the Verilated logic, on each corner's block
+  figures; bench `model` gives the drift, jitter-tolerance and lock rows.
+- Not built yet, each listed in signoff/pending: the logic's OpenROAD flow, the drawn rotator, the
+  eye-width scan, the four faults and the datasheet's later figures; and the figures of the project's own
+  that are not met (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time).
 
 ## Two commands
 
 On a fresh machine of the project's kind (Debian, run as root, with the tools listed below on PATH):
 
-    make setup lane     # installs the Debian packages, builds the tools, runs the whole lane at typical (~35 min)
+    make setup lane     # installs the Debian packages, builds the tools and the model, runs the whole lane at typical
     make setup check    # installs, builds, runs the tests, then the whole sign-off run (what .ci/run does)
 
 `make unit NAME=sampler CORNER=slow` runs one block's design-time deck (benches/unit/); `make plots`
@@ -80,16 +83,21 @@ regenerates docs/plots from fresh runs.
   limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2: the npn13G2, sg13_lv, rsil, rppd,
   rhigh, cap_cmim and ESD models).
-- g++ (C++17) and make for the measurers (tools/) and tests; gnuplot for the plots (`make setup` installs
-  g++, make and gnuplot-nox from Debian).
+- g++ (C++17) and make for the measurers (tools/), the model and the tests; Verilator 5 for the model and the
+  logic's bench, Icarus Verilog (iverilog -g2012) for its reset test, Yosys with read_slang for its structure
+  check; gnuplot for the plots; python3 for the lane's crossing comparison and the unit decks' voltage check
+  (`make setup` installs g++, make, gnuplot-nox, verilator and python3 from Debian; the Verilator, Icarus and
+  Yosys of the project's machines come first on PATH).
 
 ## Layout of the repository
 
 | Folder | What it holds |
 |---|---|
-| circuits/ | one leaf block a file, hand-written SPICE subcircuits with their topology and sizes in the header; slice.sp is the hierarchy only |
-| benches/ | signoff's benches: channel.sp (.ac), lane/ (the whole lane, a command bench); models/ (tx, channel, phases: the outside world); unit/ (design-time block decks) |
-| tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL |
-| tests/ | tests of the measurers (tests/tools) and of the channel model (tests/channel) |
+| circuits/ | one leaf block a file, hand-written SPICE subcircuits with their topology and sizes in the header; slice.sp is the hierarchy and the wires between blocks |
+| rtl/ | the logic, SystemVerilog, one module a file (top: periodlock_logic) |
+| model/ | the link model, C++17 around the Verilated logic |
+| benches/ | signoff's benches: channel.sp (.ac), lane/ (the whole lane), model/, rotator/ (the 64-code table), sampler/, logic/; blocks/ (the characterisation that feeds the model); models/ (tx, channel, phases: the outside world); unit/ (design-time block decks) |
+| tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL, the rotator table and its steps and INL, the pulse-response fit |
+| tests/ | tests of the measurers (tests/tools), the model (tests/model), the channel model (tests/channel) and the characterisation's helpers (tests/blocks); tests/cases: parameter files the project writes |
 | signoff/ | periodlock.toml (the configuration), periodlock.limits.toml (the locked limits), pending |
 | docs/ | datasheet.md, interfaces.md (levels between blocks), failures/ (design failures met, cause and fix), plots/ |

@@ -1,13 +1,14 @@
-# periodlock datasheet (first cut)
+# periodlock datasheet
 
 The receive clock-and-data-recovery slice of a 10 Gb/s NRZ port in IHP SG13G2: npn13G2 current-mode logic on
 vcc = 2.5 V above 1.25 Gb/s, sg13_lv CMOS on vdd = 1.2 V below; a quarter-rate, 2x-oversampling bang-bang
 CDR with eight samplers and four phase rotators. Both supplies 5% either way, -40 to 105 C.
 
-This first cut holds the transistor lane: met at the typical corner, and error-free at every corner at
-the bench's rotator code. Every figure below says the run that made it and whether it comes from the
-schematic (transistors, with estimated wire loads), the model, or an extracted layout; no layout is drawn
-yet and the model is not built yet (signoff/pending).
+This cut holds the transistor lane with the code that the logic finds on the link model at each corner, the
+logic and its bench, the link model and its long runs, and the block measurements that feed the model at
+every corner. Every figure below names the run that made it and whether it comes from the schematic
+(transistors with estimated wire loads), the model, or an extracted layout; no layout is drawn yet
+(signoff/pending).
 
 ## Changes from the published CDR, and why
 
@@ -28,7 +29,7 @@ Quarter Rate CDR With Data Rate Selection in 90 nm Bulk CMOS" (IEEE Journal of S
 4. **A second-order loop replaces the first-order one** (section III-C, eq. 3). A first-order bang-bang loop
    tracks a frequency offset only by hopping its phase steadily, which costs margin at 300 ppm (the paper's
    loop tracked 615 ppm at its largest update rate); an integrator holds the frequency offset and slow drift
-   instead, so the proportional path sits near the eye centre. (The logic is not built yet.)
+   instead, so the proportional path sits near the eye centre (rtl/pl_loop_filter.sv; the gains below).
 
 ## Blocks and their supply currents at typical
 
@@ -111,6 +112,76 @@ The lane checks the choice at every corner: it prints the data sampler's clock p
 measures at the data bus, and their difference (sampling_offset_ps).
 
 The lane's measured sampling offsets (table above: -1 to +11 ps over the corners) bear the choice out.
+
+## Logic
+
+rtl/, SystemVerilog, one module a file; the top is rtl/periodlock_logic.sv (ports and registers:
+docs/interfaces.md, "Logic"). Everything runs on ck250 (250 MHz) with a 125 MHz word enable; the port's
+reset drives both the slice's rstn and the logic's rst_ni, released through a two-flop synchroniser.
+- Word builder: 2 x 40 bits into an 80-bit data word and an 80-bit edge word.
+- Alexander early/late on each of the 80 data pairs of a word (the first pair spans the previous word's last
+  bit) with a majority vote: up, down or none.
+- Second-order loop: proportional gain 2^-kp_shift and integral gain 2^-ki_shift in register GAIN (reset
+  0x013b: kp_shift 11, half a code a vote; ki_shift 3; the integrator's time constant 256 words, 2 us); a
+  phase accumulator moves the code at most one step a word (the 781 ppm slew: 6.25 ps in 8 ns). Latency
+  from the word's last bits to rot_o: 7 ck250 edges (28 ns), 8 for a selector boundary's second half.
+- Rotator decoder: code to the four rotators' sa/sb/t lines (rotator r at c + 8 r), one thermometer line a
+  step, a selector line only while its pair carries no current (two cycles at a boundary).
+- Lock detector (searching, integrator settled, phase locked; 128-word windows, 2 to enter, 4 to leave), which
+  also asks for a clean PRBS window; bring-up sequencer with a 20.48 us time-out and a sticky flag; PRBS7 and
+  PRBS31 generator and self-synchronising checker.
+- Yosys (read_slang, generic synth): 7,875 cells, 1,366 flops, every flop with an asynchronous reset, no
+  latch. A scratch placement outside the project's flow showed about -1.0 ns of setup slack at the slow
+  Liberty corner on the loop's next-state sums; the flow (not built yet) is to judge it.
+
+## Link model
+
+model/ (docs/model.md): bit by bit around the Verilated logic, on each corner's block figures written by
+benches/blocks/characterise.sh (the fitted pulse response at the data-sampler input, the rotator's 64-code
+table, the clock-path delays at this corner and at fast and slow, the sampler's setup and hold, the front
+end's and the clock path's noise). Its random jitter is sqrt(clock path^2 + far end^2), with the far end's
+0.3 ps rms a stated assumption (the far-end model states none); its noise is the front end's .noise at the
+data-sampler input. Every error count from it is an estimate at those figures.
+
+## Block figures at every corner
+
+From the block characterisation (benches/blocks/characterise.sh through `signoff sim`, schematic, ngspice 45;
+runs at the characterisation's commits 738323d (tt, fast) and e848ba7 (slow, slow_cold), before the
+wires between blocks were added to circuits/slice.sp and the rotator's NOR pull-up was widened):
+
+| | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| pulse peak at the data bus, mV (ps after the launch) | 267.9 (1317) | 286.1 (1321) | 292.7 (1317) | 244.4 (1313) |
+| fit residual, mV rms (largest offset, at the crossings) | 2.48 (6.6) | 6.76 (16.6) | 5.91 (16.3) | 3.33 (9.8) |
+| eye at the bus: transistor run / the fit, UI | 0.955 / 0.961 | 0.938 / 0.954 | 0.947 / 0.962 | 0.947 / 0.956 |
+| sampler setup / hold / sum, ps (100 mVppd) | 8.75 / -0.15 / 8.59 | 12.75 / 1.93 / 14.69 | 8.75 / -2.66 / 6.09 | 5.84 / -1.31 / 4.53 |
+| clock path at code 0, rise / fall, ps | 47.19 / 49.10 | 57.32 / 59.13 | 53.00 / 55.18 | 38.21 / 40.22 |
+| front-end noise at the data bus, mV rms (10 MHz to 20 GHz) | 4.22 | 3.50 | 4.67 | 5.09 |
+| clock-path random jitter, ps rms | 0.226 | 0.250 | 0.243 | 0.208 |
+
+The cml_buf limits: the fit holds to 0.1 to 0.4 mV rms at the eye centre, and its residual grows at the
+crossings, where the limiter turns input ISI into crossing-time shifts; the fit's eye is 0.6 to 1.6 ps wider
+than the transistor run's.
+
+Rotator table (bench rotator, benches/rotator/table.sh: one transient through the 64 codes as the logic's
+decoder steps them, rotator 0 loaded by its clkbuf, two samplers and div2, its clock carried on into c2mos
+and div5; phase at the samplers' clock pins; commit 5bed3c6, 1606.25 ps a code, NOR PMOS 0.5 um):
+
+| | tt | slow | slow_cold | fast | tt, mismatch sample 1 |
+|---|---|---|---|---|---|
+| monotonic steps, rise / fall | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 |
+| largest / smallest step, ps | 8.69 / 4.14 | 7.68 / 4.61 | 7.96 / 4.54 | 9.26 / 3.74 | 8.83 / 4.16 |
+| INL, ps | 3.26 | 2.61 | 2.72 | 3.93 | 2.85 |
+| divider slips over 65 code steps | 0 | 0 | 0 | 0 | 0 |
+
+The corner repairs of this cut (each block's header gives its figures, docs/failures/ the notes): div5's
+reset is released through a synchroniser flip-flop, and ck5 retimed on ck falling (its window at fast from
+208 to 334 ps); deser5's clock path is two inverters later, which budgets 126 to 138 ps of setup margin on
+the latest stream and 157 ps or more of hold on the earliest at every corner with vdd 5 % low
+(benches/unit/chain.sp); c2mos's duty is 48.3 % at slow_cold when driven by div2, demux12 and the bias block
+(the former 44.9 % came from its deck's ideal drive); the tail headroom at slow_cold (0.41 to 0.46 V of
+collector) costs 0.4 to 1.6 % of tail current (benches/unit/tail.sp). Still open: deser5's and div5's
+internal nodes overshoot the 1.26 V rail at fast (signoff/pending).
 
 ## Channel
 
