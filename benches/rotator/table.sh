@@ -49,7 +49,7 @@ cp "$root/benches/rotator/table.sp" "$out/table.sp"
 # after ph0's at tt for code 0, less a step). The code of move n is measured in [t(n) + hold - 256.25,
 # t(n) + hold): its last rising and falling crossings, about 566 and 766 ps after the move (settle_ps, the
 # spread of one sense in the window, is then 0: the "long" run is the settling check). Mode "long" (design
-# time) holds every code 400 ps longer, and so measures it 400 ps later: at tt (a copy of commit 9f6c062 with this
+# time) holds every code 400 ps longer, and so measures it 400 ps later: at tt (the circuits of commit 194732a, this
 # hold) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
 mode=${2:-}
 case $mode in

@@ -26,8 +26,8 @@
 * 900 ps at slow (commit 5bed3c6, 1606.25 ps a code; docs/failures/rotator-slow-unit-turn-on.md); with the
 * 2 um PMOS of circuits/rotator.sp, holding 606.25 ps left the falling crossing of codes 1 and 33 (the first
 * unit into a pair that carried no current) unmoved and some rising crossings 0.8 ps short of a 1006.25 ps
-* run at tt, while 806.25 ps agreed with 1006.25 ps to 0.12 ps at every code (copies of commit 9f6c062 with
-* each hold, tt). The logic holds a code 8 ns at least (one step per 125 MHz word).
+* run at tt, while 806.25 ps agreed with 1006.25 ps to 0.12 ps at every code (tt; the circuits of commit 194732a
+* in each run). The logic holds a code 8 ns at least (one step per 125 MHz word).
 
 * Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus 30 fF a line standing in
 * for the three other rotators' bases on the same phase lines (the estimate of benches/unit/rotator.sp).
