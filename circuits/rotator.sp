@@ -68,8 +68,8 @@
 *   NOR: PMOS 2u/0.13u, NMOS 0.3u/0.13u; inverters 1u/0.5u. The two series PMOS pass vb with only
 *     Vgs ~ -1 V and their bulks at vdd: at 0.5u they pulled a joining unit's base up so slowly that a
 *     code step showed its last 30 % 400 to 500 ps after the line moved at tt and 800 to 900 ps at slow
-*     (rotator table, commit 5bed3c6); at 2u the unit turns on within the next clock period (the table
-*     holds a code 606.25 ps), for 4 x the gate load on the code lines (about 10 fF a line).
+*     (rotator table, commit 5bed3c6); at 2u a step is settled to 0.12 ps within two periods (the table
+*     holds a code 806.25 ps), for 4 x the gate load on the code lines (about 10 fF a line).
 * Loads: its clkbuf's input (two npn13G2 bases); the phase lines see two bases a line per rotator.
 * Corners (from the unit deck): the units follow iref through the rppd ratio; swing and CM follow the rppd
 *   sheet (+-10 %); vcas follows vcc and Vbe (1.684 tt, 1.641 slow_cold, 1.791 fast).

@@ -12,7 +12,8 @@ whose bulks sit at vdd. Their on-resistance with the unit's base and junction ca
 of every step slow, and slowest at slow (higher threshold, lower vb).
 
 **Fix:** the two PMOS of every NOR gate at 2/0.13 um (circuits/rotator.sp), four times the pull-up current
-for about 10 fF more load on each code line's inverter. The table now holds a code 606.25 ps and measures
-its last rising and falling crossing; bench rotator at tt took 450 CPU s on a loaded machine (commit
-194732a). The logic holds a code at least 8 ns, so the loop never saw the slow part; the table and any
+for about 10 fF more load on each code line's inverter. The table now holds a code 806.25 ps and measures
+its last rising and falling crossing: at tt it agreed with a 1006.25 ps hold to 0.12 ps at every code
+(653 CPU s against 704, on a loaded machine), where a 606.25 ps hold left the first unit into an idle pair
+(codes 1 and 33, falling crossing) unsettled. The logic holds a code at least 8 ns, so the loop never saw the slow part; the table and any
 code step under jitter did.
