@@ -44,8 +44,10 @@ done
 
 # Run size, by count.
 ui_ps=100
-words=5                  # 250 MHz words compared, 40 data bits each: 200 bits
-# Compared: the words whose ck250 edge falls in [skip, skip + words x 4 ns]: exactly 5 edges of the 4 ns word
+words=4                  # 250 MHz words compared, 40 data bits each: 160 data bits, and about 80 edge bits
+# (4 words, not the 5 of commit b10d027: the bench now also characterises the blocks and runs the model first,
+# and the specification asks for at least 160 bits a corner)
+# Compared: the words whose ck250 edge falls in [skip, skip + words x 4 ns]: exactly 4 edges of the 4 ns word
 # clock whatever its phase. Start-up: in the code-8 runs of commit 4b21235 (36 ns, schematic, every corner)
 # the word on the edge near 10 ns held 2 errors at tt, 1 at slow and 2 at slow_cold (bits sampled in the
 # first ~9 ns, while the bias settled) and every later word was right; that edge fell at 9.3 (tt),
