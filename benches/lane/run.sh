@@ -64,7 +64,7 @@ nbits=$(( tstop_ps / ui_ps + 8 ))
 tup_ns=1                 # power-up ramp of the supplies
 rst_ns=4                 # rstn low until then (div5 reset)
 
-dir=$SIGNOFF_DIR
+dir=$(cd "$SIGNOFF_DIR" && pwd)   # absolute: the script works in it and runs the characterisation from the root
 cd "$dir"
 
 # Rotator lines: the code that the logic finds. The block characterisation of this corner
@@ -89,7 +89,8 @@ elif [ -n "${LANE_CODE:-}" ]; then
   lines_from=override
 else
   [ -x "$model_bin" ] || { echo "lane: $model_bin is missing: run 'make model' first" >&2; exit 1; }
-  bash "$root/benches/blocks/characterise.sh" "$dir/char" > characterise.log 2>&1 \
+  # characterise.sh runs from the project's root (this script is in the run's folder by now)
+  (cd "$root" && bash benches/blocks/characterise.sh "$dir/char") > characterise.log 2>&1 \
     || { tail -n 30 characterise.log >&2; echo "lane: block characterisation failed" >&2; exit 1; }
   params=$dir/char/model.params
   [ -s "$params" ] || { echo "lane: the characterisation wrote no $params" >&2; exit 1; }
