@@ -41,6 +41,12 @@
 # OUTDIR/model.params is written only when every figure is there; otherwise what was measured goes to
 # OUTDIR/model.params.partial (its first line says that it is incomplete) and the script exits 1. Every
 # figure is also printed as `name = number` (the arrays are not), with some diagnostics of the fit.
+# CPU, ngspice's user + system seconds (commit e848ba7's decks at slow; `signoff sim` of this script on a
+# machine with eight cores shared with other work, load about 8): pulse 160, sampler 348, each clock run 34,
+# clock noise 23, front-end noise 3: 635 s at slow, and in all (before the per-run print) 404 s at tt and
+# 554 s at fast; the rotator table's own run comes on top. That is above the 3 CPU minutes that these runs
+# were to take (8 with the table's 5): the sampler's bisection (25 transients, each with its operating
+# point, which needs gmin stepping at slow) and the 29 ns pulse run are most of it.
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
