@@ -45,9 +45,26 @@ lock, drift, jtol (bisection, or `--sweep`), trial, eye, scan; each prints `name
 header has the options). Bench `model` (benches/model/run.sh) runs the characterisation, then drift, jtol at
 400 kHz and 20 MHz (10^7 bits each) and lock at +-300 ppm.
 
-## Figures so far: hand-made parameters only
-No corner's parameter file exists yet (the characterisation is not built in this tree), so bench `model`
-fails at every corner. On tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse,
+## Figures at the typical corner
+
+On the parameters that the characterisation wrote at commit 4698df9 (schematic; `signoff sim
+signoff/periodlock.toml model --corner tt`, the whole bench 27 minutes of wall time on a loaded machine, 23
+of them the characterisation), seed 1; every error count is an estimate at the model's stated 0.376 ps rms
+random jitter (the clock path's 0.226 ps and the far end's stated 0.3 ps) and 4.22 mV rms noise:
+
+| Run | tt |
+|---|---|
+| drift: +300 ppm, clock-path delay fast to slow (38.2 to 57.3 ps) in 100 us and back, PRBS31 | 0 errors in 10^7 bits |
+| jitter tolerance at 400 kHz, 300 ppm, no error in 10^7 bits | 1.47 UIpp |
+| jitter tolerance at 20 MHz, 300 ppm, no error in 10^7 bits | 0.56 UIpp |
+| lock from reset, +300 / -300 ppm | 6.30 / 7.33 us |
+| lock from reset, 0 ppm, PRBS7 (the lane's code) | 4.26 us, code 56 |
+| deterministic eye at the data bus, PRBS7, 8 to 28 ns | 0.961 UI |
+
+The figures of every corner come from the whole sign-off run (README.md, "Results").
+
+## Figures on hand-made parameters (before the characterisation existed)
+Before any corner's parameter file existed, on tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse,
 written by tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), with
 the cases of benches/model/run.sh run by hand on that file, seed 1, the model gave (at its commit 9a7eb44 for
 the first column, 56975a6 for the second):
