@@ -7,13 +7,14 @@
 #                       bound (linkmodel --case jtol --sweep), at the logic's reset gains and at the gains
 #                       ALT_GAIN (default 0x012a: kp_shift 10, ki_shift 2, the logic's first reset value)
 #   model_bathtub.png   a bathtub scan of a fixed data-sampler phase (linkmodel --case scan)
-# Parameters: PARAMS (default tests/cases/handmade_tt.params, the hand-made design-time estimates: not a
-# corner's figures; the titles say which file was used). The model must be built (make model). Two model
+# Parameters: PARAMS (default tests/cases/model_tt.params, the typical corner's figures written by the block
+# characterisation; tests/cases/handmade_tt.params holds the hand-made design-time estimates; the titles say
+# which file was used). The model must be built (make model). Two model
 # runs at a time. Every figure is from the model: error counts and rates are estimates at the stated noise
 # and jitter of the parameter file.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-params=${PARAMS:-tests/cases/handmade_tt.params}
+params=${PARAMS:-tests/cases/model_tt.params}
 m=build/model/linkmodel
 [ -x "$m" ] || { echo "model_plots: $m is missing: run 'make model' first" >&2; exit 1; }
 out=build/plots
