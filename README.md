@@ -25,19 +25,19 @@ from an extracted layout yet (the rotator is not drawn). The table is written by
 | Figure (specification's row and limit) | Value | From | Run |
 |---|---|---|---|
 | channel loss at 5 GHz (channel_loss, 6.8 to 7.2 dB) | 7.00 dB | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
-| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | RESULTS_LANE | schematic | RUN_CI |
-| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | RESULTS_EYE | schematic | RUN_CI |
-| model against transistors, horizontal margin (margin_agreement, at most 20 %) | RESULTS_MARGIN | model and schematic | RUN_CI |
-| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | RESULTS_ENERGY | schematic, the lane's supply currents | RUN_CI |
-| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | RESULTS_ROT | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | RUN_CI |
-| sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | RESULTS_SAMPLER | schematic | RUN_CI |
-| drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | RESULTS_DRIFT | model, an estimate at its stated jitter and noise | RUN_CI |
-| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | RESULTS_JTOL | model | RUN_CI |
-| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | RESULTS_LOCK | model | RUN_CI |
-| random jitter and noise that the model assumes (model_rj, model_noise) | RESULTS_RJ | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | RUN_CI |
-| logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | RESULTS_LOGIC | Verilated logic and link model; Icarus | RUN_CI |
+| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | RESULTS_LANE | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | RESULTS_EYE | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| model against transistors, horizontal margin (margin_agreement, at most 20 %) | RESULTS_MARGIN | model and schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | RESULTS_ENERGY | schematic, the lane's supply currents | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.67 / 7.59 / 7.94 / 9.29 ps and INL 3.29 / 2.65 / 2.76 / 3.95 ps at tt / slow / slow_cold / fast; INL 3.14 to 4.05 ps in the 8 mismatch samples; no divider slip | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.77 ps at slow, 6.09 ps at slow_cold | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: 1.47 / 1.54 / 1.51 / 1.52 UIpp; 20 MHz: 0.66 / 0.74 / 0.70 / 0.61 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | 6.30 / 7.33 us at tt, 7.33 / 6.31 at slow, 6.30 / 6.31 at slow_cold, 6.30 / 7.33 at fast | model | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| random jitter and noise that the model assumes (model_rj, model_noise) | RJ 0.376 / 0.390 / 0.386 / 0.365 ps rms, noise 4.22 / 3.50 / 4.67 / 5.09 mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | 0 failed checks, flag raised at 1,000 ppm, 0 unknown outputs | Verilated logic and link model; Icarus | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | the logic through the OpenROAD flow (flow_* rows) | not built yet (signoff/pending) | | |
-| tests of the measurers, the model, the channel and the bench helpers | RESULTS_TESTS | | `make test` |
+| tests of the measurers, the model, the channel and the bench helpers | 232 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` |
 
 The lane bench characterises the blocks at its corner (benches/blocks/characterise.sh: the pulse response,
 the rotator's code-to-phase table, the clock-path delays, the sampler's aperture and the noise), runs the

@@ -55,6 +55,14 @@ lane's measured total is in the next section.
 
 ## Lane
 
+The lane bench now holds the rotators at the code that the logic finds: it characterises the blocks at its
+corner, runs the logic's lock from reset on the link model at 0 ppm, and sets the lane's rotator lines to the
+logic's rot_o word; it compares 4 words (160 data bits and the edge bits around them) from 12 ns, and prints
+the model's deterministic eye over the same bits against the lane's (margin_mismatch_pct). In the
+clean-clone CI run of commit c2d6175 the logic's codes were 56 (tt), 56 (slow), 10 (slow_cold) and 59 (fast),
+each locked 4.26 us after reset on the model; that run's lane figures are in README.md, "Results". The rest
+of this section describes the bench of commit b10d027, at the bench's code 8, and its figures.
+
 The lane bench (benches/lane/run.sh, a signoff command bench) runs every leaf block as transistors from the
 receive pads to the CMOS 1:5 outputs, PRBS7 at 10 Gb/s from the far-end model through the channel, with
 the four rotators held at code 8 by the bench (next section). It powers the slice up from 0 V and reads
