@@ -25,10 +25,10 @@ from an extracted layout yet (the rotator is not drawn). The table is written by
 | Figure (specification's row and limit) | Value | From | Run |
 |---|---|---|---|
 | channel loss at 5 GHz (channel_loss, 6.8 to 7.2 dB) | 7.00 dB | bench model, ngspice .ac | `signoff sim signoff/periodlock.toml channel --corner tt`, commit 7207a4e |
-| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | RESULTS_LANE | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
-| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | RESULTS_EYE | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
-| model against transistors, horizontal margin (margin_agreement, at most 20 %) | RESULTS_MARGIN | model and schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
-| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | RESULTS_ENERGY | schematic, the lane's supply currents | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | not recorded yet: the clean-clone run of commit c2d6175 was still simulating the four lanes (about 70 CPU minutes each, at the logic's codes 56 / 56 / 10 / 59 for tt / slow / slow_cold / fast) when this table was written; before this cut, at the bench's code 8 (commit b10d027, 5 words), 0 errors in 297 to 299 bits at every corner | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | not recorded yet (as above); commit b10d027: 0.938 UI at slow, 0.949 at slow_cold | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| model against transistors, horizontal margin (margin_agreement, at most 20 %) | not recorded yet (as above); the tt characterisation's fit gave 0.961 UI against its own transistor run's 0.955 (0.6 %) | model and schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
+| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | not recorded yet (as above); commit b10d027: 11.73 pJ/bit | schematic, the lane's supply currents | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.67 / 7.59 / 7.94 / 9.29 ps and INL 3.29 / 2.65 / 2.76 / 3.95 ps at tt / slow / slow_cold / fast; INL 3.14 to 4.05 ps in the 8 mismatch samples; no divider slip | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.77 ps at slow, 6.09 ps at slow_cold | schematic | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
