@@ -50,7 +50,7 @@ check: test
 	echo "== tests (from make test above)"; cat build/tests/summary.txt; \
 	exit $$status
 
-unit:
+unit: tools
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
 
 # The logic's bench (benches/logic/run.sh, also signoff's bench `logic`): builds into build/logic/ and runs

@@ -68,7 +68,7 @@
 *   1.35 V, three junctions under it), where it keeps its current: see the tail unit deck
 *   (benches/unit/tail.sp) and docs/failures/cml-tail-headroom-slow-cold.md. The clock and data instances
 *   are the same circuit: the clock's delay exceeds the data's by its larger load (about 40 ps at tt).
-* Terminal voltages (benches/unit/vterm.py over the three instances' CMOS nodes): in the table; the output
+* Terminal voltages (tools/vterm over the three instances' CMOS nodes): in the table; the output
 *   inverters' Miller overshoot takes out and the OTA node past the rails by a few tens of mV.
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
 .subckt c2mos inp inn out vb vcc vdd vss

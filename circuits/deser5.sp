@@ -86,7 +86,7 @@
 *   (shared by 16 deser5); q0..q4 go to the logic (the unit deck loads each with 5 fF).
 * Corners: all delays scale with the CMOS corner; the ck5 window moves with the shift register's
 *   clock-to-q (later at slow, earlier at fast), see the figures.
-* Terminal voltages (benches/unit/vterm.py on the deck's ck5 = 600 ps run; every node of the deser5): the
+* Terminal voltages (tools/vterm on the deck's ck5 = 600 ps run; every node of the deser5): the
 *   highest and lowest node voltages are in the table. They pass vdd and vss by about 0.1 V at every
 *   corner, above the 1.2 V devices' 1.26 V at fast: the storage nodes (kicked by the closing
 *   transmission gate, halved by the 0.8/1.6u storage inverters) and the d buffer's first nodes, which the

@@ -1,5 +1,6 @@
 # Measurers read ngspice raw files: eyewidth (eye width), bitcheck (PRBS7 errors of the output words),
-# rottable (the rotator's code-to-phase table and the dividers' edge checks); inl reads that table.
+# rottable (the rotator's code-to-phase table and the dividers' edge checks), vterm (the unit decks'
+# terminal-voltage check); inl reads that table, crossings compares two rawdump files' zero crossings.
 #   make -C tools          build the tools into ../build/tools
 #   make -C tools test     build and run the tests in ../tests/tools (they run ngspice; "N passed, N failed")
 #   make -C tools clean
@@ -13,9 +14,9 @@ TESTS    := $(abspath ../tests/tools)
 LIB      := rawfile wave eye bits rotator
 LIB_OBJ  := $(LIB:%=$(BUILD)/%.o)
 TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/rottable $(BUILD)/inl \
-            $(BUILD)/pulsefit
+            $(BUILD)/pulsefit $(BUILD)/crossings $(BUILD)/vterm
 TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump \
-            $(BUILD)/test_rotator $(BUILD)/test_pulsefit
+            $(BUILD)/test_rotator $(BUILD)/test_pulsefit $(BUILD)/test_crossings $(BUILD)/test_vterm
 
 .PHONY: all test clean
 all: $(TOOLS)

@@ -14,6 +14,16 @@ struct Usage : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// s as a plain number, in strtod's forms (`100e-12`, not `100p`): false when s is empty, holds anything after
+// the number, or is out of a double's range. Shared by the options below and by tools that read numbers
+// from a positional word or a text file.
+inline bool parse_number(const std::string& s, double& v) {
+    char* end = nullptr;
+    errno = 0;
+    v = std::strtod(s.c_str(), &end);
+    return !s.empty() && !*end && !errno;
+}
+
 class Args {
 public:
     Args(int argc, char** argv, const std::set<std::string>& options) {
@@ -39,10 +49,8 @@ public:
     }
     double number(const std::string& name) const {
         std::string s = text(name);
-        char* end = nullptr;
-        errno = 0;
-        double v = std::strtod(s.c_str(), &end);
-        if (s.empty() || *end || errno) throw Usage("--" + name + ": not a number: '" + s + "'");
+        double v;
+        if (!parse_number(s, v)) throw Usage("--" + name + ": not a number: '" + s + "'");
         return v;
     }
     double number(const std::string& name, double dflt) const { return has(name) ? number(name) : dflt; }

@@ -53,7 +53,7 @@ let v90v = v(vdd)[1]*0.9
 set vh = "$&vhv"
 set v10 = "$&v10v"
 set v90 = "$&v90v"
-* terminal-voltage check over every node of the div5 and ck5 (benches/unit/vterm.py, run by run.sh)
+* terminal-voltage check over every node of the div5 and ck5 (tools/vterm, run by run.sh)
 write vterm.raw
 echo "x1.* ck5" > vterm.nodes
 * first release: ck rising edges after 3.14 ns are at 3.4, 4.2, ... ns

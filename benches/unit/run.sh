@@ -7,6 +7,7 @@
 # signoff/periodlock.limits.toml) and the parameter cnr, the corner's number (0 tt, 1 slow, 2 slow_cold,
 # 3 fast), which decks use to pick corner-dependent stimulus; every leaf block in circuits/ (slice.sp
 # excluded), the kit's ESD models, and the unit deck itself.
+# A deck that writes vterm.raw and vterm.nodes also gets the terminal-voltage check (build/tools/vterm).
 # These decks are the designer's checks of one block; signoff's own benches are what sign off.
 set -euo pipefail
 name=${1:?usage: benches/unit/run.sh NAME [CORNER]}
@@ -14,6 +15,8 @@ corner=${2:-tt}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 deck_in=$root/benches/unit/$name.sp
 [ -f "$deck_in" ] || { echo "no deck $deck_in" >&2; exit 2; }
+vterm=$root/build/tools/vterm   # checked before the run, which can take minutes
+[ -x "$vterm" ] || { echo "unit: $vterm is missing: run 'make tools' first" >&2; exit 1; }
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 case $corner in
@@ -69,7 +72,7 @@ grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true
 # nodes to check) gets the highest and lowest of those nodes and the largest terminal-pair voltage
 rm -f vterm.txt
 if [ -e vterm.nodes ] || [ -e vterm.raw ]; then
-  python3 "$root/benches/unit/vterm.py" vterm.raw vterm.nodes "$vdd" > vterm.txt || { echo "vterm check failed: $dir" >&2; exit 1; }
+  "$vterm" vterm.raw vterm.nodes "$vdd" > vterm.txt || { echo "vterm check failed: $dir" >&2; exit 1; }
   cat vterm.txt
   rm -f vterm.raw   # up to some hundred MB; vterm.txt keeps the result
 fi

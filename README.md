@@ -37,7 +37,7 @@ from an extracted layout yet (the rotator is not drawn). The table is written by
 | random jitter and noise that the model assumes (model_rj, model_noise) | RJ 0.376 / 0.390 / 0.386 / 0.365 ps rms, noise 4.22 / 3.50 / 4.67 / 5.09 mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | 0 failed checks, flag raised at 1,000 ppm, 0 unknown outputs | Verilated logic and link model; Icarus | the clean-clone `.ci/run` of commit c2d6175 (`signoff run signoff/periodlock.toml`) |
 | the logic through the OpenROAD flow (flow_* rows) | not built yet (signoff/pending) | | |
-| tests of the measurers, the model, the channel and the bench helpers | 232 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` |
+| tests of the measurers, the model, the channel and the bench helpers | 284 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` |
 
 The lane bench characterises the blocks at its corner (benches/blocks/characterise.sh: the pulse response,
 the rotator's code-to-phase table, the clock-path delays, the sampler's aperture and the noise), runs the
@@ -85,7 +85,8 @@ regenerates docs/plots from fresh runs.
   rhigh, cap_cmim and ESD models).
 - g++ (C++17) and make for the measurers (tools/), the model and the tests; Verilator 5 for the model and the
   logic's bench, Icarus Verilog (iverilog -g2012) for its reset test, Yosys with read_slang for its structure
-  check; gnuplot for the plots; python3 for the lane's crossing comparison and the unit decks' voltage check
+  check; gnuplot for the plots; python3 only for the generators of committed files (tests/channel/channel_fit.py,
+  tests/cases/make_model_cases.py, make_handmade_tt.py), which no build, test or bench runs
   (`make setup` installs g++, make, gnuplot-nox, verilator and python3 from Debian; the Verilator, Icarus and
   Yosys of the project's machines come first on PATH).
 
@@ -97,7 +98,7 @@ regenerates docs/plots from fresh runs.
 | rtl/ | the logic, SystemVerilog, one module a file (top: periodlock_logic) |
 | model/ | the link model, C++17 around the Verilated logic |
 | benches/ | signoff's benches: channel.sp (.ac), lane/ (the whole lane), model/, rotator/ (the 64-code table), sampler/, logic/; blocks/ (the characterisation that feeds the model); models/ (tx, channel, phases: the outside world); unit/ (design-time block decks) |
-| tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL, the rotator table and its steps and INL, the pulse-response fit |
+| tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL, the rotator table and its steps and INL, the pulse-response fit, the unit decks' terminal-voltage check, the comparison of two runs' zero crossings |
 | tests/ | tests of the measurers (tests/tools), the model (tests/model), the channel model (tests/channel) and the characterisation's helpers (tests/blocks); tests/cases: parameter files the project writes |
 | signoff/ | periodlock.toml (the configuration), periodlock.limits.toml (the locked limits), pending |
 | docs/ | datasheet.md, interfaces.md (levels between blocks), failures/ (design failures met, cause and fix), plots/ |

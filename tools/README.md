@@ -1,7 +1,7 @@
 # tools: measurers of ngspice results
 
 C++17, standard library only. `make -C tools` builds `build/tools/eyewidth`, `bitcheck`, `prbspwl`, `rawdump`,
-`rottable` and `inl`;
+`rottable`, `inl`, `pulsefit`, `crossings` and `vterm`;
 `make -C tools test` builds and runs the tests in `tests/tools/`. Those tests run `ngspice -b` on small
 decks that they write at run time, so they need ngspice on PATH; without it they fail. Every tool exits 0
 only when it has measured something. On any error (file, vector, damaged raw, nothing to measure) it prints
@@ -110,3 +110,37 @@ and the fit on the dt grid (ascii raw) for eyewidth. Fails on a level that is no
 2 x (taps + 1) intervals an offset, or normal equations that are not positive definite.
 Limits: with an m-sequence, a product of two shifted bits is a third shifted bit, so a second-order
 nonlinearity of the run can show as a small linear tap rather than as residual.
+
+## crossings: zero crossings of two lane runs compared, crossing by crossing
+```
+crossings A.txt B.txt [--match-ps 30]
+-> crossings_a = N   crossings_b = N   unmatched = N   max_abs_dt_ps = X   mean_dt_ps = X   rms_dt_ps = X
+```
+A design-time comparison of a reference run and a changed one (benches/lane/lane.sp's transient
+settings); it gates nothing. Each file is rawdump's output for one differential pair (`time p n` a line),
+e.g. `rawdump lane.raw "v(xslice.dbp)" "v(xslice.dbn)" --from 12e-9 --to 32e-9`. The crossings of p - n
+through 0 V are `wave::crossings`'s (linear interpolation, as eyewidth). Each crossing of A, in time order,
+is paired with the nearest crossing of B of the same direction within --match-ps (the first of two equally
+near); a crossing of A with none there, or whose nearest one an earlier crossing of A already took, is
+unmatched, and so is every crossing of B left untaken. The three times are over the matched pairs, B - A.
+Fails (exit 1) on a missing file, a line that is not three finite numbers (a blank line included), fewer
+than two points, times that do not increase, a file with no crossing, or no pair matched; a --match-ps that
+is not a plain number or is negative is a usage error (exit 2).
+
+## vterm: terminal-voltage check of a unit deck's CMOS nodes
+```
+vterm RAW NODES VDD
+-> vterm_node_max_v = X   vterm_node_min_v = X   vterm_rail_max_v = X   vterm_nodes = N
+   # vterm: highest at NODE, lowest at NODE
+```
+benches/unit/run.sh runs it on the vterm.raw and vterm.nodes that a unit deck writes. RAW must hold one
+real plot (the deck's transient; binary or ascii). NODES holds the node names to check, glob patterns
+allowed (`*`, `?`, `[...]`, `[!...]`, no escape character), each tried as written and in lower case against
+the raw file's names with any `v( )` taken off; the scale is never checked, and a pattern such as `*` takes
+the currents too. Over every checked node and time point: the highest and the lowest voltage, and
+vterm_rail_max_v = max(highest, VDD - lowest), the largest voltage between a checked node and a rail (a pair
+of two checked nodes can see more only while one overshoots and the other undershoots at once, which the
+two extremes bound). The comment names the nodes of the two extremes, the first in the raw file's order on
+a tie. The 1.2 V devices' limit is 1.26 V. Fails (exit 1) on a raw file that can't be read, holds more
+than one plot or a complex one, a checked node with a value that is not finite, a missing node list, or
+no node matched; a VDD that is not a plain number is a usage error (exit 2).

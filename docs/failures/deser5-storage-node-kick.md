@@ -20,5 +20,5 @@ Tried (the same scratch run): storage inverters 0.8/1.6u (twice the node capacit
 
 Fix: storage inverters 0.8/1.6u in every shift flip-flop (circuits/deser5.sp, deser5_dffd). The
 overshoot is halved but not removed: what stays is listed in the header of circuits/deser5.sp with the
-terminal-voltage check's figures at every corner (benches/unit/vterm.py), and remains open: removing it
+terminal-voltage check's figures at every corner (tools/vterm), and remains open: removing it
 needs matched complementary clocks or dummy compensation devices on each storage node.
