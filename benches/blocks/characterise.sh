@@ -7,7 +7,8 @@
 # The corner is that of $SIGNOFF_HEADER (kit models, temperature, vdd, vcc); $SIGNOFF_NETLIST must hold the
 # leaf blocks rx_term, ctle, cml_buf, rotator, clkbuf, sampler, div2, demux12 and bias. Every figure is from
 # the schematic (transistors, with the blocks' estimated wire loads), ngspice 45. Runs, each one thread, in
-# folders under OUTDIR, three at a time (three background lanes):
+# folders under OUTDIR, four at a time (four background lanes, so that the longest, the rotator table, sets
+# the script's time):
 #   lane 1: pulse      benches/blocks/pulse.sp: PRBS7 from the far end through the channel, rx_term, ctle,
 #                      cml_buf to the data bus with the eight samplers as its load; fitted by
 #                      build/tools/pulsefit (linear least squares at every 1 ps offset of the unit interval)
@@ -15,8 +16,8 @@
 #   lane 2: clock      benches/blocks/clock.sp at this corner and at the fast and the slow corner: phases to
 #                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads
 #           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
-#           sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection)
 #   lane 3: rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table)
+#   lane 4: sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection)
 # The fast and slow headers (OUTDIR/header_fast.spice, OUTDIR/header_slow.spice) are written from
 # $SIGNOFF_HEADER by exchanging the kit's corner sections, the .lib lines of cornerMOSlv, cornerMOShv,
 # cornerRES, cornerCAP, cornerHBT and cornerDIO, the .temp line and the parameters vdd and vcc, as the limits
@@ -109,7 +110,7 @@ lane1() {
   deck_prepare "$root/benches/blocks/fe_noise.sp" "$out/fe_noise" "$SIGNOFF_HEADER"
   deck_run "$out/fe_noise"
 }
-# --- lane 2: clock path at three corners, its noise, the sampler
+# --- lane 2: clock path at three corners, its noise
 lane2() {
   deck_prepare "$root/benches/blocks/clock.sp" "$out/clock" "$SIGNOFF_HEADER"
   deck_run "$out/clock"
@@ -119,21 +120,27 @@ lane2() {
   deck_run "$out/clock_slow"
   deck_prepare "$root/benches/blocks/clock_noise.sp" "$out/clock_noise" "$SIGNOFF_HEADER"
   deck_run "$out/clock_noise"
+}
+# --- lane 4: the sampler
+lane4() {
   deck_prepare "$root/benches/sampler/sampler.sp" "$out/sampler" "$SIGNOFF_HEADER"
   deck_run "$out/sampler" 'measure +tq +when\(WHEN\) : out of interval'
 }
 ( lane1 ) > "$out/lane1.log" 2>&1 & p1=$!
 ( lane2 ) > "$out/lane2.log" 2>&1 & p2=$!
-# the rotator table runs beside them, a third one-thread run (its result is read below)
+( lane4 ) > "$out/lane4.log" 2>&1 & p4=$!
+# the rotator table runs beside them, a fourth one-thread run (its result is read below)
 p3=""
 if [ -f "$root/benches/rotator/table.sh" ]; then
   bash "$root/benches/rotator/table.sh" "$out/rotator" > "$out/rotator.log" 2>&1 & p3=$!
 fi
-s1=0; s2=0
+s1=0; s2=0; s4=0
 wait "$p1" || s1=$?
 wait "$p2" || s2=$?
+wait "$p4" || s4=$?
 [ "$s1" -eq 0 ] || { cat "$out/lane1.log" >&2; die "the pulse or front-end noise run failed"; }
-[ "$s2" -eq 0 ] || { cat "$out/lane2.log" >&2; die "a clock-path or sampler run failed"; }
+[ "$s2" -eq 0 ] || { cat "$out/lane2.log" >&2; die "a clock-path run failed"; }
+[ "$s4" -eq 0 ] || { cat "$out/lane4.log" >&2; die "the sampler run failed"; }
 
 # --- the figures
 declare -A F

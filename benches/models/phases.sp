@@ -17,20 +17,30 @@
 *   between vcc and vcc - 0.3 V, referred to the vcc port (it follows the supply), then 100 ohm in series,
 *   then 30 fF to vss at the port: the estimated distribution wire from the phase source to the four
 *   rotators (about 150 um of wire at 0.2 fF/um). The rotators' bases draw microamps: the levels hold.
-* Operating point: each EMF is a PULSE whose initial level is the level of the periodic waveform at t = 0
-*   (low if the line's next edge to start after t = 0 is rising, else high), and its first edge is that
-*   edge; the DC operating point settles at that initial level. A ramp that straddles t = 0 counts as
-*   done (the source starts at its end level), so at tshift = 0 ph0p starts high and ph0n low.
+* Source: each EMF is a B-source that computes the PULSE waveform of the operating point's paragraph below
+*   from time (x, the time since the start of the line's rising ramp, modulo the period: rising ramp, high,
+*   falling ramp, low), not a PULSE source: a PULSE sets a simulator breakpoint at each of its corners, 16 in
+*   every 400 ps over the eight lines, and at each breakpoint ngspice cuts its step to a tenth of the next
+*   interval and restarts at first order. The same waveform without breakpoints took 32 % fewer Newton
+*   iterations in the rotator table's first 12 ns (tt; docs/failures/bench-phase-breakpoints.md). The ramps'
+*   kinks are left to the step control (its truncation-error estimate).
+* Operating point: each EMF holds, until the first edge that starts after t = 0, the level of the periodic
+*   waveform just before that edge (low if that edge is rising, else high); the DC operating point settles at
+*   that level. A ramp that straddles t = 0 counts as done (the source starts at its end level), so at
+*   tshift = 0 ph0p starts high and ph0n low.
 .subckt phases_side out vcc vss params: t50=0 per=400p
 .param tramp={25p/0.6}
-.param pw={per/2 - tramp}
-.param rise0={(t50 - tramp/2) - per*floor((t50 - tramp/2)/per)}
+.param t0={t50 - tramp/2}
+.param rise0={t0 - per*floor(t0/per)}
 .param fall0={(rise0 + per/2) - per*floor((rise0 + per/2)/per)}
 .param vfirst={rise0 < fall0 ? 0.3 : 0}
-.param vsecond={rise0 < fall0 ? 0 : 0.3}
 .param tfirst={rise0 < fall0 ? rise0 : fall0}
-* V(vcc) - V(emf) = 0 (high, emf at vcc) or 0.3 V (low, emf at vcc - 0.3 V)
-Vemf vcc emf pulse({vfirst} {vsecond} {tfirst} {tramp} {tramp} {pw} {per})
+* V(vcc) - V(emf) = 0.3 V x (1 - h), h the high fraction of the trapezoid at x; vfirst before tfirst
+Bemf vcc emf V = time < {tfirst} ? {vfirst} : 0.3*(1 - (
++ ((time-{t0}) - {per}*floor((time-{t0})/{per})) < {tramp} ? ((time-{t0}) - {per}*floor((time-{t0})/{per}))/{tramp} :
++ ((time-{t0}) - {per}*floor((time-{t0})/{per})) < {per/2} ? 1 :
++ ((time-{t0}) - {per}*floor((time-{t0})/{per})) < {per/2+tramp} ?
++ 1 - (((time-{t0}) - {per}*floor((time-{t0})/{per})) - {per/2})/{tramp} : 0))
 Rsrc emf out 100
 Cwire out vss 30f
 .ends phases_side

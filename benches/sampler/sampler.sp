@@ -9,7 +9,9 @@
 * clock-to-Q push-out; tcq_ref is clock-to-Q for a step set up 200 ps before the edge. Setup: the data
 * steps old -> new ts before the clock edge and stays; the least ts that passes. Hold: the data is new from
 * 200 ps before the edge and steps back to old th after it; the least th that passes. Each by bisection:
-* the bracket's ends are checked first (-30 ps must fail, 50 ps must pass), then 10 halvings (0.08 ps).
+* the bracket's ends are checked first (-30 ps must fail, 34 ps must pass), then 8 halvings of its 64 ps
+* (0.25 ps; the passing end is kept, so each figure is at most 0.25 ps high). 21 trials in all; the 25 of
+* a 10-halving search (0.08 ps) took 298 CPU s at slow.
 * Each trial is a 0.7 ns transient (ngspice's step at most 2 ps): the output's crossing comes 25 to 32 ps
 * after the test edge at the pins (0.61 ns), and the deadline 28 to 35 ps after it.
 * Times at the sampler's pins: zero crossings of dp - dn and ckp - ckn (the source-to-pin skew of data
@@ -147,9 +149,9 @@ end
 * --- two searches: 0 setup, 1 hold
 foreach srch 0 1
   set lo = -30e-12
-  set hi = 50e-12
+  set hi = 34e-12
   set ok = 1
-  foreach it 0 1 2 3 4 5 6 7 8 9 10 11
+  foreach it 0 1 2 3 4 5 6 7 8 9
     if $it eq 0
       set xv = "$lo"
     else

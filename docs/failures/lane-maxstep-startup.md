@@ -26,3 +26,21 @@ over a 1e-23 s step), rather than at a step that was merely too long.
 
 Outcome: the lane keeps its 2 ps largest step and KLU. A longer step would cut a third of the CPU time if
 the stop were understood; it was not tried with method=gear or on other corners.
+
+Follow-up (the breakpoints): every stop above came a few picoseconds after a source's corner, and the
+phases' PULSE sources set a breakpoint every 25 ps on average (docs/failures/bench-phase-breakpoints.md).
+With the phases made breakpoint-free B-sources (the same waveform), trials of the lane at tt (code 56,
+schematic, KLU, window from 8 ns, 25.5 ns, the machine shared with 6 to 8 other runs):
+- 5 ps largest step, far end's PWL as it was: ran through;
+- 5 ps, far end as a B-source pwl too (no breakpoint left but the supplies' ramps), trapezoidal: ran through,
+  5,119 time points, 22,896 Newton iterations, 1,177 CPU s; with method=gear 1,211 CPU s;
+- 10 ps: stopped at 3.45 ns (far end as a B-source) and at 4.21 ns (far end's PWL), again in the bias
+  block, so 10 ps stays out; the rotator table also stops at 10 ps (0.45 ns, before any code move) with
+  breakpoint-free phases.
+- against a 2 ps run of the same deck (far end's PWL, 8 to 24 ns; 2,348 CPU s, 13,539 time points), the
+  data bus's 82 differential crossings moved by at most 0.60 ps at 5 ps (mean +0.40 ps; 1,253 CPU s,
+  5,890 points; `option trtol=3` changed nothing) and by at most 0.34 ps at 4 ps (mean +0.24 ps; 1,574 CPU s,
+  7,030 points); rotator 0's clock's 80 crossings by at most 0.26 and 0.11 ps. The far end as a B-source
+  moved the bus by a further 0.17 ps on average, and gear by 1.05 ps in all.
+The lane now runs at 4 ps (benches/lane/lane.sp), trapezoidal, with the far end's PWL unchanged: the largest
+step whose crossings stay within 0.5 ps of the 2 ps run's.
