@@ -69,23 +69,31 @@ double window_phase(const std::vector<double>& ref, const std::vector<wave::Cros
     return sum / ph.size();
 }
 
-}  // namespace
-
-std::vector<Window> read_schedule(const std::string& path) {
+// Every non-empty line of a three-column file (after words(), which drops comments): f(words, "path:line").
+template <class F>
+void read_rows(const std::string& path, const std::string& form, F f) {
     std::ifstream in = open(path);
-    std::vector<Window> out;
     int n = 0;
     for (std::string line; std::getline(in, line);) {
         ++n;
         std::vector<std::string> w = words(line);
         if (w.empty()) continue;
-        std::string where = path + ":" + std::to_string(n);
-        if (w.size() != 3) throw std::runtime_error(where + ": expected 'code from_s to_s'");
+        const std::string where = path + ":" + std::to_string(n);
+        if (w.size() != 3) throw std::runtime_error(where + ": expected '" + form + "'");
+        f(w, where);
+    }
+}
+
+}  // namespace
+
+std::vector<Window> read_schedule(const std::string& path) {
+    std::vector<Window> out;
+    read_rows(path, "code from_s to_s", [&](const std::vector<std::string>& w, const std::string& where) {
         Window x{whole(w[0], where), number(w[1], where), number(w[2], where)};
         if (x.code < 0 || x.code > 63) throw std::runtime_error(where + ": code outside 0..63");
         if (!(x.from_s < x.to_s)) throw std::runtime_error(where + ": window ends before it starts");
         out.push_back(x);
-    }
+    });
     if (out.empty()) throw std::runtime_error(path + ": no window");
     return out;
 }
@@ -113,20 +121,13 @@ std::vector<Phase> phase_table(const std::vector<double>& ref, const std::vector
 }
 
 std::vector<TableRow> read_table(const std::string& path, int codes) {
-    std::ifstream in = open(path);
     std::vector<TableRow> out;
-    int n = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++n;
-        std::vector<std::string> w = words(line);
-        if (w.empty()) continue;
-        std::string where = path + ":" + std::to_string(n);
-        if (w.size() != 3) throw std::runtime_error(where + ": expected 'code rise_ps fall_ps'");
+    read_rows(path, "code rise_ps fall_ps", [&](const std::vector<std::string>& w, const std::string& where) {
         TableRow r{whole(w[0], where), number(w[1], where), number(w[2], where)};
         if (r.code != static_cast<int>(out.size()))
             throw std::runtime_error(where + ": code " + w[0] + " where code " + std::to_string(out.size()) + " was due");
         out.push_back(r);
-    }
+    });
     if (static_cast<int>(out.size()) != codes)
         throw std::runtime_error(path + ": " + std::to_string(out.size()) + " codes, " + std::to_string(codes) + " expected");
     return out;
