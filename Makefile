@@ -10,7 +10,7 @@
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
-APT_PACKAGES := g++ make gnuplot-nox verilator python3
+APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps
 
 .PHONY: all setup tools model test check lane signoff pending unit plots clean logic
 

@@ -11,9 +11,18 @@
 #   fig FILE NAME                 prints the number of the line "NAME = number" of FILE; fails if there is
 #                                 none, more than one, or it is not a finite number
 #   die MESSAGE                   prints MESSAGE on stderr and exits 1
+#   below_lane                    lowers the calling bench's scheduling priority to nice 10 (its children
+#                                 inherit it): the lane bench is the whole sign-off run's longest path, and
+#                                 the benches that call this (model, rotator, sampler) then take the cores
+#                                 that the four lanes leave. Scheduling only: no figure and no CPU second
+#                                 changes. A failed renice is reported on stderr and the bench goes on.
 # Needs: root (the project's root), SIGNOFF_NETLIST, PDK_ROOT.
 
 die() { echo "$(basename "$0"): $*" >&2; exit 1; }
+
+below_lane() {
+  renice -n 10 -p $$ > /dev/null 2>&1 || echo "$(basename "$0"): renice to 10 failed; running at the normal priority" >&2
+}
 
 deck_prepare() {
   local src=$1 dir=$2 header=$3

@@ -24,6 +24,8 @@
 #    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR.
 # Exits non-zero when the characterisation or any model run fails to run.
 set -euo pipefail
+. "$PWD/benches/blocks/lib.sh"
+below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
 : "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
 : "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"

@@ -32,6 +32,8 @@
 # to 0.052. The run takes 1160 to 1650 CPU s, over the 300 s aimed at (benches/rotator/table.sp says why
 # each code is held 1.6 ns).
 set -euo pipefail
+. "$PWD/benches/blocks/lib.sh"
+below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
 : "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
 : "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"

@@ -16,6 +16,7 @@ set -euo pipefail
 root=$PWD
 [ -f "$root/benches/blocks/lib.sh" ] || { echo "sampler: run from the project's root" >&2; exit 2; }
 . "$root/benches/blocks/lib.sh"
+below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
 for c in sampler clkbuf div2 demux12 bias; do
   grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" || die "$SIGNOFF_NETLIST holds no subcircuit $c"
 done

@@ -86,5 +86,8 @@ lib rotator_column "$tmp/order.txt" 2 > /dev/null && ko "codes out of order fail
 sed '10s/ [0-9.]*$/ 4x.2/' "$tmp/tbl.txt" > "$tmp/garbled.txt"
 lib rotator_column "$tmp/garbled.txt" 3 > /dev/null && ko "a garbled number fails" || ok "a garbled number fails"
 
+v=$(bash -c ". '$root/benches/blocks/lib.sh'; below_lane; ps -o ni= -p \$\$" 2>&1 | tr -d ' ')
+[ "$v" -ge 10 ] 2>/dev/null && ok "below_lane lowers the caller's priority (nice $v)" || ko "below_lane lowers the caller's priority" "nice '$v'"
+
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

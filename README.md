@@ -86,9 +86,10 @@ regenerates docs/plots from fresh runs.
 - g++ (C++17) and make for the measurers (tools/), the model and the tests; Verilator 5 for the model and the
   logic's bench, Icarus Verilog (iverilog -g2012) for its reset test, Yosys with read_slang for its structure
   check; gnuplot for the plots; python3 only for the generators of committed files (tests/channel/channel_fit.py,
-  tests/cases/make_model_cases.py, make_handmade_tt.py), which no build, test or bench runs
-  (`make setup` installs g++, make, gnuplot-nox, verilator and python3 from Debian; the Verilator, Icarus and
-  Yosys of the project's machines come first on PATH).
+  tests/cases/make_model_cases.py, make_handmade_tt.py), which no build, test or bench runs; renice (bsdutils)
+  and ps (procps), with which the model, rotator and sampler benches give the lanes the cores first
+  (`make setup` installs g++, make, gnuplot-nox, verilator, python3, bsdutils and procps from Debian; the
+  Verilator, Icarus and Yosys of the project's machines come first on PATH).
 
 ## Layout of the repository
 
