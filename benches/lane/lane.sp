@@ -98,13 +98,14 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * ---------------------------------------------------------------------------------------------------------
 * analysis
 * ---------------------------------------------------------------------------------------------------------
-* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 4 ps.
+* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 5 ps.
 * With the phases' PULSE sources (a breakpoint every 25 ps on average) a 5 ps or a 10 ps largest step stopped
 * the transient in its start-up; with the breakpoint-free phases of benches/models/phases.sp 4 and 5 ps run
 * through and 10 ps still stops (at 3.5 to 4.2 ns, tt). Against a 2 ps run of the same deck (tt, code 56,
-* 8 to 24 ns) 4 ps moved the data bus's 82 crossings by at most 0.34 ps and rotator 0's clock's 80 by at most
-* 0.11 ps, for 1,574 CPU s against 2,348 s; 5 ps moved the bus's by up to 0.60 ps
-* (docs/failures/lane-maxstep-startup.md).
+* 8 to 24 ns) 5 ps moved the data bus's 82 crossings by at most 0.60 ps (mean +0.40 ps) and rotator 0's
+* clock's 80 by at most 0.26 ps, for 1,253 CPU s against 2,348 s, with the same bits, eye width and errors;
+* 4 ps kept the bus within 0.34 ps, but its CI run's lanes took 1.5 times as long as 5 ps ones and the whole
+* run ended near the CI's 120-minute limit (commit 3cf5fa7; docs/failures/lane-maxstep-startup.md).
 * Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
 * outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners at once
 * ran the machine out of memory (docs/failures/lane-memory.md).
@@ -116,7 +117,7 @@ save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
 + e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
 + i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
-tran 1p $&t_stop 0 4p
+tran 1p $&t_stop 0 5p
 rusage all
 * ------------------------------------------------------------------------------------------------------
 * measures: mean supply currents over the compared window (run.sh turns them into power and energy), the

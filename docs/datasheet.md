@@ -55,71 +55,54 @@ lane's measured total is in the next section.
 
 ## Lane
 
-The lane bench now holds the rotators at the code that the logic finds: it characterises the blocks at its
-corner, runs the logic's lock from reset on the link model at 0 ppm, and sets the lane's rotator lines to the
-logic's rot_o word; it compares 4 words (160 data bits and the edge bits around them) from 12 ns, and prints
-the model's deterministic eye over the same bits against the lane's (margin_mismatch_pct). In the
-clean-clone CI run of commit c2d6175 the logic's codes were 56 (tt), 56 (slow), 10 (slow_cold) and 59 (fast),
-each locked 4.26 us after reset on the model; that run's lane figures are in README.md, "Results". The rest
-of this section describes the bench of commit b10d027, at the bench's code 8, and its figures.
+The lane bench (benches/lane/run.sh, a signoff command bench; the deck is benches/lane/lane.sp) runs every
+leaf block as transistors from the receive pads to the CMOS 1:5 outputs, PRBS7 at 10 Gb/s from the far-end
+model through the channel. It first characterises the blocks at its corner (benches/blocks/characterise.sh),
+runs the logic's lock from reset on the link model at 0 ppm, and ties the lane's 64 rotator lines to the
+logic's rot_o word at the moment the logic reports phase lock (each line through 1 kohm to vdd or vss, as a
+CMOS driver holds it). The slice powers up from 0 V; the bench reads the four words whose ck250 edge falls
+between 8 and 24 ns: the 40 data outputs are compared with PRBS7 after finding the latency, and the 40 edge
+outputs (edge bit i sampled between data bits i and i+1) wherever the two sent bits around them are equal;
+at a transition an edge bit may be either value, and the bench counts how many took the later bit. It
+measures the eye at the data-sampler input (the data bus, v(dbp) - v(dbn), 0 V threshold) over the same
+window, and the link model's deterministic eye over the same far-end bits (margin_mismatch_pct). A lane run
+is a short transistor run: its 160 data bits prove no error rate.
 
-The lane bench (benches/lane/run.sh, a signoff command bench) runs every leaf block as transistors from the
-receive pads to the CMOS 1:5 outputs, PRBS7 at 10 Gb/s from the far-end model through the channel, with
-the four rotators held at code 8 by the bench (next section). It powers the slice up from 0 V and reads
-the five words whose ck250 edge falls between 12 and 32 ns: the 40 data outputs are compared with PRBS7
-after finding the latency, and the 40 edge outputs (edge bit i sampled between data bits i and i+1)
-wherever the two sent bits around them are equal; at a transition an edge bit may be either value, and
-the bench counts how many took the later bit (the edge sampler after the crossing). It measures the eye at
-the data-sampler input (the data bus, v(dbp) - v(dbn), 0 V threshold) over the same window. A lane run is a
-short transistor run: its 200 data bits prove no error rate.
+Figures (schematic: transistors with estimated wire loads; `signoff sim signoff/periodlock.toml lane --corner
+tt,slow,slow_cold,fast`, the four corners at once beside other work, the lane deck committed here at its
+5 ps step, then with a 1.5 ns tail after the window; 2026-12-19). The transient's CPU seconds are ngspice's
+on a loaded machine; a bit is a data or an edge bit compared:
 
-Figures of commit b10d027 (schematic: transistors with estimated wire loads; `signoff sim
-signoff/periodlock.toml lane --corner C`, one corner a folder, four at once on this machine). The edge
-columns come from the same runs' raw files, measured again by the bench's present comparison (bitcheck
---edges, added after those runs; the simulated deck is unchanged). The clean-clone CI run of commit d56c908
-(`.ci/run`, the whole `signoff run`, 2608 s) gave every figure of the table again, to the last digit:
-
-| Corner | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | eye centre (ps mod 100) | sampling offset (ps) | vcc (mA) | vdd (mA) | power (mW) | energy (pJ/bit) | run time (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 297 (200 + 97) | 95 / 102 | 0.956 | 0.2 | +4.4 | 44.6 | 4.71 | 117.3 | 11.73 | 2093 |
-| slow | 0 / 298 (200 + 98) | 101 / 101 | 0.938 | 5.7 | +9.5 | 43.6 | 3.78 | 107.8 | 10.78 | 2054 |
-| slow_cold | 0 / 299 (200 + 99) | 100 / 100 | 0.949 | 0.0 | +10.9 | 44.8 | 3.68 | 110.6 | 11.06 | 2440 |
-| fast | 0 / 297 (200 + 97) | 0 / 102 | 0.946 | 96.5 | -1.3 | 46.0 | 5.81 | 128.0 | 12.80 | 2424 |
+| Corner | logic's code | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | model eye (UI), mismatch | eye centre (ps mod 100) | sampling offset (ps) | vcc / vdd (mA) | power (mW) | energy (pJ/bit) | vb settled (ns) | transient CPU s (s a bit) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 56 | 0 / 238 (160 + 78) | 0 / 81 | 0.955 | 0.960, 0.53 % | 4.9 | -0.2 | 44.7 / 5.51 | 118.3 | 11.83 | 3.05 | 2202 (9.25) |
+| slow | 56 | 0 / 239 (160 + 79) | 52 / 80 | 0.936 | 0.954, 1.90 % | 11.1 | 4.3 | 43.6 / 4.56 | 108.8 | 10.88 | 3.60 | 2220 (9.29) |
+| slow_cold | 9 | 0 / 239 (160 + 79) | 80 / 80 | 0.948 | 0.961, 1.38 % | 4.9 | 13.3 | 44.8 / 4.41 | 111.5 | 11.15 | 3.86 | 2622 (10.97) |
+| fast | 59 | 0 / 238 (160 + 78) | 81 / 81 | 0.949 | 0.956, 0.76 % | 0.5 | 19.2 | 46.0 / 6.67 | 129.0 | 12.90 | 2.56 | 3525 (14.81) |
 
 The sampling offset is the data-sampler clock's phase (ck0p - ck0n rising, modulo 100 ps) less the eye
-centre: code 8 puts the data samplers within about 11 ps of the centre at every corner, where the eye is
-more than 0.93 UI wide. The edge samplers, 50 ps later, thus sit just after the crossing at tt, slow and
-slow_cold (nearly every edge bit at a transition took the later bit) and just before it at fast (none did),
-as their sampling offsets say; the loop's logic, not built yet, is what is to bring them onto the
-crossing. The supply currents are the means over the compared window (exactly five word periods); the
-lane's tt total (117 mW) is 2 mW under the sum of the unit decks above.
+centre. The logic's code is the one it shows when it reports phase lock, and that is one sample of the
+bang-bang loop's wander: over the 35 us after lock (model, 0 ppm, PRBS7, seed 1, each corner's parameters)
+the code has a standard deviation of 1.42 to 1.47 codes (about 9 ps) and a range of 6 codes, a slow triangle
+of two to three codes each way (the loop's latency of 7 ck250 edges at one code a word, and its integrator).
+So the lane's data samplers can sit up to about 19 ps (0.19 UI) off the eye centre, inside an eye of
+0.95 UI, and where they sit late every edge bit at a transition takes the later bit. The wander's mean sits
++3.2 / +7.7 / +4.6 / +11.0 ps from the lane's eye centre at tt / slow / slow_cold / fast; the model's own
+eye centre agrees with the lane's to 0.2 ps, and its data-sampler clock at the lane's code (phase origin and
+rotator table) with the lane's to 0.5 ps, at every corner (the lane runs at 5 ps above), so the offset is
+the loop's, not a timing error of the model. Both stand in signoff/pending (lane_code_dither).
 
-The design at commit 4b21235 (the 192-MOS deser5, a 36 ns run from 14 ns) gave the same result
-at each corner: 0 errors in 200 bits (tt, fast) and 240 bits (slow, slow_cold), eye 0.956 / 0.938 / 0.949 /
-0.946 UI at tt / slow / slow_cold / fast, 11.73 pJ/bit at tt; it took 2939 to about 3700 s a corner here,
-and the whole CI run of that commit on its machine ended at about the bench's 100-minute time-out
-(docs/failures/lane-ci-time-out.md). Its per-word errors set the window: the word on the ck250 edge near
-10 ns held 1 or 2 errors at tt, slow and slow_cold, every later word none. Those bits were sampled in the
-first 9 ns, while the bias still settled: a scratch power-up run of bias, rx_term, ctle and cml_buf alone
-(tt) showed vb overshooting to 1.03 V at 5 ns and back at 0.99 V by about 9 ns.
+Speed (docs/failures/bench-phase-breakpoints.md, docs/failures/lane-maxstep-startup.md): the bench phases
+are breakpoint-free B-sources of the same trapezoids, the transient's largest step is 5 ps and the window
+starts at 8 ns (the bias settles in about 3 ns). Against a 2 ps run of the same deck at tt (code 56), 5 ps
+moved the data bus's 82 crossings over 8 to 24 ns by at most 0.60 ps (mean +0.40 ps) and rotator 0's
+clock's 80 by at most 0.26 ps, with the same bits, no error and the eye width within 0.001 UI; the 2 ps run
+itself agrees with the former bench's PULSE-phase run to 0.033 ps. 4 ps stays within 0.34 ps, but its
+clean-clone CI run (commit 3cf5fa7) took 3,324 CPU s for the tt lane and would have ended near the CI's
+120-minute limit. The lane is thus about 9 to 15 CPU s a compared bit in a loaded run (tt 9.25, fast 14.81
+in the corner runs below), above the 3 s asked (signoff/pending, lane_speed).
 
 ![eye at the data-sampler input](plots/lane_eye_tt.png)
-
-## Rotator code of the lane bench
-
-The lane bench holds all four rotators at one code c (rotator r at c + 8 r) through its code lines, tied to
-vdd or vss through 1 kohm as a CMOS driver would hold them; the logic that finds the code is not built yet.
-Code 8 was chosen before the lane ran, from the delays of the two paths:
-- data: the far end's bit boundaries sit at k x 100 ps + 25 ps (the middle of its 50 ps ramps); the
-  channel delays its pulse peak by 1.231 ns (tests/channel) and the front end adds about 20 ps, so the data
-  crossings at the data bus fall near 55 ps modulo 100 ps and the eye centre near 5 ps;
-- clock: the phases' 100 ohm source lags about 5 ps, the rotator at code 0 36.6 ps and the clock buffer
-  12.5 ps (their unit decks at tt), so data sampler 0's clock crosses near 54 ps modulo 100 ps at code 0,
-  half a UI from the centre; 8 codes of 6.25 ps move it by 50 ps, to about 4 ps.
-The lane checks the choice at every corner: it prints the data sampler's clock phase and the eye centre it
-measures at the data bus, and their difference (sampling_offset_ps).
-
-The lane's measured sampling offsets (table above: -1 to +11 ps over the corners) bear the choice out.
 
 ## Logic
 
@@ -153,34 +136,42 @@ data-sampler input. Every error count from it is an estimate at those figures.
 
 ## Block figures at every corner
 
-From the block characterisation (benches/blocks/characterise.sh through `signoff sim`, schematic, ngspice 45;
-runs at the characterisation's commits 738323d (tt, fast) and e848ba7 (slow, slow_cold), before the
-wires between blocks were added to circuits/slice.sp and the rotator's NOR pull-up was widened):
+From the block characterisation that the lane and model benches run at each corner
+(benches/blocks/characterise.sh, schematic, ngspice 45; the lane bench's runs here), in the clean-clone `.ci/run` of commit 3cf5fa7 (its finished benches; the run was stopped in its lanes: signoff/pending, ci_time):
 
 | | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| pulse peak at the data bus, mV (ps after the launch) | 267.9 (1317) | 286.1 (1321) | 292.7 (1317) | 244.4 (1313) |
-| fit residual, mV rms (largest offset, at the crossings) | 2.48 (6.6) | 6.76 (16.6) | 5.91 (16.3) | 3.33 (9.8) |
-| eye at the bus: transistor run / the fit, UI | 0.955 / 0.961 | 0.938 / 0.954 | 0.947 / 0.962 | 0.947 / 0.956 |
-| sampler setup / hold / sum, ps (100 mVppd) | 8.75 / -0.15 / 8.59 | 12.75 / 1.93 / 14.69 | 8.75 / -2.66 / 6.09 | 5.84 / -1.31 / 4.53 |
-| clock path at code 0, rise / fall, ps | 47.19 / 49.10 | 57.32 / 59.13 | 53.00 / 55.18 | 38.21 / 40.22 |
+| pulse peak at the data bus, mV (ps after the launch) | 268.0 (1316) | 286.0 (1320) | 292.6 (1318) | 244.3 (1312) |
+| fit residual, mV rms (largest offset, at the crossings) | 2.48 (6.7) | 6.77 (16.9) | 5.91 (16.2) | 3.38 (9.7) |
+| eye at the bus: transistor run / the fit, UI | 0.955 / 0.960 | 0.938 / 0.954 | 0.946 / 0.961 | 0.947 / 0.956 |
+| sampler setup / hold / sum, ps (100 mVppd) | 8.69 / -0.19 / 8.50 | 12.80 / 1.95 / 14.75 | 8.73 / -2.48 / 6.25 | 6.13 / -1.13 / 5.00 |
+| clock path at code 0, rise / fall, ps | 47.16 / 49.14 | 57.33 / 59.10 | 53.04 / 55.16 | 38.17 / 40.30 |
 | front-end noise at the data bus, mV rms (10 MHz to 20 GHz) | 4.22 | 3.50 | 4.67 | 5.09 |
-| clock-path random jitter, ps rms | 0.226 | 0.250 | 0.243 | 0.208 |
+| clock-path random jitter, ps rms | 0.226 | 0.248 | 0.244 | 0.210 |
+| characterisation: wall s / block runs CPU s (table apart) | 783 / 537 | 968 / 1071 | 870 / 557 | 986 / 620 |
+
+The characterisation's times are those of the lane bench's own runs (four corners at once, with the rotator
+bench's runs beside them at nice 10).
 
 The cml_buf limits: the fit holds to 0.1 to 0.4 mV rms at the eye centre, and its residual grows at the
-crossings, where the limiter turns input ISI into crossing-time shifts; the fit's eye is 0.6 to 1.6 ps wider
+crossings, where the limiter turns input ISI into crossing-time shifts; the fit's eye is 0.6 to 1.7 ps wider
 than the transistor run's.
 
 Rotator table (bench rotator, benches/rotator/table.sh: one transient through the 64 codes as the logic's
-decoder steps them, rotator 0 loaded by its clkbuf, two samplers and div2, its clock carried on into c2mos
-and div5; phase at the samplers' clock pins; commit 5bed3c6, 1606.25 ps a code, NOR PMOS 0.5 um):
+decoder steps them, each code held 806.25 ps, rotator 0 loaded by its clkbuf, two samplers and div2, its
+clock carried on into c2mos and div5; phase at the samplers' clock pins), same run:
 
-| | tt | slow | slow_cold | fast | tt, mismatch sample 1 |
+| | tt | slow | slow_cold | fast | mismatch samples (tt) |
 |---|---|---|---|---|---|
-| monotonic steps, rise / fall | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 |
-| largest / smallest step, ps | 8.69 / 4.14 | 7.68 / 4.61 | 7.96 / 4.54 | 9.26 / 3.74 | 8.83 / 4.16 |
-| INL, ps | 3.26 | 2.61 | 2.72 | 3.93 | 2.85 |
-| divider slips over 65 code steps | 0 | 0 | 0 | 0 | 0 |
+| monotonic steps, rise / fall | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 in each |
+| largest / smallest step, ps | 8.68 / 4.01 | 7.65 / 4.49 | 8.03 / 4.29 | 9.30 / 3.43 | 8.64 to 8.92 |
+| INL, ps (rise; fall) | 3.33; 2.85 | 2.69; 4.29 | 2.88; 2.23 | 4.07; 3.35 | 3.15 to 4.16 |
+| divider slips / clock runts over 65 code steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 in each |
+| code 0 again after the second wrap, ps | -0.92 | -0.78 | -1.01 | -1.02 | -1.00 to -0.86 |
+| CPU s of the table | 474 | 485 | 559 | 644 | 481 to 592 |
+
+The table's CPU seconds are those of this run, where the rotator bench ran at nice 10 beside the four lanes;
+in the clean-clone run of commit 6381074, at normal priority, 337 to 517 s.
 
 The corner repairs of this cut (each block's header gives its figures, docs/failures/ the notes): div5's
 reset is released through a synchroniser flip-flop, and ck5 retimed on ck falling (its window at fast from
