@@ -11,6 +11,8 @@
 #   fig FILE NAME                 prints the number of the line "NAME = number" of FILE; fails if there is
 #                                 none, more than one, or it is not a finite number
 #   die MESSAGE                   prints MESSAGE on stderr and exits 1
+#   signoff_env                   fails unless SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are set (a
+#                                 command bench is run by signoff, which sets them)
 #   below_lane                    lowers the calling bench's scheduling priority to nice 10 (its children
 #                                 inherit it): the lane bench is the whole sign-off run's longest path, and
 #                                 the benches that call this (model, rotator, sampler) then take the cores
@@ -19,6 +21,13 @@
 # Needs: root (the project's root), SIGNOFF_NETLIST, PDK_ROOT.
 
 die() { echo "$(basename "$0"): $*" >&2; exit 1; }
+
+signoff_env() {
+  local v
+  for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
+    [ -n "${!v:-}" ] || die "run by signoff: $v is not set"
+  done
+}
 
 below_lane() {
   renice -n 10 -p $$ > /dev/null 2>&1 || echo "$(basename "$0"): renice to 10 failed; running at the normal priority" >&2

@@ -26,9 +26,7 @@
 set -euo pipefail
 . "$PWD/benches/blocks/lib.sh"
 below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
-: "${SIGNOFF_DIR:?run by signoff: SIGNOFF_DIR is not set}"
-: "${SIGNOFF_HEADER:?run by signoff: SIGNOFF_HEADER is not set}"
-: "${SIGNOFF_NETLIST:?run by signoff: SIGNOFF_NETLIST is not set}"
+signoff_env
 root=$PWD
 model=$root/build/model/linkmodel
 [ -x "$model" ] || { echo "model: $model is missing: run 'make model' first" >&2; exit 1; }

@@ -89,5 +89,8 @@ lib rotator_column "$tmp/garbled.txt" 3 > /dev/null && ko "a garbled number fail
 v=$(bash -c ". '$root/benches/blocks/lib.sh'; below_lane; ps -o ni= -p \$\$" 2>&1 | tr -d ' ')
 [ "$v" -ge 10 ] 2>/dev/null && ok "below_lane lowers the caller's priority (nice $v)" || ko "below_lane lowers the caller's priority" "nice '$v'"
 
+( unset SIGNOFF_DIR; SIGNOFF_HEADER=h SIGNOFF_NETLIST=n lib signoff_env ) && ko "signoff_env fails without SIGNOFF_DIR" || ok "signoff_env fails without SIGNOFF_DIR"
+( SIGNOFF_DIR=d SIGNOFF_HEADER=h SIGNOFF_NETLIST=n lib signoff_env ) && ok "signoff_env passes with all three set" || ko "signoff_env passes with all three set"
+
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

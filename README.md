@@ -32,9 +32,9 @@ from an extracted layout yet (the rotator is not drawn). The table is written by
 | rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.68 / 7.65 / 8.03 / 9.30 ps and INL 3.33 / 2.69 / 2.88 / 4.07 ps at tt / slow / slow_cold / fast; INL 3.15 to 4.16 ps in the 8 mismatch samples; no divider slip | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
 | sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.75 ps at slow, 6.25 ps at slow_cold (0.25 ps search steps) | schematic | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
 | drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
-| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: JTOL400; 20 MHz: JTOL20 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
-| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | LOCKS | model | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
-| random jitter and noise that the model assumes (model_rj, model_noise) | RJ RJS ps rms, noise NOISES mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
+| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: 1.51 / 1.56 / 1.52 / 1.45 UIpp; 20 MHz: 0.56 / 0.66 / 0.73 / 0.68 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
+| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | 6.30 / 6.31 us at tt, 7.33 / 6.31 at slow, 6.30 / 6.31 at slow_cold, 6.30 / 6.31 at fast | model | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
+| random jitter and noise that the model assumes (model_rj, model_noise) | RJ 0.375 / 0.389 / 0.387 / 0.366 ps rms, noise 4.22 / 3.50 / 4.67 / 5.09 mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
 | logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | 0 failed checks, flag raised at 1,000 ppm, 0 unknown outputs | Verilated logic and link model; Icarus | the clean-clone `.ci/run` of commit 3cf5fa7, its finished benches (the run was stopped in its lanes: signoff/pending, ci_time) (`signoff run signoff/periodlock.toml`) |
 | the logic through the OpenROAD flow (flow_* rows) | not built yet (signoff/pending) | | |
 | tests of the measurers, the model, the channel and the bench helpers | 284 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` |
