@@ -100,7 +100,7 @@ clock's 80 by at most 0.26 ps, with the same bits, no error and the eye width wi
 itself agrees with the former bench's PULSE-phase run to 0.033 ps. 4 ps stays within 0.34 ps, but its
 clean-clone CI run (commit 3cf5fa7) took 3,324 CPU s for the tt lane and would have ended near the CI's
 120-minute limit. The lane is thus about 9 to 15 CPU s a compared bit in a loaded run (tt 9.25, fast 14.81
-in the corner runs below), above the 3 s asked (signoff/pending, lane_speed).
+in the corner runs above), above the 3 s asked (signoff/pending, lane_speed).
 
 ![eye at the data-sampler input](plots/lane_eye_tt.png)
 
