@@ -104,8 +104,8 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * through and 10 ps still stops (at 3.5 to 4.2 ns, tt). Against a 2 ps run of the same deck (tt, code 56,
 * 8 to 24 ns) 5 ps moved the data bus's 82 crossings by at most 0.60 ps (mean +0.40 ps) and rotator 0's
 * clock's 80 by at most 0.26 ps, for 1,253 CPU s against 2,348 s, with the same bits, eye width and errors;
-* 4 ps kept the bus within 0.34 ps, but its CI run's lanes took 1.5 times as long as 5 ps ones and the whole
-* run ended near the CI's 120-minute limit (commit 3cf5fa7; docs/failures/lane-maxstep-startup.md).
+* 4 ps kept the bus within 0.34 ps, but in the clean-clone CI run of commit 3cf5fa7 its lanes took 3,317 to
+* 4,695 CPU s and the whole run 6,297 s, too near the 120-minute limit (docs/failures/lane-maxstep-startup.md).
 * Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
 * outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners at once
 * ran the machine out of memory (docs/failures/lane-memory.md).

@@ -97,9 +97,10 @@ are breakpoint-free B-sources of the same trapezoids, the transient's largest st
 starts at 8 ns (the bias settles in about 3 ns). Against a 2 ps run of the same deck at tt (code 56), 5 ps
 moved the data bus's 82 crossings over 8 to 24 ns by at most 0.60 ps (mean +0.40 ps) and rotator 0's
 clock's 80 by at most 0.26 ps, with the same bits, no error and the eye width within 0.001 UI; the 2 ps run
-itself agrees with the former bench's PULSE-phase run to 0.033 ps. 4 ps stays within 0.34 ps, but its
-clean-clone CI run (commit 3cf5fa7) took 3,324 CPU s for the tt lane and would have ended near the CI's
-120-minute limit. The lane is thus about 9 to 15 CPU s a compared bit in a loaded run (tt 9.25, fast 14.81
+itself agrees with the former bench's PULSE-phase run to 0.033 ps. 4 ps stays within 0.34 ps, but in its
+clean-clone CI run (commit 3cf5fa7: the same codes, bits and 0 errors at every corner, eye widths within
+0.003 UI of the table's) the lanes' transients took 3,317 to 4,695 CPU s and the whole run 6,297 s, too near
+the CI's 120-minute limit. The lane is thus about 9 to 15 CPU s a compared bit in a loaded run (tt 9.25, fast 14.81
 in the corner runs above), above the 3 s asked (signoff/pending, lane_speed).
 
 ![eye at the data-sampler input](plots/lane_eye_tt.png)
@@ -137,7 +138,7 @@ data-sampler input. Every error count from it is an estimate at those figures.
 ## Block figures at every corner
 
 From the block characterisation that the lane and model benches run at each corner
-(benches/blocks/characterise.sh, schematic, ngspice 45; the lane bench's runs here), in the clean-clone `.ci/run` of commit 3cf5fa7 (its finished benches; the run was stopped in its lanes: signoff/pending, ci_time):
+(benches/blocks/characterise.sh, schematic, ngspice 45; the lane bench's runs here), in the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s in all, SIGNOFF OPEN: only the flow's rows open):
 
 | | tt | slow | slow_cold | fast |
 |---|---|---|---|---|

@@ -44,8 +44,8 @@ schematic, KLU, window from 8 ns, 25.5 ns, the machine shared with 6 to 8 other 
   moved the bus by a further 0.17 ps on average, and gear by 1.05 ps in all.
 The lane ran at 4 ps (the largest step within 0.5 ps of the 2 ps run's crossings) in the clean-clone CI run
 of commit 3cf5fa7, and there its transients took far longer than in the trials: 3,324 CPU s at tt (the 5 ps
-trial's corner run, four corners at once: 2,202 s), so that the fast lane would have ended the whole run near
-its 120-minute limit. It now runs at 5 ps (benches/lane/lane.sp) with a 1.1 ns tail after the window (was
+trial's corner run, four corners at once: 2,202 s) and 4,695 s at fast, and the whole run took 6,297 s (the
+fast lane 100 minutes of it), too near the 120-minute limit. It now runs at 5 ps (benches/lane/lane.sp) with a 1.1 ns tail after the window (was
 1.5 ns), trapezoidal, the far end's PWL unchanged: the data bus's crossings sit up to 0.60 ps (mean 0.40 ps)
 from the 2 ps run's, 0.1 ps beyond the 0.5 ps asked of a faster lane, with the same bits and no error, and
 eye widths within 0.001 UI; stated in signoff/pending (lane_speed).
