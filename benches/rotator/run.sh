@@ -15,22 +15,18 @@
 # unmeasured, and so failed, rather than met beside a divider that lost a word. Any other failure (ngspice,
 # a missing tool or file, an unparsed figure) exits 1 as well.
 #
-# Figures (schematic; signoff sim signoff/periodlock.toml rotator, commit 5bed3c6's bench; rising crossing,
-# then falling; steps and INL in ps; CPU s of ngspice on this shared machine):
-#   corner     monotonic  max / min step       INL          fall: max / min   INL    code 0  slips  CPU
-#   tt         64 / 64    8.69 / 4.14          3.26 (2.57)  8.56 / 4.83       2.62   47.4    0      1210
-#   slow       64 / 64    7.68 / 4.61          2.61 (1.93)  7.54 / 5.13       2.02   57.5    0      1167
-#   slow_cold  64 / 64    7.96 / 4.54          2.72 (2.01)  7.78 / 5.07       2.06   53.3    0      1161
-#   fast       64 / 64    9.26 / 3.74          3.93 (3.94)  9.23 / 4.47       3.27   38.5    0      1646
-#   tt seed 1  64 / 64    8.83 / 4.16          2.85         8.77 / 4.73       3.21   46.9    0      1199
-# (tt seed 1: the first of the 8 fixed-seed mismatch samples of rotator_inl_mismatch, the kit's mismatch
-# models; the other seven have not been run.)
-# The worst INL is at code 0 or 1, the first codes after the start from the operating point: code 0 measured
-# again at the end of the same run reads 0.74 to 0.84 ps later (repeat_ps; its falling crossing as much
-# earlier), and in brackets is the INL with that code 0, worked out by hand from the run's raw file. Every
-# divider counted every edge (no bad period) across all the code steps at the four corners. settle_ps 0.047
-# to 0.052. The run takes 1160 to 1650 CPU s, over the 300 s aimed at (benches/rotator/table.sp says why
-# each code is held 1.6 ns).
+# Figures (schematic; the clean-clone `.ci/run` of commit 3cf5fa7; each code held 806.25 ps, rising crossing
+# unless said; steps and INL in ps; CPU s of ngspice, this bench at nice 10 beside the four lanes):
+#   corner     monotonic  max / min step   INL (fall)     code 0 again  slips  CPU
+#   tt         64 / 64    8.68 / 4.01      3.33 (2.85)    -0.92         0      474
+#   slow       64 / 64    7.65 / 4.49      2.69 (4.29)    -0.78         0      485
+#   slow_cold  64 / 64    8.03 / 4.29      2.88 (2.23)    -1.01         0      559
+#   fast       64 / 64    9.30 / 3.43      4.07 (3.35)    -1.02         0      644
+#   8 samples  64 (rise)  8.64 to 8.92 max 3.15 to 4.16   -1.00 to -0.86 0     481 to 592
+# (the 8 fixed-seed mismatch samples of rotator_inl_mismatch at tt, the kit's mismatch models). "code 0
+# again" is repeat_ps: code 0 measured again after the second wrap, against its first measurement from the
+# operating point (the HBTs' self-heating settles over the first nanoseconds). The table is above the 300 CPU s
+# aimed at (signoff/pending, rotator_table_cpu; benches/rotator/table.sp says why a code is held 806.25 ps).
 set -euo pipefail
 . "$PWD/benches/blocks/lib.sh"
 below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
