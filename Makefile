@@ -1,20 +1,26 @@
 # periodlock: build, tests and benches.
 #   make setup      Debian packages that the build and tests use (needs root, as on the project's machines)
+#   make layout     the drawn rotator, build/layout/rotator.gds (layout/rotator.py, from the kit's cells)
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
 #   make model      the link model, build/model/linkmodel (C++ around the Verilated logic of rtl/;
 #                   RTL_DIR=DIR builds it on another copy of the logic)
 #   make test       the project's own tests (measurers, channel, model), closing with "N passed, N failed"
-#   make check      test, then the whole sign-off run, then the pending list (what .ci/run calls)
+#   make check      test, then both sign-off runs (periodlock and the drawn rotator), then the pending list
+#                   (what .ci/run calls)
 #   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
 #   make logic      the logic's bench: lint, Verilated bench, Icarus reset test, the loop around the model
 #   make plots      regenerate the committed PNGs in docs/plots from fresh simulations
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
+ROTATOR_CONFIG := signoff/rotator.toml
+# The layout script needs the klayout module and the kit's PCell library (both on this machine's python3
+# and $PYTHON_EXE).
+PYTHON_EXE ?= python3
 APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps
 
-.PHONY: all setup tools model test check lane signoff pending unit plots clean logic
+.PHONY: all setup tools model layout test check lane signoff pending unit plots clean logic
 
-all: tools model
+all: tools model layout
 
 setup:
 	@if command -v apt-get >/dev/null; then \
@@ -29,26 +35,37 @@ RTL_DIR ?= $(CURDIR)/rtl
 model:
 	$(MAKE) -C model RTL_DIR=$(RTL_DIR)
 
+layout: build/layout/rotator.gds
+build/layout/rotator.gds: layout/rotator.py
+	$(PYTHON_EXE) layout/rotator.py $@
+
 test: tools model
 	RTL_DIR=$(RTL_DIR) bash tests/run.sh
 
-lane: tools model
+lane: tools model layout
 	signoff sim $(CONFIG) lane --corner tt
 
-signoff: tools model
+signoff: tools model layout
 	signoff run $(CONFIG)
+	signoff run $(ROTATOR_CONFIG)
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"
 	@cat signoff/pending
 
-# The pending list and the tests' total are printed whatever the verdict; the verdict's exit status is kept.
-check: test
+# The two sign-off runs go side by side (the rotator's, about 15 minutes, beside the lanes); its report is
+# printed after periodlock's. The pending list and the tests' total are printed whatever the verdicts; the
+# first failing verdict's exit status is kept.
+check: test layout
 	signoff lock
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@mkdir -p build; status=0; rstatus=0; \
+	( signoff run $(ROTATOR_CONFIG) > build/signoff-rotator.log 2>&1 ) & rpid=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$rpid || rstatus=$$?; \
+	echo "== signoff run $(ROTATOR_CONFIG)"; cat build/signoff-rotator.log; \
 	$(MAKE) --no-print-directory pending; \
 	echo "== tests (from make test above)"; cat build/tests/summary.txt; \
-	exit $$status
+	if [ $$status -eq 0 ]; then status=$$rstatus; fi; exit $$status
 
 unit: tools
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)
@@ -58,7 +75,7 @@ unit: tools
 logic: model
 	bash benches/logic/run.sh
 
-plots: tools model
+plots: tools model layout
 	bash docs/plots/make_plots.sh
 
 clean:

@@ -3,7 +3,10 @@
 *
 * Topology (phases in, outp/outn out; stack from vcc down):
 *   rppd loads (375 ohm) to vcc on outp/outn, shared by both selectors; 100 fF cap_cmim a side
-*     (interpolation time constant) and 15 fF a side of wire estimate on the summing nets.
+*     (interpolation time constant). No wire estimate: the rotator is drawn (layout/rotator.py) and every
+*     bench simulates its extraction, which carries the wires (Magic, capacitance only: 26.9 / 26.7 fF on
+*     outp / outn, 15.6 to 20.7 fF a phase line, 1,085 fF in all). Until the layout, 15 fF a side of plain
+*     C stood here as the summing nets' estimate; the figures below are of that schematic.
 *   8 npn13G2 pairs at the top level, bases on the phases, collectors summed on outp/outn:
 *     selector A: A0 = ph0 straight (0 deg), A1 = ph2 straight (90), A2 = ph0 crossed (180), A3 = ph2 crossed (270)
 *     selector B: B0 = ph1 straight (45), B1 = ph3 straight (135), B2 = ph1 crossed (225), B3 = ph3 crossed (315)
@@ -48,7 +51,8 @@
 *   0.81 / 0.73 / 0.83, unit 0.65 / 0.53 / 0.73, off pair's cascode 0.81 / 0.73 / 0.83, off pair's units
 *   1.29 / 1.10 / 1.25 V (scratch op deck). Largest Vce over all 64 codes' transients (unit deck,
 *   vce_max_v): 1.29 tt, 1.10 slow_cold, 1.25 fast, 1.30 slow.
-* Figures (unit deck, schematic, 64 codes, loaded by its clkbuf, two samplers and div2's estimate):
+* Figures (unit deck, schematic with the former 15 fF estimate, 64 codes, loaded by its clkbuf, two samplers
+*   and div2's estimate):
 *   corner     monotonic  step max/min ps  INL ps  span ps  delay code 0 ps  vppd min..max  vbc max V
 *   tt         64         9.46 / 4.80      2.79    395.0    36.6             0.508..0.545   0.18
 *   slow_cold  64         8.11 / 5.07      2.14    394.6    41.8             0.517..0.568   0.37
@@ -136,9 +140,6 @@ XB3 ph3p ph3n outp outn sb3_n t0_n t1_n t2_n t3_n t4_n t5_n t6_n t7_n vcas vb vd
 * loads
 XRlp vcc outp vss rppd w=4u l=5.5u b=0
 XRln vcc outn vss rppd w=4u l=5.5u b=0
-* wire estimate of the summing nets (plain C, until layout)
-Cw_p outp vss 15f
-Cw_n outn vss 15f
 XCi_p outp vss cap_cmim w=8.2u l=8.2u
 XCi_n outn vss cap_cmim w=8.2u l=8.2u
 * cascode base line: rhigh divider over a diode-connected npn13G2, decoupled

@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 # rotator: the phase rotator's code-to-phase table, steps and INL at one corner or mismatch sample (a signoff
 # command bench; signoff/periodlock.toml lists the cells that its deck holds).
+#   bash benches/rotator/run.sh          signoff/periodlock.toml: every block from $SIGNOFF_NETLIST
+#   bash benches/rotator/run.sh drawn    signoff/rotator.toml: $SIGNOFF_NETLIST holds the drawn rotator alone,
+#                                        and the blocks around it come from their schematics (table.sh)
 #
 # Runs benches/rotator/table.sh in $SIGNOFF_DIR (rotator 0 with its real load and the divider chain, all 64
 # codes in one transient; see its header and that of benches/rotator/table.sp), then build/tools/inl on the
@@ -28,6 +31,11 @@
 # operating point (the HBTs' self-heating settles over the first nanoseconds). The table is above the 300 CPU s
 # aimed at (signoff/pending, rotator_table_cpu; benches/rotator/table.sp says why a code is held 806.25 ps).
 set -euo pipefail
+case ${1:-} in
+  "") ;;
+  drawn) export ROTATOR_LOADS=schematics ;;
+  *) echo "rotator: unknown argument '$1' (only 'drawn')" >&2; exit 2 ;;
+esac
 . "$PWD/benches/blocks/lib.sh"
 below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
 signoff_env

@@ -3,7 +3,8 @@
 # transient, and the edge counts of the dividers that its clock drives.
 #
 # Uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST (as a signoff command bench does: the netlist must hold rotator,
-# clkbuf, sampler, div2, c2mos, div5, deser5 and bias) and $SIGNOFF_VDD. Runs the plain deck
+# clkbuf, sampler, div2, c2mos, div5, deser5 and bias, or, with ROTATOR_LOADS=schematics, the rotator alone:
+# see below) and $SIGNOFF_VDD. Runs the plain deck
 # benches/rotator/table.sp in OUTDIR with the code lines that this script writes (codes.sp) from its code
 # schedule (schedule.txt), then build/tools/rottable on the raw file.
 #
@@ -32,25 +33,44 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 rottable=$root/build/tools/rottable
 [ -x "$rottable" ] || { echo "table.sh: $rottable is missing: run 'make tools' first" >&2; exit 1; }
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do [ -s "$f" ] || { echo "table.sh: no file $f" >&2; exit 1; }; done
-for c in rotator clkbuf sampler div2 c2mos div5 deser5 bias; do
-  grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" || { echo "table.sh: $SIGNOFF_NETLIST has no cell $c" >&2; exit 1; }
-done
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 
+# ROTATOR_LOADS=schematics (the bench of signoff/rotator.toml, whose $SIGNOFF_NETLIST holds the drawn rotator
+# alone): the blocks around it, its load and the dividers it clocks, none of them drawn, come from their
+# schematics in circuits/. Unset (signoff/periodlock.toml): every block comes from $SIGNOFF_NETLIST.
+case ${ROTATOR_LOADS:-} in
+  "") ln -sf "$SIGNOFF_NETLIST" "$out/netlist.sp" ;;
+  schematics)
+    { cat "$SIGNOFF_NETLIST"
+      for c in clkbuf sampler div2 c2mos div5 deser5 bias; do
+        grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" && continue
+        [ -s "$root/circuits/$c.sp" ] || { echo "table.sh: no schematic circuits/$c.sp" >&2; exit 1; }
+        echo "* $c: circuits/$c.sp (schematic; added by benches/rotator/table.sh)"
+        cat "$root/circuits/$c.sp"
+      done; } > "$out/netlist.sp.new"
+    mv "$out/netlist.sp.new" "$out/netlist.sp" ;;
+  *) echo "table.sh: ROTATOR_LOADS is '$ROTATOR_LOADS' (only 'schematics' or unset)" >&2; exit 2 ;;
+esac
+for c in rotator clkbuf sampler div2 c2mos div5 deser5 bias; do
+  grep -qi "^\.subckt $c " "$out/netlist.sp" || { echo "table.sh: the netlist has no cell $c" >&2; exit 1; }
+done
+
 ln -sf "$SIGNOFF_HEADER" "$out/header.sp"
-ln -sf "$SIGNOFF_NETLIST" "$out/netlist.sp"
 ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
 
-# Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; its
-# n-th move (n = 1 .. 65) is at t(n) = t1 + (n - 1) x hold, hold = 806.25 ps (2 periods and one step);
-# t1 = 1287 ps is about 40 ps after code 63's rising crossing of ck0p - ck0n in the fourth period (47 ps
-# after ph0's at tt for code 0, less a step). The code of move n is measured in [t(n) + hold - 256.25,
-# t(n) + hold): its last rising and falling crossings, about 566 and 766 ps after the move (settle_ps, the
-# spread of one sense in the window, is then 0: the "long" run is the settling check). Mode "long" (design
-# time) holds every code 400 ps longer, and so measures it 400 ps later: at tt (the circuits of commit 194732a, this
-# hold) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
+# Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; move
+# n (n = 1 .. 65) is at t(n) = t(n-1) + hold(code of move n-1), t(1) = t1 = 1287 ps, about 40 ps after code
+# 63's rising crossing of ck0p - ck0n in the fourth period (47 ps after ph0's at tt for code 0, less a step).
+# hold = 806.25 ps (2 periods and one step), and 1206.25 ps (one period more) for the codes 8k + 1 (1, 9, 17,
+# .. 57), where the first unit joins a pair that carried no current: the extracted rotator's idle pair takes
+# about 700 ps to turn that unit's current into output current (its tail line and pair node first discharge).
+# The code of move n is measured in [t(n) + hold - 256.25, t(n) + hold): its last rising and falling
+# crossings, 550 to 806 ps after the move (950 to 1206 ps for 8k + 1; settle_ps, the spread of one sense in
+# the window, is then 0: the "long" run is the settling check). Mode "long" (design time) holds every code
+# 400 ps longer, and so measures it 400 ps later: at tt (the circuits of commit 194732a, the 806.25 ps hold
+# everywhere, schematic) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
 mode=${2:-}
 case $mode in
   "")   extra=0 ;;
@@ -58,7 +78,9 @@ case $mode in
   *) echo "table.sh: unknown mode '$mode' (only 'long')" >&2; exit 2 ;;
 esac
 ramp=50
-hold=$(awk -v e="$extra" 'BEGIN{printf "%.2f", 806.25 + e}')
+hold_of() {   # $1 code: its hold, ps
+  awk -v e="$extra" -v c="$1" 'BEGIN{printf "%.2f", 806.25 + e + (c % 8 == 1 ? 400 : 0)}'
+}
 t1=1287
 sel_delay=100
 # Code lines of code c, as code_lines() of benches/lane/run.sh: "a b w" (selector A's pair, B's pair,
@@ -85,9 +107,11 @@ read -r a0 b0 w0 <<< "$(lines_of 63)"
 for n in "${names[@]}"; do cur[$n]=$(level "$n" "$a0" "$b0" "$w0"); pwl[$n]="0 ${cur[$n]}"; done
 
 echo "# rotator 0's measured windows, written by benches/rotator/table.sh: code from_s to_s" > "$out/schedule.txt"
+t=$t1
 for (( i = 1; i < ${#seq_codes[@]}; i++ )); do
   c=${seq_codes[$i]}
-  t=$(ps "$t1 + ($i - 1) * $hold")
+  (( i == 1 )) || t=$(ps "$t + $hold")
+  hold=$(hold_of "$c")
   read -r a b w <<< "$(lines_of "$c")"
   boundary=$(( c % 8 == 0 ))
   moved=0
@@ -110,7 +134,7 @@ if [ -z "$mode" ]; then
   grep -q "^tran 1p ${tstop}p 0 5p$" "$out/table.sp" || {
     echo "table.sh: benches/rotator/table.sp's tran does not end at the schedule's end, ${tstop} ps" >&2; exit 1; }
 else
-  sed -i "s/^tran 1p [0-9]*p 0 5p$/tran 1p ${tstop}p 0 5p/; s/ to=105\.706n$/ to=${tstop}p/" "$out/table.sp"
+  sed -i "s/^tran 1p [0-9]*p 0 5p$/tran 1p ${tstop}p 0 5p/; s/ to=[0-9.]*n$/ to=${tstop}p/" "$out/table.sp"
 fi
 
 {

@@ -18,8 +18,10 @@
 * a selector boundary going up, the thermometer line first and the selector lines 100 ps later, when that
 * selector carries no current (the logic takes two 4 ns cycles there). A code is held 806.25 ps (2 periods
 * and one 6.25 ps step), so that the lines always move about 40 ps after a crossing of ck0p - ck0n, as the
-* logic's lines move at a fixed time after its clock (rotator 0's, divided). Of each code's four crossings
-* (about 166, 366, 566 and 766 ps after the move) the last two, one rising and one falling, are measured.
+* logic's lines move at a fixed time after its clock (rotator 0's, divided); the codes 8k + 1 (the first
+* unit into a pair that carried no current) are held one period more, 1206.25 ps. Of each code's crossings
+* the last two, one rising and one falling (550 to 806 ps after the move; 950 to 1206 ps for 8k + 1), are
+* measured.
 * Why 806.25 ps: a code step takes effect in two parts. The unit that leaves a pair turns off at once (its
 * NOR gate's NMOS); the unit that joins the other pair is pulled up from vb through the gate's two series
 * PMOS. With 0.5 um PMOS the rest of the step showed 400 to 500 ps after the line moved at tt and 800 to
@@ -27,7 +29,11 @@
 * 2 um PMOS of circuits/rotator.sp, holding 606.25 ps left the falling crossing of codes 1 and 33 (the first
 * unit into a pair that carried no current) unmoved and some rising crossings 0.8 ps short of a 1006.25 ps
 * run at tt, while 806.25 ps agreed with 1006.25 ps to 0.12 ps at every code (tt; the circuits of commit 194732a
-* in each run). The logic holds a code 8 ns at least (one step per 125 MHz word).
+* in each run). The extracted rotator (layout/rotator.py) turns the first unit into an idle pair on more
+* slowly: its pair's tail line and pair node carry the wires now, and discharge before the unit's current
+* reaches the loads. With 806.25 ps at tt the falling crossing of codes 1, 17 and 33 was 4.6 to 4.9 ps short
+* (it came 567 ps after the move, the rising one 772 ps after it, settled); hence the longer hold there.
+* The logic holds a code 8 ns at least (one step per 125 MHz word).
 
 * Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus 30 fF a line standing in
 * for the three other rotators' bases on the same phase lines (the estimate of benches/unit/rotator.sp).
@@ -123,10 +129,10 @@ set num_threads=1
 save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
 * tstop: the code schedule's end (table.sh checks it); 5 ps largest step (a 2 ps one moved no crossing
 * by more than the figure in table.sh's header and took longer)
-tran 1p 53706p 0 5p
+tran 1p 56906p 0 5p
 * supply currents from the first code step to the end
-meas tran ivcc avg i(Vvcc) from=1.287n to=53.706n
-meas tran ivdd avg i(Vvdd) from=1.287n to=53.706n
+meas tran ivcc avg i(Vvcc) from=1.287n to=56.906n
+meas tran ivdd avg i(Vvdd) from=1.287n to=56.906n
 let i_vcc_ma = -ivcc*1e3
 let i_vdd_ma = -ivdd*1e3
 echo "ivcc_ma = $&i_vcc_ma"

@@ -4,8 +4,11 @@
 #   channel_loss.png  the channel's |Sdd21|, from tests/channel/channel_loss.sp
 #   lane_eye_tt.png   the eye at the data-sampler input, from the lane bench at the typical corner
 #   model_*.png       the link model's training trace, jitter tolerance and bathtub (docs/plots/model_plots.sh)
+#   rotator_layout.png the drawn rotator (build/layout/rotator.gds, make layout), by rotator_layout.py
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 make -s -C tests/channel plot
 bash docs/plots/lane_eye.sh
 bash docs/plots/model_plots.sh
+make -s layout
+"${PYTHON_EXE:-python3}" docs/plots/rotator_layout.py build/layout/rotator.gds docs/plots/rotator_layout.png
