@@ -1,6 +1,7 @@
 # periodlock: build, tests and benches.
 #   make setup      Debian packages that the build and tests use (needs root, as on the project's machines)
 #   make layout     the drawn rotator, build/layout/rotator.gds (layout/rotator.py, from the kit's cells)
+#   make extract    its extraction (signoff extract) and the netlist that periodlock's benches simulate
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
 #   make model      the link model, build/model/linkmodel (C++ around the Verilated logic of rtl/;
 #                   RTL_DIR=DIR builds it on another copy of the logic)
@@ -18,7 +19,7 @@ ROTATOR_CONFIG := signoff/rotator.toml
 PYTHON_EXE ?= python3
 APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps
 
-.PHONY: all setup tools model layout test check lane signoff pending unit plots clean logic
+.PHONY: all setup tools model layout extract test check lane signoff pending unit plots clean logic
 
 all: tools model layout
 
@@ -39,13 +40,24 @@ layout: build/layout/rotator.gds
 build/layout/rotator.gds: layout/rotator.py
 	$(PYTHON_EXE) layout/rotator.py $@
 
+# signoff extract (Magic, capacitance only, after matching the layout to the schematic) writes
+# build/extracted/rotator.spice; periodlock's benches simulate it with its coupling capacitors under 0.2 fF
+# grounded at both ends (tools/capreduce): 2,334 of its 2,752 couplings, 102 fF, which cost 60 % more CPU in
+# the rotator table for 0.11 ps of difference (docs/datasheet.md, "Drawn rotator"). signoff/rotator.toml
+# signs the rotator off on Magic's netlist itself.
+extract: build/layout/rotator_reduced.spice
+build/layout/rotator_reduced.spice: build/layout/rotator.gds
+	$(MAKE) -C tools
+	signoff extract $(ROTATOR_CONFIG) rotator
+	build/tools/capreduce build/extracted/rotator.spice $@ --below 0.2
+
 test: tools model
 	RTL_DIR=$(RTL_DIR) bash tests/run.sh
 
-lane: tools model layout
+lane: tools model extract
 	signoff sim $(CONFIG) lane --corner tt
 
-signoff: tools model layout
+signoff: tools model extract
 	signoff run $(CONFIG)
 	signoff run $(ROTATOR_CONFIG)
 
@@ -53,13 +65,14 @@ pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"
 	@cat signoff/pending
 
-# The two sign-off runs go side by side (the rotator's, about 15 minutes, beside the lanes); its report is
+# The two sign-off runs go side by side: the rotator's on one core (-j 1: its three corners one after the
+# other, about 30 minutes at nice 10, beside periodlock's lanes, which are the longest path); its report is
 # printed after periodlock's. The pending list and the tests' total are printed whatever the verdicts; the
 # first failing verdict's exit status is kept.
-check: test layout
+check: test extract
 	signoff lock
 	@mkdir -p build; status=0; rstatus=0; \
-	( signoff run $(ROTATOR_CONFIG) > build/signoff-rotator.log 2>&1 ) & rpid=$$!; \
+	( signoff run $(ROTATOR_CONFIG) -j 1 > build/signoff-rotator.log 2>&1 ) & rpid=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$rpid || rstatus=$$?; \
 	echo "== signoff run $(ROTATOR_CONFIG)"; cat build/signoff-rotator.log; \

@@ -71,16 +71,21 @@ is on signoff/pending, which CI prints. Everything not met or not built yet stan
 On a fresh machine of the project's kind (Debian, run as root, with the tools listed below on PATH):
 
     make setup lane     # installs the Debian packages, builds the tools and the model, runs the whole lane at typical
-    make setup check    # installs, builds, runs the tests, then the whole sign-off run (what .ci/run does)
+    make setup check    # installs, builds, draws the rotator, runs the tests, then both sign-off runs (what .ci/run does)
 
-`make unit NAME=sampler CORNER=slow` runs one block's design-time deck (benches/unit/); `make plots`
+`make layout` draws the rotator; `make unit NAME=sampler CORNER=slow` runs one block's design-time deck (benches/unit/); `make plots`
 regenerates docs/plots from fresh runs.
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the corners of
   signoff/periodlock.limits.toml (the specification's limits, a locked copy) and holds each figure to its
-  limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+  limit; for the drawn rotator (signoff/rotator.toml, with signoff/rotator.limits.toml) it also runs the
+  kit's KLayout DRC deck, Magic's extraction with netgen's LVS, and the layout fault. Its last line is the
+  verdict, and only SIGNOFF PASS is signed off.
+- The klayout Python module with the kit's PCell library (SG13_dev, under
+  `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python`) for the layout script, layout/rotator.py (`make layout`
+  runs it with `$PYTHON_EXE`, or python3 where that is unset).
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2: the npn13G2, sg13_lv, rsil, rppd,
   rhigh, cap_cmim and ESD models).
 - g++ (C++17) and make for the measurers (tools/), the model and the tests; Verilator 5 for the model and the
@@ -96,10 +101,11 @@ regenerates docs/plots from fresh runs.
 | Folder | What it holds |
 |---|---|
 | circuits/ | one leaf block a file, hand-written SPICE subcircuits with their topology and sizes in the header; slice.sp is the hierarchy and the wires between blocks |
+| layout/ | rotator.py: the drawn phase rotator, placed and wired by one script from the kit's cells (its header draws the floorplan); `make layout` writes build/layout/rotator.gds, which is never committed |
 | rtl/ | the logic, SystemVerilog, one module a file (top: periodlock_logic) |
 | model/ | the link model, C++17 around the Verilated logic |
 | benches/ | signoff's benches: channel.sp (.ac), lane/ (the whole lane), model/, rotator/ (the 64-code table), sampler/, logic/; blocks/ (the characterisation that feeds the model); models/ (tx, channel, phases: the outside world); unit/ (design-time block decks) |
 | tools/ | C++ measurers: ngspice raw reader, eye width, bit check against the PRBS, the far end's PWL, the rotator table and its steps and INL, the pulse-response fit, the unit decks' terminal-voltage check, the comparison of two runs' zero crossings |
-| tests/ | tests of the measurers (tests/tools), the model (tests/model), the channel model (tests/channel) and the characterisation's helpers (tests/blocks); tests/cases: parameter files the project writes |
-| signoff/ | periodlock.toml (the configuration), periodlock.limits.toml (the locked limits), pending |
+| tests/ | tests of the measurers (tests/tools), the model (tests/model), the channel model (tests/channel) and the characterisation's helpers (tests/blocks); tests/cases: parameter files the project writes; tests/faults: the planted faults (patches that signoff applies to a copy) |
+| signoff/ | periodlock.toml (the configuration), rotator.toml (the drawn rotator, kind analog), periodlock.limits.toml and rotator.limits.toml (the locked limits), pending |
 | docs/ | datasheet.md, interfaces.md (levels between blocks), failures/ (design failures met, cause and fix), plots/ |
