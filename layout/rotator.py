@@ -5,6 +5,10 @@ Run with $PYTHON_EXE (it has the klayout module); `make layout` writes build/lay
 is a kit cell: npn13G2 from the kit's sg13g2_pr.gds (the cell that the DRC deck accepts), and nmos, pmos,
 rppd, rhigh, cmim, ptap1 and ntap1 from the kit's PCell library SG13_dev. The script places them at
 hand-chosen coordinates and draws the wires as straight rectangles with single vias. Units: um.
+The devices' sizes are those of circuits/rotator.sp, whose header gives their reasons; the layout adds the
+substrate ties (a ptap1 under each unit's vss rail and five along the top area's), the n-well ties (an
+ntap1 on each NOR gate's and inverter's well) and the wires. The pair column has no tie of its own: its
+npn13G2 sit 1 to 23 um from the nearest ptap1 (the array's first column's, the top area's).
 
 Floorplan (x to the right, y up; not to scale)
 
@@ -17,7 +21,8 @@ Floorplan (x to the right, y up; not to scale)
    row 7  | Qc          |sb3| NOR npn| ...                     (B3: ph3 crossed)
           | Qa  Qb      |   |  rppd  |
    ...    |  ...        |   |        |                         rows 0..7 = A0 A1 A2 A3 B0 B1 B2 B3
-   row 0  | Qc  Qa Qb   |sa0| units of pair A0 (t_j lines, Metal3, up every column)
+   row 0  | Qc          |sa0| units of pair A0 (t_j lines, Metal3, up every column)
+          | Qa  Qb      |   |
    y 0    ========================================================================
    y -16  |             |   | inv t0 | inv t1 | ...            the thermometer inverters (t_j -> t_j_n)
           ph lines (Metal3) enter at the bottom; t0..t7 enter at the bottom

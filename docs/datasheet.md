@@ -5,10 +5,11 @@ vcc = 2.5 V above 1.25 Gb/s, sg13_lv CMOS on vdd = 1.2 V below; a quarter-rate, 
 CDR with eight samplers and four phase rotators. Both supplies 5% either way, -40 to 105 C.
 
 This cut holds the transistor lane with the code that the logic finds on the link model at each corner, the
-logic and its bench, the link model and its long runs, and the block measurements that feed the model at
-every corner. Every figure below names the run that made it and whether it comes from the schematic
-(transistors with estimated wire loads), the model, or an extracted layout; no layout is drawn yet
-(signoff/pending).
+logic and its bench, the link model and its long runs, the block measurements that feed the model at every
+corner, and the drawn phase rotator (layout/rotator.py), whose extraction every rotator of the lane, the
+rotator bench and the model's code-to-phase table simulate. Every figure below names the run that made it
+and whether it comes from the schematic (transistors with estimated wire loads), the model, or an extracted
+layout (the rotator's: Magic, capacitance only).
 
 ## Changes from the published CDR, and why
 
@@ -182,6 +183,51 @@ the latest stream and 157 ps or more of hold on the earliest at every corner wit
 (the former 44.9 % came from its deck's ideal drive); the tail headroom at slow_cold (0.41 to 0.46 V of
 collector) costs 0.4 to 1.6 % of tail current (benches/unit/tail.sp). Still open: deser5's and div5's
 internal nodes overshoot the 1.26 V rail at fast (signoff/pending).
+
+## Drawn rotator
+
+layout/rotator.py draws the rotator from the kit's own cells (npn13G2 from sg13g2_pr.gds; nmos, pmos,
+rppd, rhigh, cmim, ptap1 and ntap1 from the PCell library SG13_dev) at coordinates chosen by hand, wired by
+straight rectangles with single vias; its header draws the floorplan and says how the symmetry is kept.
+`make layout` writes build/layout/rotator.gds (never committed).
+
+![drawn rotator](plots/rotator_layout.png)
+
+| | |
+|---|---|
+| size | 133.2 x 173.5 um, 23,110 um2 (signoff's rotator.area_um2) |
+| floorplan | pair column (8 pairs and their cascodes, the phase and summing lines) at the left; 8 x 8 unit tails (NOR gate, npn13G2, rppd) at 13 x 16 um; the thermometer inverters under the array; loads, vcas divider and the three MIM capacitors above |
+| devices | 448 (89 npn13G2, 288 MOS, 68 resistors, 3 MIM capacitors), 30 ports labelled on metal in the top cell |
+| DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml`; density and antenna rules not run: the block is no finished tile) |
+| LVS | 448 devices and 30 ports match (Magic and netgen, in the same run) |
+| extracted wiring capacitance | 1,085 fF in all, 3,075 capacitors: 323 to ground and 2,752 couplings (Magic, capacitance only; signoff's rotator.wiring_fF) |
+| per net | outp 26.9 fF, outn 26.7 fF (the schematic carried a 15 fF estimate a side); ph0p / ph0n 20.67 / 20.68 fF, ph1 17.05 / 17.06, ph2 17.09 / 17.10, ph3 15.61 / 15.60; vcas 33.9 fF; a pair's tail line 19.3 to 19.9 fF (from build/extracted/rotator.spice, summed a net) |
+| layout fault | tests/faults/layout_pair_uncrossed.patch (pair A3 drawn straight): caught by lvs, which finds A3's two collectors on the wrong summing lines |
+
+**What the benches simulate.** signoff/rotator.toml signs the rotator off on Magic's netlist itself (the
+row rotator_drawn_step). The benches of signoff/periodlock.toml (the rotator rows, the model's table and the
+four rotators of the lane) simulate the same netlist with its couplings under 0.2 fF grounded at both ends
+(`make extract`, tools/capreduce): 2,334 of the 2,752 couplings (102 fF) become capacitance to ground on
+each of their two nets, 1,064 capacitors and 1,187 fF in all. The tiny couplings had cost 60 % more CPU in
+the rotator table. Side by side at tt (`signoff sim signoff/periodlock.toml rotator --corner tt`, extracted
+views, commit 1931a6b's bench): Magic's netlist 8.173 ps largest step, 2.621 ps INL, 520.6 CPU s; the
+reduced one 8.179 ps and 2.702 ps, 314.7 CPU s (320.5 s in a run beside it); the two tables differ by at
+most 0.10 ps rising and 0.11 ps falling at any code (mean 0.004 ps); the schematic 8.896 ps and 3.518 ps,
+349.0 s.
+
+**Schematic against extracted** (bench rotator, each code held 806.25 ps and the codes 8k + 1 1206.25 ps;
+steps and INL of the rising crossing, ps; the falling crossing's INL after the semicolon):
+
+EXTRACTED_TABLE
+
+**Why the extracted rotator differs.** Its summing nets carry 27 fF each instead of the 15 fF estimate, so
+the interpolator's time constant is longer and the steps more even; its clock
+comes 5.0 to 5.2 ps later at code 0 (tt, slow, fast). Its idle pairs turn on more slowly: a pair's tail line (19 to 20 fF) and
+its pair node must discharge before the first unit's current reaches the loads, about 700 ps after the
+thermometer line moves at tt. With the former 806.25 ps hold the falling crossing of codes 1, 17 and 33 was
+4.6 to 4.9 ps short at tt and the largest rising step 9.52 ps; the table now holds the codes 8k + 1 one
+period longer (benches/rotator/table.sh). At slow the falling crossing is still short at the codes 8k + 2
+(signoff/pending, rotator_table_fall_slow); no row judges it, and the logic holds a code at least 8 ns.
 
 ## Channel
 
