@@ -23,6 +23,7 @@
 *                        and the eye, the supply currents and the energy are measured over it
 *   t_stop_ps            the end of the transient, tail_ps after the window (the last word is read 1 ns after
 *                        its edge)
+*   t_max_ps             the largest time step: 5 ps, and 4.5 ps at fast (run.sh says why)
 *   tup, trst            the power-up ramp and the end of div5's reset
 
 * ---------------------------------------------------------------------------------------------------------
@@ -37,6 +38,7 @@
 .include lane_window.inc
 * the window as vectors of the .control section (seconds)
 .csparam t_stop = {t_stop_ps * 1p}
+.csparam t_max = {t_max_ps * 1p}
 .csparam t_from = {t_from_ps * 1p}
 .csparam t_to = {t_to_ps * 1p}
 
@@ -98,7 +100,8 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * ---------------------------------------------------------------------------------------------------------
 * analysis
 * ---------------------------------------------------------------------------------------------------------
-* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step 5 ps.
+* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
+* 5 ps (4.5 ps at fast, where 5 ps met a NaN in a c2mos tail's self-heating at 8.87 ns; run.sh).
 * With the phases' PULSE sources (a breakpoint every 25 ps on average) a 5 ps or a 10 ps largest step stopped
 * the transient in its start-up; with the breakpoint-free phases of benches/models/phases.sp 4 and 5 ps run
 * through and 10 ps still stops (at 3.5 to 4.2 ns, tt). Against a 2 ps run of the same deck (tt, code 56,
@@ -117,7 +120,7 @@ save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
 + e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
 + i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
-tran 1p $&t_stop 0 5p
+tran 1p $&t_stop 0 $&t_max
 rusage all
 * ------------------------------------------------------------------------------------------------------
 * measures: mean supply currents over the compared window (run.sh turns them into power and energy), the

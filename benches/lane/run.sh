@@ -63,6 +63,14 @@ tail_ps=1100             # the last word is read 1 ns after its edge (bitcheck -
 tstop_ps=$(( cmp_end_ps + tail_ps ))
 nbits=$(( tstop_ps / ui_ps + 8 ))
 tup_ns=1                 # power-up ramp of the supplies
+# Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. In the clean-clone CI run of
+# commit 1931a6b (the extracted rotator, the logic's code 56 at fast) the fast transient stopped at 8.87 ns at
+# 5 ps: "timestep too small", after a NaN in the self-heating of c2mos's tail npn (xslice.xcck.xqt), the
+# kit's VBIC temperature limiting; tt, slow and slow_cold ran through at 5 ps (docs/failures/lane-maxstep-startup.md).
+case ${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set} in
+  fast) tmax_ps=4.5 ;;
+  *) tmax_ps=5 ;;
+esac
 rst_ns=4                 # rstn low until then (div5 reset)
 
 dir=$(cd "$SIGNOFF_DIR" && pwd)   # absolute: the script works in it and runs the characterisation from the root
@@ -120,6 +128,7 @@ done
   echo ".param t_from_ps=$skip_ps"
   echo ".param t_to_ps=$cmp_end_ps"
   echo ".param t_stop_ps=$tstop_ps"
+  echo ".param t_max_ps=$tmax_ps"
   echo ".param tup=${tup_ns}n"
   echo ".param trst=${rst_ns}n"
 } > lane_window.inc

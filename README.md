@@ -19,8 +19,10 @@ Journal of Solid-State Circuits, July 2009); docs/datasheet.md lists each change
 
 ## Results
 
-Every figure names its source (model, schematic, extracted layout) and the run that made it; nothing here is
-from an extracted layout yet (the rotator is not drawn). The table is written by hand from the runs named.
+Every figure names its source (model, schematic, extracted layout) and the run that made it. The drawn
+rotator's figures, and every figure of the lane and of the model's rotator table, come from its extracted
+layout (Magic, capacitance only); the other blocks are schematics. The table is written by hand from the
+runs named.
 
 | Figure (specification's row and limit) | Value | From | Run |
 |---|---|---|---|
@@ -29,7 +31,8 @@ from an extracted layout yet (the rotator is not drawn). The table is written by
 | eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | 0.936 UI at slow, 0.948 UI at slow_cold (0.955 at tt, 0.949 at fast) | schematic | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
 | model against transistors, horizontal margin (margin_agreement, at most 20 %) | 0.53 / 1.90 / 1.38 / 0.76 % at tt / slow / slow_cold / fast (the model's deterministic eye 0.960 / 0.954 / 0.961 / 0.956 UI against the lane's) | model and schematic | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
 | energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | 11.83 pJ/bit at tt (10.88 to 12.90 over the corners) | schematic, the lane's supply currents | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
-| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.68 / 7.65 / 8.03 / 9.30 ps and INL 3.33 / 2.69 / 2.88 / 4.07 ps at tt / slow / slow_cold / fast; INL 3.15 to 4.16 ps in the 8 mismatch samples; no divider slip | schematic (the rows ask for the extracted rotator: signoff/pending, rotator_layout) | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
+| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.18 / 7.78 / 7.51 / 8.99 ps and INL 2.70 / 2.36 / 2.12 / 3.17 ps at tt / slow / slow_cold / fast; INL 2.71 to 3.32 ps in the 8 mismatch samples; no divider slip | extracted rotator (Magic's netlist with its couplings under 0.2 fF grounded; docs/datasheet.md, "Drawn rotator") | the clean-clone `.ci/run` of commit 1931a6b (`signoff run signoff/periodlock.toml`) |
+| drawn rotator: largest step (rotator_drawn_step, at most 12.5 ps at tt, slow, fast), DRC, LVS, area, wiring | 8.17 / 7.76 / 8.97 ps at tt / slow / fast; 0 DRC violations, 448 devices and 30 ports match; 23,110 um2; 1,085 fF of extracted wiring; the layout fault caught by lvs | extracted rotator (Magic's netlist) | the clean-clone `.ci/run` of commit 1931a6b (`signoff run signoff/rotator.toml`) |
 | sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.75 ps at slow, 6.25 ps at slow_cold (0.25 ps search steps) | schematic | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
 | drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
 | jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: 1.51 / 1.56 / 1.52 / 1.45 UIpp; 20 MHz: 0.56 / 0.66 / 0.73 / 0.68 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
@@ -56,14 +59,17 @@ is on signoff/pending, which CI prints. Everything not met or not built yet stan
   and ESD diodes, estimated wire loads: inside the blocks that drive them, or in circuits/slice.sp between
   the others); each block's header gives its topology, sizes and corner figures, docs/interfaces.md the
   levels and timing between blocks, docs/failures/ each design failure met with its cause and fix.
+- The phase rotator is drawn (layout/rotator.py, from the kit's cells; docs/plots/rotator_layout.png): it
+  passes the kit's DRC and LVS in signoff/rotator.toml, and its extraction carries its wires in every bench
+  in place of the estimate; its planted layout fault is caught by LVS.
 - The logic (rtl/, SystemVerilog): word builder, Alexander early/late with a majority vote, a second-order
   loop, the retimed rotator decoder, a lock detector, the bring-up sequencer, PRBS7/PRBS31 and a register
   block (docs/interfaces.md, "Logic"); its bench `logic` checks it against worked sequences, around the
   model, and for unknown outputs after reset in Icarus.
 - The link model (model/, docs/model.md): bit by bit around the Verilated logic, on each corner's block
   figures; bench `model` gives the drift, jitter-tolerance and lock rows.
-- Not built yet, each listed in signoff/pending: the logic's OpenROAD flow, the drawn rotator, the
-  eye-width scan, the four faults and the datasheet's later figures; and the figures of the project's own
+- Not built yet, each listed in signoff/pending: the logic's OpenROAD flow, the eye-width scan, the three
+  other faults and the datasheet's later figures; and the figures of the project's own
   that are not met (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time).
 
 ## Two commands

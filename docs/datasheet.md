@@ -218,7 +218,20 @@ most 0.10 ps rising and 0.11 ps falling at any code (mean 0.004 ps); the schemat
 **Schematic against extracted** (bench rotator, each code held 806.25 ps and the codes 8k + 1 1206.25 ps;
 steps and INL of the rising crossing, ps; the falling crossing's INL after the semicolon):
 
-EXTRACTED_TABLE
+| | schematic (15 fF estimate a side) | extracted, Magic's netlist | extracted, couplings under 0.2 fF grounded |
+|---|---|---|---|
+| run | `signoff sim signoff/periodlock.toml rotator --schematic --samples 0` at tt, then at slow, slow_cold and fast (the working tree of commits 302f2db to 1931a6b: this table schedule) | the bench of signoff/rotator.toml in the clean-clone `.ci/run` of commit 1931a6b (fast: the same bench in `signoff sim signoff/rotator.toml rotator --corner slow,fast`, the working tree of those commits) | the rotator bench of signoff/periodlock.toml in the clean-clone `.ci/run` of commit 1931a6b |
+| tt: largest step / INL; falling INL | 8.90 / 3.52; 3.01 | 8.17 / 2.62; 3.04 | 8.18 / 2.70; 3.11 |
+| slow | 8.00 / 2.86; 2.40 | 7.76 / 2.27; 5.04 | 7.78 / 2.36; 5.16 |
+| slow_cold (no corner of signoff/rotator.toml) | 8.26 / 3.01; 2.45 | | 7.51 / 2.12; 3.58 |
+| fast | 10.49 / 4.59; 3.90 | 8.97 / 3.11; 3.39 | 8.99 / 3.17; 3.45 |
+| 8 mismatch samples at tt | 3.15 to 4.16 INL (the former 806.25 ps hold: the clean-clone run of commit 3cf5fa7) | | 8.09 to 8.57 / 2.71 to 3.32 |
+| monotonic steps, rising and falling | 64 at every corner and sample | 64 | 64 |
+| code 0's clock after ph0, ps (tt / slow / fast) | 44.0 / 54.1 / 35.3 | 49.3 / 59.1 / 40.4 | 49.2 / 59.1 / 40.3 |
+| CPU s of a table | 349 (tt), 309 / 359 / 420 | 520.6 at tt beside the reduced run's 320.5; 598 to 624 in CI (-j 1, nice 10) | 385 / 520 / 476 / 648 (tt / slow / slow_cold / fast) and 405 to 490 in the samples, in CI |
+
+The rows rotator_monotonic (64), rotator_step (at most 12.5 ps), rotator_inl (at most 20 ps), rotator_inl_mismatch
+and rotator_drawn_step (at most 12.5 ps at tt, slow and fast) are met on the extracted rotator.
 
 **Why the extracted rotator differs.** Its summing nets carry 27 fF each instead of the 15 fF estimate, so
 the interpolator's time constant is longer and the steps more even; its clock

@@ -49,3 +49,14 @@ fast lane 100 minutes of it), too near the 120-minute limit. It now runs at 5 ps
 1.5 ns), trapezoidal, the far end's PWL unchanged: the data bus's crossings sit up to 0.60 ps (mean 0.40 ps)
 from the 2 ps run's, 0.1 ps beyond the 0.5 ps asked of a faster lane, with the same bits and no error, and
 eye widths within 0.001 UI; stated in signoff/pending (lane_speed).
+
+Follow-up (the extracted rotator, 5 ps at fast): in the clean-clone CI run of commit 1931a6b (the rotators
+extracted, the logic's code 56 at fast, where it had been 59) the fast lane's transient stopped at 8.87 ns,
+after 1,670 CPU s: "timestep too small" on c2mos's tail npn of the clock chain (xslice.xcck.xqt), after "the
+temperature limiting function received NaN" from the kit's VBIC self-heating. tt, slow and slow_cold ran
+through at 5 ps in the same run (0 errors). The stop is a numerical one at one instant of one run (the same
+deck ran through at 5 ps at every corner in two earlier runs, with code 59 at fast). Fix: the lane's largest
+step is a parameter (t_max_ps, benches/lane/run.sh), 4.5 ps at fast and 5 ps elsewhere; 4 ps at fast would
+have taken about 1.4 times as long as 5 ps (4,695 CPU s in the run of commit 3cf5fa7), which CI's 120
+minutes cannot hold beside the rest. Not understood: why the temperature limiting sees a NaN (method=gear,
+which may damp it, moved the bus's crossings by 1.05 ps in the trial above).
