@@ -26,21 +26,21 @@ runs named.
 
 | Figure (specification's row and limit) | Value | From | Run |
 |---|---|---|---|
-| channel loss at 5 GHz (channel_loss, 6.8 to 7.2 dB) | 7.00 dB | bench model, ngspice .ac | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | 0 errors in 238 / 239 / 239 / 238 bits (160 data and 78 to 79 edge bits) at tt / slow / slow_cold / fast, at the logic's codes 56 / 56 / 9 / 59; a short transistor run, which proves no error rate. At 4 ps in the clean-clone `.ci/run` of commit 3cf5fa7: the same codes, bits and 0 errors, eye 0.955 / 0.939 / 0.947 / 0.948 UI, mismatch 0.58 / 1.68 / 1.52 / 0.84 % | schematic | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
-| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | 0.936 UI at slow, 0.948 UI at slow_cold (0.955 at tt, 0.949 at fast) | schematic | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
-| model against transistors, horizontal margin (margin_agreement, at most 20 %) | 0.53 / 1.90 / 1.38 / 0.76 % at tt / slow / slow_cold / fast (the model's deterministic eye 0.960 / 0.954 / 0.961 / 0.956 UI against the lane's) | model and schematic | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
-| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | 11.83 pJ/bit at tt (10.88 to 12.90 over the corners) | schematic, the lane's supply currents | `signoff sim signoff/periodlock.toml lane --corner tt,slow,slow_cold,fast` (the lane deck committed here, at its 5 ps step, then with a 1.5 ns tail after the window; 2026-12-19) |
-| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.18 / 7.78 / 7.51 / 8.99 ps and INL 2.70 / 2.36 / 2.12 / 3.17 ps at tt / slow / slow_cold / fast; INL 2.71 to 3.32 ps in the 8 mismatch samples; no divider slip | extracted rotator (Magic's netlist with its couplings under 0.2 fF grounded; docs/datasheet.md, "Drawn rotator") | the clean-clone `.ci/run` of commit 1931a6b (`signoff run signoff/periodlock.toml`) |
-| drawn rotator: largest step (rotator_drawn_step, at most 12.5 ps at tt, slow, fast), DRC, LVS, area, wiring | 8.17 / 7.76 / 8.97 ps at tt / slow / fast; 0 DRC violations, 448 devices and 30 ports match; 23,110 um2; 1,085 fF of extracted wiring; the layout fault caught by lvs | extracted rotator (Magic's netlist) | the clean-clone `.ci/run` of commit 1931a6b (`signoff run signoff/rotator.toml`) |
-| sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.75 ps at slow, 6.25 ps at slow_cold (0.25 ps search steps) | schematic | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: 1.51 / 1.56 / 1.52 / 1.45 UIpp; 20 MHz: 0.56 / 0.66 / 0.73 / 0.68 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | 6.30 / 6.31 us at tt, 7.33 / 6.31 at slow, 6.30 / 6.31 at slow_cold, 6.30 / 6.31 at fast | model | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| random jitter and noise that the model assumes (model_rj, model_noise) | RJ 0.375 / 0.389 / 0.387 / 0.366 ps rms, noise 4.22 / 3.50 / 4.67 / 5.09 mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
-| logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | 0 failed checks, flag raised at 1,000 ppm, 0 unknown outputs | Verilated logic and link model; Icarus | the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s, SIGNOFF OPEN: only the flow's rows open) (`signoff run signoff/periodlock.toml`) |
+| channel loss at 5 GHz (channel_loss, 6.8 to 7.2 dB) | 7.00 dB | bench model, ngspice .ac | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| lane errors and bits, typical and every corner, with the logic's code (lane_tt_errors, lane_tt_bits, lane_errors, lane_bits: 0 errors, at least 160 bits) | 0 errors in 239 / 238 / 239 / 238 bits (160 data and 78 to 79 edge bits) at tt / slow / slow_cold / fast, at the logic's codes 54 / 9 / 9 / 56; a short transistor run, which proves no error rate | schematic, with the extracted rotators | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) (largest step 5 ps; 4.5 ps at fast) |
+| eye width at the data-sampler input (eye_width, at least 0.5 UI at slow and slow_cold) | 0.936 UI at slow, 0.948 UI at slow_cold (0.955 at tt, 0.949 at fast) | schematic, with the extracted rotators | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| model against transistors, horizontal margin (margin_agreement, at most 20 %) | 0.52 / 2.01 / 1.42 / 0.76 % at tt / slow / slow_cold / fast (the model's deterministic eye 0.960 / 0.954 / 0.961 / 0.956 UI against the lane's) | model and schematic, with the extracted rotators | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| energy per bit at typical (stretch row energy_per_bit, at most 15 pJ/bit) | 11.83 pJ/bit at tt (10.87 / 11.16 / 12.90 at slow / slow_cold / fast) | schematic, the lane's supply currents | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| rotator: monotonic codes, largest step, INL (rotator_monotonic, rotator_step, rotator_inl, rotator_inl_mismatch) | 64 of 64 monotonic at every corner; largest step 8.18 / 7.78 / 7.51 / 8.99 ps and INL 2.70 / 2.36 / 2.12 / 3.17 ps at tt / slow / slow_cold / fast; INL 2.71 to 3.32 ps in the 8 mismatch samples; no divider slip | extracted rotator (Magic's netlist with its couplings under 0.2 fF grounded; docs/datasheet.md, "Drawn rotator") | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| drawn rotator: largest step (rotator_drawn_step, at most 12.5 ps at tt, slow, fast), DRC, LVS, area, wiring | 8.17 / 7.76 / 8.97 ps at tt / slow / fast; 0 DRC violations, 448 devices and 30 ports match; 23,110 um2; 1,085 fF of extracted wiring; the layout fault caught by lvs; SIGNOFF PASS | extracted rotator (Magic's netlist) | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/rotator.toml`) |
+| sampler setup plus hold, 100 mVppd (sampler_aperture, at most 20 ps at slow and slow_cold) | 14.75 ps at slow, 6.25 ps at slow_cold (0.25 ps search steps) | schematic | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| drift: +300 ppm, clock-path delay fast to slow in 100 us, PRBS31 (drift_errors, drift_bits) | 0 errors in 10^7 PRBS31 bits at tt, slow, slow_cold and fast | model, an estimate at its stated jitter and noise | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| jitter tolerance at 400 kHz and 20 MHz, 300 ppm (jtol_400khz at least 1.0 UIpp; stretch jtol_20mhz at least 0.2) | 400 kHz: 1.49 / 1.47 / 1.52 / 1.51 UIpp; 20 MHz: 0.60 / 0.73 / 0.70 / 0.66 UIpp (tt / slow / slow_cold / fast; no error in 10^7 bits) | model | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| lock from reset at +300 / -300 ppm (lock_pos300ppm, lock_neg300ppm, at most 20 us) | 6.30 / 7.33 us at tt, 6.30 / 6.31 at slow, slow_cold and fast | model | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| random jitter and noise that the model assumes (model_rj, model_noise) | RJ 0.378 / 0.394 / 0.389 / 0.368 ps rms, noise 4.22 / 3.50 / 4.67 / 5.09 mV rms (tt / slow / slow_cold / fast) | schematic (.noise of the clock path and the front end) and the far end's stated 0.3 ps rms | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
+| logic's bench: failed checks, 1,000 ppm time-out flag, unknown outputs after reset (logic_failures, logic_timeout_flag, logic_reset_unknowns) | 0 failed checks, flag raised at 1,000 ppm, 0 unknown outputs | Verilated logic and link model; Icarus | the clean-clone `.ci/run` of commit f1442cf (`signoff run signoff/periodlock.toml`) |
 | the logic through the OpenROAD flow (flow_* rows) | not built yet (signoff/pending) | | |
-| tests of the measurers, the model, the channel and the bench helpers | 287 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` on the sources of commit 4ddfdb4 |
+| tests of the measurers, the model, the channel and the bench helpers | 298 passed, 0 failed (4 listed misses of the model's tests, printed apart: tests/model) | | `make test` in the clean-clone `.ci/run` of commit f1442cf |
 
 The lane bench characterises the blocks at its corner (benches/blocks/characterise.sh: the pulse response,
 the rotator's code-to-phase table, the clock-path delays, the sampler's aperture and the noise), runs the

@@ -69,40 +69,40 @@ measures the eye at the data-sampler input (the data bus, v(dbp) - v(dbn), 0 V t
 window, and the link model's deterministic eye over the same far-end bits (margin_mismatch_pct). A lane run
 is a short transistor run: its 160 data bits prove no error rate.
 
-Figures (schematic: transistors with estimated wire loads; `signoff sim signoff/periodlock.toml lane --corner
-tt,slow,slow_cold,fast`, the four corners at once beside other work, the lane deck committed here at its
-5 ps step, then with a 1.5 ns tail after the window; 2026-12-19). The transient's CPU seconds are ngspice's
-on a loaded machine; a bit is a data or an edge bit compared:
+Figures (schematic blocks with the extracted rotators; the clean-clone `.ci/run` of commit f1442cf, the four
+lanes at once beside the other benches, largest step 5 ps and 4.5 ps at fast, 1.1 ns tail after the window).
+The transient's CPU seconds are ngspice's on that loaded machine; a bit is a data or an edge bit compared:
 
 | Corner | logic's code | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | model eye (UI), mismatch | eye centre (ps mod 100) | sampling offset (ps) | vcc / vdd (mA) | power (mW) | energy (pJ/bit) | vb settled (ns) | transient CPU s (s a bit) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 56 | 0 / 238 (160 + 78) | 0 / 81 | 0.955 | 0.960, 0.53 % | 4.9 | -0.2 | 44.7 / 5.51 | 118.3 | 11.83 | 3.05 | 2202 (9.25) |
-| slow | 56 | 0 / 239 (160 + 79) | 52 / 80 | 0.936 | 0.954, 1.90 % | 11.1 | 4.3 | 43.6 / 4.56 | 108.8 | 10.88 | 3.60 | 2220 (9.29) |
-| slow_cold | 9 | 0 / 239 (160 + 79) | 80 / 80 | 0.948 | 0.961, 1.38 % | 4.9 | 13.3 | 44.8 / 4.41 | 111.5 | 11.15 | 3.86 | 2622 (10.97) |
-| fast | 59 | 0 / 238 (160 + 78) | 81 / 81 | 0.949 | 0.956, 0.76 % | 0.5 | 19.2 | 46.0 / 6.67 | 129.0 | 12.90 | 2.56 | 3525 (14.81) |
+| tt | 54 | 0 / 239 (160 + 79) | 0 / 80 | 0.955 | 0.960, 0.52 % | 4.9 | -4.9 | 44.7 / 5.50 | 118.3 | 11.83 | 2.98 | 2527 (10.57) |
+| slow | 9 | 0 / 238 (160 + 78) | 81 / 81 | 0.936 | 0.954, 2.01 % | 11.0 | 18.2 | 43.6 / 4.52 | 108.7 | 10.87 | 3.53 | 2370 (9.96) |
+| slow_cold | 9 | 0 / 239 (160 + 79) | 80 / 80 | 0.948 | 0.961, 1.42 % | 4.9 | 19.9 | 44.8 / 4.42 | 111.6 | 11.15 | 3.85 | 2861 (11.97) |
+| fast | 56 | 0 / 238 (160 + 78) | 58 / 81 | 0.949 | 0.956, 0.76 % | 0.4 | 1.4 | 46.0 / 6.66 | 129.0 | 12.90 | 2.56 | 4803 (20.18) |
 
 The sampling offset is the data-sampler clock's phase (ck0p - ck0n rising, modulo 100 ps) less the eye
 centre. The logic's code is the one it shows when it reports phase lock, and that is one sample of the
 bang-bang loop's wander: over the 35 us after lock (model, 0 ppm, PRBS7, seed 1, each corner's parameters)
 the code has a standard deviation of 1.42 to 1.47 codes (about 9 ps) and a range of 6 codes, a slow triangle
 of two to three codes each way (the loop's latency of 7 ck250 edges at one code a word, and its integrator).
-So the lane's data samplers can sit up to about 19 ps (0.19 UI) off the eye centre, inside an eye of
-0.95 UI, and where they sit late every edge bit at a transition takes the later bit. The wander's mean sits
-+3.2 / +7.7 / +4.6 / +11.0 ps from the lane's eye centre at tt / slow / slow_cold / fast; the model's own
+So the lane's data samplers can sit up to about 20 ps (0.20 UI; +19.9 ps at slow_cold above) off the eye centre, inside an eye of
+0.95 UI, and where they sit late every edge bit at a transition takes the later bit. The wander's mean sat
++3.2 / +7.7 / +4.6 / +11.0 ps from the lane's eye centre at tt / slow / slow_cold / fast (schematic rotators); the model's own
 eye centre agrees with the lane's to 0.2 ps, and its data-sampler clock at the lane's code (phase origin and
-rotator table) with the lane's to 0.5 ps, at every corner (the lane runs at 5 ps above), so the offset is
+rotator table) with the lane's to 0.5 ps, at every corner (lane runs at 5 ps with the schematic rotators, commit 6381074's benches), so the offset is
 the loop's, not a timing error of the model. Both stand in signoff/pending (lane_code_dither).
 
 Speed (docs/failures/bench-phase-breakpoints.md, docs/failures/lane-maxstep-startup.md): the bench phases
-are breakpoint-free B-sources of the same trapezoids, the transient's largest step is 5 ps and the window
-starts at 8 ns (the bias settles in about 3 ns). Against a 2 ps run of the same deck at tt (code 56), 5 ps
+are breakpoint-free B-sources of the same trapezoids, the transient's largest step is 5 ps (4.5 ps at fast,
+where at 5 ps the transient stopped at 8.87 ns on a NaN in a c2mos tail's self-heating, in the CI run of
+commit 1931a6b) and the window starts at 8 ns (the bias settles in about 3 ns). Against a 2 ps run of the same deck at tt (code 56), 5 ps
 moved the data bus's 82 crossings over 8 to 24 ns by at most 0.60 ps (mean +0.40 ps) and rotator 0's
 clock's 80 by at most 0.26 ps, with the same bits, no error and the eye width within 0.001 UI; the 2 ps run
 itself agrees with the former bench's PULSE-phase run to 0.033 ps. 4 ps stays within 0.34 ps, but in its
 clean-clone CI run (commit 3cf5fa7: the same codes, bits and 0 errors at every corner, eye widths within
 0.003 UI of the table's) the lanes' transients took 3,317 to 4,695 CPU s and the whole run 6,297 s, too near
-the CI's 120-minute limit. The lane is thus about 9 to 15 CPU s a compared bit in a loaded run (tt 9.25, fast 14.81
-in the corner runs above), above the 3 s asked (signoff/pending, lane_speed).
+the CI's 120-minute limit. The lane is thus about 10 to 20 CPU s a compared bit in a loaded run (tt 10.57, fast
+20.18 in the CI run above), above the 3 s asked (signoff/pending, lane_speed).
 
 ![eye at the data-sampler input](plots/lane_eye_tt.png)
 
@@ -139,18 +139,20 @@ data-sampler input. Every error count from it is an estimate at those figures.
 ## Block figures at every corner
 
 From the block characterisation that the lane and model benches run at each corner
-(benches/blocks/characterise.sh, schematic, ngspice 45; the lane bench's runs here), in the clean-clone `.ci/run` of commit 3cf5fa7 (6,297 s in all, SIGNOFF OPEN: only the flow's rows open):
+(benches/blocks/characterise.sh, ngspice 45, schematic blocks with the extracted rotator; the lane bench's
+runs here), in the clean-clone `.ci/run` of commit f1442cf (5,774 s in all, SIGNOFF OPEN: only the flow's
+rows open):
 
 | | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | pulse peak at the data bus, mV (ps after the launch) | 268.0 (1316) | 286.0 (1320) | 292.6 (1318) | 244.3 (1312) |
 | fit residual, mV rms (largest offset, at the crossings) | 2.48 (6.7) | 6.77 (16.9) | 5.91 (16.2) | 3.38 (9.7) |
-| eye at the bus: transistor run / the fit, UI | 0.955 / 0.960 | 0.938 / 0.954 | 0.946 / 0.961 | 0.947 / 0.956 |
+| eye at the bus: transistor run / the fit, UI | 0.954 / 0.960 | 0.938 / 0.954 | 0.946 / 0.961 | 0.947 / 0.956 |
 | sampler setup / hold / sum, ps (100 mVppd) | 8.69 / -0.19 / 8.50 | 12.80 / 1.95 / 14.75 | 8.73 / -2.48 / 6.25 | 6.13 / -1.13 / 5.00 |
-| clock path at code 0, rise / fall, ps | 47.16 / 49.14 | 57.33 / 59.10 | 53.04 / 55.16 | 38.17 / 40.30 |
+| clock path at code 0, rise / fall, ps | 49.24 / 51.45 | 59.32 / 61.32 | 54.89 / 57.25 | 40.23 / 42.58 |
 | front-end noise at the data bus, mV rms (10 MHz to 20 GHz) | 4.22 | 3.50 | 4.67 | 5.09 |
-| clock-path random jitter, ps rms | 0.226 | 0.248 | 0.244 | 0.210 |
-| characterisation: wall s / block runs CPU s (table apart) | 783 / 537 | 968 / 1071 | 870 / 557 | 986 / 620 |
+| clock-path random jitter, ps rms | 0.231 | 0.255 | 0.248 | 0.213 |
+| characterisation: wall s / block runs CPU s (table apart) | 548 / 461 | 662 / 812 | 614 / 474 | 755 / 523 |
 
 The characterisation's times are those of the lane bench's own runs (four corners at once, with the rotator
 bench's runs beside them at nice 10).
@@ -160,20 +162,23 @@ crossings, where the limiter turns input ISI into crossing-time shifts; the fit'
 than the transistor run's.
 
 Rotator table (bench rotator, benches/rotator/table.sh: one transient through the 64 codes as the logic's
-decoder steps them, each code held 806.25 ps, rotator 0 loaded by its clkbuf, two samplers and div2, its
-clock carried on into c2mos and div5; phase at the samplers' clock pins), same run:
+decoder steps them, each code held 806.25 ps and the codes 8k + 1 1206.25 ps, rotator 0 extracted and loaded
+by its clkbuf, two samplers and div2, its clock carried on into c2mos and div5; phase at the samplers' clock
+pins), in the clean-clone `.ci/run` of commit f1442cf (the drawn rotator's extraction with its couplings
+under 0.2 fF grounded; "Drawn rotator" below compares it with the schematic and with Magic's netlist):
 
 | | tt | slow | slow_cold | fast | mismatch samples (tt) |
 |---|---|---|---|---|---|
 | monotonic steps, rise / fall | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 in each |
-| largest / smallest step, ps | 8.68 / 4.01 | 7.65 / 4.49 | 8.03 / 4.29 | 9.30 / 3.43 | 8.64 to 8.92 |
-| INL, ps (rise; fall) | 3.33; 2.85 | 2.69; 4.29 | 2.88; 2.23 | 4.07; 3.35 | 3.15 to 4.16 |
+| largest / smallest step, ps | 8.18 / 4.71 | 7.78 / 5.01 | 7.51 / 5.06 | 8.99 / 4.23 | 8.09 to 8.57 |
+| INL, ps (rise; fall) | 2.70; 3.11 | 2.36; 5.16 | 2.12; 3.58 | 3.17; 3.45 | 2.71 to 3.32 |
 | divider slips / clock runts over 65 code steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 in each |
-| code 0 again after the second wrap, ps | -0.92 | -0.78 | -1.01 | -1.02 | -1.00 to -0.86 |
-| CPU s of the table | 474 | 485 | 559 | 644 | 481 to 592 |
+| code 0 again after the second wrap, ps | -0.95 | -0.78 | -1.10 | -1.14 | -1.18 to -0.95 |
+| CPU s of the table | 348 | 464 | 427 | 574 | 389 to 511 |
 
-The table's CPU seconds are those of this run, where the rotator bench ran at nice 10 beside the four lanes;
-in the clean-clone run of commit 6381074, at normal priority, 337 to 517 s.
+The table's CPU seconds are those of this run, where the rotator bench ran at nice 10 beside the four lanes.
+The falling INL at slow (5.16 ps) is the falling crossing of the codes 8k + 1 and 8k + 2 not yet settled when
+it is measured (signoff/pending, rotator_table_fall_slow).
 
 The corner repairs of this cut (each block's header gives its figures, docs/failures/ the notes): div5's
 reset is released through a synchroniser flip-flop, and ck5 retimed on ck falling (its window at fast from
@@ -220,7 +225,7 @@ steps and INL of the rising crossing, ps; the falling crossing's INL after the s
 
 | | schematic (15 fF estimate a side) | extracted, Magic's netlist | extracted, couplings under 0.2 fF grounded |
 |---|---|---|---|
-| run | `signoff sim signoff/periodlock.toml rotator --schematic --samples 0` at tt, then at slow, slow_cold and fast (the working tree of commits 302f2db to 1931a6b: this table schedule) | the bench of signoff/rotator.toml in the clean-clone `.ci/run` of commit 1931a6b (fast: the same bench in `signoff sim signoff/rotator.toml rotator --corner slow,fast`, the working tree of those commits) | the rotator bench of signoff/periodlock.toml in the clean-clone `.ci/run` of commit 1931a6b |
+| run | `signoff sim signoff/periodlock.toml rotator --schematic --samples 0` at tt, then at slow, slow_cold and fast (the working tree of commits 302f2db to 1931a6b: this table schedule) | the bench of signoff/rotator.toml in the clean-clone `.ci/run` of commit f1442cf | the rotator bench of signoff/periodlock.toml in the clean-clone `.ci/run` of commit f1442cf |
 | tt: largest step / INL; falling INL | 8.90 / 3.52; 3.01 | 8.17 / 2.62; 3.04 | 8.18 / 2.70; 3.11 |
 | slow | 8.00 / 2.86; 2.40 | 7.76 / 2.27; 5.04 | 7.78 / 2.36; 5.16 |
 | slow_cold (no corner of signoff/rotator.toml) | 8.26 / 3.01; 2.45 | | 7.51 / 2.12; 3.58 |
@@ -228,7 +233,7 @@ steps and INL of the rising crossing, ps; the falling crossing's INL after the s
 | 8 mismatch samples at tt | 3.15 to 4.16 INL (the former 806.25 ps hold: the clean-clone run of commit 3cf5fa7) | | 8.09 to 8.57 / 2.71 to 3.32 |
 | monotonic steps, rising and falling | 64 at every corner and sample | 64 | 64 |
 | code 0's clock after ph0, ps (tt / slow / fast) | 44.0 / 54.1 / 35.3 | 49.3 / 59.1 / 40.4 | 49.2 / 59.1 / 40.3 |
-| CPU s of a table | 349 (tt), 309 / 359 / 420 | 520.6 at tt beside the reduced run's 320.5; 598 to 624 in CI (-j 1, nice 10) | 385 / 520 / 476 / 648 (tt / slow / slow_cold / fast) and 405 to 490 in the samples, in CI |
+| CPU s of a table | 349 (tt), 309 / 359 / 420 | 520.6 at tt beside the reduced run's 320.5; 565 / 608 / 1,347 at tt / slow / fast in CI (one at a time, nice 10, beside the lanes) | 348 / 464 / 427 / 574 (tt / slow / slow_cold / fast) and 389 to 511 in the samples, in CI |
 
 The rows rotator_monotonic (64), rotator_step (at most 12.5 ps), rotator_inl (at most 20 ps), rotator_inl_mismatch
 and rotator_drawn_step (at most 12.5 ps at tt, slow and fast) are met on the extracted rotator.
