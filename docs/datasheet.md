@@ -215,7 +215,7 @@ four rotators of the lane) simulate the same netlist with its couplings under 0.
 (`make extract`, tools/capreduce): 2,334 of the 2,752 couplings (102 fF) become capacitance to ground on
 each of their two nets, 1,064 capacitors and 1,187 fF in all. The tiny couplings had cost 60 % more CPU in
 the rotator table. Side by side at tt (`signoff sim signoff/periodlock.toml rotator --corner tt`, extracted
-views, commit 1931a6b's bench): Magic's netlist 8.173 ps largest step, 2.621 ps INL, 520.6 CPU s; the
+views, the working tree that became commit 1931a6b): Magic's netlist 8.173 ps largest step, 2.621 ps INL, 520.6 CPU s; the
 reduced one 8.179 ps and 2.702 ps, 314.7 CPU s (320.5 s in a run beside it); the two tables differ by at
 most 0.10 ps rising and 0.11 ps falling at any code (mean 0.004 ps); the schematic 8.896 ps and 3.518 ps,
 349.0 s.
