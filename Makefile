@@ -46,7 +46,7 @@ build/layout/rotator.gds: layout/rotator.py
 # the rotator table for 0.11 ps of difference (docs/datasheet.md, "Drawn rotator"). signoff/rotator.toml
 # signs the rotator off on Magic's netlist itself.
 extract: build/layout/rotator_reduced.spice
-build/layout/rotator_reduced.spice: build/layout/rotator.gds
+build/layout/rotator_reduced.spice: build/layout/rotator.gds circuits/rotator.sp signoff/rotator.toml tools/capreduce.cpp
 	$(MAKE) -C tools
 	signoff extract $(ROTATOR_CONFIG) rotator
 	build/tools/capreduce build/extracted/rotator.spice $@ --below 0.2

@@ -53,6 +53,9 @@
 *   vce_max_v): 1.29 tt, 1.10 slow_cold, 1.25 fast, 1.30 slow.
 * Figures (unit deck, schematic with the former 15 fF estimate, 64 codes, loaded by its clkbuf, two samplers
 *   and div2's estimate):
+*   (the drawn rotator's extraction, bench rotator, clean-clone CI run of commit f1442cf: largest step 8.18 /
+*   7.78 / 7.51 / 8.99 ps and INL 2.70 / 2.36 / 2.12 / 3.17 ps at tt / slow / slow_cold / fast, clock at code 0
+*   about 5 ps later than the schematic's; docs/datasheet.md, "Drawn rotator")
 *   corner     monotonic  step max/min ps  INL ps  span ps  delay code 0 ps  vppd min..max  vbc max V
 *   tt         64         9.46 / 4.80      2.79    395.0    36.6             0.508..0.545   0.18
 *   slow_cold  64         8.11 / 5.07      2.14    394.6    41.8             0.517..0.568   0.37

@@ -63,6 +63,7 @@ tail_ps=1100             # the last word is read 1 ns after its edge (bitcheck -
 tstop_ps=$(( cmp_end_ps + tail_ps ))
 nbits=$(( tstop_ps / ui_ps + 8 ))
 tup_ns=1                 # power-up ramp of the supplies
+rst_ns=4                 # rstn low until then (div5 reset)
 # Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. In the clean-clone CI run of
 # commit 1931a6b (the extracted rotator, the logic's code 56 at fast) the fast transient stopped at 8.87 ns at
 # 5 ps: "timestep too small", after a NaN in the self-heating of c2mos's tail npn (xslice.xcck.xqt), the
@@ -71,7 +72,6 @@ case ${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set} in
   fast) tmax_ps=4.5 ;;
   *) tmax_ps=5 ;;
 esac
-rst_ns=4                 # rstn low until then (div5 reset)
 
 dir=$(cd "$SIGNOFF_DIR" && pwd)   # absolute: the script works in it and runs the characterisation from the root
 cd "$dir"

@@ -18,14 +18,17 @@
 # unmeasured, and so failed, rather than met beside a divider that lost a word. Any other failure (ngspice,
 # a missing tool or file, an unparsed figure) exits 1 as well.
 #
-# Figures (schematic; the clean-clone `.ci/run` of commit 3cf5fa7; each code held 806.25 ps, rising crossing
-# unless said; steps and INL in ps; CPU s of ngspice, this bench at nice 10 beside the four lanes):
+# Figures (the extracted rotator with its couplings under 0.2 fF grounded, signoff/periodlock.toml; the
+# clean-clone `.ci/run` of commit f1442cf; each code held 806.25 ps and the codes 8k + 1 1206.25 ps, rising
+# crossing unless said; steps and INL in ps; CPU s of ngspice, this bench at nice 10 beside the four lanes):
 #   corner     monotonic  max / min step   INL (fall)     code 0 again  slips  CPU
-#   tt         64 / 64    8.68 / 4.01      3.33 (2.85)    -0.92         0      474
-#   slow       64 / 64    7.65 / 4.49      2.69 (4.29)    -0.78         0      485
-#   slow_cold  64 / 64    8.03 / 4.29      2.88 (2.23)    -1.01         0      559
-#   fast       64 / 64    9.30 / 3.43      4.07 (3.35)    -1.02         0      644
-#   8 samples  64 (rise)  8.64 to 8.92 max 3.15 to 4.16   -1.00 to -0.86 0     481 to 592
+#   tt         64 / 64    8.18 / 4.71      2.70 (3.11)    -0.95         0      348
+#   slow       64 / 64    7.78 / 5.01      2.36 (5.16)    -0.78         0      464
+#   slow_cold  64 / 64    7.51 / 5.06      2.12 (3.58)    -1.10         0      427
+#   fast       64 / 64    8.99 / 4.23      3.17 (3.45)    -1.14         0      574
+#   8 samples  64 (rise)  8.09 to 8.57 max 2.71 to 3.32   -1.18 to -0.95 0     389 to 511
+# `drawn` (signoff/rotator.toml, Magic's netlist itself), same run: largest step 8.17 / 7.76 / 8.97 at tt /
+# slow / fast. The schematic's figures stand in docs/datasheet.md, "Drawn rotator".
 # (the 8 fixed-seed mismatch samples of rotator_inl_mismatch at tt, the kit's mismatch models). "code 0
 # again" is repeat_ps: code 0 measured again after the second wrap, against its first measurement from the
 # operating point (the HBTs' self-heating settles over the first nanoseconds). The table is above the 300 CPU s
