@@ -37,6 +37,8 @@ Received::Received(const Params& p, const std::vector<uint8_t>& bits)
     : h_(p.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps), ui_ps_(p.ui_ps), dc_mv_(p.dc_mv), t0_ps_(p.pulse_t0_ps),
       dt_ps_(p.pulse_dt_ps) {
     b_.reserve(bits.size());
+    const double steps = ui_ps_ / dt_ps_;
+    if (std::fabs(steps - std::round(steps)) < 1e-9 * steps && std::round(steps) >= 1) step_samples_ = std::lround(steps);
     for (uint8_t x : bits) b_.push_back(x ? 1 : -1);
     const double s = p.setup_ps, hd = p.hold_ps, ap = s + hd;
     h_tab_ = p.pulse_mv;
@@ -64,6 +66,22 @@ double Received::sum(const std::vector<double>& tab, double t_ps) const {
         k_hi = static_cast<long>(b_.size()) - 1;
     }
     double acc = 0;
+    if (step_samples_ > 0) {
+        // ui_ps an integer count of the table's steps (the characterisation's 1 ps grid in a 100 ps unit
+        // interval): t - k ui falls at the same fraction f of a step for every k, so the sample index moves by
+        // step_samples_ a bit and f is found once.
+        const double x0 = (t_ps - t0_ps_) / dt_ps_;
+        const double i0d = std::floor(x0);
+        const double f = x0 - i0d;
+        const long i0 = static_cast<long>(i0d), last = static_cast<long>(tab.size()) - 1;
+        for (long k = k_lo; k <= k_hi; ++k) {
+            const long i = i0 - k * step_samples_;
+            if (i < 0) continue;  // at the span's first sample by rounding alone: h is 0 there (the table's pad)
+            const double y = i < last ? tab[i] + f * (tab[i + 1] - tab[i]) : tab[last];
+            acc += b_[k] * y;
+        }
+        return dc_mv_ + acc;
+    }
     for (long k = k_lo; k <= k_hi; ++k) {
         double x = (t_ps - k * ui_ps_ - t0_ps_) / dt_ps_;
         size_t i = static_cast<size_t>(x);

@@ -52,6 +52,7 @@ private:
     std::vector<double> h_tab_, g_tab_;  // h and g on h's grid
     std::vector<int8_t> b_;              // +-1
     double ui_ps_, dc_mv_, t0_ps_, dt_ps_;
+    long step_samples_ = 0;              // ui_ps / dt_ps when that is a whole number (sum's fast path), else 0
 };
 
 }  // namespace linkmodel

@@ -116,6 +116,20 @@ int main() {
         return check::near(m, 11, 1e-9);
     });
 
+    // ---- the same sum on a grid that is no whole fraction of the unit interval (dt 40 ps: ui / dt = 2.5, the
+    //   sum's general path; the 50 ps grid above takes its whole-step path). h(0, 40, 80, 120, 160) = 0, 10, 20,
+    //   10, 0; dc 1; bits 1 0 1:
+    //   v(120) = 1 + h(120) - h(20)          = 1 + 10 - 5    = 6
+    //   v(150) = 1 + h(150) - h(50)          = 1 + 2.5 - 12.5 = -9
+    //   v(200) = 1 + h(200) - h(100) + h(0)  = 1 + 0 - 15 + 0 = -14
+    check::test("convolution: a 40 ps grid (ui / dt not whole) against the hand-worked sums", [&](std::string& d) {
+        Params p = parse_params(edit(tiny_text, "pulse_dt_ps", "pulse_dt_ps = 40"), "t");
+        Received rx(p, {1, 0, 1});
+        double v120 = rx.v_mv(120), v150 = rx.v_mv(150), v200 = rx.v_mv(200);
+        d = "v(120) " + fmt(v120) + ", v(150) " + fmt(v150) + ", v(200) " + fmt(v200);
+        return check::near(v120, 6, 1e-9) && check::near(v150, -9, 1e-9) && check::near(v200, -14, 1e-9);
+    });
+
     // ---- rotator lines
     check::test("rotator: every code's lines decode to that code", [&](std::string& d) {
         for (int c = 0; c < 64; ++c)
