@@ -6,7 +6,10 @@
 # fail and leave both documents as they were: a row with no value that is not pending, a garbled, missing or
 # cut report, a missing values file, a value that is not a number, a figure that is not the worst of its
 # values, a missing marker, a partial run, a log of another verdict, an input hashed differently from the
-# commit. Closes with "N passed, N failed".
+# commit, a run that ended SIGNOFF FAIL (either report), a report outside the checkout with no build folder
+# in its path, an absolute path that would reach a generated block. A report of another checkout (outside
+# this one, as a clean clone's) is written by its path from that checkout's root, and no absolute path is
+# in either document. Closes with "N passed, N failed".
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 fix=$root/tests/cases/results
@@ -156,6 +159,42 @@ fresh; rm "$work/currents.md"
 if "$gen" --currents-only --datasheet "$work/datasheet.md" --currents "$work/currents.md" 2> "$work/err"; then
   no "--currents-only without the table: exit 0"; else unchanged && ok "--currents-only without the table fails" || no "--currents-only wrote"; fi
 fresh; sed -i '1d' "$work/currents.md"; must_fail "a currents table that its generator did not write"
+
+# --- the verdict: only a run that ended SIGNOFF PASS or OPEN makes the tables
+fresh; sed -i 's/"verdict": "OPEN"/"verdict": "FAIL"/' "$work/run/report.json"; must_fail "a run that ended SIGNOFF FAIL"
+grep -q "ended SIGNOFF FAIL" "$work/err" && ok "its message names the verdict" || no "its message names the verdict: $(cat "$work/err")"
+fresh; sed -i 's/"verdict": "PASS"/"verdict": "FAIL"/' "$work/rotator/report.json"; must_fail "a rotator run that ended SIGNOFF FAIL"
+fresh; sed -i 's/"verdict": "OPEN"/"verdict": "FAIL"/' "$work/run/report.json"
+if run --print; then no "--print of a FAIL run: exit 0"; else unchanged && ok "--print of a FAIL run fails too" || no "--print of a FAIL run wrote"; fi
+
+# --- paths: relative to a repository, never the machine's
+abs_re='(^|[^A-Za-z0-9_.])/(work|tmp|root|home|opt|usr|var|mnt)/'
+fresh
+grep -qE "$abs_re" "$work/readme.md" "$work/datasheet.md" && no "the fixture's documents hold no absolute path before the run" || ok "the fixture's documents hold no absolute path before the run"
+run; if grep -nE "$abs_re" "$work/readme.md" "$work/datasheet.md" | grep -q . || grep -qF "$root" "$work/readme.md" "$work/datasheet.md"; then
+  no "a report inside the checkout: no absolute path written ($(grep -nE "$abs_re" "$work/readme.md" "$work/datasheet.md" | head -n 1))"
+else ok "a report inside the checkout: no absolute path written"; fi
+has readme.md "from build/tests/results/run/report.json (commit abc1234" && ok "a report inside the checkout is named from the checkout's root" || no "a report inside the checkout is named from its root"
+# a report of another checkout (a clean clone's run), outside this one
+other=$(mktemp -d "${TMPDIR:-/tmp}/periodlock-results-XXXXXX")
+trap 'rm -rf "$other"' EXIT
+mkdir -p "$other/clone/build/signoff/fixture" "$other/clone/build/signoff/rot" "$other/flat"
+fresh
+cp -r "$fix/run/." "$other/clone/build/signoff/fixture/"; cp -r "$fix/rotator/." "$other/clone/build/signoff/rot/"
+cp -r "$fix/run/." "$other/flat/"
+outside() { # REPORT ROTATOR_REPORT: the generator on reports outside the checkout
+  "$gen" "$1" --rotator "$2" --limits "$work/limits.toml" --rotator-limits "$work/rotator_limits.toml" --pending "$work/pending"     --readme "$work/readme.md" --datasheet "$work/datasheet.md" --currents "$work/currents.md" --commit abc1234 --date 2026-12-20     > "$work/out" 2> "$work/err"
+}
+if outside "$other/clone/build/signoff/fixture/report.json" "$other/clone/build/signoff/rot/report.json"    && has readme.md "from build/signoff/fixture/report.json of the checkout that ran it (commit abc1234"    && has datasheet.md "(build/signoff/rot/report.json of the checkout that ran it; "    && ! grep -qE "$abs_re" "$work/readme.md" "$work/datasheet.md" && ! grep -qF "$other" "$work/readme.md" "$work/datasheet.md"; then
+  ok "a report of another checkout: named from that checkout's root, no absolute path in either document"
+else no "a report of another checkout: $(head -c 200 "$work/err") $(grep -nE "$abs_re" "$work/readme.md" | head -n 1)"; fi
+fresh
+if outside "$other/flat/report.json" "$other/clone/build/signoff/rot/report.json"; then no "a report outside the checkout with no build folder: exit 0"
+else unchanged && grep -q "can't be written relative to a repository" "$work/err" && ok "a report outside the checkout with no build folder fails"   || no "a report outside the checkout with no build folder: $(cat "$work/err")"; fi
+# an absolute path that would reach a block through the run's own text (its log's last line) fails
+fresh; printf 'SIGNOFF OPEN fixture (not signed off): see %s/build/x.log\n' "$other" > "$work/log"
+must_fail "an absolute path in the quoted last line of the log" --log "$work/log"
+grep -q "would hold an absolute path" "$work/err" && ok "its message says so" || no "its message says so: $(cat "$work/err")"
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
