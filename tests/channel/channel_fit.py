@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Design-time fit of the channel model benches/models/channel.sp (not run by the tests).
 
-  python3 tests/channel/channel_fit.py > /tmp/channel_body.sp
+  python3 tests/channel/channel_fit.py > build/channel_body.sp
 
 Prints the element lines of `.subckt channel` (both sides) and, on stderr, the fit's figures. Needs numpy.
 

@@ -245,13 +245,17 @@ Compare compare(const std::vector<double>& t, const std::vector<double>& tran, c
 int main() {
     const char* env = std::getenv("NGSPICE");
     const std::string ngspice = env && *env ? env : "ngspice";
-    char tmpl[] = "/tmp/test_channel.XXXXXX";
-    if (!mkdtemp(tmpl)) {
+    // a fresh folder under $TMPDIR (or the system's temporary folder), as tests/tools/check.hpp makes one
+    const char* tmpdir = std::getenv("TMPDIR");
+    std::string tmpl_text = std::string(tmpdir && *tmpdir ? tmpdir : "/tmp") + "/test_channel.XXXXXX";
+    std::vector<char> tmpl(tmpl_text.begin(), tmpl_text.end());
+    tmpl.push_back('\0');
+    if (!mkdtemp(tmpl.data())) {
         report(false, "temporary folder", "mkdtemp failed");
         std::printf("%d passed, %d failed\n", n_pass, n_fail);
         return 1;
     }
-    const fs::path dir = tmpl;
+    const fs::path dir = tmpl.data();
     const Pulse pulse;
 
     // The two simulations; their failures fail every case that needs them.
