@@ -65,8 +65,11 @@
 *   only. The divider's ratio holds (one material). The rppd tails move the CMOS stage's current with the
 *   common mode (less at slow). The HBT tail follows the bias block's vb (Re on the bias block's rule), so
 *   its current tracks iref; at slow_cold its Vce falls to about 0.31 V over the run (input common mode
-*   1.35 V, three junctions under it), where it keeps its current: see the tail unit deck
-*   (benches/unit/tail.sp) and docs/failures/cml-tail-headroom-slow-cold.md. The clock and data instances
+*   1.35 V, three junctions under it). How much current it loses there is not measured: the tail unit
+*   deck (benches/unit/tail.sp, docs/failures/cml-tail-headroom-slow-cold.md) sweeps the collectors of
+*   div2's, demux12's and the sampler's tails only, not this one (Nx=1, 2.0 kohm rppd, 100 uA); the
+*   table's vcc current (tail, divider and loads together) is 150 uA at slow_cold against 176 uA at tt.
+*   The clock and data instances
 *   are the same circuit: the clock's delay exceeds the data's by its larger load (about 40 ps at tt).
 * Terminal voltages (tools/vterm over the three instances' CMOS nodes): in the table; the output
 *   inverters' Miller overshoot takes out and the OTA node past the rails by a few tens of mV.

@@ -55,8 +55,8 @@
 *   gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output 1/1.2u, weak feedback 0.15/0.2u. Retiming
 *   flip-flop (div5_dffr, no reset: in reset its input a is 0 and the output nand holds ck5 low) with a
 *   0.6/1.2u output inverter; output nand 4/4u and inverter 9/18u into 210 fF (fan-out about 3 to 4 each).
-*   Synchroniser: two div5_dffs clocked from cp through two inverters (0.3/0.6u, 0.6/1.2u), off the
-*   divider's clock nets.
+*   Synchroniser: one div5_dffs (Xy1, d tied low, set by the reset) clocked from cp through two inverters
+*   (0.3/0.6u, 0.6/1.2u), off the divider's clock nets, then two inverters (0.6/1.2u) for rin and ri.
 * Loads: ck5 drives the ck5 inputs of 16 deser5 (one 0.4/0.8u inverter each, ~3 fF), the 150 fF wire
 *   estimate and the slice's ck250 output (20 fF estimate): 210 fF in all.
 * Corners: all delays scale with the CMOS corner; the divider has no analogue bias.

@@ -49,8 +49,9 @@ CML buffer onto the data bus, four rotators each with its clock buffer, eight ma
 and Q at 1.25 GHz), eight 1:2 demultiplexers, seventeen CML-to-CMOS converters (sixteen data, one clock),
 div5 and sixteen 1:5 deserialisers. The logic (rtl/, top periodlock_logic) runs on ck250 and drives the
 rotators' 64 lines. Rotator 0 clocks data samplers 0 and 2, rotator 2 data 1 and 3, rotators 1 and 3 the edge
-samplers; code c puts rotator r at c + 8 r (mod 64), and the logic can offset the data rotators from the edge
-rotators (CODE_OFFSET) for an eye scan.
+samplers; the loop's code c puts the edge rotators 1 and 3 at c + 8 and c + 24 and the data rotators 0 and 2
+at c + o and c + o + 16 (mod 64), where o is register CODE_OFFSET (0 after reset, for the eye scan): only
+with o = 0 is rotator r at c + 8 r.
 
 ## Ports and interfaces
 
@@ -75,7 +76,9 @@ div5 and the rotator lines are 1.2 V CMOS. Every npn13G2 keeps Vce under its 1.6
 
 ### Timing
 
-- UI 100 ps. Rotator r at code c samples at phase (c + 8 r) mod 64 in steps of 6.25 ps: rotator 0 clocks data
+- UI 100 ps. With CODE_OFFSET o, the loop's code c puts rotators 1 and 3 at c + 8 and c + 24 and rotators 0
+  and 2 at c + o and c + o + 16 (mod 64; code_o is rotator 0's code, c + o); at o = 0 (reset) rotator r
+  samples at phase (c + 8 r) mod 64 in steps of 6.25 ps: rotator 0 clocks data
   samplers 0 (ckp rising) and 2 (ckn rising, 200 ps later), rotator 2 data 1 and 3 (100 and 300 ps), rotator
   1 edge 0 and 2 (50 and 250 ps), rotator 3 edge 1 and 3 (150 and 350 ps). A higher code moves every
   sampling clock later.
@@ -321,9 +324,10 @@ is an estimate at these figures, never a measured rate.
 | logic (rtl/, through the kit's stock OpenROAD flow) | 11,260 standard cells, 171,900 um2 of cells in a 280,940 um2 core (61.2 % utilisation; 42,673 cells with the fill) | flow's reports, routed (bench flow, `NUM_CORES=6 signoff sim signoff/periodlock.toml flow` on the tree of commit f0463a3) |
 | other blocks | not drawn: no area is claimed | |
 
-Yosys's generic synthesis in the logic's bench (benches/logic/run.sh, read_slang) maps the logic to 7,875
-cells with 1,366 flip-flops, every one with an asynchronous reset, and no latch (the figure of the Logic
-section below, whose run is not recorded there); no area is read from a generic synthesis.
+Yosys's generic synthesis in the logic's bench (benches/logic/run.sh, read_slang) maps the logic to 7,670
+cells with 1,258 flip-flops, every one with an asynchronous reset, and no latch: Yosys 0.69's `read_slang
+rtl/*.sv; synth -top periodlock_logic; stat`, the bench's own command, run alone on the rtl/ of commit 7220fcd
+(12.3 CPU s; the figures that the bench's structure check prints). No area is read from a generic synthesis.
 
 ## What is not met, and what stays out of reach
 
@@ -487,11 +491,14 @@ reset drives both the slice's rstn and the logic's rst_ni, released through a tw
 - Word builder: 2 x 40 bits into an 80-bit data word and an 80-bit edge word.
 - Alexander early/late on each of the 80 data pairs of a word (the first pair spans the previous word's last
   bit) with a majority vote: up, down or none.
-- Second-order loop: proportional gain 2^-kp_shift and integral gain 2^-ki_shift in register GAIN (reset
-  0x013b: kp_shift 11, half a code a vote; ki_shift 3; the integrator's time constant 256 words, 2 us); a
+- Second-order loop: proportional gain Kp = 2^(kp_shift - 12) code a vote and integral gain
+  Ki = 2^(ki_shift - 12) code a word a vote in register GAIN (rtl/pl_loop_filter.sv: 2^kp_shift and
+  2^ki_shift LSB of 2^-12 code; reset 0x013b: kp_shift 11, half a code a vote; ki_shift 3, 1/512 code a word a
+  vote; the integrator's time constant Kp / Ki = 256 words, 2 us); a
   phase accumulator moves the code at most one step a word (the 781 ppm slew: 6.25 ps in 8 ns). Latency
   from the word's last bits to rot_o: 7 ck250 edges (28 ns), 8 for a selector boundary's second half.
-- Rotator decoder: code to the four rotators' sa/sb/t lines (rotator r at c + 8 r), one thermometer line a
+- Rotator decoder: code to the four rotators' sa/sb/t lines (rotators 1 and 3 at c + 8 and c + 24, rotators 0
+  and 2 at c + o and c + o + 16, o = CODE_OFFSET; rotator r at c + 8 r only with o = 0), one thermometer line a
   step, a selector line only while its pair carries no current (two cycles at a boundary).
 - Lock detector (searching, integrator settled, phase locked; 128-word windows, 2 to enter, 4 to leave), which
   also asks for a clean PRBS window; bring-up sequencer with a 20.48 us time-out and a sticky flag; PRBS7 and
@@ -584,7 +591,7 @@ straight rectangles with single vias; its header draws the floorplan and says ho
 | DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml`; density and antenna rules not run: the block is no finished tile) |
 | LVS | 448 devices and 30 ports match (Magic and netgen, in the same run) |
 | extracted wiring capacitance | 1,085 fF in all, 3,075 capacitors: 323 to ground and 2,752 couplings (Magic, capacitance only; signoff's rotator.wiring_fF) |
-| per net | outp 26.9 fF, outn 26.7 fF (the schematic carried a 15 fF estimate a side); ph0p / ph0n 20.67 / 20.68 fF, ph1 17.05 / 17.06, ph2 17.09 / 17.10, ph3 15.61 / 15.60; vcas 33.9 fF; a pair's tail line 19.3 to 19.9 fF (from build/extracted/rotator.spice, summed a net) |
+| per net | outp 26.9 fF, outn 26.7 fF (the schematic carried a 15 fF estimate a side); ph0p / ph0n 20.67 / 20.68 fF, ph1 17.05 / 17.06, ph2 17.09 / 17.10, ph3 15.61 / 15.60; vcas 33.9 fF; a pair's tail line 19.4 to 19.9 fF (19.40 fF on B3's, 19.88 to 19.90 fF on the other seven; from build/extracted/rotator.spice, Magic's extraction of layout/rotator.py at commit 7220fcd's layout, each net's capacitors to ground and couplings summed) |
 | layout fault | tests/faults/layout_pair_uncrossed.patch (pair A3 drawn straight): caught by lvs, which finds A3's two collectors on the wrong summing lines |
 
 **What the benches simulate.** signoff/rotator.toml signs the rotator off on Magic's netlist itself (the

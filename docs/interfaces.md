@@ -43,7 +43,9 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 ## Timing
 - UI 100 ps. Phases: ph0p 0 deg, ph1p 45, ph2p 90, ph3p 135 of 400 ps (50 ps apart); each `n` is its `p`
   plus 180 deg.
-- Rotator r at code c: phase (c + 8 r) mod 64 in steps of 6.25 ps. Rotator 0 clocks data samplers 0 (on ckp
+- Rotator r at code c: phase (c + 8 r) mod 64 in steps of 6.25 ps with CODE_OFFSET 0 (after reset); with
+  CODE_OFFSET o the data rotators 0 and 2 stand at c + o and c + o + 16 and the edge rotators 1 and 3 stay at
+  c + 8 and c + 24, c the loop's code. Rotator 0 clocks data samplers 0 (on ckp
   rising) and 2 (on ckn rising, 200 ps later); rotator 2 data 1 and 3 (100 and 300 ps); rotator 1 edge 0 and 2
   (50 and 250 ps); rotator 3 edge 1 and 3 (150 and 350 ps).
 - Rotator selector lines: A selects 0/90/180/270 deg by `sa0..sa3` (one high), B selects 45/135/225/315 deg
@@ -80,7 +82,7 @@ written to it; the logic's own files give the detail):
 | `reg_we_i`, `reg_addr_i[4:0]`, `reg_wdata_i[15:0]` | in | | register writes, synchronous on `clk_i` |
 | `reg_rdata_o[15:0]` | out | 16 | register read data of `reg_addr_i`, combinational from registers; a read is a two-cycle access: the control logic holds `reg_addr_i` for two `clk_i` cycles and takes `reg_rdata_o` at the second edge (flow/constraint.sdc times the address-to-data path so) |
 | `rot_o` | out | 64 | the rotator lines, registered: rotator r at `rot_o[16r +: 16]` = {t7..t0, sb3..sb0, sa3..sa0} |
-| `code_o` | out | 6 | rotator 0's code c (rotator r stands at c + 8 r mod 64) |
+| `code_o` | out | 6 | rotator 0's code: c + o, the loop's code c plus CODE_OFFSET o; rotators 1 and 3 stand at c + 8 and c + 24, rotator 2 at c + o + 16 (mod 64), so rotator r is at code_o + 8 r only with CODE_OFFSET 0 |
 | `lock_state_o` | out | 2 | 0 searching, 1 integrator settled, 2 phase locked |
 | `locked_o` | out | 1 | lock_state_o == 2 |
 | `timeout_o` | out | 1 | sticky time-out flag of the bring-up sequencer |
