@@ -86,12 +86,14 @@
 *   (shared by 16 deser5); q0..q4 go to the logic (the unit deck loads each with 5 fF).
 * Corners: all delays scale with the CMOS corner; the ck5 window moves with the shift register's
 *   clock-to-q (later at slow, earlier at fast), see the figures.
-* Terminal voltages (tools/vterm on the deck's ck5 = 600 ps run; every node of the deser5): the
-*   highest and lowest node voltages are in the table. They pass vdd and vss by about 0.1 V at every
-*   corner, above the 1.2 V devices' 1.26 V at fast: the storage nodes (kicked by the closing
-*   transmission gate, halved by the 0.8/1.6u storage inverters) and the d buffer's first nodes, which the
-*   deck drives with 40 ps edges (the c2mos gives 70 to 120 ps). Not repaired: listed as open in
-*   docs/failures/deser5-storage-node-kick.md.
+* Terminal voltages (the deck's ck5 = 600 ps run; every node and every sg13_lv device of the deser5): the
+*   highest and lowest node voltages are in the table (tools/vterm). They pass vdd and vss by about 0.1 V
+*   at every corner: the storage nodes (kicked by the closing transmission gate, halved by the 0.8/1.6u
+*   storage inverters) and the d buffer's first nodes, which the deck drives with 40 ps edges (the c2mos
+*   gives 70 to 120 ps). Each device's own terminal pairs (tools/mosv: |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|,
+*   |Vsb| against the kit's sg13_lv rating, 1.6 V each in the model cards): at fast at most 1.393 V (|Vgd|
+*   of the first shift stage's master transmission-gate pmos), no device above the rating, 0 ps above;
+*   the largest forward junction bias 0.116 V (docs/failures/cmos-terminal-check-against-rails.md).
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
 * MOS count: 11 input inverters (22) + 5 x 8 (shift) + 5 x 12 (load) = 122, all sg13_lv_nmos/pmos.
 .subckt deser5_dffd d q ck ckb vdd vss

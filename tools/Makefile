@@ -15,9 +15,9 @@ TESTS    := $(abspath ../tests/tools)
 LIB      := rawfile wave eye bits rotator
 LIB_OBJ  := $(LIB:%=$(BUILD)/%.o)
 TOOLS    := $(BUILD)/eyewidth $(BUILD)/bitcheck $(BUILD)/prbspwl $(BUILD)/rawdump $(BUILD)/rottable $(BUILD)/inl \
-            $(BUILD)/pulsefit $(BUILD)/crossings $(BUILD)/vterm $(BUILD)/capreduce
+            $(BUILD)/pulsefit $(BUILD)/crossings $(BUILD)/vterm $(BUILD)/mosv $(BUILD)/capreduce
 TEST_BIN := $(BUILD)/test_rawfile $(BUILD)/test_eye $(BUILD)/test_bits $(BUILD)/test_prbspwl $(BUILD)/test_rawdump \
-            $(BUILD)/test_rotator $(BUILD)/test_pulsefit $(BUILD)/test_crossings $(BUILD)/test_vterm \
+            $(BUILD)/test_rotator $(BUILD)/test_pulsefit $(BUILD)/test_crossings $(BUILD)/test_vterm $(BUILD)/test_mosv \
             $(BUILD)/test_capreduce
 
 .PHONY: all test clean

@@ -12,7 +12,8 @@
 //                      other undershoots at once, which the node extremes above bound
 //   vterm_nodes        how many nodes were checked
 // and, as a comment, the nodes that reach the two extremes (the first in the raw file's order on a tie).
-// The 1.2 V devices' limit is 1.26 V.
+// It judges no device: a node against a rail is no device's terminal voltage; tools/mosv judges each
+// 1.2 V device's own terminal voltages against the kit's rating.
 // Exits 1, printing no figure, when the raw file can't be read or parsed, holds more than one plot or a
 // complex one, or a checked node holds a value that is not finite; when NODES can't be read or no node
 // matches. Exits 2 on a usage error (a VDD that is not a number included).

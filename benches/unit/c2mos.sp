@@ -138,6 +138,9 @@ set v10 = "$&v10v"
 set v90 = "$&v90v"
 write vterm.raw
 echo "xck.d1 xck.d2 xck.dp xck.dn xck.st xck.m xck.a xck.i1 xck.i2 ck xd.d1 xd.d2 xd.dp xd.dn xd.st xd.m xd.a xd.i1 xd.i2 dq xd1.d1 xd1.d2 xd1.dp xd1.dn xd1.st xd1.m xd1.a xd1.i1 xd1.i2 dq1" > vterm.nodes
+* the expanded netlist (every device with its nodes) and the devices whose terminals are judged (tools/mosv)
+listing e > vterm.listing
+echo "xck.* xd.* xd1.*" > vterm.devices
 let vb_v = v(vb)[1]
 let cdif = v(cip)-v(cin)
 let ccm = (v(cip)+v(cin))/2

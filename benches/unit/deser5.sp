@@ -156,6 +156,8 @@ while job < 5
   if job eq 0
     write vterm.raw
     echo "x1.*" > vterm.nodes
+    listing e > vterm.listing
+    echo "x1.*" > vterm.devices
     meas tran idd_avg avg i(Vdd) from=4n to=16n
     let idd_ua = -idd_avg*1e6
     meas tran tl when v(ck5)=0.6 rise=1 td=5n

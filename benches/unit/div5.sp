@@ -58,6 +58,9 @@ set v90 = "$&v90v"
 * terminal-voltage check over every node of the div5 and ck5 (tools/vterm, run by run.sh)
 write vterm.raw
 echo "x1.* ck5" > vterm.nodes
+* the expanded netlist (every device with its nodes) and the devices whose terminals are judged (tools/mosv)
+listing e > vterm.listing
+echo "x1.*" > vterm.devices
 * first release: ck rising edges after 3.14 ns are at 3.4, 4.2, ... ns
 meas tran t_ck1 when v(ck)=$vh rise=1 td=3.14n
 meas tran t_ck2 when v(ck)=$vh rise=2 td=3.14n

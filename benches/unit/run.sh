@@ -7,7 +7,15 @@
 # signoff/periodlock.limits.toml) and the parameter cnr, the corner's number (0 tt, 1 slow, 2 slow_cold,
 # 3 fast), which decks use to pick corner-dependent stimulus; every leaf block in circuits/ (slice.sp
 # excluded), the kit's ESD models, and the unit deck itself.
-# A deck that writes vterm.raw and vterm.nodes also gets the terminal-voltage check (build/tools/vterm).
+# A deck that writes vterm.raw also gets the terminal-voltage check: it must write vterm.listing (`listing e`,
+# ngspice's expanded netlist) and vterm.devices (glob patterns of the instances to judge) beside it, and
+# build/tools/mosv judges each sg13_lv device's own terminal voltages (|Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|,
+# |Vsb|) against the kit's rating, with the time spent above it; the rating is read from the kit's sg13_lv
+# model cards ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib: VGS_MAX, VGD_MAX,
+# VGB_MAX, VDS_MAX, VDB_MAX, VSB_MAX, the safe-operating-area limits that the cards' SWSOA switch would
+# report; 1.6 V each in this kit; the SG13G2 Process Specification, sections 2.1 and 2.2, rates the 1.2 V
+# devices' VGS at 1.65 V at 125 C and gives BVDSS at least 2.0 V). The node extremes of vterm.nodes
+# (build/tools/vterm) are printed beside, for reference: a node against the rails is no device's voltage.
 # These decks are the designer's checks of one block; signoff's own benches are what sign off.
 set -euo pipefail
 name=${1:?usage: benches/unit/run.sh NAME [CORNER]}
@@ -16,9 +24,18 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 deck_in=$root/benches/unit/$name.sp
 [ -f "$deck_in" ] || { echo "no deck $deck_in" >&2; exit 2; }
 vterm=$root/build/tools/vterm   # checked before the run, which can take minutes
-[ -x "$vterm" ] || { echo "unit: $vterm is missing: run 'make tools' first" >&2; exit 1; }
+mosv=$root/build/tools/mosv
+for t in "$vterm" "$mosv"; do [ -x "$t" ] || { echo "unit: $t is missing: run 'make tools' first" >&2; exit 1; }; done
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+# the sg13_lv devices' rating: every *_MAX of the kit's lv cards, which must all be one number
+card=$models/sg13g2_moslv_parm.lib
+soa=$(grep -oE '\b(VGS|VGD|VGB|VDS|VDB|VSB)_MAX *= *[0-9.]+([eE][-+]?[0-9]+)?' "$card" 2>/dev/null || true)
+soa_names=$(sed 's/_MAX.*//' <<< "$soa" | sort -u | wc -l)
+mos_max=$(sed 's/.*= *//' <<< "$soa" | sort -u)
+if [ "$soa_names" != 6 ] || [ -z "$mos_max" ] || [ "$(wc -l <<< "$mos_max")" != 1 ]; then
+  echo "unit: $card does not give one rating for VGS/VGD/VGB/VDS/VDB/VSB_MAX (found: $(tr '\n' ' ' <<< "$soa"))" >&2; exit 1
+fi
 case $corner in
   tt)        cnr=0; mos=tt; res=typ; cap=typ; hbt=typ; dio=tt; vdd=1.2;  vcc=2.5;   temp=25 ;;
   slow)      cnr=1; mos=ss; res=wcs; cap=wcs; hbt=wcs; dio=ss; vdd=1.14; vcc=2.375; temp=105 ;;
@@ -33,7 +50,7 @@ if [ -n "${VDD:-}" ]; then
 fi
 dir=$root/build/unit/$name/$sub
 mkdir -p "$dir"
-rm -f "$dir"/vterm.raw "$dir"/vterm.nodes
+rm -f "$dir"/vterm.raw "$dir"/vterm.nodes "$dir"/vterm.listing "$dir"/vterm.devices
 {
   echo "* unit deck $name at corner $corner, vdd $vdd V"
   echo ".lib $models/cornerMOSlv.lib mos_$mos"
@@ -68,11 +85,15 @@ if grep -q "simulation(s) aborted\|Timestep too small" run.log; then
   echo "ngspice aborted an analysis: $dir/run.log" >&2; exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true
-# terminal-voltage check: a deck that writes vterm.raw (one transient, binary) and vterm.nodes (the CMOS
-# nodes to check) gets the highest and lowest of those nodes and the largest terminal-pair voltage
+# terminal-voltage check: a deck that writes vterm.raw (one transient, binary), vterm.listing and
+# vterm.devices gets each judged sg13_lv device's terminal voltages against the rating (mosv), and the
+# highest and lowest of the nodes of vterm.nodes (vterm, for reference)
 rm -f vterm.txt
-if [ -e vterm.nodes ] || [ -e vterm.raw ]; then
-  "$vterm" vterm.raw vterm.nodes "$vdd" > vterm.txt || { echo "vterm check failed: $dir" >&2; exit 1; }
+if [ -e vterm.nodes ] || [ -e vterm.raw ] || [ -e vterm.listing ] || [ -e vterm.devices ]; then
+  "$mosv" vterm.raw vterm.listing vterm.devices --max "$mos_max" > vterm.txt \
+    || { echo "terminal-voltage check (mosv) failed: $dir" >&2; exit 1; }
+  echo "# node extremes (vterm, for reference; the rating is judged per device above):" >> vterm.txt
+  "$vterm" vterm.raw vterm.nodes "$vdd" >> vterm.txt || { echo "vterm check failed: $dir" >&2; exit 1; }
   cat vterm.txt
-  rm -f vterm.raw   # up to some hundred MB; vterm.txt keeps the result
+  rm -f vterm.raw vterm.listing   # up to some hundred MB; vterm.txt keeps the result
 fi

@@ -349,11 +349,13 @@ attempts and its best figure there.
   specification aims at. Five attempts, the last the lane and model benches sharing one characterisation a
   corner (benches/blocks/characterise_shared.sh); since that run, the flow at six threads, the model fault at
   tt alone and the fast lane at nice -5 (not yet timed in a whole run).
-- cmos_overshoot: the CMOS blocks' inner nodes pass the rails by up to 0.25 V (deser5's storage nodes 1.38 V
-  at fast, div5's stack nodes 1.47 V at fast and 1.38 V at slow_cold, above the 1.2 V devices' 1.26 V;
-  schematic unit decks). Three attempts on deser5: storage inverters twice as wide (kept: 1.46 to 1.34 V on
-  the master nodes), narrower transmission-gate pmos (not kept: slower at slow), half-size dummy
-  compensation devices (1.395 V: no better). Next: matched complementary clocks.
+- cmos_overshoot (met, to leave the list): the CMOS blocks' inner nodes pass the rails by up to 0.25 V
+  (deser5's storage nodes 1.38 V at fast, div5's stack nodes 1.47 V at fast), which the former check held to
+  1.26 V, the supply's tolerance at fast, not a device rating. Judged instead device by device (tools/mosv:
+  |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| of each sg13_lv device against the kit's model cards' 1.6 V, with
+  the time above it; schematic unit decks, `make unit`), no device of deser5, div5 or c2mos is above the
+  rating: at most 1.393 V in deser5 and 1.300 V in c2mos at fast, 1.523 V in div5 at fast, 1.339 V at slow
+  and 1.393 V at slow_cold; 0 ps above (docs/failures/cmos-terminal-check-against-rails.md).
 - rotator_table_fall_slow: the table's falling crossing at slow is short of settled with its 806.25 ps hold
   (falling INL 5.16 ps against 2.36 ps rising). Three attempts: the codes 8k + 1 held one period longer
   (mended tt), the codes 8k + 2 as well (4.36 ps), every code held 400 ps longer (2.16 ps, equal to the
@@ -571,8 +573,9 @@ reset is released through a synchroniser flip-flop, and ck5 retimed on ck fallin
 the latest stream and 157 ps or more of hold on the earliest at every corner with vdd 5 % low
 (benches/unit/chain.sp); c2mos's duty is 48.3 % at slow_cold when driven by div2, demux12 and the bias block
 (the former 44.9 % came from its deck's ideal drive); the tail headroom at slow_cold (0.41 to 0.46 V of
-collector) costs 0.4 to 1.6 % of tail current (benches/unit/tail.sp). Still open: deser5's and div5's
-internal nodes overshoot the 1.26 V rail at fast (signoff/pending).
+collector) costs 0.4 to 1.6 % of tail current (benches/unit/tail.sp). deser5's and div5's internal nodes
+pass the 1.26 V rail at fast, but no device's own terminal voltages exceed the kit's 1.6 V rating there
+(tools/mosv: at most 1.523 V, div5).
 
 ## Drawn rotator
 

@@ -1,7 +1,7 @@
 # tools: measurers of ngspice results
 
 C++17, standard library only. `make -C tools` builds `build/tools/eyewidth`, `bitcheck`, `prbspwl`, `rawdump`,
-`rottable`, `inl`, `pulsefit`, `crossings` and `vterm`;
+`rottable`, `inl`, `pulsefit`, `crossings`, `vterm` and `mosv`;
 `make -C tools test` builds and runs the tests in `tests/tools/`. Those tests run `ngspice -b` on small
 decks that they write at run time, so they need ngspice on PATH; without it they fail. Every tool exits 0
 only when it has measured something. On any error (file, vector, damaged raw, nothing to measure) it prints
@@ -141,6 +141,30 @@ the currents too. Over every checked node and time point: the highest and the lo
 vterm_rail_max_v = max(highest, VDD - lowest), the largest voltage between a checked node and a rail (a pair
 of two checked nodes can see more only while one overshoots and the other undershoots at once, which the
 two extremes bound). The comment names the nodes of the two extremes, the first in the raw file's order on
-a tie. The 1.2 V devices' limit is 1.26 V. Fails (exit 1) on a raw file that can't be read, holds more
+a tie. It judges no device: a node against a rail is no device's terminal voltage (mosv, below, judges
+each device against the kit's rating). Fails (exit 1) on a raw file that can't be read, holds more
 than one plot or a complex one, a checked node with a value that is not finite, a missing node list, or
 no node matched; a VDD that is not a plain number is a usage error (exit 2).
+
+## mosv: each 1.2 V device's terminal voltages against the kit's rating
+```
+mosv RAW LISTING DEVICES --max VOLTS
+-> mosv_limit_v = X   mosv_devices = N   mosv_max_v = X   mosv_vgs_max_v ... mosv_vsb_max_v = X
+   mosv_junction_forward_max_v = X   mosv_devices_over = N   mosv_over_ps = X   mosv_run_ps = X
+   # mosv: largest |Vxy| at DEVICE (type, d g s b = NODES) at T ns
+   # mosv: most time above the rating: DEVICE        (only when a device is above)
+```
+benches/unit/run.sh runs it on the vterm.raw, vterm.listing (`listing e`: ngspice's expanded netlist) and
+vterm.devices that a unit deck writes, with --max the rating that it reads from the kit's sg13_lv model cards
+(VGS_MAX = VGD_MAX = VGB_MAX = VDS_MAX = VDB_MAX = VSB_MAX, 1.6 V in this kit). Each device of the kit's
+sg13_lv models (the line `n.PATH.nsg13_lv_nmos D G S B PATH:sg13g2_lv_nmos_psp ...` of the listing; pmos and
+the _rf cards too; the sg13_hv devices and every other model are left out) whose PATH matches a pattern of
+DEVICES (glob, lower case) is judged at every time point: |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| against the
+rating, node 0 as 0 V. Prints the largest of each, the largest of all with its device, pair and time, the
+largest forward bias of a drain or source junction (n: Vb - Vd, Vb - Vs; p: Vd - Vb, Vs - Vb; the rating
+bounds reverse bias only), how many devices exceed the rating, and the most time that one device spends
+above it (summed over the run; a crossing inside a step placed by linear interpolation; two pairs above in
+one step count once, the longer). Fails (exit 1) on a raw file that can't be read, holds more than one plot
+or a complex one, a listing with no sg13_lv device, a device list that is missing, empty or matches no
+device, a judged device's node missing from the raw file, or a value that is not finite; a missing or
+non-positive --max is a usage error (exit 2).

@@ -22,3 +22,10 @@ Fix: storage inverters 0.8/1.6u in every shift flip-flop (circuits/deser5.sp, de
 overshoot is halved but not removed: what stays is listed in the header of circuits/deser5.sp with the
 terminal-voltage check's figures at every corner (tools/vterm), and remains open: removing it
 needs matched complementary clocks or dummy compensation devices on each storage node.
+
+Judged again against the devices' rating (docs/failures/cmos-terminal-check-against-rails.md): the
+1.26 V above was the supply's tolerance at fast, not a device rating. The kit's sg13_lv cards rate each
+terminal pair at 1.6 V; at fast the deser5's devices see at most 1.393 V (|Vgd| of a master
+transmission-gate pmos, tools/mosv), none above the rating. The kick stays as described, with 0.21 V of
+margin to the rating, and needs no repair: the three attempts above stand as they are, and the matched
+clocks or dummy devices are not needed.
