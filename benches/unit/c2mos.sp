@@ -23,7 +23,8 @@
 *   ck_delay_rise_ps, ck_delay_fall_ps: from the differential crossing at the clock instance's pins to out at
 *     vdd/2; ck_duty_pct; ck_rise_10_90_ps, ck_fall_90_10_ps; ck_high_v, ck_low_v; ck_icc_ua, ck_idd_ua
 *   data_delay_rise_ps, data_delay_fall_ps (q0 instance, first of each after 6 ns); data_icc_ua, data_idd_ua
-*   vterm_*: terminal-voltage check of the CMOS nodes of the three instances (tools/vterm)
+*   mosv_*: each sg13_lv device of the three instances against the kit's rating (tools/mosv, by run.sh);
+*   vterm_*: the extremes of their CMOS nodes, for reference (tools/vterm)
 
 .option warn=1
 Vcc vcc 0 {vcc}

@@ -48,7 +48,8 @@ Cq4 q4 0 5f
 *   earliest x at which they are the old ones (between -200 and +250 ps), both to 5 ps; between the two
 *   the bit is not defined. At dl = 600 the words are printed as decimal digits q0 q1 q2 q3 q4 (leading
 *   zeros dropped) with the wanted word beside each, the vdd current and the ck5-to-q delay are measured
-*   and the run's node voltages go to the terminal-voltage check (tools/vterm, by run.sh) ----
+*   and the run's node voltages go to the terminal-voltage check (tools/mosv on each device, tools/vterm
+*   on the nodes, by run.sh) ----
 .control
 compose bits values 1 0 1 1 0 0 1 1 1 0 0 0 1 0 1 0 0 1 1 0 1 1 1 1 0 1 0 0 0 1
 setplot const

@@ -55,7 +55,8 @@ let v90v = v(vdd)[1]*0.9
 set vh = "$&vhv"
 set v10 = "$&v10v"
 set v90 = "$&v90v"
-* terminal-voltage check over every node of the div5 and ck5 (tools/vterm, run by run.sh)
+* terminal-voltage check (run by run.sh): every sg13_lv device of the div5 against the kit's rating
+* (tools/mosv), and the extremes of every node of the div5 and ck5 for reference (tools/vterm)
 write vterm.raw
 echo "x1.* ck5" > vterm.nodes
 * the expanded netlist (every device with its nodes) and the devices whose terminals are judged (tools/mosv)
