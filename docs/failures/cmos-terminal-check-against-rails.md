@@ -22,22 +22,32 @@ the cards' 1.6 V, with the time each device spends above it and the largest forw
 benches/unit/run.sh reads the rating from the cards (and fails if the six limits are not one number) and
 runs mosv on every deck that writes vterm.raw; vterm's node extremes stay printed beside, for reference.
 
-Figures (schematic unit decks, one ngspice thread each; the decks of this note's commit, each deck's
+Figures (schematic unit decks, one ngspice thread each; the decks as committed with this note, each deck's
 transient that vterm.raw holds): the decks were generated and run by benches/unit/run.sh as it stood before
 this change (the raw file kept), and build/tools/mosv was then run on each run folder's vterm.raw,
 vterm.listing and vterm.devices with --max 1.6, the figure that the new run.sh reads from the cards; the
 c2mos at fast was run again through `make unit NAME=c2mos CORNER=fast` with the new run.sh: the same figures (259 CPU s).
-CPU per run: deser5 fast 398 s, div5 fast 354 s, slow 373 s, slow_cold 440 s, c2mos fast 243 s.
+div5 and deser5 at tt were run through `make unit NAME=... CORNER=tt` with the new run.sh. CPU per run:
+deser5 fast 398 s, tt 484 s, div5 fast 354 s, slow 373 s, slow_cold 440 s, tt 359 s, c2mos fast 243 s.
+
+Why a measurer and not ngspice's own check: the cards' limits act only with the kit's SWSOA switch, which
+makes the PSP model print a warning at each evaluation above a limit, with no figure, count or time above
+it; that route was read in the model files, not tried.
 
 | block, corner | devices | largest terminal pair | where | devices above 1.6 V | time above | largest forward junction bias |
 |---|---|---|---|---|---|---|
 | deser5, fast | 122 | 1.393 V (\|Vgd\|) | x1.xs0.xmt1p, the shift stage's master transmission-gate pmos, at 2.28 ns | 0 | 0 ps | 0.116 V |
+| deser5, tt | 122 | 1.337 V (\|Vgd\|) | x1.xs0.xmt1p, at 2.31 ns | 0 | 0 ps | 0.124 V |
 | div5, fast | 134 | 1.523 V (\|Vds\|) | x1.xfb.xmi3na, flip-flop b's stack nmos, at 18.88 ns (the reset while running) | 0 | 0 ps | 0.263 V |
 | c2mos, fast | 42 | 1.300 V (\|Vds\|) | xd.xmn5, the data instance's output nmos (the Miller overshoot of its output) | 0 | 0 ps | 0.040 V |
+| div5, tt | 134 | 1.422 V (\|Vds\|) | x1.xnd.xmna, the nand3's stack nmos, at 18.74 ns (the reset while running) | 0 | 0 ps | 0.225 V |
 | div5, slow | 134 | 1.339 V (\|Vds\|) | x1.xnd.xmna, the nand3's stack nmos, at 18.81 ns (the reset while running) | 0 | 0 ps | 0.201 V |
 | div5, slow_cold | 134 | 1.393 V (\|Vds\|) | x1.xfb.xmi3na, at 19.55 ns (the reset while running) | 0 | 0 ps | 0.253 V |
 
-No device of the three blocks exceeds the kit's rating at any of these corners: there is no real excess to
-repair, so no fourth design attempt (dummies or clocked-inverter storage) was made. The least margin is
-div5's 77 mV at fast, in the stack node of a flip-flop while a reset forces it; a forward junction bias of
-at most 0.26 V (a drain or source of an nmos briefly below vss) injects no current worth a figure.
+No device of the three blocks exceeds the kit's rating at any corner run (deser5 at tt and fast, div5 at
+all four, c2mos at fast; c2mos at slow and slow_cold and deser5 at slow and slow_cold were not run with the
+new check, where vdd is 1.14 V and the node extremes were lower): there is no real excess to repair, so no
+fourth design attempt (dummies or clocked-inverter storage) was made. The least margin is div5's 77 mV at
+fast, in the stack node of a flip-flop while a reset forces it. The largest forward junction bias, 0.26 V (a
+drain or source of an nmos briefly below vss), is far below a junction's turn-on of about 0.6 V; its current
+was not measured.
