@@ -6,8 +6,8 @@
 # NUM_CORES (default 6) is the flow's thread count. Exits with the flow's status.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-: "${FLOW_HOME:?FLOW_HOME is not set (the stock OpenROAD flow, e.g. /opt/orfs/flow)}"
-: "${PDK_ROOT:?PDK_ROOT is not set (the kit, e.g. /opt/pdk)}"
+: "${FLOW_HOME:?FLOW_HOME is not set (the stock OpenROAD-flow-scripts flow folder)}"
+: "${PDK_ROOT:?PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)}"
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no $FLOW_HOME/Makefile" >&2; exit 2; }
 work=$root/build/flow
 mkdir -p "$work"

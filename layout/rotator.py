@@ -58,7 +58,9 @@ Floorplan (x to the right, y up; not to scale)
 import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/rotator.py: PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 sys.path.append(os.path.join(KIT, "libs.tech/klayout/python"))
 sys.path.append(os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
 import pya  # noqa: E402

@@ -27,7 +27,7 @@ work=$root/build/flow
 res=$work/results/ihp-sg13g2/periodlock_logic/base
 logs=$work/logs/ihp-sg13g2/periodlock_logic/base
 reps=$work/reports/ihp-sg13g2/periodlock_logic/base
-lib=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+lib=${PDK_ROOT:?PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 cannot=0
 norun() { echo "FAIL (could not run) $*"; cannot=1; }

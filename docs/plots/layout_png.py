@@ -19,7 +19,9 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "false")
 view.load_layout(gds, 0)
-view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout_png.py: PDK_ROOT is not set (the folder that holds the kit ihp-sg13g2)")
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
