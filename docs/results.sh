@@ -6,8 +6,10 @@
 # (python3, standard library only); its header says what it reads, writes and refuses.
 #   bash docs/results.sh [REPORT] [--rotator REPORT | --no-rotator] [--commit SHA] [--log FILE] ...
 #   make results        the same on the last `make check`'s reports and logs
-# Exits non-zero and writes nothing on a missing or garbled report, or on a row of the limits with no
-# value that signoff/pending does not hold.
+# Exits non-zero and writes nothing on a missing or garbled report, on a run that ended neither SIGNOFF PASS
+# nor SIGNOFF OPEN (a FAIL run makes no table), on a row of the limits with no value that signoff/pending does
+# not hold, or on a path that it can't write relative to a repository (it writes a report of another checkout,
+# a clean clone's, as build/signoff/NAME/report.json of that checkout; never an absolute path of the machine).
 set -euo pipefail
 command -v python3 > /dev/null || { echo "results: python3 is not on PATH" >&2; exit 1; }
 exec python3 "$(dirname "$0")/results.py" "$@"
