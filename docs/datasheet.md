@@ -327,7 +327,7 @@ is an estimate at these figures, never a measured rate.
 Yosys's generic synthesis in the logic's bench (benches/logic/run.sh, read_slang) maps the logic to 7,670
 cells with 1,258 flip-flops, every one with an asynchronous reset, and no latch: Yosys 0.69's `read_slang
 rtl/*.sv; synth -top periodlock_logic; stat`, the bench's own command, run alone on the rtl/ of commit 7220fcd
-(12.3 CPU s; the figures that the bench's structure check prints). No area is read from a generic synthesis.
+(12.3 CPU s; cells and flip-flops counted from Yosys's stat as the bench's structure check counts them). No area is read from a generic synthesis.
 
 ## What is not met, and what stays out of reach
 
@@ -349,7 +349,7 @@ attempts and its best figure there.
   specification aims at. Five attempts, the last the lane and model benches sharing one characterisation a
   corner (benches/blocks/characterise_shared.sh); since that run, the flow at six threads, the model fault at
   tt alone and the fast lane at nice -5 (not yet timed in a whole run).
-- cmos_overshoot (met, to leave the list): the CMOS blocks' inner nodes pass the rails by up to 0.25 V
+- cmos_overshoot (met since the check judges each device; its row can leave signoff/pending): the CMOS blocks' inner nodes pass the rails by up to 0.25 V
   (deser5's storage nodes 1.38 V at fast, div5's stack nodes 1.47 V at fast), which the former check held to
   1.26 V, the supply's tolerance at fast, not a device rating. Judged instead device by device (tools/mosv:
   |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| of each sg13_lv device against the kit's model cards' 1.6 V, with
