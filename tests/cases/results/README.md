@@ -13,3 +13,6 @@ writes them, in run/ and rotator/), its limits (limits.toml, rotator_limits.toml
 - drawn_step (the rotator's run, at most 12.5 ps): 8.17 / 7.76 / 8.97, worst 8.97 at fast, on the layout.
 - the datasheet's currents block: a copy of currents.md (a one-row fixture).
 - kappa (stretch, no limit: recorded, a model row): 0.378 / 0.394 / 0.368, no worst, its range 0.368 to 0.394.
+- the verdicts: the run ends SIGNOFF OPEN and the rotator's SIGNOFF PASS, the two that make tables; the test
+  turns either into FAIL, which must fail, and copies both runs outside the checkout (under build/signoff/ of
+  a made-up clone in a temporary folder), where the tables must name them from that clone's root.
