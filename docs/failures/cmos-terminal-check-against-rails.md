@@ -27,8 +27,9 @@ transient that vterm.raw holds): the decks were generated and run by benches/uni
 this change (the raw file kept), and build/tools/mosv was then run on each run folder's vterm.raw,
 vterm.listing and vterm.devices with --max 1.6, the figure that the new run.sh reads from the cards; the
 c2mos at fast was run again through `make unit NAME=c2mos CORNER=fast` with the new run.sh: the same figures (259 CPU s).
-div5 and deser5 at tt were run through `make unit NAME=... CORNER=tt` with the new run.sh. CPU per run:
-deser5 fast 398 s, tt 484 s, div5 fast 354 s, slow 373 s, slow_cold 440 s, tt 359 s, c2mos fast 243 s.
+div5 and deser5 at tt, deser5 at slow and slow_cold and c2mos at slow_cold were run through `make unit
+NAME=... CORNER=...` with the new run.sh. CPU per run: deser5 fast 398 s, tt 484 s, slow 375 s, slow_cold
+385 s; div5 fast 354 s, slow 373 s, slow_cold 440 s, tt 359 s; c2mos fast 243 s, slow_cold 202 s.
 
 Why a measurer and not ngspice's own check: the cards' limits act only with the kit's SWSOA switch, which
 makes the PSP model print a warning at each evaluation above a limit, with no figure, count or time above
@@ -38,15 +39,18 @@ it; that route was read in the model files, not tried.
 |---|---|---|---|---|---|---|
 | deser5, fast | 122 | 1.393 V (\|Vgd\|) | x1.xs0.xmt1p, the shift stage's master transmission-gate pmos, at 2.28 ns | 0 | 0 ps | 0.116 V |
 | deser5, tt | 122 | 1.337 V (\|Vgd\|) | x1.xs0.xmt1p, at 2.31 ns | 0 | 0 ps | 0.124 V |
+| deser5, slow | 122 | 1.265 V (\|Vds\|) | x1.xbd2.xmn, the d buffer's second inverter (the deck's 40 ps d edges) | 0 | 0 ps | 0.125 V |
+| deser5, slow_cold | 122 | 1.296 V (\|Vds\|) | x1.xbd2.xmn, as at slow | 0 | 0 ps | 0.156 V |
 | div5, fast | 134 | 1.523 V (\|Vds\|) | x1.xfb.xmi3na, flip-flop b's stack nmos, at 18.88 ns (the reset while running) | 0 | 0 ps | 0.263 V |
 | c2mos, fast | 42 | 1.300 V (\|Vds\|) | xd.xmn5, the data instance's output nmos (the Miller overshoot of its output) | 0 | 0 ps | 0.040 V |
+| c2mos, slow_cold | 42 | 1.224 V (\|Vds\|) | xd.xmn5, as at fast | 0 | 0 ps | 0.084 V |
 | div5, tt | 134 | 1.422 V (\|Vds\|) | x1.xnd.xmna, the nand3's stack nmos, at 18.74 ns (the reset while running) | 0 | 0 ps | 0.225 V |
 | div5, slow | 134 | 1.339 V (\|Vds\|) | x1.xnd.xmna, the nand3's stack nmos, at 18.81 ns (the reset while running) | 0 | 0 ps | 0.201 V |
 | div5, slow_cold | 134 | 1.393 V (\|Vds\|) | x1.xfb.xmi3na, at 19.55 ns (the reset while running) | 0 | 0 ps | 0.253 V |
 
-No device of the three blocks exceeds the kit's rating at any corner run (deser5 at tt and fast, div5 at
-all four, c2mos at fast; c2mos at slow and slow_cold and deser5 at slow and slow_cold were not run with the
-new check, where vdd is 1.14 V and the node extremes were lower): there is no real excess to repair, so no
+No device of the three blocks exceeds the kit's rating at any corner run (deser5 and div5 at all four,
+c2mos at fast and slow_cold; c2mos at tt and slow was not run with the new check): there is no real excess
+to repair, so no
 fourth design attempt (dummies or clocked-inverter storage) was made. The least margin is div5's 77 mV at
 fast, in the stack node of a flip-flop while a reset forces it. The largest forward junction bias, 0.26 V (a
 drain or source of an nmos briefly below vss), is far below a junction's turn-on of about 0.6 V; its current
