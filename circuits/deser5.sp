@@ -91,9 +91,10 @@
 *   at every corner: the storage nodes (kicked by the closing transmission gate, halved by the 0.8/1.6u
 *   storage inverters) and the d buffer's first nodes, which the deck drives with 40 ps edges (the c2mos
 *   gives 70 to 120 ps). Each device's own terminal pairs (tools/mosv: |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|,
-*   |Vsb| against the kit's sg13_lv rating, 1.6 V each in the model cards): at fast at most 1.393 V (|Vgd|
-*   of the first shift stage's master transmission-gate pmos), no device above the rating, 0 ps above;
-*   the largest forward junction bias 0.116 V (docs/failures/cmos-terminal-check-against-rails.md).
+*   |Vsb| against the kit's sg13_lv rating, 1.6 V each in the model cards): at most 1.393 V at fast (|Vgd|
+*   of the first shift stage's master transmission-gate pmos), 1.337 V at tt, 1.265 V at slow and 1.296 V
+*   at slow_cold (the d buffer's second inverter); no device above the rating at any corner, 0 ps above;
+*   the largest forward junction bias 0.156 V (docs/failures/cmos-terminal-check-against-rails.md).
 * Junction areas: as/ad/ps/pd are left at 0, so the kit's model computes them from w and ng.
 * MOS count: 11 input inverters (22) + 5 x 8 (shift) + 5 x 12 (load) = 122, all sg13_lv_nmos/pmos.
 .subckt deser5_dffd d q ck ckb vdd vss

@@ -51,8 +51,8 @@
 *   A node against a rail is no device's voltage: each device's own terminal pairs (tools/mosv: |Vgs|,
 *   |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| against the kit's sg13_lv rating, 1.6 V each in the model cards)
 *   reach at most 1.523 V at fast (|Vds| of flip-flop b's stack nmos xmi3na, drain on ub, source on the
-*   stack node at -0.26 V, in the reset while running), 1.339 V at slow and 1.393 V at slow_cold; no
-*   device is above the rating at any of the three (0 ps above); the largest forward junction bias is
+*   stack node at -0.26 V, in the reset while running), 1.422 V at tt, 1.339 V at slow and 1.393 V at
+*   slow_cold; no device is above the rating at any corner (0 ps above); the largest forward junction bias is
 *   0.263 V (docs/failures/cmos-terminal-check-against-rails.md).)
 * Sizes and why: ck pin inverters 0.6/1.2u twice (two small gates on the shared ck net; the clock c2mos
 *   unit deck and the chained deck carry both); second inverters 0.8/1.6u (cp: 3 divider flip-flops'
