@@ -47,16 +47,21 @@
 *   falling edge ("time step too small", the same with Gear integration, a 2 ps largest step or reltol
 *   1e-4): docs/failures/div5-deck-slow-cold-breakpoint.md. Node extremes: internal nodes of the series
 *   stacks (the nand3, the flip-flops' nor and nand: x1 of flip-flop c highest) and the slave nodes pass
-*   the rails by up to 0.25 V at every corner, while a reset forces the flip-flops and at the clock edges:
-*   above the 1.2 V devices' 1.26 V; open, as in deser5: signoff/pending, cmos_overshoot.)
+*   the rails by up to 0.25 V at every corner, while a reset forces the flip-flops and at the clock edges.
+*   A node against a rail is no device's voltage: each device's own terminal pairs (tools/mosv: |Vgs|,
+*   |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| against the kit's sg13_lv rating, 1.6 V each in the model cards)
+*   reach at most 1.523 V at fast (|Vds| of flip-flop b's stack nmos xmi3na, drain on ub, source on the
+*   stack node at -0.26 V, in the reset while running), 1.422 V at tt, 1.339 V at slow and 1.393 V at
+*   slow_cold; no device is above the rating at any corner (0 ps above); the largest forward junction bias is
+*   0.263 V (docs/failures/cmos-terminal-check-against-rails.md).)
 * Sizes and why: ck pin inverters 0.6/1.2u twice (two small gates on the shared ck net; the clock c2mos
 *   unit deck and the chained deck carry both); second inverters 0.8/1.6u (cp: 3 divider flip-flops'
 *   gates and the synchroniser's inverter) and 0.6/1.2u (rcp: the retiming flip-flop only). Flip-flop
 *   gates 0.3/0.45u (master) and 0.4/0.6u (slave), nand output 1/1.2u, weak feedback 0.15/0.2u. Retiming
 *   flip-flop (div5_dffr, no reset: in reset its input a is 0 and the output nand holds ck5 low) with a
 *   0.6/1.2u output inverter; output nand 4/4u and inverter 9/18u into 210 fF (fan-out about 3 to 4 each).
-*   Synchroniser: two div5_dffs clocked from cp through two inverters (0.3/0.6u, 0.6/1.2u), off the
-*   divider's clock nets.
+*   Synchroniser: one div5_dffs (Xy1, d tied low, set by the reset) clocked from cp through two inverters
+*   (0.3/0.6u, 0.6/1.2u), off the divider's clock nets, then two inverters (0.6/1.2u) for rin and ri.
 * Loads: ck5 drives the ck5 inputs of 16 deser5 (one 0.4/0.8u inverter each, ~3 fF), the 150 fF wire
 *   estimate and the slice's ck250 output (20 fF estimate): 210 fF in all.
 * Corners: all delays scale with the CMOS corner; the divider has no analogue bias.

@@ -23,7 +23,8 @@
 *   ck_delay_rise_ps, ck_delay_fall_ps: from the differential crossing at the clock instance's pins to out at
 *     vdd/2; ck_duty_pct; ck_rise_10_90_ps, ck_fall_90_10_ps; ck_high_v, ck_low_v; ck_icc_ua, ck_idd_ua
 *   data_delay_rise_ps, data_delay_fall_ps (q0 instance, first of each after 6 ns); data_icc_ua, data_idd_ua
-*   vterm_*: terminal-voltage check of the CMOS nodes of the three instances (tools/vterm)
+*   mosv_*: each sg13_lv device of the three instances against the kit's rating (tools/mosv, by run.sh);
+*   vterm_*: the extremes of their CMOS nodes, for reference (tools/vterm)
 
 .option warn=1
 Vcc vcc 0 {vcc}
@@ -138,6 +139,9 @@ set v10 = "$&v10v"
 set v90 = "$&v90v"
 write vterm.raw
 echo "xck.d1 xck.d2 xck.dp xck.dn xck.st xck.m xck.a xck.i1 xck.i2 ck xd.d1 xd.d2 xd.dp xd.dn xd.st xd.m xd.a xd.i1 xd.i2 dq xd1.d1 xd1.d2 xd1.dp xd1.dn xd1.st xd1.m xd1.a xd1.i1 xd1.i2 dq1" > vterm.nodes
+* the expanded netlist (every device with its nodes) and the devices whose terminals are judged (tools/mosv)
+listing e > vterm.listing
+echo "xck.* xd.* xd1.*" > vterm.devices
 let vb_v = v(vb)[1]
 let cdif = v(cip)-v(cin)
 let ccm = (v(cip)+v(cin))/2

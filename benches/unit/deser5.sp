@@ -48,7 +48,8 @@ Cq4 q4 0 5f
 *   earliest x at which they are the old ones (between -200 and +250 ps), both to 5 ps; between the two
 *   the bit is not defined. At dl = 600 the words are printed as decimal digits q0 q1 q2 q3 q4 (leading
 *   zeros dropped) with the wanted word beside each, the vdd current and the ck5-to-q delay are measured
-*   and the run's node voltages go to the terminal-voltage check (tools/vterm, by run.sh) ----
+*   and the run's node voltages go to the terminal-voltage check (tools/mosv on each device, tools/vterm
+*   on the nodes, by run.sh) ----
 .control
 compose bits values 1 0 1 1 0 0 1 1 1 0 0 0 1 0 1 0 0 1 1 0 1 1 1 1 0 1 0 0 0 1
 setplot const
@@ -156,6 +157,8 @@ while job < 5
   if job eq 0
     write vterm.raw
     echo "x1.*" > vterm.nodes
+    listing e > vterm.listing
+    echo "x1.*" > vterm.devices
     meas tran idd_avg avg i(Vdd) from=4n to=16n
     let idd_ua = -idd_avg*1e6
     meas tran tl when v(ck5)=0.6 rise=1 td=5n
