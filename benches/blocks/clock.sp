@@ -24,6 +24,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/phases.sp
+.include $ROOT/benches/models/iref.sp
 
 *** stimulus: the eight phases ***
 Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl vss phases

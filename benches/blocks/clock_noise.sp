@@ -21,6 +21,7 @@
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/benches/models/iref.sp
 
 *** stimulus: every phase line at the crossing level, 100 ohm and 30 fF as in benches/models/phases.sp ***
 Vph0p sph0p vccl dc -0.15 ac 1

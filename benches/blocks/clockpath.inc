@@ -1,6 +1,7 @@
 * clockpath.inc: rotator 0 at code 0 and clkbuf 0 with their real loads, shared by benches/blocks/clock.sp
 * (transient: delay and slew) and benches/blocks/clock_noise.sp (.noise). Included after the header, the
-* leaf blocks and the phase source of the including deck (nodes ph0p .. ph3n).
+* leaf blocks, the phase source (nodes ph0p .. ph3n) and the iref source (benches/models/iref.sp) of the
+* including deck.
 *
 * ph0p .. ph3n -> rotator 0 (code 0: sa0 and sb0 high, every t low: selector A's pair A0 carries all eight
 * units, outp - outn in phase with ph0p - ph0n) -> clkbuf 0 -> ck0p/ck0n, the clock pins of data samplers
@@ -23,14 +24,15 @@
 *     benches/unit/rotator.sp, two npn13G2 bases a rotator a line, and of the rotator table's deck, so that
 *     this deck's delays compare with the table's code 0; benches/models/phases.sp's header counts 20 fF
 *     for all four rotators).
-* Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref 100 uA from vccl into the bias block.
+* Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref into the bias block from the PMOS source of
+* benches/models/iref.sp on vccl.
 
 *** supplies and bias ***
 Vvcc vcc_s 0 {vcc}
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vddl 0.2
-Iref vccl iref 100u
+Xiref iref vccl vss iref_src
 Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 

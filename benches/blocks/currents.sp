@@ -29,6 +29,7 @@
 .include $ROOT/benches/models/tx.sp
 .include $ROOT/benches/models/channel.sp
 .include $ROOT/benches/models/phases.sp
+.include $ROOT/benches/models/iref.sp
 .include currents_run.inc
 
 *** supplies: ideal bench sources behind 0.2 ohm, ramped over tup; the unmeasured blocks and the bench
@@ -39,7 +40,7 @@ Vvdd vdd_s 0 PWL(0 0 {tup} {vdd})
 Rvdd vdd_s vddl 0.2
 Vss vss 0 0
 * iref: 100 uA sunk into the bias block's iref pin from a source at vcc (docs/interfaces.md)
-Iref vccl iref_m PWL(0 0 {tup} 100u)
+Xiref iref_m vccl vss iref_ramp tr={tup}
 Vam_iref iref_m iref 0
 * rstn (div5's reset) low until trst, through 1 kohm as from a CMOS driver
 Vrst rstn_s 0 PWL(0 0 {trst} 0 {trst + 50p} {vdd})

@@ -20,6 +20,7 @@
 .include $ROOT/benches/models/tx.sp
 .include $ROOT/benches/models/channel.sp
 .include $ROOT/benches/models/phases.sp
+.include $ROOT/benches/models/iref.sp
 
 *** stimulus: the far end idle ***
 Vdin din 0 dc 0 ac 1

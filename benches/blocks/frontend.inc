@@ -1,6 +1,6 @@
 * frontend.inc: the receive front end with its real load, shared by benches/blocks/pulse.sp (transient)
 * and benches/blocks/fe_noise.sp (.noise). Included after the header, the leaf blocks and the bench
-* models (tx, channel, phases); the including deck supplies the far end's input source Vdin on node din.
+* models (tx, channel, phases, iref); the including deck supplies the far end's input source Vdin on node din.
 *
 * far end (benches/models/tx.sp: 50 ohm a side, 200 fF pads, AC coupled) -> channel
 * (benches/models/channel.sp) -> rx_term (pads, ESD, 100 ohm to vtt) -> ctle -> cml_buf -> the data bus
@@ -21,7 +21,8 @@
 * follows them are not in this deck (they reach the bus only through the sampler's master and slave).
 *
 * Supplies: ideal sources behind 0.2 ohm on nodes vccl and vddl (a top-level node named vdd would clash
-* with the header's .param vdd: docs/failures/lane-vdd-node-name.md); iref 100 uA from vccl. The circuit
+* with the header's .param vdd: docs/failures/lane-vdd-node-name.md); iref from the PMOS source of
+* benches/models/iref.sp on vccl. The circuit
 * starts at its powered operating point (this deck's operating point converges; the whole lane's does not).
 
 *** supplies and bias ***
@@ -29,7 +30,7 @@ Vvcc vcc_s 0 {vcc}
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vddl 0.2
-Iref vccl iref 100u
+Xiref iref vccl vss iref_src
 Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 

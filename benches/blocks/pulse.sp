@@ -17,6 +17,7 @@
 .include $ROOT/benches/models/tx.sp
 .include $ROOT/benches/models/channel.sp
 .include $ROOT/benches/models/phases.sp
+.include $ROOT/benches/models/iref.sp
 
 *** stimulus: the far end's PWL at din (written by the script) ***
 .include pulse_din.inc

@@ -2,8 +2,9 @@
 *
 * Run: benches/lane/bias_startup.sh CORNER (writes the corner's kit lines, includes circuits/bias.sp and this
 * deck, and prints the measures below).
-* Stimulus: vcc and iref ramp from 0 V / 0 A over 1 ns, as in benches/lane/lane.sp (ideal sources, vcc behind
-*   0.2 ohm as in the lane).
+* Stimulus: vcc ramps from 0 V over 1 ns and iref's source (benches/models/iref.sp, iref_ramp, on vcc) is
+*   switched on over the same 1 ns, as in benches/lane/lane.sp (vcc an ideal source behind 0.2 ohm as in the
+*   lane).
 * Loads: vb carries the slice's tails, 50 mA of rule tails (Nx=10, Re 200 ohm, 1 mA each, m=50; collectors
 *   ramped to 1.2 V with vcc), as in benches/unit/bias.sp; vtt carries rx_term's centre-tap capacitor
 *   (2.4 pF) and the pads, which the far end pulls toward vtt through the channel (25 ohm from a source at
@@ -15,7 +16,7 @@
 .option warn=1
 Vvcc vcc_s 0 PWL(0 0 {tup} {vcc})
 Rvcc vcc_s vcc 0.2
-Iref vcc iref PWL(0 0 {tup} 100u)
+Xiref iref vcc 0 iref_ramp tr={tup}
 Xbias iref vb vtt vcc 0 0 bias
 Vc_load c_load 0 PWL(0 0 {tup} 1.2)
 XQload c_load vb e_load 0 npn13G2 Nx=10 m=50

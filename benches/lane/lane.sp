@@ -34,6 +34,7 @@
 .include benches/models/tx.sp
 .include benches/models/channel.sp
 .include benches/models/phases.sp
+.include benches/models/iref.sp
 
 .include lane_window.inc
 * the window as vectors of the .control section (seconds)
@@ -56,7 +57,7 @@ Vvcc vcc_s 0 PWL(0 0 {tup} {vcc})
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 PWL(0 0 {tup} {vdd})
 Rvdd vdd_s vddl 0.2
-Iref vccl iref PWL(0 0 {tup} 100u)
+Xiref iref vccl 0 iref_ramp tr={tup}
 Vrst rstn_s 0 PWL(0 0 {trst} 0 {trst + 50p} {vdd})
 Rrst rstn_s rstn 1k
 Vss vss 0 0

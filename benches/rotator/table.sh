@@ -58,6 +58,7 @@ done
 
 ln -sf "$SIGNOFF_HEADER" "$out/header.sp"
 ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
+ln -sf "$root/benches/models/iref.sp" "$out/iref.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
 
 # Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; move

@@ -47,13 +47,14 @@
 * 37.8 fF at slow_cold), and the 16 deser5 pins on each CMOS clock are one pin model (a deser5 pin's first
 * two inverters, as in the c2mos unit deck) 16 times as wide, with 16 times its 10 fF node estimates. The
 * samplers' data inputs are held static (a CML driver's levels through 100 ohm).
-* Supplies: ideal sources (nodes vccl, vddl: not named like the header's parameters) and iref 100 uA into
-* the bias block, which makes vb for every tail.
+* Supplies: ideal sources (nodes vccl, vddl: not named like the header's parameters) and iref (the PMOS source
+* of benches/models/iref.sp) into the bias block, which makes vb for every tail.
 
 .include header.sp
 .include netlist.sp
 .include phases.sp
 .include codes.sp
+.include iref.sp
 
 *** supplies and bias ***
 * Powered operating point (phases at their t = 0 levels, code 63); supplies are ideal sources behind 0.2 ohm.
@@ -63,7 +64,7 @@ Vvcc vcc_s 0 {vcc}
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vddl 0.2
-Iiref vccl iref 100u
+Xiref iref vccl 0 iref_src
 Xbias iref vb vtt vccl vddl 0 bias
 * div5's reset: low until 0.5 ns, then released (CMOS level through 1 kohm, 50 ps ramp)
 Vrst drst 0 PWL(0 0 0.5n 0 0.55n {vdd})

@@ -32,20 +32,22 @@
 * DUT: data sampler D0 (ckp = ck0p). Its load: its demux12 (D0's, on div2's Q as circuits/slice.sp) with
 *   outputs into 50 fF a side (estimate: a c2mos input and wire) and the 20 fF output wire a side.
 *   clkbuf 0's load: D0, D2 and div2 (real); div2's other loads as in benches/blocks/clockpath.inc.
-* Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref 100 uA into the bias block.
+* Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref into the bias block from
+* benches/models/iref.sp.
 * Prints: tcq_ref_ps, setup_ps, hold_ps, setup_hold_ps (the row's figure), and sampler_search_ok = 1
 *   when both brackets held (0 otherwise, and the script fails).
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/phases.sp
+.include $ROOT/benches/models/iref.sp
 
 *** supplies and bias ***
 Vvcc vcc_s 0 {vcc}
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vddl 0.2
-Iref vccl iref 100u
+Xiref iref vccl vss iref_src
 Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 

@@ -5,8 +5,10 @@
 * vcc ramps up over 10 ns in the transient (its dc value holds for op and ac)
 Vvcc vcc 0 dc {vcc} pwl(0 0 10n {vcc})
 Vvdd vdd 0 {vdd}
-* iref: 100 uA sunk into the iref pin from a source at vcc (ramped up with vcc in the transient)
-Iiref vcc iref dc 100u pwl(0 0 10n 100u)
+* iref: 100 uA into the iref pin from the chip's bias block's PMOS mirror on vcc (benches/models/iref.sp;
+* its reference ramped up with vcc in the transient, 100 uA for op and ac)
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_ramp tr=10n
 
 * ---- DUT ----
 Xbias iref vb vtt vcc vdd 0 bias
@@ -63,7 +65,7 @@ let vtt_v = v(vtt)
 let vcc_minus_vtt = v(vcc) - v(vtt)
 let iref_pin_v = v(iref)
 print vb_v vtt_v vcc_minus_vtt iref_pin_v
-* bias supply current from vcc (iref counted separately)
+* bias supply current from vcc (iref counted separately; the iref source's reference branch has its own supply)
 let ivcc_bias_ma = -i(Vvcc)*1e3 - 0.1
 let iload_tails_ma = -i(Vc_load)*1e3
 print ivcc_bias_ma iload_tails_ma

@@ -2,7 +2,7 @@
 * and biased as in the slice: delay, duty cycle, edges, swing, supply currents, operating point, terminal
 * voltages (run: benches/unit/run.sh c2mos CORNER)
 *
-* What is in it (schematic, the blocks of circuits/): bias (iref 100 uA from vcc) making vb; a bench
+* What is in it (schematic, the blocks of circuits/): bias (iref from benches/models/iref.sp) making vb; a bench
 * emitter follower (1 mA ideal tail) standing in for rotator 0's clkbuf (2.5 GHz, 512 mVppd); div2 loaded
 * by eight demux12 clock inputs and a 60 fF wire a side; demux12 D0 on (Q, /Q) carrying data from a
 * sampler-like source (each side vcc or vcc - 0.3 V behind the sampler's 500 ohm collector load, 25 ps
@@ -33,7 +33,8 @@ Vccd vccd 0 {vcc}
 Vddd vddd 0 {vdd}
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-Iiref vcc iref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
 
 *** clock in: 2.5 GHz, CML-level pulse (250 mV a side), 100 ohm a side, 25 ps edges, into the bench

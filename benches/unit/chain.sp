@@ -48,7 +48,8 @@ Vddl vddl 0 PWL(0 0 1n {vdd})
 * iref x Rref (2.0 kohm rppd), buffered by an ideal source standing for the bias block's beta helper, as in
 * the div2 and demux12 unit decks; it moves over the corners as the bias block's vb does (the bias block
 * itself, with this deck's 3,000 devices, gives no operating point: tried, tt)
-iref vcc ref PWL(0 0 1n 100u)
+.include $ROOT/benches/models/iref.sp
+Xiref ref vcc 0 iref_ramp tr=1n
 XQref ref ref eref 0 npn13G2 Nx=1
 XRref eref 0 0 rppd w=1u l=7.515u b=0
 Evb vb 0 ref 0 1

@@ -14,12 +14,13 @@
 *   vce_max_v           the largest Vce of the clock buffer's HBTs over case a's transient (limit 1.6 V)
 *   vce_min_v           the smallest (saturation margin)
 
-*** supplies and bias (the bias block, iref 100 uA from vcc) ***
+*** supplies and bias (the bias block; iref from benches/models/iref.sp) ***
 .option warn=1
 Vvcc vcc 0 {vcc}
 Vvcc_s vcc_s 0 {vcc}
 Vvdd vdd 0 {vdd}
-Iiref vcc iref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
 
 *** stimulus: a Thevenin equivalent of the rotator's output, 2.5 GHz ***

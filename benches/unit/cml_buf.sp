@@ -4,7 +4,8 @@
 * ---- supplies, reference current, bias ----
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
-Iiref vcc iref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
 
 * ---- stimulus: far end (bench) straight into the pads (no channel): 800 mVppd into 100 ohm, 50 ohm a

@@ -24,7 +24,8 @@ vvccd vccd 0 {vcc}
 * vb: the bias block's rule (circuits/bias.sp): Vbe of a reference npn13G2 (Nx=1) at iref = 100 uA
 * plus iref x Rref (2.0 kohm rppd), buffered by an ideal source (the bias block's beta helper stands
 * here); about 0.99 V at tt, and it moves over the corners as the bias block's vb does.
-iref vcc ref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref ref vcc 0 iref_src
 XQref ref ref eref 0 npn13G2 Nx=1
 XRref eref 0 0 rppd w=1u l=7.515u b=0
 Evb vb 0 ref 0 1

@@ -30,13 +30,14 @@
 * 100 ps), crossings taken after 0.85 ns (third period). A scratch run of codes 0..2 to 2.4 ns (fourth
 * period) moved the phases by less than 0.01 ps. About 18 to 25 minutes a corner (one thread).
 
-*** supplies and bias (the bias block, iref 100 uA from vcc) ***
+*** supplies and bias (the bias block; iref from benches/models/iref.sp) ***
 .option warn=1
 Vvcc vcc 0 {vcc}
 Vvcc_r vcc_r 0 {vcc}
 Vvcc_b vcc_b 0 {vcc}
 Vvdd vdd 0 {vdd}
-Iiref vcc iref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
 
 *** stimulus: the eight 2.5 GHz phases ***

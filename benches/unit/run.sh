@@ -3,7 +3,8 @@
 #   benches/unit/run.sh NAME [CORNER]      CORNER: tt (default), slow, slow_cold, fast
 #   VDD=1.14 benches/unit/run.sh NAME CORNER   the same corner with vdd set to VDD (e.g. 5 % low at tt)
 # The deck is written to build/unit/NAME/CORNER/deck.sp (CORNER-vddVDD/ with VDD set) from: a header with
-# the kit's corner models, temperature, the parameters vdd and vcc (the same corners as
+# the kit's corner models (sg13_lv and sg13_hv MOS, resistors, capacitors, HBT, diodes), temperature,
+# the parameters vdd and vcc (the same corners as
 # signoff/periodlock.limits.toml) and the parameter cnr, the corner's number (0 tt, 1 slow, 2 slow_cold,
 # 3 fast), which decks use to pick corner-dependent stimulus; every leaf block in circuits/ (slice.sp
 # excluded), the kit's ESD models, and the unit deck itself.
@@ -37,6 +38,7 @@ rm -f "$dir"/vterm.raw "$dir"/vterm.nodes
 {
   echo "* unit deck $name at corner $corner, vdd $vdd V"
   echo ".lib $models/cornerMOSlv.lib mos_$mos"
+  echo ".lib $models/cornerMOShv.lib mos_$mos"
   echo ".lib $models/cornerRES.lib res_$res"
   echo ".lib $models/cornerCAP.lib cap_$cap"
   echo ".lib $models/cornerHBT.lib hbt_$hbt"

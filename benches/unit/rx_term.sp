@@ -7,7 +7,8 @@
 * ---- supplies, reference current, bias ----
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
-Iiref vcc iref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
 
 * ---- port A: rx_term alone ----

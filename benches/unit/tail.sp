@@ -23,7 +23,8 @@
 *                   voltage source, collector held)
 .option warn=1
 vvcc vcc 0 {vcc}
-iref vcc ref 100u
+.include $ROOT/benches/models/iref.sp
+Xiref ref vcc 0 iref_src
 XQref ref ref eref 0 npn13G2 Nx=1
 XRref eref 0 0 rppd w=1u l=7.515u b=0
 Evb vb 0 ref 0 1

@@ -6,11 +6,25 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 
 ## Supplies and bias
 - `vcc` 2.5 V for npn13G2 current-mode logic, `vdd` 1.2 V for sg13_lv CMOS, `vss` ground.
-- `iref`: 100 uA, the one current from outside the IP, sunk into the `bias` block's `iref` pin from a source
-  at vcc (the bench supplies it). Headroom: the pin sits at 1.81 V at tt (circuits/bias.sp's header) and
-  1.958 V at slow_cold (benches/unit/bias.sp at slow_cold, schematic, the bias block of commit a962e71),
-  so the source that feeds it from vcc has 0.69 V at tt and only 0.42 V at slow_cold (vcc 2.375 V): a
-  current-mirror output there must stay saturated with 0.42 V across it. Not run at slow and fast here.
+- `iref`: 100 uA, the one current from outside the IP, sourced into the `bias` block's `iref` pin by the
+  chip's bias block: a simple sg13_hv PMOS mirror output from vcc (w 100 um, l 2 um, 10 fingers; bulk at
+  vcc) with about 100 fF of route to the pin. Every deck feeds iref through the bench model of that source,
+  benches/models/iref.sp (`iref_src`, steady; `iref_ramp`, switched on over a ramp for the power-up decks),
+  never through an ideal current source. Output resistance and headroom (benches/unit/iref.sp, `make unit
+  NAME=iref CORNER=...`, schematic, the kit's sg13_hv models; headroom: the voltage across the source at
+  which its current is 1 % below its value with 1.0 V across):
+
+  | | tt | slow | slow_cold | fast |
+  |---|---|---|---|---|
+  | output resistance at the pin at 1.8 V / 1.96 V (Mohm) | 1.06 / 0.66 | 0.60 / 0.15 | 0.83 / 0.39 | 1.36 / 1.04 |
+  | current at 1.8 V (uA) | 99.8 | 99.6 | 99.6 | 99.9 |
+  | headroom the source needs (V) | 0.36 | 0.40 | 0.33 | 0.32 |
+
+  The pin sits at 1.81 V at tt (benches/unit/bias.sp) and 1.958 V at slow_cold (benches/unit/bias.sp at
+  slow_cold, schematic, the bias block of commit a962e71), so the source has 0.69 V across it at tt and
+  0.42 V at slow_cold (vcc 2.375 V), against the 0.33 V it needs there. A cascode would need about twice
+  the headroom and does not fit at slow_cold. A 1.2 V sg13_lv device cannot be the source: its drain would
+  see the whole vcc while the pin is low at power-up.
 - `vb`: the base line of the npn13G2 tail sources, 0.992 V at tt (1.078 slow_cold, 0.941 slow, 1.027
   fast): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
   and an rppd emitter resistor to `vss` (rppd, as Rref is, so that the ratio holds over temperature; rsil
