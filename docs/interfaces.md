@@ -20,13 +20,14 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   | current at 1.8 V (uA) | 99.8 | 99.6 | 99.6 | 99.9 |
   | headroom the source needs (V) | 0.36 | 0.40 | 0.33 | 0.32 |
 
-  The pin sits at 1.81 V at tt (benches/unit/bias.sp) and 1.958 V at slow_cold (benches/unit/bias.sp at
-  slow_cold, schematic, the bias block of commit a962e71), so the source has 0.69 V across it at tt and
-  0.42 V at slow_cold (vcc 2.375 V), against the 0.33 V it needs there. A cascode would need about twice
+  The pin sits at 1.82 V at tt, 1.72 V at slow, 1.97 V at slow_cold and 1.90 V at fast (benches/unit/bias.sp
+  at each corner, schematic, circuits/bias.sp with its loop compensated, fed by this source), so the source
+  has 0.68, 0.65, 0.40 and 0.72 V across it, against the 0.36, 0.40, 0.33 and 0.32 V it needs: the margin is
+  smallest at slow_cold, 0.07 V. A cascode would need about twice
   the headroom and does not fit at slow_cold. A 1.2 V sg13_lv device cannot be the source: its drain would
   see the whole vcc while the pin is low at power-up.
-- `vb`: the base line of the npn13G2 tail sources, 0.992 V at tt (1.078 slow_cold, 0.941 slow, 1.027
-  fast): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
+- `vb`: the base line of the npn13G2 tail sources, 0.990 V at tt (1.075 slow_cold, 0.939 slow, 1.026
+  fast; benches/unit/bias.sp, schematic): Vbe of the reference device plus iref x Rref (0.2 V). A tail is an npn13G2 with its base on `vb`
   and an rppd emitter resistor to `vss` (rppd, as Rref is, so that the ratio holds over temperature; rsil
   drifts 3100 ppm/K); at the reference density, Nx = I / 100 uA and Re = 0.200 V / I; its collector stays
   at 0.45 V or more. The exact rule and a table are in circuits/bias.sp. Each block states its tails.
