@@ -36,6 +36,12 @@ Vddl vddl 0 {vdd}
 .include $ROOT/benches/models/iref.sp
 Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
+* At slow (cnr 1) the operating point fails from ngspice's own start (gmin and source stepping, then the
+* transient's operating point; docs/failures/c2mos-slow-operating-point.md): a starting guess for the bias
+* block's two loop nodes lets gmin stepping converge. It moves no solution; the other corners need none.
+.if (cnr == 1)
+.nodeset v(vb)=0.94 v(iref)=1.73
+.endif
 
 *** clock in: 2.5 GHz, CML-level pulse (250 mV a side), 100 ohm a side, 25 ps edges, into the bench
 *** emitter follower; ck0p rises through the crossing at T0 = 115 ps
