@@ -60,3 +60,18 @@ step is a parameter (t_max_ps, benches/lane/run.sh), 4.5 ps at fast and 5 ps els
 have taken about 1.4 times as long as 5 ps (4,695 CPU s in the run of commit 3cf5fa7), which CI's 120
 minutes cannot hold beside the rest. Not understood: why the temperature limiting sees a NaN (method=gear,
 which may damp it, moved the bus's crossings by 1.05 ps in the trial above).
+
+Follow-up (iref from a real source, the bias loop compensated): with iref from the PMOS source of
+benches/models/iref.sp and the bias block of commit 74b3b95 (phase margin 65 to 69 deg at every corner,
+benches/unit/bias_loop.sh), the rotator table's deck (benches/rotator/table.sp as signoff writes it at tt,
+the extracted rotator, copied to a scratch folder and cut to its first 6 ns; Sparse; nothing else changed)
+still stops at a 10 ps largest step: at 0.855 ns, "trouble with xbias.xqref" (102 points accepted, 14
+rejected, 21.5 CPU s), with vb quiet at 0.990 V (1 mV bumps at the phases' edges). At 7 ps it stopped at
+0.262 ns on the same device; at 5 ps it ran through the 6 ns (1,256 points, none rejected, 44 CPU s; vb
+0.9912 V at 5.9 ns). Trials at 10 ps, one change each: Qref without self-heating (selft=0 on Qref) stopped at
+0.655 ns on Qref; reltol 1e-4 at 1.053 ns on Qref; abstol 1e-14 with vntol 1e-7 at 0.655 ns on Qref;
+method=gear at 0.260 ns on clkbuf's input HBT (xcb.xqin). So a stable, well-damped loop and a source that
+bounds the pin do not let a 10 ps step run: the stops are not the loop's ringing. Qref is the device that
+ngspice names, also without its self-heating; why its step collapses (it sits between the pin's high
+impedance and the vb line) is not found. docs/failures/bias-qref-selfheating-stop.md has the one stop that
+a shorter step or a tighter reltol did cure (a 1 ns step at Qref's turn-on, slow ramp deck).
