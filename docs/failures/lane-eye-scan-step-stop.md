@@ -29,3 +29,23 @@ Outcome: recorded as failed in docs/eye_scan_tt.txt and the rerun file. A third 
 the runs of every corner's lane bench at the logic's codes run through. Next: a run with
 `.option method=gear` at 5 ps, the reference HBT's self-heating node looked at around the stop, and the
 lane's start from a converged powered operating point (which also bears on the lane's CPU time).
+
+Follow-up (iref from the real source, the bias loop compensated; 5 ps): offsets -6 and 9 were rerun at the
+lane's own 5 ps step at the tree of commit 25911b0 (iref from benches/models/iref.sp, circuits/bias.sp with
+65 to 69 deg of phase margin) with benches/lane/eye_scan_rerun.sh. The scan's run folder named in the
+earlier records no longer exists on this machine, so the rerun's scan folder was put together in a scratch
+folder: signoff's tt header and leaf blocks as its rotator bench writes them (the extracted rotator, this
+tree's blocks) with the schematics of rx_term, ctle, cml_buf and demux12 added, and each offset's word made
+by benches/lane/lines.sh's codes_word from the codes in docs/eye_scan_tt.txt (-6: 48, 62, 0, 14; 9: 63,
+62, 15, 14; the scan's code c = 54). Both stopped again on xslice.xbias.xqref, earlier than before:
+- offset -6: 5.56 ns (212 CPU s), while vb still settled (the window starts at 8 ns);
+- offset 9: 11.26 ns (450 CPU s; vb had settled within 1 % at 5.47 ns).
+Two variants of offset -6, cut at 12 ns (scratch copies of the deck; nothing committed): the compensated
+bias block with the former ideal 100 uA iref stopped at 4.36 ns (228 CPU s), the former bias block (Qbh at
+0.15 mA, Cvb 3.75 pF) with the real source at 6.36 ns (293 CPU s), both on the same device. Every one of
+these stops falls 12.5 ps after a multiple of 50 ps, at the phases' edges, as before. So neither the
+source nor the compensation removes the stop; each moves it, as a shorter step did. The rotator table's
+trials at 10 ps (docs/failures/lane-maxstep-startup.md) show the same kind of stop moving to other HBTs when
+Qref's nodes are made slower. Outcome: the two offsets stay recorded as failed at 5 ps; the rerun's record
+(written by the script in its scratch output folder, not committed: its header holds this machine's paths)
+is summarised here.

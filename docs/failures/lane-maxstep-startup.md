@@ -70,8 +70,10 @@ rejected, 21.5 CPU s), with vb quiet at 0.990 V (1 mV bumps at the phases' edges
 0.262 ns on the same device; at 5 ps it ran through the 6 ns (1,256 points, none rejected, 44 CPU s; vb
 0.9912 V at 5.9 ns). Trials at 10 ps, one change each: Qref without self-heating (selft=0 on Qref) stopped at
 0.655 ns on Qref; reltol 1e-4 at 1.053 ns on Qref; abstol 1e-14 with vntol 1e-7 at 0.655 ns on Qref;
-method=gear at 0.260 ns on clkbuf's input HBT (xcb.xqin). So a stable, well-damped loop and a source that
+method=gear at 0.260 ns on clkbuf's input HBT (xcb.xqin); a 20 fF capacitor added (scratch netlist only) on
+Qref's collector moved the stop to 0.450 ns on clkbuf's xqip, one on Qref's emitter to 0.655 ns on a
+sampler's xqdp. So a stable, well-damped loop and a source that
 bounds the pin do not let a 10 ps step run: the stops are not the loop's ringing. Qref is the device that
-ngspice names, also without its self-heating; why its step collapses (it sits between the pin's high
-impedance and the vb line) is not found. docs/failures/bias-qref-selfheating-stop.md has the one stop that
+ngspice names first, also without its self-heating, but with Qref's nodes made slower the next HBT elsewhere
+stops the run instead: the 10 ps step fails the slice's HBT circuits at large, and why is not found. docs/failures/bias-qref-selfheating-stop.md has the one stop that
 a shorter step or a tighter reltol did cure (a 1 ns step at Qref's turn-on, slow ramp deck).
