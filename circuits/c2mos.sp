@@ -24,25 +24,26 @@
 *   instance into one deser5 d pin and 10 fF; delays from the differential crossing at the instance's pins
 *   to out at vdd/2; Vce, Vbc over the run, clock instance; currents per instance):
 *                                     tt         slow       slow_cold  fast       
-*   vb (V)                            0.992      0.941      1.078      1.027      
-*   clock in: cm (V) / swing (mVppd)  1.55/497   1.48/521   1.35/562   1.64/458   
-*   data in: cm (V) / swing (mVppd)   1.58/520   1.52/568   1.38/580   1.66/471   
-*   clock delay rise/fall (ps)        341/344    446/447    443/429    270/278    
+*   vb (V)                            0.991      0.941      1.078      1.026      
+*   clock in: cm (V) / swing (mVppd)  1.55/495   1.48/521   1.35/562   1.64/457   
+*   data in: cm (V) / swing (mVppd)   1.58/518   1.52/568   1.38/580   1.66/470   
+*   clock delay rise/fall (ps)        342/345    446/447    443/429    271/279    
 *   clock duty (%)                    50.4       50.1       48.3       51.0       
 *   clock 10-90 rise / fall (ps)      96/89      132/124    117/111    69/67      
-*   data delay rise/fall (ps)         299/301    388/388    390/376    240/247    
-*   vcc current, clock/data (uA)      176/176    166/166    150/150    193/193    
-*   vdd current, clock/data (uA)      568/176    493/132    486/121    652/234    
+*   data delay rise/fall (ps)         299/302    388/388    390/376    240/247    
+*   vcc current, clock/data (uA)      175/175    166/166    150/150    193/193    
+*   vdd current, clock/data (uA)      568/177    493/132    486/121    653/234    
 *   pair Vce max/min (V)              1.22/0.77  1.07/0.59  1.45/0.92  1.31/0.90  
 *   pair Vbc max (V)                  +0.02      +0.13      -0.06      -0.05      
 *   tail Vce min (V)                  0.61       0.59       0.31       0.66       
 *   CMOS pair common mode (V)         0.92       0.84       0.88       0.98       
 *   CMOS nodes max/min (V)            1.244/-0.032 1.184/-0.035 1.224/-0.070 1.300/-0.030
-*   The slow column: `make unit NAME=c2mos CORNER=slow` at commit 7dbc87e's tree with this deck's .nodeset
-*   (iref from benches/models/iref.sp, the bias block compensated; 268 CPU s); its operating point failed
-*   before (docs/failures/c2mos-slow-operating-point.md). The tt, slow_cold and fast columns are the earlier
-*   runs (ideal 100 uA iref, the bias block before its compensation: vb 2 to 3 mV higher) and were not
-*   rerun here. (The chained deck's shift clock at the deser5 pins, from this clock instance: duty 49.7 %
+*   tt, slow and fast: `make unit NAME=c2mos CORNER=...` with iref from benches/models/iref.sp and the bias
+*   block compensated (tt at the tree of commit 178cc43, 226 CPU s; slow, with this deck's .nodeset, 326 s,
+*   and fast, 204 s, with the source's clamp diode of the commit that adds it; slow first at commit 7dbc87e's
+*   tree without the clamp: the same figures, 268 s). slow_cold is the earlier run (ideal 100 uA iref, the
+*   bias block before its compensation): with the real source this deck has no operating point there
+*   (docs/failures/c2mos-slow-operating-point.md), not rerun. (The chained deck's shift clock at the deser5 pins, from this clock instance: duty 49.7 %
 *   at tt@1.14, 50.1 % at slow, 48.3 % at slow_cold, 49.5 % at fast@1.14.)
 *   The duty cycle at slow_cold, 44.9 % in the earlier deck (ideal vb of 1.0 V, which left the tail at
 *   about 55 uA at -40 C, and ideal 30 ps edges 25 to 70 mV low), is 48.3 % with the slice's drive

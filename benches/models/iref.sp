@@ -19,6 +19,11 @@
 *   1.2 V sg13_lv device cannot source it (its drain would see the whole vcc while the pin is low at
 *   power-up); the sg13_hv device takes the whole vcc. No cascode: it would need about twice the headroom,
 *   and at slow_cold (vcc 2.375 V) only about 0.42 V is left across the source.
+*   Dclamp (an ideal-model diode from vss to Mref's gate) keeps that node from being pulled far below vss
+*   by the ideal reference while Mref is off in the operating point's iterations; reverse-biased by about
+*   1.4 V in operation, it draws no current that counts. Without it the c2mos unit deck's operating point
+*   failed at fast (gmin and source stepping) and converged with an ideal source on Mout's gate instead of
+*   the mirror (docs/failures/c2mos-slow-operating-point.md).
 * Sizes and why: Mref and Mout w=100u l=2u ng=10: long enough for an output resistance near 1 Mohm, wide
 *   enough that the output stays in saturation with 0.33 V across it at slow_cold. Cwire 100 fF: the route
 *   from the chip's bias block to the pin (an estimate, about 0.5 mm of wire), to vss.
@@ -31,9 +36,12 @@
 *   rout (Mohm)              1.06/0.66   0.60/0.15   0.83/0.39   1.36/1.04
 *   current at 1.8 V (uA)    99.8        99.6        99.6        99.9
 *   The headroom left at the iref pin at each corner is in docs/interfaces.md.
+.model dclamp d
+
 .subckt iref_src out vcc vss
 Vs s vss {vcc}
 Iref_in g vss 100u
+Dclamp vss g dclamp
 XMref g g s s sg13_hv_pmos w=100u l=2u ng=10
 Egate gout vcc g s 1
 XMout out gout vcc vcc sg13_hv_pmos w=100u l=2u ng=10
@@ -43,6 +51,7 @@ Cwire out vss 100f
 .subckt iref_ramp out vcc vss tstart=0 tr=1n
 Vs s vss {vcc}
 Iref_in g vss 100u
+Dclamp vss g dclamp
 XMref g g s s sg13_hv_pmos w=100u l=2u ng=10
 Von on vss dc 1 pwl(0 0 {tstart+1f} 0 {tstart+1f+tr} 1)
 Bgate gout vss v = v(vcc) - v(on) * (v(s) - v(g))

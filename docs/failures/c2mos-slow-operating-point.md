@@ -19,3 +19,16 @@ under `.if (cnr == 1)` in benches/unit/c2mos.sp). Dynamic gmin stepping still fa
 completes, and the deck runs (268 CPU s); the column is in circuits/c2mos.sp's header. A nodeset moves no
 solution. Without it (the same tree, the operating point alone, in a scratch copy) the run had not converged
 after 300 s and was stopped.
+
+Follow-up (slow_cold and fast): rerun at the tree of commit 178cc43 (the real source, the compensated bias
+block), the deck's operating point also failed at slow_cold and at fast (gmin and source stepping, then the
+transient's operating point; 36 and 42 CPU s), where with the ideal 100 uA source it had converged. Trials
+on the operating point alone at fast (scratch copies): the ideal 100 uA source instead of the model:
+converged (10 CPU s); the model's output device alone with its gate held by an ideal source at vcc - Vsg:
+converged (11 s); the model as it was with a clamp diode from vss to the mirror's diode node: converged
+(12 s). The ideal reference current pulls that node far below vss while Mref is off in the iterations.
+Fix: the clamp (Dclamp) in benches/models/iref.sp, both subcircuits; it is reverse-biased by about 1.4 V in
+operation and moves no figure of benches/unit/iref.sp, bias.sp, bias_loop.sh, bias_slowramp.sp or
+benches/lane/bias_startup.sh at tt (rerun). At slow_cold the operating point still fails with the clamp,
+with and without a nodeset of vb and the iref pin at their slow_cold values (150 s each, stopped at the
+time-out): open. The slow_cold column of circuits/c2mos.sp's header therefore stays the earlier run's.
