@@ -49,3 +49,7 @@ trials at 10 ps (docs/failures/lane-maxstep-startup.md) show the same kind of st
 Qref's nodes are made slower. Outcome: the two offsets stay recorded as failed at 5 ps; the rerun's record
 (written by the script in its scratch output folder, not committed: its header holds this machine's paths)
 is summarised here.
+The same scratch folder at offset 0 (the logic's code c = 54: rotators at 54, 62, 6, 14; the same tree, 5 ps,
+benches/lane/eye_scan_rerun.sh) ran through: 0 errors in 239 bits (160 data, 79 edge), eye width 0.9561 UI,
+sampling offset -4.96 ps, vb within 1 % of its final value at 5.47 ns (vtt 5.76 ns), 1,077 CPU s
+(transistors: schematic blocks with the extracted rotator). A short run proves no error rate.
