@@ -1,0 +1,34 @@
+# c2mos unit deck: no operating point at slow
+
+Symptom (`make unit NAME=c2mos CORNER=slow`, schematic): dynamic gmin stepping, true gmin stepping, source
+stepping and the transient's operating point all failed ("Timestep too small; initial timepoint: trouble
+with xbias.xqref"); with the ideal 100 uA iref the last iterate had the iref pin at 122 V and vb at 629 V
+(self-heating off too). With iref from the PMOS source of benches/models/iref.sp, which cannot drive the pin
+above vcc, it still failed, the same way, at the tree of commit 55507a2 (bias block before its compensation)
+and at that of 74b3b95 (compensated): the last iterate now holds NaN on the iref pin, vb and Qref's thermal
+node, after "the temperature limiting function received NaN". The bias block's own deck
+(benches/unit/bias.sp) converges at slow, and the other corners of the c2mos deck converge.
+
+Cause: not proven. The real source bounds the pin, so the runaway of the ideal source is gone, but the
+Newton iterates from ngspice's blank start (every node at 0 V, many CMOS and HBT devices at 105 C) still
+reach a state where the kit's VBIC self-heating of Qref receives a NaN power, from which no stepping
+recovers (docs/failures/bias-qref-selfheating-stop.md shows the same device stop a transient at 105 C).
+
+Fix: a starting guess for the bias block's two loop nodes at slow only (`.nodeset v(vb)=0.94 v(iref)=1.73`
+under `.if (cnr == 1)` in benches/unit/c2mos.sp). Dynamic gmin stepping still fails, true gmin stepping then
+completes, and the deck runs (268 CPU s); the column is in circuits/c2mos.sp's header. A nodeset moves no
+solution. Without it (the same tree, the operating point alone, in a scratch copy) the run had not converged
+after 300 s and was stopped.
+
+Follow-up (slow_cold and fast): rerun at the tree of commit 178cc43 (the real source, the compensated bias
+block), the deck's operating point also failed at slow_cold and at fast (gmin and source stepping, then the
+transient's operating point; 36 and 42 CPU s), where with the ideal 100 uA source it had converged. Trials
+on the operating point alone at fast (scratch copies): the ideal 100 uA source instead of the model:
+converged (10 CPU s); the model's output device alone with its gate held by an ideal source at vcc - Vsg:
+converged (11 s); the model as it was with a clamp diode from vss to the mirror's diode node: converged
+(12 s). The ideal reference current pulls that node far below vss while Mref is off in the iterations.
+Fix: the clamp (Dclamp) in benches/models/iref.sp, both subcircuits; it is reverse-biased by about 1.4 V in
+operation and moves no figure of benches/unit/iref.sp, bias.sp, bias_loop.sh, bias_slowramp.sp or
+benches/lane/bias_startup.sh at tt (rerun). At slow_cold the operating point still fails with the clamp,
+with and without a nodeset of vb and the iref pin at their slow_cold values (150 s each, stopped at the
+time-out): open. The slow_cold column of circuits/c2mos.sp's header therefore stays the earlier run's.
