@@ -2,6 +2,7 @@
 // benches/rotator/table.sp.
 //   rottable RAW --schedule FILE --table OUT --slips OUT --count-from T --vth-cmos V [--period 400e-12]
 //            [--tol 0.25] [--plot N]
+//   rottable RAW --chain div2 --schedule FILE --table OUT --slips OUT --count-from T [--period ...] [--tol ...]
 // Reads from RAW (a transient): ph0p, ph0n (the reference phase), ck0p, ck0n (rotator 0's clock at the
 // samplers' clock pins), cip, cin and cqp, cqn (div2's I and Q), cks (the CMOS shift clock) and ck250
 // (div5's output). SCHEDULE: "code from_s to_s" a line (see rotator.hpp); its first 64 windows must be the
@@ -12,11 +13,15 @@
 // cip - cin and cqp - cqn through 0 V, cks and ck250 through vth-cmos. A period off its nominal by more than
 // tol x P (default 0.25 x 400 ps = 100 ps, for every clock) is bad: a lost or an extra edge anywhere in the
 // chain moves a period by P or more, while the code steps move one by a few ps each.
+// --chain div2 (the deck without the CMOS chain, benches/rotator/table.sh's mode nochain): RAW holds no cks
+// and no ck250, and only ck0, div2_i and div2_q are checked (--vth-cmos is then refused); --chain full (the
+// default) checks all five.
 // Prints
 //   settle_ps = X      largest spread of one code's phases in its window (rising or falling)
 //   repeat_ps = X      of the repeats, the largest difference from the table (whole periods taken off)
 //   clock_runts = N    bad periods of ck0 (a runt or a lost edge of the clock itself)
-//   divider_slips = N  bad periods of div2_i, div2_q, cks and ck250 together
+//   divider_slips = N  bad periods of div2_i, div2_q, cks and ck250 together (div2_i and div2_q alone with
+//                      --chain div2)
 //   and per clock NAME_edges = N, NAME_bad = N
 // and exits 0; on any error (file, vector, truncated raw, a window without a crossing, a schedule that does
 // not start with the 64 codes) prints a message on stderr, writes no table, and exits 1 (2 for a usage
@@ -36,6 +41,8 @@
 
 static const char* usage =
     "usage: rottable RAW --schedule FILE --table OUT --slips OUT --count-from S --vth-cmos V\n"
+    "                [--period S] [--tol F] [--plot N]\n"
+    "       rottable RAW --chain div2 --schedule FILE --table OUT --slips OUT --count-from S\n"
     "                [--period S] [--tol F] [--plot N]\n";
 
 static std::vector<double> diff(const raw::Plot& plot, const std::string& p, const std::string& n) {
@@ -59,11 +66,15 @@ static void write_file(const std::string& path, const std::string& text) {
 }
 
 static int run(int argc, char** argv) {
-    cli::Args args(argc, argv, {"schedule", "table", "slips", "count-from", "vth-cmos", "period", "tol", "plot"});
+    cli::Args args(argc, argv, {"schedule", "table", "slips", "count-from", "vth-cmos", "period", "tol", "plot", "chain"});
     if (args.positional.size() != 1) throw cli::Usage("one RAW file needed");
     const std::string path = args.positional[0];
+    const std::string chain = args.text("chain", "full");
+    if (chain != "full" && chain != "div2") throw cli::Usage("--chain must be full or div2");
+    const bool cmos = chain == "full";
+    if (!cmos && args.has("vth-cmos")) throw cli::Usage("--vth-cmos is for --chain full only (div2 has no CMOS clock)");
     const double period = args.number("period", 400e-12), tol = args.number("tol", 0.25);
-    const double count_from = args.number("count-from"), vth_cmos = args.number("vth-cmos");
+    const double count_from = args.number("count-from"), vth_cmos = cmos ? args.number("vth-cmos") : 0;
     const std::vector<rot::Window> windows = rot::read_schedule(args.text("schedule"));
     const std::string table_path = args.text("table"), slips_path = args.text("slips");
 
@@ -102,9 +113,11 @@ static int run(int argc, char** argv) {
         {"ck0", rising(ck), period},
         {"div2_i", rising(wave::crossings(t, diff(plot, "cip", "cin"), 0, t0, t1)), 2 * period},
         {"div2_q", rising(wave::crossings(t, diff(plot, "cqp", "cqn"), 0, t0, t1)), 2 * period},
-        {"cks", rising(wave::crossings(t, plot.real("cks"), vth_cmos, t0, t1)), 2 * period},
-        {"ck250", rising(wave::crossings(t, plot.real("ck250"), vth_cmos, t0, t1)), 10 * period},
     };
+    if (cmos) {
+        clocks.push_back({"cks", rising(wave::crossings(t, plot.real("cks"), vth_cmos, t0, t1)), 2 * period});
+        clocks.push_back({"ck250", rising(wave::crossings(t, plot.real("ck250"), vth_cmos, t0, t1)), 10 * period});
+    }
     std::string slips = "# rotator 0's clock and the dividers it drives: rising edges in [" + wave::num(count_from) + ", " +
                         wave::num(t1) + "] s; a bad period is one off its nominal by more than " + wave::num(tol * period * 1e12) +
                         " ps, or an end gap longer than nominal + that (rottable)\n"

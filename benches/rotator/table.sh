@@ -1,12 +1,29 @@
 #!/usr/bin/env bash
-# table.sh OUTDIR: rotator 0's code-to-phase table at this corner (or mismatch sample), all 64 codes in one
-# transient, and the edge counts of the dividers that its clock drives.
+# table.sh OUTDIR [nochain] [long]: rotator 0's code-to-phase table at this corner (or mismatch sample), all
+# 64 codes in one transient, and the edge counts of the dividers that its clock drives.
 #
 # Uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST (as a signoff command bench does: the netlist must hold rotator,
-# clkbuf, sampler, div2, c2mos, div5, deser5 and bias, or, with ROTATOR_LOADS=schematics, the rotator alone:
-# see below) and $SIGNOFF_VDD. Runs the plain deck
-# benches/rotator/table.sp in OUTDIR with the code lines that this script writes (codes.sp) from its code
-# schedule (schedule.txt), then build/tools/rottable on the raw file.
+# clkbuf, sampler, div2, c2mos, div5, deser5 and bias (rotator, clkbuf, sampler, div2 and bias in mode
+# nochain), or, with ROTATOR_LOADS=schematics, the rotator alone: see below) and $SIGNOFF_VDD. Runs the plain
+# deck benches/rotator/table.sp in OUTDIR with the code lines that this script writes (codes.sp) from its
+# code schedule (schedule.txt), then build/tools/rottable on the raw file.
+#
+# Modes (words after OUTDIR, in any order):
+#   (none)    the deck as it stands: rotator 0, its real load (clkbuf, data samplers 0 and 2, div2) and the
+#             divider chain that its clock drives (c2mos, div5, the deser5 clock pins); bench rotator
+#             (benches/rotator/run.sh), whose divider-slip check needs the chain
+#   nochain   the same deck without the chain: the lines of table.sp between "chain: begin" and
+#             "chain: end" (c2mos, div5, the deser5 pin models and div5's reset) are deleted from OUTDIR's
+#             copy, and v(cks), v(ck250) from its save and write lines. The rotator's load is unchanged
+#             (clkbuf, two samplers, div2 with its output load); div2's I output then drives its 192 fF
+#             without c2mos's input. For the block characterisation (benches/blocks/characterise.sh), which
+#             needs the table and not the chain: the same table format; rottable checks ck0 and div2's I
+#             and Q only (--chain div2), so divider_slips counts div2's bad periods, and no cks or ck250
+#             figure is printed. At tt (the tree of this commit's parent with this mode; the extracted
+#             rotator; Sparse, 5 ps) the table was within 0.007 ps rising and 0.003 ps falling of the full
+#             deck's at every code, 200 CPU s against 289.5 s, both runs side by side on the shared machine.
+#   long      the design-time settling check: every code held 400 ps longer (the deck's tstop is then
+#             rewritten in OUTDIR's copy); compare its table with a normal run's
 #
 # Writes, in OUTDIR:
 #   rotator_table.txt   a header comment, then 64 lines "code rise_ps fall_ps": the rising and the falling
@@ -15,16 +32,25 @@
 #                       that it increases with the code
 #   rotator_slips.txt   each divider's edge count and the periods that are not its own (a slip or a runt)
 # Prints: settle_ps, repeat_ps, clock_runts, divider_slips and the per-divider counts (from rottable),
-# cpu_s (ngspice's user + system CPU seconds), ivcc_ma, ivdd_ma (mean supply currents over the codes).
+# cpu_s (ngspice's user + system CPU seconds), ivcc_ma, ivdd_ma (mean supply currents over the codes; in mode
+# nochain ivdd_ma is the rotator's CMOS alone).
 # Exits non-zero when ngspice or the measurement fails.
 #
 # The table is taken from the pass 0 .. 63; code 0 is measured again after the second wrap, and repeat_ps is
 # its difference from the first (whole periods taken off): a check of the start from the operating point
 # (the phases are static there, and the HBTs' self-heating then settles over a few ns).
-# table.sh OUTDIR long: the design-time settling check (every code held 400 ps longer; the deck's tstop is
-# then rewritten in OUTDIR's copy); compare its table with a normal run's.
 set -euo pipefail
-out=${1:?usage: benches/rotator/table.sh OUTDIR [long]}
+out=${1:?usage: benches/rotator/table.sh OUTDIR [nochain] [long]}
+chain=1; extra=0; long=0
+for m in "${@:2}"; do
+  case $m in
+    nochain) chain=0 ;;
+    long)    long=1; extra=400 ;;
+    *) echo "table.sh: unknown mode '$m' (only 'nochain' and 'long')" >&2; exit 2 ;;
+  esac
+done
+cells="rotator clkbuf sampler div2 bias"
+(( chain )) && cells="rotator clkbuf sampler div2 c2mos div5 deser5 bias"
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
 : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
@@ -43,7 +69,7 @@ case ${ROTATOR_LOADS:-} in
   "") ln -sf "$SIGNOFF_NETLIST" "$out/netlist.sp" ;;
   schematics)
     { cat "$SIGNOFF_NETLIST"
-      for c in clkbuf sampler div2 c2mos div5 deser5 bias; do
+      for c in ${cells#rotator }; do
         grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" && continue
         [ -s "$root/circuits/$c.sp" ] || { echo "table.sh: no schematic circuits/$c.sp" >&2; exit 1; }
         echo "* $c: circuits/$c.sp (schematic; added by benches/rotator/table.sh)"
@@ -52,13 +78,24 @@ case ${ROTATOR_LOADS:-} in
     mv "$out/netlist.sp.new" "$out/netlist.sp" ;;
   *) echo "table.sh: ROTATOR_LOADS is '$ROTATOR_LOADS' (only 'schematics' or unset)" >&2; exit 2 ;;
 esac
-for c in rotator clkbuf sampler div2 c2mos div5 deser5 bias; do
+for c in $cells; do
   grep -qi "^\.subckt $c " "$out/netlist.sp" || { echo "table.sh: the netlist has no cell $c" >&2; exit 1; }
 done
 
 ln -sf "$SIGNOFF_HEADER" "$out/header.sp"
 ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
+if (( ! chain )); then
+  # the chain's lines, and its two vectors on the save and the write line; each must be there exactly once
+  [ "$(grep -c '^\*\*\* chain: begin' "$out/table.sp")" = 1 ] && [ "$(grep -c '^\*\*\* chain: end' "$out/table.sp")" = 1 ] || {
+    echo "table.sh: benches/rotator/table.sp does not hold one 'chain: begin' and one 'chain: end' line" >&2; exit 1; }
+  [ "$(grep -c '^\(save\|write table.raw\) .* v(cks) v(ck250)$' "$out/table.sp")" = 2 ] || {
+    echo "table.sh: benches/rotator/table.sp's save and write lines do not end in v(cks) v(ck250)" >&2; exit 1; }
+  sed -i -e '/^\*\*\* chain: begin/,/^\*\*\* chain: end/d' \
+         -e 's/^\(save\|write table.raw\) \(.*\) v(cks) v(ck250)$/\1 \2/' "$out/table.sp"
+  ! grep -qi "c2mos\|div5\|deser5\|cks\|ck250" <(grep -v '^\*' "$out/table.sp") || {
+    echo "table.sh: OUTDIR's table.sp still holds a line of the chain in mode nochain" >&2; exit 1; }
+fi
 
 # Schedule (the deck's banner says why). The sequence is 63 (the operating point), then 0, 1 .. 63, 0; move
 # n (n = 1 .. 65) is at t(n) = t(n-1) + hold(code of move n-1), t(1) = t1 = 1287 ps, about 40 ps after code
@@ -71,12 +108,6 @@ cp "$root/benches/rotator/table.sp" "$out/table.sp"
 # the window, is then 0: the "long" run is the settling check). Mode "long" (design time) holds every code
 # 400 ps longer, and so measures it 400 ps later: at tt (the circuits of commit 194732a, the 806.25 ps hold
 # everywhere, schematic) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
-mode=${2:-}
-case $mode in
-  "")   extra=0 ;;
-  long) extra=400 ;;
-  *) echo "table.sh: unknown mode '$mode' (only 'long')" >&2; exit 2 ;;
-esac
 ramp=50
 hold_of() {   # $1 code: its hold, ps
   awk -v e="$extra" -v c="$1" 'BEGIN{printf "%.2f", 806.25 + e + (c % 8 == 1 ? 400 : 0)}'
@@ -130,7 +161,7 @@ for (( i = 1; i < ${#seq_codes[@]}; i++ )); do
   echo "$c $(ps "$t + $hold - 256.25")e-12 $(ps "$t + $hold")e-12" >> "$out/schedule.txt"
 done
 tstop=$(awk -v t="$t" -v h="$hold" 'BEGIN{printf "%d", t + h + 13}')
-if [ -z "$mode" ]; then
+if (( ! long )); then
   grep -q "^tran 1p ${tstop}p 0 5p$" "$out/table.sp" || {
     echo "table.sh: benches/rotator/table.sp's tran does not end at the schedule's end, ${tstop} ps" >&2; exit 1; }
 else
@@ -171,9 +202,14 @@ if grep -i "error" table.log | grep -vi "reltol\|abstol" >&2; then echo "table.s
 cpu=$(awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, /[ms]/); s += a[1] * 60 + a[2] } printf "%.1f", s }' times.txt)
 [ -n "$cpu" ] || { echo "table.sh: no CPU time" >&2; exit 1; }
 
-# div5 leaves reset at 0.5 ns (the deck); edges are counted from 1.5 ns on.
-"$rottable" table.raw --schedule schedule.txt --table rotator_table.txt --slips rotator_slips.txt \
-  --count-from 1.5e-9 --vth-cmos "$(awk -v d="$SIGNOFF_VDD" 'BEGIN{print d / 2}')" > rottable.txt
+# div5 leaves reset at 0.5 ns (the deck); edges are counted from 1.5 ns on (div2's too, in mode nochain).
+if (( chain )); then
+  rt_chain=(--vth-cmos "$(awk -v d="$SIGNOFF_VDD" 'BEGIN{print d / 2}')")
+else
+  rt_chain=(--chain div2)
+fi
+"$rottable" table.raw "${rt_chain[@]}" --schedule schedule.txt --table rotator_table.txt --slips rotator_slips.txt \
+  --count-from 1.5e-9 > rottable.txt
 cat rottable.txt
 for k in ivcc_ma ivdd_ma; do
   v=$(sed -n "s/^$k = //p" table.log); [ -n "$v" ] || { echo "table.sh: table.log holds no $k" >&2; exit 1; }

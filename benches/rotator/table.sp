@@ -65,9 +65,6 @@ Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vddl 0.2
 Iiref vccl iref 100u
 Xbias iref vb vtt vccl vddl 0 bias
-* div5's reset: low until 0.5 ns, then released (CMOS level through 1 kohm, 50 ps ramp)
-Vrst drst 0 PWL(0 0 0.5n 0 0.55n {vdd})
-Rrst drst rstn 1k
 
 *** stimulus: the eight phases, and the three other rotators' bases on the same lines (estimate) ***
 Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
@@ -106,6 +103,7 @@ Cdin cin 0 192f
 Cdqp cqp 0 192f
 Cdqn cqn 0 192f
 
+*** chain: begin (table.sh's mode nochain deletes the lines from here to 'chain: end')
 *** the CMOS shift clock: c2mos of div2's I, into div5 and 16 deser5 ck pins ***
 XcCk cip cin cks vb vccl vddl 0 c2mos
 Cwks cks 0 150f
@@ -122,6 +120,11 @@ Xdiv5 cks rstn ck250 vddl 0 div5
 * div5's load: 16 deser5 ck5 pins (the same pin model), 150 fF of wire and 20 fF for the ck250 output
 Cwk5 ck250 0 170f
 XK ck250 vddl 0 rt_ckpins
+
+* div5's reset: low until 0.5 ns, then released (CMOS level through 1 kohm, 50 ps ramp)
+Vrst drst 0 PWL(0 0 0.5n 0 0.55n {vdd})
+Rrst drst rstn 1k
+*** chain: end
 
 *** analysis: one transient from the operating point ***
 .control

@@ -310,11 +310,71 @@ static void rottable_cases() {
     });
 }
 
+// The deck without the CMOS chain (benches/rotator/table.sh's mode nochain): the same clock and div2 outputs,
+// no cks and no ck250; div2's I output runs at three clock periods instead of two (1218.75 ps), so each of its
+// periods is off its nominal 812.5 ps by 406.25 ps: rising crossings at 50 + 1218.75 k ps, k = 1 .. 22 in
+// [1, 27.2] ns, 21 bad periods (both end gaps, 268.75 and 337.5 ps, within 812.5 + 100 ps).
+static const char* div2_deck = R"(* rottable test: the deck without the CMOS chain, div2's I output slipping
+vp ph0p 0 PULSE(-0.3 0.3 390p 20p 20p 180p 400p)
+vn ph0n 0 0
+vcp ck0p 0 PULSE(-0.3 0.3 20p 20p 20p 183.125p 406.25p)
+vcn ck0n 0 0
+vip cip 0 PULSE(-0.3 0.3 40p 20p 20p 589.375p 1218.75p)
+vin cin 0 0
+vqp cqp 0 PULSE(-0.3 0.3 240p 20p 20p 386.25p 812.5p)
+vqn cqn 0 0
+.control
+tran 5p 27200p 0 5p
+write div2.raw v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(cip) v(cin) v(cqp) v(cqn)
+.endc
+.end
+)";
+
+static void rottable_div2_cases() {
+    check::TempDir dir("rotator-rottable-div2");
+    check::ngspice(dir, "div2.sp", div2_deck);
+    std::string sched = "# code from_s to_s\n";
+    for (int k = 1; k <= 65; ++k) {
+        double rise = 30 + k * 406.25;
+        sched += std::to_string(k <= 64 ? k - 1 : 0) + " " + fmt((rise - 100) * 1e-12) + " " + fmt((rise + 300) * 1e-12) + "\n";
+    }
+    check::spit(dir / "sched.txt", sched);
+    const std::string files = " --schedule '" + dir / "sched.txt" + "' --table '" + dir / "table.txt" + "' --slips '" +
+                              dir / "slips.txt" + "' --count-from 1e-9";
+    const std::string raw = "'" + dir / "div2.raw" + "'";
+    check::test("rottable --chain div2 without cks and ck250: the ramp's table, 21 slips of div2_i, none of div2_q", [&](std::string& d) {
+        check::Run r = check::run_tool(dir, "rottable", raw + " --chain div2" + files);
+        d = check::oneline(r.out + r.err);
+        if (r.status != 0) return false;
+        std::vector<rot::TableRow> t = rot::read_table(dir / "table.txt");
+        bool ok = true;
+        for (int c = 0; c < 64; ++c)
+            ok = ok && check::near(t[c].rise_ps, 36.25 + 6.25 * c, 0.01) && check::near(t[c].fall_ps, 239.375 + 6.25 * c, 0.01);
+        d += ok ? "; table right" : "; table wrong at some code";
+        return ok && check::field(r.out, "divider_slips") == 21 && check::field(r.out, "div2_i_bad") == 21 &&
+               check::field(r.out, "div2_q_bad") == 0 && check::field(r.out, "clock_runts") == 0 &&
+               r.out.find("cks_") == std::string::npos && r.out.find("ck250_") == std::string::npos;
+    });
+    check::test("rottable (the full chain) fails on the raw file without cks and ck250", [&](std::string& d) {
+        std::filesystem::remove(dir / "table.txt");
+        check::Run r = check::run_tool(dir, "rottable", raw + files + " --vth-cmos 0.6");
+        d = "status " + std::to_string(r.status) + ": " + check::oneline(r.err);
+        return r.status == 1 && r.out.empty() && !std::filesystem::exists(dir / "table.txt");
+    });
+    check::test("rottable refuses --chain div2 with --vth-cmos, and an unknown chain", [&](std::string& d) {
+        check::Run a = check::run_tool(dir, "rottable", raw + " --chain div2" + files + " --vth-cmos 0.6");
+        check::Run b = check::run_tool(dir, "rottable", raw + " --chain div5" + files);
+        d = "status " + std::to_string(a.status) + " and " + std::to_string(b.status);
+        return a.status == 2 && b.status == 2 && a.out.empty() && b.out.empty();
+    });
+}
+
 int main() {
     linearity_cases();
     inl_tool_cases();
     phase_table_cases();
     edge_cases();
     rottable_cases();
+    rottable_div2_cases();
     return check::finish();
 }

@@ -61,8 +61,12 @@ The library also holds `sample_words`, `stream`, `compare` and `compare_prbs7` (
 ## rottable: the rotator's code-to-phase table and the dividers' edge checks
 ```
 rottable RAW --schedule FILE --table OUT --slips OUT --count-from T --vth-cmos V [--period 400e-12] [--tol 0.25]
+rottable RAW --chain div2 --schedule FILE --table OUT --slips OUT --count-from T [--period 400e-12] [--tol 0.25]
 -> settle_ps = X   repeat_ps = X   clock_runts = N   divider_slips = N   NAME_edges = N   NAME_bad = N
 ```
+`--chain div2` is for the deck without the CMOS chain (benches/rotator/table.sh's mode nochain): the raw file
+need not hold cks and ck250, only ck0, div2_i and div2_q are checked, divider_slips counts div2's bad periods,
+and --vth-cmos is refused (a usage error). `--chain full`, the default, checks all five clocks.
 Reads the raw file of benches/rotator/table.sp (vectors ph0p, ph0n, ck0p, ck0n, cip, cin, cqp, cqn, cks,
 ck250) and the schedule that benches/rotator/table.sh writes ("code from_s to_s" a line: each code's
 settled window; the first 64 must be the codes 0 .. 63 in order, later ones are repeats). For each window,
