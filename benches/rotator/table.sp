@@ -127,6 +127,16 @@ Rrst drst rstn 1k
 *** chain: end
 
 *** analysis: one transient from the operating point ***
+* Sparse's pivots by the Markowitz count (ngspice's default pivrel is 1e-3). Sparse orders the matrix at the
+* operating point and again at the transient's first point, and keeps that order for the whole run. At the
+* default threshold it took its pivots by their values, and the order then varied with the corner: 4,204
+* fill-ins at tt, 17,103 at fast and 22,025 at slow (1 ns scratch runs of this deck with the chain), and the
+* factor time with it (94 of 315 CPU s at fast without the chain, 29 of 200 s at tt). With pivrel 1e-12 any
+* pivot above pivtol (1e-13) passes the threshold: 4,058 to 4,378 fill-ins at the four corners with the
+* chain, 3,455 to 4,847 without it. The Newton iterations and the table stayed the same: at fast without the
+* chain 262.5 CPU s against 315 s, every code within 0.0001 ps; at slow with the chain 302 CPU s, within
+* 0.008 ps of the table without it (full scratch runs, the tree of commit f90d186).
+.option pivrel=1e-12
 .control
 set num_threads=1
 save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
