@@ -18,21 +18,29 @@
 # unmeasured, and so failed, rather than met beside a divider that lost a word. Any other failure (ngspice,
 # a missing tool or file, an unparsed figure) exits 1 as well.
 #
-# Figures (the extracted rotator with its couplings under 0.2 fF grounded, signoff/periodlock.toml; the
-# clean-clone `.ci/run` of commit f1442cf; each code held 806.25 ps and the codes 8k + 1 1206.25 ps, rising
-# crossing unless said; steps and INL in ps; CPU s of ngspice, this bench at nice 10 beside the four lanes):
+# Figures (the extracted rotator with its couplings under 0.2 fF grounded, signoff/periodlock.toml; the tree
+# of commit e68ce6e, with the bias block's compensated loop and the PMOS iref source; `signoff sim
+# signoff/periodlock.toml rotator --corner C --samples 0 -j 1`, one corner a run, two runs at once on the
+# shared machine at a load of 7 to 9; each code held 806.25 ps and the codes 8k + 1 1206.25 ps, rising
+# crossing unless said; steps and INL in ps; CPU s of ngspice, this bench at nice 10):
 #   corner     monotonic  max / min step   INL (fall)     code 0 again  slips  CPU
-#   tt         64 / 64    8.18 / 4.71      2.70 (3.11)    -0.95         0      348
-#   slow       64 / 64    7.78 / 5.01      2.36 (5.16)    -0.78         0      464
-#   slow_cold  64 / 64    7.51 / 5.06      2.12 (3.58)    -1.10         0      427
-#   fast       64 / 64    8.99 / 4.23      3.17 (3.45)    -1.14         0      574
-#   8 samples  64 (rise)  8.09 to 8.57 max 2.71 to 3.32   -1.18 to -0.95 0     389 to 511
-# `drawn` (signoff/rotator.toml, Magic's netlist itself), same run: largest step 8.17 / 7.76 / 8.97 at tt /
-# slow / fast. The schematic's figures stand in docs/datasheet.md, "Drawn rotator".
-# (the 8 fixed-seed mismatch samples of rotator_inl_mismatch at tt, the kit's mismatch models). "code 0
-# again" is repeat_ps: code 0 measured again after the second wrap, against its first measurement from the
-# operating point (the HBTs' self-heating settles over the first nanoseconds). The table is above the 300 CPU s
-# aimed at (signoff/pending, rotator_table_cpu; benches/rotator/table.sp says why a code is held 806.25 ps).
+#   tt         64 / 64    8.17 / 4.70      2.74 (3.22)    -0.99         0      321
+#   slow       64 / 64    7.84 / 4.98      2.39 (5.19)    -0.75         0      264
+#   slow_cold  64 / 64    7.56 / 5.04      2.14 (3.68)    -1.14         0      340
+#   fast       64 / 64    9.00 / 4.23      3.17 (3.51)    -1.16         0      402
+# Against the tree of commit 005f7b8 (the bias block before its compensation, ideal iref, Sparse's default
+# pivots), run the same way: tt 8.18 / 4.71, INL 2.70 (3.11), 289.5 CPU s; fast 8.99 / 4.23, 3.17 (3.45),
+# 465 CPU s; every code within 0.05 ps rising and 0.16 ps falling at tt, 0.02 and 0.08 ps at fast (the bias
+# block's change: Sparse's pivots alone moved no code by 0.0001 ps, benches/rotator/table.sp). The clean-clone
+# `.ci/run` of commit 1931a6b, nice 10 beside the four lanes, took 385 / 520 / 476 / 648 CPU s at tt / slow /
+# slow_cold / fast and 405 to 490 s in the 8 mismatch samples (rotator_inl_mismatch at tt, the kit's
+# mismatch models): there the samples' largest steps were 8.09 to 8.57 and their INL 2.71 to 3.32 (commit
+# f1442cf). The schematic's figures stand in docs/datasheet.md, "Drawn rotator". "code 0 again" is
+# repeat_ps: code 0 measured again after the second wrap, against its first measurement from the operating
+# point (the HBTs' self-heating settles over the first nanoseconds). The table stays above the 300 CPU s
+# aimed at except at slow (signoff/pending, rotator_table_cpu; benches/rotator/table.sp says why a code is
+# held 806.25 ps). The block characterisation runs the same table without the divider chain (table.sh's
+# mode nochain): 225 CPU s at tt and 254 s at fast on the same tree, nice 0.
 set -euo pipefail
 case ${1:-} in
   "") ;;

@@ -19,9 +19,14 @@
 #             without c2mos's input. For the block characterisation (benches/blocks/characterise.sh), which
 #             needs the table and not the chain: the same table format; rottable checks ck0 and div2's I
 #             and Q only (--chain div2), so divider_slips counts div2's bad periods, and no cks or ck250
-#             figure is printed. At tt (the tree of this commit's parent with this mode; the extracted
-#             rotator; Sparse, 5 ps) the table was within 0.007 ps rising and 0.003 ps falling of the full
-#             deck's at every code, 200 CPU s against 289.5 s, both runs side by side on the shared machine.
+#             figure is printed. At tt (a scratch copy of the deck of commit 005f7b8 with the chain's lines
+#             deleted; the extracted rotator; Sparse, 5 ps) the table was within 0.007 ps rising and
+#             0.003 ps falling of the full deck's at every code, 200 CPU s against 289.5 s, the two runs side
+#             by side on the shared machine; at fast within 0.005 ps, 315 s against 465 s. On the tree of
+#             commit e68ce6e (this mode, `table.sh OUTDIR nochain` from the project's root with the
+#             corner's header and netlist as signoff writes them, nice 0, the machine at a load of 7 to 9):
+#             225 CPU s at tt and 254 s at fast, each table within 0.008 ps of bench rotator's at its
+#             corner (321 and 402 s with the chain, nice 10, at the same time).
 #   long      the design-time settling check: every code held 400 ps longer (the deck's tstop is then
 #             rewritten in OUTDIR's copy); compare its table with a normal run's
 #
@@ -189,7 +194,8 @@ fi
   done
   # Sparse, not KLU: KLU takes 12 % less CPU on this deck (a 5 ns scratch run), but the powered operating
   # point failed under it at slow (gmin and source stepping, then the transient op), and converged under
-  # Sparse.
+  # Sparse; with the extracted rotator it failed at tt as well (the deck without the chain, the tree of
+  # commit 005f7b8). table.sp sets Sparse's pivot threshold (pivrel) and says why.
 } > "$out/.spiceinit"
 
 cd "$out"

@@ -27,4 +27,7 @@ damped trapezoidal rule stopped sooner.
 **Outcome:** the table keeps its 5 ps largest step, at which it has run through at every corner and sample
 of the sign-off runs. At 5 ps the run sits at its largest step almost throughout (11,820 time points for
 56.9 ns at tt, none rejected, 3.5 Newton iterations a point), so the step is what would pay: 8 ps would cut
-the points by 37 %. Open: to be tried again once the bias block's loop is compensated anew.
+the points by 37 %. With the bias block's loop compensated anew and the PMOS iref source (circuits/bias.sp
+of commit 74b3b95), 10 ps stopped the table at 0.855 ns and 7 ps at 0.262 ns, both on Qref, while 5 ps ran
+(docs/failures/lane-maxstep-startup.md); docs/failures/bias-qref-selfheating-stop.md traces the same stop on
+Qref to its self-heating node. Open.
