@@ -28,6 +28,6 @@ damped trapezoidal rule stopped sooner.
 of the sign-off runs. At 5 ps the run sits at its largest step almost throughout (11,820 time points for
 56.9 ns at tt, none rejected, 3.5 Newton iterations a point), so the step is what would pay: 8 ps would cut
 the points by 37 %. With the bias block's loop compensated anew and the PMOS iref source (circuits/bias.sp
-of commit 74b3b95), 10 ps stopped the table at 0.855 ns and 7 ps at 0.262 ns, both on Qref, while 5 ps ran
-(docs/failures/lane-maxstep-startup.md); docs/failures/bias-qref-selfheating-stop.md traces the same stop on
-Qref to its self-heating node. Open.
+of commit 74b3b95), the table's deck cut to its first 6 ns stopped at 0.855 ns at 10 ps and at 0.262 ns at
+7 ps, both on Qref, and ran through at 5 ps; at 10 ps Qref without self-heating stopped too
+(docs/failures/lane-maxstep-startup.md). Open.
