@@ -30,12 +30,15 @@
 #   fast       64 / 64    9.00 / 4.23      3.17 (3.51)    -1.16         0      402
 # Against the tree of commit 005f7b8 (the bias block before its compensation, ideal iref, Sparse's default
 # pivots), run the same way: tt 8.18 / 4.71, INL 2.70 (3.11), 289.5 CPU s; fast 8.99 / 4.23, 3.17 (3.45),
-# 465 CPU s; every code within 0.05 ps rising and 0.16 ps falling at tt, 0.02 and 0.08 ps at fast (the bias
-# block's change: Sparse's pivots alone moved no code by 0.0001 ps, benches/rotator/table.sp). The clean-clone
+# 465 CPU s; every code within 0.05 ps rising and 0.16 ps falling at tt, 0.02 and 0.08 ps at fast (the
+# changes to the bias block, c2mos and the iref source between the trees; Sparse's pivots alone moved no code
+# by 0.0001 ps at fast or slow, benches/rotator/table.sp). The clean-clone
 # `.ci/run` of commit 1931a6b, nice 10 beside the four lanes, took 385 / 520 / 476 / 648 CPU s at tt / slow /
 # slow_cold / fast and 405 to 490 s in the 8 mismatch samples (rotator_inl_mismatch at tt, the kit's
 # mismatch models): there the samples' largest steps were 8.09 to 8.57 and their INL 2.71 to 3.32 (commit
-# f1442cf). The schematic's figures stand in docs/datasheet.md, "Drawn rotator". "code 0 again" is
+# f1442cf). `drawn` (signoff/rotator.toml, Magic's netlist itself), the tree of commit e68ce6e at tt: 8.17 /
+# 4.68, INL 2.65 (3.14), code 0 again -0.99, no slip, 443 CPU s. The schematic's figures stand in
+# docs/datasheet.md, "Drawn rotator". "code 0 again" is
 # repeat_ps: code 0 measured again after the second wrap, against its first measurement from the operating
 # point (the HBTs' self-heating settles over the first nanoseconds). The table stays above the 300 CPU s
 # aimed at except at slow (signoff/pending, rotator_table_cpu; benches/rotator/table.sp says why a code is

@@ -142,7 +142,10 @@ Rrst drst rstn 1k
 set num_threads=1
 save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin) v(cqp) v(cqn) v(cks) v(ck250)
 * tstop: the code schedule's end (table.sh checks it); 5 ps largest step (a 2 ps one moved no crossing
-* by more than the figure in table.sh's header and took longer)
+* by more than the figure in table.sh's header and took longer; 7, 8 and 10 ps stop the run:
+* docs/failures/rotator-table-maxstep.md). The run sits at that step almost throughout (11,820 time points,
+* none rejected, 3.5 Newton iterations a point at tt and 4.3 at fast; device evaluation 70 to 80 % of the CPU:
+* `rusage all` in scratch runs of the deck without the chain, the tree of commit 005f7b8).
 tran 1p 56906p 0 5p
 * supply currents from the first code step to the end
 meas tran ivcc avg i(Vvcc) from=1.287n to=56.906n
