@@ -136,7 +136,7 @@ Rrst drst rstn 1k
 * pivot above pivtol (1e-13) passes the threshold: 4,058 to 4,378 fill-ins at the four corners with the
 * chain, 3,455 to 4,847 without it. The Newton iterations and the table stayed the same: at fast without the
 * chain 262.5 CPU s against 315 s, every code within 0.0001 ps; at slow with the chain 302 CPU s, within
-* 0.008 ps of the table without it (full scratch runs, the tree of commit f90d186).
+* 0.008 ps of the table without it (full scratch runs of this deck, the circuits of commit f90d186).
 .option pivrel=1e-12
 .control
 set num_threads=1
