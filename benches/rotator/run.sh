@@ -28,6 +28,9 @@
 #   slow       64 / 64    7.84 / 4.98      2.39 (5.19)    -0.75         0      264
 #   slow_cold  64 / 64    7.56 / 5.04      2.14 (3.68)    -1.14         0      340
 #   fast       64 / 64    9.00 / 4.23      3.17 (3.51)    -1.16         0      402
+#   2 samples  64 / 64    8.13 to 8.28 max 3.10 to 3.28   -1.03 to -1.02 0     284 to 300
+# (the samples: `--corner tt --samples 2 -j 2`, the kit's mismatch models, falling INL 4.13 and 2.98; tt ran
+# again beside them in 292 CPU s with the same table to 0.0001 ps: the CPU seconds move by 10 % with the load)
 # Against the tree of commit 005f7b8 (the bias block before its compensation, ideal iref, Sparse's default
 # pivots), run the same way: tt 8.18 / 4.71, INL 2.70 (3.11), 289.5 CPU s; fast 8.99 / 4.23, 3.17 (3.45),
 # 465 CPU s; every code within 0.05 ps rising and 0.16 ps falling at tt, 0.02 and 0.08 ps at fast (the
