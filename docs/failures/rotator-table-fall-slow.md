@@ -25,9 +25,16 @@ ps; the rising crossing moved by -0.18 to +0.09 ps.
    the schedule's parity at every other octant's start (deck without the chain, tree of commit e68ce6e,
    63.3 ns against 56.9 ns): falling INL 2.41 ps, falling steps 5.38 to 7.47 ps; rising INL 2.39 ps and the
    largest rising step 7.84 ps as in the bench, every rising code within 0.18 ps of it, the other octants'
-   falling codes within 0.03 ps of it; 218 CPU s.
+   falling codes within 0.03 ps of it; 218 CPU s. The same schedule at tt and fast (deck without the chain,
+   same tree, against table.sh's mode nochain there): falling INL 2.87 against 3.22 ps at tt (code 56's
+   falling crossing 0.52 ps later: short at tt too) and 3.33 against 3.51 ps at fast; rising INL 2.64
+   against 2.74 and 3.17 against 3.17 ps, largest rising step 8.17 / 9.05 against 8.17 / 9.00 ps, every
+   rising code within 0.19 ps (code 8 at tt); 207 and 242 CPU s against 225 and 254 s for the 806.25 ps
+   schedule run 30 minutes earlier (the load, not the schedule: it simulates 11 % more).
 
-**Status:** open. Attempt 5 settles the falling crossing for 11 % more simulated time, which the table's CPU
-budget (signoff/pending, rotator_table_cpu) does not hold yet at tt, slow_cold and fast, and it is not in
-the committed schedule. The other octants' falling crossing moved by up to 0.36 ps between the 806.25 and
+**Status:** open. Attempt 5 settles the falling crossing for 11 % more simulated time. The table without the
+divider chain stayed within 300 CPU s with it at tt, slow and fast; bench rotator, with the chain, is not
+within that budget at tt, slow_cold and fast even without it (signoff/pending, rotator_table_cpu). It is not
+in the committed schedule: it moves the rows' rising crossings by up to 0.19 ps, and it was not run at
+slow_cold, with the chain, on the drawn rotator's netlist or in the mismatch samples. The other octants' falling crossing moved by up to 0.36 ps between the 806.25 and
 the 1006.25 ps hold (attempt 4), so it too may be a few tenths of a ps short at slow; attempt 5 leaves it.
