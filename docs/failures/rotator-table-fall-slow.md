@@ -30,7 +30,7 @@ ps; the rising crossing moved by -0.18 to +0.09 ps.
    falling crossing 0.52 ps later: short at tt too) and 3.33 against 3.51 ps at fast; rising INL 2.64
    against 2.74 and 3.17 against 3.17 ps, largest rising step 8.17 / 9.05 against 8.17 / 9.00 ps, every
    rising code within 0.19 ps (code 8 at tt); 207 and 242 CPU s against 225 and 254 s for the 806.25 ps
-   schedule run 30 minutes earlier (the load, not the schedule: it simulates 11 % more).
+   schedule run about 35 minutes earlier (the load, not the schedule: it simulates 11 % more).
 
 **Status:** open. Attempt 5 settles the falling crossing for 11 % more simulated time. The table without the
 divider chain stayed within 300 CPU s with it at tt, slow and fast; bench rotator, with the chain, is not
