@@ -161,7 +161,7 @@ by its tails).
 <!-- currents: copied by docs/results.sh from docs/currents.md; do not edit -->
 Mean supply currents of each leaf block while the slice runs (PRBS7 at 10 Gb/s, rotator 0 at code 0,
 means over 8 to 16 ns), in mA: one instance of each block with its real neighbours (benches/blocks/currents.sp;
-schematic blocks, the rotator's schematic too, ngspice 45; `bash benches/blocks/currents.sh` at commit c5a3015).
+schematic blocks, the rotator's schematic too, ngspice 45; `bash benches/blocks/currents.sh` at commit c89febd).
 The totals multiply each block by its instances in circuits/slice.sp. Where the deck holds fewer
 neighbours than the slice (its header): the clock c2mos and div5 drive two deser5s, not sixteen, so
 their vdd current reads low; the bias block's vcc current carries the base currents of the tails on vb,
@@ -169,28 +169,28 @@ of which the deck holds one rotator, one demux12 and three c2mos, so it reads lo
 
 | Block (instances) | Supply | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| iref (1, from outside the IP) | vcc | 0.100 | 0.100 | 0.100 | 0.100 |
-| bias (1) | vcc | 0.627 | 0.471 | 0.429 | 1.084 |
+| iref (1, from outside the IP) | vcc | 0.100 | 0.100 | 0.099 | 0.100 |
+| bias (1) | vcc | 0.782 | 0.599 | 0.579 | 1.258 |
 | rx_term (1) | vcc | 0.000 | 0.000 | 0.000 | 0.000 |
-| ctle (1) | vcc | 1.003 | 1.019 | 1.005 | 0.981 |
-| cml_buf (1) | vcc | 4.017 | 4.026 | 4.015 | 3.990 |
-| rotator (4) | vcc | 0.842 | 0.836 | 0.835 | 0.848 |
+| ctle (1) | vcc | 0.998 | 1.011 | 0.996 | 0.979 |
+| cml_buf (1) | vcc | 3.998 | 3.993 | 3.978 | 3.980 |
+| rotator (4) | vcc | 0.839 | 0.830 | 0.828 | 0.847 |
 | rotator (4) | vdd | 0.000 | 0.000 | 0.000 | 0.000 |
-| clkbuf (4) | vcc | 1.986 | 1.978 | 1.982 | 1.988 |
-| sampler (8) | vcc | 1.579 | 1.516 | 1.664 | 1.633 |
-| div2 (1) | vcc | 2.182 | 2.118 | 2.273 | 2.234 |
-| demux12 (8) | vcc | 1.225 | 1.212 | 1.237 | 1.232 |
-| c2mos, data (16) | vcc | 0.176 | 0.166 | 0.150 | 0.193 |
-| c2mos, data (16) | vdd | 0.170 | 0.141 | 0.125 | 0.228 |
-| c2mos, clock (1) | vcc | 0.176 | 0.166 | 0.150 | 0.193 |
-| c2mos, clock (1) | vdd | 0.285 | 0.231 | 0.221 | 0.353 |
+| clkbuf (4) | vcc | 1.977 | 1.962 | 1.964 | 1.984 |
+| sampler (8) | vcc | 1.568 | 1.499 | 1.644 | 1.625 |
+| div2 (1) | vcc | 2.168 | 2.096 | 2.248 | 2.225 |
+| demux12 (8) | vcc | 1.220 | 1.202 | 1.225 | 1.229 |
+| c2mos, data (16) | vcc | 0.175 | 0.165 | 0.149 | 0.193 |
+| c2mos, data (16) | vdd | 0.166 | 0.141 | 0.125 | 0.222 |
+| c2mos, clock (1) | vcc | 0.175 | 0.165 | 0.149 | 0.193 |
+| c2mos, clock (1) | vdd | 0.285 | 0.231 | 0.221 | 0.354 |
 | div5 (1) | vdd | 0.124 | 0.114 | 0.114 | 0.135 |
-| deser5 (16) | vdd | 0.113 | 0.117 | 0.123 | 0.125 |
-| slice total (mA) | vcc | 44.56 | 43.54 | 44.74 | 45.84 |
-| slice total (mA) | vdd | 4.93 | 4.48 | 4.30 | 6.13 |
-| slice power (mW) | vcc x I + vdd x I | 117.3 | 108.5 | 111.2 | 128.0 |
-| vb / vtt (V) | | 0.992 / 2.086 | 0.943 / 2.072 | 1.078 / 2.077 | 1.028 / 2.108 |
-| CPU s of the run | | 297 | 297 | 388 | 390 |
+| deser5 (16) | vdd | 0.115 | 0.118 | 0.116 | 0.125 |
+| slice total (mA) | vcc | 44.49 | 43.28 | 44.47 | 45.87 |
+| slice total (mA) | vdd | 4.91 | 4.50 | 4.19 | 6.05 |
+| slice power (mW) | vcc x I + vdd x I | 117.1 | 107.9 | 110.4 | 128.0 |
+| vb / vtt (V) | | 0.991 / 2.087 | 0.941 / 2.072 | 1.076 / 2.077 | 1.027 / 2.108 |
+| CPU s of the run | | 307 | 273 | 320 | 323 |
 <!-- end currents -->
 
 Against the lane's own measured totals below (the whole slice, the extracted rotators, the clean-clone
