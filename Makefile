@@ -25,7 +25,7 @@ ROTATOR_CONFIG := signoff/rotator.toml
 # The layout script needs the klayout module and the kit's PCell library (both on this machine's python3
 # and $PYTHON_EXE).
 PYTHON_EXE ?= python3
-APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps util-linux coreutils
+APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps coreutils
 
 .PHONY: all setup tools model layout extract test check lane eye-scan signoff pending results currents unit plots clean logic flow
 

@@ -121,10 +121,9 @@ elif [ -n "${LANE_CODE:-}" ]; then
   lines_from=override
 else
   [ -x "$model_bin" ] || { echo "lane: $model_bin is missing: run 'make model' first" >&2; exit 1; }
-  # characterise.sh runs from the project's root (this script is in the run's folder by now)
-  # (benches/blocks/characterise_shared.sh: the model bench at the same corner asks for the same
-  # characterisation, and whichever comes second copies the first's folder instead of simulating it again)
-  (cd "$root" && bash benches/blocks/characterise_shared.sh "$dir/char") > characterise.log 2>&1 \
+  # characterise.sh runs from the project's root (this script is in the run's folder by now), into this
+  # bench's own folder: the bench measures what it uses, every run (the model bench runs its own)
+  (cd "$root" && bash benches/blocks/characterise.sh "$dir/char") > characterise.log 2>&1 \
     || { tail -n 30 characterise.log >&2; echo "lane: block characterisation failed" >&2; exit 1; }
   params=$dir/char/model.params
   [ -s "$params" ] || { echo "lane: the characterisation wrote no $params" >&2; exit 1; }

@@ -2,10 +2,9 @@
 # model: the link model at one corner (a signoff command bench).
 #
 # 1. The block characterisation of this corner (benches/blocks/characterise.sh $SIGNOFF_DIR/char, through
-#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by benches/blocks/characterise_shared.sh: the lane bench at the same
-#    corner asks for the same one, and whichever comes second copies the first's folder instead of
-#    simulating it again) writes $SIGNOFF_DIR/char/model.params: the pulse response, the rotator
-#    table, the clock-path delays at this corner and at fast and slow, the sampler's aperture and the noise.
+#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST; this bench's own run, every run: the lane bench runs its own)
+#    writes $SIGNOFF_DIR/char/model.params: the pulse response, the rotator table, the clock-path delays
+#    at this corner and at fast and slow, the sampler's aperture and the noise.
 #    If the script is missing or fails, or writes no parameter file, this bench fails: it has no other
 #    source of figures.
 # 2. The link model (build/model/linkmodel, `make model`) with the Verilated logic at its reset values
@@ -43,7 +42,7 @@ signoff_env
 root=$PWD
 model=$root/build/model/linkmodel
 [ -x "$model" ] || { echo "model: $model is missing: run 'make model' first" >&2; exit 1; }
-char=$root/benches/blocks/characterise_shared.sh
+char=$root/benches/blocks/characterise.sh
 [ -f "$char" ] || { echo "model: $char is missing: the block characterisation is not built, so this corner has no parameters" >&2; exit 1; }
 
 dir=$SIGNOFF_DIR
