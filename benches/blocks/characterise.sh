@@ -7,17 +7,20 @@
 # The corner is that of $SIGNOFF_HEADER (kit models, temperature, vdd, vcc); $SIGNOFF_NETLIST must hold the
 # leaf blocks rx_term, ctle, cml_buf, rotator, clkbuf, sampler, div2, demux12 and bias. Every figure is from
 # the schematic (transistors, with the blocks' estimated wire loads), ngspice 45. Runs, each one thread, in
-# folders under OUTDIR, four at a time (four background lanes, so that the longest, the rotator table, sets
-# the script's time):
+# folders under OUTDIR, two at a time (two background lanes of about equal CPU at tt):
 #   lane 1: pulse      benches/blocks/pulse.sp: PRBS7 from the far end through the channel, rx_term, ctle,
 #                      cml_buf to the data bus with the eight samplers as its load; fitted by
 #                      build/tools/pulsefit (linear least squares at every 1 ps offset of the unit interval)
 #           fe_noise   benches/blocks/fe_noise.sp: .noise of the same circuit at v(dbp, dbn)
-#   lane 2: clock      benches/blocks/clock.sp at this corner and at the fast and the slow corner: phases to
-#                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads
+#           clock      benches/blocks/clock.sp at this corner and at the fast and the slow corner: phases to
+#                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads (once at
+#                      the fast or the slow corner itself, whose header is this corner's)
+#           sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection; its
+#                      first pass, the operating point, by benches/blocks/lib.sh deck_op_nodesets)
+#   lane 2: rotator    benches/rotator/table.sh OUTDIR/rotator nochain (the rotator's code-to-phase table:
+#                      rotator 0 with its real load, clkbuf, two samplers and div2, without the divider
+#                      chain, whose edge counts are bench rotator's)
 #           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
-#   lane 3: rotator    benches/rotator/table.sh OUTDIR/rotator (the rotator's code-to-phase table)
-#   lane 4: sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection)
 # The fast and slow headers (OUTDIR/header_fast.spice, OUTDIR/header_slow.spice) are written from
 # $SIGNOFF_HEADER by exchanging the kit's corner sections, the .lib lines of cornerMOSlv, cornerMOShv,
 # cornerRES, cornerCAP, cornerHBT and cornerDIO, the .temp line and the parameters vdd and vcc, as the limits
@@ -42,12 +45,24 @@
 # OUTDIR/model.params is written only when every figure is there; otherwise what was measured goes to
 # OUTDIR/model.params.partial (its first line says that it is incomplete) and the script exits 1. Every
 # figure is also printed as `name = number` (the arrays are not), with some diagnostics of the fit.
-# CPU, ngspice's user + system seconds (commit e848ba7's decks at slow; `signoff sim` of this script on a
-# machine with eight cores shared with other work, load about 8): pulse 160, sampler 348, each clock run 34,
-# clock noise 23, front-end noise 3: 635 s at slow, and in all (before the per-run print) 404 s at tt and
-# 554 s at fast; the rotator table's own run comes on top. That is above the 3 CPU minutes that these runs
-# were to take (8 with the table's 5): the sampler's bisection (25 transients, each with its operating
-# point, which needs gmin stepping at slow) and the 29 ns pulse run are most of it.
+# CPU, ngspice's user + system seconds, printed for each run (cpu_RUN_s), the block runs together
+# (cpu_blocks_s), the rotator table (cpu_rotator_table_s, its own cpu_s) and the whole (cpu_total_s). At tt,
+# this script run from the root with the environment of a command bench (the extracted rotator among the
+# cells; two runs at once on a machine at a load of 7 to 12): before (the script and decks of commit
+# 6c96421, its runs started two at a time instead of four: 292 pulse bits, 21 sampler trials each from gmin
+# stepping, the table with its divider chain) pulse 67.4, fe_noise
+# 1.1, clock 20.0 / 24.7 / 42.9 (this corner / fast / slow), clock_noise 12.4, sampler 101.1: blocks 269.6,
+# table 270.9, in all 540.5 s; now (the tree of the commit that brought these sizes, the table nochain)
+# pulse 53.0, fe_noise 1.6, clock
+# 24.0 / 23.3 / 36.3, clock_noise 14.0, sampler 31.1: blocks 183.3, table 213.0, in all 396.3 s (256 s of
+# wall time). Every figure of model.params was the same but for the pulse fit's (pulse_mv within 0.36 mV of
+# the 292-bit fit at every sample, 0.057 mV rms; peak 267.968 against 267.989 mV; dc -0.0822 against
+# -0.0813 mV; residual 2.617 against 2.482 mV rms, the repeated rows no longer counted twice; the fit's eye
+# 0.9597 against 0.9604 UI, the run's 0.9545 both) and the table's (within 0.0073 ps rising and 0.0027 ps
+# falling at every code; clock_delay_ps 49.2222 against 49.2229 ps). The bar set for this comparison:
+# pulse_mv within 0.5 mV at every sample and its peak within 0.1 mV, the fit's eye within 0.005 UI, the
+# table within 0.05 ps, every other figure the same to its printed digits (the sampler's within one 0.25 ps
+# step of its search).
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
@@ -70,9 +85,9 @@ t_start=$(date +%s)
 
 # Run sizes, by count.
 ui_ps=100
-pulse_bits=292          # 29.2 ns of PRBS7; pulse.sp's transient is 29.2 ns
-fit_from=3e-9           # the fit's window: 259 unit intervals, two PRBS7 periods and 5
-fit_to=28.9e-9
+pulse_bits=189          # 18.9 ns of PRBS7; pulse.sp's transient is 18.9 ns
+fit_from=3e-9           # the fit's window: 156 unit intervals (bits 30 to 185), see below
+fit_to=18.6e-9
 lead_ui=10              # pulse_mv[0] at 10 UI (1.0 ns) after the launch: the channel's delay is 1.22 ns
 taps=50                 # 50 UI (5.0 ns) of response: the main cursor at 1.3 ns and 4.7 ns of tail
 # Why 50 UI (a trial of pulse.sp at tt, before this script ran it): the response is the limited bus swing
@@ -84,13 +99,26 @@ taps=50                 # 50 UI (5.0 ns) of response: the main cursor at 1.3 ns 
 # shifted bit of the same m-sequence, so a nonlinear term of the run shows as a small linear tap (a few mV,
 # at the crossing phase). Kept, they make the model's eye closer to the run's (and PRBS31 in the model
 # turns them into a little more ISI than the transistors have, the cautious side).
+# Why 189 bits (since the 50-tap choice above, made on a run of 292 bits, 259 fitted unit intervals): the fit's
+# rows are the unit intervals k = 30 .. 185, and each row holds the far end's bits k - 59 .. k - 10 (lead 10,
+# 50 taps). From k = 59 on these are whole windows of the PRBS7 period (127 bits, bits before 0 being 0 V,
+# the far end idle, in the run as in the fit), and rows 59 .. 185 hold every one of its 127 windows once; a
+# later row repeats one (the 292-bit run counted rows 59 .. 161 twice), so the shorter run drops repeats, not
+# patterns. Rows 30 .. 58 are the start from the idle far end. The comparison of the two is in the header.
 tx_rj_ps_rms=0.3        # stated above (the far end's model states no random jitter)
 
 # --- headers of the fast and the slow corner, from this corner's (lib.sh: corner_header)
 corner_header "$SIGNOFF_HEADER" fast "$out/header_fast.spice"
 corner_header "$SIGNOFF_HEADER" slow "$out/header_slow.spice"
 
-# --- lane 1: pulse response and front-end noise
+# The clock runs at the fast and the slow corner: at the fast (slow) corner itself its header is this
+# corner's (every line but the first, corner_header's comment), so clock.sp runs once there and gives both
+# figures.
+clock_fast_dir=$out/clock_fast; clock_slow_dir=$out/clock_slow
+cmp -s <(tail -n +2 "$SIGNOFF_HEADER") <(tail -n +2 "$out/header_fast.spice") && clock_fast_dir=$out/clock
+cmp -s <(tail -n +2 "$SIGNOFF_HEADER") <(tail -n +2 "$out/header_slow.spice") && clock_slow_dir=$out/clock
+
+# --- lane 1: pulse response, front-end noise, the clock path's delays, the sampler
 lane1() {
   local d=$out/pulse
   mkdir -p "$d"
@@ -109,38 +137,41 @@ lane1() {
     || die "eyewidth failed on the fit"
   deck_prepare "$root/benches/blocks/fe_noise.sp" "$out/fe_noise" "$SIGNOFF_HEADER"
   deck_run "$out/fe_noise"
-}
-# --- lane 2: clock path at three corners, its noise
-lane2() {
   deck_prepare "$root/benches/blocks/clock.sp" "$out/clock" "$SIGNOFF_HEADER"
   deck_run "$out/clock"
-  deck_prepare "$root/benches/blocks/clock.sp" "$out/clock_fast" "$out/header_fast.spice"
-  deck_run "$out/clock_fast"
-  deck_prepare "$root/benches/blocks/clock.sp" "$out/clock_slow" "$out/header_slow.spice"
-  deck_run "$out/clock_slow"
+  if [ "$clock_fast_dir" = "$out/clock_fast" ]; then
+    deck_prepare "$root/benches/blocks/clock.sp" "$out/clock_fast" "$out/header_fast.spice"
+    deck_run "$out/clock_fast"
+  fi
+  if [ "$clock_slow_dir" = "$out/clock_slow" ]; then
+    deck_prepare "$root/benches/blocks/clock.sp" "$out/clock_slow" "$out/header_slow.spice"
+    deck_run "$out/clock_slow"
+  fi
+  deck_prepare "$root/benches/sampler/sampler.sp" "$out/sampler" "$SIGNOFF_HEADER"
+  deck_op_nodesets "$out/sampler"
+  deck_run "$out/sampler" 'measure +tq +when\(WHEN\) : out of interval'
+}
+# --- lane 2: the rotator table (benches/rotator/table.sh OUTDIR/rotator nochain; its exit status in
+# OUTDIR/rotator.status, read below), then the clock path's noise
+lane2() {
+  local st=0
+  if [ -f "$root/benches/rotator/table.sh" ]; then
+    bash "$root/benches/rotator/table.sh" "$out/rotator" nochain > "$out/rotator.log" 2>&1 || st=$?
+  else
+    st=127
+  fi
+  echo "$st" > "$out/rotator.status"
   deck_prepare "$root/benches/blocks/clock_noise.sp" "$out/clock_noise" "$SIGNOFF_HEADER"
   deck_run "$out/clock_noise"
 }
-# --- lane 4: the sampler
-lane4() {
-  deck_prepare "$root/benches/sampler/sampler.sp" "$out/sampler" "$SIGNOFF_HEADER"
-  deck_run "$out/sampler" 'measure +tq +when\(WHEN\) : out of interval'
-}
+rm -f "$out/rotator.status"
 ( lane1 ) > "$out/lane1.log" 2>&1 & p1=$!
 ( lane2 ) > "$out/lane2.log" 2>&1 & p2=$!
-( lane4 ) > "$out/lane4.log" 2>&1 & p4=$!
-# the rotator table runs beside them, a fourth one-thread run (its result is read below)
-p3=""
-if [ -f "$root/benches/rotator/table.sh" ]; then
-  bash "$root/benches/rotator/table.sh" "$out/rotator" > "$out/rotator.log" 2>&1 & p3=$!
-fi
-s1=0; s2=0; s4=0
+s1=0; s2=0
 wait "$p1" || s1=$?
 wait "$p2" || s2=$?
-wait "$p4" || s4=$?
-[ "$s1" -eq 0 ] || { cat "$out/lane1.log" >&2; die "the pulse or front-end noise run failed"; }
-[ "$s2" -eq 0 ] || { cat "$out/lane2.log" >&2; die "a clock-path run failed"; }
-[ "$s4" -eq 0 ] || { cat "$out/lane4.log" >&2; die "the sampler run failed"; }
+[ "$s1" -eq 0 ] || { cat "$out/lane1.log" >&2; die "a run of lane 1 (pulse, front-end noise, clock path, sampler) failed"; }
+[ "$s2" -eq 0 ] || { cat "$out/lane2.log" >&2; die "the clock path's noise run (or lane 2) failed"; }
 
 # --- the figures
 declare -A F
@@ -165,8 +196,8 @@ D[clock_delay_here_ps]=$(fig "$out/clock/run.log" clk_delay_ps)
 D[clock_fall_here_ps]=$(fig "$out/clock/run.log" clk_fall_ps)
 D[clock_settle_ps]=$(awk -v a="$(fig "$out/clock/run.log" clk_delay_ps)" -v b="$(fig "$out/clock/run.log" clk_delay1_ps)" \
   'BEGIN { printf "%.4g", a - b }')
-F[clock_delay_fast_ps]=$(fig "$out/clock_fast/run.log" clk_delay_ps)
-F[clock_delay_slow_ps]=$(fig "$out/clock_slow/run.log" clk_delay_ps)
+F[clock_delay_fast_ps]=$(fig "$clock_fast_dir/run.log" clk_delay_ps)
+F[clock_delay_slow_ps]=$(fig "$clock_slow_dir/run.log" clk_delay_ps)
 slew=$(fig "$out/clock/run.log" clk_slew_v_per_ps)
 D[clock_slew_mv_per_ps]=$(awk -v s="$slew" 'BEGIN { printf "%.4g", s * 1000 }')
 ph0=$(fig "$out/clock/run.log" ph0_rise_ps)
@@ -187,20 +218,19 @@ D[tcq_ref_ps]=$(fig "$out/sampler/run.log" tcq_ref_ps)
 # is written to model.params.partial)
 rot_ok=0
 rot_phase=""; rot_fall=""
-if [ -n "$p3" ]; then
-  if wait "$p3"; then
-    tbl=$out/rotator/rotator_table.txt
-    if rot_phase=$(rotator_column "$tbl" 2) && rot_fall=$(rotator_column "$tbl" 3); then
-      F[clock_delay_ps]=${rot_phase%% *}
-      D[clock_delay_check_ps]=$(awk -v a="${D[clock_delay_here_ps]}" -v b="${F[clock_delay_ps]}" 'BEGIN { printf "%.4g", a - b }')
-      rot_ok=1
-    fi
-  else
-    tail -n 20 "$out/rotator.log" >&2
-    echo "characterise: benches/rotator/table.sh failed" >&2
+rot_status=$(cat "$out/rotator.status" 2>/dev/null || echo missing)
+if [ "$rot_status" = 127 ] && [ ! -f "$root/benches/rotator/table.sh" ]; then
+  echo "characterise: benches/rotator/table.sh does not exist: the rotator table (rotator_phase_ps, rotator_fall_ps, clock_delay_ps) is missing" >&2
+elif [ "$rot_status" = 0 ]; then
+  tbl=$out/rotator/rotator_table.txt
+  if rot_phase=$(rotator_column "$tbl" 2) && rot_fall=$(rotator_column "$tbl" 3); then
+    F[clock_delay_ps]=${rot_phase%% *}
+    D[clock_delay_check_ps]=$(awk -v a="${D[clock_delay_here_ps]}" -v b="${F[clock_delay_ps]}" 'BEGIN { printf "%.4g", a - b }')
+    rot_ok=1
   fi
 else
-  echo "characterise: benches/rotator/table.sh does not exist: the rotator table (rotator_phase_ps, rotator_fall_ps, clock_delay_ps) is missing" >&2
+  tail -n 20 "$out/rotator.log" >&2
+  echo "characterise: benches/rotator/table.sh failed (status $rot_status)" >&2
 fi
 
 # --- the parameter file
@@ -220,7 +250,8 @@ write_params() {
   echo "# noise: front end ${fe_uv} uV rms (10 MHz to 20 GHz); clock path ${cn_uv} uV rms over ${D[clock_slew_mv_per_ps]} mV/ps"
   echo "# tx_rj_ps_rms: stated (benches/models/tx.sp states none), see benches/blocks/characterise.sh"
   echo "# clock.sp at this corner: rising ${D[clock_delay_here_ps]} ps, falling ${D[clock_fall_here_ps]} ps (code 0)"
-  echo "# elapsed $(( t_end - t_start )) s for the block runs and the rotator table"
+  echo "# elapsed $(( t_end - t_start )) s for the block runs and the rotator table; ngspice's CPU (user + system):"
+  echo "#   block runs $cpu_blocks s, rotator table ${cpu_table:-(missing)} s"
   echo "corner = $SIGNOFF_CORNER"
   echo "ui_ps = $ui_ps"
   echo "pulse_dt_ps = ${F[pulse_dt_ps]}"
@@ -246,14 +277,26 @@ write_params() {
 for k in "${!F[@]}"; do echo "$k = ${F[$k]}"; done | sort
 for k in "${!D[@]}"; do echo "$k = ${D[$k]}"; done | sort
 echo "characterise_seconds = $(( t_end - t_start ))"
-# ngspice's CPU seconds (user + system) of each run, from deck_run's cpu.txt
-cpu_total=0
+# ngspice's CPU seconds (user + system) of each run: deck_run's cpu.txt (and the sampler's first pass,
+# cpu_op.txt), the table's own cpu_s; a clock run that the fast or the slow corner shares with this corner's
+# is counted once (cpu_clock_fast_s or cpu_clock_slow_s is then 0)
+cpu_of() { awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$@"; }
+cpu_blocks=0
 for r in pulse fe_noise clock clock_fast clock_slow clock_noise sampler; do
-  c=$(awk '{ printf "%.1f", $1 + $2 }' "$out/$r/cpu.txt")
+  files=()
+  for f in "$out/$r/cpu_op.txt" "$out/$r/cpu.txt"; do [ -f "$f" ] && files+=("$f"); done
+  if [ "${#files[@]}" -gt 0 ]; then c=$(cpu_of "${files[@]}")
+  elif { [ "$r" = clock_fast ] && [ "$clock_fast_dir" = "$out/clock" ]; } || { [ "$r" = clock_slow ] && [ "$clock_slow_dir" = "$out/clock" ]; }; then c=0.0
+  else die "no CPU time of the run $r"; fi
   echo "cpu_${r}_s = $c"
-  cpu_total=$(awk -v a="$cpu_total" -v b="$c" 'BEGIN { printf "%.1f", a + b }')
+  cpu_blocks=$(awk -v a="$cpu_blocks" -v b="$c" 'BEGIN { printf "%.1f", a + b }')
 done
-echo "cpu_blocks_s = $cpu_total"
+echo "cpu_blocks_s = $cpu_blocks"
+if [ "$rot_ok" -eq 1 ]; then
+  cpu_table=$(fig "$out/rotator.log" cpu_s)
+  echo "cpu_rotator_table_s = $cpu_table"
+  echo "cpu_total_s = $(awk -v a="$cpu_blocks" -v b="$cpu_table" 'BEGIN { printf "%.1f", a + b }')"
+fi
 if [ "$rot_ok" -eq 1 ]; then
   rm -f "$out/model.params.partial"
   write_params > "$out/model.params"

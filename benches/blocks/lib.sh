@@ -8,6 +8,14 @@
 #                                 seconds in DIR/cpu.txt); fails on a non-zero exit
 #                                 or on any line of the log holding "error" (any case) that does not match
 #                                 the extended regular expression ALLOWED (a search's expected misses)
+#   deck_op_nodesets DIR          the first pass of a deck that reuses its operating point (benches/sampler/
+#                                 sampler.sp): writes an empty DIR/nodeset.inc, runs ngspice -D op_only on
+#                                 DIR/deck.sp (log DIR/op.log, CPU seconds in DIR/cpu_op.txt; it must write
+#                                 DIR/op.raw, ascii), then DIR/nodeset.inc from op.raw's first point (raw_nodesets)
+#   raw_nodesets RAW OUT          writes OUT: ".nodeset v(NODE)=VALUE" for every voltage of the ascii raw file
+#                                 RAW at its first point, except device-internal nodes (names holding '#'),
+#                                 which .nodeset can't name; fails on a raw file that is not ascii, is cut
+#                                 short, or holds no voltage
 #   fig FILE NAME                 prints the number of the line "NAME = number" of FILE; fails if there is
 #                                 none, more than one, or it is not a finite number
 #   die MESSAGE                   prints MESSAGE on stderr and exits 1
@@ -61,6 +69,50 @@ deck_run() {
     bad=$(grep -i "error" "$dir/run.log" || true)
   fi
   [ -z "$bad" ] || { echo "$bad" | head -n 10 >&2; die "ngspice reported an error in $dir/run.log"; }
+}
+
+deck_op_nodesets() {
+  local dir=$1
+  local TIMEFORMAT='%U %S' st=0
+  echo "* no node voltages yet: the operating-point pass (benches/blocks/lib.sh deck_op_nodesets)" > "$dir/nodeset.inc"
+  rm -f "$dir/op.raw"
+  { time ( cd "$dir" && ngspice -D op_only -b deck.sp > op.log 2>&1 ) ; } 2> "$dir/cpu_op.txt" || st=$?
+  [ "$st" -eq 0 ] || { tail -n 20 "$dir/op.log" >&2; die "ngspice failed in $dir (operating-point pass)"; }
+  local bad
+  bad=$(grep -i "error" "$dir/op.log" || true)
+  [ -z "$bad" ] || { echo "$bad" | head -n 10 >&2; die "ngspice reported an error in $dir/op.log"; }
+  raw_nodesets "$dir/op.raw" "$dir/nodeset.inc.new" && mv "$dir/nodeset.inc.new" "$dir/nodeset.inc"
+}
+
+raw_nodesets() {
+  local raw=$1 dst=$2
+  [ -s "$raw" ] || die "no raw file $raw"
+  awk '
+    /^Flags:/ && $0 !~ /real/ { bad = "not a real-valued raw file"; exit }
+    /^Binary:/ { bad = "binary, not ascii"; exit }
+    /^No\. Variables:/ { nv = $3 + 0 }
+    /^Variables:/ { invar = 1; next }
+    /^Values:/ { invar = 0; inval = 1; k = 0; next }
+    invar { name[$1] = $2; type[$1] = $3; nvars++; next }
+    inval {
+      if (k == 0) { if (NF != 2) { bad = "first point not \"index value\""; exit } val[0] = $2 }
+      else { if (NF != 1) { bad = "a value line of the first point is not one number"; exit } val[k] = $1 }
+      k++
+      if (k == nv) { done = 1; exit }
+    }
+    END {
+      if (bad != "") { print "raw_nodesets: " FILENAME ": " bad > "/dev/stderr"; exit 1 }
+      if (nv < 1 || nvars != nv) { print "raw_nodesets: " FILENAME ": the variable list does not hold No. Variables" > "/dev/stderr"; exit 1 }
+      if (!done) { print "raw_nodesets: " FILENAME ": cut short before the first point ends" > "/dev/stderr"; exit 1 }
+      n = 0
+      for (i = 0; i < nv; i++) {
+        if (type[i] != "voltage" || name[i] ~ /#/) continue
+        if (val[i] !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) {
+          print "raw_nodesets: " FILENAME ": " name[i] " is not a number" > "/dev/stderr"; exit 1 }
+        printf ".nodeset %s=%s\n", name[i], val[i]; n++
+      }
+      if (n == 0) { print "raw_nodesets: " FILENAME ": no voltage" > "/dev/stderr"; exit 1 }
+    }' "$raw" > "$dst" || die "raw_nodesets: could not read $raw"
 }
 
 fig() {

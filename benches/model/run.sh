@@ -33,7 +33,9 @@
 #      counts are kept in $SIGNOFF_DIR/model_codescan.txt (docs/plots/eye_scan.sh plots them);
 #    - rj_ps_rms and noise_mv_rms: the random jitter and the noise that every run assumes (model figures:
 #      each error count is an estimate at these).
-#    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR.
+#    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR;
+#    so is the characterisation's ngspice CPU (characterise_cpu_blocks_s, characterise_cpu_rotator_table_s,
+#    characterise_cpu_total_s: its block runs, the rotator table, in all).
 # Exits non-zero when the characterisation or any model run fails to run.
 set -euo pipefail
 . "$PWD/benches/blocks/lib.sh"
@@ -51,6 +53,11 @@ bash "$char" "$dir/char" > "$dir/characterise.log" 2>&1 || { tail -n 30 "$dir/ch
 params=$dir/char/model.params
 [ -s "$params" ] || { echo "model: the characterisation wrote no $params" >&2; exit 1; }
 echo "case_s_characterise = $(( $(date +%s) - t0 ))"
+# the characterisation's CPU (ngspice's user + system seconds): its block runs, the rotator table, in all
+for k in cpu_blocks_s cpu_rotator_table_s cpu_total_s; do
+  v=$(sed -n "s/^$k = //p" "$dir/characterise.log"); [ -n "$v" ] || { echo "model: $dir/characterise.log holds no $k" >&2; exit 1; }
+  echo "characterise_$k = $v"
+done
 
 fig() {   # $1 log, $2 figure: its value, or the bench fails
   local v; v=$(sed -n "s/^$2 = //p" "$1"); [ -n "$v" ] || { echo "model: $1 holds no $2" >&2; exit 1; }

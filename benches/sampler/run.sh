@@ -22,6 +22,7 @@ for c in sampler clkbuf div2 demux12 bias; do
 done
 d=$SIGNOFF_DIR/sampler
 deck_prepare "$root/benches/sampler/sampler.sp" "$d" "$SIGNOFF_HEADER"
+deck_op_nodesets "$d"   # the operating point once; every trial starts from it (sampler.sp's first pass)
 deck_run "$d" 'measure +tq +when\(WHEN\) : out of interval'
 [ "$(fig "$d/run.log" sampler_search_ok)" = 1 ] || die "a search's bracket did not hold (see $d/run.log)"
 for f in setup_hold_ps setup_ps hold_ps tcq_ref_ps; do

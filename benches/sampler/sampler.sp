@@ -8,10 +8,26 @@
 * differential zero crossing to the new value no later than 1.1 x tcq_ref after the clock edge, a 10 %
 * clock-to-Q push-out; tcq_ref is clock-to-Q for a step set up 200 ps before the edge. Setup: the data
 * steps old -> new ts before the clock edge and stays; the least ts that passes. Hold: the data is new from
-* 200 ps before the edge and steps back to old th after it; the least th that passes. Each by bisection:
-* the bracket's ends are checked first (-30 ps must fail, 34 ps must pass), then 8 halvings of its 64 ps
-* (0.25 ps; the passing end is kept, so each figure is at most 0.25 ps high). 21 trials in all; the 25 of
-* a 10-halving search (0.08 ps) took 298 CPU s at slow.
+* 200 ps before the edge and steps back to old th after it; the least th that passes. Each by bisection of
+* the bracket [-6, 26] ps (source time): 7 halvings of its 32 ps (0.25 ps; the passing end is kept, so each
+* figure is at most 0.25 ps high), on the same 0.25 ps grid as the former bracket [-30, 34] ps with 8
+* halvings. An end of the bracket is tested only when no halving showed it (the upper must pass when no
+* halving passed, the lower must fail when none failed): a longer setup or hold time never fails where a
+* shorter one passes, so a pass and a fail among the halvings show both. 15 trials in all (the reference
+* and 7 a search), 21 before (the two ends of each bracket tested first, 8 halvings). Every trial's
+* operating point is the same one (the PWLs start at 0 V in each): a first pass (ngspice -D op_only)
+* computes it once and writes every node's voltage, and each trial's operating point starts from those
+* (.nodeset; ngspice can't name the devices' internal nodes). At tt each trial's operating point then took
+* 44 Newton iterations instead of about 1,600 (dynamic, then true gmin stepping); at slow gmin stepping is
+* still needed (about 1,700 iterations either way). Against the former search (this deck at commit
+* 005f7b8, the same circuits; schematic, ngspice 45, on a machine at a load of 7 to 12): tt 8.50 ps
+* (setup 8.692, hold -0.192, tcq_ref 25.3464 ps) both ways, 101.1 against 34.6 CPU s (3.6 of it the first
+* pass), in benches/blocks/characterise.sh; slow 14.75 ps (12.7986 + 1.9514, tcq_ref 32.0474) against
+* 15.00 ps (12.802 + 2.1983, tcq_ref 32.054), 343 against 272 CPU s, in benches/sampler/run.sh (nice 10):
+* the hold search's last halving fell the other way, one 0.25 ps step, the operating point having moved
+* within ngspice's tolerances. With the fault circuit_sampler_master_tail_width applied to a copy of the
+* tree, `signoff sim signoff/periodlock.toml sampler --corner slow` gave 31.25 ps (setup 20.767, hold
+* 10.483 ps; 257 CPU s), the figure of the fault's entry in signoff/periodlock.toml (the former search).
 * Each trial is a 0.7 ns transient (ngspice's step at most 2 ps): the output's crossing comes 25 to 32 ps
 * after the test edge at the pins (0.61 ns), and the deadline 28 to 35 ps after it.
 * Times at the sampler's pins: zero crossings of dp - dn and ckp - ckn (the source-to-pin skew of data
@@ -33,8 +49,9 @@
 *   outputs into 50 fF a side (estimate: a c2mos input and wire) and the 20 fF output wire a side.
 *   clkbuf 0's load: D0, D2 and div2 (real); div2's other loads as in benches/blocks/clockpath.inc.
 * Supplies: ideal sources behind 0.2 ohm on vccl and vddl; iref 100 uA into the bias block.
-* Prints: tcq_ref_ps, setup_ps, hold_ps, setup_hold_ps (the row's figure), and sampler_search_ok = 1
-*   when both brackets held (0 otherwise, and the script fails).
+* Prints: tcq_ref_ps, setup_ps, hold_ps, setup_hold_ps (the row's figure), sampler_search_ok = 1 when both
+*   brackets held (0 otherwise, and the script fails), and sampler_trials (transients run, the reference's
+*   included).
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -105,8 +122,22 @@ Ccin cin vss 169f
 Ccqp cqp vss 159f
 Ccqn cqn vss 159f
 
+*** the operating point's node voltages (nodeset.inc, written by the script from this deck's first pass) ***
+.include nodeset.inc
+
 .control
 set num_threads=1
+* First pass (ngspice -D op_only, benches/blocks/lib.sh deck_op_nodesets): the transient's operating point
+* alone (every trial's is the same one: the PWLs start at 0 V in each), every node written to op.raw, from
+* which the script writes nodeset.inc for the second pass (this deck without op_only), so that each trial's
+* operating point starts at its solution instead of from gmin stepping.
+if $?op_only
+  set filetype=ascii
+  save all
+  tran 1p 1p 0 1p
+  write op.raw
+  quit
+end
 * The trials move the data source's PWL by `alter` (no reset: the circuit is parsed once); each tran starts
 * from its own operating point, which the PWL's first value (0 V, balanced) sets alike in every trial.
 let ampv = 0.025
@@ -146,59 +177,78 @@ set searches_ok = 1
 if ref_ok eq 0
   set searches_ok = 0
 end
-* --- two searches: 0 setup, 1 hold
+* --- two searches: 0 setup, 1 hold. Trials 0 .. 6 halve the bracket [-6, 26] ps (source time); trial 7
+* tests its upper end only if no halving passed (it must pass), trial 8 its lower end only if none failed
+* (it must fail): with both a pass and a fail among the halvings, the ends follow (a longer setup or hold
+* time never fails where a shorter one passes).
+set ntrials = 1
 foreach srch 0 1
-  set lo = -30e-12
-  set hi = 34e-12
+  set lo = -6e-12
+  set hi = 26e-12
+  set seen_pass = 0
+  set seen_fail = 0
   set ok = 1
-  foreach it 0 1 2 3 4 5 6 7 8 9
-    if $it eq 0
-      set xv = "$lo"
+  foreach it 0 1 2 3 4 5 6 7 8
+    set run = 1
+    if $it lt 7
+      let xm_ = ($lo + $hi)/2
+      set xv = "$&xm_"
     else
-      if $it eq 1
+      if $it eq 7
         set xv = "$hi"
-      else
-        let xm_ = ($lo + $hi)/2
-        set xv = "$&xm_"
-      end
-    end
-    if $srch eq 0
-      let t1v = tsrc - $xv
-      let t2v = tsrc + 250e-12
-    else
-      let t1v = tsrc - 200e-12
-      let t2v = tsrc + $xv
-    end
-    let t1a = t1v - trh
-    let t1b = t1v + trh
-    let t2a = t2v - trh
-    let t2b = t2v + trh
-    alter @vstp[pwl] = [ 0 0 25e-12 0 50e-12 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
-    alter @vstn[pwl] = [ 0 0 25e-12 0 50e-12 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
-    destroy all
-    tran 1p 0.7n 0 2p
-    let vck = v(ckp)-v(ckn)
-    let vq = v(qp)-v(qn)
-    let tck = -1
-    meas tran tck when vck=0 rise=1 td=0.5n
-    * a crossing that never comes keeps tq at 1 s: a fail
-    let tq = 1
-    meas tran tq when vq=0 rise=1 td=0.5n
-    let pass = ((tq - tck) le $deadline) * (tck gt 0.5e-9)
-    if $it eq 0
-      if pass
-        set ok = 0
-      end
-    else
-      if $it eq 1
-        if pass eq 0
-          set ok = 0
+        if $seen_pass eq 1
+          set run = 0
         end
       else
+        set xv = "$lo"
+        if $seen_fail eq 1
+          set run = 0
+        end
+      end
+    end
+    if $run eq 1
+      if $srch eq 0
+        let t1v = tsrc - $xv
+        let t2v = tsrc + 250e-12
+      else
+        let t1v = tsrc - 200e-12
+        let t2v = tsrc + $xv
+      end
+      let t1a = t1v - trh
+      let t1b = t1v + trh
+      let t2a = t2v - trh
+      let t2b = t2v + trh
+      alter @vstp[pwl] = [ 0 0 25e-12 0 50e-12 -$&ampv $&t1a -$&ampv $&t1b $&ampv $&t2a $&ampv $&t2b -$&ampv ]
+      alter @vstn[pwl] = [ 0 0 25e-12 0 50e-12 $&ampv $&t1a $&ampv $&t1b -$&ampv $&t2a -$&ampv $&t2b $&ampv ]
+      destroy all
+      tran 1p 0.7n 0 2p
+      let ntr_ = $ntrials + 1
+      set ntrials = "$&ntr_"
+      let vck = v(ckp)-v(ckn)
+      let vq = v(qp)-v(qn)
+      let tck = -1
+      meas tran tck when vck=0 rise=1 td=0.5n
+      * a crossing that never comes keeps tq at 1 s: a fail
+      let tq = 1
+      meas tran tq when vq=0 rise=1 td=0.5n
+      let pass = ((tq - tck) le $deadline) * (tck gt 0.5e-9)
+      if $it lt 7
         if pass
           set hi = "$xv"
+          set seen_pass = 1
         else
           set lo = "$xv"
+          set seen_fail = 1
+        end
+      else
+        if $it eq 7
+          if pass eq 0
+            set ok = 0
+          end
+        else
+          if pass
+            set ok = 0
+          end
         end
       end
     end
@@ -213,9 +263,11 @@ let setup_ps = ($res0 + $dskew)*1e12
 let hold_ps = ($res1 - $dskew)*1e12
 let setup_hold_ps = setup_ps + hold_ps
 let sampler_search_ok = $searches_ok
+let sampler_trials = $ntrials
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "setup_hold_ps = $&setup_hold_ps"
 echo "sampler_search_ok = $&sampler_search_ok"
+echo "sampler_trials = $&sampler_trials"
 .endc
 .end

@@ -3,7 +3,9 @@
 # the fast and slow headers made from a typical one (known answers: the kit's corner sections, temperature
 # and supplies of the limits file's fast and slow corners), a header that lacks or repeats a line, the
 # figure reader (`name = number`) on good, missing, repeated and garbled lines, and the rotator table's
-# reader on a good table, a short one, one out of order and one with a garbled number.
+# reader on a good table, a short one, one out of order and one with a garbled number; the operating
+# point's nodesets from an ascii raw file (known answer), and a raw file cut short, binary, garbled, without
+# voltages or missing, which must fail.
 # One line a case, then "N passed, N failed". Runs no simulation.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
@@ -85,6 +87,28 @@ awk 'NR == 3 { l = $0; next } NR == 4 { print; print l; next } { print }' "$tmp/
 lib rotator_column "$tmp/order.txt" 2 > /dev/null && ko "codes out of order fail" || ok "codes out of order fail"
 sed '10s/ [0-9.]*$/ 4x.2/' "$tmp/tbl.txt" > "$tmp/garbled.txt"
 lib rotator_column "$tmp/garbled.txt" 3 > /dev/null && ko "a garbled number fails" || ok "a garbled number fails"
+
+# raw_nodesets: an ascii raw file of two points (ngspice's layout: "index<TAB>first value", then one value a
+# line); the first point's voltages become .nodeset lines, a device-internal node ('#') and a current do not
+raw() {   # $1: the values of the first point, one a line (time, v(a), v(b), v(q.x1.q1#collci), i(vs))
+  printf 'Title: test\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 5\nNo. Points: 2\nVariables:\n'
+  printf '\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(x1.b)\tvoltage\n\t3\tv(q.x1.q1#collci)\tvoltage\n\t4\ti(vs)\tcurrent\nValues:\n'
+  { read -r t; printf ' 0\t%s\n' "$t"; while read -r v; do printf '\t%s\n' "$v"; done; } <<< "$1"
+  printf ' 1\t1e-12\n\t9\n\t9\n\t9\n\t9\n'
+}
+raw "$(printf '0\n2.5\n-1.25e-01\n0.7\n3e-3')" > "$tmp/op.raw"
+printf '.nodeset v(a)=2.5\n.nodeset v(x1.b)=-1.25e-01\n' > "$tmp/ns.want"
+if lib raw_nodesets "$tmp/op.raw" "$tmp/ns.inc" && cmp -s "$tmp/ns.inc" "$tmp/ns.want"; then ok "raw_nodesets: the first point's voltages, no internal node, no current"
+else ko "raw_nodesets: the first point's voltages, no internal node, no current" "$(tr '\n' ' ' < "$tmp/ns.inc" 2>/dev/null) $(cat "$tmp/err")"; fi
+head -n 16 "$tmp/op.raw" > "$tmp/cut.raw"
+lib raw_nodesets "$tmp/cut.raw" "$tmp/x.inc" && ko "raw_nodesets: a raw file cut short in its first point fails" || ok "raw_nodesets: a raw file cut short in its first point fails"
+sed 's/^Values:$/Binary:/' "$tmp/op.raw" > "$tmp/bin.raw"
+lib raw_nodesets "$tmp/bin.raw" "$tmp/x.inc" && ko "raw_nodesets: a binary raw file fails" || ok "raw_nodesets: a binary raw file fails"
+raw "$(printf '0\n2.5\n1.2x\n0.7\n3e-3')" > "$tmp/garbled.raw"
+lib raw_nodesets "$tmp/garbled.raw" "$tmp/x.inc" && ko "raw_nodesets: a garbled voltage fails" || ok "raw_nodesets: a garbled voltage fails"
+sed 's/\tvoltage$/\tcurrent/' "$tmp/op.raw" > "$tmp/nov.raw"
+lib raw_nodesets "$tmp/nov.raw" "$tmp/x.inc" && ko "raw_nodesets: a raw file with no voltage fails" || ok "raw_nodesets: a raw file with no voltage fails"
+lib raw_nodesets "$tmp/none.raw" "$tmp/x.inc" && ko "raw_nodesets: a missing raw file fails" || ok "raw_nodesets: a missing raw file fails"
 
 v=$(bash -c ". '$root/benches/blocks/lib.sh'; below_lane; ps -o ni= -p \$\$" 2>&1 | tr -d ' ')
 [ "$v" -ge 10 ] 2>/dev/null && ok "below_lane lowers the caller's priority (nice $v)" || ko "below_lane lowers the caller's priority" "nice '$v'"
