@@ -59,10 +59,18 @@
 # the 292-bit fit at every sample, 0.057 mV rms; peak 267.968 against 267.989 mV; dc -0.0822 against
 # -0.0813 mV; residual 2.617 against 2.482 mV rms, the repeated rows no longer counted twice; the fit's eye
 # 0.9597 against 0.9604 UI, the run's 0.9545 both) and the table's (within 0.0073 ps rising and 0.0027 ps
-# falling at every code; clock_delay_ps 49.2222 against 49.2229 ps). The bar set for this comparison:
+# falling at every code; clock_delay_ps 49.2222 against 49.2229 ps). The bar set for this comparison, at tt:
 # pulse_mv within 0.5 mV at every sample and its peak within 0.1 mV, the fit's eye within 0.005 UI, the
 # table within 0.05 ps, every other figure the same to its printed digits (the sampler's within one 0.25 ps
-# step of its search).
+# step of its search). The same two runs at fast: before pulse 95.2, fe_noise 0.7, clock 28.4 / 24.8 / 40.2,
+# clock_noise 14.6, sampler 141.2: blocks 345.1, table 492.1, in all 837.2 s; now pulse 63.3, fe_noise 0.8,
+# clock 28.5 (the fast corner's own, run once) / 38.5, clock_noise 12.3, sampler 38.4: blocks 181.8, table
+# 321.2, in all 503.0 s (359 s of wall time, the table's lane the longer). Every figure the same but the
+# pulse fit's and the table's (within 0.005 ps); the pulse fit missed the bar above at one place: pulse_mv
+# within 0.70 mV at every sample (the largest 5.3 UI after the main cursor, 0.76 against 0.06 mV, where the
+# taps hold the limiting buffer's crossing terms), the peak 244.332 against 244.348 mV, dc -0.126 against
+# -0.114 mV, the residual 3.590 against 3.382 mV rms, the fit's eye 0.9560 against 0.9558 UI (the run's
+# 0.9470 against 0.9469).
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
