@@ -7,7 +7,8 @@
 # The corner is that of $SIGNOFF_HEADER (kit models, temperature, vdd, vcc); $SIGNOFF_NETLIST must hold the
 # leaf blocks rx_term, ctle, cml_buf, rotator, clkbuf, sampler, div2, demux12 and bias. Every figure is from
 # the schematic (transistors, with the blocks' estimated wire loads), ngspice 45. Runs, each one thread, in
-# folders under OUTDIR, two at a time (two background lanes of about equal CPU at tt):
+# folders under OUTDIR, two at a time (two background lanes: the rotator table, and the rest, about as long
+# at tt):
 #   lane 1: pulse      benches/blocks/pulse.sp: PRBS7 from the far end through the channel, rx_term, ctle,
 #                      cml_buf to the data bus with the eight samplers as its load; fitted by
 #                      build/tools/pulsefit (linear least squares at every 1 ps offset of the unit interval)
@@ -15,12 +16,12 @@
 #           clock      benches/blocks/clock.sp at this corner and at the fast and the slow corner: phases to
 #                      ck0p - ck0n through rotator 0 at code 0 and clkbuf 0, with their real loads (once at
 #                      the fast or the slow corner itself, whose header is this corner's)
+#           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
 #           sampler    benches/sampler/sampler.sp: setup and hold for a 100 mVppd step (bisection; its
 #                      first pass, the operating point, by benches/blocks/lib.sh deck_op_nodesets)
 #   lane 2: rotator    benches/rotator/table.sh OUTDIR/rotator nochain (the rotator's code-to-phase table:
 #                      rotator 0 with its real load, clkbuf, two samplers and div2, without the divider
 #                      chain, whose edge counts are bench rotator's)
-#           clock_noise benches/blocks/clock_noise.sp: .noise of the clock path at its crossing
 # The fast and slow headers (OUTDIR/header_fast.spice, OUTDIR/header_slow.spice) are written from
 # $SIGNOFF_HEADER by exchanging the kit's corner sections, the .lib lines of cornerMOSlv, cornerMOShv,
 # cornerRES, cornerCAP, cornerHBT and cornerDIO, the .temp line and the parameters vdd and vcc, as the limits
@@ -155,31 +156,23 @@ lane1() {
     deck_prepare "$root/benches/blocks/clock.sp" "$out/clock_slow" "$out/header_slow.spice"
     deck_run "$out/clock_slow"
   fi
+  deck_prepare "$root/benches/blocks/clock_noise.sp" "$out/clock_noise" "$SIGNOFF_HEADER"
+  deck_run "$out/clock_noise"
   deck_prepare "$root/benches/sampler/sampler.sp" "$out/sampler" "$SIGNOFF_HEADER"
   deck_op_nodesets "$out/sampler"
   deck_run "$out/sampler" 'measure +tq +when\(WHEN\) : out of interval'
 }
-# --- lane 2: the rotator table (benches/rotator/table.sh OUTDIR/rotator nochain; its exit status in
-# OUTDIR/rotator.status, read below), then the clock path's noise
-lane2() {
-  local st=0
-  if [ -f "$root/benches/rotator/table.sh" ]; then
-    bash "$root/benches/rotator/table.sh" "$out/rotator" nochain > "$out/rotator.log" 2>&1 || st=$?
-  else
-    st=127
-  fi
-  echo "$st" > "$out/rotator.status"
-  deck_prepare "$root/benches/blocks/clock_noise.sp" "$out/clock_noise" "$SIGNOFF_HEADER"
-  deck_run "$out/clock_noise"
-}
-rm -f "$out/rotator.status"
+# --- lane 2: the rotator table (its result is read below, after the other figures)
+p2=""
+if [ -f "$root/benches/rotator/table.sh" ]; then
+  bash "$root/benches/rotator/table.sh" "$out/rotator" nochain > "$out/rotator.log" 2>&1 & p2=$!
+fi
 ( lane1 ) > "$out/lane1.log" 2>&1 & p1=$!
-( lane2 ) > "$out/lane2.log" 2>&1 & p2=$!
-s1=0; s2=0
+s1=0
 wait "$p1" || s1=$?
-wait "$p2" || s2=$?
+rot_status=missing
+if [ -n "$p2" ]; then rot_status=0; wait "$p2" || rot_status=$?; fi
 [ "$s1" -eq 0 ] || { cat "$out/lane1.log" >&2; die "a run of lane 1 (pulse, front-end noise, clock path, sampler) failed"; }
-[ "$s2" -eq 0 ] || { cat "$out/lane2.log" >&2; die "the clock path's noise run (or lane 2) failed"; }
 
 # --- the figures
 declare -A F
@@ -226,8 +219,7 @@ D[tcq_ref_ps]=$(fig "$out/sampler/run.log" tcq_ref_ps)
 # is written to model.params.partial)
 rot_ok=0
 rot_phase=""; rot_fall=""
-rot_status=$(cat "$out/rotator.status" 2>/dev/null || echo missing)
-if [ "$rot_status" = 127 ] && [ ! -f "$root/benches/rotator/table.sh" ]; then
+if [ "$rot_status" = missing ]; then
   echo "characterise: benches/rotator/table.sh does not exist: the rotator table (rotator_phase_ps, rotator_fall_ps, clock_delay_ps) is missing" >&2
 elif [ "$rot_status" = 0 ]; then
   tbl=$out/rotator/rotator_table.txt
