@@ -84,6 +84,7 @@ done
 
 ln -sf "$SIGNOFF_HEADER" "$out/header.sp"
 ln -sf "$root/benches/models/phases.sp" "$out/phases.sp"
+ln -sf "$root/benches/models/iref.sp" "$out/iref.sp"
 cp "$root/benches/rotator/table.sp" "$out/table.sp"
 if (( ! chain )); then
   # the chain's lines, and its two vectors on the save and the write line; each must be there exactly once
