@@ -71,7 +71,10 @@
 # within 0.70 mV at every sample (the largest 5.3 UI after the main cursor, 0.76 against 0.06 mV, where the
 # taps hold the limiting buffer's crossing terms), the peak 244.332 against 244.348 mV, dc -0.126 against
 # -0.114 mV, the residual 3.590 against 3.382 mV rms, the fit's eye 0.9560 against 0.9558 UI (the run's
-# 0.9470 against 0.9469).
+# 0.9470 against 0.9469). On the tree of commit 903b37e (the bias block's iref from its bench model, which
+# moves every figure a little), `signoff sim signoff/periodlock.toml model --corner tt` ran this script in
+# 223 s: pulse 59.7, fe_noise 4.1, clock 19.0 / 54.1 / 35.2, clock_noise 12.1, sampler 35.4: blocks 219.6,
+# table 196.7, in all 416.3 s.
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
