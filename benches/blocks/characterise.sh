@@ -74,7 +74,9 @@
 # 0.9470 against 0.9469). On the tree of commit 903b37e (the bias block's iref from its bench model, which
 # moves every figure a little), `signoff sim signoff/periodlock.toml model --corner tt` ran this script in
 # 223 s: pulse 59.7, fe_noise 4.1, clock 19.0 / 54.1 / 35.2, clock_noise 12.1, sampler 35.4: blocks 219.6,
-# table 196.7, in all 416.3 s.
+# table 196.7, in all 416.3 s; at slow (--corner slow) in 422 s: pulse 65.6, fe_noise 1.8, clock 32.4 (the
+# slow corner's own, run once) / 54.8, clock_noise 11.9, sampler 254.3: blocks 420.8, table 250.6, in all
+# 671.4 s; at fast it stopped in the sampler's first pass (docs/failures/sampler-deck-fast-operating-point.md).
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
