@@ -1,4 +1,4 @@
-# Sampler deck: no operating point at fast with iref from its bench model
+# Sampler deck: no operating point at fast and slow_cold with iref from its bench model
 
 Symptom: `signoff sim signoff/periodlock.toml model --corner fast` on the tree of commit 903b37e (the bias
 block's iref from benches/models/iref.sp) stopped in the block characterisation: benches/sampler/sampler.sp's
@@ -27,4 +27,7 @@ pseudo-transient then stopped on the same device. Not adopted: the pseudo-transi
 to the latches' states at every corner (docs/failures/bench-operating-point-cost.md), its figures were not
 compared, and the bias block's start is the open question.
 
-Open.
+Fix (in the iref source's bench model, commit e42d134: a clamp diode on its mirror's diode node, for the
+operating point): on the tree of commit ef24f24 the sampler deck's first pass converged at fast (gmin
+stepping, 2.5 CPU s) and `signoff sim signoff/periodlock.toml sampler --corner slow_cold` met the row with
+6.25 ps (setup 8.741, hold -2.491 ps; 37.5 CPU s).
