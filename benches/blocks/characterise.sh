@@ -79,7 +79,8 @@
 # 671.4 s; at fast it stopped in the sampler's first pass (docs/failures/sampler-deck-fast-operating-point.md).
 # On the tree of commit ef24f24 (the iref model's clamp diode, the table's Markowitz pivots), --corner fast,
 # in 245 s: pulse 53.5, fe_noise 1.2, clock 41.6 (the fast corner's own, run once) / 36.1, clock_noise 11.9,
-# sampler 36.2: blocks 180.5, table 241.7, in all 422.2 s.
+# sampler 36.2: blocks 180.5, table 241.7, in all 422.2 s; --corner tt, in 210 s: pulse 49.6, fe_noise 1.5,
+# clock 18.4 / 46.6 / 34.0, clock_noise 11.8, sampler 33.9: blocks 195.8, table 202.5, in all 398.3 s.
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error.
 set -euo pipefail
