@@ -2,10 +2,9 @@
 # model: the link model at one corner (a signoff command bench).
 #
 # 1. The block characterisation of this corner (benches/blocks/characterise.sh $SIGNOFF_DIR/char, through
-#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST, by benches/blocks/characterise_shared.sh: the lane bench at the same
-#    corner asks for the same one, and whichever comes second copies the first's folder instead of
-#    simulating it again) writes $SIGNOFF_DIR/char/model.params: the pulse response, the rotator
-#    table, the clock-path delays at this corner and at fast and slow, the sampler's aperture and the noise.
+#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST; this bench's own run, every run: the lane bench runs its own)
+#    writes $SIGNOFF_DIR/char/model.params: the pulse response, the rotator table, the clock-path delays
+#    at this corner and at fast and slow, the sampler's aperture and the noise.
 #    If the script is missing or fails, or writes no parameter file, this bench fails: it has no other
 #    source of figures.
 # 2. The link model (build/model/linkmodel, `make model`) with the Verilated logic at its reset values
@@ -34,7 +33,9 @@
 #      counts are kept in $SIGNOFF_DIR/model_codescan.txt (docs/plots/eye_scan.sh plots them);
 #    - rj_ps_rms and noise_mv_rms: the random jitter and the noise that every run assumes (model figures:
 #      each error count is an estimate at these).
-#    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR.
+#    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR;
+#    so is the characterisation's ngspice CPU (characterise_cpu_blocks_s, characterise_cpu_rotator_table_s,
+#    characterise_cpu_total_s: its block runs, the rotator table, in all).
 # Exits non-zero when the characterisation or any model run fails to run.
 set -euo pipefail
 . "$PWD/benches/blocks/lib.sh"
@@ -43,7 +44,7 @@ signoff_env
 root=$PWD
 model=$root/build/model/linkmodel
 [ -x "$model" ] || { echo "model: $model is missing: run 'make model' first" >&2; exit 1; }
-char=$root/benches/blocks/characterise_shared.sh
+char=$root/benches/blocks/characterise.sh
 [ -f "$char" ] || { echo "model: $char is missing: the block characterisation is not built, so this corner has no parameters" >&2; exit 1; }
 
 dir=$SIGNOFF_DIR
@@ -52,6 +53,11 @@ bash "$char" "$dir/char" > "$dir/characterise.log" 2>&1 || { tail -n 30 "$dir/ch
 params=$dir/char/model.params
 [ -s "$params" ] || { echo "model: the characterisation wrote no $params" >&2; exit 1; }
 echo "case_s_characterise = $(( $(date +%s) - t0 ))"
+# the characterisation's CPU (ngspice's user + system seconds): its block runs, the rotator table, in all
+for k in cpu_blocks_s cpu_rotator_table_s cpu_total_s; do
+  v=$(sed -n "s/^$k = //p" "$dir/characterise.log"); [ -n "$v" ] || { echo "model: $dir/characterise.log holds no $k" >&2; exit 1; }
+  echo "characterise_$k = $v"
+done
 
 fig() {   # $1 log, $2 figure: its value, or the bench fails
   local v; v=$(sed -n "s/^$2 = //p" "$1"); [ -n "$v" ] || { echo "model: $1 holds no $2" >&2; exit 1; }
