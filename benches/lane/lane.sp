@@ -34,6 +34,7 @@
 .include benches/models/tx.sp
 .include benches/models/channel.sp
 .include benches/models/phases.sp
+.include benches/models/iref.sp
 
 .include lane_window.inc
 .include lane_nodeset.inc
@@ -74,7 +75,13 @@ Vvcc vcc_s 0 PWL(0 {lane_on * vcc} {tup} {vcc})
 Rvcc vcc_s vccl 0.2
 Vvdd vdd_s 0 PWL(0 {lane_on * vdd} {tup} {vdd})
 Rvdd vdd_s vddl 0.2
-Iref vccl iref PWL(0 {lane_on * 100u} {tup} 100u)
+* iref: the chip's bias block's current source (benches/models/iref.sp): switched on over tup in a ramped
+* run, steady from t = 0 in the powered one
+.if (lane_ramp == 1)
+Xiref iref vccl 0 iref_ramp tr={tup}
+.else
+Xiref iref vccl 0 iref_src
+.endif
 Vrst rstn_s 0 PWL(0 0 {trst} 0 {trst + 50p} {vdd})
 Rrst rstn_s rstn 1k
 Vss vss 0 0
