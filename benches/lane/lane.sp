@@ -18,11 +18,15 @@
 * refuses to run if benches/lane/ holds a file named like a generated one.
 *
 * Run size and window: lane_window.inc, written by run.sh from its run-size lines (skip_ps, words, word_ps,
-*   tail_ps, which docs/plots/lane_eye.sh reads too), sets
-*   t_from_ps, t_to_ps   the compared window: the words whose ck250 edge falls in it are compared (bitcheck),
-*                        and the eye, the supply currents and the energy are measured over it
-*   t_stop_ps            the end of the transient, tail_ps after the window (the last word is read 1 ns after
-*                        its edge)
+*   read_ps), sets
+*   t_from_ps            the window's start: the words on the first `words` ck250 edges after it are compared
+*                        (bitcheck); the deck finds the first edge while it runs, and prints the window it
+*                        used (lane_t_from_s, lane_t_to_s), over which the eye, the supply currents and the
+*                        energy are measured too
+*   word_ps, read_ps     the word clock's period, and the time from a word's edge to its reading (bitcheck
+*                        --delay): the window ends read_ps after the last compared edge, the run 0.1 ns later
+*   words                the words compared
+*   t_stop_ps            the run's bound, should the deck's pause not come (one word more than the window)
 *   t_max_ps             the largest time step: 5 ps, and 4.5 ps at fast (run.sh says why)
 *   tup, trst            the power-up ramp and the end of div5's reset
 
@@ -37,7 +41,6 @@
 .include benches/models/iref.sp
 
 .include lane_window.inc
-.include lane_nodeset.inc
 * the window as vectors of the .control section (seconds)
 .csparam t_stop = {t_stop_ps * 1p}
 .csparam t_max = {t_max_ps * 1p}
@@ -47,41 +50,23 @@
 .csparam t_read = {read_ps * 1p}
 .csparam words = {words}
 .csparam v_half = {vdd / 2}
-.csparam lane_held = {lane_held}
-.csparam t_held = {t_held_ps * 1p}
-.csparam t_held_max = {t_held_max_ps * 1p}
 
 * ---------------------------------------------------------------------------------------------------------
 * supplies and power-up
 * ---------------------------------------------------------------------------------------------------------
-* A lane is two runs of this deck (benches/lane/run.sh), told apart by lane_held and lane_ramp
-* (lane_window.inc):
-* - held (lane_held = 1, lane_ramp = 1, in the run's folder held/): every supply, iref and the far end's common mode ramp
-*   from 0 V over tup (the operating point at t = 0 is the unpowered circuit, which converges at once), while
-*   the phases hold their t = 0 levels (benches/models/phases.sp, hold = 1), the far end sits at 0 V (Vdin
-*   0 V) and div5 stays in reset: the slice powers up into the quiescent state of the powered circuit at
-*   t = 0, and its node voltages at the end (t_stop) become the powered run's nodesets
-*   (benches/lane/nodesets.py);
-* - powered (lane_held = 0, lane_ramp = 0): the supplies, iref and the far end's common mode at their values from t = 0;
-*   the transient starts from ngspice's operating point of that circuit, found from those nodesets (without
-*   them it does not converge: docs/failures/lane-operating-point.md), and div5's reset is released at trst.
-* Supplies are ideal sources behind 0.2 ohm. rstn (div5's reset) is held low until trst, through 1 kohm as
-* from a CMOS driver.
+* Every supply, the iref source and the far end's common mode ramp from 0 V over tup, so that the operating
+* point at t = 0 is the unpowered circuit, which converges at once. The powered circuit's operating point did
+* not converge in five recorded attempts (docs/failures/lane-operating-point.md). Supplies are ideal sources
+* behind 0.2 ohm; iref is the chip's bias block's current source (benches/models/iref.sp), switched on over
+* tup. rstn (div5's reset) is held low until trst, through 1 kohm as from a CMOS driver.
 * The supply nodes are vccl and vddl: a top-level node named like the header's .param vdd reached the slice's
 * blocks as a separate node '{vdd}' (ngspice's parameter pass), leaving the CMOS unpowered
 * (docs/failures/lane-vdd-node-name.md).
-.param lane_on = {1 - lane_ramp}
-Vvcc vcc_s 0 PWL(0 {lane_on * vcc} {tup} {vcc})
+Vvcc vcc_s 0 PWL(0 0 {tup} {vcc})
 Rvcc vcc_s vccl 0.2
-Vvdd vdd_s 0 PWL(0 {lane_on * vdd} {tup} {vdd})
+Vvdd vdd_s 0 PWL(0 0 {tup} {vdd})
 Rvdd vdd_s vddl 0.2
-* iref: the chip's bias block's current source (benches/models/iref.sp): switched on over tup in a ramped
-* run, steady from t = 0 in the powered one
-.if (lane_ramp == 1)
 Xiref iref vccl 0 iref_ramp tr={tup}
-.else
-Xiref iref vccl 0 iref_src
-.endif
 Vrst rstn_s 0 PWL(0 0 {trst} 0 {trst + 50p} {vdd})
 Rrst rstn_s rstn 1k
 Vss vss 0 0
@@ -90,16 +75,15 @@ Vss vss 0 0
 * far end and channel
 * ---------------------------------------------------------------------------------------------------------
 * Vdin din 0 PWL(...): +1 V = logic 1, -1 V = logic 0, 50 ps linear ramps, 0 V at t = 0 (tx.sp's operating
-* point); in the held run Vdin is 0 V throughout and the far end's common mode ramps up with the supplies
-* (tup), in the powered run it is at its value from t = 0.
+* point); the far end's common mode ramps up with the supplies (tup).
 .include lane_din.inc
-Xtx din txp txn 0 tx tup={lane_ramp * tup}
+Xtx din txp txn 0 tx tup={tup}
 Xch txp txn padp padn 0 channel
 
 * ---------------------------------------------------------------------------------------------------------
 * phases
 * ---------------------------------------------------------------------------------------------------------
-Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases hold={lane_held}
+Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
 
 * ---------------------------------------------------------------------------------------------------------
 * rotator lines
@@ -130,94 +114,78 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * deck also asks for it, but under signoff ngspice reads its init file from SPICE_USERINIT_DIR (signoff's
 * own, which does not), so every signoff run of this deck before commit TBD ran on Sparse 1.3
 * (docs/failures/lane-solver-sparse.md).
-* Held run: the transient to t_held with a t_held_max largest step, every node kept, and the raw file held.raw
-* (all of its vectors; run.sh turns the last point into the powered run's nodesets).
-* Powered run: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
+* Transient: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
 * 5 ps (4.5 ps at fast, where 5 ps met a NaN in a c2mos tail's self-heating at 8.87 ns; run.sh).
 * With the phases' PULSE sources (a breakpoint every 25 ps on average) a 5 ps or a 10 ps largest step stopped
 * the transient in its start-up; with the breakpoint-free phases of benches/models/phases.sp 4 and 5 ps run
 * through and 10 ps still stops (at 3.5 to 4.2 ns, tt) (docs/failures/lane-maxstep-startup.md).
-* The window: the compared words are the first words after div5's reset, from the first ck250 edge after
-* t_from (e0, found while the transient runs: the run pauses at t_from + one word + 0.2 ns, when that edge
-* has come) to the edge words - 1 word clocks later; the transient then runs to t_to = that edge + 1 ns (the
-* last word's reading: bitcheck --delay) and 0.1 ns more, and stops (ngspice's stop and resume). So the run
+* The window: the compared words are those on the first `words` ck250 edges after t_from (lane_e0, the
+* first, is found while the transient runs: the run pauses at t_from + one word + 0.2 ns, when that edge
+* has come); the transient then runs to t_to = the last of those edges + 1 ns (the last word's reading:
+* bitcheck --delay) and 0.1 ns more, and stops (ngspice's stop and resume). So the run
 * ends a fixed time after its last compared word at every corner, wherever div5's edges fall (before, the
 * window was a fixed 16 ns, and the last word's edge fell anywhere in its last 4 ns). t_stop bounds the run
-* should the pause not come. The measures are taken over [t_from, t_to].
+* should the pause not come (the deck then prints no window, and run.sh fails). The measures are taken over
+* [t_from, t_to].
 * Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
 * outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners
 * at once ran the machine out of memory (docs/failures/lane-memory.md).
 .control
 set num_threads=1
 option klu
-if lane_held > 0.5
-  tran 1p $&t_held 0 $&t_held_max
+save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
++ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
+stop when time > $&t_e0_by
+tran 1p $&t_stop 0 $&t_max
+* the pause: lane_e0, the first rising ck250 edge after t_from (a failed meas keeps the -1 set before it, and
+* the deck then stops here: run.sh fails on the missing lines)
+let lane_e0 = -1
+meas tran lane_e0 when v(ck250)=$&v_half rise=1 from=$&t_from
+if lane_e0 > 0
+  let t_to = lane_e0 + (words - 1) * t_word + t_read
+  let t_end = t_to + 0.1n
+  delete all
+  stop when time > $&t_end
+  resume
+  let t_last = time[length(time) - 1]
+  echo "lane_t_from_s = $&t_from"
+  echo "lane_e0_s = $&lane_e0"
+  echo "lane_t_to_s = $&t_to"
+  echo "lane_t_end_s = $&t_last"
   rusage all
-  write held.raw
+* ----------------------------------------------------------------------------------------------------
+* measures: mean supply currents over the compared window (run.sh turns them into power and energy), the
+* bias's settling, and the raw file that run.sh's bitcheck and eyewidth read (with vb, vtt and the supply
+* currents, so that two runs can be compared over any window)
+* ----------------------------------------------------------------------------------------------------
+  meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
+  meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
+  echo "lane_ivcc_a = $&ivcc"
+  echo "lane_ivdd_a = $&ivdd"
+* the bias's start-up: the last time vb and vtt cross 99 % of their means over the window (a failed meas
+* prints nothing here, and run.sh fails on the missing line)
+  meas tran vb_win avg v(xslice.vb) from=$&t_from to=$&t_to
+  meas tran vtt_win avg v(xslice.vtt) from=$&t_from to=$&t_to
+  let vb_99 = 0.99 * vb_win
+  let vtt_99 = 0.99 * vtt_win
+  meas tran vb_settle when v(xslice.vb)=$&vb_99 cross=last
+  meas tran vtt_settle when v(xslice.vtt)=$&vtt_99 cross=last
+  echo "lane_vb_v = $&vb_win"
+  echo "lane_vtt_v = $&vtt_win"
+  echo "lane_vb_settle_s = $&vb_settle"
+  echo "lane_vtt_settle_s = $&vtt_settle"
+  write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
++ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
++ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
 else
-  save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
-+ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
-+ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
-+ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
-+ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
-  stop when time > $&t_e0_by
-  tran 1p $&t_stop 0 $&t_max
-  let e0 = -1
-  meas tran e0 when v(ck250)=$&v_half rise=1 from=$&t_from
-  if e0 < 0
-    echo "lane: no rising edge of ck250 between t_from and the pause"
-  else
-    let t_to = e0 + (words - 1) * t_word + t_read
-    let t_end = t_to + 0.1n
-    delete all
-    stop when time > $&t_end
-    resume
-    let t_last = time[length(time) - 1]
-    echo "lane_t_from_s = $&t_from"
-    echo "lane_e0_s = $&e0"
-    echo "lane_t_to_s = $&t_to"
-    echo "lane_t_end_s = $&t_last"
-    rusage all
-* ----------------------------------------------------------------------------------------------------
-* measures: mean supply currents over the compared window (run.sh turns them into power and energy),
-* vb and vtt (their means over the window, and their largest departure from those means between t = 0
-* and the window: the powered start's bias), and the raw file that run.sh's bitcheck and eyewidth read
-* (with vb, vtt and the supply currents, so that two runs can be compared over any window)
-* ----------------------------------------------------------------------------------------------------
-    meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
-    meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
-    echo "lane_ivcc_a = $&ivcc"
-    echo "lane_ivdd_a = $&ivdd"
-    meas tran vb_win avg v(xslice.vb) from=$&t_from to=$&t_to
-    meas tran vtt_win avg v(xslice.vtt) from=$&t_from to=$&t_to
-    meas tran vb_lo min v(xslice.vb) from=0 to=$&t_from
-    meas tran vb_hi max v(xslice.vb) from=0 to=$&t_from
-    meas tran vtt_lo min v(xslice.vtt) from=0 to=$&t_from
-    meas tran vtt_hi max v(xslice.vtt) from=0 to=$&t_from
-    echo "lane_vb_v = $&vb_win"
-    echo "lane_vtt_v = $&vtt_win"
-    echo "lane_vb_start_lo_v = $&vb_lo"
-    echo "lane_vb_start_hi_v = $&vb_hi"
-    echo "lane_vtt_start_lo_v = $&vtt_lo"
-    echo "lane_vtt_start_hi_v = $&vtt_hi"
-* the bias's settling: the last time vb and vtt cross 99 % of their window means; 0 when they never do
-* (the powered start, where they begin there; a failed meas keeps the 0 set before it)
-    let vb_99 = 0.99 * vb_win
-    let vtt_99 = 0.99 * vtt_win
-    let vb_settle = 0
-    let vtt_settle = 0
-    meas tran vb_settle when v(xslice.vb)=$&vb_99 cross=last
-    meas tran vtt_settle when v(xslice.vtt)=$&vtt_99 cross=last
-    echo "lane_vb_settle_s = $&vb_settle"
-    echo "lane_vtt_settle_s = $&vtt_settle"
-    write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
-+ d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
-+ e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
-+ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
-+ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
-  end
+  echo "lane: no rising edge of ck250 between t_from and the pause"
 end
 .endc
 .end

@@ -2,9 +2,7 @@
 *   trapezoid through a real source impedance, with real edges, onto an estimated distribution wire.
 * Ports: ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vss. Parameters: tshift (s) moves all eight by that
 *   time; ppm is a frequency offset against the nominal 400 ps: period = 400 ps * (1 - ppm * 1e-6)
-*   (ppm = 0: exactly 400 ps; +300 ppm: 399.88 ps, phases faster than nominal); hold = 1 holds every EMF
-*   at its t = 0 level (below) for 1 s, i.e. for the whole of any run (the lane's held run, which powers the
-*   slice up with its clocks stopped: benches/lane/lane.sp); hold = 0 (the default) changes nothing.
+*   (ppm = 0: exactly 400 ps; +300 ppm: 399.88 ps, phases faster than nominal).
 *
 * Timing: phkp's EMF crosses its 50% point rising at t = tshift + k*T/8 + m*T (k = 0..3, T the period); the
 *   port's differential crossing lags by the 100 ohm source into the port's load (5 ps with the 30 fF wire
@@ -30,13 +28,13 @@
 *   waveform just before that edge (low if that edge is rising, else high); the DC operating point settles at
 *   that level. A ramp that straddles t = 0 counts as done (the source starts at its end level), so at
 *   tshift = 0 ph0p starts high and ph0n low.
-.subckt phases_side out vcc vss params: t50=0 per=400p hold=0
+.subckt phases_side out vcc vss params: t50=0 per=400p
 .param tramp={25p/0.6}
 .param t0={t50 - tramp/2}
 .param rise0={t0 - per*floor(t0/per)}
 .param fall0={(rise0 + per/2) - per*floor((rise0 + per/2)/per)}
 .param vfirst={rise0 < fall0 ? 0.3 : 0}
-.param tfirst={hold > 0.5 ? 1 : (rise0 < fall0 ? rise0 : fall0)}
+.param tfirst={rise0 < fall0 ? rise0 : fall0}
 * V(vcc) - V(emf) = 0.3 V x (1 - h), h the high fraction of the trapezoid at x; vfirst before tfirst
 Bemf vcc emf V = time < {tfirst} ? {vfirst} : 0.3*(1 - (
 + ((time-{t0}) - {per}*floor((time-{t0})/{per})) < {tramp} ? ((time-{t0}) - {per}*floor((time-{t0})/{per}))/{tramp} :
@@ -47,14 +45,14 @@ Rsrc emf out 100
 Cwire out vss 30f
 .ends phases_side
 
-.subckt phases ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vss params: tshift=0 ppm=0 hold=0
+.subckt phases ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vss params: tshift=0 ppm=0
 .param per={400p*(1 - ppm*1e-6)}
-Xph0p ph0p vcc vss phases_side t50={tshift + 0*per/8} per={per} hold={hold}
-Xph0n ph0n vcc vss phases_side t50={tshift + 0*per/8 + per/2} per={per} hold={hold}
-Xph1p ph1p vcc vss phases_side t50={tshift + 1*per/8} per={per} hold={hold}
-Xph1n ph1n vcc vss phases_side t50={tshift + 1*per/8 + per/2} per={per} hold={hold}
-Xph2p ph2p vcc vss phases_side t50={tshift + 2*per/8} per={per} hold={hold}
-Xph2n ph2n vcc vss phases_side t50={tshift + 2*per/8 + per/2} per={per} hold={hold}
-Xph3p ph3p vcc vss phases_side t50={tshift + 3*per/8} per={per} hold={hold}
-Xph3n ph3n vcc vss phases_side t50={tshift + 3*per/8 + per/2} per={per} hold={hold}
+Xph0p ph0p vcc vss phases_side t50={tshift + 0*per/8} per={per}
+Xph0n ph0n vcc vss phases_side t50={tshift + 0*per/8 + per/2} per={per}
+Xph1p ph1p vcc vss phases_side t50={tshift + 1*per/8} per={per}
+Xph1n ph1n vcc vss phases_side t50={tshift + 1*per/8 + per/2} per={per}
+Xph2p ph2p vcc vss phases_side t50={tshift + 2*per/8} per={per}
+Xph2n ph2n vcc vss phases_side t50={tshift + 2*per/8 + per/2} per={per}
+Xph3p ph3p vcc vss phases_side t50={tshift + 3*per/8} per={per}
+Xph3n ph3n vcc vss phases_side t50={tshift + 3*per/8 + per/2} per={per}
 .ends phases

@@ -10,12 +10,10 @@ cd "$(dirname "$0")/../.."
 dir=${1:-build/signoff/periodlock.sim.lane/spec/lane/tt}
 [ -s "$dir/lane.raw" ] || { [ -z "${1:-}" ] && make lane; }
 [ -s "$dir/lane.raw" ] || { echo "lane_eye: no $dir/lane.raw" >&2; exit 1; }
-# the bench's compared window: [skip, skip + words x word]
-val() { sed -n "s/^$1=\([0-9]*\).*/\1/p" benches/lane/run.sh; }
-skip=$(val skip_ps); words=$(val words); word=$(val word_ps)
-[ -n "$skip" ] && [ -n "$words" ] && [ -n "$word" ] || { echo "lane_eye: window not found in benches/lane/run.sh" >&2; exit 1; }
-build/tools/rawdump "$dir/lane.raw" "v(xslice.dbp)" "v(xslice.dbn)" --from "${skip}e-12" \
-  --to "$(( skip + words * word ))e-12" > build/lane_eye_tt.dat
+# the bench's compared window, as the run's deck found and printed it (lane.log: lane_t_from_s, lane_t_to_s)
+from=$(sed -n 's/^lane_t_from_s = //p' "$dir/lane.log"); to=$(sed -n 's/^lane_t_to_s = //p' "$dir/lane.log")
+[ -n "$from" ] && [ -n "$to" ] || { echo "lane_eye: $dir/lane.log holds no window (lane_t_from_s, lane_t_to_s)" >&2; exit 1; }
+build/tools/rawdump "$dir/lane.raw" "v(xslice.dbp)" "v(xslice.dbn)" --from "$from" --to "$to" > build/lane_eye_tt.dat
 phase=$(sed -n 's/^clock_phase_ps = //p' "$dir/eye.txt")
 width=$(sed -n 's/^eye_width_ui = //p' "$dir/eye.txt")
 bits=$(sed -n 's/^bits = //p' "$dir/bitcheck.txt")
