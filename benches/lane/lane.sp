@@ -112,7 +112,7 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * ---------------------------------------------------------------------------------------------------------
 * Solver: KLU, set here (`option klu` before the analysis). The .spiceinit that run.sh writes beside the
 * deck also asks for it, but under signoff ngspice reads its init file from SPICE_USERINIT_DIR (signoff's
-* own, which does not), so every signoff run of this deck before commit TBD ran on Sparse 1.3
+* own, which does not), so every signoff run of this deck before commit ce9b3cd ran on Sparse 1.3
 * (docs/failures/lane-solver-sparse.md).
 * Transient: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
 * 5 ps (4.5 ps at fast, where 5 ps met a NaN in a c2mos tail's self-heating at 8.87 ns; run.sh).

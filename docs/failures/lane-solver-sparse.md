@@ -12,12 +12,21 @@ and ngspice then reads the .spiceinit there, not the one in the folder it runs i
 the OSDI models and sets the source path, but says nothing of the solver, and this ngspice's default is
 Sparse 1.3. So every signoff run of the lane ran on Sparse, and the design-time trials by hand on KLU.
 
-How much it costs: in the profile of docs/lane-profile.md (Sparse, tt) the matrix factorisation took 27 ms
-and the solve 11 ms an iteration, of about 100 ms; in the held run of the same circuit (KLU, the slice at
-power-up; its matrix has 26,885 fill-in entries on 174,628) they took 3.4 and 1.0 ms.
+How much it cost (tt, the logic's code 54, the machine shared with other runs; CPU seconds of the ngspice
+process):
 
-Fix: the deck asks for KLU itself (`option klu` in its .control section, before any analysis), which holds
-whatever init file ngspice reads. The figures are in docs/lane-profile.md.
+| run | solver | simulated | CPU s | CPU s a ns | iterations (a point) | load / factor / solve, ms an iteration |
+|---|---|---|---|---|---|---|
+| docs/lane-profile.md (commit 005f7b8, signoff sim) | Sparse 1.3 | 25.10 ns | 2,046 | 81.5 | 24,425 (4.22) | 53.9 / 25.6 / 8.7 |
+| design-time run of commit ce9b3cd's deck, ramped start (commit 005f7b8's circuits) | KLU | 18.58 ns | 835 | 44.9 | 17,837 (4.18) | 42.5 / 3.9 / 1.1 |
+
+KLU's matrix has 26,885 fill-in entries against Sparse's 46,392 (174,628 in the circuit). The transient took
+1.8 times fewer CPU seconds a simulated ns, with the same iterations a point.
+
+Fix: the deck asks for KLU itself (`option klu` in its .control section, before any analysis, commit
+ce9b3cd), which holds whatever init file ngspice reads. The lane's later figures are in
+docs/failures/lane-maxstep-startup.md.
 
 Left open: other command benches that write `option klu` into their own .spiceinit (benches/blocks/
-currents.sh) meet the same; the rotator table, the sampler and the characterisation were not looked at.
+currents.sh) meet the same; the rotator table, the sampler and the characterisation decks were not looked
+at here.
