@@ -25,7 +25,9 @@
 # bit: where the edge samplers sit against the crossing); undecided; eye_width_ui (at the data-sampler
 # input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
 # (both supplies' mean power over the compared window / 10 Gb/s), ivcc_ma, ivdd_ma; rotator_code;
-# sim_cpu_s (ngspice's CPU seconds) and cpu_s_per_bit (over the compared bits); vb_v, vtt_v (means over the
+# sim_cpu_s (ngspice's CPU seconds) and cpu_s_per_bit (over the compared bits); window_from_ns and
+# window_to_ns (the compared window that the deck found: from 8 ns to the last compared word's reading) and
+# sim_end_ns (where the transient stopped, 0.1 ns later); vb_v, vtt_v (means over the
 # window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up);
 # model_lock_us, model_eye_width_ui (the model's deterministic eye over the same bits and window) and
 # margin_mismatch_pct = 100 |model - lane| / lane of the eye widths.
@@ -63,7 +65,7 @@ words=4                  # 250 MHz words compared, 40 data bits each: 160 data b
 # at tt in the run of docs/lane-profile.md) loads a word of bits sampled from about 1.3 ns, while the bias
 # starts: that word held 12 data and 6 edge errors there (bitcheck on that run's raw from 4.1 ns), so the
 # window starts at 8 ns, and its first edge is the second after the reset (9.48 ns at tt; 8.7 to 10.7 ns
-# over the corners in the runs of commit 4b21235, each the first after 8 ns). Until commit TBD the run was a
+# over the corners in the runs of commit 4b21235, each the first after 8 ns). Until commit 331af68 the run was a
 # fixed 25.1 ns and the window [8, 24] ns, whose last edge fell anywhere in its last 4 ns (21.48 ns at tt).
 word_ps=4000
 read_ps=1000             # the last word is read 1 ns after its edge (bitcheck --delay)
@@ -73,7 +75,9 @@ skip_ps=8000
 # bound of the run should the deck's pause not come (it fails then: no lane_t_to_s)
 tstop_ps=$(( skip_ps + (words + 1) * word_ps + read_ps + 100 ))
 nbits=$(( tstop_ps / ui_ps + 8 ))
-# Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. In the clean-clone CI run of
+# Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. At fast 5 ps stopped again at
+# 9.86 ns on the bias block's Qref in a trial of commit 331af68's bench (LANE_TMAX_PS=5, code 56), and 4.5 ps
+# ran through (docs/failures/lane-maxstep-startup.md). In the clean-clone CI run of
 # commit 1931a6b (the extracted rotator, the logic's code 56 at fast) the fast transient stopped at 8.87 ns at
 # 5 ps: "timestep too small", after a NaN in the self-heating of c2mos's tail npn (xslice.xcck.xqt), the
 # kit's VBIC temperature limiting; tt, slow and slow_cold ran through at 5 ps (docs/failures/lane-maxstep-startup.md).

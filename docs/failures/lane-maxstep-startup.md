@@ -77,3 +77,32 @@ bounds the pin do not let a 10 ps step run: the stops are not the loop's ringing
 ngspice names first, also without its self-heating, but with Qref's nodes made slower the next HBT elsewhere
 stops the run instead: the 10 ps step fails the slice's HBT circuits at large, and why is not found. docs/failures/bias-qref-selfheating-stop.md has the one stop that
 a shorter step or a tighter reltol did cure (a 1 ns step at Qref's turn-on, slow ramp deck).
+
+Follow-up (the lane's speed, 2026-12-20; the lane bench as signoff runs it, `LANE_CODE=54 signoff sim
+signoff/periodlock.toml lane --corner tt`, tree of commit 331af68 with the bias block and iref source of
+commit 0a2ff7a, schematic blocks and the extracted rotator, the machine shared with other runs):
+- The lane had been running on Sparse 1.3 under signoff, not KLU (docs/failures/lane-solver-sparse.md); the
+  deck now asks for KLU itself. Its profile before that is docs/lane-profile.md.
+- The run now stops 1.1 ns after the last compared word (ngspice's stop and resume at the first compared
+  ck250 edge after 8 ns) instead of at a fixed 25.1 ns; the window still starts at 8 ns, because the powered
+  operating point did not converge and the first word after div5's reset holds errors from the bias's
+  start-up (docs/failures/lane-operating-point.md).
+- tt: 0 errors in 239 bits (160 + 79), eye width 0.956 UI, window [8, 23.68] ns, the run 23.78 ns; 5,506
+  time points, none rejected, 22,418 iterations (4.07 a point); load 991 s, factor 95 s, solve 27 s;
+  1,026 CPU s, 4.29 s a compared bit (the review's runs of commit 7220fcd: 2,288 to 2,700 s, 9.6 to 11.3 s
+  a bit). With the real iref source the first compared edge moved from 9.48 to 10.68 ns, and vb settled
+  within 1 % at 5.47 ns (2.98 ns with the ideal iref), so the shorter run took 1.3 ns off the 25.1 ns, not
+  the 2.5 ns it took in the trial with the ideal source.
+- fast at 5 ps (LANE_TMAX_PS=5, a design-time override, code 56): "Timestep too small" at 9.86 ns on the
+  bias block's Qref (xslice.xbias.xqref), after 574 CPU s, before the window's first edge: the fast lane keeps
+  its 4.5 ps step, for this stop (the same device's stops: docs/failures/lane-eye-scan-step-stop.md).
+- The reference: the same bench at tt with a 2 ps largest step (LANE_TMAX_PS=2, design-time override, same
+  tree), 12,636 points, 42,722 iterations (3.38 a point), 1,902 CPU s: 0 errors in the same 239 bits (PRBS
+  offset 39 in both), eye width 0.9563 UI against 0.9561. Over the compared window [8, 23.678] ns the data
+  bus's 81 differential crossings (v(xslice.dbp) - v(xslice.dbn), 0 V; build/tools/rawdump and crossings)
+  of the 5 ps run sit at most 0.604 ps from the reference's (mean +0.409 ps, rms 0.430 ps), and rotator 0's
+  clock's 78 at most 0.159 ps (mean +0.103 ps): the 5 ps lane is 0.10 ps beyond the 0.5 ps asked, as in the
+  trial of commit 3cf5fa7's deck above (0.60 ps).
+- slow (code 9, same tree): 0 errors in 239 bits, eye width 0.9355 UI, window [8, 24.44] ns, 970 CPU s,
+  4.06 s a bit. fast (code 56, 4.5 ps): 0 errors in 239 bits, eye width 0.9486 UI, window [8, 23.53] ns,
+  1,401 CPU s, 5.86 s a bit.
