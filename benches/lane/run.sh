@@ -75,16 +75,15 @@ skip_ps=8000
 # bound of the run should the deck's pause not come (it fails then: no lane_t_to_s)
 tstop_ps=$(( skip_ps + (words + 1) * word_ps + read_ps + 100 ))
 nbits=$(( tstop_ps / ui_ps + 8 ))
-# Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. At fast 5 ps stopped again at
-# 9.86 ns on the bias block's Qref in a trial of commit 331af68's bench (LANE_TMAX_PS=5, code 56), and 4.5 ps
-# ran through (docs/failures/lane-maxstep-startup.md). In the clean-clone CI run of
-# commit 1931a6b (the extracted rotator, the logic's code 56 at fast) the fast transient stopped at 8.87 ns at
-# 5 ps: "timestep too small", after a NaN in the self-heating of c2mos's tail npn (xslice.xcck.xqt), the
-# kit's VBIC temperature limiting; tt, slow and slow_cold ran through at 5 ps (docs/failures/lane-maxstep-startup.md).
-case ${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set} in
-  fast) tmax_ps=4.5 ;;
-  *) tmax_ps=5 ;;
-esac
+# Largest time step: 4.5 ps at every corner. At tt (commit 331af68's bench, code 54) against a 2 ps run of the
+# same deck the data bus's 81 crossings in the window moved by at most 0.465 ps at 4.5 ps (mean +0.286 ps,
+# 1,092 CPU s), 0.604 ps at 5 ps (1,026 s) and 0.344 ps at 4 ps (1,144 s), with the same 239 bits and no error
+# in each: 4.5 ps is the largest of the three within the 0.5 ps asked. At fast 5 ps stopped at 9.86 ns on the
+# bias block's Qref (LANE_TMAX_PS=5, code 56), and 4.5 ps ran through, so every corner now runs at fast's
+# step (docs/failures/lane-maxstep-startup.md). Before, the step was 5 ps and 4.5 ps at fast: in the
+# clean-clone CI run of commit 1931a6b the fast transient stopped at 8.87 ns at 5 ps on c2mos's tail npn.
+tmax_ps=4.5
+: "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
 # LANE_TMAX_PS: a design-time override of that step, never used by signoff (the eye scan's reruns of offsets
 # whose transient stopped: benches/lane/eye_scan_rerun.sh)
 if [ -n "${LANE_TMAX_PS:-}" ]; then
