@@ -27,7 +27,7 @@
 *                        --delay): the window ends read_ps after the last compared edge, the run 0.1 ns later
 *   words                the words compared
 *   t_stop_ps            the run's bound, should the deck's pause not come (one word more than the window)
-*   t_max_ps             the largest time step: 5 ps, and 4.5 ps at fast (run.sh says why)
+*   t_max_ps             the largest time step: 4.5 ps (run.sh says why)
 *   tup, trst            the power-up ramp and the end of div5's reset
 
 * ---------------------------------------------------------------------------------------------------------
@@ -115,11 +115,11 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * own, which does not), so every signoff run of this deck before commit ce9b3cd ran on Sparse 1.3
 * (docs/failures/lane-solver-sparse.md).
 * Transient: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
-* 5 ps (4.5 ps at fast, where 5 ps stopped on the bias block's Qref at 9.86 ns in a trial of commit 331af68,
-* and before that on a c2mos tail at 8.87 ns; run.sh). Against a 2 ps run of this deck at tt (commit 331af68,
-* code 54, the window [8, 23.68] ns) the 5 ps run's data-bus crossings sit at most 0.604 ps away (mean
-* +0.409 ps, 81 crossings), rotator 0's clock's 0.159 ps, with the same 239 bits and no error, for 1,026
-* against 1,902 CPU s (docs/failures/lane-maxstep-startup.md).
+* 4.5 ps at every corner (run.sh). Against a 2 ps run of this deck at tt (commit 331af68, code 54, the window
+* [8, 23.68] ns) the data bus's 81 crossings sit at most 0.465 ps away at 4.5 ps (mean +0.286 ps; 1,092 CPU s),
+* 0.604 ps at 5 ps (1,026 s) and 0.344 ps at 4 ps (1,144 s), rotator 0's clock's 78 at most 0.132, 0.159 and
+* 0.052 ps, all with the same 239 bits and no error (the 2 ps run: 1,902 CPU s); at fast 5 ps stopped on the
+* bias block's Qref at 9.86 ns (docs/failures/lane-maxstep-startup.md).
 * With the phases' PULSE sources (a breakpoint every 25 ps on average) a 5 ps or a 10 ps largest step stopped
 * the transient in its start-up; with the breakpoint-free phases of benches/models/phases.sp 4 and 5 ps run
 * through and 10 ps still stops (at 3.5 to 4.2 ns, tt) (docs/failures/lane-maxstep-startup.md).

@@ -106,3 +106,16 @@ commit 0a2ff7a, schematic blocks and the extracted rotator, the machine shared w
 - slow (code 9, same tree): 0 errors in 239 bits, eye width 0.9355 UI, window [8, 24.44] ns, 970 CPU s,
   4.06 s a bit. fast (code 56, 4.5 ps): 0 errors in 239 bits, eye width 0.9486 UI, window [8, 23.53] ns,
   1,401 CPU s, 5.86 s a bit.
+- Candidates beside the reference (same bench, tt, LANE_TMAX_PS, same tree), data bus / rotator 0's clock
+  against the 2 ps run over [8, 23.678] ns, largest and mean difference:
+
+  | largest step | CPU s (s a bit) | points, iterations | bus: max / mean (ps) | clock: max / mean (ps) | errors / bits | eye (UI) |
+  |---|---|---|---|---|---|---|
+  | 2 ps (reference) | 1,902 (7.96) | 12,636, 42,722 | - | - | 0 / 239 | 0.9563 |
+  | 4 ps | 1,144 (4.79) | 6,571, 25,786 | 0.344 / +0.242 | 0.052 / +0.036 | 0 / 239 | 0.9556 |
+  | 4.5 ps | 1,092 (4.57) | 6,012, 24,080 | 0.465 / +0.286 | 0.132 / +0.078 | 0 / 239 | 0.9557 |
+  | 5 ps | 1,026 (4.29) | 5,506, 22,418 | 0.604 / +0.409 | 0.159 / +0.103 | 0 / 239 | 0.9561 |
+
+  Outcome: the lane runs at 4.5 ps at every corner (commit 9b590a9), the largest of these steps within the
+  0.5 ps asked, and fast's step, so the fast lane is at the same step as the others. 5 ps would save 6 % of
+  the CPU and is 0.10 ps beyond the bar.
