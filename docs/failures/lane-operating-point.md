@@ -61,8 +61,9 @@ vtt after 6.77 ns, in the run of docs/lane-profile.md), and it held 12 data and 
 deck and bench with its ramped start and that window (KLU, commit 005f7b8's circuits, 835 CPU s). A shorter ramp was not tried:
 the bias's settling, not the ramp, sets when the first bits are right. So the window still starts at 8 ns
 (its first word is the second after the reset), and the run now ends 1.1 ns after its last compared word
-instead of at a fixed 25.1 ns (benches/lane/lane.sp), which took 2.5 ns off the tt run. The figures are in
-docs/failures/lane-maxstep-startup.md.
+instead of at a fixed 25.1 ns (benches/lane/lane.sp): 2.5 ns off the tt run with the ideal iref of commit
+005f7b8, 1.3 ns with the real source of commit 0a2ff7a, which moves div5's first compared edge from 9.48 to
+10.68 ns at tt (vb within 1 % after 5.47 ns). The figures are in docs/failures/lane-maxstep-startup.md.
 
 Open: a powered operating point would take about 5 ns off every lane run (the window could start at the
 first word after the reset). The next thing to try is the operating point without self-heating on the
