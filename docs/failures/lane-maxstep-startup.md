@@ -89,7 +89,7 @@ commit 0a2ff7a, schematic blocks and the extracted rotator, the machine shared w
   start-up (docs/failures/lane-operating-point.md).
 - tt: 0 errors in 239 bits (160 + 79), eye width 0.956 UI, window [8, 23.68] ns, the run 23.78 ns; 5,506
   time points, none rejected, 22,418 iterations (4.07 a point); load 991 s, factor 95 s, solve 27 s;
-  1,026 CPU s, 4.29 s a compared bit (earlier runs of commit 7220fcd's bench on Sparse, 25.1 ns: 2,288 to 2,700 s, 9.6 to 11.3 s
+  1,026 CPU s, 4.29 s a compared bit (the run of docs/lane-profile.md, on Sparse and 25.1 ns long: 2,046 s, 8.56 s
   a bit). With the real iref source the first compared edge moved from 9.48 to 10.68 ns, and vb settled
   within 1 % at 5.47 ns (2.98 ns with the ideal iref), so the shorter run took 1.3 ns off the 25.1 ns, not
   the 2.5 ns it took in the trial with the ideal source.
