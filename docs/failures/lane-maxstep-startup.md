@@ -103,8 +103,9 @@ commit 0a2ff7a, schematic blocks and the extracted rotator, the machine shared w
   of the 5 ps run sit at most 0.604 ps from the reference's (mean +0.409 ps, rms 0.430 ps), and rotator 0's
   clock's 78 at most 0.159 ps (mean +0.103 ps): the 5 ps lane is 0.10 ps beyond the 0.5 ps asked, as in the
   trial of commit 3cf5fa7's deck above (0.60 ps).
-- slow (code 9, same tree): 0 errors in 239 bits, eye width 0.9355 UI, window [8, 24.44] ns, 970 CPU s,
-  4.06 s a bit. fast (code 56, 4.5 ps): 0 errors in 239 bits, eye width 0.9486 UI, window [8, 23.53] ns,
+- slow (code 9, same tree, 5 ps): 0 errors in 239 bits, eye width 0.9355 UI, window [8, 24.44] ns, 970 CPU s,
+  4.06 s a bit. slow_cold (code 9, 5 ps): 0 errors in 239 bits, eye width 0.9479 UI, window [8, 24.41] ns,
+  1,288 CPU s, 5.39 s a bit. fast (code 56, 4.5 ps): 0 errors in 239 bits, eye width 0.9486 UI, window [8, 23.53] ns,
   1,401 CPU s, 5.86 s a bit.
 - Candidates beside the reference (same bench, tt, LANE_TMAX_PS, same tree), data bus / rotator 0's clock
   against the 2 ps run over [8, 23.678] ns, largest and mean difference:
