@@ -44,7 +44,7 @@ KLU, 65 points to 2.5 ns, build/exp, not a bench): 26,885 fill-in entries instea
 ## The devices, by block family
 
 The lane's netlist flattened below the slice (benches/lane/count_devices.py on the run's cells.spice and
-circuits/slice.sp; a generated table, made by that script):
+circuits/slice.sp; its output, typed into this table):
 
 | family (instances) | MOS | HBT | R | C | ESD |
 |---|---|---|---|---|---|
@@ -76,7 +76,16 @@ the channel ladder, the eight phase sources and the 64 line resistors.
   value throughout, so every point costs the same and the CPU goes as (simulated time / largest step) x
   iterations a point x cost an iteration.
 - An iteration cost about 88 ms, of which 34 ms were Sparse's factorisation and solve; KLU does those in
-  about 4.4 ms on this matrix. Device evaluation (load) is then what is left: about 54 ms an iteration, the
+  about 5.4 ms on this matrix (4.2 and 1.2 ms in the KLU run of the bench at tt, tree of commit 331af68:
+  docs/failures/lane-maxstep-startup.md). Device evaluation (load) is then what is left: about 54 ms an iteration, the
   PSP MOS (a third of them static in the rotators) and the VBIC HBTs with self-heating.
 - 8 of the 25.1 ns were before the compared window, and at tt the window's last edge (21.48 ns) was read at
   22.48 ns, 2.6 ns before the run ended.
+
+## After the speed work
+
+The same bench on KLU, stopped 1.1 ns after its last compared word, at tt (tree of commit 331af68 with the
+real iref source, code 54, `LANE_CODE=54 signoff sim signoff/periodlock.toml lane --corner tt`): 1,026 CPU s
+at 5 ps (4.29 s a compared bit) and 1,092 s at the 4.5 ps step that the bench now takes (4.57 s a bit);
+load is then 84 % of the transient (44 ms an iteration, 4.07 iterations a point at 5 ps). The figures and
+the other corners are in docs/failures/lane-maxstep-startup.md.
