@@ -121,4 +121,5 @@ commit 0a2ff7a, schematic blocks and the extracted rotator, the machine shared w
   0.5 ps asked, and fast's step, so the fast lane is at the same step as the others. 5 ps would save 6 % of
   the CPU and is 0.10 ps beyond the bar.
 - The bench at its 4.5 ps step (commit 9b590a9, code 9): slow 0 errors in 239 bits, eye width 0.9369 UI,
-  window [8, 24.44] ns, 1,082 CPU s, 4.53 s a bit.
+  window [8, 24.44] ns, 1,082 CPU s, 4.53 s a bit; slow_cold 0 errors in 239 bits, eye width 0.9477 UI,
+  window [8, 24.41] ns, 1,429 CPU s, 5.98 s a bit (fast at 4.5 ps: above, 1,401 s, 5.86 s a bit).
