@@ -18,12 +18,16 @@
 * refuses to run if benches/lane/ holds a file named like a generated one.
 *
 * Run size and window: lane_window.inc, written by run.sh from its run-size lines (skip_ps, words, word_ps,
-*   tail_ps, which docs/plots/lane_eye.sh reads too), sets
-*   t_from_ps, t_to_ps   the compared window: the words whose ck250 edge falls in it are compared (bitcheck),
-*                        and the eye, the supply currents and the energy are measured over it
-*   t_stop_ps            the end of the transient, tail_ps after the window (the last word is read 1 ns after
-*                        its edge)
-*   t_max_ps             the largest time step: 5 ps, and 4.5 ps at fast (run.sh says why)
+*   read_ps), sets
+*   t_from_ps            the window's start: the words on the first `words` ck250 edges after it are compared
+*                        (bitcheck); the deck finds the first edge while it runs, and prints the window it
+*                        used (lane_t_from_s, lane_t_to_s), over which the eye, the supply currents and the
+*                        energy are measured too
+*   word_ps, read_ps     the word clock's period, and the time from a word's edge to its reading (bitcheck
+*                        --delay): the window ends read_ps after the last compared edge, the run 0.1 ns later
+*   words                the words compared
+*   t_stop_ps            the run's bound, should the deck's pause not come (one word more than the window)
+*   t_max_ps             the largest time step: 4.5 ps (run.sh says why)
 *   tup, trst            the power-up ramp and the end of div5's reset
 
 * ---------------------------------------------------------------------------------------------------------
@@ -41,15 +45,20 @@
 .csparam t_stop = {t_stop_ps * 1p}
 .csparam t_max = {t_max_ps * 1p}
 .csparam t_from = {t_from_ps * 1p}
-.csparam t_to = {t_to_ps * 1p}
+.csparam t_e0_by = {(t_from_ps + word_ps + 200) * 1p}
+.csparam t_word = {word_ps * 1p}
+.csparam t_read = {read_ps * 1p}
+.csparam words = {words}
+.csparam v_half = {vdd / 2}
 
 * ---------------------------------------------------------------------------------------------------------
 * supplies and power-up
 * ---------------------------------------------------------------------------------------------------------
-* Every supply, iref and the far end's common mode ramp from 0 V over tup, so that the operating point at
-* t = 0 is the unpowered circuit (the powered one's operating point does not converge:
-* docs/failures/lane-operating-point.md). Supplies are ideal sources behind 0.2 ohm. rstn (div5's reset) is
-* held low until trst, through 1 kohm as from a CMOS driver.
+* Every supply, the iref source and the far end's common mode ramp from 0 V over tup, so that the operating
+* point at t = 0 is the unpowered circuit, which converges at once. The powered circuit's operating point did
+* not converge in five recorded attempts (docs/failures/lane-operating-point.md). Supplies are ideal sources
+* behind 0.2 ohm; iref is the chip's bias block's current source (benches/models/iref.sp), switched on over
+* tup. rstn (div5's reset) is held low until trst, through 1 kohm as from a CMOS driver.
 * The supply nodes are vccl and vddl: a top-level node named like the header's .param vdd reached the slice's
 * blocks as a separate node '{vdd}' (ngspice's parameter pass), leaving the CMOS unpowered
 * (docs/failures/lane-vdd-node-name.md).
@@ -101,54 +110,86 @@ Xslice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 * ---------------------------------------------------------------------------------------------------------
 * analysis
 * ---------------------------------------------------------------------------------------------------------
+* Solver: KLU, set here (`option klu` before the analysis). The .spiceinit that run.sh writes beside the
+* deck also asks for it, but under signoff ngspice reads its init file from SPICE_USERINIT_DIR (signoff's
+* own, which does not), so every signoff run of this deck before commit ce9b3cd ran on Sparse 1.3
+* (docs/failures/lane-solver-sparse.md).
 * Transient: 1 ps print step (unused: every accepted time point is written), largest internal step t_max:
-* 5 ps (4.5 ps at fast, where 5 ps met a NaN in a c2mos tail's self-heating at 8.87 ns; run.sh).
+* 4.5 ps at every corner (run.sh). Against a 2 ps run of this deck at tt (commit 331af68, code 54, the window
+* [8, 23.68] ns) the data bus's 81 crossings sit at most 0.465 ps away at 4.5 ps (mean +0.286 ps; 1,092 CPU s),
+* 0.604 ps at 5 ps (1,026 s) and 0.344 ps at 4 ps (1,144 s), rotator 0's clock's 78 at most 0.132, 0.159 and
+* 0.052 ps, all with the same 239 bits and no error (the 2 ps run: 1,902 CPU s); at fast 5 ps stopped on the
+* bias block's Qref at 9.86 ns (docs/failures/lane-maxstep-startup.md).
 * With the phases' PULSE sources (a breakpoint every 25 ps on average) a 5 ps or a 10 ps largest step stopped
 * the transient in its start-up; with the breakpoint-free phases of benches/models/phases.sp 4 and 5 ps run
-* through and 10 ps still stops (at 3.5 to 4.2 ns, tt). Against a 2 ps run of the same deck (tt, code 56,
-* 8 to 24 ns) 5 ps moved the data bus's 82 crossings by at most 0.60 ps (mean +0.40 ps) and rotator 0's
-* clock's 80 by at most 0.26 ps, for 1,253 CPU s against 2,348 s, with the same bits, eye width and errors;
-* 4 ps kept the bus within 0.34 ps, but in the clean-clone CI run of commit 3cf5fa7 its lanes took 3,317 to
-* 4,695 CPU s and the whole run 6,297 s, too near the 120-minute limit (docs/failures/lane-maxstep-startup.md).
+* through and 10 ps still stops (at 3.5 to 4.2 ns, tt) (docs/failures/lane-maxstep-startup.md).
+* The window: the compared words are those on the first `words` ck250 edges after t_from (lane_e0, the
+* first, is found while the transient runs: the run pauses at t_from + one word + 0.2 ns, when that edge
+* has come); the transient then runs to t_to = the last of those edges + 1 ns (the last word's reading:
+* bitcheck --delay) and 0.1 ns more, and stops (ngspice's stop and resume). So the run
+* ends a fixed time after its last compared word at every corner, wherever div5's edges fall (before, the
+* window was a fixed 16 ns, and the last word's edge fell anywhere in its last 4 ns). t_stop bounds the run
+* should the pause not come (the deck then prints no window, and run.sh fails). The measures are taken over
+* [t_from, t_to].
 * Only the vectors that the measures read are kept: the word clock, the data bus, rotator 0's clock, the 80
-* outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners at once
-* ran the machine out of memory (docs/failures/lane-memory.md).
+* outputs, the two supply currents, vb and vtt. With every node kept a run held about 5 GB, and four corners
+* at once ran the machine out of memory (docs/failures/lane-memory.md).
 .control
 set num_threads=1
+option klu
 save ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
 + e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
 + i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
+stop when time > $&t_e0_by
 tran 1p $&t_stop 0 $&t_max
-rusage all
-* ------------------------------------------------------------------------------------------------------
+* the pause: lane_e0, the first rising ck250 edge after t_from (a failed meas keeps the -1 set before it, and
+* the deck then stops here: run.sh fails on the missing lines)
+let lane_e0 = -1
+meas tran lane_e0 when v(ck250)=$&v_half rise=1 from=$&t_from
+if lane_e0 > 0
+  let t_to = lane_e0 + (words - 1) * t_word + t_read
+  let t_end = t_to + 0.1n
+  delete all
+  stop when time > $&t_end
+  resume
+  let t_last = time[length(time) - 1]
+  echo "lane_t_from_s = $&t_from"
+  echo "lane_e0_s = $&lane_e0"
+  echo "lane_t_to_s = $&t_to"
+  echo "lane_t_end_s = $&t_last"
+  rusage all
+* ----------------------------------------------------------------------------------------------------
 * measures: mean supply currents over the compared window (run.sh turns them into power and energy), the
 * bias's settling, and the raw file that run.sh's bitcheck and eyewidth read (with vb, vtt and the supply
 * currents, so that two runs can be compared over any window)
-* ------------------------------------------------------------------------------------------------------
-meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
-meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
-echo "lane_ivcc_a = $&ivcc"
-echo "lane_ivdd_a = $&ivdd"
+* ----------------------------------------------------------------------------------------------------
+  meas tran ivcc avg i(Vvcc) from=$&t_from to=$&t_to
+  meas tran ivdd avg i(Vvdd) from=$&t_from to=$&t_to
+  echo "lane_ivcc_a = $&ivcc"
+  echo "lane_ivdd_a = $&ivdd"
 * the bias's start-up: the last time vb and vtt cross 99 % of their means over the window (a failed meas
 * prints nothing here, and run.sh fails on the missing line)
-meas tran vb_win avg v(xslice.vb) from=$&t_from to=$&t_to
-meas tran vtt_win avg v(xslice.vtt) from=$&t_from to=$&t_to
-let vb_99 = 0.99 * vb_win
-let vtt_99 = 0.99 * vtt_win
-meas tran vb_settle when v(xslice.vb)=$&vb_99 cross=last
-meas tran vtt_settle when v(xslice.vtt)=$&vtt_99 cross=last
-echo "lane_vb_v = $&vb_win"
-echo "lane_vtt_v = $&vtt_win"
-echo "lane_vb_settle_s = $&vb_settle"
-echo "lane_vtt_settle_s = $&vtt_settle"
-write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
+  meas tran vb_win avg v(xslice.vb) from=$&t_from to=$&t_to
+  meas tran vtt_win avg v(xslice.vtt) from=$&t_from to=$&t_to
+  let vb_99 = 0.99 * vb_win
+  let vtt_99 = 0.99 * vtt_win
+  meas tran vb_settle when v(xslice.vb)=$&vb_99 cross=last
+  meas tran vtt_settle when v(xslice.vtt)=$&vtt_99 cross=last
+  echo "lane_vb_v = $&vb_win"
+  echo "lane_vtt_v = $&vtt_win"
+  echo "lane_vb_settle_s = $&vb_settle"
+  echo "lane_vtt_settle_s = $&vtt_settle"
+  write lane.raw ck250 v(xslice.dbp) v(xslice.dbn) v(xslice.ck0p) v(xslice.ck0n)
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
-+ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39 v(xslice.vb) v(xslice.vtt)
-+ i(Vvcc) i(Vvdd)
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39
++ i(Vvcc) i(Vvdd) v(xslice.vb) v(xslice.vtt)
+else
+  echo "lane: no rising edge of ck250 between t_from and the pause"
+end
 .endc
 .end

@@ -25,7 +25,9 @@
 # bit: where the edge samplers sit against the crossing); undecided; eye_width_ui (at the data-sampler
 # input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
 # (both supplies' mean power over the compared window / 10 Gb/s), ivcc_ma, ivdd_ma; rotator_code;
-# sim_cpu_s (ngspice's CPU seconds) and cpu_s_per_bit (over the compared bits); vb_v, vtt_v (means over the
+# sim_cpu_s (ngspice's CPU seconds) and cpu_s_per_bit (over the compared bits); window_from_ns and
+# window_to_ns (the compared window that the deck found: from 8 ns to the last compared word's reading) and
+# sim_end_ns (where the transient stopped, 0.1 ns later); vb_v, vtt_v (means over the
 # window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up);
 # model_lock_us, model_eye_width_ui (the model's deterministic eye over the same bits and window) and
 # margin_mismatch_pct = 100 |model - lane| / lane of the eye widths.
@@ -53,33 +55,35 @@ done
 # Run size, by count.
 ui_ps=100
 words=4                  # 250 MHz words compared, 40 data bits each: 160 data bits, and about 80 edge bits
-# (4 words, not the 5 of commit b10d027: the bench now also characterises the blocks and runs the model first,
+# (4 words, not the 5 of commit b10d027: the bench also characterises the blocks and runs the model first,
 # and the specification asks for at least 160 bits a corner)
-# Compared: the words whose ck250 edge falls in [skip, skip + words x 4 ns]: exactly 4 edges of the 4 ns word
-# clock whatever its phase. Start-up: in the code-8 runs of commit 4b21235 (36 ns, schematic, every corner)
-# the word on the edge near 10 ns held 2 errors at tt, 1 at slow and 2 at slow_cold (bits sampled in the
-# first ~9 ns, while the bias settled) and every later word was right; that edge fell at 9.3 (tt),
-# 10.4 (slow), 10.7 (slow_cold) and 8.7 ns (fast), and the window started at 12 ns. The bias now settles
-# within 1 % in about 3 ns (circuits/bias.sp, docs/failures/lane-bias-startup.md; the run prints
-# vb_settle_ns), so the window starts at 8 ns: its first word is the one on that edge (div5's reset and the
-# word edges are unchanged), whose bits were sampled after the bias had settled. A trial at tt (code 56,
-# schematic) had no error from 8 ns.
-skip_ps=8000
+# Start: the supplies, iref and the far end ramp from 0 V over tup_ns (benches/lane/lane.sp: the powered
+# circuit's operating point did not converge in five recorded attempts, docs/failures/lane-operating-point.md),
+# and div5's reset is released at rst_ns. Compared: the 4 words on the first ck250 edges after skip_ps; the
+# deck finds the first while it runs and stops read_ps + 0.1 ns after the last (lane.log prints the window:
+# t_to, the end of the measures, is the last word's reading). The first edge after div5's reset (5.48 ns
+# at tt in the run of docs/lane-profile.md) loads a word of bits sampled from about 1.3 ns, while the bias
+# starts: that word held 12 data and 6 edge errors there (bitcheck on that run's raw from 4.1 ns), so the
+# window starts at 8 ns, and its first edge is the second after the reset (9.48 ns at tt; 8.7 to 10.7 ns
+# over the corners in the runs of commit 4b21235, each the first after 8 ns). Until commit 331af68 the run was a
+# fixed 25.1 ns and the window [8, 24] ns, whose last edge fell anywhere in its last 4 ns (21.48 ns at tt).
 word_ps=4000
-cmp_end_ps=$(( skip_ps + words * word_ps ))
-tail_ps=1100             # the last word is read 1 ns after its edge (bitcheck --delay), 0.1 ns before the end
-tstop_ps=$(( cmp_end_ps + tail_ps ))
-nbits=$(( tstop_ps / ui_ps + 8 ))
+read_ps=1000             # the last word is read 1 ns after its edge (bitcheck --delay)
 tup_ns=1                 # power-up ramp of the supplies
 rst_ns=4                 # rstn low until then (div5 reset)
-# Largest time step: 5 ps (benches/lane/lane.sp says why), and 4.5 ps at fast. In the clean-clone CI run of
-# commit 1931a6b (the extracted rotator, the logic's code 56 at fast) the fast transient stopped at 8.87 ns at
-# 5 ps: "timestep too small", after a NaN in the self-heating of c2mos's tail npn (xslice.xcck.xqt), the
-# kit's VBIC temperature limiting; tt, slow and slow_cold ran through at 5 ps (docs/failures/lane-maxstep-startup.md).
-case ${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set} in
-  fast) tmax_ps=4.5 ;;
-  *) tmax_ps=5 ;;
-esac
+skip_ps=8000
+# bound of the run should the deck's pause not come (it fails then: no lane_t_to_s)
+tstop_ps=$(( skip_ps + (words + 1) * word_ps + read_ps + 100 ))
+nbits=$(( tstop_ps / ui_ps + 8 ))
+# Largest time step: 4.5 ps at every corner. At tt (commit 331af68's bench, code 54) against a 2 ps run of the
+# same deck the data bus's 81 crossings in the window moved by at most 0.465 ps at 4.5 ps (mean +0.286 ps,
+# 1,092 CPU s), 0.604 ps at 5 ps (1,026 s) and 0.344 ps at 4 ps (1,144 s), with the same 239 bits and no error
+# in each: 4.5 ps is the largest of the three within the 0.5 ps asked. At fast 5 ps stopped at 9.86 ns on the
+# bias block's Qref (LANE_TMAX_PS=5, code 56), and 4.5 ps ran through, so every corner now runs at fast's
+# step (docs/failures/lane-maxstep-startup.md). Before, the step was 5 ps and 4.5 ps at fast: in the
+# clean-clone CI run of commit 1931a6b the fast transient stopped at 8.87 ns at 5 ps on c2mos's tail npn.
+tmax_ps=4.5
+: "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
 # LANE_TMAX_PS: a design-time override of that step, never used by signoff (the eye scan's reruns of offsets
 # whose transient stopped: benches/lane/eye_scan_rerun.sh)
 if [ -n "${LANE_TMAX_PS:-}" ]; then
@@ -150,7 +154,9 @@ done
 {
   echo "* generated by benches/lane/run.sh: the run's size and window"
   echo ".param t_from_ps=$skip_ps"
-  echo ".param t_to_ps=$cmp_end_ps"
+  echo ".param word_ps=$word_ps"
+  echo ".param read_ps=$read_ps"
+  echo ".param words=$words"
   echo ".param t_stop_ps=$tstop_ps"
   echo ".param t_max_ps=$tmax_ps"
   echo ".param tup=${tup_ns}n"
@@ -179,11 +185,9 @@ done
   for o in psp103 psp103_nqs r3_cmc mosvar; do
     echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi"
   done
-  # KLU for the lane's large matrix. Its weakness with HBT operating points does not bear here (the lane's
-  # operating point is the unpowered circuit); it gave the same figures as Sparse on the c2mos unit deck.
-  # Its speed against Sparse on the whole lane with every block powered has not been measured.
-  echo "option klu"
 } > .spiceinit
+# (under signoff ngspice reads signoff's own init file, through SPICE_USERINIT_DIR, not this one; the deck sets
+# KLU itself: docs/failures/lane-solver-sparse.md)
 
 # ngspice's CPU seconds (user time, bash's time keyword) go to sim_cpu.txt
 TIMEFORMAT=%U
@@ -197,9 +201,10 @@ logfig() {   # $1 name echoed by the deck: its value, or the bench fails
   echo "$v"
 }
 ivcc=$(logfig lane_ivcc_a); ivdd=$(logfig lane_ivdd_a)
-vb=$(logfig lane_vb_v); vtt=$(logfig lane_vtt_v); vbs=$(logfig lane_vb_settle_s); vtts=$(logfig lane_vtt_settle_s)
-
-from=${skip_ps}e-12; to=${cmp_end_ps}e-12
+vb=$(logfig lane_vb_v); vtt=$(logfig lane_vtt_v)
+vbs=$(logfig lane_vb_settle_s); vtts=$(logfig lane_vtt_settle_s)
+# the window that the deck found (seconds): from t_from to the last compared word's reading
+from=$(logfig lane_t_from_s); to=$(logfig lane_t_to_s); t_end=$(logfig lane_t_end_s)
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 "$tools/bitcheck" lane.raw --clock ck250 --vth "$half" --bits d0:d39 --edges e0:e39 --from "$from" --to "$to" \
   --prbs 7 > bitcheck.txt
@@ -226,11 +231,13 @@ awk -v ic="$ivcc" -v id="$ivdd" -v vc="$SIGNOFF_VCC" -v vd="$SIGNOFF_VDD" 'BEGIN
   p = ic * vc + id * vd;                    # W
   printf "ivcc_ma = %.3f\nivdd_ma = %.3f\npower_mw = %.2f\nenergy_pj_per_bit = %.3f\n", ic*1e3, id*1e3, p*1e3, p/10e9*1e12 }'
 awk -v c="$cpu" -v n="$(( db + eb ))" 'BEGIN{ printf "sim_cpu_s = %.0f\ncpu_s_per_bit = %.2f\n", c, c / n }'
+awk -v f="$from" -v t="$to" -v e="$t_end" 'BEGIN{
+  printf "window_from_ns = %.3f\nwindow_to_ns = %.3f\nsim_end_ns = %.3f\n", f*1e9, t*1e9, e*1e9 }'
 # The model against the transistors: the model's deterministic eye at the data-sampler input over the same
 # far-end bits and window (build/model/linkmodel --case eye on this corner's parameters), and the
 # horizontal margin's mismatch, 100 |model - lane| / lane, both in UI of eye width.
 if [ "$lines_from" = logic ]; then
-  "$model_bin" --params "$params" --case eye --prbs 7 --bits "$nbits" --from-ps "$skip_ps" --to-ps "$cmp_end_ps" \
+  "$model_bin" --params "$params" --case eye --prbs 7 --bits "$nbits" --from-ps "$skip_ps" --to-ps "$(awk -v t="$to" 'BEGIN{ printf "%.0f", t*1e12 }')" \
     > model_eye.txt 2>&1 || { cat model_eye.txt >&2; echo "lane: the model's eye run failed" >&2; exit 1; }
   lane_eye=$(fig eye.txt eye_width_ui); model_eye=$(fig model_eye.txt eye_width_ui)
   lock_us=$(fig model_lock.txt lock_us)
