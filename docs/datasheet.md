@@ -62,7 +62,7 @@ with o = 0 is rotator r at c + 8 r.
 | `padp padn` | in | vcc | common mode vtt (vcc - 0.45 V at tt); 800 mVppd sent by the far end | receive pads: kit ESD diodes, about 200 fF a side with the pad, 2 x 50 ohm rsil to the decoupled tap vtt; DC coupled to the CTLE |
 | `ph0p ph0n ... ph3p ph3n` | in | vcc | CML top level: each side between vcc and vcc - 0.3 V, 600 mVppd, from 100 ohm a side | the eight 2.5 GHz phases: ph0p 0, ph1p 45, ph2p 90, ph3p 135 deg, each n side plus 180 deg |
 | `r{r}sa0..3 r{r}sb0..3 r{r}t0..7`, r = 0..3 | in | vdd | 1.2 V CMOS, static between code changes | rotator r's lines: selector A (0/90/180/270 deg, one high), selector B (45/135/225/315 deg, one high), 8-line thermometer (lines high = weight of B in eighths); the logic's rot_o[16 r +: 16] = {t7..t0, sb3..sb0, sa3..sa0} |
-| `iref` | in | vcc | 100 uA sunk into the pin from a source at vcc; the pin sits at 1.81 V at tt and 1.958 V at slow_cold | the one current from outside the IP |
+| `iref` | in | vcc | 100 uA sourced into the pin by the chip's bias block, an sg13_hv PMOS current source on vcc (about 1 Mohm at the pin, 0.33 to 0.40 V of headroom; benches/models/iref.sp in every deck); the pin sits at 1.82 V at tt and 1.97 V at slow_cold, 0.07 V of margin there (docs/interfaces.md) | the one current from outside the IP |
 | `rstn` | in | vdd | 1.2 V CMOS, active low, asynchronous | holds div5 (ck5, ck250 low within 27 ps at tt); the release is synchronised inside div5 |
 | `d0..d39` | out | vdd | 1.2 V CMOS | data bits of the last 4 ns, d0 first in time; they change after ck5 rises, 236 ps at fast, 426 ps at slow, 534 ps at slow_cold (deser5's header: its unit deck, schematic; tt not run) |
 | `e0..e39` | out | vdd | 1.2 V CMOS | edge bits: e_i sampled between data bits i and i+1 (e39 between d39 and the next word's d0) |
@@ -143,7 +143,7 @@ from 2.5 GHz phases. Four things change:
 |---|---|---|---|
 | vcc | 2.5 V | 2.375 to 2.625 V | every npn13G2 block: bias, ctle, cml_buf, rotators' pairs and tails, clkbuf, samplers, div2, demux12, c2mos's pre-amplifier |
 | vdd | 1.2 V | 1.14 to 1.26 V | sg13_lv CMOS: the rotators' NOR gates and inverters, c2mos's CMOS half, div5, deser5 |
-| iref | 100 uA | (from outside) | the bias block: vb = Vbe + iref x 2 kohm (0.992 V at tt), every tail's base line |
+| iref | 100 uA | (from outside: a PMOS source on vcc) | the bias block: vb = Vbe + iref x 2 kohm (0.990 V at tt), every tail's base line |
 | temperature | | -40 to 105 C | |
 
 Corners (signoff/periodlock.limits.toml): tt (25 C, vcc 2.5 V, vdd 1.2 V); slow (ss, res/cap/hbt wcs, 105 C,
@@ -203,6 +203,30 @@ vtt reads 2.07 to 2.11 V in these runs, above the bias block's vcc - 0.45 V (2.0
 2.1 V common mode reaches the pads through its 100 nF coupling capacitors, which start empty at power-up and
 take about 10 us to charge (benches/models/tx.sp); the lane starts the same way. Not looked into further.
 
+**The bias loop.** vb comes from a loop (circuits/bias.sp): the reference npn13G2 sinks iref, the beta
+helper follows the iref pin onto the vb line, and the line drives every tail's base and the reference's own.
+Its loop gain, broken at the reference's base by Middlebrook's double injection (benches/unit/bias_loop.sh
+CORNER, Sparse; the real iref source; vb loaded by 47 mA of rule tails, the four rotators' 256 unit cells and
+a 2 mm line estimate; schematic; the deck's known-answer three-pole loop agrees with its cut-loop return ratio
+to 2e-9 % and 2e-7 deg):
+
+| | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| loop gain at 1 kHz (dB) | 48.0 | 37.7 | 41.9 | 53.8 |
+| crossover (MHz) | 246 | 197 | 232 | 307 |
+| phase margin (deg) | 65.3 | 68.9 | 67.3 | 66.4 |
+| gain margin (dB) | 35.1 | 35.0 | 34.3 | 34.7 |
+
+With the former sizes and the real source the margin was 49.0 to 56.0 deg: the source's pin capacitance
+cancels the lead of the compensation's zero, so the helper's output pole (then at 1.3 times the crossover)
+set the phase. The helper now runs at 0.3 mA and the line's decoupling is halved (1.84 pF), which moves that
+pole up (docs/failures/bias-loop-phase-margin.md). Power-up: with the supplies ramped over 1 us and iref
+arriving 200 ns after them (the chip's bias block makes its reference from the same supply), vb is within
+1 % of its final value 50.3 to 50.6 ns after the source starts (its own ramp is 50 ns) at every corner, at
+most 0.3 % over, and no other state is reached (benches/unit/bias_slowramp.sp); in the lane's own 1 ns
+power-up it settles within 1 % after 5.5 to 6.4 ns, 3 ns later than with the former ideal source
+(benches/lane/bias_startup.sh; docs/failures/bias-startup-real-source.md).
+
 **Each block's topology and design current at typical.**
 
 Each block's current at the typical corner (tt, 25 C, vcc 2.5 V, vdd 1.2 V), from its design-time unit deck
@@ -212,7 +236,7 @@ lane's measured total is below.
 | Block | In the slice | vcc each (mA) | vdd each (mA) | Topology in a line |
 |---|---|---|---|---|
 | rx_term | 1 | 0 | 0 | kit ESD diodes, 135 fF pad estimate, 2 x 50 ohm rsil to a decoupled tap |
-| bias | 1 | 0.83 (+ iref 0.10) | 0 | reference npn13G2 with 2 kohm rppd and follower (vb); vtt shunt regulator at vcc - 0.45 V |
+| bias | 1 | 0.97 (+ iref 0.10) | 0 | reference npn13G2 with 2 kohm rppd and follower (vb), a loop of 65 to 69 deg phase margin; vtt shunt regulator at vcc - 0.45 V |
 | ctle | 1 | 1.00 | 0 | degenerated pair, two 0.5 mA tails, 730 ohm parallel 91 fF, 400 ohm rppd loads |
 | cml_buf | 1 | 4.00 | 0 | two CML stages, 1 mA on 200 ohm, 3 mA on 90 ohm, into the eight samplers and the bus |
 | rotator | 4 | 0.83 | leakage | 8 pairs on cascodes, 8 x 100 uA unit tails each switched at the base by CMOS NOR gates |
@@ -223,7 +247,7 @@ lane's measured total is below.
 | c2mos | 17 | 0.18 | 0.18 (data), 0.56 (the clock instance) | npn13G2 pre-amplifier, rhigh divider into vdd, CMOS amplifier and inverters |
 | deser5 | 16 | 0 | 0.102 | 5-stage dynamic TG shift register on ck, 5-bit static load register on ck5 (118 MOS) |
 | div5 | 1 | 0 | 0.14 | three static flip-flops, 000-100-110-011-001, 40/60 duty |
-| sum of the unit decks | | 45.1 mA (113 mW) | 5.2 mA (6.2 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
+| sum of the unit decks | | 45.2 mA (113 mW) | 5.2 mA (6.2 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
 
 **The whole slice, measured.** The lane bench measures the slice's own supply currents over its compared
 window (every block as transistors, the extracted rotators, PRBS7 through the channel), in the clean-clone
@@ -349,13 +373,6 @@ attempts and its best figure there.
   specification aims at. Five attempts, the last the lane and model benches sharing one characterisation a
   corner (benches/blocks/characterise_shared.sh); since that run, the flow at six threads, the model fault at
   tt alone and the fast lane at nice -5 (not yet timed in a whole run).
-- cmos_overshoot (met since the check judges each device; its row can leave signoff/pending): the CMOS blocks' inner nodes pass the rails by up to 0.25 V
-  (deser5's storage nodes 1.38 V at fast, div5's stack nodes 1.47 V at fast), which the former check held to
-  1.26 V, the supply's tolerance at fast, not a device rating. Judged instead device by device (tools/mosv:
-  |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| of each sg13_lv device against the kit's model cards' 1.6 V, with
-  the time above it; schematic unit decks, `make unit`), no device of deser5, div5 or c2mos is above the
-  rating: at most 1.393 V in deser5 and 1.300 V in c2mos at fast, 1.523 V in div5 at fast, 1.339 V at slow
-  and 1.393 V at slow_cold; 0 ps above (docs/failures/cmos-terminal-check-against-rails.md).
 - rotator_table_fall_slow: the table's falling crossing at slow is short of settled with its 806.25 ps hold
   (falling INL 5.16 ps against 2.36 ps rising). Three attempts: the codes 8k + 1 held one period longer
   (mended tt), the codes 8k + 2 as well (4.36 ps), every code held 400 ps longer (2.16 ps, equal to the
