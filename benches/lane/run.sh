@@ -42,9 +42,9 @@ deck_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 # LANE_EYE_SCAN=1 (make eye-scan, never signoff's runs): this corner's eye-width scan by rotator code,
 # benches/lane/eye_scan.sh, which runs this bench once an offset with LANE_LINES
 if [ -n "${LANE_EYE_SCAN:-}" ]; then exec bash "$deck_dir/eye_scan.sh"; fi
-# Scheduling only (no figure changes): the fast corner's lane is the whole sign-off run's longest path (its
-# transient about 4,800 CPU s at a 4.5 ps step, against about 2,500 at the others), so it runs at nice -5,
-# ahead of the other lanes and of the benches at nice 10 while the four characterise at once; elsewhere, or
+# Scheduling only (no figure changes): the fast corner's lane is among the sign-off run's longest paths (its
+# transient 1,635 CPU s in the clean-clone CI run of commit 9e713d0, against 1,226 to 1,580 at the others), so
+# it runs at nice -5, ahead of the other lanes and of the benches at nice 10; elsewhere, or
 # where renice to a negative value is refused, the bench runs at the priority it was given.
 if [ "${SIGNOFF_CORNER:-}" = fast ]; then renice -n -5 -p $$ > /dev/null 2>&1 || true; fi
 tools=$root/build/tools
