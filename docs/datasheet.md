@@ -609,8 +609,8 @@ runs its own: no result is shared between benches.
 | characterisation: wall s / CPU s of the block runs + the rotator table = in all | 272 / 237 + 244 = 482 | 538 / 512 + 242 = 754 | 315 / 252 + 288 = 540 | 304 / 216 + 298 = 515 |
 
 The characterisation's times are those of the lane bench's own runs (four corners at once, with the rotator
-bench's runs beside them at nice 10); the model bench's own characterisations took 517 / 549 / 501 CPU s at
-tt / slow_cold / fast in the same run. Against the run of commit f1442cf (461 / 812 / 474 / 523 CPU s for
+bench's runs beside them at nice 10); the model bench's own characterisations took 517 / 730 / 549 / 501 CPU s
+at tt / slow / slow_cold / fast in the same run. Against the run of commit f1442cf (461 / 812 / 474 / 523 CPU s for
 the block runs alone, the table's 348 to 574 s on top) the characterisation runs in two lanes (the rotator
 table alone in one), its pulse run is 189 bits (every 50-bit PRBS7 window once, against 292), the sampler's
 search takes 15 trials from one operating point (its nodesets from a first pass; 21 before) on the same
