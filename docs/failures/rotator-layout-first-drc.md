@@ -1,6 +1,6 @@
 # Drawn rotator: the first DRC runs of the layout script
 
-Symptom: the first GDS of layout/rotator.py (commit of issue 6's first layout) failed the kit's KLayout deck
+Symptom: the first GDS of layout/rotator.py (its first layout's commit) failed the kit's KLayout deck
 (run_drc.py, --no_density, the rules that `signoff run signoff/rotator.toml` applies) on seven rules; LVS
 (signoff extract) matched at the first attempt, 448 devices and 30 ports.
 
