@@ -380,7 +380,7 @@ needs at most 14,400 CPU s. Where the CPU went (that run's own figures; CPU seco
 | the rest, by difference: the three planted faults of periodlock and the layout fault, bench sampler, the logic's bench, DRC, LVS, extraction, the tests | about 1,240 | |
 
 Wall time: signoff starts its benches in the order of the limits file's rows, eight at a time, so the four
-lanes and the rotator's corners start first and the flow (the last rows) started at 37 minutes, when a lane had
+lanes and the rotator's corners start first and the flow (the last rows) started at 35 minutes, when a lane had
 freed its core, and ended at 57; the faults took the last 4 minutes. Against the run of commit 2831361 the
 lanes run on KLU and stop after their last word (lane_speed), each bench characterises for itself (no result is
 shared) at about 60 % of the former CPU, the rotator table's pivots no longer fill in at slow and fast, and the
