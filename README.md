@@ -76,8 +76,9 @@ In that run (A and B: the clean-clone `.ci/run` of commit 9e713d0) every row pas
 caught, and both sign-off runs ended SIGNOFF PASS. The commits after it change the docs, signoff/pending and
 one helper shared by two measurers (tools/glob.hpp), which `make test` covers. The run took 3,643 s of wall
 time and 23,855 CPU s in all (.ci/run prints both: the CPU seconds of every process it ran, from bash's
-`times`); on a machine of two cores that is 11,927 s at best, over CI's 7,200 s. The bars of 60 minutes and
-20,000 CPU s that this cut aimed at are missed by 43 s and 3,855 s, and stand in signoff/pending (ci_time)
+`times`); on a machine of two cores that is 11,927 s at best, over CI's 7,200 s. A second run, of commit 29d0c0e, took
+3,521 s and 23,115 CPU s, SIGNOFF PASS again. The bars of 60 minutes and 20,000 CPU s that this cut aimed at
+are missed by 43 s in the first run and met in the second, and missed by 3,855 and 3,115 CPU s, and stand in signoff/pending (ci_time)
 with where the time goes (docs/datasheet.md, "The sign-off run's cost").
 
 The lane bench characterises the blocks at its corner for itself, as the model bench does, with no result

@@ -366,8 +366,10 @@ CI=true, on this 8-core machine with nothing else running) printed its own cost,
 | CPU, every process | 23,855 s (make setup 3 s, make check 23,852 s) | about 32,000 s, 37,000 s without the shared characterisation (from its benches' figures; not printed then) | at most 20,000 s |
 | on two cores, at best | 23,855 / 2 = 11,927 s | about 16,000 to 18,500 s | CI's limit is 7,200 s |
 
-So on a machine of two cores this run would not finish within CI's 120 minutes even with perfect scaling: that
-needs at most 14,400 CPU s. Where the CPU went (that run's own figures; CPU seconds of ngspice or of the tool):
+A second clean-clone `.ci/run`, of commit 29d0c0e (the same tree but for docs and signoff/pending), took 3,521 s
+(58.7 min) and 23,115 CPU s, both sign-off runs SIGNOFF PASS again: the wall time moves by about 2 minutes
+between runs, about the 60-minute bar. So on a machine of two cores neither run would finish within CI's 120
+minutes even with perfect scaling: that needs at most 14,400 CPU s. Where the CPU went (that run's own figures; CPU seconds of ngspice or of the tool):
 
 | Part | CPU s | |
 |---|---|---|
