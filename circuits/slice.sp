@@ -36,7 +36,7 @@
 + r1sa0 r1sa1 r1sa2 r1sa3 r1sb0 r1sb1 r1sb2 r1sb3 r1t0 r1t1 r1t2 r1t3 r1t4 r1t5 r1t6 r1t7
 + r2sa0 r2sa1 r2sa2 r2sa3 r2sb0 r2sb1 r2sb2 r2sb3 r2t0 r2t1 r2t2 r2t3 r2t4 r2t5 r2t6 r2t7
 + r3sa0 r3sa1 r3sa2 r3sa3 r3sb0 r3sb1 r3sb2 r3sb3 r3t0 r3t1 r3t2 r3t3 r3t4 r3t5 r3t6 r3t7
-+ iref rstn
++ iref rstn pk1 pk2 pk3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
@@ -46,7 +46,7 @@
 * bias and receive front end
 Xbias iref vb vtt vcc vdd vss bias
 Xterm padp padn vtt vcc vss rx_term
-Xctle padp padn ctp ctn vb vcc vss ctle
+Xctle padp padn ctp ctn pk1 pk2 pk3 vb vcc vdd vss ctle
 Xbuf ctp ctn dbp dbn vb vcc vss cml_buf
 
 * rotators and their clock buffers

@@ -72,7 +72,12 @@ Xch txp txn padp padn 0 channel
 *** bias and front end
 Xbias iref vb vtt vcc_bias vddl vss bias
 Xterm padp padn vtt vcc_term vss rx_term
-Xctle padp padn ctp ctn vb vcc_ctle vss ctle
+* the CTLE's peaking lines at setting 2 (pk1, pk2 high), tied to vddl or vss through 1 kohm as the rotator
+* lines below; its vdd pin (the line decoder, static CMOS) draws from the unmeasured vddl
+Rpk1 pk1 vddl 1k
+Rpk2 pk2 vddl 1k
+Rpk3 pk3 vss 1k
+Xctle padp padn ctp ctn pk1 pk2 pk3 vb vcc_ctle vddl vss ctle
 Xbuf ctp ctn dbp dbn vb vcc_buf vss cml_buf
 
 *** phases and rotator 0 at code 0 (octant 0: sa0 and sb0 high, no thermometer line high), lines through 1 kohm

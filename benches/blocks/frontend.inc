@@ -40,7 +40,16 @@ Xch txp txn padp padn 0 channel
 
 *** DUT: rx_term, ctle, cml_buf (circuits/slice.sp, "bias and receive front end") ***
 Xterm padp padn vtt vccl vss rx_term
-Xctle padp padn ctp ctn vb vccl vss ctle
+* the CTLE's peaking lines pk1..pk3 at setting ctle_setting (0..3; pk1..pk_s high), each a DC level through
+* 1 kohm as a CMOS driver holds it; an including deck may set it with alterparam before its analysis
+.param ctle_setting=2
+Vpk1 pk1s vss {vdd*(ctle_setting >= 1)}
+Vpk2 pk2s vss {vdd*(ctle_setting >= 2)}
+Vpk3 pk3s vss {vdd*(ctle_setting >= 3)}
+Rpk1 pk1s pk1 1k
+Rpk2 pk2s pk2 1k
+Rpk3 pk3s pk3 1k
+Xctle padp padn ctp ctn pk1 pk2 pk3 vb vccl vddl vss ctle
 Xbuf ctp ctn dbp dbn vb vccl vss cml_buf
 * bus wire (estimate, circuits/cml_buf.sp)
 Cbus_p dbp vss 80f

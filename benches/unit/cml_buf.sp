@@ -34,7 +34,13 @@ Cac_n st_n padn 1u
 
 * ---- the real front end: pads and CTLE drive the DUT ----
 Xterm padp padn vtt vcc 0 rx_term
-Xctle padp padn cp cn vb vcc 0 ctle
+* the CTLE at setting 2 (pk1, pk2 high through 1 kohm, as a CMOS driver holds them); its vdd on its own node
+* vddc (a top-level node named vdd passed two levels down becomes a node "{vdd}": docs/failures/lane-vdd-node-name.md)
+Vvddc vddc 0 {vdd}
+Rpk1 pk1 vddc 1k
+Rpk2 pk2 vddc 1k
+Rpk3 pk3 0 1k
+Xctle padp padn cp cn pk1 pk2 pk3 vb vcc vddc 0 ctle
 
 * ---- DUT, supplied through its own ammeter ----
 Vm_buf vcc vcc_buf 0

@@ -1,5 +1,9 @@
-* ctle unit deck: ac gain at DC, 2.5, 5 and 10 GHz and the peaking, with rx_term at the input and cml_buf as load
-* Run: benches/unit/run.sh ctle [tt|slow|slow_cold|fast]
+* ctle unit deck: at each of the four peaking settings (s = 0..3, pk1..pk3 a thermometer code): the operating
+* point, the ac gain at DC, 2.5, 5 and 10 GHz and the boost over DC, and the PRBS7 transient through the 7 dB
+* stand-in below (Vce extremes of every HBT of the block, the eye at the CTLE's and at cml_buf's output); then
+* one transient that steps the lines through the settings 0, 1, 2, 3 (the terminal-voltage check of every
+* sg13_lv device, tools/mosv). rx_term at the input and cml_buf as load.
+* Figures carry the suffix _sK for setting K. Run: benches/unit/run.sh ctle [tt|slow|slow_cold|fast]
 
 * ---- supplies, reference current, bias ----
 Vvcc vcc 0 {vcc}
@@ -7,6 +11,18 @@ Vvdd vdd 0 {vdd}
 .include $ROOT/benches/models/iref.sp
 Xiref iref vcc 0 iref_src
 Xbias iref vb vtt vcc vdd 0 bias
+
+* ---- peaking lines: each a DC level through 1 kohm, as a CMOS driver of the logic holds it. ps is the setting
+* (alterparam below); with stp = 1 the lines instead step through the settings 0, 1, 2, 3 at 0, 3.5, 7 and
+* 10.5 ns (50 ps edges) for the terminal-voltage run. lvk(j) is line k's level in slot j.
+.param ps=2 stp=0
+.func lv(k,j) {vdd*(((stp*j)+(1-stp)*ps) >= k)}
+Vpk1 pk1s 0 pwl(0 {lv(1,0)} 3.5n {lv(1,0)} 3.55n {lv(1,1)} 7n {lv(1,1)} 7.05n {lv(1,2)} 10.5n {lv(1,2)} 10.55n {lv(1,3)})
+Vpk2 pk2s 0 pwl(0 {lv(2,0)} 3.5n {lv(2,0)} 3.55n {lv(2,1)} 7n {lv(2,1)} 7.05n {lv(2,2)} 10.5n {lv(2,2)} 10.55n {lv(2,3)})
+Vpk3 pk3s 0 pwl(0 {lv(3,0)} 3.5n {lv(3,0)} 3.55n {lv(3,1)} 7n {lv(3,1)} 7.05n {lv(3,2)} 10.5n {lv(3,2)} 10.55n {lv(3,3)})
+Rpk1 pk1s pk1 1k
+Rpk2 pk2s pk2 1k
+Rpk3 pk3s pk3 1k
 
 * ---- stimulus: far end (bench): 800 mVppd into 100 ohm (+-0.4 V open circuit a side), 50 ohm a side,
 * 30 ps edges, PRBS7 at 10 Gb/s (140 bits, x^7 + x^6 + 1 from the state 1111111), 200 fF pads; ac-coupled (1 uF,
@@ -94,7 +110,8 @@ Xch_n ch_n padn chan_standin
 Xterm padp padn vtt vcc 0 rx_term
 * the CTLE's supply through its own ammeter
 Vm_ctle vcc vcc_ctle 0
-Xctle padp padn outp outn vb vcc_ctle 0 ctle
+Vm_ctle_vdd vdd vdd_ctle 0
+Xctle padp padn outp outn pk1 pk2 pk3 vb vcc_ctle vdd_ctle 0 ctle
 * the real next stage, with the data bus estimate on its output (8 x 12 fF sampler inputs + 80 fF wire)
 Xbuf outp outn bp bn vb vcc 0 cml_buf
 Cbus_p bp 0 176f
@@ -102,59 +119,119 @@ Cbus_n bn 0 176f
 
 .option warn=1
 .control
+foreach ks 0 1 2 3
+alterparam ps = $ks
+reset
+echo setting $ks:
 op
-let ctle_in_cm = (v(padp)+v(padn))/2
-let ctle_out_cm = (v(outp)+v(outn))/2
-let vcc_minus_out_cm = v(vcc) - ctle_out_cm
-let vce_q1 = v(outn) - v(xctle.e_p)
-let vce_q1_off_max = v(vcc) - v(xctle.e_p)
-let vce_qt1 = v(xctle.e_p) - v(xctle.et_p)
-let i_ctle_ma = i(Vm_ctle)*1e3
-print ctle_in_cm ctle_out_cm vcc_minus_out_cm i_ctle_ma vce_q1 vce_q1_off_max vce_qt1
+let ctle_in_cm_s$ks = (v(padp)+v(padn))/2
+let vcc_minus_out_cm_s$ks = v(vcc) - (v(outp)+v(outn))/2
+let i_ctle_ma_s$ks = i(Vm_ctle)*1e3
+let i_ctle_vdd_ua_s$ks = i(Vm_ctle_vdd)*1e6
+* the selected pair's input device and tail; every off pair's tail (its emitters float up to the input's
+* level less a Vbe at leakage current)
+let vce_qin_op_s$ks = v(outn) - v(xctle.xp{$ks}.e_p)
+let vce_qt_op_s$ks = v(xctle.xp{$ks}.e_p) - v(xctle.xp{$ks}.et_p)
+let vce_qt_off_op_max_s$ks = 0
+let vce_qin_off_op_min_s$ks = 10
+foreach j 0 1 2 3
+  if $j <> $ks
+    let vt = v(xctle.xp{$j}.e_p) - v(xctle.xp{$j}.et_p)
+    let vq = v(outn) - v(xctle.xp{$j}.e_p)
+    if vt > vce_qt_off_op_max_s$ks
+      let vce_qt_off_op_max_s$ks = vt
+    end
+    if vq < vce_qin_off_op_min_s$ks
+      let vce_qin_off_op_min_s$ks = vq
+    end
+  end
+end
+* the tail switches: drain of the selected pair's (on) and of an off pair's
+let vds_sw_on_mv_s$ks = v(xctle.xp{$ks}.es_p)*1e3
+print ctle_in_cm_s$ks vcc_minus_out_cm_s$ks i_ctle_ma_s$ks i_ctle_vdd_ua_s$ks vce_qin_op_s$ks vce_qt_op_s$ks vce_qt_off_op_max_s$ks vce_qin_off_op_min_s$ks vds_sw_on_mv_s$ks
 ac dec 50 10meg 100g
-let gd = mag((v(outp)-v(outn))/(v(padp)-v(padn)))
 let gdb = db((v(outp)-v(outn))/(v(padp)-v(padn)))
+let gain_dc_db = 1e30
+let gain_2g5_db = 1e30
+let gain_5g_db = 1e30
+let gain_10g_db = 1e30
 meas ac gain_dc_db find gdb at=10meg
 meas ac gain_2g5_db find gdb at=2.5g
 meas ac gain_5g_db find gdb at=5g
 meas ac gain_10g_db find gdb at=10g
 meas ac gain_peak_db max gdb
-let peak_5g_db = gain_5g_db - gain_dc_db
-let peak_2g5_db = gain_2g5_db - gain_dc_db
-let peak_10g_db = gain_10g_db - gain_dc_db
-print peak_2g5_db peak_5g_db peak_10g_db
-meas ac gain_20g_db find gdb at=20g
-meas ac gain_40g_db find gdb at=40g
-* bandwidth: the gain stays above its DC value up to 80 GHz and more at tt, so no -3 dB point is sought
-meas ac gain_80g_db find gdb at=80g
-* loss from the far end's open-circuit voltage (halved) to the pads: tx pads, stand-in, rx pads
-let ldb = -db(2*(v(padp)-v(padn))/(v(s_p)-v(s_n)))
-meas ac link_loss_2g5_db find ldb at=2.5g
-meas ac link_loss_5g_db find ldb at=5g
-meas ac link_loss_10g_db find ldb at=10g
+if gain_dc_db > 1e29 | gain_2g5_db > 1e29 | gain_5g_db > 1e29 | gain_10g_db > 1e29
+  echo ERROR: an ac measurement failed at setting $ks
+  quit 1
+end
+let gain_dc_db_s$ks = gain_dc_db
+let boost_2g5_db_s$ks = gain_2g5_db - gain_dc_db
+let boost_5g_db_s$ks = gain_5g_db - gain_dc_db
+let boost_10g_db_s$ks = gain_10g_db - gain_dc_db
+let gain_peak_db_s$ks = gain_peak_db
+print gain_dc_db_s$ks boost_2g5_db_s$ks boost_5g_db_s$ks boost_10g_db_s$ks gain_peak_db_s$ks
 * the same far end through pads, stand-in, CTLE: gain to the CTLE output
 let cdb = db(2*(v(outp)-v(outn))/(v(s_p)-v(s_n)))
 meas ac linkctle_dc_db find cdb at=10meg
+meas ac linkctle_2g5_db find cdb at=2.5g
 meas ac linkctle_5g_db find cdb at=5g
+let linkctle_dc_db_s$ks = linkctle_dc_db
+let linkctle_2g5_db_s$ks = linkctle_2g5_db
+let linkctle_5g_db_s$ks = linkctle_5g_db
+print linkctle_dc_db_s$ks linkctle_2g5_db_s$ks linkctle_5g_db_s$ks
+if $ks = 2
+* loss from the far end's open-circuit voltage (halved) to the pads: tx pads, stand-in, rx pads
+  let ldb = -db(2*(v(padp)-v(padn))/(v(s_p)-v(s_n)))
+  meas ac link_loss_2g5_db find ldb at=2.5g
+  meas ac link_loss_5g_db find ldb at=5g
+  meas ac link_loss_10g_db find ldb at=10g
+end
 * ---- transient: PRBS7 through the stand-in ----
 tran 1p 14.1n
-let vce_q1 = v(outn) - v(xctle.e_p)
-let vce_q2 = v(outp) - v(xctle.e_n)
-meas tran vce_q1_max max vce_q1 from=1n to=14n
-meas tran vce_q2_max max vce_q2 from=1n to=14n
-meas tran vce_q1_min min vce_q1 from=1n to=14n
-let vce_qt1 = v(xctle.e_p) - v(xctle.et_p)
-meas tran vce_qt1_min min vce_qt1 from=1n to=14n
+* every HBT of the block: the four pairs' input devices and tails, both sides, from 1 ns on: the largest Vce
+* over all of them; the smallest over the selected pair's (an off pair's devices carry no current)
+let vce_max = 0
+let vce_min = 10
+foreach j 0 1 2 3
+  let va = v(outn) - v(xctle.xp{$j}.e_p)
+  let vb2 = v(outp) - v(xctle.xp{$j}.e_n)
+  let vc = v(xctle.xp{$j}.e_p) - v(xctle.xp{$j}.et_p)
+  let vd = v(xctle.xp{$j}.e_n) - v(xctle.xp{$j}.et_n)
+  meas tran m1 max va from=1n to=14n
+  meas tran m2 max vb2 from=1n to=14n
+  meas tran m3 max vc from=1n to=14n
+  meas tran m4 max vd from=1n to=14n
+  meas tran n1 min va from=1n to=14n
+  meas tran n2 min vb2 from=1n to=14n
+  meas tran n3 min vc from=1n to=14n
+  meas tran n4 min vd from=1n to=14n
+  let vce_max = max(vce_max, m1)
+  let vce_max = max(vce_max, m2)
+  let vce_max = max(vce_max, m3)
+  let vce_max = max(vce_max, m4)
+  if $j = $ks
+    let vce_min = min(vce_min, n1)
+    let vce_min = min(vce_min, n2)
+    let vce_min = min(vce_min, n3)
+    let vce_min = min(vce_min, n4)
+  end
+end
+let vce_max_s$ks = vce_max
+let vce_on_min_s$ks = vce_min
+print vce_max_s$ks vce_on_min_s$ks
 linearize v(outp) v(outn) v(bp) v(bn) v(padp) v(padn)
 let vd_pad = v(padp) - v(padn)
 let vd_ctle = v(outp) - v(outn)
 let vd_buf = v(bp) - v(bn)
 meas tran pad_vppd pp vd_pad from=3n to=14n
 meas tran ctle_vppd pp vd_ctle from=3n to=14n
+let pad_vppd_s$ks = pad_vppd
+let ctle_vppd_s$ks = ctle_vppd
+print pad_vppd_s$ks ctle_vppd_s$ks
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1
 * eye at the CTLE output and at cml_buf's output: for each delay dd (ps) from the far end's bit centre,
 * the worst one and the worst zero over bits 30..129 (100 bits); height = their sum, width = the delays
-* (2 ps steps) with height > 0
+* (2 ps steps, 180 to 518 ps) with height > 0
 let nsig = 0
 while nsig < 2
   if nsig = 0
@@ -165,8 +242,8 @@ while nsig < 2
   let ebest = -10
   let dbest = 0
   let nopen = 0
-  let dd = 150
-  while dd < 700
+  let dd = 180
+  while dd < 520
     let mn1 = 10
     let mn0 = 10
     let k = 30
@@ -198,17 +275,47 @@ while nsig < 2
   let eye_delay_ps = dbest
   if nsig = 0
     echo ctle output:
-    let ctle_eye_height_mv = eye_height_mv
-    let ctle_eye_width_ps = eye_width_ps
-    let ctle_eye_delay_ps = eye_delay_ps
-    print ctle_eye_height_mv ctle_eye_width_ps ctle_eye_delay_ps
+    let ctle_eye_height_mv_s$ks = eye_height_mv
+    let ctle_eye_width_ps_s$ks = eye_width_ps
+    let ctle_eye_delay_ps_s$ks = eye_delay_ps
+    print ctle_eye_height_mv_s$ks ctle_eye_width_ps_s$ks ctle_eye_delay_ps_s$ks
   else
-    let buf_eye_height_mv = eye_height_mv
-    let buf_eye_width_ps = eye_width_ps
-    let buf_eye_delay_ps = eye_delay_ps
-    print buf_eye_height_mv buf_eye_width_ps buf_eye_delay_ps
+    let buf_eye_height_mv_s$ks = eye_height_mv
+    let buf_eye_width_ps_s$ks = eye_width_ps
+    let buf_eye_delay_ps_s$ks = eye_delay_ps
+    print buf_eye_height_mv_s$ks buf_eye_width_ps_s$ks buf_eye_delay_ps_s$ks
   end
   let nsig = nsig + 1
 end
+end
+* ---- the lines stepped through the settings 0, 1, 2, 3 (3.5 ns each) with the PRBS running: terminal
+* voltages of every sg13_lv device of the block (tools/mosv, by benches/unit/run.sh), Vce of every HBT ----
+alterparam stp = 1
+reset
+echo stepped settings:
+tran 1p 14.1n
+let vce_max = 0
+foreach j 0 1 2 3
+  let va = v(outn) - v(xctle.xp{$j}.e_p)
+  let vb2 = v(outp) - v(xctle.xp{$j}.e_n)
+  let vc = v(xctle.xp{$j}.e_p) - v(xctle.xp{$j}.et_p)
+  let vd = v(xctle.xp{$j}.e_n) - v(xctle.xp{$j}.et_n)
+  let vce_max = max(vce_max, vecmax(va))
+  let vce_max = max(vce_max, vecmax(vb2))
+  let vce_max = max(vce_max, vecmax(vc))
+  let vce_max = max(vce_max, vecmax(vd))
+end
+let vce_max_stepped = vce_max
+* the output common mode 3 ns into each slot (settled) and the supply current there
+let cmo = v(vcc) - (v(outp)+v(outn))/2
+meas tran cm_step0 avg cmo from=2.5n to=3.5n
+meas tran cm_step1 avg cmo from=6n to=7n
+meas tran cm_step2 avg cmo from=9.5n to=10.5n
+meas tran cm_step3 avg cmo from=13n to=14n
+print vce_max_stepped
+write vterm.raw
+echo "xctle.pk1 xctle.pk2 xctle.pk3 xctle.pk1_n xctle.pk2_n xctle.pk3_n xctle.sel0 xctle.sel1 xctle.sel2 xctle.sel3 xctle.xp0.es_p xctle.xp0.es_n xctle.xp1.es_p xctle.xp1.es_n xctle.xp2.es_p xctle.xp2.es_n xctle.xp3.es_p xctle.xp3.es_n" > vterm.nodes
+listing e > vterm.listing
+echo "xctle.*" > vterm.devices
 .endc
 .end

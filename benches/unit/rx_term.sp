@@ -28,7 +28,13 @@ Rb_n sb_n rb_n 50
 Cb_p rb_p pb_p 1u
 Cb_n rb_n pb_n 1u
 Xterm_b pb_p pb_n vtt vcc 0 rx_term
-Xctle pb_p pb_n cp cn vb vcc 0 ctle
+* the CTLE at setting 2 (pk1, pk2 high through 1 kohm, as a CMOS driver holds them); its vdd on its own node
+* vddc (a top-level node named vdd passed two levels down becomes a node "{vdd}": docs/failures/lane-vdd-node-name.md)
+Vvddc vddc 0 {vdd}
+Rpk1 pk1 vddc 1k
+Rpk2 pk2 vddc 1k
+Rpk3 pk3 0 1k
+Xctle pb_p pb_n cp cn pk1 pk2 pk3 vb vcc vddc 0 ctle
 Xbuf cp cn bp bn vb vcc 0 cml_buf
 Cbus_p bp 0 176f
 Cbus_n bn 0 176f

@@ -54,6 +54,7 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 | deser5 `ck`, div5 `ck` | c2mos of div2's I or Q output | 1.2 V CMOS, 1.25 GHz |
 | `ck5`, `ck250` | div5 | 1.2 V CMOS, 250 MHz |
 | rotator lines `sa*`, `sb*`, `t*`, `rstn` | logic (the bench for now) | 1.2 V CMOS, static between code changes |
+| CTLE peaking lines `pk1..pk3` | logic (`ctle_o`; the bench for now) | 1.2 V CMOS, static; a thermometer code, setting s has pk1..pk_s high (circuits/ctle.sp) |
 
 ## Timing
 - UI 100 ps. Phases: ph0p 0 deg, ph1p 45, ph2p 90, ph3p 135 of 400 ps (50 ps apart); each `n` is its `p`
