@@ -25,6 +25,7 @@
 * n = 8 i + 4 h + j (h = 0 for q0, 1 for q1), and likewise for the edges e0..e39.
 *
 * Bias: one bias block makes vb for every npn13G2 tail and vtt for the termination.
+* CTLE peaking: pk1..pk3 from the logic (ctle_o), a thermometer code of the setting 0..3 (circuits/ctle.sp).
 * Wire loads (estimates until layout, plain C to vss): ctle, clkbuf and rotator carry the wires they drive
 * inside their own files; the nets between the other blocks carry theirs here, at the figures each driving
 * block's header states and its unit deck adds as a bench C: the data bus 80 fF a side (cml_buf), each

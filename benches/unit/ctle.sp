@@ -2,7 +2,8 @@
 * point, the ac gain at DC, 2.5, 5 and 10 GHz and the boost over DC, and the PRBS7 transient through the 7 dB
 * stand-in below (Vce extremes of every HBT of the block, the eye at the CTLE's and at cml_buf's output); then
 * one transient that steps the lines through the settings 0, 1, 2, 3 (the terminal-voltage check of every
-* sg13_lv device, tools/mosv). rx_term at the input and cml_buf as load.
+* sg13_lv device, tools/mosv; each step's sel edges and the output common mode's departure and recovery).
+* rx_term at the input and cml_buf as load. About 250 to 330 CPU s a corner.
 * Figures carry the suffix _sK for setting K. Run: benches/unit/run.sh ctle [tt|slow|slow_cold|fast]
 
 * ---- supplies, reference current, bias ----
@@ -313,6 +314,35 @@ meas tran cm_step1 avg cmo from=6n to=7n
 meas tran cm_step2 avg cmo from=9.5n to=10.5n
 meas tran cm_step3 avg cmo from=13n to=14n
 print vce_max_stepped
+* each step's transient (the line's edge starts at tj): when the selected pair's sel line falls and the next
+* one's rises through vdd/2 (after tj), the output common mode's largest departure from the next slot's
+* settled level while the decoder hands the current from one pair to the next, and the last time after tj
+* that it is more than 20 mV and 5 mV away (-1: never; the PRBS leaves 5 to 10 mV pp of ripple on it)
+let vh = v(vdd)[0]/2
+foreach j 1 2 3
+  let tj = 3.5e-9*$j
+  let te = tj + 2.5e-9
+  let jp = $j - 1
+  set jp = "$&jp"
+  meas tran toff when v(xctle.sel$jp)=$&vh fall=1 from=$&tj to=$&te
+  meas tran ton when v(xctle.sel$j)=$&vh rise=1 from=$&tj to=$&te
+  let sel_off_ps_step$j = (toff - tj)*1e12
+  let sel_on_ps_step$j = (ton - tj)*1e12
+  let dev = abs(cmo - cm_step$j)
+  meas tran glitch max dev from=$&tj to=$&te
+  let cm_glitch_mv_step$j = glitch*1e3
+  let cm_settle20_ps_step$j = -1
+  if glitch > 0.02
+    meas tran tset20 when dev=0.02 fall=last from=$&tj to=$&te
+    let cm_settle20_ps_step$j = (tset20 - tj)*1e12
+  end
+  let cm_settle5_ps_step$j = -1
+  if glitch > 0.005
+    meas tran tset5 when dev=0.005 fall=last from=$&tj to=$&te
+    let cm_settle5_ps_step$j = (tset5 - tj)*1e12
+  end
+  print sel_off_ps_step$j sel_on_ps_step$j cm_glitch_mv_step$j cm_settle20_ps_step$j cm_settle5_ps_step$j
+end
 write vterm.raw
 echo "xctle.pk1 xctle.pk2 xctle.pk3 xctle.pk1_n xctle.pk2_n xctle.pk3_n xctle.sel0 xctle.sel1 xctle.sel2 xctle.sel3 xctle.xp0.es_p xctle.xp0.es_n xctle.xp1.es_p xctle.xp1.es_n xctle.xp2.es_p xctle.xp2.es_n xctle.xp3.es_p xctle.xp3.es_n" > vterm.nodes
 listing e > vterm.listing
