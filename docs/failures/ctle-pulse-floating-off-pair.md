@@ -18,3 +18,9 @@
   -1.30 dB without keepers). An off pair's emitters now sit at 1.42 V at tt instead of 1.57 V. The pulse
   deck runs through at tt, slow, slow_cold and fast with it (scratch copies of the tt deck with each
   corner's header); the figures are in circuits/ctle.sp's header. The bench is not changed for it.
+- The bench again (`signoff sim signoff/periodlock.toml model --corner tt`, schematic, the circuit of commit
+  e2d4c55, run on the tree just before that commit, whose only other difference was header comments; 623
+  CPU s): the characterisation ran through (eye at the data bus 0.9456 UI in the transistor run, front-end
+  noise 4.023 mV rms, CTLE at setting 2) and every row of the bench was met at tt (drift_errors 0 in
+  1.000001e7 bits, jtol_400khz 3.3149 UIpp, jtol_20mhz 0.6126 UIpp, lock 6.302 / 7.33 us at +300 / -300 ppm,
+  the fault row drift_errors_fault_tt 0). Only tt was run.
