@@ -1,9 +1,18 @@
 #!/usr/bin/env python3
-"""Design-time fit of the channel model benches/models/channel.sp (not run by the tests).
+"""Design-time fit of the channel models benches/models/channel.sp, channel_3db.sp, channel_16db.sp (not run
+by the tests).
 
-  python3 tests/channel/channel_fit.py > build/channel_body.sp
+  python3 tests/channel/channel_fit.py > build/channel_body.sp                 (7db: channel.sp)
+  python3 tests/channel/channel_fit.py --loss 3 --lumps 6 --low-every 1 > build/channel_3db_body.sp
+  python3 tests/channel/channel_fit.py --loss 16 --lumps 28 > build/channel_16db_body.sp
 
-Prints the element lines of `.subckt channel` (both sides) and, on stderr, the fit's figures. Needs numpy.
+Prints the element lines of the subcircuit (both sides) and, on stderr, the fit's figures. Needs numpy.
+The three channels are the same physical line (the same package and the same board stripline, the same
+per-length constants); only the board's length differs, solved for the loss at 5 GHz (--loss, dB), and with it
+the number of board lumps (--lumps: about 0.55 dB of loss a lump at 5 GHz in each) and how often a lump
+carries one of the low-corner branches (--low-every: every lump, or every second or third; each of the four
+low corners must appear at least once). The defaults are those of benches/models/channel.sp (7 dB, 12 lumps,
+every third), whose lines this prints unchanged.
 
 The physical line: package (build-up substrate stripline) plus board (FR4 stripline), each 50 ohm at 5 GHz,
 with R(f) = Rdc + Rs*sqrt(f) (and the equal internal reactance of a surface impedance) and a wideband
@@ -19,6 +28,7 @@ The branch resistances are a non-negative least-squares fit of the lumps' loss t
 -ln|S21(f)| from 20 MHz to 25 GHz, iterated on the exact cascade; the T delays are set so that the group
 delay at 5 GHz is the physical line's.
 """
+import argparse
 import sys
 import numpy as np
 
@@ -233,6 +243,15 @@ def netlist(lumps, vals, corners, rounded_check=True):
 
 
 def main():
+    ap = argparse.ArgumentParser(description='fit of a bench channel model (see the module text)')
+    ap.add_argument('--loss', type=float, default=7.0, help='differential loss at 5 GHz, dB (default 7)')
+    ap.add_argument('--lumps', type=int, default=12, help='board lumps (default 12)')
+    ap.add_argument('--low-every', type=int, default=3, help='a low-corner branch every N lumps (default 3)')
+    a = ap.parse_args()
+    global LOSS_5GHZ_DB, N_BOARD, LOW_EVERY
+    LOSS_5GHZ_DB, N_BOARD, LOW_EVERY = a.loss, a.lumps, a.low_every
+    if a.lumps < 1 or a.low_every < 1 or len(range(0, a.lumps, a.low_every)) < len(BOARD_LOW_HZ):
+        sys.exit('channel_fit: need --lumps >= 1 and at least %d lumps with a low branch' % len(BOARD_LOW_HZ))
     lb, lumps, vals, corners, gp = design()
     lines = netlist(lumps, vals, corners)
     print('\n'.join(lines))

@@ -1,17 +1,23 @@
-// test_channel: the channel model's transient pulse response against an inverse DFT of its S21 from .ac.
+// test_channel: each bench channel model's transient pulse response against an inverse DFT of its S21 from
+// .ac: benches/models/channel.sp (7db, subckt channel), channel_3db.sp (3db) and channel_16db.sp (16db).
 //
-// At run time the test writes two ngspice decks around benches/models/channel.sp, both with 50 ohm a side
+// At run time the test writes, for each channel, two ngspice decks around its file, both with 50 ohm a side
 // at source and load and a differential drive (an EMF of +-e/2 a side):
 //   ac:   .ac lin from 0 to 40 GHz in 10 MHz steps (4001 points); Sdd21(f) = (V(outp) - V(outn)) / (Vsrc/2)
 //   tran: a differential trapezoid of 1 V, 100 ps wide between 50% points, 30 ps 0-100% edges, starting at
-//         100 ps, in 0.5 ps steps to 4 ns
+//         100 ps, in 0.5 ps steps to the channel's end time (4 ns for 7db, 3 ns for 3db, 5.5 ns for 16db:
+//         the comparison window below ends 1.5 ns after the peak, which comes later on a longer line)
 // and reads both raw files with tools/rawfile. The reference is the inverse DFT (a plain sum over the 4001
 // frequencies, no FFT library) of Sdd21(f) X(f) / 2, X(f) = W sinc(f W) sinc(f tr) exp(-j 2 pi f tc) the
 // trapezoid's exact spectrum, evaluated on the transient's 0.5 ps grid. Pass: peak amplitude within 3%, peak
 // time within 5 ps, RMS difference over the pulse (peak - 0.5 ns to peak + 1.5 ns) within 2% of the peak.
-// The comparison must also fail on known-wrong references: Sdd21 scaled by 2, the pulse width doubled, the
-// phase's sign flipped (the exponent's sign), a 10 ps shift. A missing ngspice, a failing deck and a
-// truncated raw file are failures (each case below checks that they are refused, never skipped).
+// The pulse's delay (peak time minus the input pulse's centre) must lie in the channel's own range (7db 1.0
+// to 1.4 ns, 3db 0.4 to 0.7 ns, 16db 2.6 to 3.2 ns: each about its group delay at 5 GHz, 1.21, 0.49 and
+// 2.81 ns).
+// The comparison must also fail on known-wrong references, on every channel: Sdd21 scaled by 2, the pulse
+// width doubled, the phase's sign flipped (the exponent's sign), a 10 ps shift. A missing ngspice, a failing
+// deck and a truncated raw file are failures (each case below checks, on the 7db channel's files, that they
+// are refused, never skipped).
 // One line per case, then "N passed, N failed"; exit status 1 if any case failed.
 #include "rawfile.hpp"
 
@@ -106,27 +112,43 @@ void run_ngspice(const std::string& ngspice, const fs::path& dir, const std::str
         throw std::runtime_error(ngspice + " on " + deck + " wrote no " + raw_name);
 }
 
-std::string channel_model() { return (fs::path(ROOT_DIR) / "benches/models/channel.sp").string(); }
+// A channel under test: its name in the project's scripts, file, subcircuit, the transient's end and the
+// range of its pulse delay.
+struct Channel {
+    std::string name, file, subckt;
+    double t_end_s, delay_lo_s, delay_hi_s;
+    std::string model() const { return (fs::path(ROOT_DIR) / file).string(); }
+};
+
+const std::vector<Channel> channels = {
+    {"7db", "benches/models/channel.sp", "channel", 4e-9, 1.0e-9, 1.4e-9},
+    {"3db", "benches/models/channel_3db.sp", "channel_3db", 3e-9, 0.4e-9, 0.7e-9},
+    {"16db", "benches/models/channel_16db.sp", "channel_16db", 5.5e-9, 2.6e-9, 3.2e-9},
+};
 
 // The two decks. The model path is a parameter so that a case can point it at a missing file.
-std::string deck_common(const std::string& model, const std::string& title) {
+std::string deck_common(const std::string& model, const std::string& subckt, const std::string& title) {
     return "* " + title + "\n.include \"" + model + "\"\n" +
            "Rsrc_p src_p inp 50\nRsrc_n src_n inn 50\n"
-           "Xch inp inn outp outn 0 channel\nRload_p outp 0 50\nRload_n outn 0 50\n";
+           "Xch inp inn outp outn 0 " + subckt + "\nRload_p outp 0 50\nRload_n outn 0 50\n";
 }
 
-std::string deck_ac(const std::string& model, const std::string& raw_name = "ac.raw") {
-    return deck_common(model, "channel S21 for the pulse test") +
+std::string deck_ac(const std::string& model, const std::string& subckt, const std::string& raw_name) {
+    return deck_common(model, subckt, "channel S21 for the pulse test") +
            "Vsrc_p src_p 0 dc 0 ac 0.5\nVsrc_n src_n 0 dc 0 ac 0.5 180\n"
            ".control\nset num_threads=1\nset filetype=binary\nac lin 4001 0 40e9\n"
            "write " + raw_name + " v(outp) v(outn) v(src_p) v(src_n)\n.endc\n.end\n";
 }
 
-std::string deck_tran(const std::string& model, const Pulse& p) {
-    return deck_common(model, "channel pulse for the pulse test") + "Vsrc_p src_p 0 " + p.pwl(+1) + "\n" +
+std::string deck_tran(const std::string& model, const std::string& subckt, const Pulse& p, double t_end_s,
+                      const std::string& raw_name) {
+    std::ostringstream tend;
+    tend.precision(12);
+    tend << t_end_s;
+    return deck_common(model, subckt, "channel pulse for the pulse test") + "Vsrc_p src_p 0 " + p.pwl(+1) + "\n" +
            "Vsrc_n src_n 0 " + p.pwl(-1) + "\n" +
-           ".control\nset num_threads=1\nset filetype=binary\ntran 0.5p 4n 0 0.5p\n"
-           "write tran.raw v(outp) v(outn)\n.endc\n.end\n";
+           ".control\nset num_threads=1\nset filetype=binary\ntran 0.5p " + tend.str() + " 0 0.5p\n"
+           "write " + raw_name + " v(outp) v(outn)\n.endc\n.end\n";
 }
 
 void write_file(const fs::path& path, const std::string& text) {
@@ -258,92 +280,97 @@ int main() {
     const fs::path dir = tmpl.data();
     const Pulse pulse;
 
-    // The two simulations; their failures fail every case that needs them.
-    std::vector<raw::Plot> ac_plots, tran_plots;
-    run_case("ac sweep of the channel (0 to 40 GHz, 10 MHz steps)", [&](std::string& d) {
-        write_file(dir / "ac.sp", deck_ac(channel_model()));
-        run_ngspice(ngspice, dir, "ac.sp", "ac.raw");
-        ac_plots = raw::read((dir / "ac.raw").string());
-        const raw::Plot& p = ac_plots.at(0);
-        d = fmt("%.0f points, complex %.0f, last %.3f GHz", p.points, p.complex, p.re[0].back() / 1e9);
-        return p.points == 4001 && p.complex && std::abs(p.re[0].back() - 40e9) < 1;
-    });
-    run_case("transient of a 100 ps pulse with 30 ps edges", [&](std::string& d) {
-        write_file(dir / "tran.sp", deck_tran(channel_model(), pulse));
-        run_ngspice(ngspice, dir, "tran.sp", "tran.raw");
-        tran_plots = raw::read((dir / "tran.raw").string());
-        const raw::Plot& p = tran_plots.at(0);
-        d = fmt("%.0f points to %.3f ns", p.points, p.re[0].back() * 1e9);
-        return p.points > 8000 && p.re[0].back() >= 4e-9 * (1 - 1e-9);
-    });
-
-    std::vector<double> t;
-    for (int i = 0; i <= 7800; ++i) t.push_back(i * 0.5e-12);  // 0 to 3.9 ns
-    std::vector<double> tran, ref;
-    Sweep sweep;
-    bool have = false;
-    run_case("reference: inverse DFT of S21 times the pulse spectrum", [&](std::string& d) {
-        sweep = sweep_from(ac_plots.at(0));
-        ref = reference(sweep, pulse, t);
-        tran = transient_on(tran_plots.at(0), t);
-        have = true;
-        double i5 = 5e9 / (sweep.f[1] - sweep.f[0]);
-        d = fmt("|Sdd21| at 5 GHz %.3f dB, reference peak %.4f V", -20 * std::log10(std::abs(sweep.s21.at(size_t(i5)))),
-                *std::max_element(ref.begin(), ref.end()));
-        return true;
-    });
-
-    Compare good;
-    if (have) good = compare(t, tran, ref);
-    run_case("pulse peak amplitude within 3%", [&](std::string& d) {
-        if (!have) { d = "no data"; return false; }
-        d = good.text();
-        return good.amp_ok;
-    });
-    run_case("pulse peak time within 5 ps", [&](std::string& d) {
-        if (!have) { d = "no data"; return false; }
-        d = fmt("tran %.1f ps, DFT %.1f ps", good.t_tran * 1e12, good.t_ref * 1e12);
-        return good.time_ok;
-    });
-    run_case("RMS difference over the pulse within 2% of the peak", [&](std::string& d) {
-        if (!have) { d = "no data"; return false; }
-        d = fmt("%.3f%% of peak (%.2f mV)", 100 * good.rms / good.peak_ref, good.rms * 1e3);
-        return good.rms_ok;
-    });
-    run_case("pulse delay (peak time minus the input pulse's centre)", [&](std::string& d) {
-        if (!have) { d = "no data"; return false; }
-        d = fmt("%.1f ps; peak %.1f%% of the matched input's 0.5 V", (good.t_tran - pulse.center()) * 1e12,
-                100 * good.peak_tran / (pulse.amp_v / 2));
-        return good.t_tran - pulse.center() > 1.0e-9 && good.t_tran - pulse.center() < 1.4e-9;
-    });
-
-    // Known-wrong references must fail the comparison.
-    auto must_fail = [&](const std::string& name, const std::function<std::vector<double>()>& wrong) {
-        run_case(name, [&](std::string& d) {
-            if (!have) { d = "no data"; return false; }
-            Compare c = compare(t, tran, wrong());
-            d = "comparison " + std::string(c.ok() ? "passed (wrong)" : "failed (right)") + ": " + c.text();
-            return !c.ok();
+    for (const Channel& ch : channels) {
+        const std::string pre = ch.name + ": ", ac_raw = "ac_" + ch.name + ".raw", tran_raw = "tran_" + ch.name + ".raw";
+        const std::string ac_deck = "ac_" + ch.name + ".sp", tran_deck = "tran_" + ch.name + ".sp";
+        // The two simulations; their failures fail every case that needs them.
+        std::vector<raw::Plot> ac_plots, tran_plots;
+        run_case(pre + "ac sweep of the channel (0 to 40 GHz, 10 MHz steps)", [&](std::string& d) {
+            write_file(dir / ac_deck, deck_ac(ch.model(), ch.subckt, ac_raw));
+            run_ngspice(ngspice, dir, ac_deck, ac_raw);
+            ac_plots = raw::read((dir / ac_raw).string());
+            const raw::Plot& p = ac_plots.at(0);
+            d = fmt("%.0f points, complex %.0f, last %.3f GHz", p.points, p.complex, p.re[0].back() / 1e9);
+            return p.points == 4001 && p.complex && std::abs(p.re[0].back() - 40e9) < 1;
         });
-    };
-    must_fail("S21 scaled by 2 is caught", [&] { return reference(sweep, pulse, t, 2.0); });
-    must_fail("S21 scaled by 0.5 is caught", [&] { return reference(sweep, pulse, t, 0.5); });
-    must_fail("pulse width doubled is caught", [&] {
-        Pulse wide = pulse;
-        wide.width_s *= 2;
-        return reference(sweep, wide, t);
-    });
-    must_fail("phase sign flipped is caught", [&] { return reference(sweep, pulse, t, 1.0, true); });
-    must_fail("a 10 ps shift is caught", [&] {
-        Pulse late = pulse;
-        late.start_s += 10e-12;
-        return reference(sweep, late, t);
-    });
+        run_case(pre + "transient of a 100 ps pulse with 30 ps edges", [&](std::string& d) {
+            write_file(dir / tran_deck, deck_tran(ch.model(), ch.subckt, pulse, ch.t_end_s, tran_raw));
+            run_ngspice(ngspice, dir, tran_deck, tran_raw);
+            tran_plots = raw::read((dir / tran_raw).string());
+            const raw::Plot& p = tran_plots.at(0);
+            d = fmt("%.0f points to %.3f ns", p.points, p.re[0].back() * 1e9);
+            return p.points > 2 * ch.t_end_s / 1e-12 && p.re[0].back() >= ch.t_end_s * (1 - 1e-9);
+        });
+
+        std::vector<double> t;  // 0 to 0.1 ns before the transient's end, in 0.5 ps steps
+        const int n_t = static_cast<int>(std::lround((ch.t_end_s - 0.1e-9) / 0.5e-12));
+        for (int i = 0; i <= n_t; ++i) t.push_back(i * 0.5e-12);
+        std::vector<double> tran, ref;
+        Sweep sweep;
+        bool have = false;
+        run_case(pre + "reference: inverse DFT of S21 times the pulse spectrum", [&](std::string& d) {
+            sweep = sweep_from(ac_plots.at(0));
+            ref = reference(sweep, pulse, t);
+            tran = transient_on(tran_plots.at(0), t);
+            have = true;
+            double i5 = 5e9 / (sweep.f[1] - sweep.f[0]);
+            d = fmt("|Sdd21| at 5 GHz %.3f dB, reference peak %.4f V", -20 * std::log10(std::abs(sweep.s21.at(size_t(i5)))),
+                    *std::max_element(ref.begin(), ref.end()));
+            return true;
+        });
+
+        Compare good;
+        if (have) good = compare(t, tran, ref);
+        run_case(pre + "pulse peak amplitude within 3%", [&](std::string& d) {
+            if (!have) { d = "no data"; return false; }
+            d = good.text();
+            return good.amp_ok;
+        });
+        run_case(pre + "pulse peak time within 5 ps", [&](std::string& d) {
+            if (!have) { d = "no data"; return false; }
+            d = fmt("tran %.1f ps, DFT %.1f ps", good.t_tran * 1e12, good.t_ref * 1e12);
+            return good.time_ok;
+        });
+        run_case(pre + "RMS difference over the pulse within 2% of the peak", [&](std::string& d) {
+            if (!have) { d = "no data"; return false; }
+            d = fmt("%.3f%% of peak (%.2f mV)", 100 * good.rms / good.peak_ref, good.rms * 1e3);
+            return good.rms_ok;
+        });
+        run_case(pre + "pulse delay (peak time minus the input pulse's centre)", [&](std::string& d) {
+            if (!have) { d = "no data"; return false; }
+            d = fmt("%.1f ps; peak %.1f%% of the matched input's 0.5 V", (good.t_tran - pulse.center()) * 1e12,
+                    100 * good.peak_tran / (pulse.amp_v / 2));
+            return good.t_tran - pulse.center() > ch.delay_lo_s && good.t_tran - pulse.center() < ch.delay_hi_s;
+        });
+
+        // Known-wrong references must fail the comparison.
+        auto must_fail = [&](const std::string& name, const std::function<std::vector<double>()>& wrong) {
+            run_case(pre + name, [&](std::string& d) {
+                if (!have) { d = "no data"; return false; }
+                Compare c = compare(t, tran, wrong());
+                d = "comparison " + std::string(c.ok() ? "passed (wrong)" : "failed (right)") + ": " + c.text();
+                return !c.ok();
+            });
+        };
+        must_fail("S21 scaled by 2 is caught", [&] { return reference(sweep, pulse, t, 2.0); });
+        must_fail("S21 scaled by 0.5 is caught", [&] { return reference(sweep, pulse, t, 0.5); });
+        must_fail("pulse width doubled is caught", [&] {
+            Pulse wide = pulse;
+            wide.width_s *= 2;
+            return reference(sweep, wide, t);
+        });
+        must_fail("phase sign flipped is caught", [&] { return reference(sweep, pulse, t, 1.0, true); });
+        must_fail("a 10 ps shift is caught", [&] {
+            Pulse late = pulse;
+            late.start_s += 10e-12;
+            return reference(sweep, late, t);
+        });
+    }
 
     // Inputs that must be refused.
     run_case("truncated ac raw is refused", [&](std::string& d) {
-        fs::path src = dir / "ac.raw", cut = dir / "ac_cut.raw";
-        if (!fs::exists(src)) { d = "no ac.raw to cut"; return false; }
+        fs::path src = dir / "ac_7db.raw", cut = dir / "ac_cut.raw";
+        if (!fs::exists(src)) { d = "no ac_7db.raw to cut"; return false; }
         std::ifstream in(src, std::ios::binary);
         std::string bytes((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
         write_file(cut, bytes.substr(0, bytes.size() * 2 / 3));
@@ -358,7 +385,7 @@ int main() {
     });
     run_case("missing ngspice is a failure", [&](std::string& d) {
         try {
-            write_file(dir / "missing.sp", deck_ac(channel_model(), "missing.raw"));
+            write_file(dir / "missing.sp", deck_ac(channels.at(0).model(), channels.at(0).subckt, "missing.raw"));
             run_ngspice((dir / "no-such-ngspice").string(), dir, "missing.sp", "missing.raw");
         } catch (const std::runtime_error& e) {
             d = std::string("threw: ") + e.what();
@@ -368,7 +395,7 @@ int main() {
         return false;
     });
     run_case("a deck whose channel file is missing is a failure", [&](std::string& d) {
-        write_file(dir / "bad.sp", deck_ac((dir / "no_channel.sp").string(), "bad.raw"));
+        write_file(dir / "bad.sp", deck_ac((dir / "no_channel.sp").string(), "channel", "bad.raw"));
         try {
             run_ngspice(ngspice, dir, "bad.sp", "bad.raw");
         } catch (const std::runtime_error& e) {
