@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Regenerates the committed PNGs of docs/plots from fresh runs (make plots). Each PNG's own generator
 # (a .gp file beside it) names the run whose data it draws.
-#   channel_loss.png  the channel's |Sdd21|, from tests/channel/channel_loss.sp
+#   channel_loss.png  the three bench channels' |Sdd21|, from tests/channel/channel_loss.sp
 #   lane_eye_tt.png   the eye at the data-sampler input, from the lane bench at the typical corner
 #   model_*.png       the link model's training trace, jitter tolerance and bathtub (docs/plots/model_plots.sh)
 #   eye_scan.png      errors against the data rotators' code offset: the model's code scans of the model bench

@@ -1,8 +1,9 @@
-# The channel model's own test and its loss plot.
+# The bench channels' own test and their loss plot.
 #   make -C tests/channel test   build ../../build/tests/channel/test_channel and run it: the transient
-#                                pulse response of benches/models/channel.sp against an inverse DFT of
+#                                pulse response of each bench channel (benches/models/channel.sp,
+#                                channel_3db.sp, channel_16db.sp) against an inverse DFT of
 #                                its S21 from .ac (runs ngspice; "N passed, N failed")
-#   make -C tests/channel plot   regenerate docs/plots/channel_loss.png: ngspice runs channel_loss.sp
+#   make -C tests/channel plot   regenerate docs/plots/channel_loss.png (the three channels): ngspice runs channel_loss.sp
 #                                into ../../build/tests/channel/channel_loss.dat, gnuplot draws it
 #   make -C tests/channel clean
 CXX      := g++
