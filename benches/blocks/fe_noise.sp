@@ -1,6 +1,8 @@
 * fe_noise: noise of the receive front end at the data-sampler input (dbp - dbn), for the link model
 *
-* Run by benches/blocks/characterise.sh (it replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT).
+* Run by benches/blocks/characterise.sh once for each channel and CTLE setting (it replaces $SIGNOFF_HEADER,
+* $SIGNOFF_NETLIST and $ROOT, and writes frontend_setup.inc beside this deck: the channel and the CTLE's
+* lines pk1 .. pk3 at the setting, benches/blocks/frontend.inc).
 * The circuit of benches/blocks/pulse.sp (benches/blocks/frontend.inc) at its operating point: far end
 * idle (din at 0 V, its DC level before the first bit), the samplers' clocks at their t = 0 state (phases
 * model: ph0p high, ph1p, ph2p, ph3p low), so four samplers are transparent and four hold, as at every
@@ -18,12 +20,12 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/tx.sp
-.include $ROOT/benches/models/channel.sp
 .include $ROOT/benches/models/phases.sp
 .include $ROOT/benches/models/iref.sp
 
-*** stimulus: the far end idle ***
+*** stimulus: the far end idle; the channel and the CTLE's setting (written by the script) ***
 Vdin din 0 dc 0 ac 1
+.include frontend_setup.inc
 
 *** DUT and its load ***
 .include $ROOT/benches/blocks/frontend.inc

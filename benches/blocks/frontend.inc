@@ -1,10 +1,15 @@
 * frontend.inc: the receive front end with its real load, shared by benches/blocks/pulse.sp (transient)
 * and benches/blocks/fe_noise.sp (.noise). Included after the header, the leaf blocks and the bench
-* models (tx, channel, phases, iref); the including deck supplies the far end's input source Vdin on node din.
+* models (tx, phases, iref); the including deck supplies the far end's input source Vdin on node din, and
+* (through frontend_setup.inc, which benches/blocks/characterise.sh writes into each run's folder) the
+* channel between the far end and the pads, `Xch txp txn padp padn 0 CHANNEL` with its model file (one of
+* benches/models/channel.sp, channel_3db.sp, channel_16db.sp), and the CTLE's peaking lines pk1 pk2 pk3 at
+* the run's setting: setting s ties pk1 .. pk_s to vddl and the others to vss, each through 1 kohm, as a
+* CMOS driver holding them (as the rotator's code lines are driven in the other benches).
 *
-* far end (benches/models/tx.sp: 50 ohm a side, 200 fF pads, AC coupled) -> channel
-* (benches/models/channel.sp) -> rx_term (pads, ESD, 100 ohm to vtt) -> ctle -> cml_buf -> the data bus
-* dbp/dbn -> the eight samplers' data inputs, as circuits/slice.sp wires them.
+* far end (benches/models/tx.sp: 50 ohm a side, 200 fF pads, AC coupled) -> channel -> rx_term (pads, ESD,
+* 100 ohm to vtt) -> ctle (peaking set by pk1 .. pk3) -> cml_buf -> the data bus dbp/dbn -> the eight
+* samplers' data inputs, as circuits/slice.sp wires them.
 *
 * Load of the bus, as in the slice: eight samplers (circuits/sampler.sp), each clocked as in
 * circuits/slice.sp by one of four clkbufs; plus the bus wire, 80 fF a side (the estimate in
@@ -34,13 +39,13 @@ Xiref iref vccl vss iref_src
 Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 
-*** far end and channel (bench models); the including deck drives din ***
+*** far end (bench model); the including deck drives din, and its frontend_setup.inc holds Xch (the
+*** channel from txp txn to padp padn) and the lines pk1 pk2 pk3 ***
 Xtx din txp txn 0 tx
-Xch txp txn padp padn 0 channel
 
 *** DUT: rx_term, ctle, cml_buf (circuits/slice.sp, "bias and receive front end") ***
 Xterm padp padn vtt vccl vss rx_term
-Xctle padp padn ctp ctn vb vccl vss ctle
+Xctle padp padn ctp ctn pk1 pk2 pk3 vb vccl vddl vss ctle
 Xbuf ctp ctn dbp dbn vb vccl vss cml_buf
 * bus wire (estimate, circuits/cml_buf.sp)
 Cbus_p dbp vss 80f

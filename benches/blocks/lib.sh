@@ -19,6 +19,11 @@
 #   fig FILE NAME                 prints the number of the line "NAME = number" of FILE; fails if there is
 #                                 none, more than one, or it is not a finite number
 #   die MESSAGE                   prints MESSAGE on stderr and exits 1
+#   ctle_lines K                  prints the CTLE's peaking lines at setting K (0 to 3; docs/interfaces.md:
+#                                 setting K has pk1 .. pk_K high), one resistor a line: "Rpk<i> pk<i> vddl 1k"
+#                                 for i <= K, "Rpk<i> pk<i> vss 1k" for the others (a CMOS driver holding each
+#                                 line, as the rotator's code lines are tied in the benches); fails on any
+#                                 other K
 #   signoff_env                   fails unless SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are set (a
 #                                 command bench is run by signoff, which sets them)
 #   below_lane                    lowers the calling bench's scheduling priority to nice 10 (its children
@@ -29,6 +34,14 @@
 # Needs: root (the project's root), SIGNOFF_NETLIST, PDK_ROOT.
 
 die() { echo "$(basename "$0"): $*" >&2; exit 1; }
+
+ctle_lines() {
+  local k=${1:-} i
+  case $k in 0|1|2|3) ;; *) die "ctle_lines: no CTLE setting '$k' (0 to 3)" ;; esac
+  for i in 1 2 3; do
+    if [ "$i" -le "$k" ]; then echo "Rpk$i pk$i vddl 1k"; else echo "Rpk$i pk$i vss 1k"; fi
+  done
+}
 
 signoff_env() {
   local v

@@ -1,12 +1,14 @@
 * pulse: pulse response from the far end to the data-sampler input (dbp - dbn), for the link model
 *
-* Run by benches/blocks/characterise.sh, which writes pulse_din.inc (the far end's PWL) beside this deck,
-* replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT, and fits the result with build/tools/pulsefit.
+* Run by benches/blocks/characterise.sh once for each channel and CTLE setting, which writes beside this
+* deck pulse_din.inc (the far end's PWL) and frontend_setup.inc (the channel and the CTLE's lines pk1 .. pk3
+* at the setting: benches/blocks/frontend.inc), replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT and
+* $PULSE_STOP (the run's length, from the channel's bit count), and fits the result with build/tools/pulsefit.
 * Stimulus: PRBS7 from the far end (tools/prbspwl: bit k in [k x 100 ps, (k + 1) x 100 ps), +-1 V at din,
-* 50 ps linear ramps = 30 ps 20-80 %), 189 bits: 18.9 ns, of which the fit reads 3.0 to 18.6 ns
-* (156 unit intervals, every 50-bit window of the PRBS7 period once: benches/blocks/characterise.sh says
-* why; the first 3 ns are left out: the phases and the samplers' clocks start at t = 0 from their
-* operating point). The far end drives the channel through its
+* 50 ps linear ramps = 30 ps 20-80 %), 189 bits on the 7 dB channel: 18.9 ns, of which the fit reads 3.0 to
+* 18.6 ns (156 unit intervals, every 50-bit window of the PRBS7 period once: benches/blocks/characterise.sh
+* says why, and gives the other channels' counts; the first 3 ns are left out: the phases and the samplers'
+* clocks start at t = 0 from their operating point). The far end drives the channel through its
 * own 50 ohm a side (benches/models/tx.sp); the circuit and its load are in benches/blocks/frontend.inc.
 * Output: pulse.raw with v(dbp) and v(dbn); ngspice's step at most 4 ps (a trial at tt against 2 ps: 135
 * against 174 CPU s, the same fit residual to 0.01 mV, pulse samples within 2.6 mV on the 10 mV/ps edges,
@@ -16,12 +18,12 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/tx.sp
-.include $ROOT/benches/models/channel.sp
 .include $ROOT/benches/models/phases.sp
 .include $ROOT/benches/models/iref.sp
 
-*** stimulus: the far end's PWL at din (written by the script) ***
+*** stimulus: the far end's PWL at din; the channel and the CTLE's setting (both written by the script) ***
 .include pulse_din.inc
+.include frontend_setup.inc
 
 *** DUT and its load ***
 .include $ROOT/benches/blocks/frontend.inc
@@ -30,7 +32,7 @@
 .control
 set num_threads=1
 save v(dbp) v(dbn)
-tran 1p 18.9n 0 4p
+tran 1p $PULSE_STOP 0 4p
 write pulse.raw v(dbp) v(dbn)
 .endc
 .end

@@ -5,7 +5,10 @@
 # figure reader (`name = number`) on good, missing, repeated and garbled lines, and the rotator table's
 # reader on a good table, a short one, one out of order and one with a garbled number; the operating
 # point's nodesets from an ascii raw file (known answer), and a raw file cut short, binary, garbled, without
-# voltages or missing, which must fail.
+# voltages or missing, which must fail; the CTLE's peaking lines at each setting (known answers) and a
+# setting out of range, which must fail. Then benches/blocks/characterise.sh's refusals, which stop it before
+# any simulation: CHANNELS with a word that names no channel, a channel named twice, no channel at all, a bad
+# CHARACTERISE_WORKERS (exit 2), and a netlist whose ctle has the ports of before this cut (exit 1).
 # One line a case, then "N passed, N failed". Runs no simulation.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
@@ -115,6 +118,45 @@ v=$(bash -c ". '$root/benches/blocks/lib.sh'; below_lane; ps -o ni= -p \$\$" 2>&
 
 ( unset SIGNOFF_DIR; SIGNOFF_HEADER=h SIGNOFF_NETLIST=n lib signoff_env ) && ko "signoff_env fails without SIGNOFF_DIR" || ok "signoff_env fails without SIGNOFF_DIR"
 ( SIGNOFF_DIR=d SIGNOFF_HEADER=h SIGNOFF_NETLIST=n lib signoff_env ) && ok "signoff_env passes with all three set" || ko "signoff_env passes with all three set"
+
+# ctle_lines: setting k ties pk1 .. pk_k to vddl, the others to vss
+for k in 0 1 2 3; do
+  want=""
+  for i in 1 2 3; do
+    if [ "$i" -le "$k" ]; then want="$want|Rpk$i pk$i vddl 1k"; else want="$want|Rpk$i pk$i vss 1k"; fi
+  done
+  got=$(lib ctle_lines "$k" | sed 's/^/|/' | tr -d '\n')
+  [ "$got" = "$want" ] && ok "ctle_lines $k" || ko "ctle_lines $k" "got '$got', want '$want'"
+done
+[ "$(lib ctle_lines 1 | grep -c vddl)" -eq 1 ] && [ "$(lib ctle_lines 3 | grep -c vss)" -eq 0 ] \
+  && ok "ctle_lines: one line high at 1, none low at 3" || ko "ctle_lines: one line high at 1, none low at 3"
+for k in 4 -1 x ""; do
+  lib ctle_lines "$k" > /dev/null && ko "ctle_lines '$k' fails" || ok "ctle_lines '$k' fails"
+done
+
+# characterise.sh's refusals (each stops before any simulation)
+printf '.subckt %s a b\n.ends\n' rx_term cml_buf rotator clkbuf sampler div2 demux12 bias > "$tmp/old.net"
+cp "$tmp/old.net" "$tmp/new.net"
+echo ".subckt ctle inp inn outp outn vb vcc vss" >> "$tmp/old.net"
+echo ".subckt ctle inp inn outp outn pk1 pk2 pk3 vb vcc vdd vss" >> "$tmp/new.net"
+char() {   # $1 netlist; the environment's CHANNELS and CHARACTERISE_WORKERS; prints the exit status
+  ( SIGNOFF_HEADER="$tmp/tt.spice" SIGNOFF_NETLIST="$1" SIGNOFF_CORNER=tt PDK_ROOT=${PDK_ROOT:-/kit} \
+      bash benches/blocks/characterise.sh "$tmp/char" > "$tmp/char.out" 2> "$tmp/char.err"; echo $? )
+}
+for c in "5db" "7db 5db" "7db 7db" "  "; do
+  st=$(CHANNELS="$c" char "$tmp/new.net")
+  [ "$st" = 2 ] && grep -q CHANNELS "$tmp/char.err" && ok "characterise: CHANNELS='$c' is a usage error (exit 2)" \
+    || ko "characterise: CHANNELS='$c' is a usage error (exit 2)" "exit $st: $(head -c 200 "$tmp/char.err")"
+done
+for w in 0 x 10; do
+  st=$(CHANNELS=7db CHARACTERISE_WORKERS=$w char "$tmp/new.net")
+  [ "$st" = 2 ] && ok "characterise: CHARACTERISE_WORKERS=$w is a usage error (exit 2)" \
+    || ko "characterise: CHARACTERISE_WORKERS=$w is a usage error (exit 2)" "exit $st"
+done
+st=$(CHANNELS="3db 16db" char "$tmp/old.net")
+[ "$st" = 1 ] && grep -q "ctle's ports" "$tmp/char.err" && [ ! -e "$tmp/char" ] \
+  && ok "characterise: a ctle with the old ports fails before any run" \
+  || ko "characterise: a ctle with the old ports fails before any run" "exit $st: $(head -c 200 "$tmp/char.err")"
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
