@@ -12,7 +12,10 @@
 * own 50 ohm a side (benches/models/tx.sp); the circuit and its load are in benches/blocks/frontend.inc.
 * Output: pulse.raw with v(dbp) and v(dbn); ngspice's step at most 4 ps (a trial at tt against 2 ps: 135
 * against 174 CPU s, the same fit residual to 0.01 mV, pulse samples within 2.6 mV on the 10 mV/ps edges,
-* i.e. within 0.3 ps).
+* i.e. within 0.3 ps). reltol 1e-4 (ngspice's default 1e-3): at the default, runs of this deck stopped with
+* "Timestep too small" on the bias block's Qref (docs/failures/characterisation-pulse-qref-stop.md): on
+* the 16 dB channel at tt at 2.264 ns at settings 1 and 2; with 1e-4 the stopping run went through (89
+* against about 64 CPU s for the other 16 dB runs at the default).
 
 *** header (kit models at this corner, temperature, vdd, vcc), leaf blocks, bench models ***
 .include $SIGNOFF_HEADER
@@ -31,6 +34,7 @@
 *** analysis ***
 .control
 set num_threads=1
+option reltol=1e-4
 save v(dbp) v(dbn)
 tran 1p $PULSE_STOP 0 4p
 write pulse.raw v(dbp) v(dbn)
