@@ -17,7 +17,10 @@
 #   for each channel CH named and each CTLE setting k = 0 .. 3 (pk1 .. pk_k tied to vddl, the others to vss,
 #   each through 1 kohm, as a CMOS driver holding them), in OUTDIR/pulse_CH_sK and OUTDIR/fe_noise_CH_sK:
 #     pulse      benches/blocks/pulse.sp: PRBS7 from the far end through the channel, rx_term, ctle,
-#                cml_buf to the data bus with the eight samplers as its load; fitted by build/tools/pulsefit
+#                cml_buf to the data bus with the eight samplers as its load (largest step 4 ps; after a
+#                "Timestep too small" stop the run is made again whole at 3 ps, then 2 ps: the step and the
+#                attempt are printed, pulse_step_ps_CH_sK, pulse_attempts_CH_sK, and written in the file's
+#                comments; docs/failures/characterisation-pulse-qref-stop.md); fitted by build/tools/pulsefit
 #                (linear least squares at every 1 ps offset of the unit interval); the eye at the data bus
 #                (0 V threshold) of the run and of its fit, over the fit's window (build/tools/eyewidth)
 #     fe_noise   benches/blocks/fe_noise.sp: .noise of the same circuit at v(dbp, dbn)
@@ -211,9 +214,21 @@ job_frontend() {
   { echo "* the far end's PWL: PRBS7, $bits bits (tools/prbspwl, written by benches/blocks/characterise.sh)"
     echo "Vdin din 0 PWL("; sed 's/^/+ /' "$d/din.pwl"; echo "+ )"; } > "$d/pulse_din.inc"
   frontend_setup "$d" "$c" "$k"
-  deck_prepare "$root/benches/blocks/pulse.sp" "$d" "$SIGNOFF_HEADER"
-  sed -i "s|\$PULSE_STOP|$(( bits * ui_ps ))p|g" "$d/deck.sp"
-  deck_run "$d"
+  # the largest step: 4 ps, and on a "Timestep too small" stop 3 ps, then 2 ps (each attempt a whole run;
+  # docs/failures/characterisation-pulse-qref-stop.md); any other failure, or a stop at 2 ps, fails the job
+  local step try=0 ran=0
+  rm -f "$d"/cpu_try*.txt "$d/pulse_step_ps.txt"
+  for step in 4 3 2; do
+    try=$(( try + 1 ))
+    deck_prepare "$root/benches/blocks/pulse.sp" "$d" "$SIGNOFF_HEADER"
+    sed -i -e "s|\$PULSE_STOP|$(( bits * ui_ps ))p|g" -e "s|\$PULSE_STEP|${step}p|g" "$d/deck.sp"
+    if ( deck_run "$d" ); then ran=1; break; fi
+    grep -q "Timestep too small" "$d/run.log" || die "ngspice failed in $d (not a time-step stop)"
+    echo "characterise: $d stopped (time step too small) at a ${step} ps largest step, attempt $try" >&2
+    mv "$d/cpu.txt" "$d/cpu_try$try.txt"; mv "$d/run.log" "$d/run_try$try.log"
+  done
+  [ "$ran" -eq 1 ] || die "ngspice stopped in $d at every largest step (4, 3, 2 ps)"
+  printf 'pulse_step_ps = %s\npulse_attempts = %s\n' "$step" "$try" > "$d/pulse_step_ps.txt"
   "$tools/pulsefit" "$d/pulse.raw" "v(dbp)" "v(dbn)" --pwl "$d/din.pwl" --ui "${ui_ps}e-12" \
     --from "$fit_from" --to "$to" --lead "${ch_lead[$c]}" --taps "${ch_taps[$c]}" --fit-raw "$d/fit.raw" > "$d/fit.txt" \
     || die "pulsefit failed in $d"
@@ -324,6 +339,8 @@ for c in "${chans[@]}"; do
              fit_rms_worst_ps; do
       Q[${q}_$s]=$(fig "$d/fit.txt" "$q")
     done
+    Q[pulse_step_ps_$s]=$(fig "$d/pulse_step_ps.txt" pulse_step_ps)
+    Q[pulse_attempts_$s]=$(fig "$d/pulse_step_ps.txt" pulse_attempts)
     Q[pulse_eye_run_ui_$s]=$(fig "$d/eye_sim.txt" eye_width_ui)
     Q[pulse_eye_fit_ui_$s]=$(fig "$d/eye_fit.txt" eye_width_ui)
     uv=$(fig "$out/fe_noise_$s/run.log" fe_noise_uv_rms)
@@ -353,7 +370,7 @@ else
 fi
 
 # ngspice's CPU seconds (user + system) of each run: deck_run's cpu.txt (and the sampler's first pass,
-# cpu_op.txt), the table's own cpu_s; a clock run that the fast or the slow corner shares with this corner's
+# cpu_op.txt, and a pulse run's stopped attempts, cpu_tryN.txt), the table's own cpu_s; a clock run that the fast or the slow corner shares with this corner's
 # is counted once (cpu_clock_fast_s or cpu_clock_slow_s is then 0)
 cpu_of() { awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$@"; }
 add() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.1f", a + b }'; }
@@ -363,7 +380,7 @@ for c in "${chans[@]}"; do for k in "${settings[@]}"; do runs+=("pulse_${c}_s$k"
 cpu_blocks=0; cpu_pulse=0
 for r in "${runs[@]}"; do
   files=()
-  for f in "$out/$r/cpu_op.txt" "$out/$r/cpu.txt"; do [ -f "$f" ] && files+=("$f"); done
+  for f in "$out/$r/cpu_op.txt" "$out/$r/cpu.txt" "$out/$r"/cpu_try*.txt; do [ -f "$f" ] && files+=("$f"); done
   if [ "${#files[@]}" -gt 0 ]; then c=$(cpu_of "${files[@]}")
   elif { [ "$r" = clock_fast ] && [ "$clock_fast_dir" = "$out/clock" ]; } || { [ "$r" = clock_slow ] && [ "$clock_slow_dir" = "$out/clock" ]; }; then c=0.0
   else die "no CPU time of the run $r"; fi
@@ -391,7 +408,8 @@ write_params() {   # $1 channel
     echo "#     two after ${Q[pulse_post2_mv_$s]} mV; residual ${P[pulse_fit_rms_mv_$s]} mV rms (least ${Q[fit_rms_best_mv_$s]} at ${Q[fit_rms_best_ps_$s]} ps, largest"
     echo "#     ${Q[fit_rms_worst_mv_$s]} at ${Q[fit_rms_worst_ps_$s]} ps of the unit interval), largest |residual| ${Q[pulse_fit_max_mv_$s]} mV; first/last UI"
     echo "#     of the span at most ${Q[pulse_first_ui_max_mv_$s]}/${Q[pulse_last_ui_max_mv_$s]} mV; eye at the data bus over the fit's window"
-    echo "#     ${Q[pulse_eye_run_ui_$s]} UI (transistor run), ${Q[pulse_eye_fit_ui_$s]} UI (the fit); front-end noise ${P[noise_mv_rms_$s]} mV rms (10 MHz to 20 GHz)"
+    echo "#     ${Q[pulse_eye_run_ui_$s]} UI (transistor run), ${Q[pulse_eye_fit_ui_$s]} UI (the fit); front-end noise ${P[noise_mv_rms_$s]} mV rms (10 MHz to 20 GHz);"
+    echo "#     the run's largest step ${Q[pulse_step_ps_$s]} ps (attempt ${Q[pulse_attempts_$s]})"
   done
   echo "# clock path noise ${cn_uv} uV rms over ${D[clock_slew_mv_per_ps]} mV/ps"
   echo "# tx_rj_ps_rms: stated (benches/models/tx.sp states none), see benches/blocks/characterise.sh"
