@@ -167,18 +167,21 @@ fit_from=3e-9           # the fit's window starts at 3 ns (bit 30) on every chan
 # later row repeats one (the 292-bit run counted rows 59 .. 161 twice), so the shorter run drops repeats, not
 # patterns. Rows 30 .. 58 are the start from the idle far end. The comparison of the two is in the header.
 # The 3 dB and the 16 dB channel (this cut) keep the 50 UI span, each with its own lead. On the 16 dB
-# channel, trials of pulse.sp at tt (280 bits, the fit over 3.0 to 27.5 ns, 245 unit intervals an offset;
-# with a stand-in CTLE of this cut's ports, three switched emitter capacitors, before the CTLE of this cut
-# was there: its figures are the stand-in's, and the span is to be checked again on the real CTLE), fitted
-# with 50 / 60 / 80 taps from lead 27: at the most peaking (setting 3, the eye open) the residual was 6.1 /
-# 6.0 / 5.1 mV rms and the fit's eye 0.923 / 0.924 / 0.920 UI against the run's 0.900 UI, the last UI of the
-# span at most 0.23 mV against the 265 mV peak; at the least (setting 0, the eye nearly closed: 0.106 UI in
-# the run) the residual was 62 / 61 / 39 mV rms (the limiting buffer's crossing terms) and the fit's eye
-# 0.076 / 0.091 / 0.112 UI, the last UI 3.8 / 2.0 / 0.85 mV against a 220 mV peak. The drop at 80 taps is
-# the fit absorbing the nonlinearity of the 127-bit period's patterns (80 taps of a 127-periodic stream fit
-# most of any response), not a longer linear tail: more taps buy no truer tail at setting 0, and at the
-# setting where the eye opens 50 are enough. So 50 UI on every channel: bits 189 (7 dB), 182 (3 dB), 206
-# (16 dB).
+# channel, trials of pulse.sp at tt (280 bits, the fit over 3.0 to 27.5 ns; with a stand-in CTLE of this cut's
+# ports, three switched emitter capacitors, never committed, before this cut's CTLE was there), fitted with
+# 50 / 60 / 80 taps from lead 27: at the most peaking (the eye open) the residual was 6.1 / 6.0 / 5.1 mV rms
+# and the fit's eye 0.923 / 0.924 / 0.920 UI against the run's 0.900 UI; at the least (the eye nearly closed,
+# 0.106 UI in the run) 62 / 61 / 39 mV rms and 0.076 / 0.091 / 0.112 UI. The drop at 80 taps is the fit
+# absorbing the nonlinearity of the 127-bit period's patterns (80 taps of a 127-periodic stream fit most of
+# any response), not a longer linear tail. With this cut's CTLE (the runs of this script at tt on the tree of
+# commit 2a0c395, 206 bits, the fit over 3.0 to 20.3 ns, 173 unit intervals an offset), refitted from the same
+# runs: setting 3 with 50 / 60 / 70 taps (lead 27 / 27 / 22) 15.19 / 15.14 / 15.03 mV rms, the fit's eye
+# 0.925 / 0.922 / 0.923 UI (the run's 0.870 UI), the last UI of the span 0.14 / 1.75 / 1.50 mV; setting 2
+# 23.11 / 22.99 / 22.65 mV rms, 0.759 / 0.755 / 0.753 UI (the run's 0.670 UI). More taps buy no closer fit:
+# the residual is the limiting cml_buf's (at setting 3 the CTLE's low-frequency swing is a third of the others',
+# ctle.sp), and on this channel the fit's eye is wider than the run's by 0.05 to 0.09 UI at settings 2 and 3
+# (0.009 UI on the 7 dB channel at setting 2; 0.005 before this cut): the model's eye there is an estimate on the open side.
+# So 50 UI on every channel: bits 189 (7 dB), 182 (3 dB), 206 (16 dB).
 tx_rj_ps_rms=0.3        # stated above (the far end's model states no random jitter)
 pulse_bits() { echo $(( ch_lead[$1] + ch_taps[$1] - 1 + 126 + 4 )); }
 fit_to() { awk -v r=$(( ch_lead[$1] + ch_taps[$1] - 1 + 126 + 1 )) -v u="$ui_ps" 'BEGIN { printf "%.6g", r * u * 1e-12 }'; }
