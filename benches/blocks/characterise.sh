@@ -98,6 +98,22 @@
 # in 245 s: pulse 53.5, fe_noise 1.2, clock 41.6 (the fast corner's own, run once) / 36.1, clock_noise 11.9,
 # sampler 36.2: blocks 180.5, table 241.7, in all 422.2 s; --corner tt, in 210 s: pulse 49.6, fe_noise 1.5,
 # clock 18.4 / 46.6 / 34.0, clock_noise 11.8, sampler 33.9: blocks 195.8, table 202.5, in all 398.3 s.
+# This cut (each channel at each of four CTLE settings, pulse.sp at reltol 1e-4): at tt, `CHANNELS="3db 7db
+# 16db" signoff sim signoff/periodlock.toml model --corner tt` (two runs at once, the machine at a load of
+# about 8.5) on the tree of commit 9f6c243 ran this script in 924 s: pulse runs 80.0 / 83.4 / 77.1 / 76.7 s
+# on the 3 dB channel (settings 0 to 3), 55.6 / 104.2 / 66.7 / 84.9 s on the 7 dB one (setting 1's 104.2 s holds
+# its first attempt, stopped at a 4 ps step, and the whole second at 3 ps), 69.3 / 69.4 / 68.8 / 91.0 s on the
+# 16 dB one; fe_noise 1.2 to 11.2 s each; pulse and noise together 957.8 s; clock 17.4 / 42.0 / 37.4 (this
+# corner / fast / slow), clock_noise 13.6, sampler 37.1: blocks 1105.3, table 197.6, in all 1302.9 s.
+# CHANNELS=7db alone (the lane bench's) runs four of the twelve: about 320 s of pulse and noise, about 660 s
+# in all at tt. On the tree of commit da01b77, each corner
+# with one run at a time (CHARACTERISE_WORKERS=1, `signoff sim -j 1 --out ...`, the two corners at once):
+# --corner slow in 1,550 s: pulse and noise 986.3 s (pulse runs 64.0 to 104.8 s), clock 33.6 / 43.3 (fast;
+# the slow corner's own run once), clock_noise 12.1, sampler 253.6: blocks 1328.9, table 208.9, in all
+# 1537.8 s; --corner fast in 1,309 s: pulse and noise 913.9 s (59.1 to 88.7 s), clock 43.0 (the fast
+# corner's own run once) / 32.3, clock_noise 11.0, sampler 34.8: blocks 1035.0, table 262.5, in all
+# 1297.5 s. Every pulse run of those three corners went through at its first attempt (4 ps) but the 7 dB
+# channel's setting 1 at tt (3 ps, the second).
 # Exit status: 0 when every run and figure is there; 1 when any run fails, reports an error or a figure is
 # missing (a missing benches/rotator/table.sh included); 2 on a usage error (CHANNELS set but naming no channel,
 # with a word that names none, or with one named twice; CHARACTERISE_WORKERS not 1 to 9).
