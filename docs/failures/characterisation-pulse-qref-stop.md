@@ -20,6 +20,12 @@ where reltol 1e-4 was also a cure: a Newton iterate that the thermal node does n
 no smaller step continues. The 12 pulse runs a corner of this cut (three channels, four settings) meet it
 more often than the one run before.
 
-Fix: pulse.sp runs with reltol 1e-4 (about 40 % more CPU a run). The circuits are not changed for it.
-Open: whether every corner's twelve runs go through with it (the runs of this cut are in
-benches/blocks/characterise.sh's header).
+Fix: pulse.sp runs with reltol 1e-4 (about 40 % more CPU a run). With it, one run of the twelve at tt still
+stopped (the 7 dB channel at setting 1: "trouble with xbias.xqb" at 4.968 ns, a 4 ps largest step; the
+same run cut at 6 ns went through at 3 ps, and at the default reltol it stopped at 1.216 ns on xbias.xqbh),
+so benches/blocks/characterise.sh makes a run that stops with "Timestep too small" again, whole, at a 3 ps
+and then a 2 ps largest step, and prints the step and the attempt that went through (pulse_step_ps_CH_sK,
+pulse_attempts_CH_sK; also in each parameter file's comments); any other failure, or a stop at 2 ps, fails.
+The circuits are not changed for it. In this cut's runs (tt on the tree of commit 9f6c243, slow and fast on
+commit da01b77; 36 pulse runs) every run went through at its first attempt but that one, which went through
+at 3 ps. Open: the cause; slow_cold was not run.
