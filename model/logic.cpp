@@ -47,5 +47,10 @@ bool Logic::timeout() const { return top_->timeout_o; }
 int Logic::integ() const { return static_cast<int16_t>(top_->integ_o); }
 unsigned Logic::prbs_err() const { return top_->prbs_err_o; }
 bool Logic::word_en() const { return top_->word_en_o; }
+unsigned Logic::ctle_lines() const { return top_->ctle_o & 7u; }
+int Logic::ctle() const {
+    const unsigned l = ctle_lines();
+    return static_cast<int>((l & 1u) + ((l >> 1) & 1u) + ((l >> 2) & 1u));
+}
 
 }  // namespace linkmodel

@@ -32,6 +32,10 @@ public:
     int integ() const;          // signed 16 bits
     unsigned prbs_err() const;
     bool word_en() const;
+    // The CTLE's setting 0..3 from the thermometer lines ctle_o (pk1..pk3, ctle_o[0] = pk1): the number of
+    // lines high. A line pattern that is not a thermometer (a line high above a low one) is counted so too.
+    int ctle() const;
+    unsigned ctle_lines() const;   // ctle_o itself, 3 bits
 
 private:
     std::unique_ptr<VerilatedContext> ctx_;

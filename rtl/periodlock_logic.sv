@@ -15,7 +15,7 @@
 //   sequencer is, while the loop is frozen or forced); pl_prbs_gen, pl_prbs_check;
 //   pl_regs (the register map is in its header and in docs/interfaces.md); pl_arith_pkg holds the prefix
 //   adders of the loop, the lock detector and the checker; pl_freq_detector, the frequency detector, beside
-//   the loop (FREQ_DET, off after reset).
+//   the loop (FREQ_DET, off after reset); the CTLE's peaking lines ctle_o (CTLE register, below).
 //
 // Rotator codes: the loop's code c is the edge rotators' base: rotator 1 stands at c + 8, rotator 3 at
 //   c + 24; the data rotators 0 and 2 at c + o and c + o + 16, o = CODE_OFFSET (0 after reset). Each decoder
@@ -137,7 +137,8 @@ module periodlock_logic (
   output logic      [15:0] integ_o,
   output logic      [15:0] prbs_err_o,
   output logic      [79:0] prbs_o,
-  output logic             word_en_o
+  output logic             word_en_o,
+  output logic      [2:0]  ctle_o
 );
 
   logic rst_n;
@@ -152,6 +153,9 @@ module periodlock_logic (
   logic        timeout_clr, lost_clr;
   logic        fd_en, fd_check;
   logic [3:0]  fd_win_shift, fd_n_win, fd_kp_shift;
+  logic [1:0]  ctle_setting;
+  logic        ctle_adapt_en, ctle_start;
+  logic [3:0]  ctle_track_shift, ctle_dwell_shift, ctle_max_offset;
 
   // word builder and phase detector
   logic [79:0] data_word, edge_word;
@@ -274,6 +278,25 @@ module periodlock_logic (
     .err_word_o(prbs_err_word)
   );
 
+  // CTLE peaking (CTLE register): the setting s drives the thermometer lines pk1..pk3 (ctle_o[0] = pk1):
+  // pk1..pk_s high, the others low. This cut's first step: the manual setting only (the adaptation's
+  // fields of the register are stored and read back, and not yet used).
+  logic [1:0]  ctle_drive;
+  logic [15:0] ctle_state, ctle_span01, ctle_span23;
+  logic [2:0]  ctle_q;
+
+  assign ctle_drive  = ctle_setting;
+  assign ctle_state  = {14'd0, ctle_drive};
+  assign ctle_span01 = 16'd0;
+  assign ctle_span23 = 16'd0;
+
+  // registered, so that the lines leave the logic from flops
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) ctle_q <= 3'b011;   // setting 2, the reset setting
+    else        ctle_q <= {ctle_drive == 2'd3, ctle_drive >= 2'd2, ctle_drive != 2'd0};
+  end
+  assign ctle_o = ctle_q;
+
   // registers
   pl_regs u_regs (
     .clk_i, .rst_ni(rst_n), .we_i(reg_we_i), .addr_i(reg_addr_i), .wdata_i(reg_wdata_i),
@@ -287,6 +310,10 @@ module periodlock_logic (
     .lost_clr_o(lost_clr),
     .fd_en_o(fd_en), .fd_check_o(fd_check), .fd_win_shift_o(fd_win_shift), .fd_n_win_o(fd_n_win), .fd_kp_shift_o(fd_kp_shift),
     .fd_est_i(fd_est), .fd_busy_i(fd_busy), .fd_done_i(fd_done),
+    .ctle_setting_o(ctle_setting), .ctle_adapt_en_o(ctle_adapt_en), .ctle_start_o(ctle_start),
+    .ctle_track_shift_o(ctle_track_shift), .ctle_dwell_shift_o(ctle_dwell_shift),
+    .ctle_max_offset_o(ctle_max_offset),
+    .ctle_state_i(ctle_state), .ctle_span01_i(ctle_span01), .ctle_span23_i(ctle_span23),
     .lock_state_i(lock_state), .timeout_flag_i(timeout_flag), .lost_flag_i(lost_flag),
     .seq_state_i(seq_state), .retries_i(retries), .code_i(rot_code[0]), .loop_code_i(loop_code),
     .integ_i(integ), .prbs_err_i(prbs_err), .lock_di_i(lock_di), .lock_net_i(lock_net),
@@ -303,7 +330,8 @@ module periodlock_logic (
 
   // rot_code[1..3] are the edge and second data rotators' codes, kept for debug and simulation
   logic unused;
-  assign unused = ^{rot_code[1], rot_code[2], rot_code[3], phase[12]};
+  assign unused = ^{rot_code[1], rot_code[2], rot_code[3], phase[12], ctle_adapt_en, ctle_start,
+                    ctle_track_shift, ctle_dwell_shift, ctle_max_offset};
 
 endmodule
 

@@ -37,6 +37,14 @@
 //                    half does not count: the next starts from a preset of +3072, -3072, 0 in turn)
 //                    [3:2] read 0                  (off, checked, 64 words, 1 window, 11)
 //                    A write takes effect at the next Wait (after reset, a restart or a time-out).
+//   0x0B CTLE        [1:0] setting (the CTLE's peaking, 0 flattest .. 3 most)        0xc772  rw
+//                    [2] adapt_en (pl_ctle_adapt searches the four settings by the code scan at each
+//                    entry into phase lock; 0: the setting [1:0] drives the CTLE, the logic as without
+//                    the adaptation)  [3] start: write 1 for a one-cycle pulse (run the search again
+//                    while locked), read 0  [7:4] track_shift a (2^a words of tracking after each
+//                    setting, taken 5..12)  [11:8] dwell_shift d (2^d words counted at each offset,
+//                    taken 4..12)  [15:12] max_offset m (the largest offset tried each way, 0 as 1)
+//                    (setting 2, off, a 7, d 7, m 12)
 //   0x10 STATUS      [1:0] lock_state  [2] locked  [3] timeout flag (sticky)         -       r, w1c [3] [4]
 //                    [4] lost-lock flag (sticky)  [6:5] sequencer state  [11:8] retries
 //   0x11 CODE        [5:0] rotator 0's code (code_o)  [13:8] the loop's code           -       r
@@ -49,6 +57,11 @@
 //   0x18 FD_EST      [15:0] the frequency detector's last estimate (signed, integrator LSB) -  r
 //   0x19 FD_STATE    [0] acquiring (the detector holds the loop's Kp and the lock         -       r
 //                    detector)  [1] handed off since the last Wait
+//   0x1A CTLE_STATE  [1:0] the setting on ctle_o  [2] busy (the search runs)  [3] done    -       r
+//                    (a search has ended since adapt_en rose or the last entry into lock)
+//                    [12:8] the span of the setting chosen (codes, 0..31)
+//   0x1B CTLE_SPAN01 [4:0] the span found at setting 0, [12:8] at setting 1           -       r
+//   0x1C CTLE_SPAN23 [4:0] the span found at setting 2, [12:8] at setting 3           -       r
 //   Other addresses read 0; writes to read-only or unused addresses are ignored.
 `default_nettype none
 
@@ -90,6 +103,12 @@ module pl_regs (
   output logic      [3:0]  fd_win_shift_o,
   output logic      [3:0]  fd_n_win_o,
   output logic      [3:0]  fd_kp_shift_o,
+  output logic      [1:0]  ctle_setting_o,
+  output logic             ctle_adapt_en_o,
+  output logic             ctle_start_o,
+  output logic      [3:0]  ctle_track_shift_o,
+  output logic      [3:0]  ctle_dwell_shift_o,
+  output logic      [3:0]  ctle_max_offset_o,
   // status
   input  wire logic [1:0]  lock_state_i,
   input  wire logic        timeout_flag_i,
@@ -107,7 +126,10 @@ module pl_regs (
   input  wire logic [6:0]  late_i,
   input  wire logic [15:0] fd_est_i,
   input  wire logic        fd_busy_i,
-  input  wire logic        fd_done_i
+  input  wire logic        fd_done_i,
+  input  wire logic [15:0] ctle_state_i,
+  input  wire logic [15:0] ctle_span01_i,
+  input  wire logic [15:0] ctle_span23_i
 );
 
   localparam logic [4:0] AddrCtrl = 5'h00, AddrGain = 5'h01, AddrLockWin = 5'h02, AddrLockIthr = 5'h03,
@@ -117,6 +139,8 @@ module pl_regs (
                          AddrCode = 5'h11, AddrInteg = 5'h12, AddrPrbsErr = 5'h13, AddrLockDi = 5'h14,
                          AddrLockNet = 5'h15, AddrPhase = 5'h16, AddrVote = 5'h17;
   localparam logic [4:0] AddrFreqDet = 5'h0a, AddrFdEst = 5'h18, AddrFdState = 5'h19;
+  localparam logic [4:0] AddrCtle = 5'h0b, AddrCtleState = 5'h1a, AddrCtleSpan01 = 5'h1b,
+                         AddrCtleSpan23 = 5'h1c;
 
   localparam logic [5:0]  CtrlReset    = 6'h01;
   localparam logic [8:0]  GainReset    = 9'h13b;
@@ -126,6 +150,7 @@ module pl_regs (
   localparam logic [15:0] IlimReset    = 16'h0800;
   localparam logic [15:0] TimeoutReset = 16'h100a;
   localparam logic [15:0] FreqDetReset = 16'hb162;   // off; checked; one 64-word window; Kp 2^11
+  localparam logic [15:0] CtleReset    = 16'hc772;   // setting 2; adaptation off; a 7, d 7, m 12 ([3] not kept)
 
   logic [5:0]  ctrl_q;
   logic [8:0]  gain_q;
@@ -135,6 +160,8 @@ module pl_regs (
   logic [7:0]  pthr_q;
   logic        err_clr_q, restart_q, timeout_clr_q, lost_clr_q;
   logic [15:0] freq_det_q;
+  logic [15:0] ctle_q;
+  logic        ctle_start_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -149,6 +176,8 @@ module pl_regs (
       code_offset_q <= '0;
       pthr_q        <= '0;
       freq_det_q    <= FreqDetReset;
+      ctle_q        <= CtleReset;
+      ctle_start_q  <= 1'b0;
       err_clr_q     <= 1'b0;
       restart_q     <= 1'b0;
       timeout_clr_q <= 1'b0;
@@ -158,6 +187,7 @@ module pl_regs (
       restart_q     <= 1'b0;
       timeout_clr_q <= 1'b0;
       lost_clr_q    <= 1'b0;
+      ctle_start_q  <= 1'b0;
       if (we_i) begin
         unique case (addr_i)
           AddrCtrl: begin
@@ -175,6 +205,10 @@ module pl_regs (
           AddrCodeOffset: code_offset_q <= wdata_i[5:0];
           AddrLockPerr:   pthr_q        <= wdata_i[7:0];
           AddrFreqDet:    freq_det_q    <= {wdata_i[15:4], 2'd0, wdata_i[1:0]};
+          AddrCtle: begin
+            ctle_q       <= {wdata_i[15:4], 1'b0, wdata_i[2:0]};
+            ctle_start_q <= wdata_i[3];
+          end
           AddrStatus: begin
             timeout_clr_q <= wdata_i[3];
             lost_clr_q    <= wdata_i[4];
@@ -209,6 +243,10 @@ module pl_regs (
       AddrFreqDet:    rdata_o = freq_det_q;
       AddrFdEst:      rdata_o = fd_est_i;
       AddrFdState:    rdata_o = {14'd0, fd_done_i, fd_busy_i};
+      AddrCtle:       rdata_o = ctle_q;
+      AddrCtleState:  rdata_o = ctle_state_i;
+      AddrCtleSpan01: rdata_o = ctle_span01_i;
+      AddrCtleSpan23: rdata_o = ctle_span23_i;
       default:        rdata_o = 16'd0;
     endcase
   end
@@ -243,6 +281,12 @@ module pl_regs (
   assign fd_win_shift_o = freq_det_q[7:4];
   assign fd_n_win_o     = freq_det_q[11:8];
   assign fd_kp_shift_o  = freq_det_q[15:12];
+  assign ctle_setting_o     = ctle_q[1:0];
+  assign ctle_adapt_en_o    = ctle_q[2];
+  assign ctle_start_o       = ctle_start_q;
+  assign ctle_track_shift_o = ctle_q[7:4];
+  assign ctle_dwell_shift_o = ctle_q[11:8];
+  assign ctle_max_offset_o  = ctle_q[15:12];
 
 endmodule
 

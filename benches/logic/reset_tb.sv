@@ -3,7 +3,7 @@
 // without reset takes X from the inputs' history, or keeps its own X); one cycle before rst_ni rises the
 // inputs become known (data and edges from a fixed pseudo-random pattern, no register writes, address 0).
 // From the release on, for 400 cycles, every output bit is sampled on the falling clock edge; a bit that is
-// ever X or Z counts once. Prints "reset_unknown_outputs = N" (N of the 203 output bits) and which ports.
+// ever X or Z counts once. Prints "reset_unknown_outputs = N" (N of the 206 output bits) and which ports.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -22,18 +22,19 @@ module reset_tb;
   wire        locked, timeout, word_en;
   wire [15:0] integ, prbs_err;
   wire [79:0] prbs;
+  wire [2:0]  ctle;
 
   periodlock_logic dut (
     .clk_i(clk), .rst_ni(rst_n), .data_i(data), .edge_i(edges), .reg_we_i(we), .reg_addr_i(addr),
     .reg_wdata_i(wdata), .reg_rdata_o(reg_rdata), .rot_o(rot), .code_o(code), .lock_state_o(lock_state),
     .locked_o(locked), .timeout_o(timeout), .integ_o(integ), .prbs_err_o(prbs_err), .prbs_o(prbs),
-    .word_en_o(word_en)
+    .word_en_o(word_en), .ctle_o(ctle)
   );
 
   always #2 clk = ~clk;   // 250 MHz
 
-  wire [202:0] outs = {reg_rdata, rot, code, lock_state, locked, timeout, integ, prbs_err, prbs, word_en};
-  logic [202:0] ever_unknown = '0;
+  wire [205:0] outs = {ctle, reg_rdata, rot, code, lock_state, locked, timeout, integ, prbs_err, prbs, word_en};
+  logic [205:0] ever_unknown = '0;
   logic [31:0]  lfsr = 32'h1234_5678;
   integer i, n, cyc;
 
@@ -57,14 +58,15 @@ module reset_tb;
     rst_n = 1'b1;
     for (cyc = 0; cyc < 400; cyc = cyc + 1) begin
       @(negedge clk);
-      for (i = 0; i < 203; i = i + 1)
+      for (i = 0; i < 206; i = i + 1)
         if (outs[i] === 1'bx || outs[i] === 1'bz) ever_unknown[i] = 1'b1;
       lfsr  = next_lfsr(next_lfsr(lfsr));
       data  = {lfsr[7:0], lfsr};
       edges = {lfsr[15:8], ~lfsr};
     end
     n = 0;
-    for (i = 0; i < 203; i = i + 1) n = n + ever_unknown[i];
+    for (i = 0; i < 206; i = i + 1) n = n + ever_unknown[i];
+    if (ever_unknown[205:203] != 0) $display("unknown: ctle_o");
     if (ever_unknown[202:187] != 0) $display("unknown: reg_rdata_o");
     if (ever_unknown[186:123] != 0) $display("unknown: rot_o");
     if (ever_unknown[122:117] != 0) $display("unknown: code_o");

@@ -1195,6 +1195,8 @@ void test_registers(Bench& b) {
                       {0x03, 0x0100, "LOCK_ITHR"}, {0x04, 0x2010, "LOCK_VOTE"}, {0x05, 0x0800, "LOCK_ILIM"},
                       {0x06, 0x100a, "TIMEOUT"},   {0x07, 0x0000, "FORCE_CODE"}, {0x08, 0x0000, "CODE_OFFSET"},
                       {0x09, 0x0000, "LOCK_PERR"}, {0x0a, 0xb162, "FREQ_DET"},
+                      {0x0b, 0xc772, "CTLE"},      {0x1a, 0x0002, "CTLE_STATE"},
+                      {0x1b, 0x0000, "CTLE_SPAN01"}, {0x1c, 0x0000, "CTLE_SPAN23"},
                       {0x18, 0x0000, "FD_EST"},    {0x19, 0x0000, "FD_STATE"},
                       {0x10, 0x0000, "STATUS"},    {0x11, 0x0000, "CODE"},     {0x12, 0x0000, "INTEG"},
                       {0x13, 0x0000, "PRBS_ERR"},  {0x1f, 0x0000, "unused 0x1f"}};
@@ -1211,6 +1213,39 @@ void test_registers(Bench& b) {
     b.write(0x0a, 0xffff);  // FREQ_DET: bits 3:2 are not kept
     check(b.read(0x0a) == 0xfff3, "registers: FREQ_DET written 0xffff reads 0xfff3", hex(b.read(0x0a)));
     b.write(0x0a, 0xb162);
+    b.write(0x0b, 0xfffb);  // CTLE: bit 3 is the start pulse, read 0 (adapt_en off here)
+    check(b.read(0x0b) == 0xfff3, "registers: CTLE written 0xfffb reads 0xfff3 (the start bit reads 0)", hex(b.read(0x0b)));
+    b.write(0x0b, 0xc772);
+}
+
+// ---------------------------------------------------------------------------------------------------------
+// The CTLE's lines (ctle_o = pk3 pk2 pk1, ctle_o[0] = pk1) from the manual setting (CTLE[1:0], adapt_en 0).
+// Worked from the interface: setting s has pk1..pk_s high: 0 -> 000, 1 -> 001, 2 -> 011, 3 -> 111; after
+// reset setting 2 (011). The lines are registered: they follow a write one clk_i edge after it. CTLE_STATE
+// [1:0] reads the setting on the lines. Written in the order 3, 0, 1, 2 and 1, 3 (each step both ways).
+// ---------------------------------------------------------------------------------------------------------
+void test_ctle_manual(Bench& b) {
+    b.reset();
+    check(b.m->ctle_o == 3 && (b.read(0x1a) & 3) == 2, "ctle: after reset the lines read 011 (setting 2) and CTLE_STATE[1:0] 2",
+          hex(b.m->ctle_o) + ", " + hex(b.read(0x1a)));
+    const unsigned thermo[4] = {0x0, 0x1, 0x3, 0x7};
+    std::string bad;
+    for (unsigned s : {3u, 0u, 1u, 2u, 1u, 3u}) {
+        const unsigned before = b.m->ctle_o;
+        b.m->reg_we_i = 1;
+        b.m->reg_addr_i = 0x0b;
+        b.m->reg_wdata_i = 0xc770 | s;
+        b.tick();  // the register takes the write on this edge
+        b.m->reg_we_i = 0;
+        if (b.m->ctle_o != before) bad += " lines moved on the write's own edge;";
+        b.tick();  // the lines on the next
+        if (b.m->ctle_o != thermo[s]) bad += " setting " + std::to_string(s) + " lines " + hex(b.m->ctle_o);
+        if ((b.read(0x1a) & 3) != s) bad += " setting " + std::to_string(s) + " CTLE_STATE " + hex(b.read(0x1a));
+        for (int i = 0; i < 8; ++i) b.tick();
+        if (b.m->ctle_o != thermo[s]) bad += " setting " + std::to_string(s) + " lines moved later";
+    }
+    check(bad.empty(), "ctle: manual settings 3, 0, 1, 2, 1, 3 give the lines 111, 000, 001, 011, 001, 111 one edge after the write", bad);
+    b.write(0x0b, 0xc772);
 }
 
 // ---------------------------------------------------------------------------------------------------------
@@ -1661,11 +1696,14 @@ const RegRow reg_map[] = {
     {0x05, "LOCK_ILIM", Access::rw, 0xffff},   {0x06, "TIMEOUT", Access::rw, 0xffff},
     {0x07, "FORCE_CODE", Access::rw, 0x003f},  {0x08, "CODE_OFFSET", Access::rw, 0x003f},
     {0x09, "LOCK_PERR", Access::rw, 0x00ff},   {0x0a, "FREQ_DET", Access::rw, 0xfff3},  // [3:2] read 0
+    {0x0b, "CTLE", Access::rw, 0xfff7},        // [3] start is a pulse that reads 0
     {0x10, "STATUS", Access::ro, 0},           {0x11, "CODE", Access::ro, 0},
     {0x12, "INTEG", Access::ro, 0},            {0x13, "PRBS_ERR", Access::ro, 0},
     {0x14, "LOCK_DI", Access::ro, 0},          {0x15, "LOCK_NET", Access::ro, 0},
     {0x16, "PHASE", Access::ro, 0},            {0x17, "VOTE", Access::ro, 0},
     {0x18, "FD_EST", Access::ro, 0},           {0x19, "FD_STATE", Access::ro, 0},
+    {0x1a, "CTLE_STATE", Access::ro, 0},       {0x1b, "CTLE_SPAN01", Access::ro, 0},
+    {0x1c, "CTLE_SPAN23", Access::ro, 0},
 };
 
 void test_register_map(Bench& b) {
@@ -1735,7 +1773,7 @@ void test_register_map(Bench& b) {
         if (b.read(a) != 0) bad += " " + hex(a) + " reads " + hex(b.read(a)) + " after 0xffff;";
         rw_unchanged("0xffff to " + hex(a));
     }
-    // every address not in the table (14 with the map above; one fewer for each row added)
+    // every address not in the table (10 with the map above; one fewer for each row added)
     check(bad.empty() && unused == 32 - static_cast<int>(std::size(reg_map)), "registers: the " + std::to_string(unused) +
                                            " unused addresses read 0 and ignore writes of 0xffff", bad);
     b.reset();
@@ -2294,6 +2332,7 @@ int main(int argc, char** argv) {
     test_loop_preset(b);
     test_prbs(b);
     test_registers(b);
+    test_ctle_manual(b);
     test_top_loop(b);
     test_loop_clamp(b);
     test_decoder_tie(b);

@@ -23,6 +23,7 @@ module tb_logic (
   output logic      [15:0] prbs_err_o,
   output logic      [79:0] prbs_o,
   output logic             word_en_o,
+  output logic      [2:0]  ctle_o,
   // one rotator decoder (reset code 0)
   input  wire logic        dec_step_i,
   input  wire logic [5:0]  dec_target_i,
@@ -102,7 +103,7 @@ module tb_logic (
 
   periodlock_logic u_top (
     .clk_i, .rst_ni, .data_i, .edge_i, .reg_we_i, .reg_addr_i, .reg_wdata_i, .reg_rdata_o, .rot_o, .code_o,
-    .lock_state_o, .locked_o, .timeout_o, .integ_o, .prbs_err_o, .prbs_o, .word_en_o
+    .lock_state_o, .locked_o, .timeout_o, .integ_o, .prbs_err_o, .prbs_o, .word_en_o, .ctle_o
   );
 
   pl_rotator_decoder #(.Reset(6'd0)) u_dec (

@@ -105,6 +105,7 @@ written to it; the logic's own files give the detail):
 | `prbs_err_o` | out | 16 | the PRBS checker's error counter (saturating) |
 | `prbs_o` | out | 80 | the PRBS generator's word, at the 125 MHz enable (bit 0 first in time) |
 | `word_en_o` | out | 1 | the 125 MHz enable: high in the `clk_i` cycle in which an 80-bit word is complete |
+| `ctle_o` | out | 3 | the CTLE's peaking lines pk1..pk3 (`ctle_o[0]` = pk1), registered, a thermometer code: setting s (0..3) has pk1..pk_s high (0: 000, 1: 001, 2: 011, 3: 111); the setting is CTLE[1:0] (reset 2), or the adaptation's with CTLE[2]; the link model reads it as `Logic::ctle()` |
 
 Conventions: a higher code moves every sampling clock later (6.25 ps a code). Alexander on data bits a
 (earlier), b (later) and the edge bit t between them: a != b and t == a means the edge sample came before the
@@ -138,6 +139,7 @@ Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300
 | 0x08 | CODE_OFFSET | [5:0] data rotators' offset, two's complement | 0x0000 |
 | 0x09 | LOCK_PERR | [7:0] most words with a PRBS error in a window for phase lock | 0x0000 |
 | 0x0A | FREQ_DET | [0] the frequency detector on (0: off, the logic as without it), [1] check: a window with a PRBS error word in its second half does not count and the next starts from a preset of +3072, -3072, 0 in turn, [7:4] its window 2^w words (4..9), [11:8] counted windows before the hand-off (0 as 1), [15:12] the loop's kp_shift while it acquires; [3:2] read 0; a write takes effect at the next Wait | 0xb162 (off, checked, 64 words, 1, 11) |
+| 0x0B | CTLE | [1:0] the CTLE's setting (0 flattest .. 3 most peaking), [2] adapt_en (the search over the four settings, rtl/pl_ctle_adapt.sv; 0: [1:0] drives the CTLE and the logic is as without the adaptation), [3] start (write 1: one-cycle pulse, reads 0), [7:4] track_shift a (2^a words of tracking after each setting, taken 5..12), [11:8] dwell_shift d (2^d words counted at each offset, taken 4..12), [15:12] max_offset m (offsets tried each way, 0 as 1) | 0xc772 (setting 2, off, 7, 7, 12) |
 | 0x10 | STATUS | [1:0] lock state, [2] locked, [3] time-out flag (sticky, write 1 to clear), [4] lost-lock flag (sticky, write 1 to clear), [6:5] sequencer state, [11:8] retries | read |
 | 0x11 | CODE | [5:0] rotator 0's code, [13:8] the loop's code | read |
 | 0x12 | INTEG | the integrator (signed; 1 LSB = 2^-12 code a word = 0.1907 ppm) | read |
@@ -146,6 +148,8 @@ Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300
 | 0x16, 0x17 | PHASE, VOTE | the loop's phase residual (2^-12 code); the last word's early and late counts | read |
 | 0x18 | FD_EST | the frequency detector's last estimate, the integrator's unit (signed) | read |
 | 0x19 | FD_STATE | [0] acquiring, [1] handed off since the last Wait | read |
+| 0x1A | CTLE_STATE | [1:0] the setting on `ctle_o`, [2] busy (the search runs), [3] done, [12:8] the chosen setting's span (codes) | read |
+| 0x1B, 0x1C | CTLE_SPAN01, CTLE_SPAN23 | the spans found: [4:0] at setting 0 (2), [12:8] at setting 1 (3) | read |
 
 Phase lock asks for a clean PRBS window (PRBS7 or PRBS31 as CTRL[3] selects, polarity CTRL[4]) unless
 CTRL[5] is set: the far end trains with PRBS. The sequencer holds the loop for 16 words after reset, trains,
