@@ -156,6 +156,14 @@ module periodlock_logic (
   logic [1:0]  ctle_setting;
   logic        ctle_adapt_en, ctle_start;
   logic [3:0]  ctle_track_shift, ctle_dwell_shift, ctle_max_offset;
+  // the CTLE's adaptation (pl_ctle_adapt, below)
+  logic [1:0]  ctle_drive, adapt_setting;
+  logic        adapt_busy, adapt_done;
+  logic [5:0]  adapt_offset;
+  logic [4:0]  adapt_best_span;
+  logic [19:0] adapt_spans;
+  logic [15:0] ctle_state, ctle_span01, ctle_span23;
+  logic [2:0]  ctle_q;
 
   // word builder and phase detector
   logic [79:0] data_word, edge_word;
@@ -214,6 +222,10 @@ module periodlock_logic (
   logic [5:0] target_q [4];
   logic [5:0] rot_code [4];
   logic       step_q;
+  logic [5:0] data_offset;
+
+  // while the CTLE's adaptation scans (adapt_busy), its offset replaces CODE_OFFSET (a mux, not an adder)
+  assign data_offset = adapt_busy ? adapt_offset : code_offset;
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
@@ -223,9 +235,9 @@ module periodlock_logic (
       target_q[3] <= 6'd24;
       step_q      <= 1'b0;
     end else begin
-      target_q[0] <= loop_code + code_offset;
+      target_q[0] <= loop_code + data_offset;
       target_q[1] <= loop_code + 6'd8;
-      target_q[2] <= loop_code + code_offset + 6'd16;
+      target_q[2] <= loop_code + data_offset + 6'd16;
       target_q[3] <= loop_code + 6'd24;
       step_q      <= upd;
     end
@@ -251,7 +263,7 @@ module periodlock_logic (
   logic [3:0]  retries;
 
   pl_lock_detector u_lock (
-    .clk_i, .rst_ni(rst_n), .clear_i(lock_clear), .hold_i(seq_hold), .upd_i(upd), .up_i(upd_up), .down_i(upd_down),
+    .clk_i, .rst_ni(rst_n), .clear_i(lock_clear), .hold_i(seq_hold | adapt_busy), .upd_i(upd), .up_i(upd_up), .down_i(upd_down),
     .slew_i(slew), .integ_i(integ), .win_shift_i(win_shift), .enter_i(n_enter), .exit_i(n_exit),
     .ithr_i(ithr), .vthr_i(vthr), .amin_i(amin), .ilim_i(ilim), .err_word_i(prbs_err_word),
     .any_data_i(any_data), .pthr_i(pthr), .state_o(lock_state), .last_di_o(lock_di), .last_net_o(lock_net)
@@ -279,16 +291,21 @@ module periodlock_logic (
   );
 
   // CTLE peaking (CTLE register): the setting s drives the thermometer lines pk1..pk3 (ctle_o[0] = pk1):
-  // pk1..pk_s high, the others low. This cut's first step: the manual setting only (the adaptation's
-  // fields of the register are stored and read back, and not yet used).
-  logic [1:0]  ctle_drive;
-  logic [15:0] ctle_state, ctle_span01, ctle_span23;
-  logic [2:0]  ctle_q;
+  // pk1..pk_s high, the others low. With CTLE[2] (adapt_en) the setting is pl_ctle_adapt's (its header has the
+  // search); without it CTLE[1:0], and the adaptation is idle: no hold, no offset, the logic as without it.
 
-  assign ctle_drive  = ctle_setting;
-  assign ctle_state  = {14'd0, ctle_drive};
-  assign ctle_span01 = 16'd0;
-  assign ctle_span23 = 16'd0;
+  pl_ctle_adapt u_adapt (
+    .clk_i, .rst_ni(rst_n), .word_i(word_en), .en_i(ctle_adapt_en), .start_i(ctle_start),
+    .setting_i(ctle_setting), .track_shift_i(ctle_track_shift), .dwell_shift_i(ctle_dwell_shift),
+    .max_offset_i(ctle_max_offset), .locked_i(lock_state == 2'd2), .hold_i(seq_hold), .any_data_i(any_data),
+    .err_word_i(prbs_err_word), .setting_o(adapt_setting), .busy_o(adapt_busy), .done_o(adapt_done),
+    .offset_o(adapt_offset), .best_span_o(adapt_best_span), .spans_o(adapt_spans)
+  );
+
+  assign ctle_drive  = ctle_adapt_en ? adapt_setting : ctle_setting;
+  assign ctle_state  = {3'd0, adapt_best_span, 4'd0, adapt_done, adapt_busy, ctle_drive};
+  assign ctle_span01 = {3'd0, adapt_spans[9:5], 3'd0, adapt_spans[4:0]};
+  assign ctle_span23 = {3'd0, adapt_spans[19:15], 3'd0, adapt_spans[14:10]};
 
   // registered, so that the lines leave the logic from flops
   always_ff @(posedge clk_i or negedge rst_n) begin
@@ -330,8 +347,7 @@ module periodlock_logic (
 
   // rot_code[1..3] are the edge and second data rotators' codes, kept for debug and simulation
   logic unused;
-  assign unused = ^{rot_code[1], rot_code[2], rot_code[3], phase[12], ctle_adapt_en, ctle_start,
-                    ctle_track_shift, ctle_dwell_shift, ctle_max_offset};
+  assign unused = ^{rot_code[1], rot_code[2], rot_code[3], phase[12]};
 
 endmodule
 

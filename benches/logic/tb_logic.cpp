@@ -1438,11 +1438,18 @@ struct LoopCase {
     double sj_uipp = 0, sj_hz = 0;    // sinusoidal jitter of the far end, switched on when the checker is cleared
     long words_after = 1000;          // words counted by the checker after lock (from 100 words after it)
     std::function<void(Bench&, long)> hook;  // called before each tick from the lock on, with the cycles since it
+    // the CTLE's adaptation cases: register writes right after reset (after CTRL); a corruption of each
+    // cycle's 40 data bits from the setting on ctle_o and the data rotators' offset from the edge rotators
+    // (codes, from the lines' phases); a per-cycle trace (rot_o, integrator, lock state, ctle_o, PRBS_ERR)
+    std::vector<std::pair<unsigned, unsigned>> writes;
+    std::function<uint64_t(int setting, int offset, uint64_t d)> corrupt;
+    std::vector<uint64_t>* trace = nullptr;
 };
 
 LoopResult ideal_loop(Bench& b, const LoopCase& lc) {
     b.reset();
     if (lc.ctrl != 0x0001) b.write(0x00, lc.ctrl);
+    for (auto [a, v] : lc.writes) b.write(a, v);
     std::mt19937 rng(lc.seed);
     std::normal_distribution<double> jit(0.0, 1.0);
     const double period = 400.0 * (1.0 - lc.ppm * 1e-6);
@@ -1459,6 +1466,7 @@ LoopResult ideal_loop(Bench& b, const LoopCase& lc) {
     std::deque<std::pair<uint64_t, uint64_t>> pipe(lc.slice_cycles, {0, 0});
     LoopResult r;
     long cycle = 0, lock_cycle = -1, clear_cycle = -1;
+    int last_offset = 0, offset_held = 0;   // the corruption's offset (lc.corrupt)
     const double t0 = 100000.0;  // the receiver starts well inside the far end's stream
     while (cycle < lc.max_words * 2) {
         for (int k = 0; k < 4; ++k) {
@@ -1476,6 +1484,18 @@ LoopResult ideal_loop(Bench& b, const LoopCase& lc) {
             if (tx_bit(base + pd + jit(rng))) d |= 1ull << n;
             if (tx_bit(base + pe + jit(rng))) e |= 1ull << n;
         }
+        if (lc.corrupt) {
+            // the offset as the lines show it, taken when it has stood two cycles: for one cycle the two
+            // rotators differ by one code more when one of them makes a two-cycle boundary step (its phase
+            // moves in the second cycle going down) and the other a one-cycle step; that is the edge
+            // rotator's retiming, not the data samplers' offset from the eye
+            const unsigned l = b.m->ctle_o;
+            const int setting = static_cast<int>((l & 1u) + ((l >> 1) & 1u) + ((l >> 2) & 1u));
+            const int now = static_cast<int>(std::lround((unwrapped[0] - unwrapped[1] + 50.0) / 6.25));
+            if (now == last_offset) offset_held = now;
+            last_offset = now;
+            d = lc.corrupt(setting, offset_held, d);
+        }
         pipe.push_back({d, e});
         b.m->data_i = pipe.front().first;
         b.m->edge_i = pipe.front().second;
@@ -1491,6 +1511,13 @@ LoopResult ideal_loop(Bench& b, const LoopCase& lc) {
             r.lock_us = cycle * 4e-3;
         }
         if (b.m->timeout_o) r.timed_out = true;
+        if (lc.trace) {
+            lc.trace->push_back(b.m->rot_o);
+            lc.trace->push_back(static_cast<uint64_t>(static_cast<uint16_t>(b.integ())) |
+                                (static_cast<uint64_t>(b.m->lock_state_o) << 16) |
+                                (static_cast<uint64_t>(b.m->ctle_o) << 18) |
+                                (static_cast<uint64_t>(b.m->prbs_err_o) << 24));
+        }
         // once locked: clear the checker 100 words later (and start the jitter), then count over words_after
         if (lock_cycle >= 0 && clear_cycle < 0 && cycle == lock_cycle + 200) {
             b.m->reg_we_i = 1;
@@ -2314,6 +2341,231 @@ void test_track_loop(Bench& b) {
     }
 }
 
+
+// ---------------------------------------------------------------------------------------------------------
+// The CTLE's adaptation (rtl/pl_ctle_adapt.sv) on the ideal-sampler loop. A synthetic error pattern stands for
+// each setting's eye: with the setting s on ctle_o and the data rotators' offset o from the edge rotators
+// (codes, o = (phase of rotator 0 - phase of rotator 1 + 50 ps) / 6.25 ps, from the lines), every cycle's
+// 40 data bits get one flipped bit (an error word every word) unless lo(s) <= o <= hi(s). The ideal sampler's
+// own eye is wider than every window used (the case "no pattern" below measures it), so the windows set the
+// spans. Worked by hand from the header's search: span(s) = min(hi, m) + min(-lo, m) + 1 when lo <= 0 <= hi,
+// else 0; the strictly widest wins, on a tie the lower setting; with every span 0 the manual setting stays.
+// ---------------------------------------------------------------------------------------------------------
+struct AdaptRun {
+    LoopResult r;
+    long rise = -1, fall = -1;   // cycles since lock at which CTLE_STATE[2] (busy) rose and fell
+    int rises = 0;
+    unsigned state = 0, span01 = 0, span23 = 0, lines = 0, status = 0;
+    long err_after = -1;          // PRBS_ERR 1,000 words after a clear 200 words after the search ended
+    bool thermo = true;           // ctle_o a thermometer code on every cycle
+    bool lines_follow = true;     // while busy, ctle_o the setting of CTLE_STATE[1:0]
+};
+
+struct AdaptCase {
+    unsigned ctle = 0x4547;      // setting 3 (manual), adapt_en, a 5, d 4... (set per case)
+    std::array<int, 4> lo{{-4, -4, -4, -4}}, hi{{4, 4, 4, 4}};
+    bool pattern = true;
+    unsigned pthr = 0;           // LOCK_PERR, when not 0
+    double ppm = 0;
+    long words = 4000;           // words counted after the ideal loop's own clear (200 cycles after lock)
+    std::function<void(Bench&, long, AdaptRun&)> extra;   // more writes in the hook, from the lock on
+};
+
+AdaptRun run_adapt(Bench& b, const AdaptCase& ac) {
+    AdaptRun a;
+    LoopCase lc;
+    lc.ppm = ac.ppm;
+    lc.tx_phase_ps = 37;
+    lc.words_after = ac.words;
+    lc.max_words = ac.words + 4000;
+    lc.writes = {{0x0b, ac.ctle}};
+    if (ac.pthr) lc.writes.push_back({0x09, ac.pthr});
+    if (ac.pattern)
+        lc.corrupt = [ac](int s, int o, uint64_t d) { return (o < ac.lo[s] || o > ac.hi[s]) ? d ^ 1ull : d; };
+    long clr = -1;
+    bool was = false, was_busy2 = false;
+    unsigned prev_setting = 0;
+    const unsigned thermo_of[4] = {0, 1, 3, 7};
+    lc.hook = [&](Bench& bb, long since) {
+        const unsigned st = bb.read(0x1a);
+        const unsigned l = bb.m->ctle_o;
+        if (l != 0 && l != 1 && l != 3 && l != 7) a.thermo = false;
+        const bool busy = (st >> 2) & 1;
+        if (busy && a.rise < 0) a.rise = since;
+        if (busy && !was) ++a.rises;
+        if (!busy && was) a.fall = since;
+        was = busy;
+        if (busy && was_busy2 && l != thermo_of[prev_setting]) a.lines_follow = false;   // the lines one edge later
+        was_busy2 = busy;
+        prev_setting = st & 3;
+        if (ac.extra) ac.extra(bb, since, a);
+        if (a.fall >= 0 && clr < 0 && since == a.fall + 400) {
+            hook_write(bb, 0x00, 0x0101);
+            clr = since;
+        }
+        if (clr >= 0 && since == clr + 2000) a.err_after = bb.m->prbs_err_o;
+    };
+    a.r = ideal_loop(b, lc);
+    a.state = b.read(0x1a);
+    a.span01 = b.read(0x1b);
+    a.span23 = b.read(0x1c);
+    a.lines = b.m->ctle_o;
+    a.status = b.read(0x10);
+    return a;
+}
+
+int expect_span(int lo, int hi, int m) {
+    if (lo > 0 || hi < 0) return 0;
+    return std::min(hi, m) + std::min(-lo, m) + 1;
+}
+
+std::string spans_text(const AdaptRun& a) {
+    char t[200];
+    std::snprintf(t, sizeof t, "spans %u %u %u %u, CTLE_STATE %s (setting %u, busy %u, done %u, span %u), lines %u, busy %ld..%ld (%d rises)",
+                  a.span01 & 31, (a.span01 >> 8) & 31, a.span23 & 31, (a.span23 >> 8) & 31, hex(a.state).c_str(), a.state & 3,
+                  (a.state >> 2) & 1, (a.state >> 3) & 1, (a.state >> 8) & 31, a.lines, a.rise, a.fall, a.rises);
+    return t;
+}
+
+void test_ctle_adapt(Bench& b) {
+    const unsigned thermo_of[4] = {0, 1, 3, 7};
+    auto span_at = [](const AdaptRun& a, int s) { return static_cast<int>(((s < 2 ? a.span01 : a.span23) >> (8 * (s & 1))) & 31); };
+    // the ideal sampler's own eye under the tracking loop, no pattern, m 12 (a 5, d 6): each span must be at
+    // least the 7 codes of the widest window used below (the loop's dither narrows the ideal eye's 15 codes)
+    {
+        AdaptCase ac;
+        ac.ctle = 0xc656;   // m 12, d 6, a 5, adapt_en, manual 2
+        ac.pattern = false;
+        ac.words = 9000;
+        AdaptRun a = run_adapt(b, ac);
+        int mn = 99;
+        for (int s = 0; s < 4; ++s) mn = std::min(mn, span_at(a, s));
+        check(a.r.locked && ((a.state >> 3) & 1) && mn >= 7 && a.r.drops == 0,
+              "adapt: no pattern: the ideal sampler's eye under the tracking loop spans at least 7 codes at every setting", spans_text(a));
+    }
+    // the hand-worked cases: a 5 (32 words), d 4 (16 words); m and the manual setting as stated
+    struct Hand {
+        const char* name;
+        unsigned m, manual;
+        std::array<int, 4> lo, hi;
+        double ppm;
+        int best;                 // worked by hand
+        std::array<int, 4> span;  // worked by hand
+        bool clean_after;         // the best setting's window holds offset 0
+        unsigned pthr;            // LOCK_PERR (0: reset)
+    };
+    const Hand cases[] = {
+        {"best first", 12, 2, {{-3, -1, -2, -2}}, {{3, 2, 2, 1}}, 0, 0, {{7, 4, 5, 4}}, true},
+        {"best last", 12, 2, {{-2, -2, -1, -3}}, {{1, 2, 2, 3}}, 0, 3, {{4, 5, 4, 7}}, true},
+        {"a tie of settings 1 and 2 keeps 1", 12, 3, {{-1, -2, -3, -2}}, {{1, 3, 2, 2}}, 0, 1, {{3, 6, 6, 5}}, true},
+        {"offset 0 with errors at settings 0 and 2", 12, 1, {{1, -2, -3, -2}}, {{3, 1, -1, 2}}, 0, 3, {{0, 4, 0, 5}}, true},
+        {"every setting failing (locked with errors: LOCK_PERR 0xff) keeps the manual setting 1", 12, 1, {{1, -3, 2, -2}}, {{3, -1, 3, -1}}, 0, 1, {{0, 0, 0, 0}}, false, 0xff},
+        {"m 2 clamps the spans; a tie of 0 and 3 keeps 0", 2, 2, {{-3, -3, -1, -3}}, {{3, 1, 3, 3}}, 0, 0, {{5, 4, 4, 5}}, true},
+        {"best first at +300 ppm", 12, 2, {{-3, -1, -2, -2}}, {{3, 2, 2, 1}}, 300, 0, {{7, 4, 5, 4}}, true},
+        {"best last at -300 ppm", 12, 2, {{-2, -2, -1, -3}}, {{1, 2, 2, 3}}, -300, 3, {{4, 5, 4, 7}}, true},
+    };
+    for (const Hand& h : cases) {
+        AdaptCase ac;
+        ac.ctle = (h.m << 12) | 0x0450 | 0x4 | h.manual;
+        ac.lo = h.lo;
+        ac.hi = h.hi;
+        ac.ppm = h.ppm;
+        ac.pthr = h.pthr;
+        ac.words = 6000;
+        AdaptRun a = run_adapt(b, ac);
+        bool spans_ok = true;
+        for (int s = 0; s < 4; ++s) {
+            spans_ok = spans_ok && span_at(a, s) == h.span[s] && h.span[s] == expect_span(h.lo[s], h.hi[s], static_cast<int>(h.m));
+        }
+        const int best_span = h.span[h.best];
+        const bool state_ok = (a.state & 3) == static_cast<unsigned>(h.best) && ((a.state >> 2) & 1) == 0 &&
+                              ((a.state >> 3) & 1) == 1 && static_cast<int>((a.state >> 8) & 31) == best_span;
+        const bool lines_ok = a.lines == thermo_of[h.best] && a.thermo && a.lines_follow;
+        const bool lock_ok = a.r.locked && a.rises == 1 && a.fall > a.rise &&
+                             (!h.clean_after || (a.r.drops == 0 && !(a.status & 0x10) && a.err_after == 0));
+        check(spans_ok && state_ok && lines_ok && lock_ok,
+              std::string("adapt: ") + h.name + ": ends at setting " + std::to_string(h.best) + ", span " +
+                  std::to_string(best_span) + ", spans as worked" +
+                  (h.clean_after ? "; lock held, no error after" : " (its window excludes offset 0: errors after, not judged)"),
+              spans_text(a) + ", drops " + std::to_string(a.r.drops) + ", errors after " + std::to_string(a.err_after) +
+                  (spans_ok ? "" : ", spans differ") + (state_ok ? "" : ", CTLE_STATE differs") +
+                  (lines_ok ? "" : ", lines differ") + (lock_ok ? "" : ", lock or errors differ"));
+    }
+    // the words count on the worst case (every offset clean to +-m at every setting: windows -3..3, m 2), for
+    // a 5, d 4 and for the reset a 7, d 7: bound 5 A + 4 ((2 m + 1)(D + 1) + 66) words (the header), 764 and
+    // 3,484; the count must lie within 2 % under the bound (a count beyond it, or far under it, fails)
+    for (unsigned ad : {0x045u, 0x077u}) {
+        AdaptCase ac;
+        ac.ctle = 0x2000 | (ad << 4) | 0x6;
+        ac.lo = {{-3, -3, -3, -3}};
+        ac.hi = {{3, 3, 3, 3}};
+        ac.words = 6000;
+        AdaptRun a = run_adapt(b, ac);
+        const long A = 1L << (ad & 15), D = 1L << (ad >> 4);
+        const long bound = 5 * A + 4 * ((2 * 2 + 1) * (D + 1) + 66);
+        const long words = (a.fall - a.rise) / 2;
+        check(a.fall > a.rise && words <= bound && words >= bound - bound / 50 && (a.state & 3) == 0 && ((a.state >> 8) & 31) == 5,
+ "adapt: worst case, a " + std::to_string(ad & 15) + ", d " + std::to_string(ad >> 4) + ", m 2: " + std::to_string(words) +
+                  " words, within 2 % under the bound " + std::to_string(bound),
+              spans_text(a));
+    }
+    // enable 0 leaves the logic unchanged: CTLE 0x0003 (setting 3) against 0xfff3 (setting 3, every other
+    // field set but adapt_en), the same ideal-sampler run (lock and 1,500 words): rot_o, the integrator, the
+    // lock state, ctle_o and PRBS_ERR equal on every cycle
+    {
+        std::vector<uint64_t> t1, t2;
+        for (int k = 0; k < 2; ++k) {
+            LoopCase lc;
+            lc.tx_phase_ps = 37;
+            lc.ppm = 300;
+            lc.words_after = 1500;
+            lc.writes = {{0x0b, k == 0 ? 0x0003u : 0xfff3u}};
+            lc.trace = k == 0 ? &t1 : &t2;
+            LoopResult r = ideal_loop(b, lc);
+            if (!r.locked) t1.clear();
+        }
+        check(!t1.empty() && t1 == t2, "adapt: adapt_en 0 with every other field of CTLE set: rot_o, integrator, lock state, ctle_o and PRBS_ERR as with CTLE 0x0003 on every cycle",
+              std::to_string(t1.size() / 2) + " and " + std::to_string(t2.size() / 2) + " cycles");
+    }
+    // a start pulse (CTLE[3]) after the search: the search runs again and ends the same (best first's pattern)
+    {
+        AdaptCase ac;
+        ac.ctle = 0xc456;
+        ac.lo = {{-3, -1, -2, -2}};
+        ac.hi = {{3, 2, 2, 1}};
+        ac.words = 9000;
+        long fall1 = -1;
+        ac.extra = [&](Bench& bb, long since, AdaptRun& a) {
+            if (a.fall >= 0 && fall1 < 0) fall1 = a.fall;
+            if (fall1 >= 0 && since == fall1 + 100) hook_write(bb, 0x0b, 0xc45e);
+        };
+        AdaptRun a = run_adapt(b, ac);
+        check(a.rises == 2 && (a.state & 3) == 0 && ((a.state >> 3) & 1) && ((a.state >> 8) & 31) == 7 && b.read(0x0b) == 0xc456,
+              "adapt: a start pulse after the search runs it again, to the same setting; CTLE reads without the pulse", spans_text(a));
+    }
+    // a freeze during the search stops it (busy low within two cycles, the manual setting on the lines, done
+    // 0); unfrozen, the search runs again from setting 0 and ends as worked (best last's pattern)
+    {
+        AdaptCase ac;
+        ac.ctle = 0xc455;   // manual setting 1
+        ac.lo = {{-2, -2, -1, -3}};
+        ac.hi = {{1, 2, 2, 3}};
+        ac.words = 9000;
+        long frz = -1;
+        unsigned st_frozen = 0, lines_frozen = 9;
+        ac.extra = [&](Bench& bb, long since, AdaptRun& a) {
+            if (a.rise >= 0 && frz < 0 && since == a.rise + 700) { hook_write(bb, 0x00, 0x0003); frz = since; }
+            if (frz >= 0 && since == frz + 3) { st_frozen = bb.read(0x1a); lines_frozen = bb.m->ctle_o; }
+            if (frz >= 0 && since == frz + 200) hook_write(bb, 0x00, 0x0001);
+        };
+        AdaptRun a = run_adapt(b, ac);
+        check(((st_frozen >> 2) & 3) == 0 && (st_frozen & 3) == 1 && lines_frozen == 1 && a.rises == 2 &&
+                  (a.state & 3) == 3 && ((a.state >> 8) & 31) == 7 && a.r.drops == 0,
+              "adapt: a freeze stops the search (manual setting 1, not done); unfrozen it runs again and ends at 3",
+              "frozen CTLE_STATE " + hex(st_frozen) + ", lines " + std::to_string(lines_frozen) + "; " + spans_text(a));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -2343,6 +2595,7 @@ int main(int argc, char** argv) {
     test_top_fd(b);
     test_ideal_loop(b);
     test_track_loop(b);
+    test_ctle_adapt(b);
     for (auto* w : {&b.top_watch[0], &b.top_watch[1], &b.top_watch[2], &b.top_watch[3], &b.dec_watch})
         check(w->violations == 0, "lines: " + w->name + " obeyed the retiming rules on every cycle (" +
                                       std::to_string(w->cycle) + " cycles)",
