@@ -118,6 +118,14 @@
 //       integrator gains too little a window;
 //     - +1,000 ppm, beyond the slew: no lock and the time-out flag at 20.615 us at every corner, with the
 //       detector off (reset registers) and on (FREQ_DET 0xc163 with every register above).
+//
+// CTLE adaptation (pl_ctle_adapt; CTLE[2], off after reset, when the logic is cycle for cycle the logic
+//   without it: ctle_o carries CTLE[1:0], the data rotators CODE_OFFSET, the lock detector is held only by a
+//   freeze or a force). On, at each entry into phase lock it searches the four peaking settings by the
+//   logic's own code scan while the loop tracks: it owns the data rotators' offset (a mux in place of
+//   CODE_OFFSET, not an adder in the target path) and holds the lock detector while it runs (its header has
+//   the search, the tie rule and the settling count); ctle_o then carries its setting. CTLE_STATE and
+//   CTLE_SPAN01/23 read it back.
 `default_nettype none
 
 module periodlock_logic (

@@ -17,6 +17,11 @@
 //             hand-off), the loop filter's preset input, and in the whole logic: off as without it, on with
 //             its presets in the integrator, the lock detector held and the hand-off;
 //   registers reset values, write and read back, write-1-to-clear;
+//   ctle      the manual setting's thermometer lines on ctle_o (and their one-edge latency); the adaptation
+//             (pl_ctle_adapt) on the ideal-sampler loop with a synthetic error window per setting and offset:
+//             best first, best last, a tie, offset 0 with errors at a setting, every setting failing, m
+//             clamping the spans, +-300 ppm, the words count against the header's bound on its worst case,
+//             a start pulse, a freeze that stops it, and adapt_en 0 leaving the logic as it is, cycle for cycle;
 //   top       the vote's polarity through the whole logic, freeze, and the sequencer's time-out on a stream
 //             without transitions;
 //   ideal-sampler loop: the logic closed around an ideal sampler in this file (no channel, no rotator table,

@@ -222,6 +222,30 @@ Register settings of the model bench's rows (benches/model/run.sh):
 | +-700 ppm within 20 us | FREQ_DET 0xc163, GAIN 0x0138, LOCK_ILIM 0x0f00 | Kp 2^12 while acquiring, to follow 0.896 code a word from I = 0; 700 ppm holds 3,670 LSB in I, above the reset LOCK_ILIM (2,048, 391 ppm): 0x0f00 allows 732 ppm; Kp 2^8 (256 LSB) once locked keeps I + Kp under one code a word, so that the loop does not slew (the lock detector asks for no slew in a window); the reset lock windows |
 | +1,000 ppm, flag | FREQ_DET 0xc163 with every other register of the two rows above | the most lenient of the settings: the flag must still rise |
 
+### CTLE adaptation
+rtl/pl_ctle_adapt.sv (its header has the search, the choice and the settling count). Switched by CTLE[2]
+(off after reset: CTLE[1:0] drives `ctle_o` and the logic is the logic without the adaptation, cycle for
+cycle). When on, at each entry into phase lock (or when CTLE[2] is set while locked, or on a CTLE[3] start
+pulse) it tries the settings 0, 1, 2, 3 in turn, with the lock detector held and the loop tracking: for each
+it drives the setting, lets the loop track 2^a words (a = CTLE[7:4], 5..12), then steps the data rotators'
+offset from the loop's code (in place of CODE_OFFSET; the edge rotators stay on the loop's code) up from 0
+and then down from -1, one code at a time, counting the PRBS checker's error words over 2^d words at each
+offset (d = CTLE[11:8], 4..12; counted from the step, so that a step into the next bit, which the
+self-synchronising checker sees only as the slip's errors, counts) until one has an error or the offset
+reaches +-m (m = CTLE[15:12]). span = hi - lo + 1, 0 when offset 0 has errors. The strictly widest span
+wins (a tie keeps the lower setting); with every span 0 the manual setting CTLE[1:0] stays. It ends at the
+best setting with 2^a more words of tracking, then releases the lock detector and the data rotators
+(CTLE_STATE[3] done). It needs PRBS traffic of the checker's kind (CTRL[3], CTRL[4]; not with CTRL[5]),
+and PRBS_ERR counts the scan's errors too: clear it (CTRL[8]) before counting the link's errors. A freeze,
+a force, CTRL[5], CTRL[2] low or a loss of lock stop a search, with the manual setting on `ctle_o`.
+
+Settling, words from the start to done (A = 2^a, D = 2^d), at most 5 A + 4 ((2 m + 1)(D + 1) + 66): at the
+reset values (a 7, d 7, m 12) 13,804 words (110.4 us); the logic bench measured 760 words against the bound
+764 at a 5, d 4, m 2 and 3,480 against 3,484 at a 7, d 7, m 2 (every offset clean to +-m, the worst case).
+The spans are the tracking loop's: its dither moves the data samplers with the loop's code, so they are
+narrower than a frozen code scan of the same eye (the logic bench's ideal sampler, a 15-code eye, showed
+spans of 9 codes at d 6).
+
 The rows without the detector (lock_pos300ppm, lock_neg300ppm, the logic bench's 1,000 ppm case) run on the
 reset registers, so their lock judgement is the reset one. A 32-word lock window judges the same bounds on
 the net vote and the integrator's change as a 128-word one, so it bounds the rate four times more loosely;
