@@ -31,6 +31,8 @@
 //   +-300 ppm) while the data samplers move. A run stops at once, back to Idle with the manual setting
 //   setting_i on setting_o and done_o low, when en_i falls, the loop is frozen or forced, CTRL[5] is set, or
 //   the lock is lost (only a clear of the lock detector, a restart, can do that while it is held).
+//   CODE_OFFSET should be 0 when a search starts: the data rotators walk from it to offset 0 in the first
+//   Track (one code a word), which 2^a words cover only for |CODE_OFFSET| up to about 2^a - 8.
 //
 // The search, for each setting s = 0, 1, 2, 3:
 //   1. Track: drive s, offset 0; let the loop track for 2^a words (a = CTLE[7:4], taken 5..12: the CTLE's

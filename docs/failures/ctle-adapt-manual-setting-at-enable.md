@@ -1,7 +1,7 @@
 # CTLE adaptation: the reset setting, not the manual one, on the lines when adapt_en was set from reset
 
-Symptom: in the logic bench's first run of the adaptation cases (benches/logic/tb_logic.cpp, tree before
-commit a7a3116), the two cases written with a manual setting other than 2 and adapt_en in the same CTLE
+Symptom: in the logic bench's first run of the adaptation cases (benches/logic/tb_logic.cpp, on the module's first,
+uncommitted version), the two cases written with a manual setting other than 2 and adapt_en in the same CTLE
 write (offset 0 with errors at settings 0 and 2, manual 1; every setting failing, manual 1) never locked and
 never searched: CTLE_STATE read setting 2, and the synthetic error window of setting 2 excluded offset 0, so
 every word had an error and the lock detector's PRBS condition was never met.
