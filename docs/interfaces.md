@@ -106,6 +106,7 @@ written to it; the logic's own files give the detail):
 | `prbs_err_o` | out | 16 | the PRBS checker's error counter (saturating) |
 | `prbs_o` | out | 80 | the PRBS generator's word, at the 125 MHz enable (bit 0 first in time) |
 | `word_en_o` | out | 1 | the 125 MHz enable: high in the `clk_i` cycle in which an 80-bit word is complete |
+| `ctle_o` | out | 3 | the CTLE's peaking lines pk1..pk3 (`ctle_o[0]` = pk1), registered, a thermometer code: setting s (0..3) has pk1..pk_s high (0: 000, 1: 001, 2: 011, 3: 111); the setting is CTLE[1:0] (reset 2), or the adaptation's with CTLE[2]; the link model reads it as `Logic::ctle()` |
 
 Conventions: a higher code moves every sampling clock later (6.25 ps a code). Alexander on data bits a
 (earlier), b (later) and the edge bit t between them: a != b and t == a means the edge sample came before the
@@ -139,6 +140,7 @@ Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300
 | 0x08 | CODE_OFFSET | [5:0] data rotators' offset, two's complement | 0x0000 |
 | 0x09 | LOCK_PERR | [7:0] most words with a PRBS error in a window for phase lock | 0x0000 |
 | 0x0A | FREQ_DET | [0] the frequency detector on (0: off, the logic as without it), [1] check: a window with a PRBS error word in its second half does not count and the next starts from a preset of +3072, -3072, 0 in turn, [7:4] its window 2^w words (4..9), [11:8] counted windows before the hand-off (0 as 1), [15:12] the loop's kp_shift while it acquires; [3:2] read 0; a write takes effect at the next Wait | 0xb162 (off, checked, 64 words, 1, 11) |
+| 0x0B | CTLE | [1:0] the CTLE's setting (0 flattest .. 3 most peaking), [2] adapt_en (the search over the four settings, rtl/pl_ctle_adapt.sv; 0: [1:0] drives the CTLE and the logic is as without the adaptation), [3] start (write 1: one-cycle pulse, reads 0), [7:4] track_shift a (2^a words of tracking after each setting, taken 5..12), [11:8] dwell_shift d (2^d words counted at each offset, taken 4..12), [15:12] max_offset m (offsets tried each way, 0 as 1) | 0xc772 (setting 2, off, 7, 7, 12) |
 | 0x10 | STATUS | [1:0] lock state, [2] locked, [3] time-out flag (sticky, write 1 to clear), [4] lost-lock flag (sticky, write 1 to clear), [6:5] sequencer state, [11:8] retries | read |
 | 0x11 | CODE | [5:0] rotator 0's code, [13:8] the loop's code | read |
 | 0x12 | INTEG | the integrator (signed; 1 LSB = 2^-12 code a word = 0.1907 ppm) | read |
@@ -147,6 +149,8 @@ Registers (rtl/pl_regs.sv gives every bit; reset values lock from reset at +-300
 | 0x16, 0x17 | PHASE, VOTE | the loop's phase residual (2^-12 code); the last word's early and late counts | read |
 | 0x18 | FD_EST | the frequency detector's last estimate, the integrator's unit (signed) | read |
 | 0x19 | FD_STATE | [0] acquiring, [1] handed off since the last Wait | read |
+| 0x1A | CTLE_STATE | [1:0] the setting on `ctle_o`, [2] busy (the search runs), [3] done, [12:8] the chosen setting's span (codes) | read |
+| 0x1B, 0x1C | CTLE_SPAN01, CTLE_SPAN23 | the spans found: [4:0] at setting 0 (2), [12:8] at setting 1 (3) | read |
 
 Phase lock asks for a clean PRBS window (PRBS7 or PRBS31 as CTRL[3] selects, polarity CTRL[4]) unless
 CTRL[5] is set: the far end trains with PRBS. The sequencer holds the loop for 16 words after reset, trains,
@@ -218,6 +222,30 @@ Register settings of the model bench's rows (benches/model/run.sh):
 | +-300 ppm within 2 us | FREQ_DET 0xb163, LOCK_WIN 0x0425, LOCK_VOTE 0x0810 | one checked 64-word window at Kp 2^11, then 32-word lock windows (four 128-word windows take 4.1 us on their own); LOCK_VOTE's fewest voting words scaled with the window (8 of 32, as 32 of 128); the net-vote and integrator thresholds kept |
 | +-700 ppm within 20 us | FREQ_DET 0xc163, GAIN 0x0138, LOCK_ILIM 0x0f00 | Kp 2^12 while acquiring, to follow 0.896 code a word from I = 0; 700 ppm holds 3,670 LSB in I, above the reset LOCK_ILIM (2,048, 391 ppm): 0x0f00 allows 732 ppm; Kp 2^8 (256 LSB) once locked keeps I + Kp under one code a word, so that the loop does not slew (the lock detector asks for no slew in a window); the reset lock windows |
 | +1,000 ppm, flag | FREQ_DET 0xc163 with every other register of the two rows above | the most lenient of the settings: the flag must still rise |
+
+### CTLE adaptation
+rtl/pl_ctle_adapt.sv (its header has the search, the choice and the settling count). Switched by CTLE[2]
+(off after reset: CTLE[1:0] drives `ctle_o` and the logic is the logic without the adaptation, cycle for
+cycle). When on, at each entry into phase lock (or when CTLE[2] is set while locked, or on a CTLE[3] start
+pulse) it tries the settings 0, 1, 2, 3 in turn, with the lock detector held and the loop tracking: for each
+it drives the setting, lets the loop track 2^a words (a = CTLE[7:4], 5..12), then steps the data rotators'
+offset from the loop's code (in place of CODE_OFFSET; the edge rotators stay on the loop's code) up from 0
+and then down from -1, one code at a time, counting the PRBS checker's error words over 2^d words at each
+offset (d = CTLE[11:8], 4..12; counted from the step, so that a step into the next bit, which the
+self-synchronising checker sees only as the slip's errors, counts) until one has an error or the offset
+reaches +-m (m = CTLE[15:12]). span = hi - lo + 1, 0 when offset 0 has errors. The strictly widest span
+wins (a tie keeps the lower setting); with every span 0 the manual setting CTLE[1:0] stays. It ends at the
+best setting with 2^a more words of tracking, then releases the lock detector and the data rotators
+(CTLE_STATE[3] done). It needs PRBS traffic of the checker's kind (CTRL[3], CTRL[4]; not with CTRL[5]),
+and PRBS_ERR counts the scan's errors too: clear it (CTRL[8]) before counting the link's errors. A freeze,
+a force, CTRL[5], CTRL[2] low or a loss of lock stop a search, with the manual setting on `ctle_o`.
+
+Settling, words from the start to done (A = 2^a, D = 2^d), at most 5 A + 4 ((2 m + 1)(D + 1) + 66): at the
+reset values (a 7, d 7, m 12) 13,804 words (110.4 us); the logic bench measured 760 words against the bound
+764 at a 5, d 4, m 2 and 3,480 against 3,484 at a 7, d 7, m 2 (every offset clean to +-m, the worst case).
+The spans are the tracking loop's: its dither moves the data samplers with the loop's code, so they are
+narrower than a frozen code scan of the same eye (the logic bench's ideal sampler, a 15-code eye, showed
+spans of 9 codes at d 6).
 
 The rows without the detector (lock_pos300ppm, lock_neg300ppm, the logic bench's 1,000 ppm case) run on the
 reset registers, so their lock judgement is the reset one. A 32-word lock window judges the same bounds on
