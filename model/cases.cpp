@@ -24,6 +24,7 @@ LockResult run_lock(Link& link, double max_us) {
             r.rot = lg.rot();
             r.u0 = link.u(0);
             r.integ = lg.integ();
+            r.ctle = link.ctle();
             return r;
         }
     }
@@ -32,6 +33,7 @@ LockResult run_lock(Link& link, double max_us) {
 namespace {
 // rtl/pl_regs.sv
 constexpr unsigned reg_ctrl = 0x00, reg_code_offset = 0x08, reg_code = 0x11;
+constexpr unsigned reg_ctle = 0x0b, reg_ctle_state = 0x1a, reg_ctle_span01 = 0x1b, reg_ctle_span23 = 0x1c;
 constexpr unsigned ctrl_enable = 0x0001, ctrl_freeze = 0x0002, ctrl_prbs31 = 0x0008, ctrl_err_clr = 0x0100;
 }  // namespace
 
@@ -72,6 +74,8 @@ DriftResult run_drift(const Params& p, const DriftConfig& c) {
     d.model_errors = link.check_errors();
     d.locked_at_end = link.logic().locked();
     d.code_jumps = link.code_jumps();
+    d.ctle = link.ctle();
+    d.ctle_changes = link.ctle_changes();
     return d;
 }
 
@@ -109,6 +113,7 @@ JtolTrial jtol_trial(const Params& p, const JtolConfig& c, double uipp) {
     t.bits = link.check_bits();
     t.model_errors = link.check_errors();
     t.logic_errors = link.logic().prbs_err() - err0;
+    t.ctle = link.ctle();
     return t;
 }
 
@@ -117,6 +122,7 @@ JtolResult jtol_bisect(const Params& p, const JtolConfig& c) {
     auto pass = [&](double a) {
         ++r.trials;
         JtolTrial t = jtol_trial(p, c, a);
+        r.ctle = t.ctle;
         return t.locked && t.model_errors == 0 && t.logic_errors == 0;
     };
     double lo = 0, hi = 2 * slew_bound_uipp(c.sj_hz, c.ppm) + 1.0;
@@ -197,6 +203,49 @@ CodeScanResult code_scan(const Params& p, const CodeScanConfig& c) {
         r.points.push_back(q);
     }
     r.locked_at_end = lg.locked();
+    r.ctle = link.ctle();
+    r.ctle_changes = link.ctle_changes();
+    return r;
+}
+
+AdaptResult run_adapt(const Params& p, const AdaptConfig& c) {
+    LinkConfig lc;
+    lc.clock.ppm = c.ppm;
+    lc.prbs = c.prbs;
+    lc.seed = c.seed;
+    lc.reg_writes.emplace_back(reg_ctle, c.ctle_reg & 0xFFFFu);
+    lc.reg_writes.insert(lc.reg_writes.end(), c.reg_writes.begin(), c.reg_writes.end());
+    lc.max_ps = (c.max_us + c.after_us + 2) * 1e6;
+    Link link(p, lc);
+    Logic& lg = link.logic();
+    AdaptResult r;
+    r.lock = run_lock(link, c.max_us);   // the search begins at the entry into lock; the walk goes on below
+    auto since_us = [&]() { return (link.now_ps() - link.release_ps()) * 1e-6; };
+    while (true) {
+        if (lg.read_reg(reg_ctle_state) & 0x8u) {
+            r.done = true;
+            r.done_words = link.edges() - 1 - link.reset_words();
+            r.done_us = since_us();
+            break;
+        }
+        if (since_us() >= c.max_us) break;
+        link.step();
+    }
+    const double t_end = link.now_ps() + c.after_us * 1e6;
+    while (link.now_ps() < t_end) link.step();
+    r.state = lg.read_reg(reg_ctle_state);
+    r.setting = static_cast<int>(r.state & 3u);
+    r.chosen_span = static_cast<int>((r.state >> 8) & 31u);
+    const unsigned s01 = lg.read_reg(reg_ctle_span01), s23 = lg.read_reg(reg_ctle_span23);
+    r.span[0] = static_cast<int>(s01 & 31u);
+    r.span[1] = static_cast<int>((s01 >> 8) & 31u);
+    r.span[2] = static_cast<int>(s23 & 31u);
+    r.span[3] = static_cast<int>((s23 >> 8) & 31u);
+    r.ctle = link.ctle();
+    r.code = lg.code();
+    r.loop_code = static_cast<int>((lg.read_reg(reg_code) >> 8) & 63u);
+    r.locked = lg.locked();
+    r.ctle_changes = link.ctle_changes();
     return r;
 }
 

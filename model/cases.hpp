@@ -18,6 +18,7 @@ struct LockResult {
     uint64_t rot = 0;
     long u0 = 0;
     int integ = 0;
+    int ctle = 0;              // the CTLE setting in force at the end (the logic's ctle_o)
 };
 
 // Runs link from reset until locked_o, timeout_o or max_us after the release.
@@ -42,12 +43,15 @@ struct DriftResult {
     uint64_t bits = 0, model_errors = 0;
     bool locked_at_end = false;
     uint64_t code_jumps = 0;
+    int ctle = 0;              // the CTLE setting in force at the count's end
+    long ctle_changes = 0;     // changes of the setting in the run (received.hpp's model of a change)
 };
 DriftResult run_drift(const Params& p, const DriftConfig& c);
 
 struct JtolTrial {
     bool locked = false;
     uint64_t bits = 0, model_errors = 0, logic_errors = 0;
+    int ctle = 0;              // the CTLE setting in force at the trial's end
 };
 struct JtolConfig {
     double ppm = 300, sj_hz = 4e5;
@@ -69,6 +73,7 @@ struct JtolResult {
     double uipp = 0;           // largest amplitude with no error found
     double fail_uipp = 0;      // smallest failing amplitude found
     int trials = 0;
+    int ctle = 0;              // the CTLE setting at the end of the last trial
 };
 JtolResult jtol_bisect(const Params& p, const JtolConfig& c);
 
@@ -104,6 +109,8 @@ struct CodeScanResult {
     LockResult lock;
     int loop_code = 0;          // the loop's code c, held by the freeze
     bool locked_at_end = false;
+    int ctle = 0;               // the CTLE setting in force at the scan's end (the logic's; --regs 0x0b=... sets it)
+    long ctle_changes = 0;      // changes of the setting during the scan (0 unless the adaptation runs)
     std::vector<CodeScanPoint> points;
 };
 CodeScanResult code_scan(const Params& p, const CodeScanConfig& c);
@@ -119,6 +126,40 @@ struct CodeSpan {
 };
 // points: consecutive offsets in ascending order (one each), or it throws std::runtime_error.
 CodeSpan code_span(const std::vector<CodeScanPoint>& points);
+
+// The CTLE adaptation (rtl/pl_ctle_adapt.sv; its register CTLE 0x0B: [1:0] setting, [2] adapt_en; read-back
+// CTLE_STATE 0x1A: [1:0] the setting on ctle_o, [2] busy, [3] done, [12:8] the chosen setting's span;
+// CTLE_SPAN01 0x1B and CTLE_SPAN23 0x1C: the span found at each setting, 5 bits each at [4:0] and [12:8]).
+// From reset at ppm on a prbs stream (31: CTRL's PRBS31 select is written first, link.hpp), the case writes
+// CTLE = ctle_reg (the register's reset fields with adapt_en, unless changed) on the 4th edge after the
+// release, then the given writes; the logic searches the settings itself once it enters phase lock, while the
+// received signal follows its ctle_o (link.hpp). The run steps until CTLE_STATE's done bit (or max_us after
+// the release), then after_us more, and reads the registers.
+struct AdaptConfig {
+    double ppm = 0;
+    int prbs = 31;
+    uint64_t seed = 1;
+    double max_us = 2000;       // after the release, for the search to end
+    double after_us = 20;       // after done: the loop at the chosen setting, before locked and code are read
+    unsigned ctle_reg = 0xc776; // CTLE: setting 2, adapt_en, track 2^7, dwell 2^7, offsets to 12 (the reset fields)
+    std::vector<std::pair<unsigned, unsigned>> reg_writes;
+};
+struct AdaptResult {
+    LockResult lock;            // the first lock (run_lock, within max_us)
+    bool done = false;          // CTLE_STATE[3] rose within max_us
+    long done_words = -1;       // edges (words) from the release to the first with done (-1: never)
+    double done_us = -1;        // the same in microseconds
+    int setting = 0;            // CTLE_STATE[1:0] at the end: the setting that the logic drives
+    int ctle = 0;               // the setting in force in the model's received signal at the end (from ctle_o)
+    int chosen_span = 0;        // CTLE_STATE[12:8]
+    int span[4] = {0, 0, 0, 0}; // CTLE_SPAN01 / CTLE_SPAN23
+    unsigned state = 0;         // CTLE_STATE as read
+    int code = 0;               // the logic's code_o at the end
+    int loop_code = 0;          // CODE[13:8] at the end
+    bool locked = false;        // locked_o at the end
+    long ctle_changes = 0;      // changes of the setting in the run
+};
+AdaptResult run_adapt(const Params& p, const AdaptConfig& c);
 
 // "LO:HI" with -32 <= LO <= HI <= 31 (decimal), or it throws std::runtime_error.
 std::pair<int, int> parse_offsets(const std::string& s);

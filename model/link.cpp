@@ -31,12 +31,21 @@ LinkConfig with_checker(LinkConfig c) {
 }  // namespace
 
 Link::Link(const Params& p, const LinkConfig& c)
-    : p_(p), c_(with_checker(c)), bits_(far_end_bits(c.prbs, c.max_ps + 20000, p.ui_ps)), rx_(p, bits_),
-      clock_(p, c.clock, c.seed * 2 + 1), sampler_(rx_, c.noise ? p.noise_mv_rms : 0.0, c.seed * 2 + 2) {
+    : p_(p), c_(with_checker(c)), bits_(far_end_bits(c.prbs, c.max_ps + 20000, p.ui_ps)), rx_(p, bits_, 0),
+      clock_(p, c.clock, c.seed * 2 + 1), sampler_(rx_, 0.0, c.seed * 2 + 2) {
     // The lines at power-up: the logic's outputs before its first edge (its reset values).
     logic_.edge(0, 0, false);
     apply_lines(logic_.rot());
     lines_next_ = lines_now_;
+    ctle_next_ = logic_.ctle();
+    rx_.select(ctle_next_);
+    sampler_.set_noise(c_.noise ? p_.at(ctle_next_).noise_mv_rms : 0.0);
+}
+
+void Link::apply_ctle(int setting) {
+    rx_.select(setting);
+    sampler_.set_noise(c_.noise ? p_.at(setting).noise_mv_rms : 0.0);
+    ++ctle_changes_;
 }
 
 // Edge n falls with rotator 0's rising edge of cycle 10 n (at the table's code-0 delay: the word clock's
@@ -93,6 +102,7 @@ void Link::step() {
     }
     logic_.edge(in.data, in.edge, rst_n, we, addr, wdata);
     lines_next_ = logic_.rot();
+    ctle_next_ = logic_.ctle();
     if (trace_on)
         trace.push_back({edge_ps(n_), logic_.code(), code_[0].u, logic_.integ(), logic_.lock_state(), logic_.locked(),
                          logic_.timeout()});
@@ -102,6 +112,7 @@ void Link::step() {
     long u[4];
     for (int q = 0; q < 10; ++q) {
         if (q == 2 && lines_next_ != lines_now_) apply_lines(lines_next_);
+        if (q == 2 && ctle_next_ != rx_.setting()) apply_ctle(ctle_next_);
         for (int r = 0; r < 4; ++r) u[r] = code_[r].u;
         const long m = 10 * n_ + q;
         for (int s = 0; s < 8; ++s) {

@@ -14,7 +14,12 @@
 //     CMOS drivers and the rotator's NOR gates, a few hundred ps, with margin); the rotator's own settling
 //     is part of its table;
 //   so a decision of word n moves the clock at the earliest in cycle 10 (n + 2) + 2, plus the logic's own
-//   register stages (its header states them).
+//   register stages (its header states them);
+//   - the CTLE's setting (the logic's ctle_o, the pk1..pk3 lines, Logic::ctle()), registered on edge n, is put
+//     in force in the received signal and its noise (received.hpp: select, which states the model of a
+//     change) from cycle 10 n + 2 on, with the rotator lines: the pk lines are driven as the rotator lines
+//     are (CMOS drivers through 1 kohm); the CTLE's own settling after the lines move is not modelled. A file
+//     of one fixed response (params.hpp) takes any setting alike.
 // Reset: rst_ni is held low for the first reset_words edges and released before edge reset_words; lock
 // times count from that release. Register writes are applied one an edge from the 4th edge after the
 // release on (the logic's two-flop reset synchroniser holds its registers
@@ -77,6 +82,9 @@ public:
     Clock& clock_mut() { return clock_; }
     long u(int r) const { return code_[r].u; }
     uint64_t lines() const { return lines_now_; }
+    int ctle() const { return rx_.setting(); }           // the CTLE setting in force in the received signal
+    long ctle_changes() const { return ctle_changes_; }  // how often it changed after the power-up
+    double noise_mv_rms() const { return sampler_.noise_mv_rms(); }  // the samplers' noise in force
     // A register write after those of the configuration, applied on a later edge (one write an edge, in the
     // order given, from the 4th edge after the release on); writes_pending() counts those not applied yet.
     void write_reg(unsigned addr, unsigned value) { c_.reg_writes.emplace_back(addr, value); }
@@ -95,6 +103,7 @@ public:
 
 private:
     void apply_lines(uint64_t rot);
+    void apply_ctle(int setting);
     void check_word(uint64_t data40);
 
     const Params& p_;
@@ -106,6 +115,8 @@ private:
     Logic logic_;
     RotatorCode code_[4];
     uint64_t lines_now_ = 0, lines_next_ = 0;
+    int ctle_next_ = 0;
+    long ctle_changes_ = 0;
     bool lines_started_ = false;
     std::vector<Word> queue_;             // words sampled, not yet given to the logic
     long n_ = 0;

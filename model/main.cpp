@@ -3,8 +3,15 @@
 //   linkmodel --params FILE --case CASE [options]
 //
 // Cases (each prints `name = number` lines; every case also prints rj_ps_rms and noise_mv_rms, the random
-// jitter and noise it assumes, never zero; exit 0 when the run ran, 1 on any failure to run, 2 on a usage
-// error):
+// jitter and noise it assumes, never zero, and ctle_setting, the CTLE setting whose response and noise it
+// used (at the run's end in the cases that run the logic: noise_mv_rms and pulse_fit_rms_mv are that
+// setting's), with ctle_fixed (1: a parameter file of one fixed response, params.hpp) and channel; exit 0
+// when the run ran, 1 on any failure to run, 2 on a usage error).
+// CTLE setting: the cases that run the logic (lock, drift, jtol, trial, codescan, adapt) follow the logic's
+// own setting (ctle_o; link.hpp), the reset setting 2 unless a register write (--regs 0x0b=...) or the
+// adaptation changes it; they take no --ctle. The cases without logic (eye, margin, scan) take --ctle K
+// (0 .. 3), which a parameter file per setting requires and a file of one fixed response does not (any K
+// then takes its one response):
 //   lock   from reset at --ppm until the logic's locked_o, its time-out flag, or --max-us (default 100)
 //          after the reset's release: locked, timeout_flagged, lock_us, settled_us, code, rot_lines, u0,
 //          integ, gain_reg (the logic's GAIN register at the end); --trace FILE writes one line an
@@ -38,6 +45,15 @@
 //   scan   the bathtub of a fixed data-sampler phase (margin.hpp), --bits a phase, --step-ps:
 //          scan_width_ui_1e12 (phases whose estimate is below 1e-12, in UI), scan_min_ber_est;
 //          --out FILE writes `phase_ps bits errors ber_est` lines.
+//   adapt  the CTLE adaptation from reset (cases.hpp, run_adapt) at --ppm (default 0) on a --prbs (default 31)
+//          stream: CTLE = --ctle-reg (default 0xc776: the reset fields with adapt_en) written on the 4th edge
+//          after the release, then --regs; the run steps until the logic's done flag (CTLE_STATE[3]) or
+//          --max-us (default 2000) after the release, then --after-us (default 20) more: adapt_done,
+//          adapt_words and adapt_us (release to done; -1 if never), adapt_setting (CTLE_STATE[1:0] at the end),
+//          adapt_model_setting (the setting in force in the received signal), adapt_span_codes (the chosen
+//          setting's span, CTLE_STATE[12:8]), adapt_span_sK (K = 0..3, CTLE_SPAN01 / CTLE_SPAN23),
+//          adapt_state (CTLE_STATE in hex), adapt_lock_us (the first lock), adapt_first_locked, code,
+//          loop_code, locked (at the end), ctle_changes.
 //   codescan  the logic's own eye-width scan by rotator code (cases.hpp): from reset at --ppm (default 0) on a
 //          --prbs (default 7) stream until locked_o, then CTRL freeze holds the loop at its code c, and for each
 //          offset o of --offsets LO:HI (default -16:15) CODE_OFFSET = o moves the data rotators 0 and 2 to
@@ -51,7 +67,8 @@
 //          codescan_span_codes (the widest run of consecutive error-free offsets that holds offset 0; 0 when
 //          offset 0 has errors), codescan_span_ui (codes / 16), codescan_span_lo, codescan_span_hi,
 //          codescan_offset0_clean, codescan_span_open (1 when the run reaches an end of the scanned range: the
-//          span is then only a lower bound), codescan_locked_at_end.
+//          span is then only a lower bound), codescan_locked_at_end, codescan_ctle (the logic's setting in
+//          force; --regs 0x0b=0xc770+K holds setting K with the adaptation off), codescan_ctle_changes.
 // Common options: --seed S (default 1), --regs A=V,A=V,... register writes after the reset's release
 // (addresses and values decimal or 0x hex), --tx-shift-ps X (the far end's launch time).
 #include <cerrno>
@@ -105,17 +122,32 @@ std::vector<double> parse_list(const std::string& s) {
     return out;
 }
 
-void common(const Params& p) {
+// ctle: the CTLE setting whose response and noise the case used (at its end, for the cases with logic)
+void common(const Params& p, int ctle) {
+    const CtleSetting& cs = p.at(ctle);
     std::printf("corner = %s\n", p.corner.c_str());
+    std::printf("channel = %s\nctle_setting = %d\nctle_fixed = %d\n", p.channel.c_str(), ctle, p.ctle_fixed ? 1 : 0);
     std::printf("rj_ps_rms = %.4f\n", rj_ps_rms(p));
-    std::printf("noise_mv_rms = %.4f\n", p.noise_mv_rms);
-    std::printf("pulse_fit_rms_mv = %.4f\n", p.pulse_fit_rms_mv);  // the pulse fit's residual: how far superposition held
+    std::printf("noise_mv_rms = %.4f\n", cs.noise_mv_rms);
+    std::printf("pulse_fit_rms_mv = %.4f\n", cs.pulse_fit_rms_mv);  // the pulse fit's residual: how far superposition held
+}
+
+// --ctle K of the cases without logic: required with a file per setting, optional (0) with one fixed response
+int ctle_arg(const cli::Args& a, const Params& p) {
+    if (!a.has("ctle")) {
+        if (p.ctle_fixed) return 0;
+        throw cli::Usage("--ctle K: the CTLE setting (0 .. 3), required with a parameter file per setting");
+    }
+    const unsigned long k = a.whole("ctle", 0);
+    if (k >= static_cast<unsigned long>(ctle_setting_count)) throw cli::Usage("--ctle: 0 .. 3, not " + std::to_string(k));
+    p.table_of(static_cast<int>(k));  // the file holds it, or this throws
+    return static_cast<int>(k);
 }
 
 int run(int argc, char** argv) {
     cli::Args a(argc, argv, {"params", "case", "ppm", "bits", "seed", "sj-uipp", "sj-hz", "prbs", "from-ps", "to-ps",
                              "trace", "trace-after-us", "tx-shift-ps", "max-us", "regs", "sweep", "step-ps", "out", "settle-us",
-                             "offsets", "freeze-after-lock", "rot-lines"});
+                             "offsets", "freeze-after-lock", "rot-lines", "ctle", "ctle-reg", "after-us"});
     if (!a.positional.empty()) throw cli::Usage("no positional argument is taken");
     const Params p = read_params(a.text("params"));
     const std::string kase = a.text("case");
@@ -123,6 +155,11 @@ int run(int argc, char** argv) {
     const auto regs = a.has("regs") ? parse_regs(a.text("regs")) : std::vector<std::pair<unsigned, unsigned>>{};
     const auto t0 = std::chrono::steady_clock::now();
     auto cpu = [&]() { return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(); };
+    const bool no_logic = kase == "eye" || kase == "margin" || kase == "scan";
+    if (a.has("ctle") && !no_logic)
+        throw cli::Usage("--ctle is for the cases without logic (eye, margin, scan); this case follows the logic's "
+                         "setting (--regs 0x0b=...)");
+    if ((a.has("ctle-reg") || a.has("after-us")) && kase != "adapt") throw cli::Usage("--ctle-reg and --after-us are the adapt case's");
 
     if (kase == "lock") {
         const double ppm = a.number("ppm", 0), max_us = a.number("max-us", 100);
@@ -150,7 +187,7 @@ int run(int argc, char** argv) {
                   << t.lock_state << ' ' << t.locked << ' ' << t.timeout << '\n';
             if (!f) throw std::runtime_error("cannot write " + a.text("trace"));
         }
-        common(p);
+        common(p, r.ctle);
         std::printf("ppm = %g\nlocked = %d\ntimeout_flagged = %d\nlock_us = %.3f\nsettled_us = %.3f\n", ppm, r.locked,
                     r.timeout, r.lock_us, r.settled_us);
         std::printf("gain_reg = 0x%04x\n", link.logic().read_reg(0x01));  // GAIN as the run left it (reset value unless written)
@@ -168,7 +205,7 @@ int run(int argc, char** argv) {
         dc.seed = seed;
         dc.reg_writes = regs;
         const DriftResult d = run_drift(p, dc);
-        common(p);
+        common(p, d.ctle);
         std::printf("ppm = %g\ndrift_locked = %d\nlock_us = %.3f\ndrift_us = %.1f\n", ppm, d.lock.locked, d.lock.lock_us,
                     d.drift_us);
         std::printf("drift_errors = %u\ndrift_checker_saturated = %d\ndrift_bits = %llu\nmodel_check_errors = %llu\n"
@@ -176,6 +213,7 @@ int run(int argc, char** argv) {
                     d.logic_errors, d.saturated, static_cast<unsigned long long>(d.bits),
                     static_cast<unsigned long long>(d.model_errors), d.locked_at_end,
                     static_cast<unsigned long long>(d.code_jumps));
+        std::printf("ctle_changes = %ld\n", d.ctle_changes);
         // a saturated counter has errors too, so the check holds for it as well
         if ((d.logic_errors == 0) != (d.model_errors == 0))
             throw std::runtime_error("drift: the logic's checker and the model's count disagree on whether there were errors");
@@ -193,7 +231,7 @@ int run(int argc, char** argv) {
             jc.sj_hz = hz;
             jc.bits = std::max<uint64_t>(jc.bits, static_cast<uint64_t>(2e10 / hz));
             JtolTrial t = jtol_trial(p, jc, a.number("sj-uipp"));
-            common(p);
+            common(p, t.ctle);
             std::printf("trial_locked = %d\ntrial_bits = %llu\ntrial_model_errors = %llu\ntrial_logic_errors = %llu\n",
                         t.locked, static_cast<unsigned long long>(t.bits),
                         static_cast<unsigned long long>(t.model_errors), static_cast<unsigned long long>(t.logic_errors));
@@ -205,13 +243,14 @@ int run(int argc, char** argv) {
                 out << "# sj_hz jtol_uipp fail_uipp slew_bound_uipp bits  (linkmodel --case jtol --ppm " << jc.ppm
                     << " --seed " << seed << ", parameters " << a.text("params") << ", corner " << p.corner << ")\n";
             }
-            common(p);
             std::printf("ppm = %g\n", jc.ppm);
+            int last_ctle = -1;   // the setting at the end of the last trial (common's lines follow the sweep)
             for (double hz : freqs) {
                 JtolConfig c = jc;
                 c.sj_hz = hz;
                 c.bits = std::max<uint64_t>(jc.bits, static_cast<uint64_t>(2e10 / hz));  // two periods at least
                 JtolResult r = jtol_bisect(p, c);
+                last_ctle = r.ctle;
                 const double sb = slew_bound_uipp(hz, c.ppm);
                 if (a.has("sweep"))
                     std::printf("sweep_hz = %g jtol_uipp = %.4f slew_bound_uipp = %.4f\n", hz, r.uipp, sb);
@@ -223,13 +262,15 @@ int run(int argc, char** argv) {
                 std::fflush(stdout);
             }
             if (out.is_open() && !out) throw std::runtime_error("cannot write " + a.text("out"));
+            common(p, last_ctle);
         }
     } else if (kase == "eye") {
         const int prbs = static_cast<int>(a.whole("prbs", 7));
         const double from = a.number("from-ps"), to = a.number("to-ps");
         const size_t nbits = a.whole("bits", static_cast<size_t>(to / p.ui_ps) + 64);
-        EyeResult e = deterministic_eye(p, prbs, nbits, from, to);
-        common(p);
+        const int k = ctle_arg(a, p);
+        EyeResult e = deterministic_eye(p, k, prbs, nbits, from, to);
+        common(p, k);
         std::printf("eye_width_ui = %.4f\neye_centre_ps = %.3f\neye_crossings = %zu\n", e.width_ui, e.centre_ps,
                     e.crossings);
     } else if (kase == "margin") {
@@ -243,8 +284,9 @@ int run(int argc, char** argv) {
         if (w.empty() || w[0] == '-' || *end || errno) throw cli::Usage("--rot-lines: a 64-bit word in hex, not '" + w + "'");
         int codes[4];
         for (int r = 0; r < 4; ++r) codes[r] = decode(static_cast<uint16_t>(word >> (16 * r)));
-        const SamplingMargin m = sampling_margin(p, codes, prbs, nbits, from, to);
-        common(p);
+        const int k = ctle_arg(a, p);
+        const SamplingMargin m = sampling_margin(p, k, codes, prbs, nbits, from, to);
+        common(p, k);
         for (int s = 0; s < 4; ++s)
             std::printf("margin_left_ps_d%d = %.3f\nmargin_right_ps_d%d = %.3f\nmargin_instants_d%d = %zu\n"
                         "margin_phase_ps_d%d = %.3f\n", s, m.d[s].left_s * 1e12, s, m.d[s].right_s * 1e12, s,
@@ -256,7 +298,8 @@ int run(int argc, char** argv) {
         std::printf("margin_crossings = %zu\nsetup_ps = %.4f\nhold_ps = %.4f\n", m.crossings, p.setup_ps, p.hold_ps);
     } else if (kase == "scan") {
         const size_t nbits = a.whole("bits", 100000);
-        ScanResult s = bathtub(p, nbits, a.number("step-ps", 1), seed);
+        const int k = ctle_arg(a, p);
+        ScanResult s = bathtub(p, k, nbits, a.number("step-ps", 1), seed);
         double width = 0, min_ber = 1;
         const double step = a.number("step-ps", 1);
         for (const ScanPoint& q : s.points) {
@@ -266,12 +309,13 @@ int run(int argc, char** argv) {
         if (a.has("out")) {
             std::ofstream f(a.text("out"));
             f << "# phase_ps bits errors ber_est  (linkmodel --case scan --bits " << nbits << " --seed " << seed
-              << ", parameters " << a.text("params") << ", corner " << p.corner << "; cursor " << s.cursor_ps << " ps, eye centre "
+              << " --ctle " << k << ", parameters " << a.text("params") << ", corner " << p.corner << ", channel "
+              << p.channel << "; cursor " << s.cursor_ps << " ps, eye centre "
               << s.centre_ps << " ps after the launch)\n";
             for (const ScanPoint& q : s.points) f << q.phase_ps << ' ' << q.bits << ' ' << q.errors << ' ' << q.ber_est << '\n';
             if (!f) throw std::runtime_error("cannot write " + a.text("out"));
         }
-        common(p);
+        common(p, k);
         std::printf("scan_bits_per_phase = %zu\nscan_width_ui_1e12 = %.4f\nscan_min_ber_est = %.3e\nscan_cursor_ps = %.2f\n"
                     "scan_centre_ps = %.2f\n", nbits, width / p.ui_ps, min_ber, s.cursor_ps, s.centre_ps);
     } else if (kase == "codescan") {
@@ -296,11 +340,11 @@ int run(int argc, char** argv) {
             f.open(a.text("out"));
             f << "# offset code errors model_errors bits  (linkmodel --case codescan --ppm " << sc.ppm << " --prbs " << sc.prbs
               << " --bits " << sc.bits << " --seed " << seed << ", parameters " << a.text("params") << ", corner "
-              << p.corner << "; locked code " << r.loop_code << "; errors: the logic's checker, saturating at 65535; "
+              << p.corner << ", channel " << p.channel << ", CTLE setting " << r.ctle << "; locked code " << r.loop_code << "; errors: the logic's checker, saturating at 65535; "
               << "model_errors: the model's own count; model, an estimate at rj_ps_rms " << rj_ps_rms(p)
-              << " and noise_mv_rms " << p.noise_mv_rms << ")\n";
+              << " and noise_mv_rms " << p.at(r.ctle).noise_mv_rms << ")\n";
         }
-        common(p);
+        common(p, r.ctle);
         std::printf("ppm = %g\nprbs = %d\ncodescan_bits_per_offset = %llu\n", sc.ppm, sc.prbs,
                     static_cast<unsigned long long>(sc.bits));
         for (const CodeScanPoint& q : r.points) {
@@ -317,8 +361,33 @@ int run(int argc, char** argv) {
         std::printf("codescan_span_lo = %d\ncodescan_span_hi = %d\n", s.lo, s.hi);
         std::printf("codescan_offset0_clean = %d\ncodescan_span_open = %d\ncodescan_locked_at_end = %d\n",
                     s.zero_clean, s.open_lo || s.open_hi, r.locked_at_end);
+        std::printf("codescan_ctle = %d\ncodescan_ctle_changes = %ld\n", r.ctle, r.ctle_changes);
+    } else if (kase == "adapt") {
+        AdaptConfig ac;
+        ac.ppm = a.number("ppm", 0);
+        ac.prbs = static_cast<int>(a.whole("prbs", 31));
+        if (ac.prbs != 7 && ac.prbs != 31) throw cli::Usage("--prbs: 7 or 31");
+        ac.seed = seed;
+        ac.max_us = a.number("max-us", 2000);
+        ac.after_us = a.number("after-us", 20);
+        if (!(ac.max_us > 0) || ac.after_us < 0) throw cli::Usage("--max-us > 0 and --after-us >= 0");
+        if (a.has("ctle-reg")) {
+            const std::vector<std::pair<unsigned, unsigned>> w = parse_regs("11=" + a.text("ctle-reg"));
+            ac.ctle_reg = w[0].second;
+        }
+        ac.reg_writes = regs;
+        const AdaptResult r = run_adapt(p, ac);
+        common(p, r.ctle);
+        std::printf("ppm = %g\nprbs = %d\nadapt_ctle_reg = 0x%04x\n", ac.ppm, ac.prbs, ac.ctle_reg);
+        std::printf("adapt_first_locked = %d\nadapt_lock_us = %.3f\n", r.lock.locked, r.lock.lock_us);
+        std::printf("adapt_done = %d\nadapt_words = %ld\nadapt_us = %.3f\n", r.done, r.done_words, r.done_us);
+        std::printf("adapt_setting = %d\nadapt_model_setting = %d\nadapt_span_codes = %d\nadapt_state = 0x%04x\n", r.setting,
+                    r.ctle, r.chosen_span, r.state);
+        for (int k = 0; k < 4; ++k) std::printf("adapt_span_s%d = %d\n", k, r.span[k]);
+        std::printf("code = %d\nloop_code = %d\nlocked = %d\nctle_changes = %ld\n", r.code, r.loop_code, r.locked,
+                    r.ctle_changes);
     } else {
-        throw cli::Usage("unknown case '" + kase + "' (lock, drift, jtol, trial, eye, margin, scan, codescan)");
+        throw cli::Usage("unknown case '" + kase + "' (lock, drift, jtol, trial, eye, margin, scan, codescan, adapt)");
     }
     std::printf("run_s = %.2f\n", cpu());
     return 0;
@@ -330,7 +399,7 @@ int main(int argc, char** argv) {
     try {
         return run(argc, argv);
     } catch (const cli::Usage& e) {
-        std::fprintf(stderr, "linkmodel: %s\nusage: linkmodel --params FILE --case lock|drift|jtol|trial|eye|margin|scan|codescan [options]\n", e.what());
+        std::fprintf(stderr, "linkmodel: %s\nusage: linkmodel --params FILE --case lock|drift|jtol|trial|eye|margin|scan|codescan|adapt [options]\n", e.what());
         return 2;
     } catch (const std::exception& e) {
         std::fprintf(stderr, "linkmodel: %s\n", e.what());

@@ -27,13 +27,13 @@ std::vector<uint8_t> prbs_bits(int prbs, size_t n) {
 // The received signal at the data bus (v itself, no aperture) sampled every pulse_dt_ps over [from_ps, to_ps]
 // for the far end's PRBS bits: the samples that the eye and the margin measure. `what` names the caller in
 // its errors.
-void bus_samples(const Params& p, int prbs, size_t nbits, double from_ps, double to_ps, const char* what,
+void bus_samples(const Params& p, int ctle, int prbs, size_t nbits, double from_ps, double to_ps, const char* what,
                  std::vector<double>& t_s, std::vector<double>& v) {
     if (!(to_ps > from_ps)) throw std::runtime_error(std::string(what) + ": empty window");
     Params q = p;
     q.setup_ps = q.hold_ps = q.aperture_ps = 0;  // v itself, as at the bus
     const std::vector<uint8_t> b = prbs_bits(prbs, nbits);
-    Received rx(q, b);
+    Received rx(q, b, ctle);
     if (to_ps > rx.t_valid_end_ps()) throw std::runtime_error(std::string(what) + ": window ends after the last bit's reach");
     for (double t = from_ps; t <= to_ps + 1e-9; t += p.pulse_dt_ps) {
         t_s.push_back(t * 1e-12);
@@ -42,22 +42,23 @@ void bus_samples(const Params& p, int prbs, size_t nbits, double from_ps, double
 }
 }  // namespace
 
-EyeResult deterministic_eye(const Params& p, int prbs, size_t nbits, double from_ps, double to_ps) {
+EyeResult deterministic_eye(const Params& p, int ctle, int prbs, size_t nbits, double from_ps, double to_ps) {
     std::vector<double> t_s, v;
-    bus_samples(p, prbs, nbits, from_ps, to_ps, "eye", t_s, v);
+    bus_samples(p, ctle, prbs, nbits, from_ps, to_ps, "eye", t_s, v);
     eye::Eye e = eye::measure(t_s, v, p.ui_ps * 1e-12, from_ps * 1e-12, to_ps * 1e-12, 0.0);
     return {e.width_ui, e.centre_s * 1e12, e.crossings};
 }
 
-ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed) {
+ScanResult bathtub(const Params& p, int ctle, size_t nbits, double step_ps, uint64_t seed) {
     if (!(step_ps > 0)) throw std::runtime_error("scan: step must be > 0");
-    const size_t span = static_cast<size_t>(std::ceil((p.pulse_t0_ps + p.pulse_dt_ps * p.pulse_mv.size()) / p.ui_ps)) + 4;
+    const CtleSetting& cs = p.at(ctle);
+    const size_t span = static_cast<size_t>(std::ceil((p.pulse_t0_ps + p.pulse_dt_ps * cs.pulse_mv.size()) / p.ui_ps)) + 4;
     const std::vector<uint8_t> b = prbs_bits(31, nbits + 2 * span);
-    Received rx(p, b);
+    Received rx(p, b, ctle);
     // main cursor: the largest |g| on a fine grid
     double cursor = p.pulse_t0_ps, best = -1;
     {
-        const Pulse h(p.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps);
+        const Pulse h(cs.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps);
         const double ap = p.setup_ps + p.hold_ps;
         for (double t = h.t_first_ps(); t <= h.t_last_ps(); t += p.pulse_dt_ps) {
             const double g = std::fabs(ap > 0 ? h.integral(t - p.setup_ps, t + p.hold_ps) / ap : h.at(t));
@@ -66,9 +67,9 @@ ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed)
     }
     // the deterministic eye's centre (one PRBS7 period after the pulse's reach), taken nearest the cursor
     const double from = span * p.ui_ps;
-    const EyeResult e = deterministic_eye(p, 7, span + 127 + span, from, from + 127 * p.ui_ps);
+    const EyeResult e = deterministic_eye(p, ctle, 7, span + 127 + span, from, from + 127 * p.ui_ps);
     const double c0 = cursor + std::remainder(e.centre_ps - cursor, p.ui_ps);
-    const double rj = rj_ps_rms(p), sn = p.noise_mv_rms;
+    const double rj = rj_ps_rms(p), sn = cs.noise_mv_rms;
     ScanResult out;
     out.cursor_ps = cursor;
     out.centre_ps = c0;
@@ -96,12 +97,13 @@ ScanResult bathtub(const Params& p, size_t nbits, double step_ps, uint64_t seed)
     return out;
 }
 
-SamplingMargin sampling_margin(const Params& p, const int codes[4], int prbs, size_t nbits, double from_ps, double to_ps) {
+SamplingMargin sampling_margin(const Params& p, int ctle, const int codes[4], int prbs, size_t nbits, double from_ps,
+                               double to_ps) {
     if (!(to_ps > from_ps)) throw std::runtime_error("margin: empty window");
     for (int r = 0; r < 4; ++r)
         if (codes[r] < 0 || codes[r] > 63) throw std::runtime_error("margin: rotator code " + std::to_string(codes[r]) + " is not 0..63");
     std::vector<double> t_s, v;
-    bus_samples(p, prbs, nbits, from_ps, to_ps, "margin", t_s, v);
+    bus_samples(p, ctle, prbs, nbits, from_ps, to_ps, "margin", t_s, v);
     std::vector<double> data_s;
     for (const wave::Crossing& c : wave::crossings(t_s, v, 0.0, from_ps * 1e-12, to_ps * 1e-12)) data_s.push_back(c.t_s);
     ClockConfig cc;

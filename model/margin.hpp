@@ -1,6 +1,9 @@
 // margin: the model's horizontal margins without the loop: the deterministic eye at the data-sampler input
 // and a bathtub scan of the sampling phase.
 //
+// Each runs at one CTLE setting, ctle (0 .. 3; Params::table_of: any of them in a file of one fixed
+// response), with no logic to change it.
+//
 // Eye (deterministic part: no noise, no jitter, no aperture): v(t) of received.hpp for the far end's PRBS
 // (seed 0x7F, bit 0 from t = 0 as the lane's far end), on the pulse's own grid (pulse_dt_ps) over
 // [from_ps, to_ps]; its crossings of 0 V (linear between samples) folded modulo ui_ps, and the width is the
@@ -15,7 +18,7 @@
 // jitter, seeded), and gives a bit error rate estimate from the same bits, Gaussian about each bit's
 // noiseless vbar:
 //   ber_est = (1 / bits) sum_i Q( s_i vbar(t_i) / sigma_i ),    s_i = +1 for a sent 1, -1 for a 0,
-//   sigma_i^2 = noise_mv_rms^2 + (vbar'(t_i) rj_ps_rms)^2      (the jitter through the local slope),
+//   sigma_i^2 = noise_mv_rms_sK^2 + (vbar'(t_i) rj_ps_rms)^2      (the jitter through the local slope),
 // Q the Gaussian tail. The estimate assumes the model's stated noise and jitter only, Gaussian without end.
 //
 // Sampling margin (the lane bench's agreement, tools/margins.hpp's definition, tools/sampmargin's on the
@@ -43,7 +46,7 @@ struct EyeResult {
     double width_ui, centre_ps;
     size_t crossings;
 };
-EyeResult deterministic_eye(const Params& p, int prbs, size_t bits, double from_ps, double to_ps);
+EyeResult deterministic_eye(const Params& p, int ctle, int prbs, size_t bits, double from_ps, double to_ps);
 
 struct ScanPoint {
     double phase_ps;          // sampling instant less the eye centre, -ui/2 .. ui/2
@@ -55,7 +58,7 @@ struct ScanResult {
     double cursor_ps;         // main cursor's time after launch
     double centre_ps;         // the eye centre the phases are counted from, after launch
 };
-ScanResult bathtub(const Params& p, size_t bits, double step_ps, uint64_t seed);
+ScanResult bathtub(const Params& p, int ctle, size_t bits, double step_ps, uint64_t seed);
 
 struct SamplingMargin {
     margins::Margin d[4];      // data samplers D0..D3 (seconds, as tools/margins.hpp)
@@ -63,6 +66,7 @@ struct SamplingMargin {
     double phase_ps[4];        // each sampler's instant modulo 400 ps (the same in every cycle)
     size_t crossings;          // data crossings in the window
 };
-SamplingMargin sampling_margin(const Params& p, const int codes[4], int prbs, size_t bits, double from_ps, double to_ps);
+SamplingMargin sampling_margin(const Params& p, int ctle, const int codes[4], int prbs, size_t bits, double from_ps,
+                               double to_ps);
 
 }  // namespace linkmodel

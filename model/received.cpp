@@ -33,26 +33,41 @@ double Pulse::cumulative(double t_ps) const {
 
 double Pulse::integral(double a_ps, double b_ps) const { return cumulative(b_ps) - cumulative(a_ps); }
 
-Received::Received(const Params& p, const std::vector<uint8_t>& bits)
-    : h_(p.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps), ui_ps_(p.ui_ps), dc_mv_(p.dc_mv), t0_ps_(p.pulse_t0_ps),
+Received::Received(const Params& p, const std::vector<uint8_t>& bits, int ctle)
+    : p_(p), h_(p.ctle.at(0).pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps), ui_ps_(p.ui_ps), dc_mv_(0), t0_ps_(p.pulse_t0_ps),
       dt_ps_(p.pulse_dt_ps) {
     b_.reserve(bits.size());
     const double steps = ui_ps_ / dt_ps_;
     if (std::fabs(steps - std::round(steps)) < 1e-9 * steps && std::round(steps) >= 1) step_samples_ = std::lround(steps);
     for (uint8_t x : bits) b_.push_back(x ? 1 : -1);
     const double s = p.setup_ps, hd = p.hold_ps, ap = s + hd;
-    h_tab_ = p.pulse_mv;
+    const size_t n = p.ctle.at(0).pulse_mv.size();
     // g on h's grid, one aperture wider on each side so that it covers g's whole support.
     const int pad = static_cast<int>(std::ceil(std::max(std::fabs(s), std::fabs(hd)) / dt_ps_)) + 1;
-    // Rebase both tables to start pad samples early.
+    // Rebase the tables to start pad samples early.
     t0_ps_ = p.pulse_t0_ps - pad * dt_ps_;
-    h_tab_.assign(p.pulse_mv.size() + 2 * pad, 0.0);
-    g_tab_.assign(h_tab_.size(), 0.0);
-    for (size_t i = 0; i < h_tab_.size(); ++i) {
-        double tau = t0_ps_ + i * dt_ps_;
-        h_tab_[i] = h_.at(tau);
-        g_tab_[i] = ap > 0 ? h_.integral(tau - s, tau + hd) / ap : h_tab_[i];
+    for (const CtleSetting& c : p.ctle) {
+        if (c.pulse_mv.size() != n) throw std::runtime_error("received: the settings' pulses differ in length");
+        const Pulse h(c.pulse_mv, p.pulse_t0_ps, p.pulse_dt_ps);
+        std::vector<double> ht(n + 2 * pad, 0.0), gt(ht.size(), 0.0);
+        for (size_t i = 0; i < ht.size(); ++i) {
+            double tau = t0_ps_ + i * dt_ps_;
+            ht[i] = h.at(tau);
+            gt[i] = ap > 0 ? h.integral(tau - s, tau + hd) / ap : ht[i];
+        }
+        h_tabs_.push_back(std::move(ht));
+        g_tabs_.push_back(std::move(gt));
+        dc_mvs_.push_back(c.dc_mv);
     }
+    select(ctle);
+}
+
+void Received::select(int ctle) {
+    const size_t i = p_.table_of(ctle);
+    h_tab_ = &h_tabs_[i];
+    g_tab_ = &g_tabs_[i];
+    dc_mv_ = dc_mvs_[i];
+    setting_ = ctle;
 }
 
 double Received::sum(const std::vector<double>& tab, double t_ps) const {
@@ -92,7 +107,7 @@ double Received::sum(const std::vector<double>& tab, double t_ps) const {
     return dc_mv_ + acc;
 }
 
-double Received::v_mv(double t_ps) const { return sum(h_tab_, t_ps); }
-double Received::vbar_mv(double t_ps) const { return sum(g_tab_, t_ps); }
+double Received::v_mv(double t_ps) const { return sum(*h_tab_, t_ps); }
+double Received::vbar_mv(double t_ps) const { return sum(*g_tab_, t_ps); }
 
 }  // namespace linkmodel

@@ -4,7 +4,8 @@
 // noise referred to that mean:
 //   bit = 1  if  vbar(t) + n > 0,   else 0,
 //   vbar(t) = (1 / (setup_ps + hold_ps)) integral_{t - setup_ps}^{t + hold_ps} v(s) ds    (received.hpp),
-//   n ~ N(0, noise_mv_rms^2), seeded, drawn afresh for each decision (white between decisions).
+//   n ~ N(0, noise_mv_rms^2), seeded, drawn afresh for each decision (white between decisions); the link
+//   sets noise_mv_rms to that of the CTLE setting in force (set_noise) when the setting changes.
 // A tie (exactly 0) decides 0. No metastability is modelled: a small vbar decides by its sign.
 #pragma once
 #include "noise.hpp"
@@ -21,6 +22,7 @@ public:
         return v > 0 ? 1 : 0;
     }
     double noise_mv_rms() const { return noise_; }
+    void set_noise(double noise_mv_rms) { noise_ = noise_mv_rms; }
 
 private:
     const Received& rx_;

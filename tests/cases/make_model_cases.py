@@ -7,6 +7,10 @@
 # model_trap.params   a trapezoid pulse with no ISI and a known offset, for the eye's hand-worked width
 # model_inverted.params  model_ideal's pulse with its sign turned (a crossed pair ahead of the samplers): a link
 #                     whose PRBS checker sees every bit inverted and whose lock detector so never calls lock
+# model_tiny_ctle.params   model_tiny's grid with four CTLE settings of the per-setting form (params.hpp), each
+#                     its own triangle, dc and noise, for the hand-worked sums at each setting
+# model_ideal_ctle.params  model_ideal per setting: settings 1 to 3 model_ideal's pulse, setting 0 its sign
+#                     turned (model_inverted's), so that the received stream inverts while setting 0 is in force
 import math
 import sys
 
@@ -77,3 +81,33 @@ write("model_trap.params", ["trapezoid pulse, dc = A/2: eye width 0.90 UI, centr
       [("corner", "trap"), ("ui_ps", "100"), ("pulse_dt_ps", "1"), ("pulse_t0_ps", "%g" % t0),
        ("pulse_mv", row(h)), ("dc_mv", "50"), ("pulse_fit_rms_mv", "0")]
       + common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4))
+
+# The per-setting form (model/params.hpp): the keys of `common` but noise_mv_rms, then channel, ctle_settings
+# and for each setting K pulse_mv_sK, dc_mv_sK, pulse_fit_rms_mv_sK, noise_mv_rms_sK.
+def per_setting(head, settings, channel, rest):
+    keys = list(head) + [("channel", channel), ("ctle_settings", "%d" % len(settings))]
+    for k, (pulse, dc, noise) in enumerate(settings):
+        keys += [("pulse_mv_s%d" % k, row(pulse)), ("dc_mv_s%d" % k, "%g" % dc), ("pulse_fit_rms_mv_s%d" % k, "0"),
+                 ("noise_mv_rms_s%d" % k, "%g" % noise)]
+    return keys + [kv for kv in rest if kv[0] != "noise_mv_rms"]
+
+# tiny per setting: model_tiny's grid (50 ps, t0 0), h and dc at each setting:
+#   s0: 0 10 20 10 0, dc 1 (model_tiny's); s1: 0 5 10 5 0, dc 2; s2: 0 20 40 20 0, dc -1; s3: 0 -10 -20 -10 0, dc 0;
+#   noise 1, 2, 3, 4 mV rms. Bits 1 0 1: v(150) = dc + h(150) - h(50), v(200) = dc + h(200) - h(100) + h(0):
+#   s0 1 / -19, s1 2 / -8, s2 -1 / -41, s3 0 / 20 (worked in tests/model/test_model.cpp).
+rise, fall = ideal_rotator(10.0)
+write("model_tiny_ctle.params", ["model_tiny at four CTLE settings (the per-setting form): hand-worked sums at each"],
+      per_setting([("corner", "tiny"), ("ui_ps", "100"), ("pulse_dt_ps", "50"), ("pulse_t0_ps", "0")],
+                  [([0, 10, 20, 10, 0], 1, 1.0), ([0, 5, 10, 5, 0], 2, 2.0), ([0, 20, 40, 20, 0], -1, 3.0),
+                   ([0, -10, -20, -10, 0], 0, 4.0)], "tiny", common(rise, fall, 0, 50, 0, 1.0, 0.3, 0.4)))
+
+# ideal per setting: model_ideal's pulse at settings 1 to 3, its sign turned at setting 0 (the same grid); noise
+# 0.5, 1.0, 1.5, 2.0 mV rms at settings 0 to 3 (each far below the 200 mV pulse: no error from it).
+tc, sigma, amp, t0, dt = 1335.0, 15.0, 200.0, 1100.0, 1.0
+n = int(470 / dt) + 1
+h = [amp * (edge(t0 + i * dt - (tc - 50)) - edge(t0 + i * dt - (tc + 50))) for i in range(n)]
+write("model_ideal_ctle.params", ["model_ideal per CTLE setting: settings 1 to 3 its pulse, setting 0 the pulse with its",
+                                  "sign turned, so that the received stream is inverted while setting 0 is in force"],
+      per_setting([("corner", "ideal"), ("ui_ps", "100"), ("pulse_dt_ps", "%g" % dt), ("pulse_t0_ps", "%g" % t0)],
+                  [([-v for v in h], 0, 0.5), (h, 0, 1.0), (h, 0, 1.5), (h, 0, 2.0)], "ideal",
+                  common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4)))

@@ -1,6 +1,15 @@
 // test_model: the link model's tests, each against a known answer worked here or in the generator of its
 // synthetic parameters (tests/cases/make_model_cases.py). One line a case, then "N passed, N failed".
-//   parameter reader: a good file; a missing key, an unknown key, a garbled number, a short array: must fail
+//   parameter reader: a good file; a missing key, an unknown key, a garbled number, a short array: must fail;
+//   the per-setting form (model_tiny_ctle): every setting's keys read; a setting's key missing, a pulse of
+//   another length, a garbled setting's value, a setting above ctle_settings, both forms at once, a count
+//   out of 1..4: must fail; which table each setting takes (the one-response form: the same for all)
+//   convolution per setting: v(t) at each of four settings against hand-worked sums, and select() in both
+//   orders; the noise that a setting carries
+//   the link follows the logic's CTLE setting (model_ideal_ctle, setting 0 inverted): none of the stream's
+//   bits in error at the reset setting, every one once CTLE = setting 0 is written, none again after setting 2
+//   is written back; the programs: --ctle required with a per-setting file in the cases without logic,
+//   refused by the cases with it; a setting that the file lacks fails
 //   convolution: v(t) and its aperture mean against sums worked by hand (model_tiny)
 //   rotator lines: every code's lines decode to it; the lane's lines for code 11 by hand; retiming states
 //   clock: the sampler instants of an ideal table at a known code and ppm; a falling table a period early; the
@@ -77,9 +86,11 @@ int main() {
     // ---- parameter reader
     check::test("params: the tiny file reads, every key", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_tiny.params");
-        d = "ui " + fmt(p.ui_ps) + ", pulse " + std::to_string(p.pulse_mv.size()) + " samples, rj " + fmt(rj_ps_rms(p));
-        return p.ui_ps == 100 && p.pulse_mv.size() == 5 && p.pulse_mv[2] == 20 && p.rotator_phase_ps.size() == 64 &&
-               p.dc_mv == 1 && p.setup_ps == 50 && check::near(rj_ps_rms(p), 0.5, 1e-12);  // sqrt(0.3^2 + 0.4^2)
+        d = "ui " + fmt(p.ui_ps) + ", pulse " + std::to_string(p.ctle.at(0).pulse_mv.size()) + " samples, rj " +
+            fmt(rj_ps_rms(p)) + ", settings " + std::to_string(p.ctle.size()) + ", fixed " + std::to_string(p.ctle_fixed);
+        return p.ui_ps == 100 && p.ctle.size() == 1 && p.ctle_fixed && p.ctle[0].pulse_mv.size() == 5 &&
+               p.ctle[0].pulse_mv[2] == 20 && p.rotator_phase_ps.size() == 64 && p.ctle[0].dc_mv == 1 &&
+               p.ctle[0].noise_mv_rms == 1 && p.setup_ps == 50 && check::near(rj_ps_rms(p), 0.5, 1e-12);  // sqrt(0.3^2 + 0.4^2)
     });
     check::throws("params: a missing key (hold_ps) fails", [&] { parse_params(edit(tiny_text, "hold_ps", ""), "t"); });
     check::throws("params: an unknown key fails", [&] { parse_params(tiny_text + "nokit_gain_db = 3\n", "t"); });
@@ -95,6 +106,61 @@ int main() {
                   [&] { parse_params(edit(tiny_text, "noise_mv_rms", "noise_mv_rms = 0"), "t"); });
     check::throws("params: a missing file fails", [&] { read_params(cases_dir + "nokit_absent.params"); });
 
+    // ---- the per-setting form (model_tiny_ctle: settings 0..3, worked in its generator)
+    const std::string ctle_text = check::slurp(cases_dir + "model_tiny_ctle.params");
+    check::test("params: the per-setting file reads four settings, each its own pulse, dc and noise", [&](std::string& d) {
+        const Params p = parse_params(ctle_text, "ctle");
+        d = "settings " + std::to_string(p.ctle.size()) + ", fixed " + std::to_string(p.ctle_fixed) + ", channel " + p.channel;
+        if (p.ctle.size() != 4 || p.ctle_fixed || p.channel != "tiny") return false;
+        const double peak[4] = {20, 10, 40, -20}, dc[4] = {1, 2, -1, 0};
+        for (int k = 0; k < 4; ++k) {
+            d += "; s" + std::to_string(k) + " peak " + fmt(p.ctle[k].pulse_mv[2]) + " dc " + fmt(p.ctle[k].dc_mv) + " noise " +
+                 fmt(p.ctle[k].noise_mv_rms);
+            if (p.ctle[k].pulse_mv.size() != 5 || p.ctle[k].pulse_mv[2] != peak[k] || p.ctle[k].dc_mv != dc[k] ||
+                p.ctle[k].noise_mv_rms != k + 1.0 || p.table_of(k) != static_cast<size_t>(k) || &p.at(k) != &p.ctle[k])
+                return false;
+        }
+        return true;
+    });
+    check::throws("params: a setting's key missing (dc_mv_s3) fails", [&] { parse_params(edit(ctle_text, "dc_mv_s3", ""), "t"); });
+    check::throws("params: a setting's noise missing (noise_mv_rms_s0) fails",
+                  [&] { parse_params(edit(ctle_text, "noise_mv_rms_s0", ""), "t"); });
+    check::throws("params: a setting's pulse of another length (pulse_mv_s2, 4 samples against 5) fails",
+                  [&] { parse_params(edit(ctle_text, "pulse_mv_s2", "pulse_mv_s2 = 0 20 40 20"), "t"); });
+    check::throws("params: setting 0's pulse longer than the others (6 against 5) fails",
+                  [&] { parse_params(edit(ctle_text, "pulse_mv_s0", "pulse_mv_s0 = 0 10 20 10 0 0"), "t"); });
+    check::throws("params: a garbled setting's value (noise_mv_rms_s1 = 2.0.1) fails",
+                  [&] { parse_params(edit(ctle_text, "noise_mv_rms_s1", "noise_mv_rms_s1 = 2.0.1"), "t"); });
+    check::throws("params: a garbled setting's pulse entry fails",
+                  [&] { parse_params(edit(ctle_text, "pulse_mv_s3", "pulse_mv_s3 = 0 -10 -2O -10 0"), "t"); });
+    check::throws("params: a setting's zero noise fails", [&] { parse_params(edit(ctle_text, "noise_mv_rms_s2", "noise_mv_rms_s2 = 0"), "t"); });
+    check::throws("params: keys of a setting above ctle_settings (3 settings, s3 given) fail",
+                  [&] { parse_params(edit(ctle_text, "ctle_settings", "ctle_settings = 3"), "t"); });
+    check::throws("params: ctle_settings 5 fails", [&] { parse_params(edit(ctle_text, "ctle_settings", "ctle_settings = 5"), "t"); });
+    check::throws("params: ctle_settings 2.5 fails", [&] { parse_params(edit(ctle_text, "ctle_settings", "ctle_settings = 2.5"), "t"); });
+    check::throws("params: the one-response form's pulse_mv beside ctle_settings fails",
+                  [&] { parse_params(ctle_text + "pulse_mv = 0 1 0\n", "t"); });
+    check::throws("params: a per-setting key in a one-response file fails", [&] { parse_params(tiny_text + "dc_mv_s0 = 1\n", "t"); });
+    check::throws("params: no channel in a per-setting file fails", [&] { parse_params(edit(ctle_text, "channel", ""), "t"); });
+    check::throws("params: neither form (no pulse at all) fails", [&] { parse_params(edit(tiny_text, "pulse_mv", ""), "t"); });
+    check::test("params: a one-response file gives every setting 0..3 its one table; 4 and -1 fail", [&](std::string& d) {
+        const Params p = parse_params(tiny_text, "tiny");
+        bool same = true;
+        for (int k = 0; k < 4; ++k) same = same && p.table_of(k) == 0;
+        int thrown = 0;
+        for (int k : {4, -1}) try { p.table_of(k); } catch (const std::runtime_error&) { ++thrown; }
+        d = "every setting to table 0: " + std::to_string(same) + ", out of range thrown " + std::to_string(thrown) + " of 2";
+        return same && thrown == 2;
+    });
+    check::throws("params: a per-setting file of two settings has no setting 2",
+                  [&] {
+                      std::string t = edit(edit(ctle_text, "ctle_settings", "ctle_settings = 2"), "pulse_mv_s2", "");
+                      for (const char* k : {"dc_mv_s2", "pulse_fit_rms_mv_s2", "noise_mv_rms_s2", "pulse_mv_s3", "dc_mv_s3",
+                                            "pulse_fit_rms_mv_s3", "noise_mv_rms_s3"})
+                          t = edit(t, k, "");
+                      parse_params(t, "two").table_of(2);
+                  });
+
     // ---- convolution, by hand: h(0, 50, 100, 150, 200) = 0, 10, 20, 10, 0; dc 1; bits 1 0 1 (b = +1 -1 +1).
     //   v(150) = 1 + h(150) - h(50) + h(-50) = 1 + 10 - 10 + 0 = 1
     //   v(200) = 1 + h(200) - h(100) + h(0)  = 1 + 0 - 20 + 0  = -19
@@ -104,7 +170,7 @@ int main() {
     //   v(250) = 1 + h(250) - h(150) + h(50) = 1 + 0 - 10 + 10 = 1;  v(40) = 1 + h(40) = 9
     check::test("convolution: v(t) against the hand-worked sums", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_tiny.params");
-        Received rx(p, {1, 0, 1});
+        Received rx(p, {1, 0, 1}, 2);   // a one-response file: any setting takes its one table
         double v150 = rx.v_mv(150), v200 = rx.v_mv(200), v125 = rx.v_mv(125), v250 = rx.v_mv(250), v40 = rx.v_mv(40);
         d = "v(150) " + fmt(v150) + ", v(200) " + fmt(v200) + ", v(125) " + fmt(v125) + ", v(250) " + fmt(v250) +
             ", v(40) " + fmt(v40);
@@ -113,7 +179,7 @@ int main() {
     });
     check::test("convolution: the aperture mean vbar(150) = 11 (v(150) = 1)", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_tiny.params");
-        Received rx(p, {1, 0, 1});
+        Received rx(p, {1, 0, 1}, 0);
         double m = rx.vbar_mv(150);
         d = "vbar(150) " + fmt(m);
         return check::near(m, 11, 1e-9);
@@ -127,10 +193,60 @@ int main() {
     //   v(200) = 1 + h(200) - h(100) + h(0)  = 1 + 0 - 15 + 0 = -14
     check::test("convolution: a 40 ps grid (ui / dt not whole) against the hand-worked sums", [&](std::string& d) {
         Params p = parse_params(edit(tiny_text, "pulse_dt_ps", "pulse_dt_ps = 40"), "t");
-        Received rx(p, {1, 0, 1});
+        Received rx(p, {1, 0, 1}, 0);
         double v120 = rx.v_mv(120), v150 = rx.v_mv(150), v200 = rx.v_mv(200);
         d = "v(120) " + fmt(v120) + ", v(150) " + fmt(v150) + ", v(200) " + fmt(v200);
         return check::near(v120, 6, 1e-9) && check::near(v150, -9, 1e-9) && check::near(v200, -14, 1e-9);
+    });
+
+    // ---- convolution per CTLE setting (model_tiny_ctle, worked in its generator): bits 1 0 1,
+    //   v(150) = dc + h(150) - h(50), v(200) = dc + h(200) - h(100) + h(0):
+    //   s0 1 / -19, s1 2 / -8, s2 -1 / -41, s3 0 / 20
+    check::test("convolution per setting: v(150) and v(200) at each of the four settings", [&](std::string& d) {
+        const Params p = parse_params(ctle_text, "ctle");
+        const double w150[4] = {1, 2, -1, 0}, w200[4] = {-19, -8, -41, 20};
+        bool ok = true;
+        for (int k = 0; k < 4; ++k) {
+            Received rx(p, {1, 0, 1}, k);
+            const double a = rx.v_mv(150), b = rx.v_mv(200);
+            d += "s" + std::to_string(k) + " " + fmt(a) + " / " + fmt(b) + "; ";
+            ok = ok && rx.setting() == k && check::near(a, w150[k], 1e-9) && check::near(b, w200[k], 1e-9);
+        }
+        return ok;
+    });
+    check::test("convolution per setting: select() 1 -> 3 -> 0 switches the whole sum at once (and back)", [&](std::string& d) {
+        const Params p = parse_params(ctle_text, "ctle");
+        Received rx(p, {1, 0, 1}, 1);
+        const double a = rx.v_mv(200);
+        rx.select(3);
+        const double b = rx.v_mv(200);
+        rx.select(0);
+        const double c = rx.v_mv(200), cbar = rx.vbar_mv(150);
+        rx.select(1);
+        const double a2 = rx.v_mv(200);
+        d = "v(200) at s1 " + fmt(a) + ", s3 " + fmt(b) + ", s0 " + fmt(c) + " (vbar(150) " + fmt(cbar) + "), s1 again " + fmt(a2);
+        return check::near(a, -8, 1e-9) && check::near(b, 20, 1e-9) && check::near(c, -19, 1e-9) &&
+               check::near(cbar, 11, 1e-9) && check::near(a2, -8, 1e-9);
+    });
+    check::throws("convolution per setting: a setting the file lacks (4) fails",
+                  [&] { const Params p = parse_params(ctle_text, "ctle"); Received rx(p, {1, 0, 1}, 4); });
+    // The noise of a setting: at setting 1 v falls linearly through [100, 200] (12, 2, -8 mV at 100, 150, 200), so
+    // vbar(175), the mean over [125, 175], is v(150) = 2 mV; with setting 1's 2 mV rms a sampler decides 0 with
+    // P = Q(1) = 0.1587 (100,000 decisions: +-0.0035); left at setting 0's 1 mV it would be Q(2) = 0.023, at
+    // setting 3's 4 mV Q(0.5) = 0.31. The sampler starts at setting 3's noise and is set to setting 1's.
+    check::test("sampler: setting 1's noise (2 mV rms) at vbar 2 mV decides 0 with P = Q(1) = 0.1587", [&](std::string& d) {
+        const Params p = parse_params(ctle_text, "ctle");
+        Received rx(p, {1, 0, 1}, 3);
+        Sampler sm(rx, p.at(3).noise_mv_rms, 5);
+        rx.select(1);
+        sm.set_noise(p.at(1).noise_mv_rms);
+        const double vb = rx.vbar_mv(175);
+        int zeros = 0;
+        const int n = 100000;
+        for (int i = 0; i < n; ++i) zeros += sm.decide(175) == 0;
+        const double f = static_cast<double>(zeros) / n;
+        d = "vbar(175) " + fmt(vb) + " mV, noise " + fmt(sm.noise_mv_rms()) + " mV rms, P(0) " + fmt(f);
+        return check::near(vb, 2, 1e-9) && sm.noise_mv_rms() == 2 && std::fabs(f - 0.158655) <= 0.0035;
     });
 
     // ---- rotator lines
@@ -245,7 +361,7 @@ int main() {
     // Q(2) = 0.023 for a factor 2 either way; a swapped sign gives 0.84).
     check::test("sampler: P(0) at vbar = sigma is Q(1) = 0.1587", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_tiny.params");
-        Received rx(p, {1, 0, 1});
+        Received rx(p, {1, 0, 1}, 0);
         Sampler sm(rx, 11.0, 3);
         int zeros = 0;
         const int n = 100000;
@@ -272,7 +388,7 @@ int main() {
     // ---- eye of the trapezoid (worked in the generator): 0.90 UI, centre 0 ps mod 100
     check::test("eye: trapezoid pulse with dc = A/2 is 0.90 UI wide, centred at 0 ps", [&](std::string& d) {
         Params p = read_params(cases_dir + "model_trap.params");
-        EyeResult e = deterministic_eye(p, 7, 200, 3000, 15000);
+        EyeResult e = deterministic_eye(p, 0, 7, 200, 3000, 15000);
         double c = std::remainder(e.centre_ps, 100.0);
         d = "width " + fmt(e.width_ui) + " UI, centre " + fmt(e.centre_ps) + " ps, " + std::to_string(e.crossings) + " crossings";
         return check::near(e.width_ui, 0.90, 0.005) && std::fabs(c) < 0.6;
@@ -291,7 +407,7 @@ int main() {
         auto margin_of = [&](const std::string& text, std::vector<int> c) {
             const Params p = parse_params(text, "trap");
             const int codes[4] = {c[0], c[1], c[2], c[3]};
-            return sampling_margin(p, codes, 7, 600, from, to);
+            return sampling_margin(p, 0, codes, 7, 600, from, to);
         };
         auto show_m = [](const SamplingMargin& m) {
             std::string s;
@@ -355,7 +471,7 @@ int main() {
         check::throws("margin: a window past the last bit's reach fails", [&] {
             const Params p = parse_params(trap_text, "trap");
             const int codes[4] = {12, 20, 28, 36};
-            sampling_margin(p, codes, 7, 100, 3000, 20000);
+            sampling_margin(p, 0, codes, 7, 100, 3000, 20000);
         });
         auto run_margin = [&](const std::string& lines, std::string& out) {
             check::TempDir dir("margin");
@@ -701,7 +817,7 @@ int main() {
     //   known when this form was derived, so the band is not held out from them; the form's terms come from
     //   the timing stated in model/ and rtl/, none fitted to the figures.
     {
-        const EyeResult eye = deterministic_eye(ideal, 31, 20000, 3000, 2000000);
+        const EyeResult eye = deterministic_eye(ideal, 0, 31, 20000, 3000, 2000000);
         const double m_ui = eye.width_ui / 2, delta_ui = 1.0 / 16.0, n_steps = 5, tau_words = 5.6;
         for (double hz : {1e6, 2e6}) {
             check::test("jtol: one-code-a-word loop at " + fmt(hz / 1e6) + " MHz within 1.25x of the latency bound A_L",
@@ -789,6 +905,111 @@ int main() {
             return status == 0 && locked == want_locked && (want_locked ? span >= 1 : span == 0);
         });
     }
+    // ---- the link follows the logic's CTLE setting (model_ideal_ctle: settings 1 to 3 model_ideal's pulse,
+    // setting 0 its sign turned). From reset (setting 2) the link locks with no error; CTLE = 0xc770 (setting 0,
+    // the adaptation off) inverts the received stream, so that every checked bit is in error (the checker's three
+    // inverted terms a check); CTLE = 0xc772 brings setting 2 back and no bit is in error. After every edge the
+    // setting in force is the logic's ctle() and the samplers' noise that setting's (0.5, 1.0, 1.5, 2.0 mV rms).
+    const Params ideal_ctle = read_params(cases_dir + "model_ideal_ctle.params");
+    check::test("link: the received signal follows the logic's CTLE setting (2, then 0 inverted, then 2)", [&](std::string& d) {
+        LinkConfig lc;
+        lc.prbs = 7;
+        lc.max_ps = 120e6;
+        Link link(ideal_ctle, lc);
+        bool follows = true;
+        auto steps = [&](long n) {
+            for (long i = 0; i < n; ++i) {
+                link.step();
+                follows = follows && link.ctle() == link.logic().ctle() &&
+                          link.noise_mv_rms() == ideal_ctle.at(link.ctle()).noise_mv_rms;
+            }
+        };
+        const LockResult lr = run_lock(link, 100);
+        const int s_lock = link.ctle();
+        link.start_checking();
+        auto count = [&](long n) {   // errors and bits over n edges
+            const uint64_t e0 = link.check_errors(), b0 = link.check_bits();
+            steps(n);
+            return std::make_pair(link.check_errors() - e0, link.check_bits() - b0);
+        };
+        const auto at2 = count(200);
+        link.write_reg(0x0b, 0xc770);
+        steps(static_cast<long>(link.writes_pending()) + 6);
+        const int s_mid = link.ctle();
+        const auto at0 = count(200);
+        link.write_reg(0x0b, 0xc772);
+        steps(static_cast<long>(link.writes_pending()) + 6);
+        const int s_end = link.ctle();
+        const auto back = count(200);
+        d = "locked " + std::to_string(lr.locked) + " at setting " + std::to_string(s_lock) + "; errors " +
+            std::to_string(at2.first) + " / " + std::to_string(at2.second) + " bits; at setting " + std::to_string(s_mid) +
+            " " + std::to_string(at0.first) + " / " + std::to_string(at0.second) + "; back at " + std::to_string(s_end) + " " +
+            std::to_string(back.first) + " / " + std::to_string(back.second) + "; changes " +
+            std::to_string(link.ctle_changes()) + ", follows " + std::to_string(follows);
+        return lr.locked && s_lock == 2 && s_mid == 0 && s_end == 2 && at2.first == 0 && at2.second >= 7000 &&
+               at0.first == at0.second && at0.second >= 7000 && back.first == 0 && back.second >= 7000 &&
+               link.ctle_changes() == 2 && follows;
+    });
+    auto run_out = [](const std::string& args, std::string& out) {
+        check::TempDir dir("ctle");
+        const std::string o = dir / "out";
+        const int raw = std::system((std::string(MODEL_BIN) + " " + args + " > '" + o + "' 2>&1").c_str());
+        out = check::slurp(o);
+        return raw == -1 ? -1 : WIFEXITED(raw) ? WEXITSTATUS(raw) : 128;
+    };
+    // The code scan at a fixed setting (--regs 0x0b=...): at setting 1 (model_ideal's pulse) it locks and offset 0
+    // is clean; at setting 0 (inverted) the loop never locks and the span is 0.
+    for (const auto& [reg, want_ctle, want_locked] :
+         std::vector<std::tuple<std::string, int, int>>{{"0xc771", 1, 1}, {"0xc770", 0, 0}}) {
+        check::test("codescan program at a fixed setting: --regs 0x0b=" + reg + " on model_ideal_ctle scans at setting " +
+                        std::to_string(want_ctle) + ", codescan_locked " + std::to_string(want_locked),
+                    [&, reg = reg, want_ctle = want_ctle, want_locked = want_locked](std::string& d) {
+            std::string out;
+            const int st = run_out("--params '" + cases_dir + "model_ideal_ctle.params' --case codescan --bits 5000 "
+                                   "--offsets -1:1 --regs 0x0b=" + reg, out);
+            const double k = check::field(out, "codescan_ctle"), locked = check::field(out, "codescan_locked"),
+                         span = check::field(out, "codescan_span_codes"), cs = check::field(out, "ctle_setting"),
+                         noise = check::field(out, "noise_mv_rms");
+            d = "exit " + std::to_string(st) + ", codescan_ctle " + fmt(k) + ", ctle_setting " + fmt(cs) + ", noise " + fmt(noise) +
+                ", locked " + fmt(locked) + ", span " + fmt(span);
+            return st == 0 && k == want_ctle && cs == want_ctle && noise == ideal_ctle.at(want_ctle).noise_mv_rms &&
+                   locked == want_locked && (want_locked ? span >= 1 : span == 0);
+        });
+    }
+    check::test("eye program: a per-setting file without --ctle is a usage error (exit 2)", [&](std::string& d) {
+        std::string out;
+        const int st = run_out("--params '" + cases_dir + "model_ideal_ctle.params' --case eye --from-ps 3000 --to-ps 20000", out);
+        d = "exit " + std::to_string(st) + "; " + check::oneline(out);
+        return st == 2;
+    });
+    check::test("eye program: --ctle 4 is a usage error (exit 2)", [&](std::string& d) {
+        std::string out;
+        const int st = run_out("--params '" + cases_dir + "model_ideal_ctle.params' --case eye --ctle 4 --from-ps 3000 --to-ps 20000", out);
+        d = "exit " + std::to_string(st);
+        return st == 2;
+    });
+    check::test("lock program: --ctle is refused where the logic sets the CTLE (exit 2)", [&](std::string& d) {
+        std::string out;
+        const int st = run_out("--params '" + cases_dir + "model_ideal_ctle.params' --case lock --ctle 1", out);
+        d = "exit " + std::to_string(st);
+        return st == 2;
+    });
+    check::test("eye program: --ctle 3 with a file of two settings fails (exit 1)", [&](std::string& d) {
+        check::TempDir dir("two");
+        std::string t = edit(check::slurp(cases_dir + "model_ideal_ctle.params"), "ctle_settings", "ctle_settings = 2");
+        for (const char* k : {"pulse_mv_s2", "dc_mv_s2", "pulse_fit_rms_mv_s2", "noise_mv_rms_s2", "pulse_mv_s3", "dc_mv_s3",
+                              "pulse_fit_rms_mv_s3", "noise_mv_rms_s3"})
+            t = edit(t, k, "");
+        const std::string f = dir / "two.params";
+        check::spit(f, t);
+        std::string out, out1;
+        const int st = run_out("--params '" + f + "' --case eye --ctle 3 --from-ps 3000 --to-ps 20000", out);
+        const int st1 = run_out("--params '" + f + "' --case eye --ctle 1 --from-ps 3000 --to-ps 20000", out1);
+        d = "--ctle 3: exit " + std::to_string(st) + "; --ctle 1: exit " + std::to_string(st1) + ", eye " +
+            fmt(check::field(out1, "eye_width_ui"));
+        return st == 1 && st1 == 0 && check::field(out1, "eye_width_ui") > 0.9;
+    });
+
     // A garbled input still fails to run: a missing parameter file is exit 1, not a result.
     check::test("drift: a missing parameter file exits 1", [&](std::string& d) {
         const std::string cmd = std::string(MODEL_BIN) + " --params '" + cases_dir + "nokit_missing.params' --case drift"
