@@ -2,13 +2,21 @@
 # model: the link model at one corner (a signoff command bench).
 #
 # 1. The block characterisation of this corner (benches/blocks/characterise.sh $SIGNOFF_DIR/char, through
-#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST; this bench's own run, every run: the lane bench runs its own)
-#    writes $SIGNOFF_DIR/char/model.params: the pulse response, the rotator table, the clock-path delays
-#    at this corner and at fast and slow, the sampler's aperture and the noise.
+#    $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with CHANNELS="3db 7db 16db"; this bench's own run, every run: the
+#    lane bench runs its own) writes $SIGNOFF_DIR/char/model_CH.params for each of the three channels
+#    (the pulse response, dc and noise at each of the CTLE's four settings; the rotator table, the
+#    clock-path delays at this corner and at fast and slow, the sampler's aperture) and model.params, the
+#    7 dB channel's (the same as model_7db.params).
 #    If the script is missing or fails, or writes no parameter file, this bench fails: it has no other
 #    source of figures.
 # 2. The link model (build/model/linkmodel, `make model`) with the Verilated logic at its reset values
-#    (no register is written but CTRL's PRBS31 select for the checker), on those parameters:
+#    (no register is written but CTRL's PRBS31 select for the checker), on the 7 dB channel's parameters
+#    (model.params), the specification's channel. The CTLE is at the logic's own setting, the CTLE register's
+#    reset setting 2, with the adaptation off (its reset): these cases do not run the adaptation first,
+#    because the specification's rows are of the loop (lock from the reset's release, drift, jitter
+#    tolerance) and the adaptation starts at the entry into lock and takes its own words after it, which would
+#    count in lock_us and change the loop under test; the adaptation is judged by its own rows (3. below),
+#    and adapt_setting_7db says whether it chooses setting 2 there too:
 #    - drift: +300 ppm, the clock-path delay moving from its fast- to its slow-corner value in 100 us and back,
 #      10^7 PRBS31 bits counted by the logic's checker, cleared at the count's start, after the lock run:
 #      drift_errors, drift_bits, drift_locked (0: the link did not lock; its bits are counted all the same,
@@ -46,7 +54,11 @@
 #      eye_scan_span_ui (codes / 16), eye_scan_bits_per_offset; no limit row holds them. The per-offset
 #      counts are kept in $SIGNOFF_DIR/model_codescan.txt (docs/plots/eye_scan.sh plots them);
 #    - rj_ps_rms and noise_mv_rms: the random jitter and the noise that every run assumes (model figures:
-#      each error count is an estimate at these).
+#      each error count is an estimate at these; the noise is that of setting 2 on the 7 dB channel).
+# 3. The CTLE adaptation on each channel (benches/model/adapt.sh, which states its runs and figures): the
+#    code scan at each of the four settings (PRBS31, 100,000 bits an offset), the adaptation from reset, and
+#    per channel CH span_codes_sK_CH, widest_setting_CH, adapt_setting_CH, adapt_span_codes_CH, adapt_ok_CH
+#    (the rows adapt_ok_3db, adapt_ok_7db, adapt_ok_16db and adapt_span_16db in signoff/periodlock.toml).
 #    Seed 1 in every case. Each case's wall time is printed (case_s_*) and kept in its log in $SIGNOFF_DIR;
 #    so is the characterisation's ngspice CPU (characterise_cpu_blocks_s, characterise_cpu_rotator_table_s,
 #    characterise_cpu_total_s: its block runs, the rotator table, in all).
@@ -63,9 +75,13 @@ char=$root/benches/blocks/characterise.sh
 
 dir=$SIGNOFF_DIR
 t0=$(date +%s)
-bash "$char" "$dir/char" > "$dir/characterise.log" 2>&1 || { tail -n 30 "$dir/characterise.log" >&2; echo "model: block characterisation failed" >&2; exit 1; }
+channels="3db 7db 16db"
+CHANNELS="$channels" bash "$char" "$dir/char" > "$dir/characterise.log" 2>&1 || { tail -n 30 "$dir/characterise.log" >&2; echo "model: block characterisation failed" >&2; exit 1; }
 params=$dir/char/model.params
 [ -s "$params" ] || { echo "model: the characterisation wrote no $params" >&2; exit 1; }
+for ch in $channels; do
+  [ -s "$dir/char/model_$ch.params" ] || { echo "model: the characterisation wrote no $dir/char/model_$ch.params" >&2; exit 1; }
+done
 echo "case_s_characterise = $(( $(date +%s) - t0 ))"
 # the characterisation's CPU (ngspice's user + system seconds): its block runs, the rotator table, in all
 for k in cpu_blocks_s cpu_rotator_table_s cpu_total_s; do
@@ -90,8 +106,8 @@ FD_REGS_300=0x0a=0xb163,2=0x0425,4=0x0810
 FD_REGS_700=0x0a=0xc163,1=0x0138,5=0x0f00
 FD_REGS_1000=0x0a=0xc163,1=0x0138,5=0x0f00,2=0x0425,4=0x0810
 
-# two runs at a time at most: the two jitter bisections (the longest), then the drift beside the locks
-# and the code scan
+# two runs at a time at most: the two jitter bisections (the longest), then the drift beside the locks,
+# the code scan and the adaptation's runs (one at a time, benches/model/adapt.sh)
 run_case jtol_400khz --case jtol --ppm 300 --sj-hz 4e5 --bits 10000000 --seed 1 &
 p1=$!
 run_case jtol_20mhz --case jtol --ppm 300 --sj-hz 2e7 --bits 10000000 --seed 1 &
@@ -106,7 +122,9 @@ p1=$!
   run_case lock_fd_neg700ppm --case lock --ppm -700 --seed 1 --regs $FD_REGS_700
   run_case lock_1000ppm --case lock --ppm 1000 --seed 1
   run_case lock_fd_1000ppm --case lock --ppm 1000 --seed 1 --regs $FD_REGS_1000
-  run_case codescan --case codescan --ppm 0 --prbs 7 --bits 500000 --offsets -16:15 --seed 1 --out "$dir/model_codescan.txt" ) &
+  run_case codescan --case codescan --ppm 0 --prbs 7 --bits 500000 --offsets -16:15 --seed 1 --out "$dir/model_codescan.txt"
+  bash "$root/benches/model/adapt.sh" "$dir/char" "$dir" $channels > "$dir/adapt.log" 2>&1 \
+    || { cat "$dir/adapt.log" >&2; echo "model: the adaptation's runs failed" >&2; exit 1; } ) &
 p2=$!
 wait $p1; wait $p2
 
@@ -140,6 +158,10 @@ v_eye_scan_span_codes=$(fig "$dir/model_codescan.log" codescan_span_codes)
 v_eye_scan_span_ui=$(fig "$dir/model_codescan.log" codescan_span_ui)
 v_eye_scan_bits_per_offset=$(fig "$dir/model_codescan.log" codescan_bits_per_offset)
 [ -s "$dir/model_codescan.txt" ] || { echo "model: the code scan wrote no $dir/model_codescan.txt" >&2; exit 1; }
+grep -q '^case_s_adapt_total = ' "$dir/adapt.log" || { echo "model: $dir/adapt.log did not end" >&2; exit 1; }
+for ch in $channels; do
+  for k in adapt_ok adapt_setting adapt_span_codes widest_setting widest_span_codes; do fig "$dir/adapt.log" "${k}_$ch" > /dev/null; done
+done
 v_rj_ps_rms=$(fig "$dir/model_drift.log" rj_ps_rms)
 v_noise_mv_rms=$(fig "$dir/model_drift.log" noise_mv_rms)
 echo "drift_errors = $v_drift_errors"
@@ -172,4 +194,5 @@ echo "eye_scan_span_ui = $v_eye_scan_span_ui"
 echo "eye_scan_bits_per_offset = $v_eye_scan_bits_per_offset"
 echo "rj_ps_rms = $v_rj_ps_rms"
 echo "noise_mv_rms = $v_noise_mv_rms"
+cat "$dir/adapt.log"   # the adaptation's figures (benches/model/adapt.sh), each read above or by the rows
 echo "case_s_total = $(( $(date +%s) - t0 ))"
