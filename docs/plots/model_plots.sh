@@ -31,6 +31,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 params=${PARAMS:-tests/cases/model_tt.params}
+# the CTLE setting of the bathtub (the scan runs no logic): MODEL_CTLE, default the reset setting 2 (a file of one
+# fixed response, as tests/cases/model_tt.params, takes any setting alike; the lock runs follow the logic's)
+ctle=${MODEL_CTLE:-2}
 plots=${MODEL_PLOTS:-training jtol bathtub}
 m=build/model/linkmodel
 [ -x "$m" ] || { echo "model_plots: $m is missing: run 'make model' first" >&2; exit 1; }
@@ -51,7 +54,7 @@ if want training || want bathtub; then
     "$m" --params "$params" --case lock --ppm 300 --seed 1 --regs "$fd_regs" --trace $out/training_fd.dat --trace-after-us 8 \
       > $out/training_fd.log ) &
   p1=$!
-  "$m" --params "$params" --case scan --bits 100000 --step-ps 1 --seed 1 --out $out/scan.dat > $out/scan.log &
+  "$m" --params "$params" --case scan --ctle "$ctle" --bits 100000 --step-ps 1 --seed 1 --out $out/scan.dat > $out/scan.log &
   p2=$!
   wait $p1; wait $p2
   corner=$(get corner $out/training.log); rj=$(get rj_ps_rms $out/training.log); noise=$(get noise_mv_rms $out/training.log)

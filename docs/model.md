@@ -10,16 +10,16 @@ the random jitter and noise that it states (printed as rj_ps_rms and noise_mv_rm
 ## One file a step (model/)
 | File | Step | Equation or rule |
 |---|---|---|
-| params | the parameter file | strict `key = value` reader: a missing, unknown, repeated or unparsable key fails |
-| received | the bus voltage | v(t) = dc_mv + sum_k b_k h(t - k ui), b_k = +-1, h the corner's pulse response, linear between its samples; no bit before k = 0 |
+| params | the parameter file | strict `key = value` reader: a missing, unknown, repeated or unparsable key fails; the received signal per CTLE setting (pulse_mv_sK, dc_mv_sK, pulse_fit_rms_mv_sK, noise_mv_rms_sK, same length for every K) or one fixed response (pulse_mv, dc_mv, ...: the test cases' files) |
+| received | the bus voltage | v(t) = dc_mv_sK + sum_k b_k h_K(t - k ui), b_k = +-1, h_K the corner's pulse response at the CTLE setting K in force, linear between its samples; no bit before k = 0 |
 | rotator | lines to phase | rot_o lines decoded to each rotator's code (retiming states: the phase of the pair that carries the current; other states fail); the table row of that code, unwrapped |
 | clock | sampler instants | t = phase_origin + m T + table(u_r) + (clock_delay(t) - clock_delay_ps) + sj(t) + rj, T = 400 ps (1 - ppm 1e-6) |
 | sampler | decision | the sign of the mean of v over [t - setup_ps, t + hold_ps] plus Gaussian noise (noise_mv_rms) |
 | regroup | 1:2 and 1:5 | d[4q + j] = Dj of cycle q, e[4q + j] = Ej, ten rotator cycles a 40 + 40 bit ck250 word |
 | logic | the Verilated logic | one clk_i edge a ck250 period; register writes synchronous |
-| link | the loop's timing | word n is sampled in cycles 10n..10n+9, reaches the logic at edge n + 2; rot_o of edge n moves the rotators from cycle 10n + 2 |
+| link | the loop's timing | word n is sampled in cycles 10n..10n+9, reaches the logic at edge n + 2; rot_o of edge n moves the rotators from cycle 10n + 2, and ctle_o of edge n sets the received signal's and the noise's CTLE setting from cycle 10n + 2 |
 | margin | eye, bathtub and sampling margin | the deterministic eye (the measure of tools/eye.hpp on v(t)); a fixed-phase bathtub with a Gaussian estimate; the data samplers' margins at the rotators' codes (tools/margins.hpp on the model's instants and v(t)) |
-| cases | runs | lock from reset, jitter trials and their bisection, the slew bound |
+| cases | runs | lock from reset, jitter trials and their bisection, the slew bound, the code scan, the CTLE adaptation |
 
 Stated rules:
 - **ppm sign**: positive ppm = the receiver's phases faster than nominal (period 400 ps (1 - ppm 1e-6)), the far
@@ -27,7 +27,16 @@ Stated rules:
   integrator's sign and size at +-300 ppm).
 - **Random jitter**: rj_ps_rms = sqrt(clock_rj_ps_rms^2 + tx_rj_ps_rms^2), drawn afresh for every sampler edge
   (white); sinusoidal jitter is applied to the sampling instants as the equal and opposite move of the data.
-- **Noise**: Gaussian, noise_mv_rms, afresh for every decision, added to the aperture mean.
+- **Noise**: Gaussian, noise_mv_rms_sK of the CTLE setting in force, afresh for every decision, added to the
+  aperture mean.
+- **CTLE setting**: the cases that run the logic follow its ctle_o (Logic::ctle(), the pk1..pk3 lines): the
+  reset setting 2 unless CTLE (0x0B) is written or the adaptation changes it. A change is put in force from
+  cycle 10n + 2 of the edge n that registers it, as the rotator lines are, and every bit's response switches
+  at once (received.hpp): the bits sent before the change are summed with the new setting's response too,
+  which overstates (or misplaces) the glitch of a change by at most the tail of the two responses beyond
+  it; the CTLE's own settling is not modelled. eye, margin and scan run no logic and take `--ctle K`
+  (required with a file per setting). A file of one fixed response (params.hpp; tests/cases/*.params) is
+  read as a channel that no setting moves: every setting takes its one response.
 - **Aperture**: the sampler decides the sign of the mean of v over [t - setup_ps, t + hold_ps]; no
   metastability.
 - **Latency**: 2 ck250 edges from the end of a word's sampling window to the logic's input register (the
@@ -41,9 +50,16 @@ Stated rules:
   reset values unless `--regs` writes them.
 
 ## Runs (linkmodel --params FILE --case ...)
-lock, drift, jtol (bisection, or `--sweep`), trial, eye, margin, scan, codescan; each prints `name = number` lines
-(main.cpp's header has the options). Bench `model` (benches/model/run.sh) runs the characterisation, then drift,
-jtol at 400 kHz and 20 MHz (10^7 bits each), lock at +-300 ppm and the code scan. jtol and trial take
+lock, drift, jtol (bisection, or `--sweep`), trial, eye, margin, scan, codescan, adapt; each prints `name = number`
+lines (main.cpp's header has the options), with ctle_setting (the setting whose response and noise the run
+used, at its end) and channel. Bench `model` (benches/model/run.sh) runs the characterisation on the three
+channels (3db, 7db, 16db), then on the 7 dB channel at the reset setting 2, without the adaptation, drift, jtol
+at 400 kHz and 20 MHz (10^7 bits each), lock at +-300 ppm and the code scan; then on each channel the code
+scan at each of the four settings and the adaptation from reset (benches/model/adapt.sh). `adapt` runs the
+adaptation from reset: CTLE = 0xc776 (the reset fields with adapt_en) on the 4th edge after the release, the
+logic's own search once it enters lock, until CTLE_STATE's done bit and 20 us more; it prints the setting, the
+words to done, the spans that the logic found, the loop's code and locked. A code scan at a fixed setting is
+`codescan --regs 0x0b=0xc77K` (setting K, the adaptation off). jtol and trial take
 `--freeze-after-lock 1`: CTRL freeze is written after the lock and the settling, before the jitter starts, so
 the loop does not follow at all; at `--ppm 0` (where a frozen loop keeps its place) its tolerance is the
 eye-limited floor that docs/plots/model_jtol.png draws beside each corner's sweep.
