@@ -111,3 +111,15 @@ write("model_ideal_ctle.params", ["model_ideal per CTLE setting: settings 1 to 3
       per_setting([("corner", "ideal"), ("ui_ps", "100"), ("pulse_dt_ps", "%g" % dt), ("pulse_t0_ps", "%g" % t0)],
                   [([-v for v in h], 0, 0.5), (h, 0, 1.0), (h, 0, 1.5), (h, 0, 2.0)], "ideal",
                   common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4)))
+
+# widest per setting: model_ideal's pulse h at setting 1; at settings 0, 2 and 3 the same pulse with a post-cursor
+# of 0.9 h one unit interval later (h(t) + 0.9 h(t - 100)), normalised to the same peak: an eye that ISI
+# narrows, so that setting 1 alone has the widest code-scan span (the scans in tests/model/test_model.cpp show it).
+post = [h[i] + 0.9 * (h[i - 100] if i >= 100 else 0.0) for i in range(n)]
+scale = max(h) / max(post)
+post = [v * scale for v in post]
+write("model_widest_ctle.params", ["model_ideal per CTLE setting: setting 1 its pulse, settings 0, 2 and 3 with a 0.9 post-cursor",
+                                   "(narrower eyes): setting 1 alone has the widest code-scan span"],
+      per_setting([("corner", "ideal"), ("ui_ps", "100"), ("pulse_dt_ps", "%g" % dt), ("pulse_t0_ps", "%g" % t0)],
+                  [(post, 0, 1.0), (h, 0, 1.0), (post, 0, 1.0), (post, 0, 1.0)], "widest",
+                  common(rise, fall, 0, 2, 2, 1.0, 0.3, 0.4)))

@@ -976,6 +976,32 @@ int main() {
                    locked == want_locked && (want_locked ? span >= 1 : span == 0);
         });
     }
+    // The scan at a fixed setting reads that setting's response: model_widest_ctle's setting 1 is model_ideal's
+    // pulse, so its scan (same seed, same offsets and bits) is model_ideal's, offset by offset; setting 0 (a 0.9
+    // post-cursor) is at least 2 codes narrower.
+    check::test("codescan at setting 1 of model_widest_ctle is model_ideal's scan; setting 0 is 2+ codes narrower",
+                [&](std::string& d) {
+        const Params widest = read_params(cases_dir + "model_widest_ctle.params");
+        CodeScanConfig c;
+        c.prbs = 31;
+        c.bits = 20000;
+        CodeScanResult r_ideal = code_scan(ideal, c);
+        c.reg_writes = {{0x0b, 0xc771}};
+        CodeScanResult r1 = code_scan(widest, c);
+        c.reg_writes = {{0x0b, 0xc770}};
+        CodeScanResult r0 = code_scan(widest, c);
+        int differ = 0;
+        for (size_t i = 0; i < r1.points.size() && i < r_ideal.points.size(); ++i)
+            if (r1.points[i].model_errors != r_ideal.points[i].model_errors ||
+                r1.points[i].logic_errors != r_ideal.points[i].logic_errors || r1.points[i].code != r_ideal.points[i].code)
+                ++differ;
+        const CodeSpan s_ideal = code_span(r_ideal.points), s1 = code_span(r1.points), s0 = code_span(r0.points);
+        d = "spans: ideal " + std::to_string(s_ideal.codes) + ", setting 1 " + std::to_string(s1.codes) + " (" +
+            std::to_string(differ) + " offsets unlike ideal's), setting 0 " + std::to_string(s0.codes) + "; settings " +
+            std::to_string(r1.ctle) + ", " + std::to_string(r0.ctle);
+        return r1.points.size() == r_ideal.points.size() && differ == 0 && s1.codes == s_ideal.codes && r1.ctle == 1 &&
+               r0.ctle == 0 && r0.lock.locked && s0.codes >= 1 && s0.codes + 2 <= s1.codes;
+    });
     check::test("eye program: a per-setting file without --ctle is a usage error (exit 2)", [&](std::string& d) {
         std::string out;
         const int st = run_out("--params '" + cases_dir + "model_ideal_ctle.params' --case eye --from-ps 3000 --to-ps 20000", out);
