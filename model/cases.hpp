@@ -147,6 +147,7 @@ struct AdaptConfig {
 struct AdaptResult {
     LockResult lock;            // the first lock (run_lock, within max_us)
     bool done = false;          // CTLE_STATE[3] rose within max_us
+    long lock_words = -1;       // edges (words) from the release to the first lock (its end, when it did not lock)
     long done_words = -1;       // edges (words) from the release to the first with done (-1: never)
     double done_us = -1;        // the same in microseconds
     int setting = 0;            // CTLE_STATE[1:0] at the end: the setting that the logic drives

@@ -18,7 +18,8 @@
 #   2. the adaptation from reset (linkmodel --case adapt: CTLE = 0xc776, the reset fields with adapt_en,
 #      written on the 4th edge after the release; the logic searches the settings once it enters phase lock,
 #      and the received signal follows its setting): adapt_setting_CH (CTLE_STATE's setting at the end),
-#      adapt_done_CH, adapt_words_CH and adapt_us_CH (release to the done flag), adapt_locked_CH and
+#      adapt_done_CH, adapt_words_CH and adapt_us_CH (release to the done flag), adapt_search_words_CH (the
+#      first lock to the done flag: the search's own words), adapt_locked_CH and
 #      adapt_code_CH (20 us after done), adapt_logic_span_codes_CH (the span that the logic found at its
 #      choice) and adapt_logic_span_sK_CH (the logic's own spans, from its shorter dwell), and the rows' two
 #      figures:
@@ -78,6 +79,7 @@ for ch in "$@"; do
   a_log=$out/model_adapt_$ch.log
   a_set=$(fig "$a_log" adapt_setting); a_done=$(fig "$a_log" adapt_done); a_words=$(fig "$a_log" adapt_words)
   a_us=$(fig "$a_log" adapt_us); a_locked=$(fig "$a_log" locked); a_code=$(fig "$a_log" code)
+  a_search=$(fig "$a_log" adapt_search_words)
   a_lspan=$(fig "$a_log" adapt_span_codes); a_model_set=$(fig "$a_log" adapt_model_setting)
   [ "$a_model_set" = "$a_set" ] || { echo "adapt: on $ch the logic's setting $a_set is not the model's $a_model_set" >&2; exit 1; }
   p_log=$out/model_adapt_pos300ppm_$ch.log
@@ -105,6 +107,7 @@ for ch in "$@"; do
   echo "adapt_done_$ch = $a_done"
   echo "adapt_words_$ch = $a_words"
   echo "adapt_us_$ch = $a_us"
+  echo "adapt_search_words_$ch = $a_search"
   echo "adapt_locked_$ch = $a_locked"
   echo "adapt_code_$ch = $a_code"
   echo "adapt_logic_span_codes_$ch = $a_lspan"
