@@ -220,12 +220,12 @@ AdaptResult run_adapt(const Params& p, const AdaptConfig& c) {
     Logic& lg = link.logic();
     AdaptResult r;
     r.lock = run_lock(link, c.max_us);   // the search begins at the entry into lock; the walk goes on below
-    r.lock_words = link.edges() - 1 - link.reset_words();
+    r.lock_edges = link.edges() - 1 - link.reset_words();
     auto since_us = [&]() { return (link.now_ps() - link.release_ps()) * 1e-6; };
     while (true) {
         if (lg.read_reg(reg_ctle_state) & 0x8u) {
             r.done = true;
-            r.done_words = link.edges() - 1 - link.reset_words();
+            r.done_edges = link.edges() - 1 - link.reset_words();
             r.done_us = since_us();
             break;
         }

@@ -147,8 +147,9 @@ struct AdaptConfig {
 struct AdaptResult {
     LockResult lock;            // the first lock (run_lock, within max_us)
     bool done = false;          // CTLE_STATE[3] rose within max_us
-    long lock_words = -1;       // edges (words) from the release to the first lock (its end, when it did not lock)
-    long done_words = -1;       // edges (words) from the release to the first with done (-1: never)
+    long lock_edges = -1;       // ck250 edges (4 ns) from the release to the first lock (its end, when it did not lock)
+    long done_edges = -1;       // ck250 edges from the release to the first with done (-1: never); the logic's
+                                // words (80 data bits, its 125 MHz word enable) are half as many
     double done_us = -1;        // the same in microseconds
     int setting = 0;            // CTLE_STATE[1:0] at the end: the setting that the logic drives
     int ctle = 0;               // the setting in force in the model's received signal at the end (from ctle_o)

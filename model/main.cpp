@@ -49,7 +49,8 @@
 //          stream: CTLE = --ctle-reg (default 0xc776: the reset fields with adapt_en) written on the 4th edge
 //          after the release, then --regs; the run steps until the logic's done flag (CTLE_STATE[3]) or
 //          --max-us (default 2000) after the release, then --after-us (default 20) more: adapt_done,
-//          adapt_words and adapt_us (release to done; -1 if never), adapt_lock_words (release to the first
+//          adapt_edges (ck250 edges, 4 ns), adapt_words (the logic's 80-bit words, 8 ns, as its registers count
+//          them) and adapt_us, from the release to done (-1 if never); adapt_lock_words (release to the first
 //          lock), adapt_search_words (the first lock to done; -1 if never), adapt_setting (CTLE_STATE[1:0] at the end),
 //          adapt_model_setting (the setting in force in the received signal), adapt_span_codes (the chosen
 //          setting's span, CTLE_STATE[12:8]), adapt_span_sK (K = 0..3, CTLE_SPAN01 / CTLE_SPAN23),
@@ -381,8 +382,10 @@ int run(int argc, char** argv) {
         common(p, r.ctle);
         std::printf("ppm = %g\nprbs = %d\nadapt_ctle_reg = 0x%04x\n", ac.ppm, ac.prbs, ac.ctle_reg);
         std::printf("adapt_first_locked = %d\nadapt_lock_us = %.3f\n", r.lock.locked, r.lock.lock_us);
-        std::printf("adapt_done = %d\nadapt_words = %ld\nadapt_us = %.3f\nadapt_lock_words = %ld\nadapt_search_words = %ld\n", r.done,
-                    r.done_words, r.done_us, r.lock_words, r.done ? r.done_words - r.lock_words : -1L);
+        // the logic's words: 80 data bits, two ck250 edges (its 125 MHz word enable), as its registers count them
+        std::printf("adapt_done = %d\nadapt_edges = %ld\nadapt_words = %ld\nadapt_us = %.3f\nadapt_lock_words = %ld\n"
+                    "adapt_search_words = %ld\n", r.done, r.done_edges, r.done ? r.done_edges / 2 : -1L, r.done_us,
+                    r.lock_edges / 2, r.done ? (r.done_edges - r.lock_edges) / 2 : -1L);
         std::printf("adapt_setting = %d\nadapt_model_setting = %d\nadapt_span_codes = %d\nadapt_state = 0x%04x\n", r.setting,
                     r.ctle, r.chosen_span, r.state);
         for (int k = 0; k < 4; ++k) std::printf("adapt_span_s%d = %d\n", k, r.span[k]);

@@ -18,8 +18,9 @@
 #   2. the adaptation from reset (linkmodel --case adapt: CTLE = 0xc776, the reset fields with adapt_en,
 #      written on the 4th edge after the release; the logic searches the settings once it enters phase lock,
 #      and the received signal follows its setting): adapt_setting_CH (CTLE_STATE's setting at the end),
-#      adapt_done_CH, adapt_words_CH and adapt_us_CH (release to the done flag), adapt_search_words_CH (the
-#      first lock to the done flag: the search's own words), adapt_locked_CH and
+#      adapt_done_CH, adapt_words_CH and adapt_us_CH (release to the done flag; words of the logic, 80 data
+#      bits, 8 ns), adapt_search_words_CH (the first lock to the done flag: the search's own words; the
+#      logic's header states its bound, 13,804 words at the register's reset fields), adapt_locked_CH and
 #      adapt_code_CH (20 us after done), adapt_logic_span_codes_CH (the span that the logic found at its
 #      choice) and adapt_logic_span_sK_CH (the logic's own spans, from its shorter dwell), and the rows' two
 #      figures:
