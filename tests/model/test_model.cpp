@@ -10,6 +10,8 @@
 //   bits in error at the reset setting, every one once CTLE = setting 0 is written, none again after setting 2
 //   is written back; the programs: --ctle required with a per-setting file in the cases without logic,
 //   refused by the cases with it; a setting that the file lacks fails
+//   adaptation (the logic's search, rtl/pl_ctle_adapt.sv): on model_widest_ctle it ends at setting 1, the only
+//   widest; with adapt_en 0 nothing changes; the program's lines and a garbled --ctle-reg
 //   convolution: v(t) and its aperture mean against sums worked by hand (model_tiny)
 //   rotator lines: every code's lines decode to it; the lane's lines for code 11 by hand; retiming states
 //   clock: the sampler instants of an ideal table at a known code and ppm; a falling table a period early; the
@@ -1001,6 +1003,48 @@ int main() {
             std::to_string(r1.ctle) + ", " + std::to_string(r0.ctle);
         return r1.points.size() == r_ideal.points.size() && differ == 0 && s1.codes == s_ideal.codes && r1.ctle == 1 &&
                r0.ctle == 0 && r0.lock.locked && s0.codes >= 1 && s0.codes + 2 <= s1.codes;
+    });
+    // The adaptation (rtl/pl_ctle_adapt.sv) on model_widest_ctle: setting 1 alone has the widest span (15 codes
+    // against 11 in the model's scans above), so the search, from reset at setting 2, must end at setting 1 with
+    // done, the link locked, the received signal at setting 1 and setting 1's span the widest of the logic's
+    // own four; with adapt_en left 0 (CTLE = 0xc772) nothing changes: no search, setting 2 throughout.
+    check::test("adapt: on model_widest_ctle the search ends at setting 1, the only widest one", [&](std::string& d) {
+        const Params widest = read_params(cases_dir + "model_widest_ctle.params");
+        AdaptConfig c;
+        c.max_us = 400;
+        const AdaptResult r = run_adapt(widest, c);
+        d = "done " + std::to_string(r.done) + " after " + std::to_string(r.done_edges / 2) + " words, setting " +
+            std::to_string(r.setting) + " (model " + std::to_string(r.ctle) + "), logic's spans " + std::to_string(r.span[0]) +
+            " " + std::to_string(r.span[1]) + " " + std::to_string(r.span[2]) + " " + std::to_string(r.span[3]) + ", chosen " +
+            std::to_string(r.chosen_span) + ", locked " + std::to_string(r.locked) + ", changes " + std::to_string(r.ctle_changes);
+        const bool widest1 = r.span[1] > r.span[0] && r.span[1] > r.span[2] && r.span[1] > r.span[3];
+        return r.done && r.setting == 1 && r.ctle == 1 && r.locked && widest1 && r.chosen_span == r.span[1] &&
+               r.ctle_changes >= 4;
+    });
+    check::test("adapt: with adapt_en 0 (CTLE 0xc772) no search runs and setting 2 stays", [&](std::string& d) {
+        const Params widest = read_params(cases_dir + "model_widest_ctle.params");
+        AdaptConfig c;
+        c.max_us = 60;
+        c.ctle_reg = 0xc772;
+        const AdaptResult r = run_adapt(widest, c);
+        d = "done " + std::to_string(r.done) + ", setting " + std::to_string(r.setting) + " (model " + std::to_string(r.ctle) +
+            "), changes " + std::to_string(r.ctle_changes) + ", locked " + std::to_string(r.locked);
+        return !r.done && r.setting == 2 && r.ctle == 2 && r.ctle_changes == 0 && r.locked;
+    });
+    check::test("adapt program: linkmodel --case adapt on model_widest_ctle prints adapt_done 1, adapt_setting 1", [&](std::string& d) {
+        std::string out;
+        const int st = run_out("--params '" + cases_dir + "model_widest_ctle.params' --case adapt --max-us 400", out);
+        d = "exit " + std::to_string(st) + ", adapt_done " + fmt(check::field(out, "adapt_done")) + ", adapt_setting " +
+            fmt(check::field(out, "adapt_setting")) + ", ctle_setting " + fmt(check::field(out, "ctle_setting")) + ", words " +
+            fmt(check::field(out, "adapt_words"));
+        return st == 0 && check::field(out, "adapt_done") == 1 && check::field(out, "adapt_setting") == 1 &&
+               check::field(out, "ctle_setting") == 1 && check::field(out, "locked") == 1 && check::field(out, "adapt_words") > 0;
+    });
+    check::test("adapt program: --ctle-reg that is not a 16-bit number is a usage error (exit 2)", [&](std::string& d) {
+        std::string out;
+        const int st = run_out("--params '" + cases_dir + "model_widest_ctle.params' --case adapt --ctle-reg 0x1ffff", out);
+        d = "exit " + std::to_string(st);
+        return st == 2;
     });
     check::test("eye program: a per-setting file without --ctle is a usage error (exit 2)", [&](std::string& d) {
         std::string out;
