@@ -245,6 +245,7 @@ AdaptResult run_adapt(const Params& p, const AdaptConfig& c) {
     r.ctle = link.ctle();
     r.code = lg.code();
     r.loop_code = static_cast<int>((lg.read_reg(reg_code) >> 8) & 63u);
+    r.rot = lg.rot();
     r.locked = lg.locked();
     r.ctle_changes = link.ctle_changes();
     return r;

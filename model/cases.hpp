@@ -158,6 +158,7 @@ struct AdaptResult {
     unsigned state = 0;         // CTLE_STATE as read
     int code = 0;               // the logic's code_o at the end
     int loop_code = 0;          // CODE[13:8] at the end
+    uint64_t rot = 0;           // the logic's rot_o at the end (the rotators' lines, as the lock case prints them)
     bool locked = false;        // locked_o at the end
     long ctle_changes = 0;      // changes of the setting in the run
 };
