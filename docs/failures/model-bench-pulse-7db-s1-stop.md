@@ -20,5 +20,8 @@ scratch copy of characterise.sh that took every other run as it stood and ran on
 front-end noise), gave the model parameters on which the model bench's cases were run by hand; those figures
 are design-time figures, not a bench run.
 
-Fix: open. pulse.sp and characterise.sh are not this part's files; the step (or whatever keeps the Qb
-iterate) is for their owner to choose, and whether every corner's twelve runs go through is not known.
+Fix (not this part's files): characterise.sh makes a stopped pulse run again whole at a 3 ps, then a 2 ps
+largest step (commit 9f6c243), and the CTLE's off pairs got a weak keeper (commit e2d4c55). On the tree of
+commit 5765fc2 (both merged) the same command went through: the 7 dB channel's setting-1 pulse at its second
+attempt (3 ps), every other pulse run at its first (4 ps); the bench met every row at tt. Whether every
+corner's twelve runs go through is not known here (tt only was run).
