@@ -108,7 +108,7 @@ Cwq2n q2n vss 20f
 * during the operating point, released at t = 0) put them in a decided state, div2's slave high and the
 * DUT's slave at the old value (.nodeset did not hold them: the operating point needs gmin stepping,
 * which starts afresh). The clock's first edge, at 0.21 ns, samples the old value.
-.ic v(xdiv2.sp)={vcc} v(xdiv2.sn)={vcc-0.25} v(xdut.sp)={vcc-0.25} v(xdut.sn)={vcc}
+.ic v(xdiv2.sp)={vcc} v(xdiv2.sn)={vcc-0.25} v(qp)={vcc-0.25} v(qn)={vcc}
 
 *** loads: div2 and the two demux12 ***
 Xdiv2 ckp ckn cip cin cqp cqn vb vccl vss div2

@@ -3,14 +3,14 @@
 * What it prints (run: benches/unit/run.sh sampler [CORNER]):
 *   i_dut_ma            the sampler's supply current (tails and loads), mA
 *   vb_v                the tail base line used by the bench
-*   i_tail_m_ma, i_tail_s_ma, i_tail_b_ma   tail currents: master, slave, output buffer
+*   i_tail_m_ma, i_tail_s_ma   tail currents: master, slave (the slave drives the outputs)
 *   beta_tail_m, beta_ck_m   ic/ib of the master's tail and of its clock transistor: equal values show
 *                       that the tail (the stack's bottom device) is not saturating
 *   vce_tail_m_v        the master tail's Vce at the operating point
 *   cin_tr_ff, cin_hd_ff  data-input capacitance per side at 5 GHz, master transparent / holding
 *   cck_ff              clock-input capacitance per side at 5 GHz (ckp low: master transparent)
 *   ck_cm_v, ck_vppd    the clock's common mode and differential swing at the sampler's pins
-*   q_cm_v, q_vppd      the output's common mode and differential swing (600 mVppd pattern)
+*   q_cm_v, q_vppd      the output's common mode and differential swing (600 mVppd pattern at the input)
 *   m_vppd              the master latch's differential swing
 *   tcq_r_ps, tcq_f_ps  clock-to-Q, ckp-ckn rising zero crossing to qp-qn zero crossing (600 mVppd data)
 *   func_errors         decisions of a 16-bit pattern at 2.5 Gb/s (600 mVppd) that differ from the pattern
@@ -117,11 +117,10 @@ print i_dut_ma vb_v
 * junction conducting: the stack's bottom device in soft saturation)
 let i_tail_m_ma = @q.xdut.xm.xqtail.qnpn13g2[ic]*1e3
 let i_tail_s_ma = @q.xdut.xs.xqtail.qnpn13g2[ic]*1e3
-let i_tail_b_ma = @q.xdut.xqbt.qnpn13g2[ic]*1e3
 let beta_tail_m = abs(@q.xdut.xm.xqtail.qnpn13g2[ic]/@q.xdut.xm.xqtail.qnpn13g2[ib])
 let beta_ck_m = abs(@q.xdut.xm.xqct.qnpn13g2[ic]/@q.xdut.xm.xqct.qnpn13g2[ib])
 let vce_tail_m_v = v(xdut.xm.ec) - v(xdut.xm.et)
-print i_tail_m_ma i_tail_s_ma i_tail_b_ma beta_tail_m beta_ck_m vce_tail_m_v
+print i_tail_m_ma i_tail_s_ma beta_tail_m beta_ck_m vce_tail_m_v
 ac lin 1 5e9 5e9
 let cin_tr_ff = imag(-i(vstp)/v(dp))/(2*pi*5e9)*1e15
 print cin_tr_ff
@@ -221,31 +220,21 @@ let ed = v(xdut.xs.ed)
 let eh = v(xdut.xs.eh)
 let ec = v(xdut.xs.ec)
 let et = v(xdut.xs.et)
-let vce_all = vecmax(v(xdut.sn)-ed)
-let vce_all = (vce_all + vecmax(v(xdut.sp)-ed) + abs(vce_all - vecmax(v(xdut.sp)-ed)))/2
-let vce_all = (vce_all + vecmax(v(xdut.sn)-eh) + abs(vce_all - vecmax(v(xdut.sn)-eh)))/2
-let vce_all = (vce_all + vecmax(v(xdut.sp)-eh) + abs(vce_all - vecmax(v(xdut.sp)-eh)))/2
+let vce_all = vecmax(v(qn)-ed)
+let vce_all = (vce_all + vecmax(v(qp)-ed) + abs(vce_all - vecmax(v(qp)-ed)))/2
+let vce_all = (vce_all + vecmax(v(qn)-eh) + abs(vce_all - vecmax(v(qn)-eh)))/2
+let vce_all = (vce_all + vecmax(v(qp)-eh) + abs(vce_all - vecmax(v(qp)-eh)))/2
 let vce_all = (vce_all + vecmax(ed-ec) + abs(vce_all - vecmax(ed-ec)))/2
 let vce_all = (vce_all + vecmax(eh-ec) + abs(vce_all - vecmax(eh-ec)))/2
 let vce_all = (vce_all + vecmax(ec-et) + abs(vce_all - vecmax(ec-et)))/2
 let vce_max_v = (vce_max_v + vce_all + abs(vce_max_v - vce_all))/2
-let vbc_all = vecmax(v(xdut.mp)-v(xdut.sn))
-let vbc_all = (vbc_all + vecmax(v(xdut.mn)-v(xdut.sp)) + abs(vbc_all - vecmax(v(xdut.mn)-v(xdut.sp))))/2
-let vbc_all = (vbc_all + vecmax(v(xdut.sp)-v(xdut.sn)) + abs(vbc_all - vecmax(v(xdut.sp)-v(xdut.sn))))/2
+let vbc_all = vecmax(v(xdut.mp)-v(qn))
+let vbc_all = (vbc_all + vecmax(v(xdut.mn)-v(qp)) + abs(vbc_all - vecmax(v(xdut.mn)-v(qp))))/2
+let vbc_all = (vbc_all + vecmax(v(qp)-v(qn)) + abs(vbc_all - vecmax(v(qp)-v(qn))))/2
 let vbc_all = (vbc_all + vecmax(v(ckp)-ed) + abs(vbc_all - vecmax(v(ckp)-ed)))/2
 let vbc_all = (vbc_all + vecmax(v(ckn)-eh) + abs(vbc_all - vecmax(v(ckn)-eh)))/2
 let vbc_max_v = (vbc_max_v + vbc_all + abs(vbc_max_v - vbc_all))/2
 let vbc_t = vecmax(v(vb)-ec)
-let vbc_tail_v = (vbc_tail_v + vbc_t + abs(vbc_tail_v - vbc_t))/2
-* output buffer
-let vce_b = vecmax(v(qn)-v(xdut.eb))
-let vce_b = (vce_b + vecmax(v(qp)-v(xdut.eb)) + abs(vce_b - vecmax(v(qp)-v(xdut.eb))))/2
-let vce_b = (vce_b + vecmax(v(xdut.cb)-v(xdut.ebt)) + abs(vce_b - vecmax(v(xdut.cb)-v(xdut.ebt))))/2
-let vce_max_v = (vce_max_v + vce_b + abs(vce_max_v - vce_b))/2
-let vbc_b = vecmax(v(xdut.sp)-v(qn))
-let vbc_b = (vbc_b + vecmax(v(xdut.sn)-v(qp)) + abs(vbc_b - vecmax(v(xdut.sn)-v(qp))))/2
-let vbc_max_v = (vbc_max_v + vbc_b + abs(vbc_max_v - vbc_b))/2
-let vbc_t = vecmax(v(vb)-v(xdut.cb))
 let vbc_tail_v = (vbc_tail_v + vbc_t + abs(vbc_tail_v - vbc_t))/2
 let vc_tail_min_v = v(vb)[0] - vbc_tail_v
 print vce_max_v vbc_max_v vc_tail_min_v

@@ -46,7 +46,7 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 | phases `ph0p..ph3n` | bench model `phases` | CML top level: each side between vcc and vcc - 0.3 V, 600 mVppd, 100 ohm source a side, real edges |
 | rotator out, clkbuf in | rotator | CML top level, common mode about vcc - 0.15 V; swing dips at the interpolator's middle weights |
 | sampler clocks `ckp/ckn` | clkbuf | emitter-follower level: common mode about vcc - 0.15 V - Vbe (1.5 V at tt, tracks Vbe), 400 to 600 mVppd |
-| sampler out `qp/qn`, demux12 data in | sampler | CML top level: common mode vcc - 0.15 V, about 600 mVppd |
+| sampler out `qp/qn`, demux12 data in | sampler (its slave latch, 625 ohm a side) | CML top level: high at vcc, common mode vcc - 0.125 V, about 500 mVppd |
 | div2 in | clkbuf of rotator 0 | as the sampler clocks |
 | demux clocks (div2 `ip/in`, `qp/qn`) | div2 | emitter-follower level, as the sampler clocks, 1.25 GHz, I leads Q by 90 deg (200 ps) |
 | demux12 outputs, c2mos in | demux12 (data), div2 (the CMOS clock) | emitter-follower level, as the sampler clocks, 300 to 600 mVppd; 1.25 Gb/s data or the 1.25 GHz clock |
