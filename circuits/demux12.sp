@@ -1,6 +1,7 @@
 * demux12: CML 1:2 demultiplexer behind each sampler: its 2.5 Gb/s stream into two 1.25 Gb/s outputs,
 *   aligned, at emitter-follower level for the c2mos converters.
-* Ports: dp dn  data in, CML top level (a sampler's output: high at vcc, common mode vcc - 0.15 V)
+* Ports: dp dn  data in, CML top level (a sampler's output: high at vcc, common mode vcc - 0.125 V, the
+*              sampler's slave latch behind 625 ohm)
 *        ckp ckn  1.25 GHz clock from div2, emitter-follower level
 *        q0p q0n q1p q1n  outputs, emitter-follower level; vb (bias), vcc 2.5 V, vss
 * Bit order and timing: q0 takes the bit sampled at the falling edge of ckp (the EARLIER bit of the pair),
@@ -11,44 +12,68 @@
 *     path 0: a0 (transparent ckp high) -> b0 (ckp low) -> c0 (ckp high) -> followers -> q0p/q0n
 *     path 1: a1 (transparent ckp low)  -> b1 (ckp high)                 -> followers -> q1p/q1n
 *   a0-b0 is a flip-flop on the falling edge of ckp, a1-b1 one on the rising edge; c0 re-times path 0 to the
-*   rising edge (it is transparent while b1 is). Output level: top level - Vbe of a follower at 0.12 mA.
-* Operating point (tt; benches/unit/run.sh demux12 tt, schematic): 1.23 mA from vcc: five latch tails of
-*   0.150 mA, four follower tails of 0.120 mA. Latches 250 mV a side; outputs 508 mVppd, common mode
-*   1.58 V (vcc - 0.125 V - Vbe at 0.12 mA). Vce at the operating point: latch pairs 0.31 to 0.81 V,
-*   clock pairs 0.78 to 1.13 V (the off sides), latch tails 0.63 V, followers 0.92 V, follower tails
-*   1.08 V. Largest over the run: 1.26 V (tt), 1.34 V (slow_cold and fast).
+*   rising edge (it is transparent while b1 is). Output level: top level - Vbe of a follower at 0.065 mA.
+* This cut: latches 0.15 to 0.10 mA (loads 1.67 to 2.5 kohm, the same 250 mV a side) and followers 0.12 to
+*   0.065 mA: 1.23 to 0.76 mA a demux12 at tt (3.8 mA, 9.4 mW, for the eight). What that costs: the
+*   outputs move about 29 ps later at tt (51.7 to 80.5 ps) and 35 ps later at slow; the clock window keeps
+*   its width (about 395 ps of the 400 ps bit) and its centre moves about 25 ps later (below); at the
+*   deser5 pins the data come the same amount later, which the c2mos-to-deser5 budget takes from the D3/E3
+*   setup side and gives to the D0/E0 hold side (benches/unit/chain.sp; circuits/deser5.sp, budget).
+*   Followers kept, not removed: without them c2mos's pre-amplifier would take the top level (high at vcc);
+*   its collectors sit at vcc - 0.33 V (its Rc) less up to 0.4 V of load drop, so its base-collector
+*   junction would be forward-biased by up to about 0.7 V at the top level; holding Vbc near 0.3 V needs
+*   its collectors no lower than about vcc - 0.3 V (no Rc, loads at 0.3 V), and then its 1:2 divider puts
+*   the CMOS pair at 1.1 to 1.25 V instead of 0.8 to 1.0 V, so the divider and its speed-up capacitor
+*   would be re-ratioed; and the clock c2mos, the same circuit, sits on div2's I at follower level (div2's
+*   followers also drive the eight demux12 clock pairs, which need that level), so the data and clock
+*   converters would part into two designs. That would save the followers' remaining 0.26 mA a demux12
+*   (2.1 mA, 5.2 mW, for the eight) for a second converter and its corner runs, not done in this cut; the
+*   smaller followers saved 0.22 mA a demux12 of the 0.48 mA.
+* Operating point (tt; benches/unit/run.sh demux12 tt, schematic): 0.76 mA from vcc: five latch tails of
+*   0.100 mA, four follower tails of 0.065 mA. Latches 250 mV a side; outputs 502 mVppd, common mode
+*   1.60 V (vcc - 0.125 V - Vbe at 0.065 mA). Largest Vce over the run: 1.26 V (tt), 1.33 V (slow_cold).
 * Sizes and why:
-*   Latches: 0.15 mA into 1.67 kohm (rppd 1 x 6.21 um), 250 mV a side. At 2.5 Gb/s a bit lasts 400 ps; a
-*     latch node of about 15 fF gives an RC of 25 ps (estimate), and the clock may move 178 ps earlier or
-*     210 ps later than mid-bit at every corner (below). 250 mV a side at the output latches too: 300 mV
-*     swung 681 mVppd at slow_cold, above the contract (docs/failures/cml-demux12-output-swing.md).
-*   Followers: Nx=1 at 0.12 mA, each output into the c2mos input and a 50 fF wire: the falling edge is the
-*     tail discharging about 60 fF, 0.25 V in about 125 ps (estimate), well inside the 800 ps bit.
-*     Rc 2.5 kohm (rppd 1 x 9.46 um) in each follower tail's collector drops 0.3 V: the tail's Vce would
-*     be 1.615 V at fast without it (docs/failures/cml-follower-tail-vce-fast.md).
-*   Tails: npn13G2 Nx=1 with rppd emitter resistors (bias.sp's compact tails, Re from simulation against
-*     vb = 0.992 V at tt): 0.15 mA with 1.25 kohm (rppd 1 x 4.60 um), 0.12 mA with 1.62 kohm (1 x 6.04 um).
-*   All HBTs Nx=1: the data input (two data pairs) is 6.7 fF a side, the sampler's buffer's load; the clock
-*     input (five clock transistors a side) is 33 fF a side at tt (37.8 fF at slow_cold), div2's load.
+*   Latches: 0.10 mA into 2.5 kohm (rppd 1 x 9.3 um), 250 mV a side. At 2.5 Gb/s a bit lasts 400 ps; a
+*     latch node of about 15 fF gives an RC of 38 ps (estimate; 25 ps at 0.15 mA), and the clock may move
+*     153 ps earlier or 231 ps later than mid-bit at every corner (below). 250 mV a side at the
+*     output latches too: 300 mV swung 681 mVppd at slow_cold, above the contract
+*     (docs/failures/cml-demux12-output-swing.md).
+*   Followers: Nx=1 at 0.065 mA, each output into the c2mos input and a 50 fF wire: the falling edge is the
+*     tail discharging about 60 fF; the differential crossing comes when the falling side has gone half
+*     the swing, 0.125 V in about 115 ps (estimate; about 60 ps at 0.12 mA), well inside the 800 ps bit.
+*     Rc 5 kohm (rppd 1 x 18.9 um) in each follower tail's collector drops 0.32 V, as 2.5 kohm did at
+*     0.12 mA: without it the tail's Vce at fast would be the 1.615 V found before
+*     (docs/failures/cml-follower-tail-vce-fast.md) plus the follower's smaller Vbe at half the current
+*     (about 17 mV, estimate).
+*   Tails: npn13G2 Nx=1 with rppd emitter resistors on bias.sp's rule: 0.10 mA with 2.0 kohm (rppd 1 x
+*     7.515 um, the bias block's own Rref at its reference density, so the tail copies iref), 0.065 mA with
+*     about 3.1 kohm (rppd 1 x 12.5 um).
+*   All HBTs Nx=1: the data input (two data pairs) is 6.8 fF a side at tt, the sampler's load; the clock
+*     input (five clock transistors a side) is 32 fF a side at tt (37 fF at slow), div2's load.
 * Loads: each output pair drives a c2mos input and a wire estimated at 50 fF a side; the wire is not inside
 *   this block (the unit deck adds it at the outputs, with an npn13G2 pair standing in for the c2mos).
 * Corners (benches/unit/run.sh demux12 CORNER, schematic, ngspice 45; the vb rule of bias.sp, a bench
-*   emitter follower for the clock (511 mVppd), a 600 mVppd 100 ohm data source with 25 ps edges):
+*   emitter follower for the clock (503 mVppd at tt), a sampler-like data source: 500 mVppd behind 625 ohm
+*   with 25 ps edges and the 20 fF wire):
 *                                        tt      slow    slow_cold  fast
-*   supply current (mA)                  1.23    1.22    1.24       1.24
-*   ckp rising to q0 and q1 (ps)         51.7    64.5    54.8       41.6   (q0 and q1 within 0.2 ps)
-*   outputs (mVppd)                      508     555     571        462
-*   output common mode (V)               1.58    1.51    1.38       1.66
+*   supply current (mA)                  0.76    0.76    0.75    0.76
+*   ckp rising to q0 and q1 (ps)         80.5    99.8    85.5    65.1   (q0 and q1 within 0.5 ps)
+*   outputs (mVppd)                      502     554     555     451
+*   output common mode (V)               1.60    1.54    1.40    1.68
 *   clock earlier / later than mid-bit
-*     with all 16 bits right (ps)        183/212 180/215 178/217    186/210
-*   largest Vce (V)                      1.26    1.20    1.34       1.34
-*   lowest tail collector (V)            0.71    0.71    0.46       0.74
-*   slow_cold's 0.46 V (Vbc +0.62 V): the latch tail has lost 0.38 % of its current there, 1 % at
-*   0.295 V; fT 152 GHz there against 165 GHz at 1.0 V (benches/unit/tail.sp, slow_cold;
-*   docs/failures/cml-tail-headroom-slow-cold.md): it holds.
-*   The window is about 395 ps of the 400 ps bit; its centre lies 12 to 20 ps after mid-bit (the latches'
-*   own delay from the clock pins), so the clock is best placed about 15 ps after the middle of the bit
-*   at the demux12's pins. A 16-bit pattern decides without error at all four corners.
+*     with all 16 bits right (ps)        160/235 154/239 153/241 165/231
+*   largest Vce (V)                      1.26    1.20    1.33    1.32
+*   lowest tail collector (V)            0.73    0.74    0.48    0.76
+*   CPU s of the run                     94      159     91      130
+*   Before this cut (0.15 mA latches, 0.12 mA followers; a 600 mVppd 100 ohm data source): 1.23 / 1.22 /
+*   1.24 / 1.24 mA; 51.7 / 64.5 / 54.8 / 41.6 ps; window 183/212, 180/215, 178/217, 186/210 ps; largest
+*   Vce 1.26 / 1.20 / 1.34 / 1.34 V.
+*   slow_cold's lowest tail collector, 0.48 V (Vbc +0.60 V), lies above the 0.46 V at which the tail deck
+*   (benches/unit/tail.sp, slow_cold, a 0.15 mA tail; docs/failures/cml-tail-headroom-slow-cold.md) found
+*   0.38 % of the current lost (1 % at 0.295 V); that deck was not rerun at 0.10 mA.
+*   The window is about 395 ps of the 400 ps bit; its centre lies 33 to 44 ps after mid-bit (12 to 20 ps
+*   before this cut: the latches' own delay from the clock pins), so the clock is best placed about that
+*   far after the middle of the bit at the demux12's pins. A 16-bit pattern decides without error at every corner run.
 *   At t = 0 the latches that hold sit at their balanced point until data reaches them: the outputs are
 *   valid from the second rising edge of ckp on.
 
@@ -66,22 +91,22 @@ XRlp vcc qp vss rppd w=1u l={rl} b=0
 XRln vcc qn vss rppd w=1u l={rl} b=0
 .ends demux12_latch
 
-* demux12_ef: emitter follower, 0.12 mA tail; Rc drops the tail's Vce below 1.6 V at the fast corner
+* demux12_ef: emitter follower, 0.06 mA tail; Rc drops the tail's Vce below 1.6 V at the fast corner
 .subckt demux12_ef in out vb vcc vss
 XQef vcc in out vss npn13G2 Nx=1
-XRc out ct vss rppd w=1u l=9.46u b=0
+XRc out ct vss rppd w=1u l=18.9u b=0
 XQt ct vb et vss npn13G2 Nx=1
-XRe et vss vss rppd w=1u l=6.04u b=0
+XRe et vss vss rppd w=1u l=12.5u b=0
 .ends demux12_ef
 
 .subckt demux12 dp dn ckp ckn q0p q0n q1p q1n vb vcc vss
 * path 0: the bit sampled on the falling edge of ckp (the earlier bit of the pair)
-Xa0 dp dn ckp ckn a0p a0n vb vcc vss demux12_latch rl=6.21u rel=4.60u
-Xb0 a0p a0n ckn ckp b0p b0n vb vcc vss demux12_latch rl=6.21u rel=4.60u
-Xc0 b0p b0n ckp ckn c0p c0n vb vcc vss demux12_latch rl=6.21u rel=4.60u
+Xa0 dp dn ckp ckn a0p a0n vb vcc vss demux12_latch rl=9.3u rel=7.515u
+Xb0 a0p a0n ckn ckp b0p b0n vb vcc vss demux12_latch rl=9.3u rel=7.515u
+Xc0 b0p b0n ckp ckn c0p c0n vb vcc vss demux12_latch rl=9.3u rel=7.515u
 * path 1: the bit sampled on the rising edge of ckp (the later bit)
-Xa1 dp dn ckn ckp a1p a1n vb vcc vss demux12_latch rl=6.21u rel=4.60u
-Xb1 a1p a1n ckp ckn b1p b1n vb vcc vss demux12_latch rl=6.21u rel=4.60u
+Xa1 dp dn ckn ckp a1p a1n vb vcc vss demux12_latch rl=9.3u rel=7.515u
+Xb1 a1p a1n ckp ckn b1p b1n vb vcc vss demux12_latch rl=9.3u rel=7.515u
 * output followers: the CML top level one Vbe down
 Xf0p c0p q0p vb vcc vss demux12_ef
 Xf0n c0n q0n vb vcc vss demux12_ef

@@ -52,7 +52,7 @@
 * Corners (benches/unit/run.sh sampler CORNER, schematic, ngspice 45; the vb rule of bias.sp, a bench
 *   emitter follower for the clock (508 mVppd at tt), 100 ohm data source, a demux12 as the load; tt and
 *   slow with the demux12 of the previous commit as the load (its data input is the same two Nx=1 pairs),
-*   slow_cold and fast with this commit's demux12):
+*   slow_cold and fast with the demux12 of this cut, committed after this block):
 *                                  tt         slow       slow_cold  fast
 *   supply current (mA)            0.99       0.96       1.04       1.03
 *   clock-to-Q, rise/fall (ps)     21.5/21.7  26.1/26.5  23.6/23.9  17.6/17.7
@@ -69,7 +69,7 @@
 *   The sampler bench (`signoff sim signoff/periodlock.toml sampler --corner C`, the row sampler_aperture,
 *   at most 20 ps): 15.00 ps at slow (setup 13.06, hold 1.94, tcq_ref 27.2 ps; 353 CPU s), 5.25 ps at
 *   slow_cold (setup 8.23, hold -2.98, tcq_ref 24.2 ps; 42 CPU s); with the buffer, 15.00 and 6.25 ps.
-*   Both on the tree of this commit (the demux12 of this cut as the load).
+*   Both with the demux12 of this cut as the load (the tree of the commit that lands it).
 *   slow_cold: the master tail has lost 1.3 % of its current at 0.52 V and 1.6 % at 0.41 V (fT 292 GHz
 *   there against 333 GHz at 1.0 V)
 *   (benches/unit/tail.sp, slow_cold; docs/failures/cml-tail-headroom-slow-cold.md): it runs 1 to 2 %

@@ -47,11 +47,13 @@ vckmn cke_n ckn dc 0 ac 0
 * at tdck = 0: ckp falls (source 50%) at 512.5 ps + k x 800 ps, in the middle of bit 2k; it rises at
 * 912.5 ps + k x 800 ps, in the middle of bit 2k+1
 
-*** data: 2.5 Gb/s, 600 mVppd at CML top level (high at vcc, common mode vcc - 0.15 V), 100 ohm a side,
+*** data: 2.5 Gb/s, a sampler-like source: 500 mVppd at CML top level (high at vcc, common mode
+*** vcc - 0.125 V) behind 625 ohm a side (the Thevenin of the sampler's slave latch, which drives the
+*** demux12 directly: circuits/sampler.sp) and the 20 fF output wire a side (wire estimate),
 *** 25 ps edges; bit j from 312.5 ps + j x 400 ps. Pattern bits 0..15: 1011001011100011
-.param apat=0.15 tsh=0
-vdcp ds0_p 0 dc {vcc-0.15} ac 0
-vdcn ds0_n 0 dc {vcc-0.15} ac 0
+.param apat=0.125 tsh=0
+vdcp ds0_p 0 dc {vcc-0.125} ac 0
+vdcn ds0_n 0 dc {vcc-0.125} ac 0
 vpatp ds_p ds0_p PWL(
 + 0p {apat} {700p+tsh} {apat} {725p+tsh} {-apat} {1100p+tsh} {-apat} {1125p+tsh} {apat} {1900p+tsh} {apat}
 + {1925p+tsh} {-apat} {2700p+tsh} {-apat} {2725p+tsh} {apat} {3100p+tsh} {apat} {3125p+tsh} {-apat}
@@ -62,8 +64,10 @@ vpatn ds_n ds0_n PWL(
 + {1925p+tsh} {apat} {2700p+tsh} {apat} {2725p+tsh} {-apat} {3100p+tsh} {-apat} {3125p+tsh} {apat}
 + {3500p+tsh} {apat} {3525p+tsh} {-apat} {4700p+tsh} {-apat} {4725p+tsh} {apat} {5900p+tsh} {apat}
 + {5925p+tsh} {-apat} )
-Rdp ds_p dp 100
-Rdn ds_n dn 100
+Rdp ds_p dp 625
+Rdn ds_n dn 625
+Cwdp dp 0 20f
+Cwdn dn 0 20f
 
 *** DUT ***
 XDUT dp dn ckp ckn q0p q0n q1p q1n vb vccd 0 demux12
@@ -109,7 +113,8 @@ alter vdcp acmag=0.5
 alter vdcn acmag=0.5
 alter vdcn acphase=180
 ac lin 1 5e9 5e9
-let cin_ff = imag(-i(vdcp)/v(dp))/(2*pi*5e9)*1e15
+* (less the bench's 20 fF wire at the pin, which the source's current charges too)
+let cin_ff = imag(-i(vdcp)/v(dp))/(2*pi*5e9)*1e15 - 20
 print cin_ff
 alter vdcp acmag=0
 alter vdcn acmag=0
