@@ -74,6 +74,26 @@
 *   The window is about 395 ps of the 400 ps bit; its centre lies 33 to 44 ps after mid-bit (12 to 20 ps
 *   before this cut: the latches' own delay from the clock pins), so the clock is best placed about that
 *   far after the middle of the bit at the demux12's pins. A 16-bit pattern decides without error at every corner run.
+* The c2mos-to-deser5 budget with this demux12 and the sampler of this cut (chained deck
+*   benches/unit/chain.sp, schematic, the sampler-like sources at the new sampler's 500 mVppd behind 625 ohm
+*   and its clock-to-Q; vdd 5 % low at tt and fast, as in circuits/deser5.sp's budget; "margin": available
+*   less deser5's own setup or hold need from that budget, 63/6, 63/28, 66/35 and 54/-1 ps; a stream's
+*   two deser5 within 1 ps of each other):
+*                                     tt@1.14     slow        slow_cold   fast@1.14
+*   D3/E3 setup available (ps)        156 (191)   146 (189)   157 (194)   163 (192)
+*   D3/E3 setup margin (ps)           93          83          91          109
+*   D0/E0 hold available (ps)         241 (206)   252 (210)   229 (192)   232 (203)
+*   D0/E0 hold margin (ps)            235         224         194         233
+*   D1,D2,E1,E2 setup available (ps)  355         346         357         363
+*   D1,D2,E1,E2 hold available (ps)   442         452         429         432
+*   chain words wrong / checked       0/18        0/18        0/18        0/18
+*   shift clock duty at deser5 (%)    49.7        50.1        48.3        49.6
+*   CPU s of the run                  429         513         543         494
+*   (in brackets: the budget's figures before this cut). The data reach the deser5 pins 35 to 43 ps later:
+*   the demux12's extra 29 to 35 ps and a few ps more in the data c2mos (its unit deck: 303/306 ps at tt,
+*   393/393 ps at slow, against 299/302 and 388/388 before, its input now from the 0.065 mA followers);
+*   the binding side, D3/E3 setup, keeps 83 ps or more. The clock c2mos and the shift clock are not
+*   changed here (div2 and its followers are not part of this change).
 *   At t = 0 the latches that hold sit at their balanced point until data reaches them: the outputs are
 *   valid from the second rising edge of ckp on.
 

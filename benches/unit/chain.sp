@@ -8,9 +8,9 @@
 *   div2 loaded by the eight demux12 clock inputs and a 60 fF wire a side, as in the slice; three of the
 *   demux12 carry data, each at its clock phase of the slice: D0 on (Q, /Q), D1 on (/I, I), D3 on (/Q, Q);
 *   the other five (D2 and the four edge demuxes) hold static data and stand as load;
-*   data from sampler-like sources: each side the Thevenin of a sampler's output (vcc or vcc - 0.3 V behind
-*   its 500 ohm collector load), 25 ps ramps, through a 20 fF wire; sampler Dj's output moves at
-*   T0 + 100 j ps + its clock-to-Q at this corner (the sampler unit deck: 24.3, 30.5, 26.3, 19.5 ps at tt,
+*   data from sampler-like sources: each side the Thevenin of a sampler's output (vcc or vcc - 0.25 V behind
+*   its slave latch's 625 ohm collector load), 25 ps ramps, through a 20 fF wire; sampler Dj's output moves at
+*   T0 + 100 j ps + its clock-to-Q at this corner (the sampler unit deck: 21.5, 26.1, 23.6, 17.6 ps at tt,
 *   slow, slow_cold, fast), T0 being ck0p's rising crossing, 400 ps a bit;
 *   each demux12 output pair into a c2mos and a 50 fF wire a side; each data c2mos into a deser5 d pin and
 *   a 10 fF local wire; six deser5 (D0a, D0b, D1a, D1b, D3a, D3b);
@@ -72,39 +72,39 @@ Cwin cin 0 60f
 Cwqp cqp 0 60f
 Cwqn cqn 0 60f
 
-*** data: sampler-like sources (see the header), each side 0 or -0.3 V from vcc; 16 bits at 2.5 Gb/s,
+*** data: sampler-like sources (see the header), each side 0 or -0.25 V from vcc; 16 bits at 2.5 Gb/s,
 *** repeated. The PWL points follow from the bit lists (each bit 400 ps, the ramp over the first 25 ps
 *** of its bit; p side high for a 1);
 *** the crossing of bit 0 falls at td + 12.5 ps = T0 + 100 j + clock-to-Q.
 *   D0: 1011001110001010   D1: 0111010011000010   D3: 1101000110111000
-.param tcq={cnr == 0 ? 24.3p : cnr == 1 ? 30.5p : cnr == 2 ? 26.3p : 19.5p}
+.param tcq={cnr == 0 ? 21.5p : cnr == 1 ? 26.1p : cnr == 2 ? 23.6p : 17.6p}
 .param tD0={102.5p+tcq} tD1={202.5p+tcq} tD3={402.5p+tcq}
-VD0p sD0p vcc pwl( 0p -0.3 25p 0 400p 0 425p -0.3 800p -0.3 825p 0
-+ 1600p 0 1625p -0.3 2400p -0.3 2425p 0 3600p 0 3625p -0.3 4800p -0.3
-+ 4825p 0 5200p 0 5225p -0.3 5600p -0.3 5625p 0 6000p 0 6025p -0.3
-+ 6400p -0.3 r=0 td={tD0} )
-VD0n sD0n vcc pwl( 0p 0 25p -0.3 400p -0.3 425p 0 800p 0 825p -0.3
-+ 1600p -0.3 1625p 0 2400p 0 2425p -0.3 3600p -0.3 3625p 0 4800p 0
-+ 4825p -0.3 5200p -0.3 5225p 0 5600p 0 5625p -0.3 6000p -0.3 6025p 0
+VD0p sD0p vcc pwl( 0p -0.25 25p 0 400p 0 425p -0.25 800p -0.25 825p 0
++ 1600p 0 1625p -0.25 2400p -0.25 2425p 0 3600p 0 3625p -0.25 4800p -0.25
++ 4825p 0 5200p 0 5225p -0.25 5600p -0.25 5625p 0 6000p 0 6025p -0.25
++ 6400p -0.25 r=0 td={tD0} )
+VD0n sD0n vcc pwl( 0p 0 25p -0.25 400p -0.25 425p 0 800p 0 825p -0.25
++ 1600p -0.25 1625p 0 2400p 0 2425p -0.25 3600p -0.25 3625p 0 4800p 0
++ 4825p -0.25 5200p -0.25 5225p 0 5600p 0 5625p -0.25 6000p -0.25 6025p 0
 + 6400p 0 r=0 td={tD0} )
-VD1p sD1p vcc pwl( 0p -0.3 400p -0.3 425p 0 1600p 0 1625p -0.3 2000p -0.3
-+ 2025p 0 2400p 0 2425p -0.3 3200p -0.3 3225p 0 4000p 0 4025p -0.3
-+ 5600p -0.3 5625p 0 6000p 0 6025p -0.3 6400p -0.3 r=0 td={tD1} )
-VD1n sD1n vcc pwl( 0p 0 400p 0 425p -0.3 1600p -0.3 1625p 0 2000p 0
-+ 2025p -0.3 2400p -0.3 2425p 0 3200p 0 3225p -0.3 4000p -0.3 4025p 0
-+ 5600p 0 5625p -0.3 6000p -0.3 6025p 0 6400p 0 r=0 td={tD1} )
-VD3p sD3p vcc pwl( 0p -0.3 25p 0 800p 0 825p -0.3 1200p -0.3 1225p 0
-+ 1600p 0 1625p -0.3 2800p -0.3 2825p 0 3600p 0 3625p -0.3 4000p -0.3
-+ 4025p 0 5200p 0 5225p -0.3 6400p -0.3 r=0 td={tD3} )
-VD3n sD3n vcc pwl( 0p 0 25p -0.3 800p -0.3 825p 0 1200p 0 1225p -0.3
-+ 1600p -0.3 1625p 0 2800p 0 2825p -0.3 3600p -0.3 3625p 0 4000p 0
-+ 4025p -0.3 5200p -0.3 5225p 0 6400p 0 r=0 td={tD3} )
-RD0p sD0p dD0p 500
-RD0n sD0n dD0n 500
-RD1p sD1p dD1p 500
-RD1n sD1n dD1n 500
-RD3p sD3p dD3p 500
-RD3n sD3n dD3n 500
+VD1p sD1p vcc pwl( 0p -0.25 400p -0.25 425p 0 1600p 0 1625p -0.25 2000p -0.25
++ 2025p 0 2400p 0 2425p -0.25 3200p -0.25 3225p 0 4000p 0 4025p -0.25
++ 5600p -0.25 5625p 0 6000p 0 6025p -0.25 6400p -0.25 r=0 td={tD1} )
+VD1n sD1n vcc pwl( 0p 0 400p 0 425p -0.25 1600p -0.25 1625p 0 2000p 0
++ 2025p -0.25 2400p -0.25 2425p 0 3200p 0 3225p -0.25 4000p -0.25 4025p 0
++ 5600p 0 5625p -0.25 6000p -0.25 6025p 0 6400p 0 r=0 td={tD1} )
+VD3p sD3p vcc pwl( 0p -0.25 25p 0 800p 0 825p -0.25 1200p -0.25 1225p 0
++ 1600p 0 1625p -0.25 2800p -0.25 2825p 0 3600p 0 3625p -0.25 4000p -0.25
++ 4025p 0 5200p 0 5225p -0.25 6400p -0.25 r=0 td={tD3} )
+VD3n sD3n vcc pwl( 0p 0 25p -0.25 800p -0.25 825p 0 1200p 0 1225p -0.25
++ 1600p -0.25 1625p 0 2800p 0 2825p -0.25 3600p -0.25 3625p 0 4000p 0
++ 4025p -0.25 5200p -0.25 5225p 0 6400p 0 r=0 td={tD3} )
+RD0p sD0p dD0p 625
+RD0n sD0n dD0n 625
+RD1p sD1p dD1p 625
+RD1n sD1n dD1n 625
+RD3p sD3p dD3p 625
+RD3n sD3n dD3n 625
 CwD0p dD0p 0 20f
 CwD0n dD0n 0 20f
 CwD1p dD1p 0 20f
@@ -113,7 +113,7 @@ CwD3p dD3p 0 20f
 CwD3n dD3n 0 20f
 * static data for the five load demuxes
 vdh dh vcc 0
-vdl dl vcc -0.3
+vdl dl vcc -0.25
 
 *** demux12: clock choice and polarity as in circuits/slice.sp
 XmD0 dD0p dD0n cqp cqn mD0ap mD0an mD0bp mD0bn vb vcc 0 demux12

@@ -72,8 +72,10 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   stream moves just after its demux12's clock edge (D0/E0 at 200 ps, D1, D2, E1, E2 at 400 ps, D3/E3 at
   600 ps, mod 800 ps after I) plus the data c2mos. At the deser5 pins the streams therefore change about
   200 ps after (D0/E0), 400 ps after (D1, D2, E1, E2) and 200 ps before (D3/E3) a rising edge of `cks`
-  (chained deck benches/unit/chain.sp: 192 to 212 ps and 184 to 194 ps at tt, slow, slow_cold; the
-  budget at every corner is in the header of circuits/deser5.sp). deser5 takes d on the rising edge of
+  (chained deck benches/unit/chain.sp with the sampler and demux12 of this cut: D0/E0 229 to 252 ps after,
+  D3/E3 146 to 163 ps before, at tt and fast with vdd 5 % low, slow and slow_cold; that budget is in the
+  header of circuits/demux12.sp, the one before this cut, 192 to 212 and 184 to 194 ps, in the header of
+  circuits/deser5.sp). deser5 takes d on the rising edge of
   `ck`: d must not change between the setup and hold times given in its header (pin-referred).
 - `ck5` must rise within deser5's load window after a `ck` rising edge (its header); div5 puts it half a
   ck period plus a gate path after the ck rising edge that moved its divider (695 ps at tt; its header).
