@@ -38,6 +38,11 @@
 *   tail Vce min (V)                  0.61       0.59       0.31       0.66       
 *   CMOS pair common mode (V)         0.92       0.84       0.88       0.98       
 *   CMOS nodes max/min (V)            1.244/-0.032 1.184/-0.035 1.224/-0.070 1.300/-0.030
+*   With the sampler (no output buffer) and the demux12 (0.065 mA followers) of this cut, the same deck
+*   at tt, slow and fast (benches/unit/run.sh c2mos CORNER, 220 / 287 / 215 CPU s; this circuit unchanged):
+*   data in 1.61/504, 1.54/552, 1.68/453 V/mVppd; data delay 303/306, 393/393, 243/251 ps (4 ps later
+*   at most); the data instance's currents, the clock instance and the CMOS node extremes (1.244, 1.184,
+*   1.300 V highest) as in the table; slow_cold not run (no operating point in this deck, below).
 *   tt, slow and fast: `make unit NAME=c2mos CORNER=...` with iref from benches/models/iref.sp and the bias
 *   block compensated (tt at the tree of commit 178cc43, 226 CPU s; slow, with this deck's .nodeset, 326 s,
 *   and fast, 204 s, with the source's clamp diode of the commit that adds it; slow first at commit 7dbc87e's
