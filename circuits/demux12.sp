@@ -89,7 +89,11 @@
 *   chain words wrong / checked       0/18        0/18        0/18        0/18
 *   shift clock duty at deser5 (%)    49.7        50.1        48.3        49.6
 *   CPU s of the run                  429         513         543         494
-*   (in brackets: the budget's figures before this cut). The data reach the deser5 pins 35 to 43 ps later:
+*   (in brackets: the budget's figures before this cut). The table's runs had the sampler with its slave
+*   at 0.4 mA (clock-to-Q 21.5 / 26.1 / 23.6 / 17.6 ps); with the slave at 0.3 mA (27.7 / 33.7 / 30.6 /
+*   22.9 ps, circuits/sampler.sp) the chain deck at slow gave the same within 0.1 ps (D3/E3 setup
+*   available 146, D0/E0 hold available 252 ps, 0 of 18 words wrong; 497 CPU s): the demux12 re-times
+*   its data to its own clock, so the sampler's clock-to-Q only moves the data inside its window. The data reach the deser5 pins 35 to 43 ps later:
 *   the demux12's extra 29 to 35 ps and a few ps more in the data c2mos (its unit deck: 303/306 ps at tt,
 *   393/393 ps at slow, against 299/302 and 388/388 before, its input now from the 0.065 mA followers);
 *   the binding side, D3/E3 setup, keeps 83 ps or more. The clock c2mos and the shift clock are not

@@ -5,7 +5,7 @@
 * What is in it (schematic, the blocks of circuits/): bias (iref from benches/models/iref.sp) making vb; a bench
 * emitter follower (1 mA ideal tail) standing in for rotator 0's clkbuf (2.5 GHz, 512 mVppd); div2 loaded
 * by eight demux12 clock inputs and a 60 fF wire a side; demux12 D0 on (Q, /Q) carrying data from a
-* sampler-like source (each side vcc or vcc - 0.25 V behind the sampler's slave latch's 625 ohm collector load, 25 ps
+* sampler-like source (each side vcc or vcc - 0.25 V behind the sampler's slave latch's 833 ohm collector load, 25 ps
 * ramps, a 20 fF wire; moving at T0 + the sampler's clock-to-Q at this corner), the other seven demux12
 * static, as load; the clock c2mos (Xck) on I (cip, cin) into the ck pins of 16 deser5 and of div5 (their
 * real first two inverters, 10 fF on each of their nodes for the flip-flop clock nets; div5 has two such
@@ -62,7 +62,7 @@ Cwqn cqn 0 60f
 
 *** data into demux12 D0: sampler-like source, bits of 400 ps (pattern 1011001110001010, repeated; the
 *** PWL points follow from it: the ramp over the first 25 ps of each bit), crossing at T0 + clock-to-Q
-.param tcq={cnr == 0 ? 21.5p : cnr == 1 ? 26.1p : cnr == 2 ? 23.6p : 17.6p}
+.param tcq={cnr == 0 ? 27.7p : cnr == 1 ? 33.7p : cnr == 2 ? 30.6p : 22.9p}
 .param tD0={102.5p+tcq}
 VD0p sD0p 0 pwl( 0p {vcc-0.25} 25p {vcc} 400p {vcc} 425p {vcc-0.25} 800p {vcc-0.25} 825p {vcc}
 + 1600p {vcc} 1625p {vcc-0.25} 2400p {vcc-0.25} 2425p {vcc} 3600p {vcc} 3625p {vcc-0.25} 4800p {vcc-0.25}
@@ -72,8 +72,8 @@ VD0n sD0n 0 pwl( 0p {vcc} 25p {vcc-0.25} 400p {vcc-0.25} 425p {vcc} 800p {vcc} 8
 + 1600p {vcc-0.25} 1625p {vcc} 2400p {vcc} 2425p {vcc-0.25} 3600p {vcc-0.25} 3625p {vcc} 4800p {vcc}
 + 4825p {vcc-0.25} 5200p {vcc-0.25} 5225p {vcc} 5600p {vcc} 5625p {vcc-0.25} 6000p {vcc-0.25} 6025p {vcc}
 + 6400p {vcc} r=0 td={tD0} )
-RD0p sD0p dD0p 625
-RD0n sD0n dD0n 625
+RD0p sD0p dD0p 833
+RD0n sD0n dD0n 833
 CwD0p dD0p 0 20f
 CwD0n dD0n 0 20f
 vdh dh 0 {vcc}

@@ -9,8 +9,8 @@
 *   demux12 carry data, each at its clock phase of the slice: D0 on (Q, /Q), D1 on (/I, I), D3 on (/Q, Q);
 *   the other five (D2 and the four edge demuxes) hold static data and stand as load;
 *   data from sampler-like sources: each side the Thevenin of a sampler's output (vcc or vcc - 0.25 V behind
-*   its slave latch's 625 ohm collector load), 25 ps ramps, through a 20 fF wire; sampler Dj's output moves at
-*   T0 + 100 j ps + its clock-to-Q at this corner (the sampler unit deck: 21.5, 26.1, 23.6, 17.6 ps at tt,
+*   its slave latch's 833 ohm collector load), 25 ps ramps, through a 20 fF wire; sampler Dj's output moves at
+*   T0 + 100 j ps + its clock-to-Q at this corner (the sampler unit deck: 27.7, 33.7, 30.6, 22.9 ps at tt,
 *   slow, slow_cold, fast), T0 being ck0p's rising crossing, 400 ps a bit;
 *   each demux12 output pair into a c2mos and a 50 fF wire a side; each data c2mos into a deser5 d pin and
 *   a 10 fF local wire; six deser5 (D0a, D0b, D1a, D1b, D3a, D3b);
@@ -77,7 +77,7 @@ Cwqn cqn 0 60f
 *** of its bit; p side high for a 1);
 *** the crossing of bit 0 falls at td + 12.5 ps = T0 + 100 j + clock-to-Q.
 *   D0: 1011001110001010   D1: 0111010011000010   D3: 1101000110111000
-.param tcq={cnr == 0 ? 21.5p : cnr == 1 ? 26.1p : cnr == 2 ? 23.6p : 17.6p}
+.param tcq={cnr == 0 ? 27.7p : cnr == 1 ? 33.7p : cnr == 2 ? 30.6p : 22.9p}
 .param tD0={102.5p+tcq} tD1={202.5p+tcq} tD3={402.5p+tcq}
 VD0p sD0p vcc pwl( 0p -0.25 25p 0 400p 0 425p -0.25 800p -0.25 825p 0
 + 1600p 0 1625p -0.25 2400p -0.25 2425p 0 3600p 0 3625p -0.25 4800p -0.25
@@ -99,12 +99,12 @@ VD3p sD3p vcc pwl( 0p -0.25 25p 0 800p 0 825p -0.25 1200p -0.25 1225p 0
 VD3n sD3n vcc pwl( 0p 0 25p -0.25 800p -0.25 825p 0 1200p 0 1225p -0.25
 + 1600p -0.25 1625p 0 2800p 0 2825p -0.25 3600p -0.25 3625p 0 4000p 0
 + 4025p -0.25 5200p -0.25 5225p 0 6400p 0 r=0 td={tD3} )
-RD0p sD0p dD0p 625
-RD0n sD0n dD0n 625
-RD1p sD1p dD1p 625
-RD1n sD1n dD1n 625
-RD3p sD3p dD3p 625
-RD3n sD3n dD3n 625
+RD0p sD0p dD0p 833
+RD0n sD0n dD0n 833
+RD1p sD1p dD1p 833
+RD1n sD1n dD1n 833
+RD3p sD3p dD3p 833
+RD3n sD3n dD3n 833
 CwD0p dD0p 0 20f
 CwD0n dD0n 0 20f
 CwD1p dD1p 0 20f
