@@ -42,7 +42,10 @@
 *   at tt, slow and fast (benches/unit/run.sh c2mos CORNER, 220 / 287 / 215 CPU s; this circuit unchanged):
 *   data in 1.61/504, 1.54/552, 1.68/453 V/mVppd; data delay 303/306, 393/393, 243/251 ps (4 ps later
 *   at most); the data instance's currents, the clock instance and the CMOS node extremes (1.244, 1.184,
-*   1.300 V highest) as in the table; slow_cold not run (no operating point in this deck, below).
+*   1.300 V highest) as in the table; slow_cold not run (no operating point in this deck, below). Those
+*   runs had the sampler-like source of the sampler's slave at 0.4 mA (625 ohm and its clock-to-Q); the
+*   deck now has the 0.3 mA slave's 833 ohm and clock-to-Q and was not rerun (the demux12 re-times the
+*   data to its clock: the chained deck at slow moved less than 0.1 ps, circuits/demux12.sp).
 *   tt, slow and fast: `make unit NAME=c2mos CORNER=...` with iref from benches/models/iref.sp and the bias
 *   block compensated (tt at the tree of commit 178cc43, 226 CPU s; slow, with this deck's .nodeset, 326 s,
 *   and fast, 204 s, with the source's clamp diode of the commit that adds it; slow first at commit 7dbc87e's
