@@ -48,7 +48,7 @@ vckmn cke_n ckn dc 0 ac 0
 * 912.5 ps + k x 800 ps, in the middle of bit 2k+1
 
 *** data: 2.5 Gb/s, a sampler-like source: 500 mVppd at CML top level (high at vcc, common mode
-*** vcc - 0.125 V) behind 625 ohm a side (the Thevenin of the sampler's slave latch, which drives the
+*** vcc - 0.125 V) behind 833 ohm a side (the Thevenin of the sampler's slave latch, which drives the
 *** demux12 directly: circuits/sampler.sp) and the 20 fF output wire a side (wire estimate),
 *** 25 ps edges; bit j from 312.5 ps + j x 400 ps. Pattern bits 0..15: 1011001011100011
 .param apat=0.125 tsh=0
@@ -64,8 +64,8 @@ vpatn ds_n ds0_n PWL(
 + {1925p+tsh} {apat} {2700p+tsh} {apat} {2725p+tsh} {-apat} {3100p+tsh} {-apat} {3125p+tsh} {apat}
 + {3500p+tsh} {apat} {3525p+tsh} {-apat} {4700p+tsh} {-apat} {4725p+tsh} {apat} {5900p+tsh} {apat}
 + {5925p+tsh} {-apat} )
-Rdp ds_p dp 625
-Rdn ds_n dn 625
+Rdp ds_p dp 833
+Rdn ds_n dn 833
 Cwdp dp 0 20f
 Cwdn dn 0 20f
 

@@ -6,7 +6,7 @@ the slave's line now ends on `qp qn` instead of `sp sn`, and the buffer's commen
 The planted fault tests/faults/sampler_master_tail_width.patch carries those lines as its context, so it
 no longer matched the file: the fault circuit_sampler_master_tail_width (signoff/periodlock.toml) could not
 have been applied, which fails the sign-off run's fault check. Found by reading the patch against the new
-file (`patch --dry-run` on a copy), before any sign-off run.
+file before any sign-off run (the old patch was not itself run against it).
 
 Cause: a patch holds three lines of context either side of its change; the change to the block moved
 two of them.
