@@ -15,10 +15,11 @@
 *   rising edge (it is transparent while b1 is). Output level: top level - Vbe of a follower at 0.065 mA.
 * This cut: latches 0.15 to 0.10 mA (loads 1.67 to 2.5 kohm, the same 250 mV a side) and followers 0.12 to
 *   0.065 mA: 1.23 to 0.76 mA a demux12 at tt (3.8 mA, 9.4 mW, for the eight). What that costs: the
-*   outputs move about 29 ps later at tt (51.7 to 80.5 ps) and 35 ps later at slow; the clock window keeps
-*   its width (about 395 ps of the 400 ps bit) and its centre moves about 25 ps later (below); at the
-*   deser5 pins the data come the same amount later, which the c2mos-to-deser5 budget takes from the D3/E3
-*   setup side and gives to the D0/E0 hold side (benches/unit/chain.sp; circuits/deser5.sp, budget).
+*   outputs move about 29 ps later at tt (51.7 to 80.7 ps) and 35 ps later at slow; the clock window keeps
+*   its width (about 395 ps of the 400 ps bit) and its centre moves 23 to 35 ps later (below; a few ps of
+*   that from the slower sampler-like source); at the deser5 pins the data come 35 to 43 ps later, which
+*   the c2mos-to-deser5 budget takes from the D3/E3 setup side and gives to the D0/E0 hold side
+*   (benches/unit/chain.sp; below, and circuits/deser5.sp's budget before this cut).
 *   Followers kept, not removed: without them c2mos's pre-amplifier would take the top level (high at vcc);
 *   its collectors sit at vcc - 0.33 V (its Rc) less up to 0.4 V of load drop, so its base-collector
 *   junction would be forward-biased by up to about 0.7 V at the top level; holding Vbc near 0.3 V needs
@@ -35,7 +36,7 @@
 * Sizes and why:
 *   Latches: 0.10 mA into 2.5 kohm (rppd 1 x 9.3 um), 250 mV a side. At 2.5 Gb/s a bit lasts 400 ps; a
 *     latch node of about 15 fF gives an RC of 38 ps (estimate; 25 ps at 0.15 mA), and the clock may move
-*     153 ps earlier or 231 ps later than mid-bit at every corner (below). 250 mV a side at the
+*     149 ps earlier or 235 ps later than mid-bit at every corner (below). 250 mV a side at the
 *     output latches too: 300 mV swung 681 mVppd at slow_cold, above the contract
 *     (docs/failures/cml-demux12-output-swing.md).
 *   Followers: Nx=1 at 0.065 mA, each output into the c2mos input and a 50 fF wire: the falling edge is the
@@ -48,30 +49,32 @@
 *   Tails: npn13G2 Nx=1 with rppd emitter resistors on bias.sp's rule: 0.10 mA with 2.0 kohm (rppd 1 x
 *     7.515 um, the bias block's own Rref at its reference density, so the tail copies iref), 0.065 mA with
 *     about 3.1 kohm (rppd 1 x 12.5 um).
-*   All HBTs Nx=1: the data input (two data pairs) is 6.8 fF a side at tt, the sampler's load; the clock
+*   All HBTs Nx=1: the data input (two data pairs) is 6.9 fF a side at tt, the sampler's load; the clock
 *     input (five clock transistors a side) is 32 fF a side at tt (37 fF at slow), div2's load.
 * Loads: each output pair drives a c2mos input and a wire estimated at 50 fF a side; the wire is not inside
 *   this block (the unit deck adds it at the outputs, with an npn13G2 pair standing in for the c2mos).
 * Corners (benches/unit/run.sh demux12 CORNER, schematic, ngspice 45; the vb rule of bias.sp, a bench
-*   emitter follower for the clock (503 mVppd at tt), a sampler-like data source: 500 mVppd behind 625 ohm
-*   with 25 ps edges and the 20 fF wire):
+*   emitter follower for the clock (503 mVppd at tt), a sampler-like data source: 500 mVppd behind 833 ohm
+*   (the sampler's slave at 0.3 mA) with 25 ps edges and the 20 fF wire; the tree of commit 4701a2a):
 *                                        tt      slow    slow_cold  fast
 *   supply current (mA)                  0.76    0.76    0.75    0.76
-*   ckp rising to q0 and q1 (ps)         80.5    99.8    85.5    65.1   (q0 and q1 within 0.5 ps)
+*   ckp rising to q0 and q1 (ps)         80.7    99.9    85.5    65.3   (each within 0.2 ps)
 *   outputs (mVppd)                      502     554     555     451
 *   output common mode (V)               1.60    1.54    1.40    1.68
 *   clock earlier / later than mid-bit
-*     with all 16 bits right (ps)        160/235 154/239 153/241 165/231
+*     with all 16 bits right (ps)        155/239 149/244 149/246 161/235
 *   largest Vce (V)                      1.26    1.20    1.33    1.32
 *   lowest tail collector (V)            0.73    0.74    0.48    0.76
-*   CPU s of the run                     94      159     91      130
+*   CPU s of the run                     107     144     85      124
+*   With a 625 ohm source (the slave at 0.4 mA; commit 37fb1cb): the same currents, levels and Vce;
+*   80.5 / 99.8 / 85.5 / 65.1 ps; window 160/235, 154/239, 153/241, 165/231 ps.
 *   Before this cut (0.15 mA latches, 0.12 mA followers; a 600 mVppd 100 ohm data source): 1.23 / 1.22 /
 *   1.24 / 1.24 mA; 51.7 / 64.5 / 54.8 / 41.6 ps; window 183/212, 180/215, 178/217, 186/210 ps; largest
 *   Vce 1.26 / 1.20 / 1.34 / 1.34 V.
 *   slow_cold's lowest tail collector, 0.48 V (Vbc +0.60 V), lies above the 0.46 V at which the tail deck
 *   (benches/unit/tail.sp, slow_cold, a 0.15 mA tail; docs/failures/cml-tail-headroom-slow-cold.md) found
 *   0.38 % of the current lost (1 % at 0.295 V); that deck was not rerun at 0.10 mA.
-*   The window is about 395 ps of the 400 ps bit; its centre lies 33 to 44 ps after mid-bit (12 to 20 ps
+*   The window is about 395 ps of the 400 ps bit; its centre lies 37 to 49 ps after mid-bit (12 to 20 ps
 *   before this cut: the latches' own delay from the clock pins), so the clock is best placed about that
 *   far after the middle of the bit at the demux12's pins. A 16-bit pattern decides without error at every corner run.
 * The c2mos-to-deser5 budget with this demux12 and the sampler of this cut (chained deck
