@@ -1,7 +1,7 @@
 * demux12: CML 1:2 demultiplexer behind each sampler: its 2.5 Gb/s stream into two 1.25 Gb/s outputs,
 *   aligned, at emitter-follower level for the c2mos converters.
 * Ports: dp dn  data in, CML top level (a sampler's output: high at vcc, common mode vcc - 0.125 V, the
-*              sampler's slave latch behind 625 ohm)
+*              sampler's slave latch behind 833 ohm)
 *        ckp ckn  1.25 GHz clock from div2, emitter-follower level
 *        q0p q0n q1p q1n  outputs, emitter-follower level; vb (bias), vcc 2.5 V, vss
 * Bit order and timing: q0 takes the bit sampled at the falling edge of ckp (the EARLIER bit of the pair),
@@ -17,7 +17,7 @@
 *   0.065 mA: 1.23 to 0.76 mA a demux12 at tt (3.8 mA, 9.4 mW, for the eight). What that costs: the
 *   outputs move about 29 ps later at tt (51.7 to 80.7 ps) and 35 ps later at slow; the clock window keeps
 *   its width (about 395 ps of the 400 ps bit) and its centre moves 23 to 35 ps later (below; a few ps of
-*   that from the slower sampler-like source); at the deser5 pins the data come 35 to 43 ps later, which
+*   that from the slower sampler-like source); at the deser5 pins the data come 29 to 43 ps later, which
 *   the c2mos-to-deser5 budget takes from the D3/E3 setup side and gives to the D0/E0 hold side
 *   (benches/unit/chain.sp; below, and circuits/deser5.sp's budget before this cut).
 *   Followers kept, not removed: without them c2mos's pre-amplifier would take the top level (high at vcc);
@@ -96,8 +96,9 @@
 *   at 0.4 mA (clock-to-Q 21.5 / 26.1 / 23.6 / 17.6 ps); with the slave at 0.3 mA (27.7 / 33.7 / 30.6 /
 *   22.9 ps, circuits/sampler.sp) the chain deck at slow gave the same within 0.1 ps (D3/E3 setup
 *   available 146, D0/E0 hold available 252 ps, 0 of 18 words wrong; 497 CPU s): the demux12 re-times
-*   its data to its own clock, so the sampler's clock-to-Q only moves the data inside its window. The data reach the deser5 pins 35 to 43 ps later:
-*   the demux12's extra 29 to 35 ps and a few ps more in the data c2mos (its unit deck: 303/306 ps at tt,
+*   its data to its own clock, so the sampler's clock-to-Q only moves the data inside its window. The
+*   data reach the deser5 pins 29 to 43 ps later: the demux12's extra 24 to 35 ps (its unit deck) and a
+*   few ps more in the data c2mos (its unit deck: 303/306 ps at tt,
 *   393/393 ps at slow, against 299/302 and 388/388 before, its input now from the 0.065 mA followers);
 *   the binding side, D3/E3 setup, keeps 83 ps or more. The clock c2mos and the shift clock are not
 *   changed here (div2 and its followers are not part of this change).
