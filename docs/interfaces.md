@@ -46,7 +46,7 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
 | phases `ph0p..ph3n` | bench model `phases` | CML top level: each side between vcc and vcc - 0.3 V, 600 mVppd, 100 ohm source a side, real edges |
 | rotator out, clkbuf in | rotator | CML top level, common mode about vcc - 0.15 V; swing dips at the interpolator's middle weights |
 | sampler clocks `ckp/ckn` | clkbuf | emitter-follower level: common mode about vcc - 0.15 V - Vbe (1.5 V at tt, tracks Vbe), 400 to 600 mVppd |
-| sampler out `qp/qn`, demux12 data in | sampler | CML top level: common mode vcc - 0.15 V, about 600 mVppd |
+| sampler out `qp/qn`, demux12 data in | sampler (its slave latch, 625 ohm a side) | CML top level: high at vcc, common mode vcc - 0.125 V, about 500 mVppd |
 | div2 in | clkbuf of rotator 0 | as the sampler clocks |
 | demux clocks (div2 `ip/in`, `qp/qn`) | div2 | emitter-follower level, as the sampler clocks, 1.25 GHz, I leads Q by 90 deg (200 ps) |
 | demux12 outputs, c2mos in | demux12 (data), div2 (the CMOS clock) | emitter-follower level, as the sampler clocks, 300 to 600 mVppd; 1.25 Gb/s data or the 1.25 GHz clock |
@@ -73,8 +73,10 @@ bcs, -40 C, vcc 2.625, vdd 1.26). Figures here are targets, not measurements.
   stream moves just after its demux12's clock edge (D0/E0 at 200 ps, D1, D2, E1, E2 at 400 ps, D3/E3 at
   600 ps, mod 800 ps after I) plus the data c2mos. At the deser5 pins the streams therefore change about
   200 ps after (D0/E0), 400 ps after (D1, D2, E1, E2) and 200 ps before (D3/E3) a rising edge of `cks`
-  (chained deck benches/unit/chain.sp: 192 to 212 ps and 184 to 194 ps at tt, slow, slow_cold; the
-  budget at every corner is in the header of circuits/deser5.sp). deser5 takes d on the rising edge of
+  (chained deck benches/unit/chain.sp with the sampler and demux12 of this cut: D0/E0 229 to 252 ps after,
+  D3/E3 146 to 163 ps before, at tt and fast with vdd 5 % low, slow and slow_cold; that budget is in the
+  header of circuits/demux12.sp, the one before this cut, 192 to 212 and 184 to 194 ps, in the header of
+  circuits/deser5.sp). deser5 takes d on the rising edge of
   `ck`: d must not change between the setup and hold times given in its header (pin-referred).
 - `ck5` must rise within deser5's load window after a `ck` rising edge (its header); div5 puts it half a
   ck period plus a gate path after the ck rising edge that moved its divider (695 ps at tt; its header).
