@@ -3,8 +3,8 @@
 *
 * Topology: inp/inn (CML top level, from the rotator) -> limiting npn13G2 pair, rppd loads to vcc, one
 *   tail on vb (Nx=8, 0.8 mA) under a 240 ohm rppd -> gp/gn (CML top level: high at vcc, 0.27 V a side)
-*   -> emitter followers (npn13G2 Nx=1, collectors at vcc), each with a tail on vb (Nx=6, 0.6 mA) under a
-*   400 ohm rppd -> outp/outn at the emitter-follower level, plus 40 fF a side of wire estimate.
+*   -> emitter followers (npn13G2 Nx=1, collectors at vcc), each with a tail on vb (Nx=3, 0.3 mA) under an
+*   800 ohm rppd -> outp/outn at the emitter-follower level, plus 40 fF a side of wire estimate.
 *   Stack: load / pair / 240 ohm / tail; follower / 400 ohm / tail.
 * "Regulated output common mode", as built: the output CM is vcc - I x Rl / 2 - Vbe(follower) = vcc -
 *   0.135 V - Vbe, so it tracks Vbe as the samplers' clock pairs do, and the swing is I x Rl, the tail
@@ -14,10 +14,11 @@
 *   tried here, it moved the interpolated phases by up to 6 ps from code to code and was taken out
 *   (docs/failures/rotator-clkbuf-capacitive-degeneration.md). The duty cycle is then set by the pair's
 *   and the loads' symmetry: 50.00 % in the unit deck at every corner (no mismatch run yet).
-* Operating point (tt, benches/unit/clkbuf.sp, schematic): 1.98 mA from vcc (0.8 mA pair, 2 x 0.6 mA
-*   followers). Input CM 2.35 V (vcc - 0.15). Output CM 1.517 V, 547 mVppd, 28.7 ps 20-80 % differential
-*   edges, duty 50.00 %, delay 12.5 ps, into two real samplers (data static) and 20 fF a side for div2.
-*   Largest Vce over the transient 1.23 V (tt), 1.36 V (fast, the followers' at vcc - out).
+* Operating point (tt, benches/unit/clkbuf.sp, schematic): 1.38 mA from vcc (0.8 mA pair, 2 x 0.3 mA
+*   followers). Input CM 2.35 V (vcc - 0.15). Output CM 1.555 V, 539 mVppd, 44.3 ps 20-80 % differential
+*   edges, duty 50.00 %, delay 17.4 ps (18.2 ps with the reduced input), into two real samplers (data
+*   static) and 20 fF a side for div2. Largest Vce over the transient 1.24 V (tt), 1.36 V (fast, the
+*   followers' at vcc - out).
 * Sizes and why:
 *   pair Nx=1 (0.8 mA when switched: fT ~280 GHz), the least load on the rotator's summing node.
 *   loads rppd w=4u l=4.96u (337 ohm): 0.8 mA x 337 ohm = 0.27 V a side, 547 mVppd at tt, so that the
@@ -25,15 +26,36 @@
 *   tail Nx=8, Re rppd w=8u l=7.515u (250 ohm): the bias rule (100 uA per Nx, 0.2 V / I).
 *   240 ohm between the pair's emitters and the tail (0.19 V): the pair's emitters reach vcc - Vbe =
 *     1.72 V at fast, which would put the tail at Vce 1.54 V; with it, below 1.4 V.
-*   followers Nx=1 at 0.6 mA; tails Nx=6, Re rppd w=6u l=7.515u (333 ohm, the rule); 0.6 mA into ~100 fF a
-*     side (two samplers ~20 fF each, div2 20 fF, 40 fF wire) gives the falling side 6 mV/ps, so 23 to 36
-*     ps differential 20-80 % edges over the corners; 400 ohm (0.24 V) under each follower keeps its tail's
-*     Vce below 1.6 V at fast (1.74 V of output high at fast without it would leave 1.56 V).
+*   followers Nx=1 at 0.3 mA; tails Nx=3, Re rppd w=3u l=7.515u (674 ohm, the rule); 0.3 mA into ~100 fF
+*     a side (two samplers ~20 fF each, div2 20 fF, 40 fF wire) gives the falling side 3 mV/ps, so 37 to
+*     53 ps differential 20-80 % edges over the corners; 800 ohm rppd (w 1 um, l 2.81 um: 0.24 V) under
+*     each follower keeps its tail's Vce below 1.6 V at fast (1.36 V at most, the follower's own).
+*   Why 0.3 mA (this cut; 0.6 mA before, 28.7 ps edges at tt): the followers only shift the level and
+*     isolate the pair from the pins; the clock's edges matter to the samplers' aperture, the rotator's
+*     steps and the crossings' noise, and none of those is near its limit at 0.3 mA. Each clkbuf saves
+*     0.6 mA (1.98 to 1.38 mA; 2.4 mA and 6.0 mW in the slice's four). Runs of the worktree with this
+*     change on the tree of commit 9d91f32 (schematic blocks, the extracted rotator), one ngspice thread:
+*     `signoff sim signoff/periodlock.toml sampler --corner slow` setup plus hold 14.25 ps (setup 11.36,
+*     hold 2.89; 15.00 ps with the 0.6 mA followers in the clean-clone CI of commit 2006e03), 283 CPU s;
+*     and --corner slow_cold 5.50 ps (setup 7.53, hold -2.03; 6.25 ps in that CI run), 37 CPU s;
+*     `signoff sim signoff/periodlock.toml rotator --corner tt --samples 0 -j 1` 64 monotonic codes,
+*     largest step 8.00 ps, INL 2.87 ps (rising; falling 7.93 / 3.30 ps), 320 CPU s (8.63 / 3.11 ps in
+*     that CI run). The output CM rises by the followers' smaller Vbe (18 to 39 mV over the corners), which
+*     gives a sampler's tails that much more collector voltage at slow_cold.
+*     Tried and left (docs/failures/clkbuf-follower-active-pulldown.md): 0.2 mA (tt edges 63.8 ps; the
+*     delay moved 2.0 ps between full and reduced input, against 0.76 ps at 0.3 mA and 0.42 ps at 0.6 mA,
+*     a spread the rotator's interpolated edges would carry into its INL), and follower tails driven from
+*     the opposite side through a capacitor (the swing grew above 600 mVppd).
 * Loads: data samplers or edge samplers 2 x (ckp, ckn) crossed (one on ckp rising, one on ckn rising);
 *   rotator 0's buffer also drives div2's clock input. Wire to them: 40 fF a side (plain C, until layout).
-* Corners (unit deck, CM / swing / edges / largest Vce): slow_cold 1.319 V / 598 mVppd / 29.1 ps / 1.22 V;
-*   fast 1.613 V / 497 mVppd / 22.9 ps / 1.36 V; slow 1.432 V / 597 mVppd / 35.8 ps / 1.12 V.
-*   The output CM is the contract's vcc - 0.15 V - Vbe at each corner; at slow_cold that is 1.32 V, which
+* Corners (benches/unit/run.sh clkbuf CORNER, schematic; CM / swing / 20-80 % edges / delay / supply /
+*   largest Vce; 0.6 mA followers before this cut in brackets: CM, swing, edges):
+*   tt        1.555 V / 539 mVppd / 44.3 ps / 17.4 ps / 1.383 mA / 1.24 V   (1.518 V, 545, 28.7 ps)
+*   slow      1.480 V / 587 mVppd / 52.7 ps / 22.0 ps / 1.377 mA / 1.13 V   (1.434 V, 592, 35.8 ps)
+*   slow_cold 1.360 V / 583 mVppd / 48.0 ps / 18.0 ps / 1.374 mA / 1.19 V   (1.321 V, 592, 29.1 ps)
+*   fast      1.643 V / 489 mVppd / 37.4 ps / 13.7 ps / 1.387 mA / 1.36 V   (1.614 V, 496, 22.9 ps)
+*   duty 50.00 to 50.01 % at every corner, with the full and the reduced input.
+*   The output CM is the contract's vcc - 0.15 V - Vbe at each corner; at slow_cold that is 1.36 V, which
 *   leaves a three-high sampler's tail little collector voltage (see the sampler's own deck).
 .subckt clkbuf inp inn outp outn vb vcc vss
 * limiting pair, one tail under a headroom resistor
@@ -47,12 +69,12 @@ XRe et vss vss rppd w=8u l=7.515u b=0
 * emitter followers
 XQfp vcc gp outp vss npn13G2 Nx=1
 XQfn vcc gn outn vss npn13G2 Nx=1
-XRsp outp cfp vss rppd w=1u l=1.3u b=0
-XRsn outn cfn vss rppd w=1u l=1.3u b=0
-XQtp cfp vb etp vss npn13G2 Nx=6
-XQtn cfn vb etn vss npn13G2 Nx=6
-XRep etp vss vss rppd w=6u l=7.515u b=0
-XRen etn vss vss rppd w=6u l=7.515u b=0
+XRsp outp cfp vss rppd w=1u l=2.81u b=0
+XRsn outn cfn vss rppd w=1u l=2.81u b=0
+XQtp cfp vb etp vss npn13G2 Nx=3
+XQtn cfn vb etn vss npn13G2 Nx=3
+XRep etp vss vss rppd w=3u l=7.515u b=0
+XRen etn vss vss rppd w=3u l=7.515u b=0
 * wire estimate to the samplers (plain C, until layout)
 Cw_p outp vss 40f
 Cw_n outn vss 40f

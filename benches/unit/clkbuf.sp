@@ -76,10 +76,14 @@ meas tran ckmin min dck from=1.2n to=1.6n > /dev/null
 let ck_vppd = ckmax - ckmin
 let lo20 = ckmin + 0.2*ck_vppd
 let hi80 = ckmin + 0.8*ck_vppd
-meas tran ck_rise trig dck val=$&lo20 rise=1 td=1.2n targ dck val=$&hi80 rise=1 td=1.2n > /dev/null
-meas tran ck_fall trig dck val=$&hi80 fall=1 td=1.2n targ dck val=$&lo20 fall=1 td=1.2n > /dev/null
-let ck_rise_ps = ck_rise*1e12
-let ck_fall_ps = ck_fall*1e12
+* each edge from its own start: the 80 % (20 %) point that follows the first 20 % (80 %) crossing after
+* 1.2 ns, so that an edge already under way at 1.2 ns is not measured from its middle
+meas tran ck_r20 when dck=$&lo20 rise=1 td=1.2n > /dev/null
+meas tran ck_r80 when dck=$&hi80 rise=1 from=ck_r20 > /dev/null
+meas tran ck_f80 when dck=$&hi80 fall=1 td=1.2n > /dev/null
+meas tran ck_f20 when dck=$&lo20 fall=1 from=ck_f80 > /dev/null
+let ck_rise_ps = (ck_r80 - ck_r20)*1e12
+let ck_fall_ps = (ck_f20 - ck_f80)*1e12
 meas tran tr1 when dck=0 rise=1 from=1.2n > /dev/null
 meas tran tf1 when dck=0 fall=1 from=tr1 > /dev/null
 meas tran tr2 when dck=0 rise=2 from=1.2n > /dev/null
