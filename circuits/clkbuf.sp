@@ -41,7 +41,12 @@
 *     `signoff sim signoff/periodlock.toml rotator --corner tt --samples 0 -j 1` 64 monotonic codes,
 *     largest step 8.00 ps, INL 2.87 ps (rising; falling 7.93 / 3.30 ps), 320 CPU s (8.63 / 3.11 ps in
 *     that CI run). The output CM rises by the followers' smaller Vbe (18 to 39 mV over the corners), which
-*     gives a sampler's tails that much more collector voltage at slow_cold.
+*     gives a sampler's tails that much more collector voltage at slow_cold. The characterisation at tt
+*     (`signoff sim signoff/periodlock.toml model --corner tt`, the same tree with div2's 0.3 mA followers
+*     and a first-stage trial of cml_buf since taken out): the clock path's delay 53.7 ps (49.3 ps in that
+*     CI run), its crossing's slope 8.02 mV/ps (10.54) and so its random jitter 0.289 ps rms (0.228), the
+*     model's total 0.417 ps rms (0.377); the model's rows all met (drift 0 errors in 10,000,009 bits,
+*     jtol 3.31 / 0.72 UIpp, lock 6.302 / 6.306 us, code-scan span 14 codes as in that CI run), 548 CPU s.
 *     Tried and left (docs/failures/clkbuf-follower-active-pulldown.md): 0.2 mA (tt edges 63.8 ps; the
 *     delay moved 2.0 ps between full and reduced input, against 0.76 ps at 0.3 mA and 0.42 ps at 0.6 mA,
 *     a spread the rotator's interpolated edges would carry into its INL), and follower tails driven from
