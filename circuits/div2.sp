@@ -55,7 +55,9 @@
 *   largest Vce (V)                      1.22         1.12         1.20         1.33
 *   lowest tail collector (V)            0.69         0.68         0.44         0.73
 *   (the runs of the tree of commit 9d91f32 with this block changed, one ngspice thread, about 75 to 100 CPU s
-*   a corner)
+*   a corner). Clocked by the real rotator 0 and this cut's clkbuf (`signoff sim signoff/periodlock.toml
+*   rotator --corner tt --samples 0 -j 1`, the divider chain of benches/rotator/table.sp): 68 I and 69 Q
+*   edges, none bad, no divider slip, 69 good edges of the CMOS shift clock; other corners not run.
 *   slow_cold's 0.44 V is below bias.sp's 0.45 V: the latch tail has lost 0.77 % of its current there
 *   (1 % at 0.336 V) and its fT is 226 GHz against 251 GHz at 1.0 V (benches/unit/tail.sp, slow_cold;
 *   docs/failures/cml-tail-headroom-slow-cold.md): it holds.
