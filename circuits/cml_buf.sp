@@ -23,6 +23,10 @@
 *     3 mA x Nx.
 *   R1 200 ohm rppd (w 1 um, l 0.505 um) and 1 mA: 0.2 V a side switches stage 2 fully (it needs about
 *     +-0.1 V); R1 x (stage 2's input, about 30 fF) = 6 ps.
+*   Both stages' currents stay (this cut tried less; docs/failures/cml-buf-stage2-current.md): stage 2 at
+*     2 mA kept either the bus's swing or its edges, not both; stage 1 at 0.7 mA with 285 ohm left the
+*     bus's edges and swing as they were but raised the front end's noise at the bus by 8.4 % (4.198 to
+*     4.551 mV rms at tt, benches/blocks/fe_noise.sp) with the pulse unchanged, for 0.3 mA.
 *   Tails from bias's rule (reference density): Qt1 Nx=10 with 199.7 ohm (1 mA); Qt2 three of them (m=3).
 *   All resistors rppd: I x R then follows rppd's sheet only (+-10 %), not rsil's 3100 ppm/K.
 * Loads: the data bus dp/dn to the eight samplers' data pairs (circuits/sampler.sp, Nx=1 data pair in the
