@@ -12,8 +12,8 @@
 //     a == b: no transition, no decision.
 //   Majority vote: E = sum early_i, L = sum late_i over the 80 pairs;
 //     up = E > L, down = L > E, neither on a tie (including E = L = 0, a word without transitions).
-//   Pipeline (for timing at 250 MHz): stage 1 registers the early/late counts of ten groups of 8 pairs (on
-//   the edge that ends the word_en_i cycle); stage 2 adds them in two halves of five groups; stage 3 adds the
+//   Pipeline (for timing at 250 MHz): stage 1 registers the early/late counts of ten groups of 8 pairs (taken
+//   on every edge; the one that ends the word_en_i cycle is the one stage 2 uses); stage 2 adds them in two halves of five groups; stage 3 adds the
 //   halves into E and L and registers the vote and the counts. vote_valid_o is high for one cycle, three clk_i cycles after word_en_i, with up_o/down_o and
 //   the counts standing until the next vote.
 `default_nettype none
@@ -32,11 +32,19 @@ module pl_phase_detector (
   output logic      [6:0]  late_cnt_o
 );
 
+  // popcount8 as a balanced tree (pairs, quads, the eight): three adder levels from the bits, where the
+  // running sum of the form before this cut was an eight-step chain that synthesis had to restructure; the
+  // same function (the logic bench's worked words check it).
   function automatic logic [3:0] popcount8(input logic [7:0] x);
-    logic [3:0] n;
-    n = '0;
-    for (int i = 0; i < 8; i++) n = n + {3'd0, x[i]};
-    return n;
+    logic [1:0] p0, p1, p2, p3;
+    logic [2:0] q0, q1;
+    p0 = {1'b0, x[0]} + {1'b0, x[1]};
+    p1 = {1'b0, x[2]} + {1'b0, x[3]};
+    p2 = {1'b0, x[4]} + {1'b0, x[5]};
+    p3 = {1'b0, x[6]} + {1'b0, x[7]};
+    q0 = {1'b0, p0} + {1'b0, p1};
+    q1 = {1'b0, p2} + {1'b0, p3};
+    return {1'b0, q0} + {1'b0, q1};
   endfunction
 
   logic       last_data_q, last_edge_q;  // previous word's data bit 79 and edge bit 79
@@ -69,10 +77,13 @@ module pl_phase_detector (
       if (word_en_i) begin
         last_data_q <= data_word_i[79];
         last_edge_q <= edge_word_i[79];
-        for (int g = 0; g < 10; g++) begin
-          early_grp_q[g] <= popcount8(early[8*g +: 8]);
-          late_grp_q[g]  <= popcount8(late[8*g +: 8]);
-        end
+      end
+      // the group counts are taken every cycle, with no enable in front of their flops (the slow Liberty
+      // corner's worst path ran through that multiplexer): stage 2 reads them only in the cycle after
+      // word_en_i (s1_valid_q), when they hold the counts of the word of that cycle, as before
+      for (int g = 0; g < 10; g++) begin
+        early_grp_q[g] <= popcount8(early[8*g +: 8]);
+        late_grp_q[g]  <= popcount8(late[8*g +: 8]);
       end
     end
   end
