@@ -2,15 +2,20 @@
 *
 * Run by benches/lane/run.sh (bench `lane`), in the run's folder ($SIGNOFF_DIR), as
 *   ngspice -b <project>/benches/lane/lane.sp
-* far-end model (benches/models/tx.sp) -> channel (benches/models/channel.sp) -> the slice (circuits/slice.sp:
+* far-end model (benches/models/tx.sp) -> channel (lane_channel.inc: the 7 dB benches/models/channel.sp of bench
+* lane, or the 16 dB benches/models/channel_16db.sp of bench lane16) -> the slice (circuits/slice.sp:
 * every leaf block of the data path as transistors, from the receive pads to the CMOS 1:5 outputs), clocked by
-* the eight bench phases (benches/models/phases.sp), biased by iref, its rotators held at static codes.
+* the eight bench phases (benches/models/phases.sp), biased by iref, its rotators held at static codes and its
+* CTLE at a static setting.
 *
 * Files this deck includes:
 *   lane_kit.inc   written by run.sh in the run's folder: `.include $SIGNOFF_HEADER` (the corner's kit models,
 *                  temperature, .param vdd and vcc) and `.include $SIGNOFF_NETLIST` (the leaf blocks)
 *   lane_din.inc   written by run.sh: the far end's data source Vdin, a PWL of PRBS7 from build/tools/prbspwl
 *   lane_rot.inc   written by run.sh: the 64 rotator code lines, from a rot_o word or from a code
+*   lane_ctle.inc  written by run.sh: the CTLE's three peaking lines pk1..pk3 of the setting (a thermometer)
+*   lane_channel.inc  written by run.sh: the channel's model (.include) and its instance Xch, from the
+*                  channel's name (benches/lane/lines.sh, channel_lines)
 *   lane_window.inc  written by run.sh: the run's size and window (below)
 *   circuits/..., benches/models/...   project files, named from the project's root (run.sh sets ngspice's
 *                  sourcepath to it; by hand, run from the root)
@@ -36,7 +41,6 @@
 .include lane_kit.inc
 .include circuits/slice.sp
 .include benches/models/tx.sp
-.include benches/models/channel.sp
 .include benches/models/phases.sp
 .include benches/models/iref.sp
 
@@ -75,10 +79,11 @@ Vss vss 0 0
 * far end and channel
 * ---------------------------------------------------------------------------------------------------------
 * Vdin din 0 PWL(...): +1 V = logic 1, -1 V = logic 0, 50 ps linear ramps, 0 V at t = 0 (tx.sp's operating
-* point); the far end's common mode ramps up with the supplies (tup).
+* point); the far end's common mode ramps up with the supplies (tup). The channel, its model and its instance
+* Xch txp txn padp padn 0 CHANNEL, is lane_channel.inc's.
 .include lane_din.inc
 Xtx din txp txn 0 tx tup={tup}
-Xch txp txn padp padn 0 channel
+.include lane_channel.inc
 
 * ---------------------------------------------------------------------------------------------------------
 * phases
@@ -91,6 +96,9 @@ Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
 * Static lines Rr<r><line> r<r><line> (vddl | vss) 1k: each tied to vddl or vss through 1 kohm, as a CMOS
 * driver holding it; rotator r's lines sa0..sa3, sb0..sb3, t0..t7 (docs/interfaces.md).
 .include lane_rot.inc
+* The CTLE's peaking lines Rpk<i> pk<i> (vddl | vss) 1k, i = 1..3, tied as the rotator lines are: setting s
+* has pk1..pk_s at vddl (docs/interfaces.md).
+.include lane_ctle.inc
 
 * ---------------------------------------------------------------------------------------------------------
 * the slice

@@ -6,6 +6,9 @@
 # weight in eighths is m in an even octant and 8 - m in an odd one (t0..t(w-1) high). codes_word gives the
 # word of four codes of one's own choosing (the eye-width scan's: data rotators 0 and 2 at c + o and
 # c + o + 16, edge rotators 1 and 3 at c + 8 and c + 24), and word_codes reads the four codes back.
+# ctle_lines gives the CTLE's three peaking lines of a setting s (0..3), a thermometer as the logic's ctle_o
+# drives them (docs/interfaces.md): pk1..pk_s high, the others low, each tied the same way as a rotator line.
+# channel_lines gives the lane's channel of a name (3db, 7db, 16db): its model's include and its instance.
 
 rotator_hex() {   # $1 code 0..63 of one rotator: prints its 16 lines {t7..t0, sb3..sb0, sa3..sa0} in hex
   local k=$(( $1 / 8 )) m=$(( $1 % 8 )) a b w
@@ -68,4 +71,28 @@ word_lines() {   # $1 word: prints the 64 line resistors, each line tied to vddl
       echo "Rr${r}t$i r${r}t$i $( (( (h >> (8 + i)) & 1 )) && echo vddl || echo vss ) 1k"
     done
   done
+}
+
+ctle_setting() {   # $1 a CTLE setting: prints it if it is one of 0..3 (digits only), or fails
+  [[ $1 =~ ^[0-3]$ ]] || { echo "lane: '$1' is not a CTLE setting 0..3" >&2; return 1; }
+  echo "$1"
+}
+
+ctle_lines() {   # $1 setting 0..3: prints the three peaking line resistors, pk1..pk_s tied to vddl, the rest to vss
+  local s i
+  s=$(ctle_setting "$1") || return 1
+  for i in 1 2 3; do
+    echo "Rpk$i pk$i $( (( i <= s )) && echo vddl || echo vss ) 1k"
+  done
+}
+
+channel_lines() {   # $1 a channel's name (3db, 7db, 16db): prints the include of its model and the lane's Xch line
+  local file sub
+  case "$1" in
+    7db) file=benches/models/channel.sp; sub=channel ;;
+    3db|16db) file=benches/models/channel_$1.sp; sub=channel_$1 ;;
+    *) echo "lane: '$1' is no channel of the project's (3db, 7db, 16db)" >&2; return 1 ;;
+  esac
+  echo ".include $file"
+  echo "Xch txp txn padp padn 0 $sub"
 }

@@ -1,26 +1,40 @@
 #!/usr/bin/env bash
 # lane: the whole transistor lane at one corner (a signoff command bench).
 #
+#   bash benches/lane/run.sh [CHANNEL]      CHANNEL: 7db (the default: bench lane, the specification's
+#                                           channel), 16db (bench lane16) or 3db, the project's channels
+#                                           (benches/lane/lines.sh, channel_lines)
+#
 # The deck is benches/lane/lane.sp, a plain ngspice deck: far-end model (benches/models/tx.sp, PRBS7 at
-# 10 Gb/s) -> channel (benches/models/channel.sp) -> the slice (circuits/slice.sp: every leaf block of the data
+# 10 Gb/s) -> channel (CHANNEL's model: benches/models/channel.sp for 7db, channel_16db.sp for 16db) -> the slice (circuits/slice.sp: every leaf block of the data
 # path as transistors, from the receive pads to the CMOS 1:5 outputs) fed by the eight bench phases
 # (benches/models/phases.sp) and iref. This script writes only what the deck includes by name, in the run's
 # folder ($SIGNOFF_DIR): lane_kit.inc (.include $SIGNOFF_HEADER and $SIGNOFF_NETLIST), lane_window.inc (the
-# run-size lines below as .param), lane_din.inc (the far end's PWL from build/tools/prbspwl) and lane_rot.inc
-# (the rotator lines); then it runs ngspice on the deck there and measures. The 80 outputs are sampled at
+# run-size lines below as .param), lane_din.inc (the far end's PWL from build/tools/prbspwl), lane_rot.inc
+# (the rotator lines), lane_ctle.inc (the CTLE's peaking lines pk1..pk3) and lane_channel.inc (the channel's
+# model and its instance); then it runs ngspice on the deck there and measures. The 80 outputs are sampled at
 # 250 MHz and compared with the bits that were sent, after finding the latency (build/tools/bitcheck): the
 # 40 data outputs bit by bit, and the 40 edge outputs (edge bit i sampled between data bits i and i+1)
 # wherever the two sent bits around them are equal; at a transition an edge bit may be either value.
 #
-# Rotator lines: the logic's code. The script first characterises the blocks at this corner
-# (benches/blocks/characterise.sh) and runs the link model's lock from reset with the Verilated logic at
-# 0 ppm (build/model/linkmodel --case lock); the logic's rot_o word when it is phase-locked sets the lines
-# (benches/lane/lines.sh, tested by benches/lane/test_lines.sh: 64 bits, rotator r's {t7..t0, sb3..sb0,
-# sa3..sa0} at bits [16 r +: 16], which must be the word of some code). Each line is tied to vddl or vss
-# through 1 kohm, as a CMOS driver holding it. LANE_LINES (a file with one word) or LANE_CODE override it
-# for design-time trials only; they skip the characterisation and the model's figures.
+# Rotator and CTLE lines: the logic's code and setting. The script first characterises the blocks at this
+# corner on CHANNEL (benches/blocks/characterise.sh with CHANNELS=CHANNEL: char/model_CHANNEL.params, the
+# pulse response at each of the CTLE's four settings) and runs the link model's adaptation from reset with
+# the Verilated logic at 0 ppm (build/model/linkmodel --case adapt): the logic's CTLE setting when the
+# adaptation is done (adapt_setting) sets the peaking lines pk1..pk3 (a thermometer, pk1..pk_s high:
+# benches/lane/lines.sh, ctle_lines), and its rot_o word when phase-locked after the adaptation sets the
+# rotator lines (lines.sh, tested by benches/lane/test_lines.sh: 64 bits, rotator r's {t7..t0, sb3..sb0,
+# sa3..sa0} at bits [16 r +: 16], which must be the word of some code). The bench fails when the adaptation
+# is not done or the loop not locked at the end of the model's run. Each line is tied to vddl or vss through
+# 1 kohm, as a CMOS driver holding it. Design-time overrides, never used by signoff: LANE_LINES (a file with
+# one word) or LANE_CODE set the rotator lines and skip the characterisation and the model's figures; the
+# setting is then LANE_CTLE, or the reset setting 2 without it. LANE_CTLE alone (a setting 0..3) keeps the
+# characterisation and the model, whose lock case then runs at that fixed setting (--regs 0x0b=K, the
+# adaptation off) and gives the code.
 #
-# Prints: errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
+# Prints: ctle_setting (the setting driven on pk1..pk3) and ctle_adapted (1 when the logic's adaptation on
+# the model chose it, 0 when it was given), with model_adapt_words and model_adapt_done (the model's
+# adaptation, when it ran); errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
 # edge_bits, edge_transitions / edge_late (edge bits at a transition, and those of them that took the later
 # bit: where the edge samplers sit against the crossing); undecided; eye_width_ui (at the data-sampler
 # input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
@@ -29,7 +43,9 @@
 # window_to_ns (the compared window that the deck found: from 8 ns to the last compared word's reading) and
 # sim_end_ns (where the transient stopped, 0.1 ns later); vb_v, vtt_v (means over the
 # window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up);
-# model_lock_us, model_eye_width_ui (the model's deterministic eye over the same bits and window) and
+# model_lock_us (the model's lock run, when the setting was given by LANE_CTLE, or the adaptation run's lock
+# time when it prints one), model_eye_width_ui (the model's deterministic eye over the same bits and window at
+# the same CTLE setting, --ctle K) and
 # eye_width_mismatch_pct = 100 |model - lane| / lane of the eye widths (the agreement's figure until this
 # cut: the model's received signal is a linear fit to a transistor run of the same front end, so the two
 # widths agree by construction, and the clocks, rotators and samplers stay outside it).
@@ -38,17 +54,18 @@
 # crossing of its ckp pin against its ckn pin), build/tools/sampmargin on the lane's raw: over the compared
 # window, at each of its clock crossings, left = the crossing - the data bus's (dbp - dbn) latest 0 V
 # crossing before it - setup_ps, right = the bus's next crossing after it - the clock's - hold_ps (setup and
-# hold from this corner's characterisation, char/model.params); margin_left_ps_dN and margin_right_ps_dN are
+# hold from this corner's characterisation, char/model_CHANNEL.params); margin_left_ps_dN and margin_right_ps_dN are
 # the worst (smallest) of each over the window, margin_left_ps and margin_right_ps the worst over the four,
 # margin_ps the smaller of those two. The model (build/model/linkmodel --case margin, the same far-end bits,
-# window and rotator lines) prints the same from its own instants (its clock path: phase_origin_ps and the
+# window, rotator lines and CTLE setting, --ctle K) prints the same from its own instants (its clock path: phase_origin_ps and the
 # rotator table at each rotator's code) and its received signal: model_margin_left_ps_dN, ...,
 # model_margin_ps. margin_mismatch_pct = 100 |model_margin_ps - margin_ps| / margin_ps: of the smaller
 # margin, not of the sum of the two. The sum, left + right, is the eye's opening at the sampler's own bits
 # less setup and hold: a sampler that sits X ps late adds X to one side and takes X from the other, so the
 # sum does not move and would not see the clock path; the smaller margin moves by X, and it is the one that
 # an error or a jitter tolerance is set by. A lane margin_ps at or below 0 leaves nothing to compare against:
-# the bench fails. With LANE_LINES or LANE_CODE (no characterisation, no setup and hold) no margin is printed.
+# on the 7db channel (the agreement row's) the bench fails; on another channel (no row reads its agreement)
+# margin_mismatch_pct is then not printed, and the bench says so and goes on to its other figures. With LANE_LINES or LANE_CODE (no characterisation, no setup and hold) no margin is printed.
 # The clock path's pieces, lane against model (where a margin's difference comes from): the rising phase
 # (modulo 100 ps, eyewidth --clock: the circular mean over the window) of ph0 at the rotators' pins
 # (ph0_phase_ps), of rotators 0's and 2's outputs ahead of their clock buffers (ro0_phase_ps, ro2_phase_ps)
@@ -64,9 +81,17 @@ set -euo pipefail
 : "${SIGNOFF_VDD:?}" ; : "${SIGNOFF_VCC:?}"
 root=$PWD
 deck_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+. "$deck_dir/lines.sh"
+# The channel (the first argument; bench lane16 gives 16db): its model's lines, or the bench fails
+(( $# <= 1 )) || { echo "lane: one argument at most, the channel (3db, 7db, 16db)" >&2; exit 1; }
+channel=${1:-7db}
+channel_inc=$(channel_lines "$channel") || exit 1
 # LANE_EYE_SCAN=1 (make eye-scan, never signoff's runs): this corner's eye-width scan by rotator code,
 # benches/lane/eye_scan.sh, which runs this bench once an offset with LANE_LINES
-if [ -n "${LANE_EYE_SCAN:-}" ]; then exec bash "$deck_dir/eye_scan.sh"; fi
+if [ -n "${LANE_EYE_SCAN:-}" ]; then
+  [ "$channel" = 7db ] || { echo "lane: the eye-width scan runs on the 7db channel only" >&2; exit 1; }
+  exec bash "$deck_dir/eye_scan.sh"
+fi
 # Scheduling only (no figure changes): the fast corner's lane is among the sign-off run's longest paths (its
 # transient 1,635 CPU s in the clean-clone CI run of commit 9e713d0, against 1,226 to 1,580 at the others), so
 # it runs at nice -5, ahead of the other lanes and of the benches at nice 10; elsewhere, or
@@ -130,9 +155,13 @@ cd "$dir"
 # characterisation and the model, and the bench then prints no model figures. LANE_LINES may also hold the
 # word of four codes of one's own (rotator_codes then prints them): the eye-width scan's runs
 # (benches/lane/eye_scan.sh, `make eye-scan`, started by LANE_EYE_SCAN=1) are such.
-. "$deck_dir/lines.sh"
 model_bin=$root/build/model/linkmodel
 codes=""
+# The CTLE's setting: LANE_CTLE (design time), or the logic's adaptation below, or the reset setting 2
+ctle=""
+if [ -n "${LANE_CTLE:-}" ]; then ctle=$(ctle_setting "$LANE_CTLE") || exit 1; fi
+ctle_adapted=0
+model_run=""
 if [ -n "${LANE_LINES:-}" ]; then
   word=$(read_word "$LANE_LINES")
   # a word of one code (rotator r at code + 8 r), or of four codes of one's own (the eye-width scan's,
@@ -152,23 +181,38 @@ else
   [ -x "$model_bin" ] || { echo "lane: $model_bin is missing: run 'make model' first" >&2; exit 1; }
   # characterise.sh runs from the project's root (this script is in the run's folder by now), into this
   # bench's own folder: the bench measures what it uses, every run (the model bench runs its own)
-  (cd "$root" && bash benches/blocks/characterise.sh "$dir/char") > characterise.log 2>&1 \
+  # (CHANNELS: the one channel that this lane runs on, whose parameters alone it uses)
+  (cd "$root" && CHANNELS=$channel bash benches/blocks/characterise.sh "$dir/char") > characterise.log 2>&1 \
     || { tail -n 30 characterise.log >&2; echo "lane: block characterisation failed" >&2; exit 1; }
-  params=$dir/char/model.params
+  params=$dir/char/model_$channel.params
   [ -s "$params" ] || { echo "lane: the characterisation wrote no $params" >&2; exit 1; }
-  "$model_bin" --params "$params" --case lock --ppm 0 --prbs 7 --seed 1 > model_lock.txt 2>&1 \
-    || { cat model_lock.txt >&2; echo "lane: the model's lock run failed" >&2; exit 1; }
-  [ "$(sed -n 's/^locked = //p' model_lock.txt)" = 1 ] || { cat model_lock.txt >&2; echo "lane: the logic did not lock on the model" >&2; exit 1; }
-  lines=$(sed -n 's/^rot_lines = //p' model_lock.txt)
-  [ -n "$lines" ] || { echo "lane: the model's lock run printed no rot_lines" >&2; exit 1; }
+  if [ -z "$ctle" ]; then
+    # the logic's adaptation on the model (it enables the adaptation itself), then its setting and code
+    model_run=model_adapt.txt
+    "$model_bin" --params "$params" --case adapt --ppm 0 --prbs 7 --seed 1 > "$model_run" 2>&1 \
+      || { cat "$model_run" >&2; echo "lane: the model's adaptation run failed" >&2; exit 1; }
+    [ "$(sed -n 's/^adapt_done = //p' "$model_run")" = 1 ] || { cat "$model_run" >&2; echo "lane: the logic's adaptation was not done on the model" >&2; exit 1; }
+    ctle=$(ctle_setting "$(sed -n 's/^adapt_setting = //p' "$model_run")") \
+      || { echo "lane: the model's adaptation run printed no setting 0..3" >&2; exit 1; }
+    ctle_adapted=1
+  else
+    # the setting given (LANE_CTLE): the lock case at that fixed setting, the adaptation off (CTLE[2] = 0)
+    model_run=model_lock.txt
+    "$model_bin" --params "$params" --case lock --ppm 0 --prbs 7 --seed 1 --regs "0x0b=$ctle" > "$model_run" 2>&1 \
+      || { cat "$model_run" >&2; echo "lane: the model's lock run failed" >&2; exit 1; }
+  fi
+  [ "$(sed -n 's/^locked = //p' "$model_run")" = 1 ] || { cat "$model_run" >&2; echo "lane: the logic did not lock on the model" >&2; exit 1; }
+  lines=$(sed -n 's/^rot_lines = //p' "$model_run")
+  [ -n "$lines" ] || { echo "lane: the model's run ($model_run) printed no rot_lines" >&2; exit 1; }
   echo "$lines" > logic_lines.txt
   word=$(read_word logic_lines.txt)
   code=$(word_code "$word") || { echo "lane: the logic's rotator word $word is the word of no code" >&2; exit 1; }
   lines_from=logic
 fi
+[ -n "$ctle" ] || ctle=2   # LANE_LINES or LANE_CODE without LANE_CTLE: the reset setting
 
 # Generated includes (benches/lane/lane.sp includes them by name; ngspice would look beside the deck first).
-for f in lane_kit.inc lane_din.inc lane_rot.inc lane_window.inc; do
+for f in lane_kit.inc lane_din.inc lane_rot.inc lane_window.inc lane_ctle.inc lane_channel.inc; do
   [ ! -e "$deck_dir/$f" ] || { echo "lane: $deck_dir/$f would shadow the generated $f" >&2; exit 1; }
 done
 {
@@ -201,6 +245,14 @@ done
   fi
   word_lines "$word"
 } > lane_rot.inc
+{
+  echo "* generated by benches/lane/run.sh: the CTLE's peaking lines at setting $ctle (pk1..pk$ctle high)"
+  ctle_lines "$ctle"
+} > lane_ctle.inc
+{
+  echo "* generated by benches/lane/run.sh: the channel $channel"
+  echo "$channel_inc"
+} > lane_channel.inc
 
 {
   echo "set num_threads=1"
@@ -242,6 +294,8 @@ fig() {   # $1 file, $2 figure: its value, or the bench fails
 de=$(fig bitcheck.txt errors); db=$(fig bitcheck.txt bits); ee=$(fig bitcheck.txt edge_errors); eb=$(fig bitcheck.txt edge_bits)
 cpu=$(cat sim_cpu.txt); [[ $cpu =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "lane: no CPU time in sim_cpu.txt" >&2; exit 1; }
 echo "rotator_code = $code"
+echo "ctle_setting = $ctle"
+echo "ctle_adapted = $ctle_adapted"
 [ -z "${codes:-}" ] || { set -- $codes; echo "rotator_codes = $1 $2 $3 $4"; }
 echo "errors = $(( de + ee ))"
 echo "bits = $(( db + eb ))"
@@ -272,7 +326,7 @@ if [ "$lines_from" = logic ]; then
     --from "$from" --to "$to" "d0=v(xslice.ck0p),v(xslice.ck0n)" "d1=v(xslice.ck2p),v(xslice.ck2n)" \
     "d2=v(xslice.ck0n),v(xslice.ck0p)" "d3=v(xslice.ck2n),v(xslice.ck2p)" > margin.txt \
     || { echo "lane: the sampling margin's measurement failed" >&2; exit 1; }
-  "$model_bin" --params "$params" --case margin --rot-lines "0x$word" --prbs 7 --bits "$nbits" --from-ps "$skip_ps" \
+  "$model_bin" --params "$params" --case margin --ctle "$ctle" --rot-lines "0x$word" --prbs 7 --bits "$nbits" --from-ps "$skip_ps" \
     --to-ps "$to_ps" > model_margin.txt 2>&1 || { cat model_margin.txt >&2; echo "lane: the model's margin run failed" >&2; exit 1; }
   # (each figure through an assignment, so that a missing one stops the bench under set -e: a command
   # substitution inside an echo's or awk's arguments would let it through as an empty value)
@@ -300,14 +354,25 @@ if [ "$lines_from" = logic ]; then
       printf "model_ph0_phase_ps = %.3f\nmodel_ck0_phase_ps = %.3f\nmodel_ck2_phase_ps = %.3f\n", m100(o), m100(d0), m100(d1);
       printf "ph0_error_ps = %.3f\nck0_error_ps = %.3f\nck2_error_ps = %.3f\n", w50(o - lph), w50(d0 - l0), w50(d1 - l2) }'
   model_margin=$(fig model_margin.txt margin_ps); lane_margin=$(fig margin.txt margin_ps)
-  awk -v m="$model_margin" -v l="$lane_margin" 'BEGIN{ if (l <= 0) exit 1;
-    d = m - l; if (d < 0) d = -d; printf "margin_mismatch_pct = %.2f\n", 100 * d / l }' \
-    || { echo "lane: the lane's smallest margin is not above 0: no margin to compare against" >&2; exit 1; }
-  "$model_bin" --params "$params" --case eye --prbs 7 --bits "$nbits" --from-ps "$skip_ps" --to-ps "$to_ps" \
+  if awk -v l="$lane_margin" 'BEGIN{ exit !(l > 0) }'; then
+    awk -v m="$model_margin" -v l="$lane_margin" 'BEGIN{
+      d = m - l; if (d < 0) d = -d; printf "margin_mismatch_pct = %.2f\n", 100 * d / l }'
+  elif [ "$channel" = 7db ]; then
+    echo "lane: the lane's smallest margin is not above 0: no margin to compare against" >&2; exit 1
+  else
+    echo "lane: the lane's smallest margin ($lane_margin ps) is not above 0 on the $channel channel: margin_mismatch_pct is not printed" >&2
+  fi
+  "$model_bin" --params "$params" --case eye --ctle "$ctle" --prbs 7 --bits "$nbits" --from-ps "$skip_ps" --to-ps "$to_ps" \
     > model_eye.txt 2>&1 || { cat model_eye.txt >&2; echo "lane: the model's eye run failed" >&2; exit 1; }
   lane_eye=$(fig eye.txt eye_width_ui); model_eye=$(fig model_eye.txt eye_width_ui)
-  lock_us=$(fig model_lock.txt lock_us)
-  echo "model_lock_us = $lock_us"
+  if [ "$ctle_adapted" = 1 ]; then
+    for f in adapt_words adapt_done; do v=$(fig "$model_run" $f); echo "model_$f = $v"; done
+    lock_us=$(sed -n 's/^lock_us = //p' "$model_run")
+    [ -z "$lock_us" ] || echo "model_lock_us = $lock_us"
+  else
+    lock_us=$(fig "$model_run" lock_us)
+    echo "model_lock_us = $lock_us"
+  fi
   echo "model_eye_width_ui = $model_eye"
   awk -v m="$model_eye" -v l="$lane_eye" 'BEGIN{ if (l <= 0) exit 1; d = m - l; if (d < 0) d = -d;
     printf "eye_width_mismatch_pct = %.2f\n", 100 * d / l }' || { echo "lane: no eye width to compare" >&2; exit 1; }

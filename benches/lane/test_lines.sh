@@ -5,7 +5,9 @@
 # and comment lines, and refuse a short word, a long one and a missing file; word_code must refuse a word
 # that is no code's; codes_word / word_codes (four codes of one's own, the eye-width scan's) must agree with
 # code_word, with code_lines() rotator by rotator, read the codes back in rotator order, and refuse a rotator
-# that is no code's. Prints one line a case and closes with "N passed, N failed"; exits non-zero on a failure.
+# that is no code's; ctle_lines must give each setting's thermometer (setting 1 and setting 2 by hand, every
+# setting's count of high lines) and refuse a setting outside 0..3 or not a number; channel_lines must name
+# each channel's model file and subcircuit and refuse another name. Prints one line a case and closes with "N passed, N failed"; exits non-zero on a failure.
 set -uo pipefail
 cd "$(dirname "$0")"
 . ./lines.sh
@@ -69,5 +71,24 @@ check "codes_word takes codes modulo 64 (-4 65 76 81 = 60 1 12 17)" test "$(code
 check "word_code refuses a word of four unequal codes" bash -c '. ./lines.sh; ! word_code "$1" >/dev/null' _ "$w4"
 check "word_codes refuses rotator 2 with A and B both on their index 0 (ff11)" \
   bash -c '. ./lines.sh; ! word_codes "$1" >/dev/null' _ "${w4:0:4}ff11${w4:8:8}"
+# the CTLE's peaking lines: a thermometer, pk1..pk_s high (ctle_o[0] = pk1)
+check "ctle_lines 1: pk1 high, pk2 and pk3 low" test "$(ctle_lines 1 | tr '\n' ';')" = "Rpk1 pk1 vddl 1k;Rpk2 pk2 vss 1k;Rpk3 pk3 vss 1k;"
+check "ctle_lines 2: pk1 and pk2 high, pk3 low" test "$(ctle_lines 2 | tr '\n' ';')" = "Rpk1 pk1 vddl 1k;Rpk2 pk2 vddl 1k;Rpk3 pk3 vss 1k;"
+bad_count=0
+for s in 0 1 2 3; do
+  [ "$(ctle_lines "$s" | grep -c vddl)" -eq "$s" ] && [ "$(ctle_lines "$s" | wc -l)" -eq 3 ] || bad_count=$(( bad_count + 1 ))
+done
+check "ctle_lines 0..3: setting s has s lines high of three" test "$bad_count" -eq 0
+check "ctle_lines 3 and ctle_lines 0 differ on every line" test "$(paste -d' ' <(ctle_lines 3 | cut -d' ' -f3) <(ctle_lines 0 | cut -d' ' -f3))" = $'vddl vss\nvddl vss\nvddl vss'
+for bad in 4 -1 x 02 ""; do
+  check "ctle_lines refuses '$bad'" bash -c '. ./lines.sh; ! ctle_lines "$1" >/dev/null 2>&1' _ "$bad"
+done
+# the lane's channel by name
+check "channel_lines 16db: channel_16db.sp and its subcircuit" test "$(channel_lines 16db | tr '\n' ';')" = ".include benches/models/channel_16db.sp;Xch txp txn padp padn 0 channel_16db;"
+check "channel_lines 7db: today's channel.sp and subcircuit channel" test "$(channel_lines 7db | tr '\n' ';')" = ".include benches/models/channel.sp;Xch txp txn padp padn 0 channel;"
+check "channel_lines 3db: channel_3db.sp and its subcircuit" test "$(channel_lines 3db | tail -n 1)" = "Xch txp txn padp padn 0 channel_3db"
+for bad in 16dB 7 nokit ""; do
+  check "channel_lines refuses '$bad'" bash -c '. ./lines.sh; ! channel_lines "$1" >/dev/null 2>&1' _ "$bad"
+done
 echo "$pass passed, $fail failed"
 (( fail == 0 ))
