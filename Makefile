@@ -3,6 +3,7 @@
 #   make layout     the drawn rotator, build/layout/rotator.gds (layout/rotator.py, from the kit's cells)
 #   make extract    its extraction (signoff extract) and the netlist that periodlock's benches simulate
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
+#   make lane16     the same lane on the 16 dB channel (bench lane16), typical corner
 #   make eye-scan   the eye-width scan by rotator code on the transistor lane at tt (benches/lane/eye_scan.sh:
 #                   five lane runs, four at once, about an hour and a half): writes docs/eye_scan_tt.txt,
 #                   failed runs too; too long for CI
@@ -27,7 +28,7 @@ ROTATOR_CONFIG := signoff/rotator.toml
 PYTHON_EXE ?= python3
 APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps coreutils
 
-.PHONY: all setup tools model layout extract test check lane eye-scan signoff pending results currents unit plots clean logic flow
+.PHONY: all setup tools model layout extract test check lane lane16 eye-scan signoff pending results currents unit plots clean logic flow
 
 all: tools model layout
 
@@ -64,6 +65,9 @@ test: tools model
 
 lane: tools model extract
 	signoff sim $(CONFIG) lane --corner tt
+
+lane16: tools model extract
+	signoff sim $(CONFIG) lane16 --corner tt
 
 # The lane bench hands over to benches/lane/eye_scan.sh when LANE_EYE_SCAN is set. signoff sim's own verdict
 # is not the scan's: it judges the lane's rows, which the scan does not print (it reports them "not measured").

@@ -8,7 +8,9 @@
 #
 # As the logic's scan mode does (rtl/pl_regs.sv: CTRL[1] freeze, CODE_OFFSET), the loop's code c is held and
 # only the data rotators move: rotators 0 and 2 at c + o and c + o + 16, the edge rotators 1 and 3 stay at
-# c + 8 and c + 24. Steps:
+# c + 8 and c + 24. The CTLE stays at its reset setting 2 in the model's runs and in the lane runs (the lane
+# bench's setting without LANE_CTLE when LANE_LINES is given), not at the setting that the logic's
+# adaptation would choose; LANE_CTLE set for the scan reaches its lane runs only. Steps:
 #   1. the blocks' characterisation at this corner, once (benches/blocks/characterise.sh, as the lane bench);
 #   2. the link model's lock from reset at 0 ppm on PRBS7, once (the lane bench's command): the logic's
 #      rot_o word when phase-locked gives c (it must be the word of one code, as in the lane bench);
