@@ -243,6 +243,7 @@ AdaptResult run_adapt(const Params& p, const AdaptConfig& c) {
     r.span[3] = static_cast<int>((s23 >> 8) & 31u);
     r.ctle = link.ctle();
     r.code = lg.code();
+    r.rot = lg.rot();
     r.loop_code = static_cast<int>((lg.read_reg(reg_code) >> 8) & 63u);
     r.locked = lg.locked();
     r.ctle_changes = link.ctle_changes();

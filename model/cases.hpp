@@ -155,6 +155,7 @@ struct AdaptResult {
     int span[4] = {0, 0, 0, 0}; // CTLE_SPAN01 / CTLE_SPAN23
     unsigned state = 0;         // CTLE_STATE as read
     int code = 0;               // the logic's code_o at the end
+    uint64_t rot = 0;           // the logic's rot_o word at the end (the lane bench drives its rotator lines with it)
     int loop_code = 0;          // CODE[13:8] at the end
     bool locked = false;        // locked_o at the end
     long ctle_changes = 0;      // changes of the setting in the run

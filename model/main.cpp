@@ -53,7 +53,7 @@
 //          adapt_model_setting (the setting in force in the received signal), adapt_span_codes (the chosen
 //          setting's span, CTLE_STATE[12:8]), adapt_span_sK (K = 0..3, CTLE_SPAN01 / CTLE_SPAN23),
 //          adapt_state (CTLE_STATE in hex), adapt_lock_us (the first lock), adapt_first_locked, code,
-//          loop_code, locked (at the end), ctle_changes.
+//          loop_code, locked (at the end), ctle_changes, rot_lines (the logic's rot_o word at the end).
 //   codescan  the logic's own eye-width scan by rotator code (cases.hpp): from reset at --ppm (default 0) on a
 //          --prbs (default 7) stream until locked_o, then CTRL freeze holds the loop at its code c, and for each
 //          offset o of --offsets LO:HI (default -16:15) CODE_OFFSET = o moves the data rotators 0 and 2 to
@@ -386,6 +386,7 @@ int run(int argc, char** argv) {
         for (int k = 0; k < 4; ++k) std::printf("adapt_span_s%d = %d\n", k, r.span[k]);
         std::printf("code = %d\nloop_code = %d\nlocked = %d\nctle_changes = %ld\n", r.code, r.loop_code, r.locked,
                     r.ctle_changes);
+        std::printf("rot_lines = 0x%016llx\n", static_cast<unsigned long long>(r.rot));
     } else {
         throw cli::Usage("unknown case '" + kase + "' (lock, drift, jtol, trial, eye, margin, scan, codescan, adapt)");
     }

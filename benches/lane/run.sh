@@ -29,8 +29,9 @@
 # 1 kohm, as a CMOS driver holding it. Design-time overrides, never used by signoff: LANE_LINES (a file with
 # one word) or LANE_CODE set the rotator lines and skip the characterisation and the model's figures; the
 # setting is then LANE_CTLE, or the reset setting 2 without it. LANE_CTLE alone (a setting 0..3) keeps the
-# characterisation and the model, whose lock case then runs at that fixed setting (--regs 0x0b=K, the
-# adaptation off) and gives the code.
+# characterisation and the model, whose lock case then runs at that fixed setting (--regs 0x0b=0xc770+K, the
+# adaptation off) and gives the code. The model runs on PRBS7, the lane's far end's pattern (--prbs 7; the
+# adaptation case's own default is PRBS31).
 #
 # Prints: ctle_setting (the setting driven on pk1..pk3) and ctle_adapted (1 when the logic's adaptation on
 # the model chose it, 0 when it was given), with model_adapt_words and model_adapt_done (the model's
@@ -196,9 +197,11 @@ else
       || { echo "lane: the model's adaptation run printed no setting 0..3" >&2; exit 1; }
     ctle_adapted=1
   else
-    # the setting given (LANE_CTLE): the lock case at that fixed setting, the adaptation off (CTLE[2] = 0)
+    # the setting given (LANE_CTLE): the lock case at that fixed setting, the adaptation off (CTLE = 0xc770 + K:
+    # the register's reset fields with adapt_en, CTLE[2], clear; build/model/linkmodel's codescan says so)
     model_run=model_lock.txt
-    "$model_bin" --params "$params" --case lock --ppm 0 --prbs 7 --seed 1 --regs "0x0b=$ctle" > "$model_run" 2>&1 \
+    ctle_reg=$(printf '0x%04x' $(( 0xc770 + ctle )))
+    "$model_bin" --params "$params" --case lock --ppm 0 --prbs 7 --seed 1 --regs "0x0b=$ctle_reg" > "$model_run" 2>&1 \
       || { cat "$model_run" >&2; echo "lane: the model's lock run failed" >&2; exit 1; }
   fi
   [ "$(sed -n 's/^locked = //p' "$model_run")" = 1 ] || { cat "$model_run" >&2; echo "lane: the logic did not lock on the model" >&2; exit 1; }
