@@ -34,8 +34,10 @@
 # adaptation case's own default is PRBS31).
 #
 # Prints: ctle_setting (the setting driven on pk1..pk3) and ctle_adapted (1 when the logic's adaptation on
-# the model chose it, 0 when it was given), with model_adapt_words and model_adapt_done (the model's
-# adaptation, when it ran); errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
+# the model chose it, 0 when it was given), with the model's adaptation figures when it ran: model_adapt_done,
+# model_adapt_words (the logic's 80-bit words from the reset's release to the done flag), model_adapt_us,
+# model_adapt_span_codes (the chosen setting's code-scan span, the logic's CTLE_STATE) and
+# model_adapt_lock_us (the first lock); errors and bits (data and edge outputs together), and apart: data_errors, data_bits, edge_errors,
 # edge_bits, edge_transitions / edge_late (edge bits at a transition, and those of them that took the later
 # bit: where the edge samplers sit against the crossing); undecided; eye_width_ui (at the data-sampler
 # input, 0 V threshold, over the compared window), eye_centre_ps, sampling_offset_ps; energy_pj_per_bit
@@ -44,8 +46,7 @@
 # window_to_ns (the compared window that the deck found: from 8 ns to the last compared word's reading) and
 # sim_end_ns (where the transient stopped, 0.1 ns later); vb_v, vtt_v (means over the
 # window) and vb_settle_ns, vtt_settle_ns (their last crossing of 99 % of those means: the bias's start-up);
-# model_lock_us (the model's lock run, when the setting was given by LANE_CTLE, or the adaptation run's lock
-# time when it prints one), model_eye_width_ui (the model's deterministic eye over the same bits and window at
+# model_lock_us (the model's lock run, when the setting was given by LANE_CTLE), model_eye_width_ui (the model's deterministic eye over the same bits and window at
 # the same CTLE setting, --ctle K) and
 # eye_width_mismatch_pct = 100 |model - lane| / lane of the eye widths (the agreement's figure until this
 # cut: the model's received signal is a linear fit to a transistor run of the same front end, so the two
@@ -193,8 +194,12 @@ else
     "$model_bin" --params "$params" --case adapt --ppm 0 --prbs 7 --seed 1 > "$model_run" 2>&1 \
       || { cat "$model_run" >&2; echo "lane: the model's adaptation run failed" >&2; exit 1; }
     [ "$(sed -n 's/^adapt_done = //p' "$model_run")" = 1 ] || { cat "$model_run" >&2; echo "lane: the logic's adaptation was not done on the model" >&2; exit 1; }
-    ctle=$(ctle_setting "$(sed -n 's/^adapt_setting = //p' "$model_run")") \
+    # the setting on the logic's lines ctle_o at the end (adapt_model_setting), which must be the one that
+    # its read-back CTLE_STATE[1:0] reports (adapt_setting)
+    ctle=$(ctle_setting "$(sed -n 's/^adapt_model_setting = //p' "$model_run")") \
       || { echo "lane: the model's adaptation run printed no setting 0..3" >&2; exit 1; }
+    [ "$(sed -n 's/^adapt_setting = //p' "$model_run")" = "$ctle" ] \
+      || { cat "$model_run" >&2; echo "lane: the logic's lines ctle_o and its CTLE_STATE disagree on the setting" >&2; exit 1; }
     ctle_adapted=1
   else
     # the setting given (LANE_CTLE): the lock case at that fixed setting, the adaptation off (CTLE = 0xc770 + K:
@@ -369,9 +374,7 @@ if [ "$lines_from" = logic ]; then
     > model_eye.txt 2>&1 || { cat model_eye.txt >&2; echo "lane: the model's eye run failed" >&2; exit 1; }
   lane_eye=$(fig eye.txt eye_width_ui); model_eye=$(fig model_eye.txt eye_width_ui)
   if [ "$ctle_adapted" = 1 ]; then
-    for f in adapt_words adapt_done; do v=$(fig "$model_run" $f); echo "model_$f = $v"; done
-    lock_us=$(sed -n 's/^lock_us = //p' "$model_run")
-    [ -z "$lock_us" ] || echo "model_lock_us = $lock_us"
+    for f in adapt_done adapt_words adapt_us adapt_span_codes adapt_lock_us; do v=$(fig "$model_run" $f); echo "model_$f = $v"; done
   else
     lock_us=$(fig "$model_run" lock_us)
     echo "model_lock_us = $lock_us"
