@@ -234,6 +234,17 @@ AdaptResult run_adapt(const Params& p, const AdaptConfig& c) {
     }
     const double t_end = link.now_ps() + c.after_us * 1e6;
     while (link.now_ps() < t_end) link.step();
+    // The rot_o word is read where it holds for an edge: a step across an octant boundary passes for one
+    // clk_i cycle through a state of the new code's phase whose lines are those of no code
+    // (pl_rotator_decoder: the thermometer of one code, the selector of the other), and the lane ties its
+    // lines to a code's word. At most one step a word (two edges), so a held word comes within a few edges.
+    for (uint64_t prev = lg.rot(), k = 0;; ++k) {
+        if (k > 64) throw std::runtime_error("adapt: the rotator lines did not hold for an edge in 64 edges");
+        link.step();
+        const uint64_t now = lg.rot();
+        if (now == prev) break;
+        prev = now;
+    }
     r.state = lg.read_reg(reg_ctle_state);
     r.setting = static_cast<int>(r.state & 3u);
     r.chosen_span = static_cast<int>((r.state >> 8) & 31u);

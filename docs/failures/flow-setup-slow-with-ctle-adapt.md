@@ -19,8 +19,18 @@ design around it. pl_ctle_adapt, the CTLE register and its read-backs added 99 f
 wires grew, and the detector's path, which had slack to spare, crossed the 4 ns. The logic's margins at slow
 were about 0.2 ns on several 80-bit paths before this cut.
 
-Fix: open. Not tried, for want of time before this cut's deadline (a flow run takes 50 to 80 minutes here):
+Options first listed, before the fix below was found (a flow run takes 50 to 80 minutes here):
 (1) a smaller adaptation (the span read-backs CTLE_SPAN01/23 as one register of the chosen span only, the
 13-bit word counter shared with a shorter dwell range); (2) the phase detector's group count split over one
 more stage (a latency change of the loop, which its header and the model's figures would have to follow);
 (3) a second flow run of the same tree, to see how much of the 0.26 ns is placement's run-to-run spread.
+
+Fix (commit fe43796, rtl/pl_phase_detector.sv): the detector's first stage made shallower without a
+change of function or latency: popcount8 written as a balanced tree (pairs, quads, the eight) in place of an
+eight-step running sum, and the group counts' flops without the word_en_i enable in front of them (stage 2
+reads them only in the cycle after word_en_i, when they hold that word's counts, as before). The logic's bench
+on that tree: 258 passed, 0 failed, the reset test 0 unknown outputs (`signoff sim signoff/periodlock.toml
+logic`). The flow on that tree (`NUM_CORES=4 bash benches/flow/run.sh`, beside the clean-clone CI run and
+other work, 2,487 s of wall time): 0 routing violations, setup +0.181 / hold +0.236 ns at slow_1p08V_125C,
+setup +1.130 / hold +0.045 ns at fast_1p32V_m40C, derate 5.00 %; 12,658 standard cells, 197,247 um2 of cells
+in a 319,008 um2 core (61.8 %); power 58.6 mW slow, 89.9 mW fast (the flow's own figures).

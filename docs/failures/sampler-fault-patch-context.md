@@ -16,4 +16,4 @@ tail emitter resistor at w=1u), its opening lines kept and its figures updated. 
 applied, `signoff sim signoff/periodlock.toml sampler --corner slow` gave 28.50 ps (setup 18.98, hold
 9.52 ps) against 10.00 ps on the clean tree, above the specification's 20 ps: still caught at slow.
 `patch -p1 --dry-run` and `git apply --check` both accept it on the tree of the commit that regenerates it.
-Not run: signoff's own fault run (`signoff run ... --only faults`); the lead's CI runs it.
+Not run: signoff's own fault run (`signoff run ... --only faults`); the clean-clone CI run makes it.
