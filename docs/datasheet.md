@@ -15,7 +15,7 @@ decoders and the slow deserialiser are sg13_lv CMOS on vdd = 1.2 V. Both supplie
 | reference | eight phases of 2.5 GHz (400 ps, 45 deg apart) from outside the slice |
 | phase resolution | 64 codes over 400 ps: 6.25 ps a code, 16 codes a UI |
 | supplies | vcc 2.5 V (2.375 to 2.625 V), vdd 1.2 V (1.14 to 1.26 V), one reference current iref = 100 uA |
-| power, typical | 118.1 mW, 11.81 pJ/bit (lane run at tt, schematic with the extracted rotators; "Supplies and currents") |
+| power, typical | 86.19 mW, 8.619 pJ/bit (lane run at tt, schematic with the extracted rotators, the clean-clone `.ci/run` of commit 06d5017; "Supplies and currents") |
 | outputs | d0..d39, e0..e39 (1.2 V CMOS) and ck250 (250 MHz word clock) |
 | drawn | the phase rotator: 133.2 x 173.5 um, 23,110 um2 (DRC clean, LVS match, extracted into every bench) |
 | logic | through the kit's stock OpenROAD flow ("Logic"; docs/plots/logic_layout.png) |
@@ -25,13 +25,13 @@ How to read the figures: every figure names the run that made it and whether it 
 (transistors with estimated wire loads, ngspice 45), the model (the bit-level C++ link model around the
 Verilated logic; its error counts are estimates at its stated jitter and noise), or an extracted layout (the
 drawn rotator's: Magic, capacitance only). A transistor run is a short run: its bit count is given, and it
-proves no error rate. The last whole sign-off run is the clean-clone `.ci/run` of commit 2006e03 (3,586 s of
-wall time, 22,107 CPU s; "The sign-off run's cost"): `signoff run signoff/periodlock.toml` met all 33 rows
-(the specification's 26, the model fault's own row and the frequency detector's six rows of the project's own)
-and caught its three planted faults, SIGNOFF PASS; `signoff run signoff/rotator.toml` SIGNOFF PASS. The commits
-after it change the docs and the pending list, and one model refactor with identical outputs; a clean-clone
-`.ci/run` of commit e6fe8f7, which holds that refactor, ended the same (SIGNOFF PASS twice, exit 0; 3,698 s, 23,316
-CPU s). Sections that cite an earlier run
+proves no error rate. The last whole sign-off run is the clean-clone `.ci/run` of commit 06d5017 (5,265 s of
+wall time, 34,248 CPU s; "The sign-off run's cost"): `signoff run signoff/periodlock.toml` passed 38 of its 41
+rows and caught its three planted faults, and ended SIGNOFF FAIL on the 16 dB lane's three rows alone, whose
+transient stopped on the bias block's Qref (signoff/pending; the bench now retries at a smaller step);
+`signoff run signoff/rotator.toml` SIGNOFF PASS. The last run that ended SIGNOFF PASS for both is the
+clean-clone `.ci/run` of commit 2006e03 (before this cut's CTLE, channels, adaptation and leaner blocks), whose
+tables README.md's generated block still holds. Sections that cite an earlier run
 say which. No compliance with any
 standard is claimed; the channel is the project's own model.
 
@@ -39,18 +39,20 @@ standard is claimed; the channel is the project's own model.
 
 ```
  far end ─ channel ─ rx_term ─ ctle ─ cml_buf ─┬─ sampler D0..D3 ─ demux12 ─ c2mos ─ deser5 ─┐
- (bench)   (bench)                             └─ sampler E0..E3 ─ demux12 ─ c2mos ─ deser5 ─┤ 40 + 40 bits
+ (bench)   (bench)              ▲              └─ sampler E0..E3 ─ demux12 ─ c2mos ─ deser5 ─┤ 40 + 40 bits
  phases ─ rotator 0..3 ─ clkbuf ─ sampler clocks;  clkbuf 0 ─ div2 ─ demux clocks            │ at 250 MHz
  (bench)      ▲                                    div2 ─ c2mos ─ div5 ─ 250 MHz ────────────┤
-              └──────── logic: codes, selector and thermometer lines ◄───────────────────────┘
+              └──────── logic: codes, rotator lines; CTLE pk1..pk3   ◄───────────────────────┘
 ```
 
 The slice (circuits/slice.sp, hierarchy only) holds one bias block (vb for every npn13G2 tail, vtt for the
-termination), the receive pads and 100 ohm termination (rx_term), one emitter-degenerated CTLE stage and a
+termination), the receive pads and 100 ohm termination (rx_term), a CTLE of four switched emitter-degenerated
+pairs (four peaking settings, chosen by the logic's three lines pk1..pk3; "CTLE peaking, channels and
+adaptation") and a
 CML buffer onto the data bus, four rotators each with its clock buffer, eight master-slave samplers, div2 (I
 and Q at 1.25 GHz), eight 1:2 demultiplexers, seventeen CML-to-CMOS converters (sixteen data, one clock),
 div5 and sixteen 1:5 deserialisers. The logic (rtl/, top periodlock_logic) runs on ck250 and drives the
-rotators' 64 lines. Rotator 0 clocks data samplers 0 and 2, rotator 2 data 1 and 3, rotators 1 and 3 the edge
+rotators' 64 lines and the CTLE's three. Rotator 0 clocks data samplers 0 and 2, rotator 2 data 1 and 3, rotators 1 and 3 the edge
 samplers; the loop's code c puts the edge rotators 1 and 3 at c + 8 and c + 24 and the data rotators 0 and 2
 at c + o and c + o + 16 (mod 64), where o is register CODE_OFFSET (0 after reset, for the eye scan): only
 with o = 0 is rotator r at c + 8 r.
@@ -163,7 +165,7 @@ by its tails).
 <!-- currents: copied by docs/results.sh from docs/currents.md; do not edit -->
 Mean supply currents of each leaf block while the slice runs (PRBS7 at 10 Gb/s, rotator 0 at code 0,
 means over 8 to 16 ns), in mA: one instance of each block with its real neighbours (benches/blocks/currents.sp;
-schematic blocks, the rotator's schematic too, ngspice 45; `bash benches/blocks/currents.sh` at commit c89febd).
+schematic blocks, the rotator's schematic too, ngspice 45; `bash benches/blocks/currents.sh` at commit 7e3231f).
 The totals multiply each block by its instances in circuits/slice.sp. Where the deck holds fewer
 neighbours than the slice (its header): the clock c2mos and div5 drive two deser5s, not sixteen, so
 their vdd current reads low; the bias block's vcc current carries the base currents of the tails on vb,
@@ -172,27 +174,27 @@ of which the deck holds one rotator, one demux12 and three c2mos, so it reads lo
 | Block (instances) | Supply | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | iref (1, from outside the IP) | vcc | 0.100 | 0.100 | 0.099 | 0.100 |
-| bias (1) | vcc | 0.782 | 0.599 | 0.579 | 1.258 |
+| bias (1) | vcc | 0.777 | 0.571 | 0.570 | 1.257 |
 | rx_term (1) | vcc | 0.000 | 0.000 | 0.000 | 0.000 |
-| ctle (1) | vcc | 0.998 | 1.011 | 0.996 | 0.979 |
-| cml_buf (1) | vcc | 3.998 | 3.993 | 3.978 | 3.980 |
-| rotator (4) | vcc | 0.839 | 0.830 | 0.828 | 0.847 |
+| ctle (1) | vcc | 0.998 | 1.005 | 0.997 | 0.980 |
+| cml_buf (1) | vcc | 3.999 | 3.999 | 3.979 | 3.980 |
+| rotator (4) | vcc | 0.839 | 0.830 | 0.828 | 0.846 |
 | rotator (4) | vdd | 0.000 | 0.000 | 0.000 | 0.000 |
-| clkbuf (4) | vcc | 1.977 | 1.962 | 1.964 | 1.984 |
-| sampler (8) | vcc | 1.568 | 1.499 | 1.644 | 1.625 |
-| div2 (1) | vcc | 2.168 | 2.096 | 2.248 | 2.225 |
-| demux12 (8) | vcc | 1.220 | 1.202 | 1.225 | 1.229 |
+| clkbuf (4) | vcc | 1.188 | 1.182 | 1.181 | 1.192 |
+| sampler (8) | vcc | 0.884 | 0.848 | 0.924 | 0.914 |
+| div2 (1) | vcc | 1.780 | 1.741 | 1.836 | 1.806 |
+| demux12 (8) | vcc | 0.753 | 0.748 | 0.746 | 0.755 |
 | c2mos, data (16) | vcc | 0.175 | 0.165 | 0.149 | 0.193 |
-| c2mos, data (16) | vdd | 0.166 | 0.141 | 0.125 | 0.222 |
+| c2mos, data (16) | vdd | 0.174 | 0.141 | 0.125 | 0.222 |
 | c2mos, clock (1) | vcc | 0.175 | 0.165 | 0.149 | 0.193 |
 | c2mos, clock (1) | vdd | 0.285 | 0.231 | 0.221 | 0.354 |
 | div5 (1) | vdd | 0.124 | 0.114 | 0.114 | 0.135 |
-| deser5 (16) | vdd | 0.115 | 0.118 | 0.116 | 0.125 |
-| slice total (mA) | vcc | 44.49 | 43.28 | 44.47 | 45.87 |
-| slice total (mA) | vdd | 4.91 | 4.50 | 4.19 | 6.05 |
-| slice power (mW) | vcc x I + vdd x I | 117.1 | 107.9 | 110.4 | 128.0 |
+| deser5 (16) | vdd | 0.118 | 0.115 | 0.116 | 0.125 |
+| slice total (mA) | vcc | 31.74 | 30.95 | 31.32 | 32.81 |
+| slice total (mA) | vdd | 5.09 | 4.45 | 4.20 | 6.05 |
+| slice power (mW) | vcc x I + vdd x I | 85.5 | 78.6 | 79.2 | 93.7 |
 | vb / vtt (V) | | 0.991 / 2.087 | 0.941 / 2.072 | 1.076 / 2.077 | 1.027 / 2.108 |
-| CPU s of the run | | 307 | 273 | 320 | 323 |
+| CPU s of the run | | 265 | 300 | 408 | 450 |
 <!-- end currents -->
 
 Against the lane's own measured totals below (the whole slice, the extracted rotators, the clean-clone
@@ -239,35 +241,43 @@ lane's measured total is below.
 |---|---|---|---|---|
 | rx_term | 1 | 0 | 0 | kit ESD diodes, 135 fF pad estimate, 2 x 50 ohm rsil to a decoupled tap |
 | bias | 1 | 0.97 (+ iref 0.10) | 0 | reference npn13G2 with 2 kohm rppd and follower (vb), a loop of 65 to 69 deg phase margin; vtt shunt regulator at vcc - 0.45 V |
-| ctle | 1 | 1.00 | 0 | degenerated pair, two 0.5 mA tails, 730 ohm parallel 91 fF, 400 ohm rppd loads |
+| ctle | 1 | 1.00 | 0 (static decoder) | four degenerated pairs on shared 400 ohm rppd loads, one on (its two 0.5 mA tails switched at their foot by sg13_lv nmos, a keeper beside each): 730 ohm parallel 8 / 55 / 102 fF and 2380 ohm parallel 81 fF; a line decoder on vdd |
 | cml_buf | 1 | 4.00 | 0 | two CML stages, 1 mA on 200 ohm, 3 mA on 90 ohm, into the eight samplers and the bus |
 | rotator | 4 | 0.83 | leakage | 8 pairs on cascodes, 8 x 100 uA unit tails each switched at the base by CMOS NOR gates |
-| clkbuf | 4 | 1.98 | 0 | limiting pair 0.8 mA, two 0.6 mA emitter followers |
-| sampler | 8 | 1.60 | 0 | master and slave latches (0.6 and 0.4 mA), 0.6 mA output buffer |
-| div2 | 1 | 2.21 | 0 | master-slave toggle (2 x 0.3 mA), four 0.4 mA followers |
-| demux12 | 8 | 1.23 | 0 | five latches of 0.15 mA, four 0.12 mA followers |
+| clkbuf | 4 | 1.19 | 0 | limiting pair 0.6 mA into 449 ohm, two 0.3 mA emitter followers (this cut: 0.8 mA and 0.6 mA before) |
+| sampler | 8 | 0.90 | 0 | master and slave latches (0.6 and 0.3 mA), the slave driving the demux12 (this cut: no output buffer; 0.4 mA slave before) |
+| div2 | 1 | 1.81 | 0 | master-slave toggle (2 x 0.3 mA), four 0.3 mA followers (0.4 mA before this cut) |
+| demux12 | 8 | 0.76 | 0 | five latches of 0.10 mA, four 0.065 mA followers (0.15 and 0.12 mA before this cut) |
 | c2mos | 17 | 0.18 | 0.18 (data), 0.56 (the clock instance) | npn13G2 pre-amplifier, rhigh divider into vdd, CMOS amplifier and inverters |
 | deser5 | 16 | 0 | 0.102 | 5-stage dynamic TG shift register on ck, 5-bit static load register on ck5 (118 MOS) |
 | div5 | 1 | 0 | 0.14 | three static flip-flops, 000-100-110-011-001, 40/60 duty |
-| sum of the unit decks | | 45.2 mA (113 mW) | 5.2 mA (6.2 mW) | 119 mW, 11.9 pJ/bit at 10 Gb/s |
+| sum of the unit decks | | 32.3 mA (80.7 mW) | 5.2 mA (6.2 mW) | 86.9 mW, 8.7 pJ/bit at 10 Gb/s (119 mW, 11.9 pJ/bit before this cut) |
 
 **The whole slice, measured.** The lane bench measures the slice's own supply currents over its compared
-window (every block as transistors, the extracted rotators, PRBS7 through the channel), in the clean-clone
-`.ci/run` of commit 9e713d0:
+window (every block as transistors, the extracted rotators, PRBS7 through the 7 dB channel, the CTLE at the
+setting that the logic's adaptation chose on the model), in the clean-clone `.ci/run` of commit 06d5017:
 
 | | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| vcc current (mA) | 44.6 | 43.3 | 44.6 | 46.0 |
-| vdd current (mA) | 5.54 | 4.49 | 4.36 | 6.72 |
-| power (mW) | 118.1 | 108.1 | 110.9 | 129.2 |
-| energy per bit at 10 Gb/s (pJ/bit) | 11.81 | 10.81 | 11.09 | 12.92 |
+| CTLE setting (adapted on the model) | 2 | 1 | 1 | 1 |
+| vcc current (mA) | 31.83 | 31.03 | 31.41 | 32.91 |
+| vdd current (mA) | 5.52 | 4.49 | 4.36 | 6.74 |
+| power (mW) | 86.19 | 78.83 | 79.57 | 94.87 |
+| energy per bit at 10 Gb/s (pJ/bit) | 8.619 | 7.883 | 7.957 | 9.487 |
+| before this cut (clean-clone `.ci/run` of commit 9e713d0), pJ/bit | 11.81 | 10.81 | 11.09 | 12.92 |
 
 **Energy per bit** (stretch row energy_per_bit: at most 15 pJ/bit for the whole slice with its clock buffers,
-at typical): 11.81 pJ/bit at tt, met, from the lane's supply currents (schematic with the extracted rotators;
-the clean-clone `.ci/run` of commit 9e713d0). The bench phases' source, the far end and the chip's iref
-source are outside the slice and not counted; the logic's power is not in it (the flow's figure, with
-OpenSTA's default activity, is in "Logic"). At tt 94 % of it is the vcc domain's CML (111.5 of 118.1 mW),
-whose current the tails set at every corner.
+at typical; the project's own row energy_per_bit_9pj: at most 9 pJ/bit at tt): 8.619 pJ/bit at tt, both met,
+from the lane's supply currents (schematic with the extracted rotators; the clean-clone `.ci/run` of commit
+06d5017). The bench phases' source, the far end and the chip's iref source are outside the slice and not
+counted; the logic's power is not in it (the flow's figure, with OpenSTA's default activity, is in "Logic").
+Where this cut's 31.6 mW at tt came from (docs/currents.md: 117.1 to 85.5 mW against the table of commit
+c89febd; 12.8 mA less from vcc, 0.2 mA more from vdd): the
+samplers' output buffers removed and the slave at 0.3 mA (5.5 mA), demux12's latches at 0.10 mA and its
+followers at 0.065 mA (3.7 mA), clkbuf's pair at 0.6 mA and its followers at 0.3 mA (3.2 mA), div2's
+followers at 0.3 mA (0.4 mA); each block's header gives the change, its reason and its corners, and
+docs/failures/ the tries that did not work (clkbuf-follower-active-pulldown.md, cml-buf-stage2-current.md:
+cml_buf stays at 4 mA, its first stage at 0.7 mA raised the bus's noise 8 %).
 
 ## Performance: every row of the specification
 
@@ -437,7 +447,14 @@ CI=true, on this 8-core machine with nothing else running) printed its own cost,
 | CPU, every process | 23,855 s (make setup 3 s, make check 23,852 s) | about 32,000 s, 37,000 s without the shared characterisation (from its benches' figures; not printed then) | 22,107 s (make setup 3 s, make check 22,104 s) | at most 20,000 s |
 | on two cores, at best | 23,855 / 2 = 11,927 s | about 16,000 to 18,500 s | 22,107 / 2 = 11,053 s | CI's limit is 7,200 s |
 
-The run of commit 2006e03 holds this cut's logic (the frequency detector, the lock detector), the
+The clean-clone `.ci/run` of commit 06d5017 (this cut's CTLE settings, channels, adaptation and leaner
+blocks) took 5,265 s (87.8 min) and 34,248 CPU s (make setup 3 s), 17,124 s on two cores at best: its model
+benches characterise twelve pulse responses a corner (1,369 to 1,654 CPU s of characterisation each, against
+about 450 s before; each whole model bench 2,208 to 2,467 s of wall time), each lane four, and bench lane16
+runs a fifth lane (its characterisation on the 16 dB channel, and its transient until it stopped at 10.17 ns).
+The 7 dB lanes' transients took 1,228 / 1,189 / 1,646 / 1,610 CPU s. signoff/pending (ci_time) holds the bars.
+
+The run of commit 2006e03 holds the frequency detector and the lock detector of the cut before, the
 sampling-margin measure and six more model lock runs a corner; its lanes' transients took 4,991 CPU s
 (1,051 to 1,427 each), its flow 1,443 s of wall time on six threads, bench rotator's tables 269 to 477 CPU s
 each. The rest of this section is of the run of commit 9e713d0 and the one after it.
@@ -515,17 +532,25 @@ Four slips that a designer could make, each a patch under tests/faults/ (its fir
 deliberate test bug) that signoff applies to a copy of the project and must see caught by the check named
 ([[fault]] in signoff/periodlock.toml and signoff/rotator.toml). None is a switch in the product.
 
+In the clean-clone `.ci/run` of commit 06d5017 (this cut's circuits: the samplers without their output buffer,
+the four-pair CTLE, both patches regenerated against them) signoff's fault runs caught all four: the sampler's
+master tail at slow 27.50 ps of setup plus hold (9.75 ps at slow_cold, under the limit; the clean tree 9.25 and
+2.50 ps), the CTLE's input devices crossed in all four pairs drift_errors 65535 at tt (0 clean), the phase
+detector's early and late swapped 43 failed checks of 258 (0 clean), the drawn rotator's pair straight by LVS.
+The table below holds the earlier runs' figures.
+
 | Fault | What it plants | Caught by | Planted against clean | Run |
 |---|---|---|---|---|
 | circuit_sampler_master_tail_width | the data sampler's master latch with its tail emitter resistor at w = 1 um instead of 2 um (458 instead of 230 ohm: the master's tail 0.35 instead of 0.59 mA at tt) | sampler_aperture (at most 20 ps), bench sampler | 31.50 against 15.00 ps at slow (17.25 against 6.25 ps at slow_cold, under the limit) with the sampler's 15-trial search; 31.25 against 14.75 ps with the former search | schematic; signoff's own fault run in the clean-clone `.ci/run` of commit 9e713d0; before, `signoff sim signoff/periodlock.toml sampler --corner slow,slow_cold` on a patched copy of commit 4307984 and signoff's fault run at commit ab8f2dd |
-| circuit_ctle_output_pair_crossed | the CTLE's input pair with its collectors crossed, so the data bus is inverted | drift_errors (at most 0), bench model: the characterisation measures the inverted pulse and the model's loop, on it, never locks | 65535 (the checker's counter saturated; the model's own count 9,999,243 of 10,000,009 bits) against 0; jtol 0 against 1.49 UIpp, lock 20.63 us (the time-out) against 6.30 us | schematic blocks and model at tt, `signoff sim signoff/periodlock.toml model --corner tt` on a patched copy of commit 7bc4836, and again on a patched copy of the tree after commit 2831361 (65535 against 0 on the row drift_errors_fault_tt, drift_errors at tt alone, which the entry names). In the clean-clone `.ci/run` of commit 2831361 signoff's own fault run found no catch: the planted model bench stopped in its code scan, which threw on a loop that never locks; the scan of an unlocked loop is now a result (codescan_locked = 0, span 0), and signoff's fault run in the clean-clone `.ci/run` of commit 9e713d0 caught it (65535 against 0) |
+| circuit_ctle_output_pair_crossed | the CTLE's input pair with its collectors crossed (since this cut, the input pair of all four settings' pairs), so the data bus is inverted | drift_errors (at most 0), bench model: the characterisation measures the inverted pulse and the model's loop, on it, never locks | 65535 (the checker's counter saturated; the model's own count 9,999,243 of 10,000,009 bits) against 0; jtol 0 against 1.49 UIpp, lock 20.63 us (the time-out) against 6.30 us | schematic blocks and model at tt, `signoff sim signoff/periodlock.toml model --corner tt` on a patched copy of commit 7bc4836, and again on a patched copy of the tree after commit 2831361 (65535 against 0 on the row drift_errors_fault_tt, drift_errors at tt alone, which the entry names). In the clean-clone `.ci/run` of commit 2831361 signoff's own fault run found no catch: the planted model bench stopped in its code scan, which threw on a loop that never locks; the scan of an unlocked loop is now a result (codescan_locked = 0, span 0), and signoff's fault run in the clean-clone `.ci/run` of commit 9e713d0 caught it (65535 against 0) |
 | logic_pd_early_late_swapped | the phase detector's early and late terms swapped, so every vote has the wrong sign | logic_failures (at most 0), bench logic | 25 failed checks (8 of the detector's worked words, 2 of the top's integrator checks, 12 ideal-sampler loop cases, the model's lock at 0, +300 and -300 ppm) against 0 | Verilated logic and model; `signoff sim signoff/periodlock.toml logic` on a patched copy of commit 4307984, signoff's own fault run at commit ab8f2dd, and again in the clean-clone `.ci/run` of commit 9e713d0 (25 against 0) |
 | layout_pair_uncrossed (signoff/rotator.toml) | the drawn rotator's pair A3 drawn straight instead of crossed | lvs | A3's two collectors on the wrong summing lines | signoff's fault run in the clean-clone `.ci/run` of commit f1442cf, and again in that of commit 9e713d0 |
 
 Tried and not kept as a fault, because no row caught them (runs of the search for that fault, tt, on commit 4307984 and
 scratch pulse decks fed to the model): the CTLE's peaking capacitor a tenth of its area (bus eye 0.804 against
 0.955 UI, every model row still met: tests/faults/ctle_peaking_cap_tenth.patch is kept as the record, no entry
-applies it), the CTLE's degeneration resistor ten times, cml_buf's first-stage loads ten times, the
+applies it; those figures are of the single-pair CTLE before this cut, and the patch now cuts setting 2's Ce
+and has not been rerun), the CTLE's degeneration resistor ten times, cml_buf's first-stage loads ten times, the
 samplers' data pairs ten times wider, the CTLE's output wire ten times: the limiting cml_buf restores the bus's
 levels, and the 400 kHz jitter tolerance did not fall with the eye. Those that closed the eye further stopped
 the lock, which the model bench counted as a crash until its drift case learnt to report an unlocked link
@@ -581,9 +606,11 @@ and code 63 clean, where the transistors had 39 errors in 160 bits).
 The lane bench (benches/lane/run.sh, a signoff command bench; the deck is benches/lane/lane.sp) runs every
 leaf block as transistors from the receive pads to the CMOS 1:5 outputs, PRBS7 at 10 Gb/s from the far-end
 model through the channel. It first characterises the blocks at its corner for itself (benches/blocks/characterise.sh),
-runs the logic's lock from reset on the link model at 0 ppm, and ties the lane's 64 rotator lines to the
-logic's rot_o word at the moment the logic reports phase lock (each line through 1 kohm to vdd or vss, as a
-CMOS driver holds it). The slice powers up from 0 V; the bench reads the four words on the first four ck250
+runs the logic's CTLE adaptation from reset on the link model at 0 ppm (PRBS7, seed 1: the search at the
+entry into phase lock, `linkmodel --case adapt`), and ties the lane's three CTLE lines pk1..pk3 and its 64
+rotator lines to the logic's ctle_o and rot_o at the end of the search, once rot_o has held for an edge (each
+line through 1 kohm to vdd or vss, as a CMOS driver holds it); the model's eye and margin run at that
+setting. The slice powers up from 0 V; the bench reads the four words on the first four ck250
 edges after 8 ns, and the run stops 1.1 ns after the last of them: the 40 data outputs are compared with PRBS7 after finding the latency, and the 40 edge
 outputs (edge bit i sampled between data bits i and i+1) wherever the two sent bits around them are equal;
 at a transition an edge bit may be either value, and the bench counts how many took the later bit. It
@@ -592,18 +619,34 @@ window, the link model's deterministic eye over the same far-end bits (eye_width
 sampler's sampling margin at its clock pins against the model's (margin_mismatch_pct, below). A lane run
 is a short transistor run: its 160 data bits prove no error rate.
 
-Figures (schematic blocks with the extracted rotators; the clean-clone `.ci/run` of commit 2006e03, the four
+Figures (schematic blocks with the extracted rotators; the clean-clone `.ci/run` of commit 06d5017, the four
 lanes at once beside the other benches, largest step 4.5 ps at every corner, KLU, the run stopped 1.1 ns after
 the last compared word's reading). The compared window starts at 8 ns and holds the four words on the first
-four ck250 edges after it (to 23.80 / 24.43 / 24.39 / 23.55 ns at tt / slow / slow_cold / fast). The
+four ck250 edges after it (to 23.81 / 24.45 / 24.39 / 23.64 ns at tt / slow / slow_cold / fast). The
 transient's CPU seconds are ngspice's on that loaded machine; a bit is a data or an edge bit compared:
 
-| Corner | logic's code | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | model eye (UI), mismatch | eye centre (ps mod 100) | sampling offset (ps) | vcc / vdd (mA) | power (mW) | energy (pJ/bit) | vb settled (ns) | transient CPU s (s a bit) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 0 / 239 (160 + 79) | 80 / 80 | 0.956 | 0.960, 0.39 % | 4.9 | 13.8 | 44.6 / 5.52 | 118.1 | 11.81 | 5.47 | 1115 (4.67) |
-| slow | 7 | 0 / 239 (160 + 79) | 79 / 80 | 0.938 | 0.953, 1.63 % | 11.0 | 5.3 | 43.3 / 4.51 | 108.1 | 10.81 | 5.83 | 1051 (4.40) |
-| slow_cold | 7 | 0 / 239 (160 + 79) | 75 / 80 | 0.948 | 0.959, 1.16 % | 5.0 | 6.9 | 44.6 / 4.34 | 110.8 | 11.08 | 6.35 | 1427 (5.97) |
-| fast | 59 | 0 / 239 (160 + 79) | 80 / 80 | 0.948 | 0.956, 0.82 % | 0.4 | 25.9 | 46.0 / 6.72 | 129.2 | 12.92 | 5.28 | 1398 (5.85) |
+| Corner | CTLE setting, logic's code | errors / bits (data + edge) | edge bits late / at a transition | eye width at the data bus (UI) | model eye (UI), mismatch | sampling offset (ps) | vcc / vdd (mA) | power (mW) | energy (pJ/bit) | vb settled (ns) | transient CPU s (s a bit) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2, 9 | 0 / 239 (160 + 79) | 80 / 80 | 0.947 | 0.956, 0.92 % | 14.4 | 31.8 / 5.52 | 86.2 | 8.619 | 5.46 | 1228 (5.14) |
+| slow | 1, 7 | 0 / 239 (160 + 79) | 56 / 80 | 0.921 | 0.938, 1.85 % | 3.7 | 31.0 / 4.49 | 78.8 | 7.883 | 5.81 | 1189 (4.98) |
+| slow_cold | 1, 5 | 0 / 239 (160 + 79) | 0 / 80 | 0.925 | 0.940, 1.56 % | -6.9 | 31.4 / 4.36 | 79.6 | 7.957 | 6.12 | 1646 (6.89) |
+| fast | 1, 8 | 0 / 239 (160 + 79) | 9 / 80 | 0.886 | 0.915, 3.25 % | -2.4 | 32.9 / 6.74 | 94.9 | 9.487 | 5.24 | 1610 (6.74) |
+
+Before this cut (the clean-clone `.ci/run` of commit 2006e03, the CTLE's single pair, the slice before its
+leaner blocks): codes 9 / 7 / 7 / 59, eye 0.956 / 0.938 / 0.948 / 0.948 UI, 11.81 / 10.81 / 11.08 / 12.92
+pJ/bit, the same 0 errors in 239 bits. The eye at fast is 0.06 UI narrower: the logic's own spans there were
+8 / 9 / 9 / 9 codes at settings 0 to 3 (the lane's model_adapt.txt), a tie that the search breaks to the
+lower setting, 1, whose pulse eye at fast is 0.885 UI against 0.953 UI at setting 2 (the characterisation's
+runs on the tree of commit da01b77, schematic). The tracking scan's resolution (one code, 0.0625 UI) does not
+part settings 1 to 3 on this channel.
+
+**The 16 dB lane** (bench lane16, tt; docs/lane16.md): the same lane on the 16 dB channel, characterised on it,
+at the setting and code that the logic's adaptation found on the model. In the clean-clone `.ci/run` of commit
+06d5017 the adaptation chose setting 3 and the loop's code 9, and the transistor lane's transient stopped at
+10.17 ns with "Timestep too small" on the bias block's Qref at the 4.5 ps largest step, so its three rows had
+no value (signoff/pending); the bench now makes such a run again at 3 ps (docs/lane16.md gives the runs).
+Before the leaner blocks (design-time, tree of commit da83b40) it gave 0 errors in 236 bits and an eye of
+0.8708 UI at setting 3 and code 12.
 
 The sampling margin (margin_agreement, this cut): for each data sampler, at its own clock pins (D0 on
 ck0p - ck0n rising, D1 on ck2, D2 and D3 on the inverted pairs, as circuits/slice.sp wires them), over the
@@ -616,12 +659,12 @@ window (`linkmodel --case margin`). margin_mismatch_pct is 100 |model - lane| / 
 over the four samplers: the sum of the two margins does not move when the samplers move inside the eye, so it
 could not see the clock path. The same run, in ps (worst over the window; left / right):
 
-| Corner | D0 lane / model | D1 lane / model | D2 lane / model | D3 lane / model | smaller margin, lane / model | mismatch |
+| Corner | D0 lane, model (left / right) | D1 | D2 | D3 | smaller margin, lane / model | mismatch |
 |---|---|---|---|---|---|---|
-| tt | 53.88 / 34.29, 53.91 / 34.79 | 54.03 / 34.66, 55.37 / 33.52 | 52.82 / 34.97, 53.84 / 34.13 | 54.22 / 33.75, 55.66 / 32.56 | 33.75 / 32.56 (D3 right) | 3.54 % |
-| slow | 40.30 / 39.76, 40.59 / 40.92 | 39.86 / 40.63, 41.98 / 40.00 | 39.38 / 40.58, 37.43 / 44.28 | 40.30 / 39.63, 39.32 / 41.96 | 39.38 / 37.43 (D2 left) | 4.93 % |
-| slow_cold | 46.36 / 43.19, 46.56 / 44.40 | 46.42 / 43.64, 48.03 / 43.53 | 45.56 / 43.82, 44.57 / 46.41 | 46.53 / 42.96, 46.08 / 44.33 | 42.96 / 43.53 (D3 right, D1 right) | 1.34 % |
-| fast | 68.33 / 23.31, 69.02 / 23.08 | 66.89 / 23.76, 67.68 / 23.25 | 68.39 / 22.77, 69.21 / 22.61 | 66.03 / 23.98, 67.99 / 22.82 | 22.77 / 22.61 (D2 right) | 0.69 % |
+| tt | 57.34 / 34.77, 57.68 / 35.43 | 56.98 / 35.77, 59.04 / 34.61 | 56.25 / 36.08, 57.43 / 35.44 | 57.20 / 34.71, 59.25 / 33.26 | 34.71 / 33.26 | 4.17 % |
+| slow | 41.92 / 41.88, 42.59 / 42.44 | 41.14 / 42.84, 44.39 / 41.28 | 41.07 / 41.82, 39.32 / 45.29 | 41.84 / 43.61, 41.74 / 45.15 | 41.07 / 39.32 | 4.27 % |
+| slow_cold | 34.62 / 56.49, 34.44 / 57.43 | 34.12 / 57.36, 36.44 / 56.38 | 33.50 / 56.61, 32.85 / 58.76 | 34.39 / 57.92, 34.66 / 59.22 | 33.50 / 32.85 | 1.93 % |
+| fast | 39.30 / 48.62, 40.19 / 49.80 | 39.46 / 49.09, 42.34 / 48.97 | 38.04 / 48.94, 40.12 / 49.65 | 39.69 / 49.74, 42.30 / 49.90 | 38.04 / 40.12 | 5.47 % |
 
 Before this cut the row compared the eye widths at the data bus (now eye_width_mismatch_pct, the table
 above), which agree by construction: the model's received signal is a fit to a transistor run of the same
@@ -726,7 +769,13 @@ reset drives both the slice's rstn and the logic's rst_ni, released through a tw
   detector and this cut's lock detector added 729 cells and 11,750 um2 (against the run of commit 9e713d0:
   11,260 cells, 171,904 um2; setup +0.240 ns at slow); the slowest path at slow is the PRBS checker's, as
   before.
-  Plot: docs/plots/logic_layout.png.
+  With this cut's CTLE adaptation (rtl/pl_ctle_adapt.sv, its registers) the flow first closed at -0.081 ns of
+  setup at slow on the phase detector's first stage (a design-time run at two threads); popcount8 as a
+  balanced tree and the group counts' flops without an enable (the same function, cycle for cycle) mended it
+  (docs/failures/flow-setup-slow-with-ctle-adapt.md). In the clean-clone `.ci/run` of commit 06d5017: setup
+  +0.181 ns and hold +0.236 ns at slow, setup +1.130 ns and hold +0.045 ns at fast, 0 violations (bench flow,
+  six threads).
+  Plot: docs/plots/logic_layout.png (of the run of commit 2006e03; not redrawn).
 
 ## Block figures at every corner
 
@@ -853,6 +902,99 @@ thermometer line moves at tt. With the former 806.25 ps hold the falling crossin
 period longer (benches/rotator/table.sh). At slow the falling crossing is still short at the codes 8k + 2
 (signoff/pending, rotator_table_fall_slow); no row judges it, and the logic holds a code at least 8 ns.
 
+## CTLE peaking, channels and adaptation
+
+**The CTLE's four settings** (circuits/ctle.sp, whose header has the topology and the reasons for its sizes):
+four emitter-degenerated npn13G2 pairs share the pads and the 400 ohm rppd loads; a line decoder on vdd turns
+on the two 0.5 mA tails of exactly one pair (sg13_lv nmos switches at the tails' foot, a weak keeper beside
+each so that no node of an off pair floats), so the current, the output common mode and the largest swing
+into cml_buf are one pair's at every setting. The logic sets it through three 1.2 V thermometer lines pk1..pk3
+(`ctle_o`, register CTLE 0x0B; reset setting 2, about the single pair's peaking before this cut). Boost is the
+gain at f over the gain at 10 MHz, pads to the CTLE's output, rx_term at the input and cml_buf as the load
+(benches/unit/ctle.sp, schematic, `make unit NAME=ctle CORNER=...` on the circuit of commit e2d4c55):
+
+| | tt | slow_cold | slow | fast |
+|---|---|---|---|---|
+| boost at 5 GHz, settings 0 / 1 / 2 / 3 (dB) | -0.17 / 3.59 / 6.85 / 14.49 | -0.22 / 4.36 / 7.82 / 15.55 | -0.20 / 4.33 / 7.54 / 15.55 | -0.13 / 2.82 / 5.93 / 13.06 |
+| boost at 2.5 GHz, settings 0 / 1 / 2 / 3 (dB) | 0.01 / 1.43 / 3.54 / 9.83 | -0.01 / 1.87 / 4.38 / 11.01 | -0.01 / 1.90 / 4.36 / 11.31 | 0.04 / 1.05 / 2.74 / 8.21 |
+| DC gain, settings 0 to 2 / setting 3 (dB) | -1.20 / -9.94 | -0.96 / -9.71 | -1.66 / -10.45 | -0.77 / -9.44 |
+| output common mode (vcc - V) | 0.199 | 0.216 | 0.218 | 0.181 |
+| current from vcc (mA) | 0.998 | 0.997 | 1.006 | 0.980 |
+| largest Vce, any HBT, PRBS and setting steps (V) | 1.390 | 1.476 | 1.401 | 1.390 |
+| largest sg13_lv terminal voltage (V) | 1.263 | 1.195 | 1.188 | 1.335 |
+
+Setting 3 trades about 9 dB of DC gain for its boost; the limiting cml_buf restores the bus's levels. The
+three off pairs load the pads: 218.1 fF a side with the CTLE against 194.7 fF alone (benches/unit/rx_term.sp,
+tt, setting 2), the differential return loss at 5 GHz 15.1 dB (16.1 dB before this cut). A change of setting
+moves the output common mode by 58 to 198 mV for 314 to 464 ps (the old pair off before the new one on): a few
+bits are disturbed at each change, which the adaptation's counts begin after.
+
+**Channels** (benches/models/, the project's own RLGC lines, one file each: the 7 dB channel's line with only
+the board trace's length changed; ngspice .ac by bench channel; docs/plots/channel_loss.png, model):
+
+| channel | board trace | 2.5 GHz | 5 GHz | 10 GHz | DC | delay at 5 GHz | pulse against the inverse DFT of S21 |
+|---|---|---|---|---|---|---|---|
+| channel_3db | 6.85 cm | 1.88 dB | 3.00 dB | 5.01 dB | 0.08 dB | 495 ps | peak +0.13 %, 0.08 % rms |
+| channel (the specification's 7 dB) | 17.7 cm | 4.32 dB | 7.00 dB | 11.78 dB | 0.17 dB | 1.21 ns | 0.01 % rms |
+| channel_16db | 42.0 cm | 9.84 dB | 16.00 dB | 27.04 dB | 0.37 dB | 2.81 ns | below 0.005 % rms |
+
+**The characterisation at every setting** (benches/blocks/characterise.sh with CHANNELS): the pulse response
+from the far end to the data bus and the front end's noise at each of the four settings on each channel named,
+one parameter file a channel (model_CH.params); the other block figures are measured once. The model bench
+names all three channels, the lane bench the 7 dB one, bench lane16 the 16 dB one. Pulse runs at reltol 1e-4,
+a stopped run made again at a 3 ps, then 2 ps largest step (docs/failures/characterisation-pulse-qref-stop.md).
+Figures of the characterisation at tt (schematic; the run's eye / the fit's eye in UI; tree of commit 9f6c243):
+
+| channel | setting 0 | setting 1 | setting 2 | setting 3 |
+|---|---|---|---|---|
+| 3 dB | 0.942 / 0.957 | 0.977 / 0.979 | 0.936 / 0.959 | 0.883 / 0.924 |
+| 7 dB | 0.788 / 0.847 | 0.904 / 0.927 | 0.947 / 0.956 | 0.892 / 0.931 |
+| 16 dB | 0.078 / 0.082 | 0.276 / 0.516 | 0.670 / 0.759 | 0.870 / 0.925 |
+
+On the 16 dB channel the fit's eye is 0.05 to 0.09 UI wider than the run's at settings 2 and 3 (its residual
+15 to 23 mV rms against 4.2 mV on the 7 dB channel at setting 2: the limiting cml_buf's crossing terms), so the
+model's spans there are on the open side.
+
+**The adaptation** (rtl/pl_ctle_adapt.sv, register-enabled by CTLE[2]; docs/interfaces.md, "CTLE
+adaptation"): a search over the four settings by the logic's own code scan. At each entry into phase lock it
+drives each setting, lets the loop track 2^a words, then steps the data rotators' offset (the edge rotators
+stay on the loop's code, so the loop keeps tracking, also at +-300 ppm) up and then down until an offset shows
+a PRBS error word in 2^d words; span = hi - lo + 1. The strictly widest span wins (a tie keeps the lower
+setting). Why a scan and not pattern-filtered early/late votes: with 2x oversampling and a bang-bang loop the
+votes of different patterns say under- or over-equalised only through the loop's average, while the span of
+error-free offsets is the margin itself; it needs PRBS traffic (the checker). Settling: at most 5 x 2^a +
+4 ((2m + 1)(2^d + 1) + 66) words, 13,804 words (110.4 us) at the reset values. The logic's own spans are
+narrower than the frozen code scan's on the same eye (the loop's wander moves the data samplers too).
+
+The adaptation's rows at every corner (model, the clean-clone `.ci/run` of commit 06d5017, bench model:
+benches/model/adapt.sh; PRBS31, 0 ppm, seed 1). Frozen code-scan spans at settings 0 / 1 / 2 / 3 (100,000
+bits an offset), the widest, the setting the logic's adaptation ended at with its frozen span, the logic's
+own (tracking) spans, the words from reset to done, and adapt_ok; a span in codes, 16 codes a UI:
+
+| corner | channel | frozen spans s0 / s1 / s2 / s3 | widest | adapted (its span) | logic's spans s0 / s1 / s2 / s3 | words to done | adapt_ok | at +300 ppm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 dB | 14 / 15 / 15 / 14 | 1 (15) | 0 (14) | 10 / 10 / 10 / 9 | 7495 | 1 | 0 |
+| tt | 7 dB | 13 / 14 / 15 / 14 | 2 (15) | 2 (15) | 8 / 8 / 9 / 9 | 6850 | 1 | 1 |
+| tt | 16 dB | 0 / 7 / 12 / 15 | 3 (15) | 3 (15) | 0 / 4 / 6 / 9 | 4722 | 1 | 3 |
+| slow | 3 dB | 14 / 15 / 14 / 14 | 1 (15) | 1 (15) | 10 / 11 / 9 / 8 | 7366 | 1 | 0 |
+| slow | 7 dB | 12 / 14 / 14 / 13 | 1 (14) | 1 (14) | 7 / 10 / 9 / 8 | 6850 | 1 | 1 |
+| slow | 16 dB | 0 / 7 / 11 / 13 | 3 (13) | 3 (13) | 0 / 4 / 7 / 8 | 4722 | 1 | 3 |
+| slow_cold | 3 dB | 14 / 15 / 14 / 14 | 1 (15) | 0 (14) | 10 / 10 / 10 / 9 | 7495 | 1 | 0 |
+| slow_cold | 7 dB | 13 / 14 / 14 / 14 | 1 (14) | 1 (14) | 7 / 10 / 10 / 9 | 7108 | 1 | 1 |
+| slow_cold | 16 dB | 0 / 9 / 12 / 13 | 3 (13) | 3 (13) | 0 / 5 / 8 / 9 | 5109 | 1 | 2 |
+| fast | 3 dB | 15 / 14 / 15 / 15 | 0 (15) | 0 (15) | 10 / 10 / 10 / 10 | 7624 | 1 | 1 |
+| fast | 7 dB | 13 / 14 / 14 / 14 | 1 (14) | 1 (14) | 8 / 9 / 9 / 9 | 6979 | 1 | 2 |
+| fast | 16 dB | 0 / 7 / 11 / 14 | 3 (14) | 3 (14) | 0 / 3 / 6 / 9 | 4593 | 1 | 3 |
+
+Every adaptation row is met at every corner: adapt_ok_3db, adapt_ok_7db and adapt_ok_16db are 1, and the
+16 dB channel's adapted span (adapt_span_16db, at least 12 codes) is 15 / 13 / 13 / 14 codes at tt / slow /
+slow_cold / fast. On the 3 dB channel at tt and slow_cold the adaptation ends at setting 0, one setting and
+one code from the widest, as the row allows: the logic's own spans tie there. The logic's tracking spans are
+4 to 6 codes narrower than the frozen scan's, because the loop's wander moves the data samplers with it
+(signoff/pending, lane_code_dither). The +300 ppm runs (no row) chose the settings in the last column, every
+one done and locked. The model's adaptation figures are estimates at the model's stated jitter and noise
+(0.42 to 0.46 ps rms, 3.3 to 4.9 mV rms on the 7 dB channel at setting 2).
+
 ## Channel
 
 The bench's channel (benches/models/channel.sp) is the project's own RLGC model: 17.7 cm of FR4-class
@@ -862,5 +1004,7 @@ network. Loss (ngspice .ac, `signoff sim signoff/periodlock.toml channel --corne
 0.17 / 4.32 / 11.78 / 20.42 dB at DC / 2.5 / 10 / 20 GHz; group delay 1.21 ns at 5 GHz. With the constants
 of a real board trace, 7 dB at 5 GHz takes about 18 cm: a 2 to 4 cm trace would lose under 2 dB
 (docs/failures/channel-short-trace-loss.md). No compliance with any standard is claimed.
+The 3 dB and the 16 dB channel of this cut (benches/models/channel_3db.sp, channel_16db.sp) are the same line
+with 6.85 and 42.0 cm of board trace ("CTLE peaking, channels and adaptation"); the plot holds all three.
 
 ![channel loss](plots/channel_loss.png)

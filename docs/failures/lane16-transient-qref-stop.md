@@ -1,0 +1,17 @@
+# The 16 dB lane's transient stopped on the bias block's Qref
+
+Symptom: in the clean-clone CI run of commit 06d5017, bench lane16 (tt) characterised the blocks on the 16 dB
+channel and ran the logic's adaptation on the model (setting 3, the loop's code 9, rot_o 0x01447f2401227f12),
+and then its transistor lane stopped at 10.17 ns: "Timestep too small; time = 1.01738e-08, timestep =
+5.625e-24: trouble with xslice.xbias.xqref", at the 4.5 ps largest step. The deck's pause found no ck250 edge,
+so lane16_errors, lane16_bits and lane16_eye_width had no value and the run ended SIGNOFF FAIL on them alone.
+The four lanes on the 7 dB channel of the same run (the same step) ran through at every corner.
+
+Cause: not found. The same stop on the same device has been met before (docs/failures/lane-maxstep-startup.md:
+at 5 ps and above; docs/failures/characterisation-pulse-qref-stop.md: the pulse runs at the default reltol),
+each time cleared by a smaller step. The 16 dB lane of the tree of commit da83b40 (before this cut's leaner
+blocks and the CTLE's keepers) ran through at 4.5 ps.
+
+Fix: the lane bench makes a transient that stops on "Timestep too small" again, whole, at a 3 ps largest step
+(benches/lane/run.sh, commit 3b7c5de; it prints lane_step_ps, lane_attempts and sim_cpu_stopped_s), as the
+characterisation does for its pulse runs. The rows stand in signoff/pending until a whole run shows them.
