@@ -28,7 +28,8 @@ drawn rotator's: Magic, capacitance only). A transistor run is a short run: its 
 proves no error rate. The last whole sign-off run is the clean-clone `.ci/run` of commit 06d5017 (5,265 s of
 wall time, 34,248 CPU s; "The sign-off run's cost"): `signoff run signoff/periodlock.toml` passed 38 of its 41
 rows and caught its three planted faults, and ended SIGNOFF FAIL on the 16 dB lane's three rows alone, whose
-transient stopped on the bias block's Qref (signoff/pending; the bench now retries at a smaller step);
+transient stopped on the bias block's Qref (the bench now makes such a run again at 3 ps, which met the three
+rows at design time on that run's lines: "Lane"; no whole run has shown it yet);
 `signoff run signoff/rotator.toml` SIGNOFF PASS. The last run that ended SIGNOFF PASS for both is the
 clean-clone `.ci/run` of commit 2006e03 (before this cut's CTLE, channels, adaptation and leaner blocks), whose
 tables README.md's generated block still holds. Sections that cite an earlier run
@@ -644,7 +645,10 @@ part settings 1 to 3 on this channel.
 at the setting and code that the logic's adaptation found on the model. In the clean-clone `.ci/run` of commit
 06d5017 the adaptation chose setting 3 and the loop's code 9, and the transistor lane's transient stopped at
 10.17 ns with "Timestep too small" on the bias block's Qref at the 4.5 ps largest step, so its three rows had
-no value (signoff/pending); the bench now makes such a run again at 3 ps (docs/lane16.md gives the runs).
+no value (docs/failures/lane16-transient-qref-stop.md); the bench now makes such a run again at 3 ps. On that
+run's lines (setting 3, code 9), at 3 ps (`LANE_LINES=... LANE_CTLE=3 LANE_TMAX_PS=3 signoff sim
+signoff/periodlock.toml lane16 --corner tt`, tree of commit 3b7c5de): 0 errors in 236 bits, eye 0.8710 UI,
+1,812 CPU s (docs/lane16.md); no whole run has shown it yet.
 Before the leaner blocks (design-time, tree of commit da83b40) it gave 0 errors in 236 bits and an eye of
 0.8708 UI at setting 3 and code 12.
 

@@ -23,8 +23,8 @@ that the logic then found. No compliance with a standard is claimed for the chan
    channel; a lane margin at or below 0 there is reported, not a failure (on the 7 dB channel it fails the
    bench, as before).
 
-Rows, the project's own, at tt alone (signoff/periodlock.toml): lane16_errors (at most 0) and lane16_bits
-(at least 160). The eye width, eye_width_ui, is printed and held by no row: the lane's own measure
+Rows, the project's own, at tt alone (signoff/periodlock.toml): lane16_errors (at most 0), lane16_bits
+(at least 160) and lane16_eye_width (at least 0.5 UI, the specification's eye bar), on eye_width_ui: the lane's own measure
 (build/tools/eyewidth on the data bus dbp - dbn at the data samplers' input, 0 V threshold, over the compared
 window, in UI), the same measure as bench lane's.
 
@@ -35,6 +35,9 @@ All from the schematic blocks with the extracted rotator (transistors), ngspice 
 | run | tree | CTLE setting | code | errors / bits (data + edge) | eye width | energy | CPU |
 |---|---|---|---|---|---|---|---|
 | bench lane16 | commit da83b40 | 3 (adapted) | 12 (the logic's) | 0 / 236 (160 + 76) | 0.8708 UI | 11.817 pJ/bit | transient 1,207 s; characterisation 857.3 s |
+| bench lane16 in the clean-clone CI run | commit 06d5017 | 3 (adapted) | 9 (the logic's) | no figure: the transient stopped at 10.17 ns at 4.5 ps (docs/failures/lane16-transient-qref-stop.md) | – | – | characterisation and adaptation ran through |
+| design time, LANE_LINES of that run, LANE_CTLE=3, LANE_TMAX_PS=3 | commit 3b7c5de | 3 | 9 | 0 / 236 | 0.8710 UI | 8.627 pJ/bit | transient 1,812 s |
+| design time, the same lines at the bench's own step (4.5 ps, then its retry at 3 ps) | commit 3b7c5de | 3 | 9 | 0 / 236 | 0.8710 UI | 8.627 pJ/bit | the stopped 4.5 ps run 627 s, the 3 ps run 1,664 s |
 | design time, LANE_CODE=13 | commit 059d7c5 (the CTLE of before this cut, fixed peaking) | none (fixed) | 13 (by hand) | 0 / 236 (160 + 76) | 0.6479 UI | 11.816 pJ/bit | transient 1,182 s |
 
 **Bench lane16**: `CHARACTERISE_WORKERS=1 signoff sim signoff/periodlock.toml lane16 --corner tt` on the tree of

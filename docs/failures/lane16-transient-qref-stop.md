@@ -14,4 +14,8 @@ blocks and the CTLE's keepers) ran through at 4.5 ps.
 
 Fix: the lane bench makes a transient that stops on "Timestep too small" again, whole, at a 3 ps largest step
 (benches/lane/run.sh, commit 3b7c5de; it prints lane_step_ps, lane_attempts and sim_cpu_stopped_s), as the
-characterisation does for its pulse runs. The rows stand in signoff/pending until a whole run shows them.
+characterisation does for its pulse runs. On the lines of that CI run (setting 3, code 9), tt, tree of commit
+3b7c5de: at 3 ps directly (`LANE_LINES=... LANE_CTLE=3 LANE_TMAX_PS=3 signoff sim signoff/periodlock.toml
+lane16 --corner tt`) 0 errors in 236 bits, eye 0.8710 UI, 1,812 CPU s; the bench's own retry (the same without
+LANE_TMAX_PS) stopped again at 4.5 ps (627 CPU s) and then gave at 3 ps 0 errors in 236 bits and an eye of
+0.8710 UI (1,664 CPU s; lane_attempts 2). No whole run has shown the retry yet.
