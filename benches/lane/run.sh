@@ -135,6 +135,10 @@ nbits=$(( tstop_ps / ui_ps + 8 ))
 # step (docs/failures/lane-maxstep-startup.md). Before, the step was 5 ps and 4.5 ps at fast: in the
 # clean-clone CI run of commit 1931a6b the fast transient stopped at 8.87 ns at 5 ps on c2mos's tail npn.
 tmax_ps=4.5
+# The 16 dB channel's lane (bench lane16) runs at 3 ps from the start: at 4.5 ps it stopped at 10.17 ns on the
+# bias block's Qref in the clean-clone CI run of commit 06d5017 and again at design time on the same lines
+# (627 CPU s lost), and at 3 ps it ran through (docs/failures/lane16-transient-qref-stop.md).
+[ "${1:-7db}" != 16db ] || tmax_ps=3
 : "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"
 # LANE_TMAX_PS: a design-time override of that step, never used by signoff (the eye scan's reruns of offsets
 # whose transient stopped: benches/lane/eye_scan_rerun.sh)
@@ -290,7 +294,7 @@ sim_cpu_stopped=0
 while true; do
   status=0
   { time ngspice -b "$deck_dir/lane.sp" > lane.log 2>&1 ; } 2> sim_cpu.txt || status=$?
-  if [ "$status" -ne 0 ] && grep -q "Timestep too small" lane.log && [ "$lane_attempts" -eq 1 ] \
+  if [ "$status" -ne 0 ] && grep -q "Timestep too small" lane.log && [ "$lane_attempts" -eq 1 ] && [ "$lane_step_ps" != 3 ] \
      && [ -z "${LANE_TMAX_PS:-}" ]; then
     grep -m1 "Timestep too small" lane.log >&2
     echo "lane: the transient stopped at a ${lane_step_ps} ps largest step; made again at 3 ps" >&2

@@ -79,8 +79,8 @@ clean-clone `.ci/run` of commit 06d5017 (empty HOME, CI=true; 5,265 s of wall ti
 ended SIGNOFF FAIL for periodlock on three items alone: bench lane16's transient stopped at 10.17 ns on the
 bias block's Qref ("Timestep too small"), so lane16_errors, lane16_bits and lane16_eye_width had no value; the
 38 other items of its spec check passed, its three planted faults were caught, and signoff/rotator.toml ended
-SIGNOFF PASS. The lane bench now makes a stopped transient again, whole, at a 3 ps largest step (commit
-3b7c5de): on the lines of that run (setting 3, code 9), `LANE_LINES=... LANE_CTLE=3 signoff sim
+SIGNOFF PASS. Bench lane16 now runs its transient at a 3 ps largest step, and the lane bench makes any stopped
+transient again, whole, at 3 ps (commit 3b7c5de and the next): on the lines of that run (setting 3, code 9), `LANE_LINES=... LANE_CTLE=3 signoff sim
 signoff/periodlock.toml lane16 --corner tt` at 3 ps gave 0 errors in 236 bits and an eye of 0.8710 UI (1,812
 CPU s; docs/lane16.md), so the three rows are not on signoff/pending; no whole run has shown them yet. Figures of that run (its build/signoff/periodlock/spec/
 values.csv, read row by row): the 7 dB lane 0 errors in 239 bits at every corner with the adapted CTLE setting

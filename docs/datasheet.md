@@ -645,7 +645,8 @@ part settings 1 to 3 on this channel.
 at the setting and code that the logic's adaptation found on the model. In the clean-clone `.ci/run` of commit
 06d5017 the adaptation chose setting 3 and the loop's code 9, and the transistor lane's transient stopped at
 10.17 ns with "Timestep too small" on the bias block's Qref at the 4.5 ps largest step, so its three rows had
-no value (docs/failures/lane16-transient-qref-stop.md); the bench now makes such a run again at 3 ps. On that
+no value (docs/failures/lane16-transient-qref-stop.md); bench lane16 now runs at a 3 ps step, and the lane
+bench makes any stopped run again at 3 ps. On that
 run's lines (setting 3, code 9), at 3 ps (`LANE_LINES=... LANE_CTLE=3 LANE_TMAX_PS=3 signoff sim
 signoff/periodlock.toml lane16 --corner tt`, tree of commit 3b7c5de): 0 errors in 236 bits, eye 0.8710 UI,
 1,812 CPU s (docs/lane16.md); no whole run has shown it yet.

@@ -19,3 +19,5 @@ characterisation does for its pulse runs. On the lines of that CI run (setting 3
 lane16 --corner tt`) 0 errors in 236 bits, eye 0.8710 UI, 1,812 CPU s; the bench's own retry (the same without
 LANE_TMAX_PS) stopped again at 4.5 ps (627 CPU s) and then gave at 3 ps 0 errors in 236 bits and an eye of
 0.8710 UI (1,664 CPU s; lane_attempts 2). No whole run has shown the retry yet.
+Since then bench lane16 runs at 3 ps from the start (benches/lane/run.sh: the 16db channel's step), which is the
+direct 3 ps run above; the retry stays for the other lanes.
