@@ -34,6 +34,7 @@
 *   bus; it is not inside this block).
 * Corners (benches/unit/cml_buf.sp, fed by the real rx_term and ctle, no channel): t(20-80 %) 15.9 ps tt,
 *   17.9 slow_cold, 18.7 slow, 13.7 fast; 536, 587, 576, 488 mVppd; high level within 5 mV of vcc.
+*   Fed by the four-pair CTLE at setting 2 (this cut; tt only, the circuit of commit e2d4c55): 16.2 ps, 534 mVppd.
 .subckt cml_buf inp inn outp outn vb vcc vss
 * stage 1
 XR1_p vcc m_p vss rppd w=1u l=0.505u

@@ -17,16 +17,18 @@
 *     diode parameters).
 *   Cpad 135 fF: estimate of a 60 um bond pad on the top metals and its routing to the ESD and the
 *     termination (SG13G2's bondpad model is empty). With the diodes and rsil that gives 195 fF a side,
-*     200 fF with the CTLE's input: the specification's 200 fF pad.
+*     200 fF with the single-pair CTLE of before; the four-pair CTLE adds 23 fF (218.1 fF a side at tt,
+*     benches/unit/rx_term.sp at setting 2, the circuit of commit e2d4c55): the three off pairs' input devices.
 *   Ctap 2.4 pF (cap_cmim 40 x 40 um): the pads' common-mode impedance is 23 ohm at 5 GHz (25 ohm of
 *     termination in parallel, plus the tap).
-* Loads: the CTLE's bases (about 5 fF and a few uA a side) on the pads; the far end (50 ohm a side through
+* Loads: the CTLE's four pairs' bases (about 23 fF and a few uA a side) on the pads; the far end (50 ohm a side through
 *   the channel) drives them. No further wire estimate: the CTLE sits at the pads.
 * Corners (benches/unit/rx_term.sp):           tt      slow_cold  slow    fast
 *   Rt a side (ohm): rsil +-14 %, 3100 ppm/K    50.0    45.4       71.1    34.5
 *   pad capacitance a side, alone (fF)          195     193        196     193
 *   differential return loss at 5 GHz (dB)     16.4    16.4       12.2    13.2
-*     (with the CTLE and cml_buf behind it)     16.1    16.2       11.9    13.1
+*     (with the CTLE and cml_buf behind it)     16.1    16.2       11.9    13.1   (single-pair CTLE)
+*     (the four-pair CTLE, setting 2; tt only)  15.1
 *   The termination follows rsil (the specification's 100 ohm rsil termination): at slow (wcs, 105 C) it
 *   is 42 % high, at fast (bcs, -40 C) 31 % low; the DC return loss is then 15 dB.
 .subckt rx_term padp padn vtt vcc vss
