@@ -1,6 +1,7 @@
 # periodlock: build, tests and benches.
 #   make setup      Debian packages that the build and tests use (needs root, as on the project's machines)
-#   make layout     the drawn rotator, build/layout/rotator.gds (layout/rotator.py, from the kit's cells)
+#   make layout     the drawn rotator and sampler, build/layout/rotator.gds and sampler.gds (layout/rotator.py,
+#                   layout/sampler.py, from the kit's cells)
 #   make extract    its extraction (signoff extract) and the netlist that periodlock's benches simulate
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
 #   make lane16     the same lane on the 16 dB channel (bench lane16), typical corner
@@ -10,7 +11,8 @@
 #   make model      the link model, build/model/linkmodel (C++ around the Verilated logic of rtl/;
 #                   RTL_DIR=DIR builds it on another copy of the logic)
 #   make test       the project's own tests (measurers, channel, model), closing with "N passed, N failed"
-#   make check      test, then both sign-off runs (periodlock and the drawn rotator), then the pending list
+#   make check      test, then the three sign-off runs (periodlock, the drawn rotator and the drawn sampler),
+#                   then the pending list
 #                   (what .ci/run calls)
 #   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
 #   make logic      the logic's bench: lint, Verilated bench, Icarus reset test, the loop around the model
@@ -23,6 +25,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/periodlock.toml
 ROTATOR_CONFIG := signoff/rotator.toml
+SAMPLER_CONFIG := signoff/sampler.toml
 # The layout script needs the klayout module and the kit's PCell library (both on this machine's python3
 # and $PYTHON_EXE).
 PYTHON_EXE ?= python3
@@ -45,16 +48,22 @@ RTL_DIR ?= $(CURDIR)/rtl
 model:
 	$(MAKE) -C model RTL_DIR=$(RTL_DIR)
 
-layout: build/layout/rotator.gds
+layout: build/layout/rotator.gds build/layout/sampler.gds
 build/layout/rotator.gds: layout/rotator.py
 	$(PYTHON_EXE) layout/rotator.py $@
+# Each layout run has its own TMPDIR: the kit's PCell library writes fixed temporary file names.
+build/layout/sampler.gds: layout/sampler.py
+	@mkdir -p build/tmp/sampler
+	TMPDIR=$(CURDIR)/build/tmp/sampler $(PYTHON_EXE) layout/sampler.py $@
 
 # signoff extract (Magic, capacitance only, after matching the layout to the schematic) writes
 # build/extracted/rotator.spice; periodlock's benches simulate it with its coupling capacitors under 0.2 fF
 # grounded at both ends (tools/capreduce): 2,334 of its 2,752 couplings, 102 fF, which cost 60 % more CPU in
 # the rotator table for 0.11 ps of difference (docs/datasheet.md, "Drawn rotator"). signoff/rotator.toml
 # signs the rotator off on Magic's netlist itself.
-extract: build/layout/rotator_reduced.spice
+# The drawn sampler has no extraction of the project's own: signoff extracts it for every bench of
+# signoff/periodlock.toml and signoff/sampler.toml (its layout key there); `make extract` builds its GDS.
+extract: build/layout/rotator_reduced.spice build/layout/sampler.gds
 build/layout/rotator_reduced.spice: build/layout/rotator.gds circuits/rotator.sp signoff/rotator.toml tools/capreduce.cpp
 	$(MAKE) -C tools
 	signoff extract $(ROTATOR_CONFIG) rotator
@@ -83,6 +92,7 @@ eye-scan: tools model extract
 signoff: tools model extract
 	signoff run $(CONFIG)
 	signoff run $(ROTATOR_CONFIG)
+	signoff run $(SAMPLER_CONFIG)
 
 pending:
 	@echo "== signoff/pending: rows not met and parts not built yet"
@@ -100,21 +110,24 @@ currents: tools
 	bash benches/blocks/currents.sh
 	bash docs/results.sh --currents-only
 
-# The two sign-off runs go side by side: the rotator's on one core (-j 1: its three corners one after the
-# other, about 30 minutes at nice 10, beside periodlock's lanes, which are the longest path); its report is
-# printed after periodlock's. Both outputs are kept in build/signoff-NAME.log, whose last lines
-# docs/results.sh quotes. The pending list and the tests' total are printed whatever the verdicts; the
-# first failing verdict's exit status is kept.
+# The three sign-off runs go side by side: the drawn rotator's and the drawn sampler's each on one core
+# (-j 1: their three corners one after the other, at nice 10, beside periodlock's lanes, which are the
+# longest path); their reports are printed after periodlock's. Each output is kept in
+# build/signoff-NAME.log, whose last lines docs/results.sh quotes. The pending list and the tests' total
+# are printed whatever the verdicts; the first failing verdict's exit status is kept.
 check: test extract
 	signoff lock
-	@mkdir -p build; status=0; rstatus=0; \
+	@mkdir -p build; status=0; rstatus=0; sstatus=0; \
 	( signoff run $(ROTATOR_CONFIG) -j 1 > build/signoff-rotator.log 2>&1 ) & rpid=$$!; \
+	( signoff run $(SAMPLER_CONFIG) -j 1 > build/signoff-sampler.log 2>&1 ) & spid=$$!; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-periodlock.log; status=$${PIPESTATUS[0]}; \
 	wait $$rpid || rstatus=$$?; \
+	wait $$spid || sstatus=$$?; \
 	echo "== signoff run $(ROTATOR_CONFIG)"; cat build/signoff-rotator.log; \
+	echo "== signoff run $(SAMPLER_CONFIG)"; cat build/signoff-sampler.log; \
 	$(MAKE) --no-print-directory pending; \
 	echo "== tests (from make test above)"; cat build/tests/summary.txt; \
-	if [ $$status -eq 0 ]; then status=$$rstatus; fi; exit $$status
+	if [ $$status -eq 0 ]; then status=$$rstatus; fi; if [ $$status -eq 0 ]; then status=$$sstatus; fi; exit $$status
 
 unit: tools
 	bash benches/unit/run.sh $(NAME) $(or $(CORNER),tt)

@@ -1,5 +1,6 @@
 * sampler: one of the eight 10 Gb/s data and edge samplers: an npn13G2 master-slave CML flip-flop that
 *   decides on the rising edge of ckp and holds its bit for the whole 400 ps period, into a demux12.
+*   Drawn: layout/sampler.py (floorplan, wiring and current densities in its header; signoff/sampler.toml).
 * Ports: dp dn  data in, CML top level (high at vcc, common mode vcc - 0.15 V), cml_buf's shared bus
 *        ckp ckn  clock in, emitter-follower level (common mode vcc - 0.15 V - Vbe, 400 to 600 mVppd)
 *        qp qn  out, CML top level (high at vcc, common mode vcc - 0.125 V, 500 mVppd), the slave latch's
@@ -80,8 +81,8 @@
 *   The sampler bench (`signoff sim signoff/periodlock.toml sampler --corner C`, the row sampler_aperture,
 *   at most 20 ps; this tree): 10.00 ps at slow (setup 10.27, hold -0.26, tcq_ref 34.6 ps; 341 CPU s),
 *   3.25 ps at slow_cold (setup 7.21, hold -3.96, tcq_ref 31.1 ps; 53 CPU s); 15.00 and 6.25 ps with the
-*   buffer. With the planted fault circuit_sampler_master_tail_width (tests/faults/, applied to a copy of
-*   this tree): 28.50 ps at slow (setup 18.98, hold 9.52, tcq_ref 38.2 ps; 271 CPU s), caught.
+*   buffer. No planted fault patches this file: every bench simulates the drawn sampler's extraction, which
+*   a patch here would not reach (the circuit fault of signoff/periodlock.toml is in circuits/bias.sp).
 *   slow_cold: the master tail has lost 1.3 % of its current at 0.52 V and 1.6 % at 0.41 V (fT 292 GHz
 *   there against 333 GHz at 1.0 V)
 *   (benches/unit/tail.sp, slow_cold; docs/failures/cml-tail-headroom-slow-cold.md): it runs 1 to 2 %

@@ -32,6 +32,8 @@
 * sampler output 20 fF a side (sampler), each div2 output 60 fF (div2), each demux12 output 50 fF (demux12),
 * each data c2mos output 10 fF (c2mos, into its deser5), the shift clock cks 150 fF (the clock c2mos, into
 * 16 deser5 and div5) and the word clock ck250 150 fF (div5, into 16 deser5 and the logic's input).
+* The wires between blocks stay estimates (no top level is drawn); the eight samplers' own wiring, inside
+* each block, comes from the extraction of the drawn sampler (layout/sampler.py), as the rotators' does.
 .subckt slice padp padn ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 + r0sa0 r0sa1 r0sa2 r0sa3 r0sb0 r0sb1 r0sb2 r0sb3 r0t0 r0t1 r0t2 r0t3 r0t4 r0t5 r0t6 r0t7
 + r1sa0 r1sa1 r1sa2 r1sa3 r1sb0 r1sb1 r1sb2 r1sb3 r1t0 r1t1 r1t2 r1t3 r1t4 r1t5 r1t6 r1t7

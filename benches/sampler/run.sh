@@ -1,6 +1,13 @@
 #!/usr/bin/env bash
 # sampler: the data sampler's setup plus hold for a 100 mVppd step at one corner (a signoff command bench,
 # row sampler_aperture; cells sampler, clkbuf, div2, demux12, bias).
+#   bash benches/sampler/run.sh          signoff/periodlock.toml: every block from $SIGNOFF_NETLIST (the
+#                                        sampler is its extraction there, through its layout key)
+#   bash benches/sampler/run.sh drawn    signoff/sampler.toml (row sampler_drawn_aperture): $SIGNOFF_NETLIST
+#                                        holds the drawn sampler alone; clkbuf, div2, demux12 and bias, none
+#                                        of them drawn, come from their schematics in circuits/, written with
+#                                        it into $SIGNOFF_DIR/netlist.sp (as benches/rotator/table.sh does
+#                                        with ROTATOR_LOADS=schematics)
 #
 # Runs benches/sampler/sampler.sp (its header gives the stimulus, the loads and the criterion: a 10 %
 # clock-to-Q push-out, by bisection) in $SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one
@@ -17,6 +24,21 @@ root=$PWD
 [ -f "$root/benches/blocks/lib.sh" ] || { echo "sampler: run from the project's root" >&2; exit 2; }
 . "$root/benches/blocks/lib.sh"
 below_lane   # the lane is the sign-off run's longest path (benches/blocks/lib.sh)
+case ${1:-} in
+  "") ;;
+  drawn)
+    mkdir -p "$SIGNOFF_DIR"
+    { cat "$SIGNOFF_NETLIST"
+      for c in clkbuf div2 demux12 bias; do
+        grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" && continue
+        [ -s "$root/circuits/$c.sp" ] || die "no schematic circuits/$c.sp"
+        echo "* $c: circuits/$c.sp (schematic; added by benches/sampler/run.sh drawn)"
+        cat "$root/circuits/$c.sp"
+      done; } > "$SIGNOFF_DIR/netlist.sp.new"
+    mv "$SIGNOFF_DIR/netlist.sp.new" "$SIGNOFF_DIR/netlist.sp"
+    export SIGNOFF_NETLIST=$SIGNOFF_DIR/netlist.sp ;;
+  *) die "unknown argument '$1' (only 'drawn')" ;;
+esac
 for c in sampler clkbuf div2 demux12 bias; do
   grep -qi "^\.subckt $c " "$SIGNOFF_NETLIST" || die "$SIGNOFF_NETLIST holds no subcircuit $c"
 done
