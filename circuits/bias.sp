@@ -19,6 +19,9 @@
 *          phase margin (deg)       65.3      68.9      67.3       66.4
 *          gain margin (dB)         35.1      35.0      34.3       34.7
 *          (phase -180 deg at)      3.56 GHz  2.92 GHz  3.17 GHz   4.46 GHz
+*        With the drawn rotators' local decoupling on vb as well (four Cd_vb of 96 fF, one a section end of
+*        the line; the same deck, the working tree after commit e042d7b): crossover 238 / 191 / 225 / 298 MHz,
+*        phase margin 64.3 / 67.9 / 66.3 / 65.5 deg, gain margin 35.5 / 35.5 / 34.7 / 35.0 dB.
 *        The circuit before this compensation (Qbh at 0.15 mA: Rbleed 6.67 kohm, Rc_bh 1 kohm, Cvb 3.75 pF;
 *        same deck, same source): 49.5 / 56.0 / 52.1 / 49.0 deg and 37.2 / 36.3 / 36.0 / 37.0 dB, crossover
 *        161 to 236 MHz. Its header's hand estimate, 30 deg before Rz, had no source capacitance on the pin.

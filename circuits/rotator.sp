@@ -4,8 +4,9 @@
 * Topology (phases in, outp/outn out; stack from vcc down):
 *   rppd loads (375 ohm) to vcc on outp/outn, shared by both selectors; 100 fF cap_cmim a side
 *     (interpolation time constant). No wire estimate: the rotator is drawn (layout/rotator.py) and every
-*     bench simulates its extraction, which carries the wires (Magic, capacitance only: 26.9 / 26.7 fF on
-*     outp / outn, 15.6 to 20.7 fF a phase line, 1,085 fF in all). Until the layout, 15 fF a side of plain
+*     bench simulates its extraction, which carries the wires (Magic, capacitance only: 42.4 / 42.1 fF on
+*     outp / outn with their vss shields, 17.5 to 22.3 fF a phase line, 1,316 fF in all; the datasheet's
+*     "Drawn rotator"). Until the layout, 15 fF a side of plain
 *     C stood here as the summing nets' estimate; the figures below are of that schematic.
 *   8 npn13G2 pairs at the top level, bases on the phases, collectors summed on outp/outn:
 *     selector A: A0 = ph0 straight (0 deg), A1 = ph2 straight (90), A2 = ph0 crossed (180), A3 = ph2 crossed (270)
@@ -150,4 +151,9 @@ XRc1 vcc vcas vss rhigh w=0.5u l=6.2u b=0
 XRc2 vcas dk vss rhigh w=0.5u l=7.2u b=0
 XQd dk dk vss vss npn13G2 Nx=1
 XCc vcas vss cap_cmim w=13u l=13u
+* layout decoupling (drawn by layout/rotator.py, in this schematic so that LVS matches it): vdd 30 x 12 um
+* (about 540 fF) and vb 8 x 8 um (about 96 fF) of cap_cmim to vss beside the right-hand buses. No dummies
+* here: the layout's dummy units (npn13G2 and rppd with every terminal on vss) are dropped by LVS.
+XCd_vdd vdd vss cap_cmim w=30u l=12u
+XCd_vb vb vss cap_cmim w=8u l=8u
 .ends rotator

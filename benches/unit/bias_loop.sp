@@ -42,7 +42,8 @@
 *   - the four rotators' unit cells (circuits/rotator.sp, rotator_cell: two PMOS switches from vb to the
 *     unit's base, NMOS pull-downs, the Nx=1 unit and its Re): 32 on (8 per rotator: the code's weight),
 *     32 with the first switch on and the second off (the rest of the two selected pairs), 192 with the
-*     first switch off (the six unselected pairs), collectors at 1.2 V;
+*     first switch off (the six unselected pairs), collectors at 1.2 V; and each drawn rotator's local
+*     decoupling on vb (Cd_vb, 8 x 8 um of cap_cmim, about 96 fF), one at each section end;
 *   - the line: an estimated 2 mm route from the bias block across the slice, four sections of 25 ohm
 *     (0.5 mm of 2 um wide metal at about 0.1 ohm/sq) and 100 fF (0.2 fF/um), the loads split equally over
 *     the four section ends (Cvb, the line's decoupling, is inside the bias block at the near end);
@@ -89,6 +90,9 @@ XRe e 0 0 rppd w=4u l=2.81u m={nt}
 Xon c 0 0 vbn vdd 0 rotator_cell m=8
 Xwoff c 0 vdd vbn vdd 0 rotator_cell m=8
 Xsoff c vdd 0 vbn vdd 0 rotator_cell m=48
+* the drawn rotator's local decoupling on vb (circuits/rotator.sp, Cd_vb: 8 x 8 um of cap_cmim to vss), one
+* rotator a section end
+XCd_vb vbn 0 cap_cmim w=8u l=8u
 .ends vbload
 Xld1 vb1 vdd vbload
 Xld2 vb2 vdd vbload
