@@ -57,17 +57,19 @@ build/layout/sampler.gds: layout/sampler.py
 	TMPDIR=$(CURDIR)/build/tmp/sampler $(PYTHON_EXE) layout/sampler.py $@
 
 # signoff extract (Magic, capacitance only, after matching the layout to the schematic) writes
-# build/extracted/rotator.spice; periodlock's benches simulate it with its coupling capacitors under 0.2 fF
-# grounded at both ends (tools/capreduce): 2,334 of its 2,752 couplings, 102 fF, which cost 60 % more CPU in
-# the rotator table for 0.11 ps of difference (docs/datasheet.md, "Drawn rotator"). signoff/rotator.toml
-# signs the rotator off on Magic's netlist itself.
+# build/extracted/rotator.spice; periodlock's benches simulate it (tools/capreduce) with its coupling
+# capacitors under 0.2 fF grounded at both ends (2,402 of its 3,182 capacitors, 106.5 fF, on this layout; on
+# the layout before its repairs such couplings cost 60 % more CPU in the rotator table for 0.11 ps of
+# difference: docs/datasheet.md, "Drawn rotator") and without its 72 dummy devices (36 npn13G2 and 36 rppd,
+# every terminal on vss, which LVS drops too). signoff/rotator.toml signs the rotator off on Magic's
+# netlist itself, dummies included.
 # The drawn sampler has no extraction of the project's own: signoff extracts it for every bench of
 # signoff/periodlock.toml and signoff/sampler.toml (its layout key there); `make extract` builds its GDS.
 extract: build/layout/rotator_reduced.spice build/layout/sampler.gds
 build/layout/rotator_reduced.spice: build/layout/rotator.gds circuits/rotator.sp signoff/rotator.toml tools/capreduce.cpp
 	$(MAKE) -C tools
 	signoff extract $(ROTATOR_CONFIG) rotator
-	build/tools/capreduce build/extracted/rotator.spice $@ --below 0.2
+	build/tools/capreduce build/extracted/rotator.spice $@ --below 0.2 --drop-shorted vss
 
 test: tools model
 	RTL_DIR=$(RTL_DIR) bash tests/run.sh

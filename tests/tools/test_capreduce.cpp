@@ -2,8 +2,9 @@
 // b - a 0.05 fF (couplings under 0.2 fF, written in both node orders), a - c 0.3 fF (kept), a - vss 1 fF
 // (to ground, kept), and the same 0.1 fF written as 1e-16 and as 0.1f. After --below 0.2: a gains 0.15 fF to
 // ground and b 0.15 fF (each coupling in full on each side, not halved), the total grows by 0.15 fF; a
-// coupling of exactly 0.2 fF stays (below means less than); --ground moves the ground net; damaged and
-// missing inputs and bad arguments fail and write nothing.
+// coupling of exactly 0.2 fF stays (below means less than); --ground moves the ground net; --drop-shorted
+// NET leaves out the instances whose every node is NET and no other; damaged and missing inputs and bad
+// arguments fail and write nothing.
 #include <string>
 
 #include "check.hpp"
@@ -71,6 +72,40 @@ int main() {
                   has_line(out, "Cgnd1 c b 3.000000e-16") && has_line(out, "Cgnd2 vss b 1.000000e-15");
         d = shown(r); return ok;
     });
+    // --drop-shorted NET: the instances whose every node is NET go (a dummy npn13G2 and a dummy rppd on vss);
+    // one with a single node elsewhere stays, as does one whose nodes are all another net; a capacitor
+    // between NET and NET is a capacitor, not an instance, and stays.
+    const std::string dummies =
+        ".subckt blk a b vss\n"
+        "X1 vss vss vss vss npn13g2 nx=1\n"
+        "X2 vss vss vss rppd l=7.515u w=1u b=0\n"
+        "X3 a vss vss vss npn13g2 nx=1\n"
+        "X4 vss vss vss a npn13g2 nx=1\n"
+        "X5 b b b rppd l=1u w=1u b=0\n"
+        "C1 a b 1e-16\n"
+        ".ends\n";
+    check::spit(dir / "dummies.spice", dummies);
+    check::test("--drop-shorted vss: the two dummies on vss go, three others stay", [&](std::string& d) {
+        check::Run r = reduce("dummies.spice", "0.2", " --drop-shorted vss");
+        std::string out = check::slurp(dir / "out.spice");
+        bool ok = r.status == 0 && check::field(r.out, "capreduce_shorted_dropped") == 2 &&
+                  !has_line(out, "X1 vss vss vss vss npn13g2 nx=1") &&
+                  !has_line(out, "X2 vss vss vss rppd l=7.515u w=1u b=0") &&
+                  has_line(out, "X3 a vss vss vss npn13g2 nx=1") && has_line(out, "X4 vss vss vss a npn13g2 nx=1") &&
+                  has_line(out, "X5 b b b rppd l=1u w=1u b=0") && check::field(r.out, "capreduce_couplings_moved") == 1;
+        d = shown(r); return ok;
+    });
+    check::test("--drop-shorted b drops only the instance on b; without the option nothing is dropped", [&](std::string& d) {
+        check::Run r = reduce("dummies.spice", "0.2", " --drop-shorted b");
+        std::string out = check::slurp(dir / "out.spice");
+        bool ok = r.status == 0 && check::field(r.out, "capreduce_shorted_dropped") == 1 &&
+                  !has_line(out, "X5 b b b rppd l=1u w=1u b=0") && has_line(out, "X1 vss vss vss vss npn13g2 nx=1");
+        check::Run s = reduce("dummies.spice", "0.2");
+        std::string out2 = check::slurp(dir / "out.spice");
+        ok = ok && s.status == 0 && s.out.find("capreduce_shorted_dropped") == std::string::npos &&
+             has_line(out2, "X1 vss vss vss vss npn13g2 nx=1") && has_line(out2, "X2 vss vss vss rppd l=7.515u w=1u b=0");
+        d = shown(r) + " / " + shown(s); return ok;
+    });
     // A damaged input: exit 1, no figure, and no OUT (an old one is removed).
     auto bad = [&](const std::string& name, const std::string& text, std::string& d) {
         check::spit(dir / name, text);
@@ -97,6 +132,18 @@ int main() {
     check::test("a .subckt without .ends fails", [&](std::string& d) {
         return bad("u.spice", ".subckt blk a b\nC1 a b 1e-16\n", d);
     });
+    check::test("--drop-shorted: an instance continued on a + line fails", [&](std::string& d) {
+        check::spit(dir / "pi.spice", ".subckt blk a vss\nX1 vss vss vss vss npn13g2\n+ nx=1\n.ends\n");
+        check::spit(dir / "out.spice", "old\n");
+        check::Run r = reduce("pi.spice", "0.2", " --drop-shorted vss");
+        d = shown(r); return fails(r, 1) && !std::filesystem::exists(dir / "out.spice");
+    });
+    check::test("--drop-shorted: an instance with one node before its model fails", [&](std::string& d) {
+        check::spit(dir / "oi.spice", ".subckt blk a vss\nX1 vss npn13g2 nx=1\n.ends\n");
+        check::spit(dir / "out.spice", "old\n");
+        check::Run r = reduce("oi.spice", "0.2", " --drop-shorted vss");
+        d = shown(r); return fails(r, 1) && !std::filesystem::exists(dir / "out.spice");
+    });
     check::test("a missing input fails", [&](std::string& d) {
         check::Run r = reduce("none.spice", "0.2");
         d = shown(r); return fails(r, 1);
@@ -106,8 +153,10 @@ int main() {
         check::Run b = reduce("good.spice", "-1");
         check::Run c = reduce("good.spice", "0.2f");
         check::Run e = check::run_tool(dir, "capreduce", q(dir / "good.spice") + " --below 0.2");
-        d = shown(a) + " / " + shown(b) + " / " + shown(c) + " / " + shown(e);
-        return fails(a, 2) && fails(b, 2) && fails(c, 2) && fails(e, 2);
+        check::Run g = check::run_tool(dir, "capreduce", q(dir / "good.spice") + " " + q(dir / "out.spice") +
+                                                             " --below 0.2 --drop-shorted");
+        d = shown(a) + " / " + shown(b) + " / " + shown(c) + " / " + shown(e) + " / " + shown(g);
+        return fails(a, 2) && fails(b, 2) && fails(c, 2) && fails(e, 2) && fails(g, 2);
     });
     return check::finish();
 }
