@@ -22,7 +22,10 @@
 * Sizes and why:
 *   pair Nx=1 (0.6 mA when switched), the least load on the rotator's summing node.
 *   loads rppd w=4u l=6.64u (449 ohm): 0.6 mA x 449 ohm = 0.27 V a side, 535 mVppd at tt, so that the
-*     rppd spread (+-10 %) keeps 400 to 600 mVppd at every corner (corners below).
+*     rppd spread (+-10 %) keeps 400 to 600 mVppd at every corner (corners below). The planted fault
+*     circuit_clkbuf_load_width (tests/faults/clkbuf_load_width.patch) types them w=14u (127 ohm): 167 mVppd at
+*     slow, and sampler_aperture 26.25 ps there against 10.25 ps clean, with the drawn sampler's extraction
+*     (signoff/periodlock.toml has the runs).
 *   tail Nx=6, Re rppd w=6u l=7.515u (337 ohm): the bias rule (100 uA per Nx, 0.2 V / I).
 *   320 ohm rppd (w 2 um, l 2.19 um) between the pair's emitters and the tail (0.19 V): the pair's
 *     emitters reach vcc - Vbe = 1.72 V at fast, which would put the tail at Vce 1.54 V; with it, below

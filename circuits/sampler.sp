@@ -82,7 +82,7 @@
 *   at most 20 ps; this tree): 10.00 ps at slow (setup 10.27, hold -0.26, tcq_ref 34.6 ps; 341 CPU s),
 *   3.25 ps at slow_cold (setup 7.21, hold -3.96, tcq_ref 31.1 ps; 53 CPU s); 15.00 and 6.25 ps with the
 *   buffer. No planted fault patches this file: every bench simulates the drawn sampler's extraction, which
-*   a patch here would not reach (the circuit fault of signoff/periodlock.toml is in circuits/bias.sp).
+*   a patch here would not reach (the circuit fault of signoff/periodlock.toml is in circuits/clkbuf.sp).
 *   slow_cold: the master tail has lost 1.3 % of its current at 0.52 V and 1.6 % at 0.41 V (fT 292 GHz
 *   there against 333 GHz at 1.0 V)
 *   (benches/unit/tail.sp, slow_cold; docs/failures/cml-tail-headroom-slow-cold.md): it runs 1 to 2 %

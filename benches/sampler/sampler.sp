@@ -28,9 +28,9 @@
 * within ngspice's tolerances; slow_cold 6.25 ps (setup 8.7275, hold -2.4775, tcq_ref 27.5401 ps) both
 * ways, 88.5 against 34.9 CPU s (2.7 of it the first pass; no gmin stepping in the trials, as at tt), and
 * fast 5.00 ps (setup 6.1269, hold -1.1269, tcq_ref 20.3478 ps) both ways, 141.2 against 38.4 CPU s, in
-* benches/blocks/characterise.sh. With the fault circuit_sampler_master_tail_width applied to a copy of the
-* tree, `signoff sim signoff/periodlock.toml sampler --corner slow` gave 31.25 ps (setup 20.767, hold
-* 10.483 ps; 257 CPU s), the figure of the fault's entry in signoff/periodlock.toml (the former search).
+* benches/blocks/characterise.sh. The planted circuit fault that this bench catches is now in the clock
+* buffer (circuit_clkbuf_load_width, signoff/periodlock.toml gives its runs): the sampler is simulated from
+* its extraction (layout/sampler.py), which a patch to circuits/sampler.sp would not reach.
 * Each trial is a 0.7 ns transient (ngspice's step at most 2 ps): the output's crossing comes 25 to 32 ps
 * after the test edge at the pins (0.61 ns), and the deadline 28 to 35 ps after it.
 * Times at the sampler's pins: zero crossings of dp - dn and ckp - ckn (the source-to-pin skew of data

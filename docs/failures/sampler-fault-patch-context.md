@@ -17,3 +17,8 @@ applied, `signoff sim signoff/periodlock.toml sampler --corner slow` gave 28.50 
 9.52 ps) against 10.00 ps on the clean tree, above the specification's 20 ps: still caught at slow.
 `patch -p1 --dry-run` and `git apply --check` both accept it on the tree of the commit that regenerates it.
 Not run: signoff's own fault run (`signoff run ... --only faults`); the clean-clone CI run makes it.
+
+Since then: the sampler is drawn (layout/sampler.py) and every bench simulates its extraction, so the
+fault circuit_sampler_master_tail_width and its patch were removed; the circuit fault that the row
+sampler_aperture catches is now circuit_clkbuf_load_width (tests/faults/clkbuf_load_width.patch, in the
+clock buffer, which is still simulated from its schematic).
