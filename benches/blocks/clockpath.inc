@@ -21,8 +21,14 @@
 *     of I and Q (33 fF a side each, circuits/div2.sp "Loads"), its 60 fF wire a side (same header) and on
 *     I the c2mos clock converter's input (estimate 10 fF a side).
 *   The phase lines: besides rotator 0 (its extraction, with its own wire), the other three extracted
-*     rotators as one capacitor a line to vss: 88 fF on ph0p/ph0n, 71 fF on ph1, 72 fF on ph2, 71 fF on ph3
-*     (each side). Each is three times the net's capacitance at that ph pin in
+*     rotators as one capacitor a line to vss: 89 fF on ph0p/ph0n, 72 fF on ph1, 73 fF on ph2, 91 fF on ph3
+*     (each side), for the drawn rotator after its repairs (vss shields beside ph3, the tie ring): three
+*     times its extracted ph pin nets (21.24 / 17.49 / 17.61 / 22.29 fF, the datasheet's "Drawn rotator"),
+*     63.7 / 52.5 / 52.8 / 66.9 fF, plus the bases' and moving couplings' share measured below on the layout
+*     before (its mean of tt and slow: 25.5 / 19.5 / 20.5 / 24 fF). That share was not measured again on
+*     this layout (an estimate: its ph3 couples less to the outputs and more to the static shield, which the
+*     extracted part carries). For the layout before, each capacitor was 88 / 71 / 72 / 71 fF, three times
+*     the net's capacitance at that ph pin in
 *     build/layout/rotator_reduced.spice (to vss and to every other net: 20.7 fF on ph0, 17.1 on ph1 and
 *     ph2, 15.6 on ph3, of which 6.7 fF to each neighbouring phase line), that is 62.0 / 51.2 / 51.3 / 46.8 fF,
 *     plus what a rotator's two npn13G2 bases on the line and the couplings to moving nets (neighbouring
@@ -58,14 +64,14 @@ Xbias iref vb vtt vccl vddl vss bias
 Vss vss 0 0
 
 *** the other three extracted rotators on the phase lines (stand-in, header "The phase lines") ***
-Cr_ph0p ph0p vss 88f
-Cr_ph0n ph0n vss 88f
-Cr_ph1p ph1p vss 71f
-Cr_ph1n ph1n vss 71f
-Cr_ph2p ph2p vss 72f
-Cr_ph2n ph2n vss 72f
-Cr_ph3p ph3p vss 71f
-Cr_ph3n ph3n vss 71f
+Cr_ph0p ph0p vss 89f
+Cr_ph0n ph0n vss 89f
+Cr_ph1p ph1p vss 72f
+Cr_ph1n ph1n vss 72f
+Cr_ph2p ph2p vss 73f
+Cr_ph2n ph2n vss 73f
+Cr_ph3p ph3p vss 91f
+Cr_ph3n ph3n vss 91f
 
 *** code 0 on rotator 0 ***
 Rsa0 sa0 vddl 1k

@@ -36,11 +36,12 @@
 * The logic holds a code 8 ns at least (one step per 125 MHz word).
 
 * Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus one capacitor a line
-* standing in for the three other extracted rotators on the same phase lines: 88 fF on ph0, 71 fF on ph1,
-* 72 fF on ph2, 71 fF on ph3 (each side), the stand-in of benches/blocks/clockpath.inc, whose header gives
-* how it was sized (three times each ph pin's net in the extraction, 62.0 / 51.2 / 51.3 / 46.8 fF, plus the
-* bases' and couplings' load measured in a clock deck with three extracted rotators, the mean of tt and
-* slow) and checked (every line's crossing within 0.18 ps of that deck at tt and slow). The two decks keep
+* standing in for the three other extracted rotators on the same phase lines: 89 fF on ph0, 72 fF on ph1,
+* 73 fF on ph2, 91 fF on ph3 (each side), the stand-in of benches/blocks/clockpath.inc, whose header gives
+* how it is sized (three times each ph pin's net in the extraction, now 63.7 / 52.5 / 52.8 / 66.9 fF, plus
+* the bases' and couplings' load measured in a clock deck with three extracted rotators of the layout before
+* its repairs, the mean of tt and slow) and how it was checked on that layout (every line's crossing within
+* 0.18 ps of that deck at tt and slow; not checked again on this layout). The two decks keep
 * the same stand-in so that this table's code 0 compares with the clock deck's delay. (Before: 30 fF a
 * line, the schematic's bases only.)
 * Code lines: CMOS levels (0 / vdd) with 50 ps ramps through 1 kohm, as the lane's static lines.
@@ -75,14 +76,14 @@ Xbias iref vb vtt vccl vddl 0 bias
 
 *** stimulus: the eight phases, and the three other extracted rotators on the same lines (stand-in) ***
 Xph ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vccl 0 phases
-Cph0p ph0p 0 88f
-Cph0n ph0n 0 88f
-Cph1p ph1p 0 71f
-Cph1n ph1n 0 71f
-Cph2p ph2p 0 72f
-Cph2n ph2n 0 72f
-Cph3p ph3p 0 71f
-Cph3n ph3n 0 71f
+Cph0p ph0p 0 89f
+Cph0n ph0n 0 89f
+Cph1p ph1p 0 72f
+Cph1n ph1n 0 72f
+Cph2p ph2p 0 73f
+Cph2n ph2n 0 73f
+Cph3p ph3p 0 91f
+Cph3n ph3n 0 91f
 
 *** DUT: rotator 0 ***
 Xr ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 t0 t1 t2 t3 t4 t5 t6 t7

@@ -89,7 +89,7 @@ Cw3n ph3n 0 30f
 * the three other rotators' bases on the same phase lines (estimate: 2 npn13G2 bases a rotator a line).
 * Kept at 30 fF: this design-time deck simulates the schematic rotator (benches/unit/run.sh includes
 * circuits/*.sp), which carries no wire. The benches that simulate the extraction stand in for the three other
-* extracted rotators with 88 / 71 / 72 / 71 fF a line (benches/blocks/clockpath.inc, whose header sizes it:
+* extracted rotators with 89 / 72 / 73 / 91 fF a line (benches/blocks/clockpath.inc, whose header sizes it:
 * their wire and bases; the bases' and couplings' share there came out 18 to 27 fF for three rotators).
 Cph0p ph0p 0 30f
 Cph0n ph0n 0 30f
