@@ -17,7 +17,7 @@ decoders and the slow deserialiser are sg13_lv CMOS on vdd = 1.2 V. Both supplie
 | supplies | vcc 2.5 V (2.375 to 2.625 V), vdd 1.2 V (1.14 to 1.26 V), one reference current iref = 100 uA |
 | power, typical | 86.19 mW, 8.619 pJ/bit (lane run at tt, schematic with the extracted rotators, the clean-clone `.ci/run` of commit 06d5017; "Supplies and currents") |
 | outputs | d0..d39, e0..e39 (1.2 V CMOS) and ck250 (250 MHz word clock) |
-| drawn | the phase rotator: 133.2 x 173.5 um, 23,110 um2 (DRC clean, LVS match, extracted into every bench) |
+| drawn | the phase rotator: 164.3 x 185.6 um, 30,494 um2; the sampler: 35.06 x 63.78 um, 2,236 um2 (each DRC clean, LVS match, extracted into every bench) |
 | logic | through the kit's stock OpenROAD flow ("Logic"; docs/plots/logic_layout.png) |
 | open | figures of the project's own (signoff/pending; "What is not met") |
 
@@ -426,8 +426,10 @@ training trace with and without the detector:
 
 | Part | Area | Source |
 |---|---|---|
-| phase rotator (one, drawn: layout/rotator.py) | 133.2 x 173.5 um, 23,110 um2 | extracted layout (signoff's rotator.area_um2; the clean-clone `.ci/run` of commit f1442cf, `signoff run signoff/rotator.toml`) |
-| four rotators | 92,440 um2 drawn area, placed side by side without sharing (an estimate: four times one) | |
+| phase rotator (one, drawn: layout/rotator.py) | 164.3 x 185.6 um, 30,494 um2 (with its tie ring, 36 dummy units and decoupling; 23,110 um2 before them) | drawn layout (signoff's rotator.area_um2; `signoff run signoff/rotator.toml --only drc,lvs,pex` on the working tree after commit e042d7b) |
+| four rotators | 121,976 um2 drawn area, placed side by side without sharing (an estimate: four times one) | |
+| sampler (one, drawn: layout/sampler.py) | 35.06 x 63.78 um, 2,236 um2 | drawn layout (signoff's sampler.area_um2; `signoff run signoff/sampler.toml --only drc,lvs,pex` on the working tree after commit e042d7b) |
+| eight samplers | 17,889 um2 drawn area, side by side without sharing (an estimate: eight times one) | |
 | logic (rtl/, through the kit's stock OpenROAD flow) | 11,260 standard cells, 171,900 um2 of cells in a 280,940 um2 core (61.2 % utilisation; 42,673 cells with the fill) | flow's reports, routed (bench flow, `NUM_CORES=6 signoff sim signoff/periodlock.toml flow` on the tree of commit f0463a3) |
 | other blocks | not drawn: no area is claimed | |
 
@@ -529,9 +531,27 @@ attempts and its best figure there.
 
 ## Planted faults
 
-Four slips that a designer could make, each a patch under tests/faults/ (its first lines say that it is a
+Five slips that a designer could make, each a patch under tests/faults/ (its first lines say that it is a
 deliberate test bug) that signoff applies to a copy of the project and must see caught by the check named
-([[fault]] in signoff/periodlock.toml and signoff/rotator.toml). None is a switch in the product.
+([[fault]] in signoff/periodlock.toml, signoff/rotator.toml and signoff/sampler.toml). None is a switch in
+the product.
+
+Since the sampler is drawn, every bench simulates its extraction, which a patch to circuits/sampler.sp no
+longer reaches; the circuit fault aimed at the aperture moved to the clock buffer, still simulated from its
+schematic: circuit_clkbuf_load_width (tests/faults/clkbuf_load_width.patch) types the limiting pair's two
+rppd loads w=14u instead of 4u (127 instead of 449 ohm), so the clock at the samplers' pins falls from 584 to
+167 mVppd at slow (benches/unit/run.sh clkbuf slow, schematic) and their clock pairs no longer switch fully.
+On a copy of the working tree after commit e042d7b with the drawn sampler's layout key (the sampler from its
+extraction) and the patch applied, `signoff sim signoff/periodlock.toml sampler --corner slow` gave 26.25 ps of
+setup plus hold (setup 27.79, hold -1.54) against 10.25 ps clean, where sampler_aperture allows 20 ps; at
+slow_cold 3.50 ps, under the limit (caught at slow only, as the sampler's fault was). The slip was picked
+among candidates run the same way (the clock buffer's tail or follower resistors narrower, its loads
+shorter, the bias block's Qref at Nx=5 or 10 or its Rref shorter or wider: 12.5 to 19.5 ps, or no figure
+because the search's bracket was left); a fault that widens hold soon leaves the bench's bracket of -6 to
+26 ps. The drawn sampler's own layout fault, layout_sampler_hold_uncrossed (tests/faults/
+layout_sampler_hold_uncrossed.patch: the hold pair's cross drawn with the wrong sign in layout/sampler.py),
+is caught by lvs in signoff/sampler.toml. The table's first row is the fault that the clock buffer's
+replaced, with the figures of its runs.
 
 In the clean-clone `.ci/run` of commit 06d5017 (this cut's circuits: the samplers without their output buffer,
 the four-pair CTLE, both patches regenerated against them) signoff's fault runs caught all four: the sampler's
@@ -542,7 +562,9 @@ The table below holds the earlier runs' figures.
 
 | Fault | What it plants | Caught by | Planted against clean | Run |
 |---|---|---|---|---|
-| circuit_sampler_master_tail_width | the data sampler's master latch with its tail emitter resistor at w = 1 um instead of 2 um (458 instead of 230 ohm: the master's tail 0.35 instead of 0.59 mA at tt) | sampler_aperture (at most 20 ps), bench sampler | 31.50 against 15.00 ps at slow (17.25 against 6.25 ps at slow_cold, under the limit) with the sampler's 15-trial search; 31.25 against 14.75 ps with the former search | schematic; signoff's own fault run in the clean-clone `.ci/run` of commit 9e713d0; before, `signoff sim signoff/periodlock.toml sampler --corner slow,slow_cold` on a patched copy of commit 4307984 and signoff's fault run at commit ab8f2dd |
+| circuit_clkbuf_load_width (since this cut) | the clock buffer's pair loads w = 14 um instead of 4 um (127 instead of 449 ohm) | sampler_aperture (at most 20 ps), bench sampler | 26.25 against 10.25 ps at slow (3.50 ps at slow_cold, under the limit) with the extracted sampler; 25.25 against 9.25 ps with every block from its schematic | schematic clock buffer, extracted sampler: `signoff sim signoff/periodlock.toml sampler --corner slow` on patched copies of the working tree after commit e042d7b; signoff's own fault run not yet made |
+| layout_sampler_hold_uncrossed (signoff/sampler.toml, since this cut) | the drawn sampler's hold pair uncrossed in both latches (a sign slip in layout/sampler.py) | lvs | Xs/XQhp and Xs/XQhn wired differently; drc passes | a patched scratch copy of the working tree after commit e042d7b, `signoff run signoff/sampler.toml --only drc,lvs`, and signoff's own fault check (`--only ...,faults`) |
+| circuit_sampler_master_tail_width (replaced in this cut: the sampler is simulated from its extraction) | the data sampler's master latch with its tail emitter resistor at w = 1 um instead of 2 um (458 instead of 230 ohm: the master's tail 0.35 instead of 0.59 mA at tt) | sampler_aperture (at most 20 ps), bench sampler | 31.50 against 15.00 ps at slow (17.25 against 6.25 ps at slow_cold, under the limit) with the sampler's 15-trial search; 31.25 against 14.75 ps with the former search | schematic; signoff's own fault run in the clean-clone `.ci/run` of commit 9e713d0; before, `signoff sim signoff/periodlock.toml sampler --corner slow,slow_cold` on a patched copy of commit 4307984 and signoff's fault run at commit ab8f2dd |
 | circuit_ctle_output_pair_crossed | the CTLE's input pair with its collectors crossed (since this cut, the input pair of all four settings' pairs), so the data bus is inverted | drift_errors (at most 0), bench model: the characterisation measures the inverted pulse and the model's loop, on it, never locks | 65535 (the checker's counter saturated; the model's own count 9,999,243 of 10,000,009 bits) against 0; jtol 0 against 1.49 UIpp, lock 20.63 us (the time-out) against 6.30 us | schematic blocks and model at tt, `signoff sim signoff/periodlock.toml model --corner tt` on a patched copy of commit 7bc4836, and again on a patched copy of the tree after commit 2831361 (65535 against 0 on the row drift_errors_fault_tt, drift_errors at tt alone, which the entry names). In the clean-clone `.ci/run` of commit 2831361 signoff's own fault run found no catch: the planted model bench stopped in its code scan, which threw on a loop that never locks; the scan of an unlocked loop is now a result (codescan_locked = 0, span 0), and signoff's fault run in the clean-clone `.ci/run` of commit 9e713d0 caught it (65535 against 0) |
 | logic_pd_early_late_swapped | the phase detector's early and late terms swapped, so every vote has the wrong sign | logic_failures (at most 0), bench logic | 25 failed checks (8 of the detector's worked words, 2 of the top's integrator checks, 12 ideal-sampler loop cases, the model's lock at 0, +300 and -300 ppm) against 0 | Verilated logic and model; `signoff sim signoff/periodlock.toml logic` on a patched copy of commit 4307984, signoff's own fault run at commit ab8f2dd, and again in the clean-clone `.ci/run` of commit 9e713d0 (25 against 0) |
 | layout_pair_uncrossed (signoff/rotator.toml) | the drawn rotator's pair A3 drawn straight instead of crossed | lvs | A3's two collectors on the wrong summing lines | signoff's fault run in the clean-clone `.ci/run` of commit f1442cf, and again in that of commit 9e713d0 |
@@ -853,35 +875,95 @@ pass the 1.26 V rail at fast, but no device's own terminal voltages exceed the k
 
 layout/rotator.py draws the rotator from the kit's own cells (npn13G2 from sg13g2_pr.gds; nmos, pmos,
 rppd, rhigh, cmim, ptap1 and ntap1 from the PCell library SG13_dev) at coordinates chosen by hand, wired by
-straight rectangles with single vias; its header draws the floorplan and says how the symmetry is kept.
-`make layout` writes build/layout/rotator.gds (never committed).
+straight rectangles with via arrays where a current flows; its header draws the floorplan, says how the
+symmetry is kept and gives every wire's current density. `make layout` writes build/layout/rotator.gds
+(never committed).
 
 ![drawn rotator](plots/rotator_layout.png)
 
+(docs/plots/layout_png.py: the whole cell with its port names, a layer legend and a 20 um bar; below, the
+boxed inset: pair row 0 (A0) with its tie ring and shields, the inverter sa0, a dummy and unit 0.)
+
 | | |
 |---|---|
-| size | 133.2 x 173.5 um, 23,110 um2 (signoff's rotator.area_um2) |
-| floorplan | pair column (8 pairs and their cascodes, the phase and summing lines) at the left; 8 x 8 unit tails (NOR gate, npn13G2, rppd) at 13 x 16 um; the thermometer inverters under the array; loads, vcas divider and the three MIM capacitors above |
-| devices | 448 (89 npn13G2, 288 MOS, 68 resistors, 3 MIM capacitors), 30 ports labelled on metal in the top cell |
-| DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml`; density and antenna rules not run: the block is no finished tile) |
-| LVS | 448 devices and 30 ports match (Magic and netgen, in the same run) |
-| extracted wiring capacitance | 1,085 fF in all, 3,075 capacitors: 323 to ground and 2,752 couplings (Magic, capacitance only; signoff's rotator.wiring_fF) |
-| per net | outp 26.9 fF, outn 26.7 fF (the schematic carried a 15 fF estimate a side); ph0p / ph0n 20.67 / 20.68 fF, ph1 17.05 / 17.06, ph2 17.09 / 17.10, ph3 15.61 / 15.60; vcas 33.9 fF; a pair's tail line 19.4 to 19.9 fF (19.40 fF on B3's, 19.88 to 19.90 fF on the other seven; from build/extracted/rotator.spice, Magic's extraction of layout/rotator.py at commit 7220fcd's layout, each net's capacitors to ground and couplings summed) |
-| layout fault | tests/faults/layout_pair_uncrossed.patch (pair A3 drawn straight): caught by lvs, which finds A3's two collectors on the wrong summing lines |
+| size | 164.3 x 185.6 um, 30,494 um2 (signoff's rotator.area_um2); the layout of commit 7220fcd was 133.2 x 173.5 um, 23,110 um2 |
+| floorplan | pair column (8 pairs and their cascodes, the phase and summing lines, vss shields) in a ptap1 tie ring at the left; 8 x 8 unit tails (NOR gate, npn13G2, rppd) at 13 x 16 um in a ring of 36 dummy units; the thermometer inverters under the array; loads, vcas divider, the three MIM capacitors and the two decoupling MIMs above |
+| devices | 450 compared by LVS (89 npn13G2, 288 MOS, 68 resistors, 5 MIM capacitors: the schematic's 448 and the decoupling Cd_vdd, cmim 30 x 12 um, and Cd_vb, 8 x 8 um, in circuits/rotator.sp's commented layout section); the layout also holds 36 dummy units (npn13G2 and rppd, every terminal on vss), which LVS drops as shorted dummies; 30 ports, each a pin shape on the metal's pin purpose (layer/2) and its name on the text purpose (layer/25) |
+| DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml --only drc,lvs,pex`; density and antenna rules not run: the block is no finished tile) |
+| LVS | 450 devices and 30 ports match (Magic and netgen, in the same run) |
+| current density | every wire and via drawn at most 70 % of the SG13G2 Process Specification, section 2.15 (11 years at 105 C) at the largest DC current of its path (0.8 mA in a pair and a summing line, 0.84 mA in vcc and vss): the widest left are the summing lines, 0.6 um Metal4 at 0.8 mA, 1.33 mA/um (67 % of 2 mA/um), and the collector straps, 0.62 um Metal2, 1.29 mA/um (65 %); collectors, pair nodes, loads and rails through arrays of 3 or 4 vias (at most 0.27 mA a via, 67 %); the layout's header lists each path. Not counted: the kit cells' own metal and contacts |
+| substrate | a ptap1 tie ring around the pair column (a column each side, the right one between the HBTs and the CMOS, and a rung under each row): a pair-column HBT's emitter 3.7 to 4.2 um from the nearest ptap1 (7.1 to 20.2 um in the layout of commit 7220fcd), the units' 6.15 to 6.38 um |
+| tail array | common centroid: rows A0 B0 B3 A1 A3 B1 B2 A2 from the bottom (each selector's rows centred on the array's middle; the two pairs of any code at most 2 rows apart); columns hold the thermometer slots 6 4 2 0 1 3 5 7 (the slots switched first in the middle: the centroid of slots 0 .. w-1 within half a column of the centre for every w) |
+| extracted wiring capacitance | 1,316 fF in all, 3,182 capacitors (Magic, capacitance only; signoff's rotator.wiring_fF); 1,085 fF and 3,075 in the layout of commit 7220fcd |
+| layout fault | tests/faults/layout_pair_uncrossed.patch (pair A3 drawn straight): caught by lvs, which finds A3's two collectors on the wrong summing lines (on a patched scratch copy: "devices wired differently in the layout: npn13g2 on outp ph2n ...") |
+
+**Per net and coupling, before and after.** From build/extracted/rotator.spice (`signoff extract
+signoff/rotator.toml rotator`), each net's capacitors to ground and couplings summed; before: the layout of
+commit e042d7b (that of commit 7220fcd), after: this layout, the working tree after commit e042d7b.
+
+| net (fF) | before | after |
+|---|---|---|
+| outp / outn | 26.93 / 26.74 | 42.38 / 42.10 (25.5 / 26.1 to vss, most of it the shields on both sides) |
+| outp to outn | 5.43 | 6.94 |
+| ph0p / ph0n | 20.67 / 20.68 | 21.24 / 21.24 |
+| ph1p / ph1n | 17.05 / 17.06 | 17.49 / 17.49 |
+| ph2p / ph2n | 17.09 / 17.10 | 17.61 / 17.61 |
+| ph3p / ph3n | 15.61 / 15.60 | 22.29 / 22.28 (beside the inner shield) |
+| vcas | 33.92 | 38.68 |
+| vb | 117.09 | 137.87 (vb to vdd 11.02 before, 13.55 after; and now 96 fF of Cd_vb to vss) |
+| vdd | 193.36 | 240.50 (and 540 fF of Cd_vdd to vss) |
+| a pair's tail line pt | 19.40 to 19.90 | 22.89 to 23.39 (0.8 um instead of 0.6) |
+| a pair node pe | 6.73 to 9.14 | 8.37 to 10.85 |
+
+| phase line (fF) | p to outp, after | p to outn, after | n to outp, after | n to outn, after | net differential feed-through C(p,outp) + C(n,outn) - C(p,outn) - C(n,outp), before | the same, after |
+|---|---|---|---|---|---|---|
+| ph0 | 0.160 | 0.159 | 0.165 | 0.154 | -0.091 | -0.010 |
+| ph1 | 0.179 | 0.196 | 0.201 | 0.173 | -0.217 | -0.045 |
+| ph2 | 0.198 | 0.361 | 0.369 | 0.185 | -0.571 | -0.348 |
+| ph3 | 0.186 | 0.381 | 0.389 | 0.172 | -4.531 | -0.411 |
+
+(couplings after; before, ph3p coupled 2.376 fF to outn and ph3n 2.368 to outp, 0.4 um apart.) What is left
+is the straight pairs' collector straps, which pass under their own side's ph2 and ph3 lines on the way to
+the nearer summing line.
+
+**Before and after, tt and fast** (the rotator table, 64 codes, each held 806.25 ps and the codes 8k + 1
+1206.25 ps; steps and INL of the rising crossing in ps, the falling crossing's INL after the semicolon).
+Before is the committed layout, after is this one; both on the working tree after commit e042d7b (scratch
+copies of it, extracted layout, one ngspice thread a run, at most two of these runs at once, on the shared
+machine beside other work):
+
+| run | layout | largest / smallest step | INL; falling | code 0's clock after ph0 | CPU s |
+|---|---|---|---|---|---|
+| `signoff sim signoff/rotator.toml rotator --corner tt -j 1` (bench rotator_drawn_step, Magic's netlist) | before | 8.024 / 4.926 | 2.822; 3.189 | 54.62 | 377.6 |
+| the same | after | 7.505 / 5.096 | 2.244; 2.712 | 57.81 | 570.3 |
+| `signoff sim signoff/periodlock.toml rotator --corner tt --samples 0 -j 1` (the reduced netlist, couplings under 0.2 fF grounded: 2,402 of 3,182, 1,423 fF in all after) | before | 8.030 / 4.942 | 2.906; 3.266 | 54.59 | 230.7 |
+| the same | after | 7.518 / 5.117 | 2.311; 2.776 | 57.77 | 262.8 |
+| `signoff sim signoff/rotator.toml rotator --corner fast -j 1` (Magic's netlist) | before | 8.848 / 4.548 | 3.484; 3.512 | 44.81 | 497.5 |
+| the same | after | 8.454 / 4.707 | 2.858; 2.952 | 47.97 | 847.7 |
+
+64 monotonic steps rising and falling, no divider slip or runt, in every run. The larger summing-node
+capacitance (42 fF a side against 27) lengthens the interpolator's time constant: the steps are more even
+and code 0's clock comes 3.2 ps later; the feed-through from ph3 is a tenth of what it was. Magic's netlist
+now costs 51 % more CPU at tt and 70 % more at fast (it keeps the 36 dummy HBTs, every terminal on
+vss, and 107 more capacitors; the two were not measured apart); the reduced netlist 14 % more at tt. The figures of the layout of commit 7220fcd
+that earlier runs gave (the tables below, clean-clone CI of commit f1442cf: 8.17 / 2.62 and 8.18 / 2.70 at
+tt) are of an older tree around it; on this tree the same layout gives the "before" rows above.
 
 **What the benches simulate.** signoff/rotator.toml signs the rotator off on Magic's netlist itself (the
 row rotator_drawn_step). The benches of signoff/periodlock.toml (the rotator rows, the model's table and the
 four rotators of the lane) simulate the same netlist with its couplings under 0.2 fF grounded at both ends
-(`make extract`, tools/capreduce): 2,334 of the 2,752 couplings (102 fF) become capacitance to ground on
-each of their two nets, 1,064 capacitors and 1,187 fF in all. The tiny couplings had cost 60 % more CPU in
-the rotator table. Side by side at tt (`signoff sim signoff/periodlock.toml rotator --corner tt`, extracted
-views, the working tree that became commit 1931a6b): Magic's netlist 8.173 ps largest step, 2.621 ps INL, 520.6 CPU s; the
-reduced one 8.179 ps and 2.702 ps, 314.7 CPU s (320.5 s in a run beside it); the two tables differ by at
-most 0.10 ps rising and 0.11 ps falling at any code (mean 0.004 ps); the schematic 8.896 ps and 3.518 ps,
-349.0 s.
+(`make extract`, tools/capreduce). For the layout of commit 7220fcd: 2,334 of the 2,752 couplings (102 fF)
+became capacitance to ground on each of their two nets, 1,064 capacitors and 1,187 fF in all. The tiny
+couplings had cost 60 % more CPU in the rotator table. Side by side at tt (`signoff sim
+signoff/periodlock.toml rotator --corner tt`, extracted views, the working tree that became commit
+1931a6b): Magic's netlist 8.173 ps largest step, 2.621 ps INL, 520.6 CPU s; the reduced one 8.179 ps and
+2.702 ps, 314.7 CPU s (320.5 s in a run beside it); the two tables differ by at most 0.10 ps rising and
+0.11 ps falling at any code (mean 0.004 ps); the schematic 8.896 ps and 3.518 ps, 349.0 s. For this layout
+the two differ by 0.013 ps in the largest step and 0.067 ps in INL at tt (the table above).
 
-**Schematic against extracted** (bench rotator, each code held 806.25 ps and the codes 8k + 1 1206.25 ps;
-steps and INL of the rising crossing, ps; the falling crossing's INL after the semicolon):
+**Schematic against extracted, the layout of commit 7220fcd** (bench rotator, each code held 806.25 ps and
+the codes 8k + 1 1206.25 ps; steps and INL of the rising crossing, ps; the falling crossing's INL after the
+semicolon):
 
 | | schematic (15 fF estimate a side) | extracted, Magic's netlist | extracted, couplings under 0.2 fF grounded |
 |---|---|---|---|
@@ -906,6 +988,51 @@ thermometer line moves at tt. With the former 806.25 ps hold the falling crossin
 4.6 to 4.9 ps short at tt and the largest rising step 9.52 ps; the table now holds the codes 8k + 1 one
 period longer (benches/rotator/table.sh). At slow the falling crossing is still short at the codes 8k + 2
 (signoff/pending, rotator_table_fall_slow); no row judges it, and the logic holds a code at least 8 ns.
+
+## Drawn sampler
+
+layout/sampler.py draws the data and edge sampler (circuits/sampler.sp) from the kit's cells alone: 14
+npn13G2 (Nx=1, from the kit's sg13g2_pr.gds), 6 rppd and 24 ptap1 (PCell library SG13_dev), placed by hand
+and wired by straight rectangles. The master latch sits at the bottom and the slave, turned by 180 degrees
+about the shared vcc rail, above it, so that every differential net (data, the master's outputs, the
+outputs, the clocks) is mirrored about one axis. The inputs, clocks, vb and vss have their pins at the
+bottom edge, the outputs at the top edge, vcc at the left end of the middle rail; the header draws the
+floorplan and gives every wire's current density. `make layout` writes build/layout/sampler.gds (never
+committed). signoff/sampler.toml (kind analog) signs it off with the row sampler_drawn_aperture; every bench of
+signoff/periodlock.toml (the lanes' eight samplers, the characterisation, bench sampler) simulates signoff's
+own extraction of it (Magic, capacitance only). The wires between the sampler and its neighbours (the data
+bus, the 20 fF a side to its demux12) stay estimates in circuits/slice.sp: no top level is drawn.
+
+![drawn sampler](plots/sampler_layout.png)
+
+(docs/plots/layout_png.py: the whole cell with its port names, a layer legend and a 5 um bar; below, the
+boxed inset: the master latch's data and hold pairs.)
+
+| | |
+|---|---|
+| size | 35.06 x 63.78 um, 2,236 um2 (signoff's sampler.area_um2) |
+| devices | 20 compared by LVS (14 npn13G2, 6 rppd), 9 ports (dp dn ckp ckn qp qn vb vcc vss), each a pin shape on the metal's pin purpose (layer/2) and its name on the text purpose (layer/25); 24 ptap1 |
+| DRC / LVS | 0 violations in the kit's KLayout deck (density and antenna rules not run: the block is no finished tile) / 20 devices and 9 ports match (Magic and netgen); `signoff run signoff/sampler.toml --only drc,lvs,pex` on the working tree after commit e042d7b |
+| current density | every wire and via on a tail current's path sized for the whole tail current (0.6 mA master, 0.3 mA slave) at most 70 % of the SG13G2 Process Specification, section 2.15 (11 years at 105 C): the widest left is the vss rail between the master's Re and the pin, 64 % if all the slave's current came down one edge; 55 % elsewhere (Qch's collector strap); 50 % on the quad's straps, the 0.6 um Metal2 and the rows of three vias |
+| substrate | ptap1 rows on the rails, 1 um strips at the sides and 2 um strips under each data pair: three sides of each latch; the quad's inner devices about 7.6 um from a tie; no tie in the vcc region between the latches |
+| extracted wiring capacitance (fF, each net's capacitors to ground and couplings summed; `signoff extract signoff/sampler.toml sampler`, same tree) | dp / dn 1.89 / 1.89; ckp / ckn 4.42 / 4.42; qp / qn 6.30 / 6.27 (with the 27 um output columns to the top edge); inside, the master's outputs mp / mn 5.55 / 5.53 |
+| layout fault | tests/faults/layout_sampler_hold_uncrossed.patch (the hold pair's cross drawn with the wrong sign, each base on its own collector in both latches): caught by lvs (on a patched scratch copy: drc passes, lvs finds Xs/XQhp and Xs/XQhn wired differently) |
+
+**Setup plus hold, schematic against extracted** (100 mVppd step, the push-out criterion of
+benches/sampler/sampler.sp; ps, with the reference clock-to-Q tcq_ref in brackets; the working tree after
+commit e042d7b, one ngspice thread a run):
+
+| corner | schematic | extracted | run |
+|---|---|---|---|
+| tt | 4.00 (29.9) | 4.25 (34.7) | `signoff sim signoff/sampler.toml sampler --corner tt,slow,fast` (extracted), with `--schematic` (schematic) |
+| slow | 9.25 (36.5) | 10.25 (41.9; setup 9.997, hold 0.253) | `signoff sim signoff/periodlock.toml sampler --corner slow,slow_cold`, with and without `--schematic`; signoff/sampler.toml gives the same 10.25 ps |
+| slow_cold | 2.50 (32.6) | 2.50 (37.2) | as slow |
+| fast | 2.00 (24.7) | 2.25 (28.9) | as tt |
+
+The wiring adds at most 1.0 ps of aperture (the limit, sampler_aperture and sampler_drawn_aperture, is 20 ps)
+and 4.6 to 5.4 ps of clock-to-Q, most of it the master's outputs (5.5 fF) and the outputs (6.3 fF). The
+extracted bench at slow needs gmin stepping in its trials' operating points and took 510 to 526 CPU s,
+against 324 s for the schematic; at tt, slow_cold and fast 28 to 33 CPU s either way.
 
 ## CTLE peaking, channels and adaptation
 
