@@ -108,7 +108,12 @@ fi
 # 63's rising crossing of ck0p - ck0n in the fourth period (47 ps after ph0's at tt for code 0, less a step).
 # hold = 806.25 ps (2 periods and one step), and 1206.25 ps (one period more) for the codes 8k + 1 (1, 9, 17,
 # .. 57), where the first unit joins a pair that carried no current: the extracted rotator's idle pair takes
-# about 700 ps to turn that unit's current into output current (its tail line and pair node first discharge).
+# about 700 ps to turn that unit's current into output current (its tail line and pair node first discharge);
+# and 200 ps more (1006.25 ps, 1406.25 ps for 16j + 1) for the codes 16j + 1 .. 16j + 8, the octants 0, 2, 4
+# and 6 where the thermometer adds weight to selector B: there the unit joining B's pair is slowest to come
+# on, and at slow the falling crossing 567 ps after the move was short of settled (with the repaired layout
+# of the drawn rotator, code 50's fell below code 49's: docs/failures/rotator-table-fall-slow.md). The eight
+# codes' 1,600 ps are four periods, so every other octant starts at the same phase as before.
 # The code of move n is measured in [t(n) + hold - 256.25, t(n) + hold): its last rising and falling
 # crossings, 550 to 806 ps after the move (950 to 1206 ps for 8k + 1; settle_ps, the spread of one sense in
 # the window, is then 0: the "long" run is the settling check). Mode "long" (design time) holds every code
@@ -116,7 +121,7 @@ fi
 # everywhere, schematic) its table and the normal one differed by at most 0.085 ps rising and 0.118 ps falling.
 ramp=50
 hold_of() {   # $1 code: its hold, ps
-  awk -v e="$extra" -v c="$1" 'BEGIN{printf "%.2f", 806.25 + e + (c % 8 == 1 ? 400 : 0)}'
+  awk -v e="$extra" -v c="$1" 'BEGIN{printf "%.2f", 806.25 + e + (c % 8 == 1 ? 400 : 0) + (c % 16 >= 1 && c % 16 <= 8 ? 200 : 0)}'
 }
 t1=1287
 sel_delay=100

@@ -33,7 +33,10 @@
 * slowly: its pair's tail line and pair node carry the wires now, and discharge before the unit's current
 * reaches the loads. With 806.25 ps at tt the falling crossing of codes 1, 17 and 33 was 4.6 to 4.9 ps short
 * (it came 567 ps after the move, the rising one 772 ps after it, settled); hence the longer hold there.
-* The logic holds a code 8 ns at least (one step per 125 MHz word).
+* The codes 16j + 1 .. 16j + 8 (the octants where the thermometer adds weight to selector B) are held 200 ps
+* more (1006.25 ps, 1406.25 ps for 16j + 1): at slow their falling crossing was short too, and with the
+* repaired layout of the drawn rotator code 50's fell below code 49's (benches/rotator/table.sh,
+* docs/failures/rotator-table-fall-slow.md). The logic holds a code 8 ns at least (one step per 125 MHz word).
 
 * Stimulus: the phases model (100 ohm a side, 25 ps 20-80 % edges, 30 fF wire) plus one capacitor a line
 * standing in for the three other extracted rotators on the same phase lines: 89 fF on ph0, 72 fF on ph1,
@@ -153,10 +156,10 @@ save i(Vvcc) i(Vvdd) v(ph0p) v(ph0n) v(ck0p) v(ck0n) v(rop) v(ron) v(cip) v(cin)
 * docs/failures/rotator-table-maxstep.md). The run sits at that step almost throughout (11,820 time points,
 * none rejected, 3.5 Newton iterations a point at tt and 4.3 at fast; device evaluation 70 to 80 % of the CPU:
 * `rusage all` in scratch runs of the deck without the chain, the tree of commit 005f7b8).
-tran 1p 56906p 0 5p
+tran 1p 63306p 0 5p
 * supply currents from the first code step to the end
-meas tran ivcc avg i(Vvcc) from=1.287n to=56.906n
-meas tran ivdd avg i(Vvdd) from=1.287n to=56.906n
+meas tran ivcc avg i(Vvcc) from=1.287n to=63.306n
+meas tran ivdd avg i(Vvdd) from=1.287n to=63.306n
 let i_vcc_ma = -ivcc*1e3
 let i_vdd_ma = -ivdd*1e3
 echo "ivcc_ma = $&i_vcc_ma"

@@ -32,9 +32,14 @@ ps; the rising crossing moved by -0.18 to +0.09 ps.
    rising code within 0.19 ps (code 8 at tt); 207 and 242 CPU s against 225 and 254 s for the 806.25 ps
    schedule run about 35 minutes earlier (the load, not the schedule: it simulates 11 % more).
 
-**Status:** open. Attempt 5 settles the falling crossing for 11 % more simulated time. The table without the
-divider chain stayed within 300 CPU s with it at tt, slow and fast; bench rotator, with the chain, is not
-within that budget at tt, slow_cold and fast even without it (signoff/pending, rotator_table_cpu). It is not
-in the committed schedule: it moves the rows' rising crossings by up to 0.19 ps, and it was not run at
-slow_cold, with the chain, on the drawn rotator's netlist or in the mismatch samples. The other octants' falling crossing moved by up to 0.36 ps between the 806.25 and
-the 1006.25 ps hold (attempt 4), so it too may be a few tenths of a ps short at slow; attempt 5 leaves it.
+**Status:** mended by attempt 5's schedule, now table.sh's (the codes 16j + 1 .. 16j + 8 held 200 ps longer).
+What forced it: with the drawn rotator's repaired layout (heavier tail lines and summing nets) the falling
+crossing at slow fell back: in the clean-clone `.ci/run` of commit ecbc212 (stopped early for this), bench
+rotator at slow gave 63 monotonic falling steps and falling INL 5.25 ps, and the lane's characterisation at
+slow wrote a table whose falling crossing fell from code 49 (576.40 ps) to code 50 (576.18 ps), which the link
+model refuses ("not increasing at code 50"), so the lane at slow failed. With the schedule, `signoff sim
+signoff/periodlock.toml rotator --corner C --samples 0 -j 1` on the tree after commit ecbc212 (three runs at
+once): slow 64 monotonic falling steps, falling INL 2.32 ps, largest falling step 7.01 ps, rising INL 2.13 ps
+and largest rising step 7.52 ps (2.13 and 7.52 in the CI run), 347 CPU s (351 in the CI run); tt falling INL
+2.66 ps (3.10), rising 2.50 / 7.41 ps (2.48 / 7.40), 331 CPU s; fast falling INL 3.19 ps (3.27), rising 3.02 /
+8.30 ps (3.03 / 8.24), 402 CPU s. The eight longer codes add 6.4 ns to the 56.9 ns transient (63.3 ns).
