@@ -208,9 +208,10 @@ runs one block's design-time deck (benches/unit/); `make plots` regenerates docs
 - The eye-width scan by rotator code (the logic's scan mode: loop frozen, CODE_OFFSET stepped, the PRBS
   checker counting): on the model at every corner in bench `model` (eye_scan_span_ui), and on the transistor
   lane at tt by `make eye-scan` (too long for CI; docs/eye_scan_tt*.txt, failures too; docs/plots/eye_scan.png).
-- Not met, each listed in signoff/pending with its attempts and best figure: figures of the project's own (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time, the
-  rotator table's falling crossing at slow, the lane's code within the loop's wander), and two finds under
-  which no row fails (the drawn rotator's phase lines unequal in load; the adaptation's tie at one code).
+- Not met, each listed in signoff/pending with its attempts and best figure: figures of the project's own
+  (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time, the lane's code within the loop's
+  wander), and two finds under which no row fails (the drawn rotator's phase lines unequal in load; the
+  kit's npn13G2 collector contact against the kit's contact current rule).
 
 ## Layout of the repository
 

@@ -457,6 +457,16 @@ about 450 s before; each whole model bench 2,208 to 2,467 s of wall time), each 
 runs a fifth lane (its characterisation on the 16 dB channel, and its transient until it stopped at 10.17 ns).
 The 7 dB lanes' transients took 1,228 / 1,189 / 1,646 / 1,610 CPU s. signoff/pending (ci_time) holds the bars.
 
+The clean-clone `.ci/run` of commit d27f692 (the repaired rotator, the eight extracted samplers in every bench,
+signoff/sampler.toml as a third sign-off run beside the other two, the rotator table's longer schedule) took
+4,662 s (77.7 min) and 32,071 CPU s, 16,035 s on two cores at best; it ended SIGNOFF FAIL for periodlock on one
+item, adapt_ok_7db at slow_cold (mended since in the logic: "CTLE peaking, channels and adaptation"), with
+signoff/rotator.toml and signoff/sampler.toml SIGNOFF PASS. Its 7 dB lanes' transients took 1,159 / 1,083 /
+1,465 / 1,429 CPU s (4.85 / 4.53 / 6.13 / 5.98 s a compared bit), lane16's 1,377 s at 3 ps; bench rotator's
+twelve tables 331 to 465 CPU s; the drawn rotator's three tables on Magic's netlist 783 / 686 / 846 s (the
+dummy units and the shields' capacitors: 51 to 70 % more than before); the drawn sampler's bench at slow
+about 500 s.
+
 The run of commit 2006e03 holds the frequency detector and the lock detector of the cut before, the
 sampling-margin measure and six more model lock runs a corner; its lanes' transients took 4,991 CPU s
 (1,051 to 1,427 each), its flow 1,443 s of wall time on six threads, bench rotator's tables 269 to 477 CPU s
@@ -487,8 +497,8 @@ attempts.
 
 ## What is not met, and what stays out of reach
 
-Every part of the specification is built: the lane at every corner, the drawn rotator, the model, the
-logic's bench and its flow, the four planted faults and the eye-width scan by code. No row of the
+Every part of the specification is built: the lane at every corner, the drawn rotator (and, beyond it, the
+drawn sampler), the model, the logic's bench and its flow, the planted faults and the eye-width scan by code. No row of the
 specification is recorded as out of reach; the generated table above gives each row's status in the run it
 names. What is open stands in signoff/pending, which CI prints: figures of the project's own, each with its
 attempts and its best figure there.
@@ -509,12 +519,11 @@ attempts and its best figure there.
 - ci_time: the whole CI run takes 3,586 s of wall time and 22,107 CPU s (clean-clone run of commit 2006e03; 3,643 s and 23,855 CPU s in that of 9e713d0),
   against the 30 minutes that the specification aims at and the 60 minutes and 20,000 CPU s that this cut
   aimed at; "The sign-off run's cost" gives where it goes.
-- rotator_table_fall_slow: the table's falling crossing at slow is short of settled with its 806.25 ps hold
-  (falling INL 5.19 ps against 2.39 ps rising, CI run of commit 9e713d0). Four attempts: the codes 8k + 1 held one period longer
-  (mended tt), the codes 8k + 2 as well (4.36 ps), every code held 400 ps longer (2.16 ps, equal to the
-  rising INL: the table's settling, not the rotator; 28 % more CPU, beyond the table's budget); the codes
-  where B gains weight held 1006.25 ps (2.41 ps, 11 % more simulated time; not adopted while the table is over
-  its budget).
+- rotator_table_fall_slow (met in this cut, off the list): the table's falling crossing at slow was short of
+  settled, and with the drawn rotator's repaired layout it fell from code 49 to code 50 in the lane's
+  characterisation at slow, which the link model refuses; the codes where B gains weight are now held 200 ps
+  longer (attempt 5), and bench rotator at slow gives 64 monotonic falling steps and a falling INL of 2.32 ps
+  (5.25 ps before), the rising crossing unchanged (docs/failures/rotator-table-fall-slow.md).
 - lane_code_dither: the lane holds the code that the logic shows at lock, one sample of the loop's wander
   (1.42 to 1.47 codes rms, a range of 6 codes, in the model), so the lane's data samplers sat -4.9 to +19.9 ps
   from the eye centre, with 0 errors. Three attempts on the model: Kp halved (0.80 codes rms, but 0.85 UIpp
@@ -522,12 +531,16 @@ attempts and its best figure there.
   lane's code (one code from the lock's: no gain without the eye scan's centre). A fourth with this cut's lock
   detector: Kp halved gives 0.79 codes rms and 1.93 UIpp at 400 kHz (10^7 bits, tt), above the 1.0 UIpp asked
   but short of this cut's 3.0 UIpp target, so the defaults stay.
-- rotator_phase_line_balance (a find, under which no row fails): the drawn rotator's ph0 pin net is 20.7 fF
-  against 15.6 to 17.1 fF on the other phase lines, so with four rotators ph0 lags about 1.3 ps more; with
-  the characterisation's phase lines now carrying that load the table's octants from ph0 are 1.4 ps shorter
-  and those into it 1.4 ps longer (rotator_step 8.63 / 9.29 ps and rotator_inl 3.11 / 3.60 ps at tt / fast,
-  bench rotator on the tree of commit 1ce4ce6, against 8.17 / 9.00 and 2.74 / 3.17 ps before). Next: balance
-  the lines' wire in layout/rotator.py.
+- rotator_phase_line_balance (a find, under which no row fails): the repaired rotator's phase pin nets are
+  21.24 / 17.49 / 17.61 / 22.29 fF on ph0 .. ph3 (ph3 now beside the vss shield that cut its feed-through
+  into the output tenfold), so with four rotators ph0 and ph3 lag the others by about 1 ps more; the
+  characterisation's stand-in for the three other rotators follows these nets (89 / 72 / 73 / 91 fF), its
+  bases' share measured on the layout before. Next: equal wire on ph1 and ph2 in layout/rotator.py.
+- npn_collector_contact_density (a find in the kit's own cell, under which no row fails): the kit's npn13G2
+  takes its collector through one bar contact, which in the rotator's pairs carries up to 0.8 mA and in the
+  sampler's master pairs 0.6 mA, against 0.3 mA a contact in the SG13G2 Process Specification, section 2.15,
+  a rule stated for the square contact and silent on a bar. Next: the kit's rating for the bar, or Nx=2 for
+  the devices that carry a pair's whole current.
 
 ## Planted faults
 
@@ -548,7 +561,10 @@ slow_cold 3.50 ps, under the limit (caught at slow only, as the sampler's fault 
 among candidates run the same way (the clock buffer's tail or follower resistors narrower, its loads
 shorter, the bias block's Qref at Nx=5 or 10 or its Rref shorter or wider: 12.5 to 19.5 ps, or no figure
 because the search's bracket was left); a fault that widens hold soon leaves the bench's bracket of -6 to
-26 ps. The drawn sampler's own layout fault, layout_sampler_hold_uncrossed (tests/faults/
+26 ps. In the clean-clone `.ci/run` of commit d27f692 signoff's own fault runs caught all five: the clock buffer's
+loads at 26.25 ps of setup plus hold at slow (3.50 ps at slow_cold), the CTLE's crossed pair drift_errors 65535
+at tt, the phase detector's swap 46 failed checks, and both layout faults by lvs. The drawn sampler's own
+layout fault, layout_sampler_hold_uncrossed (tests/faults/
 layout_sampler_hold_uncrossed.patch: the hold pair's cross drawn with the wrong sign in layout/sampler.py),
 is caught by lvs in signoff/sampler.toml. The table's first row is the fault that the clock buffer's
 replaced, with the figures of its runs.
@@ -658,10 +674,11 @@ transient's CPU seconds are ngspice's on that loaded machine; a bit is a data or
 Before this cut (the clean-clone `.ci/run` of commit 2006e03, the CTLE's single pair, the slice before its
 leaner blocks): codes 9 / 7 / 7 / 59, eye 0.956 / 0.938 / 0.948 / 0.948 UI, 11.81 / 10.81 / 11.08 / 12.92
 pJ/bit, the same 0 errors in 239 bits. The eye at fast is 0.06 UI narrower: the logic's own spans there were
-8 / 9 / 9 / 9 codes at settings 0 to 3 (the lane's model_adapt.txt), a tie that the search breaks to the
+8 / 9 / 9 / 9 codes at settings 0 to 3 (the lane's model_adapt.txt), a tie that the search then broke to the
 lower setting, 1, whose pulse eye at fast is 0.885 UI against 0.953 UI at setting 2 (the characterisation's
 runs on the tree of commit da01b77, schematic). The tracking scan's resolution (one code, 0.0625 UI) does not
-part settings 1 to 3 on this channel.
+part settings 1 to 3 on this channel; since this cut a tie goes to the setting nearer the manual setting (2
+after reset).
 
 **The 16 dB lane** (bench lane16, tt; docs/lane16.md): the same lane on the 16 dB channel, characterised on it,
 at the setting and code that the logic's adaptation found on the model. In the clean-clone `.ci/run` of commit
@@ -941,6 +958,21 @@ machine beside other work):
 | `signoff sim signoff/rotator.toml rotator --corner fast -j 1` (Magic's netlist) | before | 8.848 / 4.548 | 3.484; 3.512 | 44.81 | 497.5 |
 | the same | after | 8.454 / 4.707 | 2.858; 2.952 | 47.97 | 847.7 |
 
+**On the whole run** (the clean-clone `.ci/run` of commit d27f692: the repaired layout, the phase-line stand-in
+89 / 72 / 73 / 91 fF and the table's schedule with the codes 16j + 1 .. 16j + 8 held 200 ps longer; extracted
+layout, one ngspice thread a table, beside the other benches):
+
+| bench | tt | slow | slow_cold | fast | 8 mismatch samples (tt) |
+|---|---|---|---|---|---|
+| rotator_drawn_step, Magic's netlist (signoff/rotator.toml): largest step / INL; falling INL, ps | 7.56 / 2.46; 2.66 | 7.62 / 2.08; 2.32 | (no corner) | 8.45 / 2.90; 3.19 | |
+| its CPU s | 783 | 686 | | 846 | |
+| rotator rows, reduced netlist (signoff/periodlock.toml): largest step / INL; falling INL, ps | 7.41 / 2.50; 2.66 | 7.52 / 2.13; 2.32 | 7.24 / 2.07; 2.09 | 8.30 / 3.02; 3.19 | 7.37 to 7.70 / 2.11 to 3.33 |
+| its CPU s | 345 | 367 | 465 | 451 | 331 to 386 |
+
+64 monotonic codes rising and falling at every corner and sample, no divider slip; code 0's clock 59.0 / 70.1 /
+64.4 / 49.0 ps after ph0's (reduced netlist). Against the layout before (the clean-clone run of commit 06d5017):
+largest step 8.03 / 7.30 / 7.42 / 8.86 ps and INL 2.91 / 2.49 / 2.43 / 3.53 ps.
+
 64 monotonic steps rising and falling, no divider slip or runt, in every run. The larger summing-node
 capacitance (42 fF a side against 27) lengthens the interpolator's time constant: the steps are more even
 and code 0's clock comes 3.2 ps later; the feed-through from ph3 is a tenth of what it was. Magic's netlist
@@ -980,14 +1012,16 @@ semicolon):
 The rows rotator_monotonic (64), rotator_step (at most 12.5 ps), rotator_inl (at most 20 ps), rotator_inl_mismatch
 and rotator_drawn_step (at most 12.5 ps at tt, slow and fast) are met on the extracted rotator.
 
-**Why the extracted rotator differs.** Its summing nets carry 27 fF each instead of the 15 fF estimate, so
+**Why the extracted rotator differs** (the layout of commit 7220fcd; the repaired one carries 42 fF a side and
+23 fF tail lines, which lengthen both effects). Its summing nets carry 27 fF each instead of the 15 fF estimate, so
 the interpolator's time constant is longer and the steps more even; its clock
 comes 5.0 to 5.2 ps later at code 0 (tt, slow, fast). Its idle pairs turn on more slowly: a pair's tail line (19 to 20 fF) and
 its pair node must discharge before the first unit's current reaches the loads, about 700 ps after the
 thermometer line moves at tt. With the former 806.25 ps hold the falling crossing of codes 1, 17 and 33 was
 4.6 to 4.9 ps short at tt and the largest rising step 9.52 ps; the table now holds the codes 8k + 1 one
-period longer (benches/rotator/table.sh). At slow the falling crossing is still short at the codes 8k + 2
-(signoff/pending, rotator_table_fall_slow); no row judges it, and the logic holds a code at least 8 ns.
+period longer (benches/rotator/table.sh). At slow the falling crossing was still short at the codes 8k + 2;
+since this cut the codes where B gains weight (16j + 1 .. 16j + 8) are held 200 ps longer as well, which
+settles it (docs/failures/rotator-table-fall-slow.md); the logic holds a code at least 8 ns.
 
 ## Drawn sampler
 
@@ -1029,6 +1063,9 @@ commit e042d7b, one ngspice thread a run):
 | slow_cold | 2.50 (32.6) | 2.50 (37.2) | as slow |
 | fast | 2.00 (24.7) | 2.25 (28.9) | as tt |
 
+The clean-clone `.ci/run` of commit d27f692 gave the same: sampler_drawn_aperture 4.25 / 10.25 / 2.25 ps at tt /
+slow / fast (signoff/sampler.toml SIGNOFF PASS, its layout fault caught by lvs) and sampler_aperture 10.25 /
+2.50 ps at slow / slow_cold on the eight extracted samplers' bench.
 The wiring adds at most 1.0 ps of aperture (the limit, sampler_aperture and sampler_drawn_aperture, is 20 ps)
 and 4.6 to 5.4 ps of clock-to-Q, most of it the master's outputs (5.5 fF) and the outputs (6.3 fF). The
 extracted bench at slow needs gmin stepping in its trials' operating points and took 510 to 526 CPU s,
@@ -1091,8 +1128,12 @@ model's spans there are on the open side.
 adaptation"): a search over the four settings by the logic's own code scan. At each entry into phase lock it
 drives each setting, lets the loop track 2^a words, then steps the data rotators' offset (the edge rotators
 stay on the loop's code, so the loop keeps tracking, also at +-300 ppm) up and then down until an offset shows
-a PRBS error word in 2^d words; span = hi - lo + 1. The strictly widest span wins (a tie keeps the lower
-setting). Why a scan and not pattern-filtered early/late votes: with 2x oversampling and a bang-bang loop the
+a PRBS error word in 2^d words; span = hi - lo + 1. The widest span wins; a tie goes to the setting nearer
+the manual setting CTLE[1:0] (2 after reset, the middle of the four; of two as near, the lower): the scan
+parts settings only to one code (0.0625 UI), and on a tie the register's expected setting is the better
+prior than the least peaking (since this cut; before, a tie kept the lower setting, which on the 7 dB channel
+at slow_cold, where the logic's spans tied at 9 codes on all four settings, kept setting 0, whose frozen span
+is 13 codes against 15 at setting 2: adapt_ok_7db 0 in the clean-clone `.ci/run` of commit d27f692). Why a scan and not pattern-filtered early/late votes: with 2x oversampling and a bang-bang loop the
 votes of different patterns say under- or over-equalised only through the loop's average, while the span of
 error-free offsets is the margin itself; it needs PRBS traffic (the checker). Settling: at most 5 x 2^a +
 4 ((2m + 1)(2^d + 1) + 66) words, 13,804 words (110.4 us) at the reset values. The logic's own spans are
