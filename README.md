@@ -75,23 +75,23 @@ A cell gives the row's value at that corner (a mismatch row: its samples' least 
 
 The table above is of the clean-clone `.ci/run` of commit 2006e03, the last whole run that ended SIGNOFF PASS
 (the generator writes tables only from a run that ended SIGNOFF PASS or OPEN). This cut's last whole run, the
-clean-clone `.ci/run` of commit 06d5017 (empty HOME, CI=true; 5,265 s of wall time, 34,248 CPU s, exit 2),
-ended SIGNOFF FAIL for periodlock on three items alone: bench lane16's transient stopped at 10.17 ns on the
-bias block's Qref ("Timestep too small"), so lane16_errors, lane16_bits and lane16_eye_width had no value; the
-38 other items of its spec check passed, its three planted faults were caught, and signoff/rotator.toml ended
-SIGNOFF PASS. Bench lane16 now runs its transient at a 3 ps largest step, and the lane bench makes any stopped
-transient again, whole, at 3 ps (commit 3b7c5de and the next): on the lines of that run (setting 3, code 9), `LANE_LINES=... LANE_CTLE=3 signoff sim
-signoff/periodlock.toml lane16 --corner tt` at 3 ps gave 0 errors in 236 bits and an eye of 0.8710 UI (1,812
-CPU s; docs/lane16.md), so the three rows are not on signoff/pending; no whole run has shown them yet. Figures of that run (its build/signoff/periodlock/spec/
-values.csv, read row by row): the 7 dB lane 0 errors in 239 bits at every corner with the adapted CTLE setting
-(2 / 1 / 1 / 1 at tt / slow / slow_cold / fast), eye 0.9211 / 0.9252 UI at slow / slow_cold, margin agreement
-4.17 / 4.27 / 1.93 / 5.47 %, energy 8.619 pJ/bit at tt (energy_per_bit_9pj met; 11.81 before this cut); the
-rotator's largest step 8.03 / 7.30 / 7.42 / 8.86 ps and INL 2.91 / 2.49 / 2.43 / 3.53 ps; sampler aperture
-9.25 / 2.50 ps at slow / slow_cold; drift 0 errors, jtol 3.21 to 3.31 UIpp at 400 kHz and 0.65 to 0.75 UIpp at
-20 MHz (model); the adaptation's rows met at every corner (the 16 dB channel's adapted span 15 / 13 / 13 / 14
-codes); the flow's setup +0.181 / +1.130 ns and hold +0.236 / +0.045 ns at slow / fast, 0 violations. The CPU bar
-of 20,000 s and the 60-minute bar are missed by more than before (signoff/pending, ci_time): the model bench's
-characterisation now measures twelve pulse responses a corner and bench lane16 runs a fifth lane.
+clean-clone `.ci/run` of commit d27f692 (empty HOME, CI=true; 4,662 s of wall time, 32,071 CPU s, exit 2),
+simulated the repaired rotator and the eight extracted samplers in every bench. It ended SIGNOFF FAIL for
+periodlock on one item of 41, adapt_ok_7db at slow_cold: the logic's tracking scan gave all four CTLE settings
+the same 9-code span there and the search kept the lowest, setting 0 (frozen span 13 codes against 15 at
+setting 2); the row stands in signoff/pending. A tie broken towards the manual setting (2 after reset) met
+it on that run's characterisations at every corner, with the lanes error-free at setting 2, but the flow then
+missed setup at the slow Liberty by 0.017 ns on the PRBS checker's error counter, so it is not in this logic
+(docs/datasheet.md, "CTLE peaking, channels and adaptation"). signoff/rotator.toml and signoff/sampler.toml ended SIGNOFF PASS, and the five planted faults were
+caught. Figures of that run (its build/signoff/periodlock/spec/values.csv, read row by row; extracted rotators
+and samplers, the other blocks schematic): the 7 dB lane 0 errors in 239 bits at every corner, eye 0.9265 /
+0.7868 UI at slow / slow_cold, margin agreement 1.69 / 5.45 / 4.98 / 5.54 %, energy 8.618 pJ/bit at tt; the 16 dB
+lane 0 errors in 239 bits, eye 0.8710 UI; the rotator's largest step 7.41 / 7.52 / 7.24 / 8.30 ps and INL 2.50
+/ 2.13 / 2.07 / 3.02 ps (2.11 to 3.33 ps in the 8 mismatch samples); rotator_drawn_step 7.56 / 7.62 / 8.45 ps at
+tt / slow / fast; sampler_aperture 10.25 / 2.50 ps at slow / slow_cold and sampler_drawn_aperture 4.25 / 10.25 /
+2.25 ps at tt / slow / fast; drift 0 errors in 10^7 bits, jtol 3.31 to 3.38 UIpp at 400 kHz and 0.64 to 0.70 UIpp
+at 20 MHz, lock 6.302 / 6.306 us (model, estimates at 0.43 to 0.47 ps rms of jitter and 3.2 to 4.8 mV rms of
+noise); the flow's setup +0.181 / +1.130 ns and hold +0.236 / +0.045 ns at slow / fast, 0 violations.
 
 The lane bench characterises the blocks at its corner for itself, as the model bench does, with no result
 shared between benches (benches/blocks/characterise.sh: the pulse response, the rotator's code-to-phase table,
@@ -208,9 +208,10 @@ runs one block's design-time deck (benches/unit/); `make plots` regenerates docs
 - The eye-width scan by rotator code (the logic's scan mode: loop frozen, CODE_OFFSET stepped, the PRBS
   checker counting): on the model at every corner in bench `model` (eye_scan_span_ui), and on the transistor
   lane at tt by `make eye-scan` (too long for CI; docs/eye_scan_tt*.txt, failures too; docs/plots/eye_scan.png).
-- Not met, each listed in signoff/pending with its attempts and best figure: figures of the project's own
-  (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time, the lane's code within the loop's
-  wander), and two finds under which no row fails (the drawn rotator's phase lines unequal in load; the
+- Not met, each listed in signoff/pending with its attempts and best figure: the adaptation's row on the
+  7 dB channel at slow_cold (adapt_ok_7db, a tie of all four settings kept the lowest), figures of the
+  project's own (the lane's CPU seconds a bit, the rotator table's CPU time, CI's time, the lane's code within
+  the loop's wander), and two finds under which no row fails (the drawn rotator's phase lines unequal in load; the
   kit's npn13G2 collector contact against the kit's contact current rule).
 
 ## Layout of the repository
