@@ -897,7 +897,7 @@ pass the 1.26 V rail at fast, but no device's own terminal voltages exceed the k
 ## Drawn rotator
 
 layout/rotator.py draws the rotator from the kit's own cells (npn13G2 from sg13g2_pr.gds; nmos, pmos,
-rppd, rhigh, cmim, ptap1 and ntap1 from the PCell library SG13_dev) at coordinates chosen by hand, wired by
+rppd, rhigh, cmim, ptap1 and ntap1 from the PCell library SG13_dev) at coordinates written in the script, wired by
 straight rectangles with via arrays where a current flows; its header draws the floorplan, says how the
 symmetry is kept and gives every wire's current density. `make layout` writes build/layout/rotator.gds
 (never committed).
@@ -1032,7 +1032,7 @@ settles it (docs/failures/rotator-table-fall-slow.md); the logic holds a code at
 ## Drawn sampler
 
 layout/sampler.py draws the data and edge sampler (circuits/sampler.sp) from the kit's cells alone: 14
-npn13G2 (Nx=1, from the kit's sg13g2_pr.gds), 6 rppd and 24 ptap1 (PCell library SG13_dev), placed by hand
+npn13G2 (Nx=1, from the kit's sg13g2_pr.gds), 6 rppd and 24 ptap1 (PCell library SG13_dev), placed at coordinates written in the script
 and wired by straight rectangles. The master latch sits at the bottom and the slave, turned by 180 degrees
 about the shared vcc rail, above it, so that every differential net (data, the master's outputs, the
 outputs, the clocks) is mirrored about one axis. The inputs, clocks, vb and vss have their pins at the

@@ -12,7 +12,7 @@ machine shared with other work. The deck was benches/lane/lane.sp as of that com
 wrote lane.log and lane.raw; the bench's script then stopped with a shell syntax error, because
 benches/lane/run.sh was edited while the run was going (bash reads a script as it runs it), so the bench
 printed no figures. The figures below are lane.log's (`rusage all` after the transient) and, for the bits,
-build/tools/bitcheck and eyewidth run by hand on its lane.raw with the bench's own arguments: 0 errors in 160
+build/tools/bitcheck and eyewidth run directly on its lane.raw with the bench's own arguments: 0 errors in 160
 data and 79 edge bits over [8, 24] ns, eye width 0.955 UI (schematic, extracted rotator).
 
 ## ngspice's own figures

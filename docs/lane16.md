@@ -38,7 +38,7 @@ All from the schematic blocks with the extracted rotator (transistors), ngspice 
 | bench lane16 in the clean-clone CI run | commit 06d5017 | 3 (adapted) | 9 (the logic's) | no figure: the transient stopped at 10.17 ns at 4.5 ps (docs/failures/lane16-transient-qref-stop.md) | – | – | characterisation and adaptation ran through |
 | design time, LANE_LINES of that run, LANE_CTLE=3, LANE_TMAX_PS=3 | commit 3b7c5de | 3 | 9 | 0 / 236 | 0.8710 UI | 8.627 pJ/bit | transient 1,812 s |
 | design time, the same lines at the bench's own step (4.5 ps, then its retry at 3 ps) | commit 3b7c5de | 3 | 9 | 0 / 236 | 0.8710 UI | 8.627 pJ/bit | the stopped 4.5 ps run 627 s, the 3 ps run 1,664 s |
-| design time, LANE_CODE=13 | commit 059d7c5 (the CTLE of before this cut, fixed peaking) | none (fixed) | 13 (by hand) | 0 / 236 (160 + 76) | 0.6479 UI | 11.816 pJ/bit | transient 1,182 s |
+| design time, LANE_CODE=13 | commit 059d7c5 (the CTLE of before this cut, fixed peaking) | none (fixed) | 13 (set in LANE_CODE) | 0 / 236 (160 + 76) | 0.6479 UI | 11.816 pJ/bit | transient 1,182 s |
 
 **Bench lane16**: `CHARACTERISE_WORKERS=1 signoff sim signoff/periodlock.toml lane16 --corner tt` on the tree of
 commit da83b40 (CHARACTERISE_WORKERS sets how many characterisation runs go at once, and no figure). The
@@ -56,12 +56,12 @@ Against the model at the same setting (no row on this channel): the smallest sam
 (lane) and 24.989 ps (model), 8.14 %; the eye width 0.8708 against the model's 0.9249 UI, 6.21 %. The model's
 figures are at 0.3765 ps rms random jitter and 3.8086 mV rms noise (setting 3's, from the characterisation).
 The same parameters with the adapt case's own default PRBS31 (`build/model/linkmodel --params
-char/model_16db.params --case adapt`, run by hand on that run's file) also end at setting 3 (spans 0, 3, 7
+char/model_16db.params --case adapt`, run directly on that run's file) also end at setting 3 (spans 0, 3, 7
 and 9 codes), locked at code 57.
 
 **Design time**: `LANE_CODE=13 signoff sim signoff/periodlock.toml lane16 --corner tt` on the tree of commit
 059d7c5, before this cut's CTLE had landed (the CTLE of before this cut, its peaking fixed; the lines pk1..pk3
-were not yet slice ports). Code 13 was set by hand from the two channels' pulse peaks alone (a scratch
+were not yet slice ports). Code 13 was chosen from the two channels' pulse peaks alone (a scratch
 ngspice transient of each channel between 50 ohm ends: the 16 dB peak 1,621 ps after the 7 dB one, that is
 21 ps in the unit interval, about three codes after the 7 dB lane's code 9). It showed the 16 dB channel open
 at the data samplers with the former CTLE, but narrower: 0.6479 UI against 0.8708 at setting 3 above. A second

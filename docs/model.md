@@ -74,7 +74,7 @@ The error-free code span is the widest run of consecutive offsets with no error 
 offset 0 (0 codes if offset 0 has errors), in UI at 16 codes a UI. Beyond about +-8 codes the data samplers
 reach the next bit's eye, which a self-synchronising checker also passes: the scan shows the closed zone
 twice, 16 codes apart, and the span is the run around offset 0 only. Its test (tests/model) scans the
-trapezoid pulse of model_trap, whose errors fall exactly at the data codes 6 and 7 mod 16 (worked by hand
+trapezoid pulse of model_trap, whose errors fall exactly at the data codes 6 and 7 mod 16 (worked out from its equation
 there): a span of 14 codes. Every count is an estimate at the stated jitter and noise; the bench's 500,000
 bits an offset resolve no rate below about 1e-6.
 
@@ -104,7 +104,7 @@ drift and 0 ppm; the bus is v(t) of received.hpp (no noise, no aperture) on the 
 far-end PRBS7 bits and window. So the comparison holds the model's clock path (the phase origin, the rotator
 table at each code, the fall against the rise) and its received signal, and no longer only the eye's width;
 the model's loop is outside it (the lane holds the logic's code statically). Its tests (tests/model) work the
-trapezoid pulse of model_trap by hand: every data sampler 28 / 58 ps at code 12, D2 and D3 moved by a falling
+trapezoid pulse of model_trap, worked out from its equation: every data sampler 28 / 58 ps at code 12, D2 and D3 moved by a falling
 table 20 ps later, D1 and D3 on rotator 2's own code, setup and hold on their own sides, the phase origin.
 
 On the lane run folders of the clean-clone CI run of commit 9e713d0 (schematic blocks with the extracted
@@ -142,7 +142,7 @@ origin) and benches/rotator/table.sp (the table) put rotator 0 on them with, in 
 the other three rotators' bases (the schematic's estimate), while the lane's lines carry four extracted rotators, whose
 layout adds 17 to 21 fF of wire a line each (the extraction's capacitors on ph2n and ph0p, build/layout/rotator_reduced.spice). A design-time run of the
 characterisation's clock deck with those 30 fF replaced by three extracted rotators at codes 8, 16 and 24,
-each into a clock buffer (the corner's own deck of the runs above, by hand; 77 / 132 CPU s at tt / slow), put
+each into a clock buffer (the corner's own deck of the runs above, run outside the bench; 77 / 132 CPU s at tt / slow), put
 ph0's crossing at the pins 4.49 / 4.72 ps later (808.708 to 813.196 ps at tt, 808.828 to 813.552 ps at slow)
 and moved the rotator's delay at code 0 by 0.04 ps: the phase origin's error is that load. Moved by it, the
 model's instants would sit 1.2 / 1.3 ps after the lane's (ck0) instead of 3.3 / 3.4 ps before them. This
@@ -208,7 +208,7 @@ that does not follow at all. Every figure is a model estimate at the file's RJ a
 ## Figures on hand-made parameters (before the characterisation existed)
 Before any corner's parameter file existed, on tests/cases/handmade_tt.params (design-time estimates and a synthetic pulse,
 written by tests/cases/make_handmade_tt.py: not a corner's figures; RJ 0.58 ps rms, noise 1.0 mV rms), with
-the cases of benches/model/run.sh run by hand on that file, seed 1, the model gave (at its commit 9a7eb44 for
+the cases of benches/model/run.sh run directly on that file, seed 1, the model gave (at its commit 9a7eb44 for
 the first column, 56975a6 for the second):
 
 | Run | logic at 72bf4b0 (GAIN 0x013b) | logic at 74bdf87 (GAIN 0x013b) |
@@ -261,7 +261,7 @@ detector. model_training.png draws the lock at +300 ppm with and without the det
 ## Tests (tests/model, make -C model test)
 Known answers: the parameter reader on a good file and on a missing key, an unknown key, garbled numbers, a
 short table, a repeated key, zero noise and a missing file; the convolution and its aperture mean against
-sums worked by hand; every code's lines and the lane's lines for codes 8 and 11; the instants of an ideal
+sums worked out from their equations; every code's lines and the lane's lines for codes 8 and 11; the instants of an ideal
 table at +300 ppm, a falling table given a period early, the drift's triangle, the sinusoidal jitter's
 amplitude and the random jitter's rms (0.5 ps from 0.3 and 0.4); the decision rule with noise (P(0) = Q(1) at
 vbar = sigma); the regrouping's bit order; the eye of a trapezoid pulse (0.90 UI); the stationary code of a symmetric pulse on an

@@ -3,14 +3,14 @@
 Symptom: the lane bench's log under signoff (`LANE_CODE=54 signoff sim signoff/periodlock.toml lane
 --corner tt`, tree of commit 005f7b8, 2026-12-20) says "Using SPARSE 1.3 as Direct Linear Solver", while
 benches/lane/run.sh writes `option klu` into the run folder's .spiceinit and its comments, the deck's and
-docs/failures/lane-maxstep-startup.md took the lane to be on KLU. The same deck run by hand in a folder holding
+docs/failures/lane-maxstep-startup.md took the lane to be on KLU. The same deck run directly by ngspice in a folder holding
 that .spiceinit says "Using KLU". The lane's CI transients also took far longer than the design-time trials
 that preceded them (3,324 against 2,202 CPU s at tt: docs/failures/lane-maxstep-startup.md).
 
 Cause: signoff starts each bench with SPICE_USERINIT_DIR set to its own folder (build/signoff/.../spice),
 and ngspice then reads the .spiceinit there, not the one in the folder it runs in. signoff's init file loads
 the OSDI models and sets the source path, but says nothing of the solver, and this ngspice's default is
-Sparse 1.3. So every signoff run of the lane ran on Sparse, and the design-time trials by hand on KLU.
+Sparse 1.3. So every signoff run of the lane ran on Sparse, and the design-time trials run outside signoff on KLU.
 
 How much it cost (tt, the logic's code 54, the machine shared with other runs; CPU seconds of the ngspice
 process):

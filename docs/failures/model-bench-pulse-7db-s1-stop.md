@@ -17,7 +17,7 @@ and docs/failures/bias-qref-selfheating-stop.md, now on the bias block's Qb.
 Trial (design-time, one change): the stopped run's own deck with a 2 ps largest step instead of 4 ps
 (reltol 1e-4 kept) ran through in 95.9 CPU s. Its pulse, fitted by the characterisation's own steps (a
 scratch copy of characterise.sh that took every other run as it stood and ran only this job's fit and its
-front-end noise), gave the model parameters on which the model bench's cases were run by hand; those figures
+front-end noise), gave the model parameters on which the model bench's cases were run outside the bench; those figures
 are design-time figures, not a bench run.
 
 Fix (not this part's files): characterise.sh makes a stopped pulse run again whole at a 3 ps, then a 2 ps
