@@ -50,10 +50,12 @@
 //      words (the walk of up to 17 codes, the pipelines and the checker's refill, errors not counted), count
 //      2^d words at -1, then step to -2, -3, ... as upward: lo = -(k - 1) at the first -k with an error word,
 //      or -m.
-//   4. span(s) = hi - lo + 1 (0 when offset 0 had errors). The widest wins, strictly: on a tie the lower
-//      setting (tried first, the less peaking, less noise boosted) is kept. Before setting 0 the best is the
-//      manual setting setting_i with span 0, so when every setting has span 0 the search ends at the manual
-//      setting.
+//   4. span(s) = hi - lo + 1 (0 when offset 0 had errors). The widest wins; on a tie the setting nearer the
+//      manual setting setting_i (as it was at the search's start) wins, and of two as near the lower (tried
+//      first, the less peaking, less noise boosted) is kept: the scan parts settings only to one code, and
+//      the manual setting is the channel's expected one (2 after reset, the middle of the four). Before
+//      setting 0 the best is the manual setting with span 0, so when every setting has span 0 the search
+//      ends at the manual setting.
 //   Then Final: drive the best setting, offset 0, 2^a words of tracking; then done_o, busy_o low (the lock
 //   detector released, the data rotators back on CODE_OFFSET). setting_o is the manual setting setting_i
 //   (one cycle later) except while a search runs and after one has ended (done_o): the best setting then
@@ -101,10 +103,11 @@ module pl_ctle_adapt (
   typedef enum logic [2:0] {Idle, Track, Settle, Dwell, Decide, Span, Best, Next} state_t;
 
   state_t      state_q;
-  logic [1:0]  cur_q, s_q, best_q;
+  logic [1:0]  cur_q, s_q, best_q, man_q;
+  logic [1:0]  dist_s, dist_best;   // |s_q - man_q| and |best_q - man_q|, for the tie
   logic [4:0]  best_span_q, span_q;
   logic [4:0]  spans_q [4];
-  logic        done_q, final_q, neg_q, zero_q, err_q, better_q;
+  logic        done_q, final_q, neg_q, zero_q, err_q, better_q, nearer_q;
   logic [3:0]  mag_q, hi_q, nlo_q;
   logic [5:0]  off_q;
   logic [12:0] cnt_q;
@@ -117,6 +120,8 @@ module pl_ctle_adapt (
     a_eff = track_shift_i < 4'd5 ? 4'd5 : (track_shift_i > 4'd12 ? 4'd12 : track_shift_i);
     d_eff = dwell_shift_i < 4'd4 ? 4'd4 : (dwell_shift_i > 4'd12 ? 4'd12 : dwell_shift_i);
     m_eff = max_offset_i == 4'd0 ? 4'd1 : max_offset_i;
+    dist_s    = s_q >= man_q ? s_q - man_q : man_q - s_q;
+    dist_best = best_q >= man_q ? best_q - man_q : man_q - best_q;
   end
 
   assign stop      = !en_i || hold_i || any_data_i || !locked_i;
@@ -129,6 +134,8 @@ module pl_ctle_adapt (
       cur_q       <= 2'd2;   // the manual setting's reset value
       s_q         <= 2'd0;
       best_q      <= 2'd0;
+      man_q       <= 2'd2;
+      nearer_q    <= 1'b0;
       best_span_q <= '0;
       span_q      <= '0;
       for (int i = 0; i < 4; i++) spans_q[i] <= '0;
@@ -160,6 +167,7 @@ module pl_ctle_adapt (
             s_q         <= 2'd0;
             cur_q       <= 2'd0;
             best_q      <= setting_i;
+            man_q       <= setting_i;
             best_span_q <= '0;
             for (int i = 0; i < 4; i++) spans_q[i] <= '0;
             final_q     <= 1'b0;
@@ -228,12 +236,13 @@ module pl_ctle_adapt (
         end
         Span: begin
           span_q  <= zero_q ? 5'd0 : {1'b0, hi_q} + {1'b0, nlo_q} + 5'd1;
+          nearer_q <= dist_s < dist_best;   // s_q, best_q and man_q hold until Next: the tie's order, a cycle early
           off_q   <= '0;
           state_q <= Best;
         end
         Best: begin
           spans_q[s_q] <= span_q;
-          better_q     <= span_q > best_span_q;
+          better_q     <= span_q > best_span_q || (span_q == best_span_q && nearer_q);
           state_q      <= Next;
         end
         Next: begin

@@ -2354,7 +2354,8 @@ void test_track_loop(Bench& b) {
 // 40 data bits get one flipped bit (an error word every word) unless lo(s) <= o <= hi(s). The ideal sampler's
 // own eye is wider than every window used (the case "no pattern" below measures it), so the windows set the
 // spans. Worked by hand from the header's search: span(s) = min(hi, m) + min(-lo, m) + 1 when lo <= 0 <= hi,
-// else 0; the strictly widest wins, on a tie the lower setting; with every span 0 the manual setting stays.
+// else 0; the widest wins, on a tie the one nearer the manual setting, of two as near the lower; with every
+// span 0 the manual setting stays.
 // ---------------------------------------------------------------------------------------------------------
 struct AdaptRun {
     LoopResult r;
@@ -2462,10 +2463,12 @@ void test_ctle_adapt(Bench& b) {
     const Hand cases[] = {
         {"best first", 12, 2, {{-3, -1, -2, -2}}, {{3, 2, 2, 1}}, 0, 0, {{7, 4, 5, 4}}, true},
         {"best last", 12, 2, {{-2, -2, -1, -3}}, {{1, 2, 2, 3}}, 0, 3, {{4, 5, 4, 7}}, true},
-        {"a tie of settings 1 and 2 keeps 1", 12, 3, {{-1, -2, -3, -2}}, {{1, 3, 2, 2}}, 0, 1, {{3, 6, 6, 5}}, true},
+        {"a tie of settings 1 and 2 with the manual setting 3 takes 2, the nearer", 12, 3, {{-1, -2, -3, -2}}, {{1, 3, 2, 2}}, 0, 2, {{3, 6, 6, 5}}, true},
+        {"a tie of settings 1 and 2 with the manual setting 0 keeps 1, the nearer", 12, 0, {{-1, -2, -3, -2}}, {{1, 3, 2, 2}}, 0, 1, {{3, 6, 6, 5}}, true},
+        {"a tie of settings 1 and 3, each one from the manual setting 2, keeps 1, the lower", 12, 2, {{-2, -3, -2, -2}}, {{1, 2, 2, 3}}, 0, 1, {{4, 6, 5, 6}}, true},
         {"offset 0 with errors at settings 0 and 2", 12, 1, {{1, -2, -3, -2}}, {{3, 1, -1, 2}}, 0, 3, {{0, 4, 0, 5}}, true},
         {"every setting failing (locked with errors: LOCK_PERR 0xff) keeps the manual setting 1", 12, 1, {{1, -3, 2, -2}}, {{3, -1, 3, -1}}, 0, 1, {{0, 0, 0, 0}}, false, 0xff},
-        {"m 2 clamps the spans; a tie of 0 and 3 keeps 0", 2, 2, {{-3, -3, -1, -3}}, {{3, 1, 3, 3}}, 0, 0, {{5, 4, 4, 5}}, true},
+        {"m 2 clamps the spans; a tie of 0 and 3 with the manual setting 2 takes 3, the nearer", 2, 2, {{-3, -3, -1, -3}}, {{3, 1, 3, 3}}, 0, 3, {{5, 4, 4, 5}}, true},
         {"best first at +300 ppm", 12, 2, {{-3, -1, -2, -2}}, {{3, 2, 2, 1}}, 300, 0, {{7, 4, 5, 4}}, true},
         {"best last at -300 ppm", 12, 2, {{-2, -2, -1, -3}}, {{1, 2, 2, 3}}, -300, 3, {{4, 5, 4, 7}}, true},
     };
@@ -2498,7 +2501,8 @@ void test_ctle_adapt(Bench& b) {
     }
     // the words count on the worst case (every offset clean to +-m at every setting: windows -3..3, m 2), for
     // a 5, d 4 and for the reset a 7, d 7: bound 5 A + 4 ((2 m + 1)(D + 1) + 66) words (the header), 764 and
-    // 3,484; the count must lie within 2 % under the bound (a count beyond it, or far under it, fails)
+    // 3,484; the count must lie within 2 % under the bound (a count beyond it, or far under it, fails); the
+    // four spans tie (5 codes each), so the search ends at the manual setting 2
     for (unsigned ad : {0x045u, 0x077u}) {
         AdaptCase ac;
         ac.ctle = 0x2000 | (ad << 4) | 0x6;
@@ -2509,7 +2513,7 @@ void test_ctle_adapt(Bench& b) {
         const long A = 1L << (ad & 15), D = 1L << (ad >> 4);
         const long bound = 5 * A + 4 * ((2 * 2 + 1) * (D + 1) + 66);
         const long words = (a.fall - a.rise) / 2;
-        check(a.fall > a.rise && words <= bound && words >= bound - bound / 50 && (a.state & 3) == 0 && ((a.state >> 8) & 31) == 5,
+        check(a.fall > a.rise && words <= bound && words >= bound - bound / 50 && (a.state & 3) == 2 && ((a.state >> 8) & 31) == 5,
  "adapt: worst case, a " + std::to_string(ad & 15) + ", d " + std::to_string(ad >> 4) + ", m 2: " + std::to_string(words) +
                   " words, within 2 % under the bound " + std::to_string(bound),
               spans_text(a));

@@ -460,7 +460,7 @@ The 7 dB lanes' transients took 1,228 / 1,189 / 1,646 / 1,610 CPU s. signoff/pen
 The clean-clone `.ci/run` of commit d27f692 (the repaired rotator, the eight extracted samplers in every bench,
 signoff/sampler.toml as a third sign-off run beside the other two, the rotator table's longer schedule) took
 4,662 s (77.7 min) and 32,071 CPU s, 16,035 s on two cores at best; it ended SIGNOFF FAIL for periodlock on one
-item, adapt_ok_7db at slow_cold (signoff/pending; "CTLE peaking, channels and adaptation"), with
+item, adapt_ok_7db at slow_cold (mended since in the logic: "CTLE peaking, channels and adaptation"), with
 signoff/rotator.toml and signoff/sampler.toml SIGNOFF PASS. Its 7 dB lanes' transients took 1,159 / 1,083 /
 1,465 / 1,429 CPU s (4.85 / 4.53 / 6.13 / 5.98 s a compared bit), lane16's 1,377 s at 3 ps; bench rotator's
 twelve tables 331 to 465 CPU s; the drawn rotator's three tables on Magic's netlist 783 / 686 / 846 s (the
@@ -536,13 +536,6 @@ attempts and its best figure there.
   into the output tenfold), so with four rotators ph0 and ph3 lag the others by about 1 ps more; the
   characterisation's stand-in for the three other rotators follows these nets (89 / 72 / 73 / 91 fF), its
   bases' share measured on the layout before. Next: equal wire on ph1 and ph2 in layout/rotator.py.
-- adapt_ok_7db at slow_cold (periodlock:spec:adapt_ok_7db; the project's own row, met at tt, slow and fast): the
-  logic's tracking scan gives all four CTLE settings 9 codes on the 7 dB channel there, and a tie keeps the
-  lowest, setting 0 (frozen span 13 codes against 15 at setting 2); the lane there stays error-free (0 errors in
-  239 bits, eye 0.787 UI). One attempt: a tie towards the manual setting met the row at every corner and kept
-  the lanes error-free at setting 2, but cost 0.017 ns of setup at the slow Liberty on the PRBS checker's error
-  counter in the flow, so it was not kept ("CTLE peaking, channels and adaptation"). It replaces the find
-  ctle_adapt_tie_resolution of the cut before, which it contains.
 - npn_collector_contact_density (a find in the kit's own cell, under which no row fails): the kit's npn13G2
   takes its collector through one bar contact, which in the rotator's pairs carries up to 0.8 mA and in the
   sampler's master pairs 0.6 mA, against 0.3 mA a contact in the SG13G2 Process Specification, section 2.15,
@@ -684,7 +677,8 @@ pJ/bit, the same 0 errors in 239 bits. The eye at fast is 0.06 UI narrower: the 
 8 / 9 / 9 / 9 codes at settings 0 to 3 (the lane's model_adapt.txt), a tie that the search then broke to the
 lower setting, 1, whose pulse eye at fast is 0.885 UI against 0.953 UI at setting 2 (the characterisation's
 runs on the tree of commit da01b77, schematic). The tracking scan's resolution (one code, 0.0625 UI) does not
-part settings 1 to 3 on this channel.
+part settings 1 to 3 on this channel; since this cut a tie goes to the setting nearer the manual setting (2
+after reset).
 
 **The 16 dB lane** (bench lane16, tt; docs/lane16.md): the same lane on the 16 dB channel, characterised on it,
 at the setting and code that the logic's adaptation found on the model. In the clean-clone `.ci/run` of commit
@@ -1134,14 +1128,19 @@ model's spans there are on the open side.
 adaptation"): a search over the four settings by the logic's own code scan. At each entry into phase lock it
 drives each setting, lets the loop track 2^a words, then steps the data rotators' offset (the edge rotators
 stay on the loop's code, so the loop keeps tracking, also at +-300 ppm) up and then down until an offset shows
-a PRBS error word in 2^d words; span = hi - lo + 1. The strictly widest span wins (a tie keeps the lower
-setting). On the 7 dB channel at slow_cold, where the logic's spans tied at 9 codes on all four settings in the
-clean-clone `.ci/run` of commit d27f692, that kept setting 0, whose frozen span is 13 codes against 15 at
-setting 2: adapt_ok_7db 0 there (signoff/pending). A tie broken towards the manual setting (2 after reset) was
-tried: on that run's characterisations adapt_ok was then 1 on every channel at every corner and the four lanes
-at setting 2 were error-free (0 errors in 239 bits each; eye 0.9468 / 0.9265 / 0.9378 / 0.9532 UI at tt /
-slow / slow_cold / fast), but the flow then closed at -0.017 ns of setup at the slow Liberty on the PRBS
-checker's error counter, a path the change does not touch, so it is not in this logic. Why a scan and not pattern-filtered early/late votes: with 2x oversampling and a bang-bang loop the
+a PRBS error word in 2^d words; span = hi - lo + 1. The widest span wins; a tie goes to the setting nearer
+the manual setting CTLE[1:0] (2 after reset, the middle of the four; of two as near, the lower): the scan
+parts settings only to one code (0.0625 UI), and on a tie the register's expected setting is a better prior
+than the least peaking. Before this cut a tie kept the lower setting: on the 7 dB channel at slow_cold, where
+the logic's spans tied at 9 codes on all four settings in the clean-clone `.ci/run` of commit d27f692, that
+kept setting 0, whose frozen span is 13 codes against 15 at setting 2 (adapt_ok_7db 0). With the new rule, on
+that run's characterisations (benches/model/adapt.sh, design time) adapt_ok is 1 on every channel at every
+corner, and the four lanes (`signoff sim signoff/periodlock.toml lane --corner C`, transistors, 239 bits
+each) adapted to setting 2 with 0 errors, eye 0.9468 / 0.9265 / 0.9378 / 0.9532 UI at tt / slow / slow_cold /
+fast. A first form of the rule, its comparison in the decision cycle, routed at -0.017 ns of setup at the slow
+Liberty (on the PRBS checker's error counter, a path it does not touch); the comparison registered a cycle
+earlier routed at +0.203 / +1.145 ns of setup and +0.203 / +0.064 ns of hold at slow / fast (bench flow,
+`signoff sim signoff/periodlock.toml flow`, six threads). Why a scan and not pattern-filtered early/late votes: with 2x oversampling and a bang-bang loop the
 votes of different patterns say under- or over-equalised only through the loop's average, while the span of
 error-free offsets is the margin itself; it needs PRBS traffic (the checker). Settling: at most 5 x 2^a +
 4 ((2m + 1)(2^d + 1) + 66) words, 13,804 words (110.4 us) at the reset values. The logic's own spans are

@@ -235,8 +235,9 @@ offset from the loop's code (in place of CODE_OFFSET; the edge rotators stay on 
 and then down from -1, one code at a time, counting the PRBS checker's error words over 2^d words at each
 offset (d = CTLE[11:8], 4..12; counted from the step, so that a step into the next bit, which the
 self-synchronising checker sees only as the slip's errors, counts) until one has an error or the offset
-reaches +-m (m = CTLE[15:12]). span = hi - lo + 1, 0 when offset 0 has errors. The strictly widest span
-wins (a tie keeps the lower setting); with every span 0 the manual setting CTLE[1:0] stays. It ends at the
+reaches +-m (m = CTLE[15:12]). span = hi - lo + 1, 0 when offset 0 has errors. The widest span wins; a
+tie goes to the setting nearer the manual setting CTLE[1:0] as it was at the search's start (of two as near,
+the lower); with every span 0 the manual setting stays. It ends at the
 best setting with 2^a more words of tracking, then releases the lock detector and the data rotators
 (CTLE_STATE[3] done). It needs PRBS traffic of the checker's kind (CTRL[3], CTRL[4]; not with CTRL[5]),
 and PRBS_ERR counts the scan's errors too: clear it (CTRL[8]) before counting the link's errors. A freeze,
