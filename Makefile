@@ -3,6 +3,8 @@
 #   make layout     the drawn rotator and sampler, build/layout/rotator.gds and sampler.gds (layout/rotator.py,
 #                   layout/sampler.py, from the kit's cells)
 #   make extract    its extraction (signoff extract) and the netlist that periodlock's benches simulate
+#   make wide-space the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on both drawn layouts
+#                   (tools/wide_space.py), which signoff's drc does not report between two wide lines
 #   make lane       the whole transistor lane at the typical corner (signoff sim, one corner)
 #   make lane16     the same lane on the 16 dB channel (bench lane16), typical corner
 #   make eye-scan   the eye-width scan by rotator code on the transistor lane at tt (benches/lane/eye_scan.sh:
@@ -10,10 +12,10 @@
 #                   failed runs too; too long for CI
 #   make model      the link model, build/model/linkmodel (C++ around the Verilated logic of rtl/;
 #                   RTL_DIR=DIR builds it on another copy of the logic)
-#   make test       the project's own tests (measurers, channel, model), closing with "N passed, N failed"
-#   make check      test, then the three sign-off runs (periodlock, the drawn rotator and the drawn sampler),
-#                   then the pending list
-#                   (what .ci/run calls)
+#   make test       the project's own tests (measurers, channel, model, the wide-space check), closing with
+#                   "N passed, N failed"
+#   make check      test and wide-space, then the three sign-off runs (periodlock, the drawn rotator and the
+#                   drawn sampler), then the pending list (what .ci/run calls)
 #   make unit NAME=sampler CORNER=tt   one design-time block deck (benches/unit/)
 #   make logic      the logic's bench: lint, Verilated bench, Icarus reset test, the loop around the model
 #   make flow       the logic through the kit's stock OpenROAD flow (flow/run.sh) into build/flow/
@@ -31,7 +33,7 @@ SAMPLER_CONFIG := signoff/sampler.toml
 PYTHON_EXE ?= python3
 APT_PACKAGES := g++ make gnuplot-nox verilator python3 bsdutils procps coreutils
 
-.PHONY: all setup tools model layout extract test check lane lane16 eye-scan signoff pending results currents unit plots clean logic flow
+.PHONY: all setup tools model layout extract wide-space test check lane lane16 eye-scan signoff pending results currents unit plots clean logic flow
 
 all: tools model layout
 
@@ -70,6 +72,11 @@ build/layout/rotator_reduced.spice: build/layout/rotator.gds circuits/rotator.sp
 	$(MAKE) -C tools
 	signoff extract $(ROTATOR_CONFIG) rotator
 	build/tools/capreduce build/extracted/rotator.spice $@ --below 0.2 --drop-shorted vss
+
+# The stand-in for what signoff's drc does not see (signoff/pending, drc_wide_line_space): the kit's deck
+# checks these rules shielded, so a space between two lines that are both wide goes unreported.
+wide-space: layout
+	$(PYTHON_EXE) tools/wide_space.py build/layout/rotator.gds build/layout/sampler.gds
 
 test: tools model
 	RTL_DIR=$(RTL_DIR) bash tests/run.sh
@@ -117,7 +124,7 @@ currents: tools
 # longest path); their reports are printed after periodlock's. Each output is kept in
 # build/signoff-NAME.log, whose last lines docs/results.sh quotes. The pending list and the tests' total
 # are printed whatever the verdicts; the first failing verdict's exit status is kept.
-check: test extract
+check: test extract wide-space
 	signoff lock
 	@mkdir -p build; status=0; rstatus=0; sstatus=0; \
 	( signoff run $(ROTATOR_CONFIG) -j 1 > build/signoff-rotator.log 2>&1 ) & rpid=$$!; \

@@ -4,8 +4,8 @@
 * Topology (phases in, outp/outn out; stack from vcc down):
 *   rppd loads (375 ohm) to vcc on outp/outn, shared by both selectors; 100 fF cap_cmim a side
 *     (interpolation time constant). No wire estimate: the rotator is drawn (layout/rotator.py) and every
-*     bench simulates its extraction, which carries the wires (Magic, capacitance only: 42.4 / 42.1 fF on
-*     outp / outn with their vss shields, 17.5 to 22.3 fF a phase line, 1,316 fF in all; the datasheet's
+*     bench simulates its extraction, which carries the wires (Magic, capacitance only: 42.0 / 41.7 fF on
+*     outp / outn with their vss shields, 17.5 to 22.3 fF a phase line, 1,315 fF in all; the datasheet's
 *     "Drawn rotator"). Until the layout, 15 fF a side of plain
 *     C stood here as the summing nets' estimate; the figures below are of that schematic.
 *   8 npn13G2 pairs at the top level, bases on the phases, collectors summed on outp/outn:

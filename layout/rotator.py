@@ -54,14 +54,14 @@ Floorplan (x to the right, y up; not to scale; the cell spans x -7 .. 157.3, y -
    - the diode's line (dk) leaves above the summing lines' ends, so it crosses neither;
    - the loads (each centred on its summing line) and the interpolation capacitors are mirrored about c.
    Extracted (signoff extract, Magic, capacitance only; capacitors to ground and couplings summed): outp
-   42.38 fF, outn 42.10 fF; ph0p/n 21.24/21.24, ph1 17.49/17.49, ph2 17.61/17.61, ph3 22.29/22.28 fF (ph3
-   beside the inner shield, ph0 beside the pair node's lines); the pair node 8.4 to 10.9 fF, a pair's tail
-   line 22.9 to 23.4 fF. Couplings of each phase line to outp / outn (fF) and the net differential
+   41.98 fF, outn 41.70 fF; ph0p/n 21.24/21.24, ph1 17.49/17.49, ph2 17.61/17.60, ph3 22.28/22.28 fF (ph3
+   beside the inner shield, ph0 beside the pair node's lines); the pair node 8.2 to 10.7 fF, a pair's tail
+   line 22.8 to 23.3 fF. Couplings of each phase line to outp / outn (fF) and the net differential
    feed-through into outp - outn, C(p,outp) + C(n,outn) - C(p,outn) - C(n,outp):
-     ph0  p 0.160 / 0.159  n 0.165 / 0.154  -0.010
-     ph1  p 0.179 / 0.196  n 0.201 / 0.173  -0.045
-     ph2  p 0.198 / 0.361  n 0.369 / 0.185  -0.348
-     ph3  p 0.186 / 0.381  n 0.389 / 0.172  -0.411
+     ph0  p 0.160 / 0.159  n 0.164 / 0.154  -0.010
+     ph1  p 0.179 / 0.195  n 0.201 / 0.173  -0.044
+     ph2  p 0.197 / 0.358  n 0.366 / 0.183  -0.344
+     ph3  p 0.185 / 0.377  n 0.385 / 0.170  -0.407
    (what is left is the straight pairs' collector straps under ph2 and ph3 of their own side: Qa's bar
    lies under ph2p and ph3p and goes to outn). outp - outn couple 6.94 fF.
  Substrate: each pair-column HBT's emitter is 3.7 to 4.2 um from the nearest ptap1 (a rung or a column of the
@@ -242,9 +242,11 @@ def npn(x, y):
 
 def collector_up(x, y):
     """Four Via1 along a collector bar (of the npn13G2 at x, y) and the Metal2 strap over them, y + 1.01 ..
-    y + 1.63 (0.24 um from the emitter box, Mn.e): the bar carries its current only between its contact and
-    the nearest via."""
-    via(1, x, y + 1.13, lo=(1.7, 0.24), hi=(1.85, 0.2), nx=4)
+    y + 1.63: the bar carries its current only between its contact and the nearest via. The strap and the
+    npn's emitter box (Metal2, up to y + 0.77) are both wider than 0.39 um and run 1.85 um side by side, so
+    they keep M2.e's 0.24 um: the vias sit at y + 1.155, where their 0.29 um landing pads (y + 1.01 .. 1.30)
+    reach no lower than the strap (on Metal1 they reach 0.05 um above the kit's bar, y + 1.01 .. 1.25)."""
+    via(1, x, y + 1.155, lo=(1.7, 0.24), hi=(1.85, 0.2), nx=4)
     rect("M2", x - 0.925, y + 1.01, x + 0.925, y + 1.63)
 
 

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 mkdir -p build/tests
 suites=("make -s -C tools test" "make -s -C tests/channel test" "make -s -C model test RTL_DIR=${RTL_DIR:-$PWD/rtl}"
         "bash benches/lane/test_lines.sh" "bash benches/lane/test_count_devices.sh" "bash tests/blocks/test_lib.sh"
-        "bash tests/results/test_results.sh")
+        "bash tests/results/test_results.sh" "${PYTHON_EXE:-python3} tests/layout/test_wide_space.py")
 total_pass=0; total_fail=0; bad=0
 for s in "${suites[@]}"; do
   echo "== $s"

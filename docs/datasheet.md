@@ -906,17 +906,21 @@ boxed inset: pair row 0 (A0) with its tie ring and shields, the inverter sa0, a 
 | size | 164.3 x 185.6 um, 30,494 um2 (signoff's rotator.area_um2); the layout of commit 7220fcd was 133.2 x 173.5 um, 23,110 um2 |
 | floorplan | pair column (8 pairs and their cascodes, the phase and summing lines, vss shields) in a ptap1 tie ring at the left; 8 x 8 unit tails (NOR gate, npn13G2, rppd) at 13 x 16 um in a ring of 36 dummy units; the thermometer inverters under the array; loads, vcas divider, the three MIM capacitors and the two decoupling MIMs above |
 | devices | 450 compared by LVS (89 npn13G2, 288 MOS, 68 resistors, 5 MIM capacitors: the schematic's 448 and the decoupling Cd_vdd, cmim 30 x 12 um, and Cd_vb, 8 x 8 um, in circuits/rotator.sp's commented layout section); the layout also holds 36 dummy units (npn13G2 and rppd, every terminal on vss), which LVS drops as shorted dummies; 30 ports, each a pin shape on the metal's pin purpose (layer/2) and its name on the text purpose (layer/25) |
-| DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml --only drc,lvs,pex`; density and antenna rules not run: the block is no finished tile) |
+| DRC | 0 violations in the kit's KLayout deck (`signoff run signoff/rotator.toml --only drc,lvs,pex`; density and antenna rules not run: the block is no finished tile); 0 places of the wide-line space rules M1.e, M1.f, Mn.e and Mn.f in tools/wide_space.py (`make wide-space`), which the deck's shielded form does not report between two wide lines (signoff/pending, drc_wide_line_space). The collector vias sit where their Metal2 pads keep M2.e's 0.24 um from the npn13G2's emitter box (docs/failures/rotator-layout-wide-metal2-space.md) |
 | LVS | 450 devices and 30 ports match (Magic and netgen, in the same run) |
 | current density | every wire and via drawn at most 70 % of the SG13G2 Process Specification, section 2.15 (11 years at 105 C) at the largest DC current of its path (0.8 mA in a pair and a summing line, 0.84 mA in vcc and vss): the widest left are the summing lines, 0.6 um Metal4 at 0.8 mA, 1.33 mA/um (67 % of 2 mA/um), and the collector straps, 0.62 um Metal2, 1.29 mA/um (65 %); collectors, pair nodes, loads and rails through arrays of 3 or 4 vias (at most 0.27 mA a via, 67 %); the layout's header lists each path. Not counted: the kit cells' own metal and contacts |
 | substrate | a ptap1 tie ring around the pair column (a column each side, the right one between the HBTs and the CMOS, and a rung under each row): a pair-column HBT's emitter 3.7 to 4.2 um from the nearest ptap1 (7.1 to 20.2 um in the layout of commit 7220fcd), the units' 6.15 to 6.38 um |
 | tail array | common centroid: rows A0 B0 B3 A1 A3 B1 B2 A2 from the bottom (each selector's rows centred on the array's middle; the two pairs of any code at most 2 rows apart); columns hold the thermometer slots 6 4 2 0 1 3 5 7 (the slots switched first in the middle: the centroid of slots 0 .. w-1 within half a column of the centre for every w) |
-| extracted wiring capacitance | 1,316 fF in all, 3,182 capacitors (Magic, capacitance only; signoff's rotator.wiring_fF); 1,085 fF and 3,075 in the layout of commit 7220fcd |
+| extracted wiring capacitance | 1,315 fF in all (1,314.8), 3,182 capacitors (Magic, capacitance only; signoff's rotator.wiring_fF; `signoff extract signoff/rotator.toml rotator` on this layout); 1,085 fF and 3,075 in the layout of commit 7220fcd |
 | layout fault | tests/faults/layout_pair_uncrossed.patch (pair A3 drawn straight): caught by lvs, which finds A3's two collectors on the wrong summing lines (on a patched scratch copy: "devices wired differently in the layout: npn13g2 on outp ph2n ...") |
 
 **Per net and coupling, before and after.** From build/extracted/rotator.spice (`signoff extract
 signoff/rotator.toml rotator`), each net's capacitors to ground and couplings summed; before: the layout of
-commit e042d7b (that of commit 7220fcd), after: this layout, the working tree after commit e042d7b.
+commit e042d7b (that of commit 7220fcd), after: the repaired layout (commits 393e1e7 to 7e1a8ea). This layout
+differs from it in the collector vias alone (M2.e, in the DRC row above): outp / outn 41.98 / 41.70 fF
+(25.47 / 26.14 to vss), a pair node pe 8.24 to 10.72 fF, a tail line pt 22.83 to 23.32 fF, 1,314.8 fF in
+all; every phase line within 0.005 fF, every coupling to outp / outn within 0.004 fF, and vcas, vb, vdd and
+outp to outn as after.
 
 | net (fF) | before | after |
 |---|---|---|
@@ -1046,7 +1050,7 @@ boxed inset: the master latch's data and hold pairs.)
 |---|---|
 | size | 35.06 x 63.78 um, 2,236 um2 (signoff's sampler.area_um2) |
 | devices | 20 compared by LVS (14 npn13G2, 6 rppd), 9 ports (dp dn ckp ckn qp qn vb vcc vss), each a pin shape on the metal's pin purpose (layer/2) and its name on the text purpose (layer/25); 24 ptap1 |
-| DRC / LVS | 0 violations in the kit's KLayout deck (density and antenna rules not run: the block is no finished tile) / 20 devices and 9 ports match (Magic and netgen); `signoff run signoff/sampler.toml --only drc,lvs,pex` on the working tree after commit e042d7b |
+| DRC / LVS | 0 violations in the kit's KLayout deck (density and antenna rules not run: the block is no finished tile) / 20 devices and 9 ports match (Magic and netgen); `signoff run signoff/sampler.toml --only drc,lvs,pex` on the working tree after commit e042d7b; 0 places of the wide-line space rules in tools/wide_space.py (`make wide-space`, the layout of commit 7e1a8ea and this one) |
 | current density | every wire and via on a tail current's path sized for the whole tail current (0.6 mA master, 0.3 mA slave) at most 70 % of the SG13G2 Process Specification, section 2.15 (11 years at 105 C): the widest left is the vss rail between the master's Re and the pin, 64 % if all the slave's current came down one edge; 55 % elsewhere (Qch's collector strap); 50 % on the quad's straps, the 0.6 um Metal2 and the rows of three vias |
 | substrate | ptap1 rows on the rails, 1 um strips at the sides and 2 um strips under each data pair: three sides of each latch; the quad's inner devices about 7.6 um from a tie; no tie in the vcc region between the latches |
 | extracted wiring capacitance (fF, each net's capacitors to ground and couplings summed; `signoff extract signoff/sampler.toml sampler`, same tree) | dp / dn 1.89 / 1.89; ckp / ckn 4.42 / 4.42; qp / qn 6.30 / 6.27 (with the 27 um output columns to the top edge); inside, the master's outputs mp / mn 5.55 / 5.53 |

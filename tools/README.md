@@ -1,6 +1,6 @@
 # tools: measurers of ngspice results
 
-C++17, standard library only. `make -C tools` builds `build/tools/eyewidth`, `bitcheck`, `prbspwl`, `rawdump`,
+C++17, standard library only, but for wide_space.py (below). `make -C tools` builds `build/tools/eyewidth`, `bitcheck`, `prbspwl`, `rawdump`,
 `rottable`, `inl`, `pulsefit`, `crossings`, `vterm`, `mosv` and `sampmargin`;
 `make -C tools test` builds and runs the tests in `tests/tools/`. Those tests run `ngspice -b` on small
 decks that they write at run time, so they need ngspice on PATH; without it they fail. Every tool exits 0
@@ -195,3 +195,20 @@ one step count once, the longer). Fails (exit 1) on a raw file that can't be rea
 or a complex one, a listing with no sg13_lv device, a device list that is missing, empty or matches no
 device, a judged device's node missing from the raw file, or a value that is not finite; a missing or
 non-positive --max is a usage error (exit 2).
+
+## wide_space.py: the kit's wide-line space rules on a drawn layout
+```
+python3 tools/wide_space.py GDS [GDS ...]        (a Python with the klayout module; make wide-space)
+-> per layout and rule: N places, then each place (x, y); last line: wide_space: N places in M layouts
+```
+Rules M1.e and M1.f (Metal1) and Mn.e and Mn.f (Metal2 to Metal5): the least space beside a line wider than
+a width, where the two run side by side over more than a length; space, width and length are read from the
+kit's rule file (rule_decks/sg13g2_tech_default.json), never typed in. Method: the kit's deck's own form
+(the metal against its part wider than the width, that is the metal sized in and out by half of it, with
+the projection over more than the length), unshielded: the deck's form is shielded, and misses a space
+between two lines that are both wide (docs/failures/rotator-layout-wide-metal2-space.md). A pair of wide
+lines is found from either side: it counts as one place, the centre of the gap, in the top cell's um.
+Exit 0 with no place, 1 with any, 2 on an error: no GDS, a missing, unreadable or truncated GDS, a layout
+without exactly one top cell, no PDK_ROOT or a rule value missing from the kit's file.
+Limits: Metal1 to Metal5 only: TopMetal1 has no such rule, TopMetal2's (TM2.bR) is a recommended one, and
+neither drawn block draws TopMetal2. A notch inside one polygon beside its wide part counts as a place too.
