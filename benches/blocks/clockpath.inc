@@ -23,8 +23,8 @@
 *   The phase lines: besides rotator 0 (its extraction, with its own wire), the other three extracted
 *     rotators as one capacitor a line to vss: 89 fF on ph0p/ph0n, 72 fF on ph1, 73 fF on ph2, 91 fF on ph3
 *     (each side), for the drawn rotator after its repairs (vss shields beside ph3, the tie ring): three
-*     times its extracted ph pin nets (21.24 / 17.49 / 17.61 / 22.29 fF, the datasheet's "Drawn rotator"),
-*     63.7 / 52.5 / 52.8 / 66.9 fF, plus the bases' and moving couplings' share measured below on the layout
+*     times its extracted ph pin nets (21.24 / 17.49 / 17.61 / 22.28 fF, the datasheet's "Drawn rotator"),
+*     63.7 / 52.5 / 52.8 / 66.8 fF, plus the bases' and moving couplings' share measured below on the layout
 *     before (its mean of tt and slow: 25.5 / 19.5 / 20.5 / 24 fF). That share was not measured again on
 *     this layout (an estimate: its ph3 couples less to the outputs and more to the static shield, which the
 *     extracted part carries). For the layout before, each capacitor was 88 / 71 / 72 / 71 fF, three times
