@@ -76,10 +76,12 @@ def places(path, table):
     tops = list(ly.top_cells())
     if len(tops) != 1:
         fail("%s: %d top cells, not one" % (path, len(tops)))
-    top, dbu, found = tops[0], ly.dbu, {}
+    top, dbu, found, metals = tops[0], ly.dbu, {}, {}
     for rule, _, number, space, width, run in table:
-        metal = db.Region(top.begin_shapes_rec(ly.layer(number, 0)))
-        metal.merge()
+        if number not in metals:                      # each metal read and merged once, for its two rules
+            metals[number] = db.Region(top.begin_shapes_rec(ly.layer(number, 0)))
+            metals[number].merge()
+        metal = metals[number]
         half = int(round(width / 2 / dbu))
         wide = metal.sized(-half).sized(half)         # the parts of lines wider than the width
         pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Region.Projection, None,

@@ -467,12 +467,13 @@ about 500 s.
 
 The clean-clone `.ci/run` of commit 59a9361 (the drawn rotator's collector vias moved for M2.e, and the CTLE
 adaptation's tie rule, whose first whole run it is) took 5,998 s (99.97 min) and 40,075 CPU s (make setup 5 s),
-20,037 s on two cores at best, exit 0, all three sign-off runs SIGNOFF PASS. It ran the same benches and bits as
-the run of commit d27f692, and most of them took more CPU: the 7 dB lanes' transients 1,285 / 1,215 / 1,636 /
-1,740 CPU s (11 to 22 % more), lane16's 1,495 s at 3 ps (one attempt), bench rotator's twelve tables 361 to 527 s (331 to 465 before), the drawn
-rotator's three tables 777 / 794 / 975 s, the sampler's bench at slow 733 and 783 s (about 500 s before); the drawn rotator's table at tt took 1 % less. The layout's change moves
-the extraction by 1.3 fF of 1,316 fF; the cause of the rise was not isolated (the machine's load during the
-run was not recorded).
+20,037 s on two cores at best, exit 0, all three sign-off runs SIGNOFF PASS. It ran the same benches and bits
+as the run of commit d27f692, and most of them took more CPU: the 7 dB lanes' transients 1,285 / 1,215 /
+1,636 / 1,740 CPU s (11 to 22 % more), lane16's 1,495 s at 3 ps (one attempt), bench rotator's twelve tables
+361 to 527 s (331 to 465 before), the drawn rotator's three tables 777 / 794 / 975 s (783 / 686 / 846 before:
+1 % less at tt), the sampler's bench at slow 733 and 783 s (about 500 s before). The layout's change moves the
+extraction by 1.3 fF of 1,316 fF; the cause of the rise was not isolated (the machine's load during the run
+was not recorded).
 
 The run of commit 2006e03 holds the frequency detector and the lock detector of the cut before, the
 sampling-margin measure and six more model lock runs a corner; its lanes' transients took 4,991 CPU s
