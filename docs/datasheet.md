@@ -29,6 +29,8 @@ proves no error rate. The last whole sign-off run is the clean-clone `.ci/run` o
 wall time, 40,075 CPU s; "The sign-off run's cost"): `signoff run signoff/periodlock.toml`,
 `signoff run signoff/rotator.toml` and `signoff run signoff/sampler.toml` each ended SIGNOFF PASS, with every
 row met and the five planted faults caught; the generated tables below and in README.md are of that run.
+The clean-clone `.ci/run` of commit d12f361 (the same design: wide_space.py's refactor and docs) gave the same
+verdicts and the same values (5,760 s of wall time, 39,025 CPU s).
 Sections that cite an earlier run say which. No compliance with any
 standard is claimed; the channel is the project's own model.
 
@@ -473,7 +475,9 @@ as the run of commit d27f692, and most of them took more CPU: the 7 dB lanes' tr
 361 to 527 s (331 to 465 before), the drawn rotator's three tables 777 / 794 / 975 s (783 / 686 / 846 before:
 1 % less at tt), the sampler's bench at slow 733 and 783 s (about 500 s before). The layout's change moves the
 extraction by 1.3 fF of 1,316 fF; the cause of the rise was not isolated (the machine's load during the run
-was not recorded).
+was not recorded). The run of commit d12f361 (the same design) took 5,760 s and 39,025 CPU s, its lanes'
+transients 1,273 / 1,209 / 1,557 / 1,707 CPU s, with a load average of 9 to 15 on the 8 cores while its
+benches ran side by side.
 
 The run of commit 2006e03 holds the frequency detector and the lock detector of the cut before, the
 sampling-margin measure and six more model lock runs a corner; its lanes' transients took 4,991 CPU s
